@@ -1,0 +1,50 @@
+#!/usr/bin/env python3
+"""HAWTC bench: the one script behind the `blocks` and `loop` command benches.
+
+    python3 benches/hawtc_bench.py blocks [--corner C]   measure the blocks at a corner
+    python3 benches/hawtc_bench.py loop [--corner C]     presets, divider latency, whole loop
+    python3 benches/hawtc_bench.py deck FILE [--corner C] render one deck template and run it
+
+Under signoff the corner comes from $SIGNOFF_CORNER; by hand from --corner.
+It prints figures as 'name = number' and exits non-zero with a plain message when a
+simulation fails, a measure finds nothing or a figure is missing.
+"""
+import argparse
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from hawtcbench import common  # noqa: E402
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("what", choices=["blocks", "loop", "deck"])
+    ap.add_argument("file", nargs="?")
+    ap.add_argument("--corner", default=None)
+    a = ap.parse_args()
+    if a.corner:
+        if "SIGNOFF_CORNER" in os.environ and os.environ["SIGNOFF_CORNER"] != a.corner:
+            common.fail("--corner differs from $SIGNOFF_CORNER")
+        os.environ["SIGNOFF_CORNER"] = a.corner
+    try:
+        if a.what == "deck":
+            if not a.file:
+                common.fail("deck needs a template file")
+            out = common.workdir("deck") / Path(a.file).name
+            figs = common.run(common.render(a.file, out))
+            for k, v in figs.items():
+                common.say(k, v)
+        elif a.what == "blocks":
+            from hawtcbench import blocks
+            blocks.main()
+        else:
+            from hawtcbench import loop
+            loop.main()
+    except common.BenchError as e:
+        common.fail(str(e))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,201 @@
+"""Shared bench plumbing: corner, models header, cells, deck rendering, ngspice runs,
+waveform reading and edge times.
+
+Under `signoff`, the header and the cells come from $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST and the work folder is $SIGNOFF_DIR. Run by hand
+(`python3 benches/hawtc_bench.py ... --corner tt`), the header is written the same
+way from the corner table of the specification and the cells are the leaf blocks
+of circuits/.
+"""
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+
+# The twelve leaf blocks of the plan, in the order of its table.
+CELLS = ["hawtc_coil", "hawtc_tankreg", "hawtc_dco_core", "hawtc_dco_coarse",
+         "hawtc_dco_fine", "hawtc_dco_prop", "hawtc_peakdet", "hawtc_div2_cml",
+         "hawtc_div16", "hawtc_bbpd", "hawtc_clkbuf", "hawtc_bias"]
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+
+class BenchError(RuntimeError):
+    """A simulation failed, a measure found nothing or a figure is missing."""
+
+
+def corners():
+    limits = tomllib.loads((ROOT / "signoff/hawtc.limits.toml").read_text())
+    return {c["name"]: c for c in limits["corner"]}
+
+
+def corner_name():
+    return os.environ.get("SIGNOFF_CORNER", "tt")
+
+
+def header_text(name):
+    """The models header of a corner, as signoff writes it."""
+    c = corners()[name]
+    rc = {"high": "high", "low": "low"}
+    res = rc.get(c.get("res", ""), "typical")
+    cap = rc.get(c.get("cap", ""), "typical")
+    pres = {"high": "high", "low": "low"}.get(c.get("res", ""), "nom")
+    pcap = {"high": "high", "low": "low"}.get(c.get("cap", ""), "nom")
+    p = c["process"]
+    inc = [f"continuous/parameters_fet_{p}.spice",
+           f"continuous/parameters_res_{pres}.spice",
+           f"continuous/parameters_cap_{pcap}.spice",
+           "continuous/models_global.spice", "continuous/models_fet.spice",
+           "continuous/models_bjt.spice", "continuous/models_diodes.spice",
+           "continuous/models_resistors.spice", "continuous/models_capacitors.spice",
+           f"corners/{p}.spice", f"corners/{p}/specialized_cells.spice",
+           f"rescap/res_{res}__cap_{cap}.spice", f"rescap/res_{res}__cap_{cap}__lin.spice"]
+    lines = [f"* {name}", ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0",
+             ".param corner_factor=1", ".param process_mc_factor=1",
+             ".param mismatch_factor=1"]
+    lines += [f".include {COMBINED / i}" for i in inc]
+    lines += [".option seed=1 ", f".temp {c['temp']}", f".param vdd={c['vdd']}"]
+    return "\n".join(lines) + "\n"
+
+
+def workdir(sub=None):
+    base = Path(os.environ["SIGNOFF_DIR"]) if "SIGNOFF_DIR" in os.environ else \
+        ROOT / "build/bench" / corner_name()
+    d = base / sub if sub else base
+    d.mkdir(parents=True, exist_ok=True)
+    (d / ".spiceinit").write_text(SPICEINIT)
+    return d
+
+
+def header_path():
+    if "SIGNOFF_HEADER" in os.environ:
+        return Path(os.environ["SIGNOFF_HEADER"])
+    p = workdir() / "header.spice"
+    p.write_text(header_text(corner_name()))
+    return p
+
+
+def cells_path():
+    """The leaf blocks' netlist: signoff's, or circuits/ concatenated."""
+    if "SIGNOFF_NETLIST" in os.environ:
+        return Path(os.environ["SIGNOFF_NETLIST"])
+    p = workdir() / "cells.spice"
+    parts = []
+    for c in CELLS:
+        f = ROOT / "circuits" / f"{c}.sp"
+        if not f.exists():
+            raise BenchError(f"cell {c} has no schematic {f}")
+        parts.append(f.read_text())
+    p.write_text("\n".join(parts))
+    return p
+
+
+def vdd():
+    if "SIGNOFF_VDD" in os.environ:
+        return float(os.environ["SIGNOFF_VDD"])
+    return float(corners()[corner_name()]["vdd"])
+
+
+def render(template, out, **subs):
+    """Copy a deck template, replacing @KEY@ tokens (HEADER, CELLS, ROOT are given)."""
+    text = Path(template).read_text() if Path(template).exists() else template
+    if "@HEADER@" in text:
+        subs.setdefault("HEADER", str(header_path()))
+    if "@CELLS@" in text:
+        subs.setdefault("CELLS", str(cells_path()))
+    subs.setdefault("ROOT", str(ROOT))
+    for k, v in subs.items():
+        text = text.replace(f"@{k}@", str(v))
+    left = re.findall(r"@[A-Z_0-9]+@", text)
+    if left:
+        raise BenchError(f"deck {out}: tokens not replaced: {sorted(set(left))}")
+    Path(out).write_text(text)
+    return Path(out)
+
+
+FIG = re.compile(r"^\s*([A-Za-z_][A-Za-z_0-9]*)\s*=\s*([-+0-9.eE]+)\s*$")
+BAD = re.compile(r"(^|\s)(error|fatal|aborted|failed|singular|timestep too small)",
+                 re.IGNORECASE)
+
+
+def run(deck, expect=(), timeout=None):
+    """Run ngspice in batch on a deck (in its folder); return its 'name = number' lines.
+
+    Raises BenchError on a non-zero exit, an error line, or a figure of `expect`
+    that was not printed. The log is kept beside the deck.
+    """
+    deck = Path(deck)
+    log = deck.with_suffix(".log")
+    (deck.parent / ".spiceinit").write_text(SPICEINIT)
+    try:
+        p = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
+                           capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as e:
+        raise BenchError(f"{deck.name}: ngspice ran past {timeout} s") from e
+    out = p.stdout + "\n" + p.stderr
+    log.write_text(out)
+    if p.returncode != 0:
+        raise BenchError(f"{deck.name}: ngspice exited {p.returncode}; see {log}")
+    for line in out.splitlines():
+        low = line.lower()
+        if BAD.search(line) and "warning" not in low and "errors" not in low:
+            raise BenchError(f"{deck.name}: '{line.strip()}'; see {log}")
+    figs = {}
+    for line in p.stdout.splitlines():
+        m = FIG.match(line)
+        if m:
+            figs[m.group(1).lower()] = float(m.group(2))
+    missing = [e for e in expect if e.lower() not in figs]
+    if missing:
+        raise BenchError(f"{deck.name}: no figure {missing}; see {log}")
+    return figs
+
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file (x y x y ...): returns t and the y columns."""
+    path = Path(path)
+    if not path.exists() or path.stat().st_size == 0:
+        raise BenchError(f"waveform {path} was not written")
+    d = np.loadtxt(path, ndmin=2)
+    return d[:, 0], [d[:, i] for i in range(1, d.shape[1], 2)]
+
+
+def crossings(t, v, level=0.0, rising=True):
+    """Times where v crosses level (linear interpolation)."""
+    s = v - level
+    if rising:
+        i = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0]
+    else:
+        i = np.nonzero((s[:-1] > 0) & (s[1:] <= 0))[0]
+    return t[i] - s[i] * (t[i + 1] - t[i]) / (s[i + 1] - s[i])
+
+
+def freq(t, v, t0, t1, level=0.0):
+    """Mean frequency of v between t0 and t1 from its rising crossings (Hz)."""
+    c = crossings(t, v, level)
+    c = c[(c >= t0) & (c <= t1)]
+    if len(c) < 3:
+        raise BenchError(f"fewer than 3 edges between {t0:.3g} and {t1:.3g} s")
+    return (len(c) - 1) / (c[-1] - c[0])
+
+
+def say(name, value):
+    """Print a figure the way signoff reads it."""
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def fail(msg):
+    print(f"hawtc_bench: {msg}", file=sys.stderr, flush=True)
+    sys.exit(1)
