@@ -1,0 +1,159 @@
+// hawtc_lf: HAWTC two-gear proportional-integral loop filter on REF (100 MHz).
+// HAWTC architecture, section Logic; design review R6 (high gear), R7 (gear shift).
+//
+// Integral path: acc, 6.12 fixed point (acc[17:12] integer part 0..63 = CF units,
+// acc[11:0] fraction), clamped at 0 and at 63 + 4095/4096. PD = 1 (DCO fast) moves it
+// up by KI (more fine capacitance, lower frequency), PD = 0 down.
+// Fine units on  = clamp(int + sd [+-2 in high gear], 0, 64), where sd is the carry of a
+// first-order sigma-delta on the fraction with one LSB of dither from a 16-bit LFSR
+// (x^16 + x^14 + x^13 + x^11 + 1, fixed seed 0xACE1). Integrator, sigma-delta and LFSR
+// step only on acting edges, so an open loop holds every code.
+// Proportional units on CP = 16 +- Kp (low gear), 16 +- 16 (step gear), 16 (high gear).
+//
+// Gears (gear_req and gear): 0 high (ACQUIRE), 1 low (LOCKED), 2 step (forced).
+// Going from high to low gear is glitch-free (R7): the request waits for the next PD
+// sign change; at that edge the integrator is loaded with its mean over the last 32
+// acting cycles and mask_lol pulses for one cycle (the lock detector masks loss of lock
+// for one lock window from it). Every other gear change takes effect at once.
+//
+// How the 32-cycle mean is kept: a 32-deep delay line hist[] of the integrator at
+// 6.6 precision (acc[17:6]) and the running sum msum of its 32 entries,
+// msum <= msum + new entry - oldest entry, on every acting edge. msum/32 is the exact
+// mean of the truncated values, held as 6.11 (msum has 17 bits), so the load is
+// acc <= {msum, 1'b0}. In reset every entry holds the preset integrator. 6.6 is enough:
+// 1/64 of a fine unit is 5 kHz at 320 kHz a unit, a quarter of the low gear's 20 kHz
+// proportional unit; the line costs 32 x 12 flip-flops.
+//
+// act: the filter acts on PD at this REF edge (loop closed, PD valid after the
+// divider's release). When act = 0 every register holds: codes held.
+// load: presets into every register (while the logic is in reset).
+// Outputs *_d are next-state values: the caller registers them on the same edge, so a
+// code moves right after the REF edge that took PD (loop latency 1 REF cycle).
+`timescale 1ns / 1ps
+module hawtc_lf (
+    input  logic        clk,        // REF
+    input  logic        load,       // 1: load presets at this edge
+    input  logic        act,        // 1: act on pd at this edge
+    input  logic        pd,         // 1: FB early, DCO fast
+    input  logic [1:0]  gear_req,   // requested gear
+    input  logic [4:0]  kp,         // low-gear proportional units on CP
+    input  logic [11:0] ki_hi,      // high-gear integral step, fraction of a CF unit
+    input  logic [11:0] ki_lo,      // low/step-gear integral step
+    input  logic [5:0]  p_int,      // preset: integrator integer part
+    input  logic [11:0] p_frac,     // preset: integrator fraction
+    input  logic [1:0]  p_gear,     // preset: gear
+    output logic [6:0]  cf_d,       // fine units on, next state (0..64)
+    output logic [5:0]  cp_d,       // proportional units on, next state (0..32)
+    output logic [6:0]  cf_q,       // fine units on, registered
+    output logic [5:0]  cp_q,       // proportional units on, registered
+    output logic [17:0] acc_q,      // integrator, 6.12
+    output logic [1:0]  gear_q,     // gear in effect
+    output logic        shift_wait, // a high-to-low request waits for a PD sign change
+    output logic        mask_lol    // one-cycle pulse at a glitch-free gear shift
+);
+    localparam logic [1:0] GEAR_HIGH = 2'd0;
+    localparam logic [1:0] GEAR_LOW  = 2'd1;
+    localparam logic [1:0] GEAR_STEP = 2'd2;
+    localparam logic [15:0] LFSR_SEED = 16'hACE1;  // fixed seed: runs repeat exactly
+    localparam int CP_MID = 16;
+
+    logic [17:0] acc_n;
+    logic [11:0] sd_q, sd_n;       // sigma-delta accumulator
+    logic [15:0] lfsr_q, lfsr_n;
+    logic [1:0]  gear_n;
+    logic        pd_last_q, pd_seen_q;   // last PD acted on, and whether there is one
+    logic [11:0] hist_q [32];            // integrator at 6.6 over the last 32 acting cycles
+    logic [16:0] msum_q, msum_n;         // sum of hist_q
+    logic        shift_now;
+
+    // ---- gear: high-to-low waits for a PD sign change (R7) ----
+    assign shift_wait = (gear_q == GEAR_HIGH) && (gear_req == GEAR_LOW);
+    assign shift_now  = act && shift_wait && pd_seen_q && (pd != pd_last_q);
+    always_comb begin
+        gear_n = gear_q;
+        if (act) begin
+            if (shift_wait) begin
+                if (shift_now) gear_n = GEAR_LOW;
+            end else if (gear_req != 2'd3) begin
+                gear_n = gear_req;        // code 3 is not a gear: keep the present one
+            end
+        end
+    end
+
+    // ---- integral path, clamped at both rails ----
+    logic [11:0] ki;
+    logic signed [19:0] acc_s;
+    assign ki = (gear_n == GEAR_HIGH) ? ki_hi : ki_lo;
+    always_comb begin
+        acc_s = pd ? $signed({2'b00, acc_q}) + $signed({8'd0, ki})
+                   : $signed({2'b00, acc_q}) - $signed({8'd0, ki});
+        if (acc_s < 0)
+            acc_n = 18'd0;
+        else if (acc_s > 20'sh3FFFF)
+            acc_n = 18'h3FFFF;
+        else
+            acc_n = acc_s[17:0];
+        if (shift_now)
+            acc_n = {msum_q, 1'b0};       // the mean of the last 32 cycles, 6.11 -> 6.12
+    end
+
+    // ---- 32-cycle mean: delay line and running sum ----
+    assign msum_n = msum_q + {5'd0, acc_n[17:6]} - {5'd0, hist_q[31]};
+
+    // ---- first-order sigma-delta with LSB dither ----
+    logic [12:0] sd_sum;
+    assign lfsr_n = {lfsr_q[14:0], lfsr_q[15] ^ lfsr_q[13] ^ lfsr_q[12] ^ lfsr_q[10]};
+    assign sd_sum = {1'b0, sd_q} + {1'b0, acc_n[11:0]} + {12'd0, lfsr_q[0]};
+    assign sd_n   = sd_sum[11:0];
+
+    // ---- codes ----
+    always_comb begin
+        logic signed [8:0] f;
+        logic signed [7:0] p;
+        f = $signed({3'b000, acc_n[17:12]}) + $signed({8'd0, sd_sum[12]});
+        p = 8'sd0;
+        if (gear_n == GEAR_HIGH)
+            f = pd ? f + 9'sd2 : f - 9'sd2;
+        else if (gear_n == GEAR_LOW)
+            p = pd ? $signed({3'b000, kp}) : -$signed({3'b000, kp});
+        else if (gear_n == GEAR_STEP)
+            p = pd ? 8'sd16 : -8'sd16;
+        p = p + 8'(CP_MID);
+        cf_d = (f < 0) ? 7'd0 : (f > 9'sd64) ? 7'd64 : f[6:0];
+        cp_d = (p < 0) ? 6'd0 : (p > 8'sd32) ? 6'd32 : p[5:0];
+        if (load) begin
+            cf_d = {1'b0, p_int};
+            cp_d = 6'(CP_MID);
+        end else if (!act) begin
+            cf_d = cf_q;
+            cp_d = cp_q;
+        end
+    end
+
+    assign mask_lol = shift_now;
+
+    always_ff @(posedge clk) begin
+        cf_q <= cf_d;
+        cp_q <= cp_d;
+        if (load) begin
+            acc_q     <= {p_int, p_frac};
+            sd_q      <= 12'd0;
+            lfsr_q    <= LFSR_SEED;
+            gear_q    <= (p_gear == 2'd3) ? GEAR_HIGH : p_gear;
+            pd_last_q <= 1'b0;
+            pd_seen_q <= 1'b0;
+            msum_q    <= {p_int, p_frac[11:6], 5'd0};
+            for (int i = 0; i < 32; i++) hist_q[i] <= {p_int, p_frac[11:6]};
+        end else if (act) begin
+            acc_q     <= acc_n;
+            sd_q      <= sd_n;
+            lfsr_q    <= lfsr_n;
+            gear_q    <= gear_n;
+            pd_last_q <= pd;
+            pd_seen_q <= 1'b1;
+            msum_q    <= msum_n;
+            hist_q[0] <= acc_n[17:6];
+            for (int i = 1; i < 32; i++) hist_q[i] <= hist_q[i-1];
+        end
+    end
+endmodule
