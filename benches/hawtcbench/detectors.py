@@ -1,0 +1,333 @@
+"""Detector benches: the bang-bang phase detector (hawtc_bbpd) and the peak detector
+(hawtc_peakdet), at the current corner.
+
+    measure() -> {bbpd_offset_ps, bbpd_window_ps, bbpd_metastable_ps, bbpd_tau_ps,
+                  bbpd_tres_far_ps, bbpd_clk_to_pd_ns, bbpd_power_mw,
+                  pd_trip_err_pct, pd_trip_err_max_pct, pd_trip_err_at0_pct,
+                  pd_trip_err_at15_pct, pd_trip_v_at8, pd_tank_cap_ff,
+                  pd_tank_rpar_kohm, pd_power_mw, ahi_setup_ns, ahi_flips, ahi_wrong}
+
+BBPD (deck bbpd_sweep.sp): each REF cycle of one transient carries one FB rising
+edge at its own offset dt from REF's rising edge (dt > 0: FB late). Three
+transients close in on the trip point: 2.5 ps steps from -20 to +60 ps, then 21
+probes across the bracket found (0.125 ps apart), then 21 across the next
+(0.00625 ps apart, 2 ps time step instead of 5 ps). A decision is clean when the
+comparator has resolved (outputs VDD/2 apart) 0.3 ns before REF's falling edge and
+PD is at a rail, without a crossing, from 1 ns after that edge to the next rising
+edge. The offset is the dt where PD flips (PD = 1 below it: FB early). The window
+is the width of the dt interval holding probes that were not clean; when every
+probe was clean it is the last bracket's width (an upper bound), or, where clean
+decisions came out of order within 0.05 ps (the run's own resolution), the width
+of that disorder. The metastable window extrapolates the
+comparator's resolution time, t = t0 - tau ln|dt - offset| fitted over the finer
+two transients, to the time the flop leaves it (REF's fall - 0.3 ns).
+
+Peak detector (deck peakdet_trip.sp): a differential sine at 3.2 GHz on a 1.3 V
+common mode, amplitude and AT by PWL. Per AT code (0, 8, 15): one REF cycle at 0.75
+of the target, then one cycle at each of 0.80, 0.85, ... 1.20 of it. The trip
+is where the mean of S - R (the comparator's inputs) over the last 1 ns before each
+REF edge crosses zero, by linear interpolation between levels; AHI must agree with
+the sign of S - R wherever that is over 2 mV (the comparator's own share). The R9
+deck (peakdet_r9.sp) steps the amplitude across the AT = 8 target every other REF
+cycle and prints the least time from AHI settled to the next REF rising edge.
+"""
+import math
+
+import numpy as np
+
+from . import common
+
+TREF = 10e-9
+T0 = 5.025e-9          # 50 % point of REF's first rising edge in the decks
+EDGE = 50e-12          # FB / FBB 0-to-100 % edge
+SETUP = 0.3e-9         # the flop's master must see the latch before REF falls
+
+
+# ----------------------------------------------------------------------------- BBPD
+def _fb_pwl(dts, v):
+    """PWL of FB and FBB: cycle i (1..n) has its FB rising edge at REF's + dts[i-1],
+    and its falling edge half a period later."""
+    fb = [(0.0, 0.0)]
+    for i, dt in enumerate(dts, start=1):
+        tr = T0 + i * TREF + dt
+        tf = tr + TREF / 2
+        fb += [(tr - EDGE / 2, 0.0), (tr + EDGE / 2, v), (tf - EDGE / 2, v), (tf + EDGE / 2, 0.0)]
+    def txt(pts, inv):
+        return "\n+ ".join(f"{t * 1e12:.6f}p {(v - y) if inv else y:.4f}" for t, y in pts)
+    return txt(fb, False), txt(fb, True)
+
+
+def bbpd_run(dts, tag, tmax=5e-12):
+    """One transient with one FB edge per REF cycle; per cycle: pd, clean, t_res."""
+    v = common.vdd()
+    wd = common.workdir("det")
+    fbp, fbbp = _fb_pwl(dts, v)
+    n = len(dts)
+    tstop = T0 + (n + 1.6) * TREF
+    out = wd / f"bbpd_{tag}.txt"
+    if out.exists():
+        out.unlink()
+    deck = common.render(common.ROOT / "benches/bbpd_sweep.sp", wd / f"bbpd_{tag}.sp",
+                         FBPWL=fbp, FBBPWL=fbbp, TSTOP=f"{tstop * 1e9:.4f}n",
+                         TMAX=f"{tmax * 1e12:g}p",
+                         OUT=out.name, VDD=v)
+    figs = common.run(deck, expect=["bbpd_power_mw"])
+    t, (ref, fb, fbb, om, op, q, pd) = common.read_wrdata(out)
+    res = []
+    for i, dt in enumerate(dts, start=1):
+        tr = T0 + i * TREF
+        tfall = tr + TREF / 2
+        tnext = tr + TREF
+        # comparator resolution: first time after REF's rise the outputs are VDD/2
+        # apart (both fall together first; the difference is the decision)
+        w = (t > tr - 0.1e-9) & (t < tfall)
+        k = common.crossings(t[w], np.abs(om[w] - op[w]), v / 2, rising=True)
+        tres = (k[0] - tr) if len(k) else math.inf
+        # PD from 1 ns after REF's fall to the next rise
+        w2 = (t > tfall + 1e-9) & (t < tnext - 0.02e-9)
+        p = pd[w2]
+        hi = bool(np.all(p > 0.9 * v))
+        lo_ = bool(np.all(p < 0.1 * v))
+        clean = (tres < TREF / 2 - SETUP) and (hi or lo_)
+        # clock to PD: REF's fall (50 %) to PD's 50 % crossing, when PD changed
+        c = np.concatenate([common.crossings(t, pd, v / 2, True),
+                            common.crossings(t, pd, v / 2, False)])
+        c = c[(c > tfall) & (c < tnext)]
+        tfall50 = tfall + 0.025e-9
+        res.append(dict(dt=dt, pd=1 if hi else (0 if lo_ else None), clean=clean,
+                        tres=tres, clk_to_pd=(c.min() - tfall50) if len(c) else None))
+    return res, figs
+
+
+def _trip(res):
+    """Bracket (a, b) of the flip from PD = 1 (FB early, dt low) to PD = 0. Where the
+    clean decisions are out of order (the run's own resolution), the bracket spans
+    the disordered probes; a wider disorder than 0.05 ps is a failure."""
+    s = sorted(res, key=lambda r: r["dt"])
+    ones = [r["dt"] for r in s if r["clean"] and r["pd"] == 1]
+    zeros = [r["dt"] for r in s if r["clean"] and r["pd"] == 0]
+    if not ones or not zeros:
+        raise common.BenchError("BBPD: the sweep did not show both decisions")
+    a, b = max(ones), min(zeros)
+    if a >= b:
+        if a - b > 0.05e-12:
+            raise common.BenchError(f"BBPD: PD is not monotonic in dt over "
+                                    f"{(a - b) * 1e12:.3f} ps")
+        a, b = b, a
+    return a, b
+
+
+def bbpd_measure():
+    coarse = [x * 2.5e-12 for x in range(-8, 25)]
+    r1, f1 = bbpd_run(coarse, "coarse")
+    a, b = _trip(r1)
+    mid = list(np.linspace(a, b, 21))
+    r2, _ = bbpd_run(mid, "mid")
+    a, b = _trip(r2)
+    fine = list(np.linspace(a, b, 21))
+    r3, _ = bbpd_run(fine, "fine", tmax=2e-12)
+    a, b = _trip(r3)
+    allr = r1 + r2 + r3
+    off = 0.5 * (a + b)
+    bad = [r["dt"] for r in allr if not r["clean"]]
+    window = (max(bad) - min(bad) + (b - a)) if bad else (b - a)
+    # resolution time against ln|dt - offset|: tau and the extrapolated window
+    pts = [(math.log(abs(r["dt"] - off)), r["tres"]) for r in r2 + r3
+           if r["clean"] and abs(r["dt"] - off) > 0.2 * (b - a)]
+    x = np.array([p[0] for p in pts])
+    y = np.array([p[1] for p in pts])
+    if len(x) < 4 or np.ptp(x) < 1.0:
+        raise common.BenchError("BBPD: too few probes near the trip to fit tau")
+    slope, t0 = np.polyfit(x, y, 1)
+    tau = -slope
+    if tau <= 0:
+        raise common.BenchError(f"BBPD: resolution time does not grow near the trip "
+                                f"(tau = {tau})")
+    tavail = TREF / 2 - SETUP
+    meta = 2 * math.exp(-(tavail - t0) / tau)
+    c2p = [r["clk_to_pd"] for r in allr if r["clk_to_pd"] is not None]
+    if not c2p:
+        raise common.BenchError("BBPD: PD never changed")
+    return {"bbpd_offset_ps": off * 1e12, "bbpd_window_ps": window * 1e12,
+            "bbpd_metastable_ps": meta * 1e12, "bbpd_tau_ps": tau * 1e12,
+            "bbpd_tres_far_ps": min(r["tres"] for r in r1) * 1e12,
+            "bbpd_clk_to_pd_ns": max(c2p) * 1e9, "bbpd_power_mw": f1["bbpd_power_mw"]}
+
+
+
+# ------------------------------------------------------------------ peak detector
+F0 = 3.2e9
+
+
+def target(k):
+    """AT code k to its target differential peak amplitude (V)."""
+    return 0.50 + 0.05 * k
+
+
+def _pwl(pts):
+    return "\n+ ".join(f"{t * 1e9:.6f}n {y:.6f}" for t, y in pts)
+
+
+def _at_pwls(segs, v):
+    """PWL of the four AT bits: segs = [(t_start, k), ...]; 50 ps edges."""
+    out = []
+    for bit in (3, 2, 1, 0):
+        pts = []
+        for j, (ts, k) in enumerate(segs):
+            y = v if (k >> bit) & 1 else 0.0
+            if j == 0:
+                pts.append((0.0, y))
+            else:
+                pts += [(ts, pts[-1][1]), (ts + 50e-12, y)]
+        out.append(_pwl(pts))
+    return out
+
+
+def pd_run(amp_pts, segs, ncyc, tag):
+    """One transient of the peak detector; returns (t, cols, figs)."""
+    v = common.vdd()
+    wd = common.workdir("det")
+    out = wd / f"peakdet_{tag}.txt"
+    if out.exists():
+        out.unlink()
+    a3, a2, a1, a0 = _at_pwls(segs, v)
+    tstop = T0 + (ncyc + 0.7) * TREF
+    deck = common.render(common.ROOT / "benches/peakdet_trip.sp", wd / f"peakdet_{tag}.sp",
+                         AMPPWL=_pwl(amp_pts), AT3PWL=a3, AT2PWL=a2, AT1PWL=a1,
+                         AT0PWL=a0, TSTOP=f"{tstop * 1e9:.4f}n", OUT=out.name, VDD=v)
+    figs = common.run(deck, expect=["pd_power_mw"])
+    t, cols = common.read_wrdata(out)
+    return t, cols, figs
+
+
+def _ahi_at(t, ahi, n, v):
+    """AHI as the logic reads it at REF rising edge n (n >= 1): must be at a rail."""
+    tr = T0 + n * TREF
+    x = float(np.interp(tr - 0.02e-9, t, ahi))
+    if x > 0.9 * v:
+        return 1
+    if x < 0.1 * v:
+        return 0
+    raise common.BenchError(f"AHI at {x:.3f} V at the REF edge at {tr * 1e9:.3f} ns")
+
+
+TRIP_CODES = (0, 8, 15)
+# of the target, one REF cycle each, rising: 5 % apart from 0.80 to 1.20, wide enough
+# for the corners (the target moves with VDD)
+LEVELS = (0.80, 0.85, 0.90, 0.95, 1.00, 1.05, 1.10, 1.15, 1.20)
+
+
+def trip_run(codes=TRIP_CODES, tag="trip"):
+    """Trip amplitude per AT code (V, differential peak), tank load and power.
+
+    Per code: one REF cycle at 0.75 of the target (AT settles), then one cycle at each
+    level of LEVELS, each starting 1 ns after a REF edge. At each level the mean of S - R
+    over the last 1 ns before the next REF edge (the comparator's inputs when it
+    decides); the trip is where that mean crosses zero, by linear interpolation between
+    the levels around it. AHI must agree with the sign of S - R at every level where
+    it is over 2 mV."""
+    ncod = 1 + len(LEVELS)
+    pts, segs, lv = [(0.0, 0.75 * target(codes[0]))], [], []
+    for j, k in enumerate(codes):
+        n0 = j * ncod
+        segs.append((T0 + n0 * TREF + 1e-9 if j else 0.0, k))
+        a = target(k)
+        ts = T0 + n0 * TREF + 1e-9
+        if j:
+            pts += [(ts, pts[-1][1]), (ts + 0.1e-9, 0.75 * a)]
+        for m, f in enumerate(LEVELS):
+            ts = T0 + (n0 + 1 + m) * TREF + 1e-9
+            pts += [(ts, pts[-1][1]), (ts + 0.1e-9, f * a)]
+            lv.append((k, f, n0 + 2 + m))        # decided at REF edge n0 + 2 + m
+    t, cols, figs = pd_run(pts, segs, len(codes) * ncod + 2, tag)
+    clk, ahi, amp, s, r, itp, tp, gr = cols
+    v = common.vdd()
+    trips = {}
+    for k in codes:
+        x, y = [], []
+        for kk, f, n in lv:
+            if kk != k:
+                continue
+            tr = T0 + n * TREF
+            w = (t > tr - 1e-9) & (t <= tr)
+            d = float(np.mean(s[w] - r[w]))
+            got = _ahi_at(t, ahi, n + 1, v)
+            if abs(d) > 2e-3 and got != (d > 0):
+                raise common.BenchError(f"AT={k}: AHI={got} with S-R = {d * 1e3:.1f} mV "
+                                        f"at {f:.2f} of the target")
+            x.append(f * target(k))
+            y.append(d)
+        x, y = np.array(x), np.array(y)
+        up = np.nonzero((y[:-1] <= 0) & (y[1:] > 0))[0]
+        if len(up) != 1:
+            raise common.BenchError(f"AT={k}: S-R does not cross zero once within "
+                                    f"{LEVELS[0]} to {LEVELS[-1]} of the target: {y}")
+        i = up[0]
+        trips[k] = x[i] - y[i] * (x[i + 1] - x[i]) / (y[i + 1] - y[i])
+    # tank load at TP: the current's parts across and in phase with the sine over 16
+    # tank periods at the second code's level 1.00
+    k1 = codes[1] if len(codes) > 1 else codes[0]
+    n = [n for kk, f, n in lv if kk == k1 and abs(f - 1.0) < 1e-9][0]
+    t0 = T0 + (n - 1) * TREF + 3e-9
+    tt = t0 + np.arange(0, 16 * 64) / (64 * F0)
+    i_ = np.interp(tt, t, itp)
+    vp = 0.5 * target(k1)
+    w = 2 * np.pi * F0
+    i_s = 2 * np.mean(i_ * np.sin(w * tt))
+    i_c = 2 * np.mean(i_ * np.cos(w * tt))
+    load = {"pd_tank_cap_ff": i_c / (w * vp) * 1e15,
+            "pd_tank_rpar_kohm": (vp / i_s / 1e3) if i_s > 0 else math.inf}
+    return trips, load, figs
+
+
+def r9_run(acen=0.9):
+    """The R9 deck (peakdet_r9.sp: AT = 8, amplitude acen -/+ 5.6 % every other REF
+    cycle; acen the trip found at the corner): ahi_setup_ns and ahi_flips as the deck
+    prints them, and ahi_wrong, the edges whose AHI is not the decision the amplitude
+    called for."""
+    wd = common.workdir("det")
+    out = wd / "peakdet_r9.txt"
+    if out.exists():
+        out.unlink()
+    text = (common.ROOT / "benches/peakdet_r9.sp").read_text()
+    if ".param acen=0.9\n" not in text:
+        raise common.BenchError("peakdet_r9.sp: no '.param acen=0.9' line to set")
+    tmpl = wd / "peakdet_r9.tmpl"
+    tmpl.write_text(text.replace(".param acen=0.9\n", f".param acen={acen:.5f}\n"))
+    deck = common.render(tmpl, wd / "peakdet_r9.sp")
+    figs = common.run(deck, expect=["ahi_setup_ns", "ahi_flips", "ahi_bad"])
+    if figs["ahi_bad"] != 0 or figs["ahi_flips"] < 4:
+        raise common.BenchError(f"R9 deck: AHI off a rail at {figs['ahi_bad']:.0f} "
+                                f"edges, {figs['ahi_flips']:.0f} changes")
+    t, (clk, ahi, amp, s, r) = common.read_wrdata(out)
+    v = common.vdd()
+    wrong = 0
+    for n in range(3, 15):
+        tr = T0 + n * TREF
+        want = 1 if float(np.interp(tr - TREF, t, amp)) > acen else 0
+        wrong += _ahi_at(t, ahi, n, v) != want
+    return {"ahi_setup_ns": figs["ahi_setup_ns"], "ahi_flips": figs["ahi_flips"],
+            "ahi_wrong": wrong}
+
+
+def peakdet_measure():
+    trips, load, figs = trip_run()
+    err = {k: (a / target(k) - 1) * 100 for k, a in trips.items()}
+    f = {"pd_trip_err_pct": err[8],
+         "pd_trip_err_max_pct": max(err.values(), key=abs),
+         "pd_trip_err_at0_pct": err[0], "pd_trip_err_at15_pct": err[15],
+         "pd_trip_v_at8": trips[8], "pd_power_mw": figs["pd_power_mw"]}
+    f.update(load)
+    f.update(r9_run(trips[8]))
+    return f
+
+
+def measure():
+    figs = bbpd_measure()
+    figs.update(peakdet_measure())
+    return figs
+
+
+def main():
+    for k, v in measure().items():
+        common.say(k, v)
