@@ -1,0 +1,226 @@
+"""Divider bench: hawtc_div2_cml then hawtc_div16 from an ideal tank signal.
+
+measure() returns, at the corner of $SIGNOFF_CORNER (or --corner):
+  restart_latency_ns  first FB rise after a release of RSTN on a REF edge, minus the
+                      nearest later REF edge (release + n x 10 ns, n >= 1); signed
+  div_fmax_ghz        highest input frequency of a stepped sweep (0.9 V) that every
+                      stage divides correctly, all lower steps too
+  div_power_mw        supply power of both dividers at 3.2 GHz, 0.9 V, 15 uA
+and beside them: the latency over N_PHASES DCO phases against REF (min, max, worst
+absolute), the division ratio (32), each divider's power, the FB/FBB skew (FBB
+fall minus FB rise), the tank load of the divide-by-2 (capacitance and
+conductance of TP at 3.2 GHz, large signal), and
+div_span_ok (1 when the chain divides at 2.9 and 3.6 GHz, 0.5 and 1.25 V
+differential peak, 10 and 20 uA of IREF_DIV, all eight together).
+
+Decks: benches/div_latency.sp (3.2 GHz, RSTN released N_PHASES times) and
+benches/div_steps.sp (frequency, amplitude and IREF_DIV stepped; run twice, for
+fmax and for the span). About 2.5 minutes a corner, one ngspice at a time.
+
+    python3 benches/hawtcbench/divider.py [--corner tt]
+"""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+    from hawtcbench import common  # noqa: E402
+else:
+    from . import common
+
+BENCHES = Path(__file__).resolve().parents[1]
+FIN = 3.2e9
+T_REF = 10e-9
+T_D2 = 2 / FIN
+AMP = 0.9                      # differential peak, the class-C amplitude at AT = 8
+# Releases: a REF edge plus a fraction k/n of a D2 period (the DCO phase at a release
+# is arbitrary against REF; n phases span one D2 period). The first slot (k = 0)
+# runs on for one FB period (division and power); each later slot is 20 ns long.
+N_PHASES = 4
+
+
+def releases(n=N_PHASES):
+    """(REF edge, offset) of each release and the time RSTN falls again after it."""
+    rel = [(10e-9, 0.0)] + [(20e-9 + 20e-9 * k, T_D2 * k / n) for k in range(1, n)]
+    again = [32e-9] + [t + d + 13e-9 for t, d in rel[1:-1]]
+    return rel, again, rel[-1][0] + rel[-1][1] + 14e-9
+
+
+EDGE = 50e-12
+LEVELS_GHZ = [3.6, 4.4, 5.2, 6.0, 6.8, 7.6]   # below 3.6 GHz: SPAN
+# the block's range: 2.9 and 3.6 GHz, 0.5 and 1.25 V, 10 and 20 uA
+SPAN = [(f, a, i) for i in (10e-6, 20e-6) for a in (0.5, 1.25) for f in (2.9, 3.6)]
+T_FIRST, T_STEP, T_RAMP, T_SETTLE = 5e-9, 3e-9, 0.1e-9, 1e-9
+
+
+def divcells():
+    """Include lines for the two dividers: signoff's netlist, the twelve cells once
+    they all exist, or the two leaf files alone while the others are being made."""
+    if "SIGNOFF_NETLIST" in os.environ or all(
+            (common.ROOT / "circuits" / f"{c}.sp").exists() for c in common.CELLS):
+        return f".include {common.cells_path()}"
+    return "\n".join(f".include {common.ROOT / 'circuits' / c}.sp"
+                     for c in ("hawtc_div2_cml", "hawtc_div16"))
+
+
+def _pwl(points):
+    return " ".join(f"{t:.6g} {v}" for t, v in points)
+
+
+def rstn_pwl(rel, again):
+    pts = [(0, 0)]
+    for i, (t_ref, d) in enumerate(rel):
+        t = t_ref + d
+        pts += [(t - EDGE / 2, 0), (t + EDGE / 2, "{vdd}")]
+        if i < len(again):
+            pts += [(again[i] - EDGE / 2, "{vdd}"), (again[i] + EDGE / 2, 0)]
+    return _pwl(pts)
+
+
+def step_pwls(steps):
+    """PWLs of frequency, amplitude and IREF through steps (f GHz, amp V, iref A)."""
+    pf, pa, pi, t, bounds = [], [], [], 0.0, []
+    for k, (f, a, i) in enumerate(steps):
+        t1 = t + (T_FIRST if k == 0 else T_STEP)
+        for lst, v in ((pf, f * 1e9), (pa, a), (pi, i)):
+            lst += [(t, v), (t1 - T_RAMP, v)]
+        bounds.append((t, t1))
+        t = t1
+    return _pwl(pf), _pwl(pa), _pwl(pi), bounds
+
+
+def latency(n=N_PHASES):
+    """Restart latency over n DCO phases, division ratio, power, FB/FBB skew."""
+    rel_plan, again, tstop = releases(n)
+    wd = common.workdir("divider")
+    out = wd / "div_latency.txt"
+    deck = common.render(BENCHES / "div_latency.sp", wd / "div_latency.sp",
+                         DIVCELLS=divcells(), AMP=AMP, RSTN_PWL=rstn_pwl(rel_plan, again),
+                         TSTOP=f"{tstop * 1e9:g}n", WRDATA=out.name)
+    common.run(deck, expect=["sim_done"])
+    t, (rstn, d2, fb, fbb, i2, i16, vtp, itp) = common.read_wrdata(out)
+    vdd = common.vdd()
+    rel = common.crossings(t, rstn, vdd / 2, rising=True)
+    if len(rel) != len(rel_plan):
+        raise common.BenchError(f"div_latency: {len(rel)} RSTN releases seen, "
+                                f"{len(rel_plan)} expected")
+    fbr = common.crossings(t, fb, vdd / 2, rising=True)
+    lats = []
+    for tr in rel:
+        after = fbr[fbr > tr]
+        if len(after) == 0:
+            raise common.BenchError(f"div_latency: no FB rise after the release at "
+                                    f"{tr * 1e9:.3f} ns")
+        t1 = after[0]
+        # the release is the REF edge; the slot's offset d stands for the DCO phase
+        k = max(1, round((t1 - tr) / T_REF))
+        lats.append((t1 - (tr + k * T_REF)) * 1e9)
+    # division and power over the FB period after the first release
+    first = fbr[(fbr > rel[0]) & (fbr < again[0])]
+    if len(first) < 2:
+        raise common.BenchError("div_latency: fewer than 2 FB rises after the first release")
+    t0, t1 = first[0], first[1]
+    ratio = (t1 - t0) * FIN
+    m = (t >= t0) & (t <= t1)
+    p2 = -np.trapezoid(i2[m], t[m]) / (t1 - t0) * vdd * 1e3
+    p16 = -np.trapezoid(i16[m], t[m]) / (t1 - t0) * vdd * 1e3
+    # the tank's load: large-signal admittance of TP at 3.2 GHz, whole input cycles
+    # of the same FB period (current into the block is -i(VTP))
+    tc0 = t0 + np.floor((t1 - t0) * FIN) / FIN
+    mc = (t >= t0) & (t <= tc0)
+    ph = np.exp(-2j * np.pi * FIN * t[mc])
+    y = np.trapezoid(-itp[mc] * ph, t[mc]) / np.trapezoid(vtp[mc] * ph, t[mc])
+    fbbf = common.crossings(t, fbb, vdd / 2, rising=False)
+    skew = [fbbf[np.argmin(abs(fbbf - x))] - x for x in first[:2]]
+    return {"restart_latency_ns": lats[0],
+            "restart_latency_min_ns": min(lats),
+            "restart_latency_max_ns": max(lats),
+            "restart_latency_abs_max_ns": max(abs(x) for x in lats),
+            "div_ratio": ratio,
+            "div2_power_mw": p2, "div16_power_mw": p16, "div_power_mw": p2 + p16,
+            "fb_skew_ps": float(np.mean(skew)) * 1e12,
+            "div2_cin_ff": y.imag / (2 * np.pi * FIN) * 1e15,
+            "div2_gin_us": y.real * 1e6}
+
+
+def _steps_ok(t, ph, v, level, ratio, tol, t0, a, t1):
+    """Every rising edge of v in [t0, t1] comes `ratio` input cycles after the one
+    before it, and [a, t1] holds as many edges as its input cycles call for (less one)."""
+    c = common.crossings(t, v, level, rising=True)
+    c = c[(c >= t0) & (c <= t1)]
+    need = np.floor((np.interp(t1, t, ph) - np.interp(a, t, ph)) / ratio) - 1
+    if np.count_nonzero(c >= a) < need:
+        return False
+    dph = np.diff(np.interp(c, t, ph))
+    return bool(np.all(np.abs(dph - ratio) <= tol))
+
+
+def stepped(steps, name):
+    """Run div_steps.sp through steps; True for each step every stage divides."""
+    wd = common.workdir("divider")
+    out = wd / f"{name}.txt"
+    fp, ap, ip, bounds = step_pwls(steps)
+    deck = common.render(BENCHES / "div_steps.sp", wd / f"{name}.sp",
+                         DIVCELLS=divcells(), FREQ_PWL=fp, AMP_PWL=ap, IREF_PWL=ip,
+                         STEPS="; ".join(f"{f:g} GHz {a:g} V {i * 1e6:g} uA"
+                                         for f, a, i in steps),
+                         TSTOP=f"{bounds[-1][1] * 1e9:g}n", WRDATA=out.name)
+    common.run(deck, expect=["sim_done"])
+    t, (ph, d2, c0, q1, fb) = common.read_wrdata(out)
+    lv = common.vdd() / 2
+    oks = []
+    for k, (start, end) in enumerate(bounds):
+        a = start + (T_SETTLE if k else 2e-9)
+        # D2 and C0 on this step; Q1 and FB from the release on (their edges
+        # are sparse), the FB edges up to 2 ns on for the divider's latency
+        oks.append(_steps_ok(t, ph, d2, lv, 2, 0.5, a, a, end)
+                   and _steps_ok(t, ph, c0, lv, 4, 1.0, a, a, end)
+                   and _steps_ok(t, ph, q1, lv, 8, 1.0, 2e-9, a, end)
+                   and _steps_ok(t, ph, fb, lv, 32, 1.5, 2e-9, a, end + 2e-9))
+    return oks
+
+
+def fmax():
+    """Highest frequency of LEVELS_GHZ divided correctly, with all lower ones
+    (2.9 to 3.6 GHz is span()'s)."""
+    oks = stepped([(f, AMP, 15e-6) for f in LEVELS_GHZ], "div_fmax")
+    best = 0.0
+    for f, ok in zip(LEVELS_GHZ, oks):
+        if not ok:
+            break
+        best = f
+    return {"div_fmax_ghz": best}
+
+
+def span():
+    """1 when every corner of the block's range (SPAN) divides correctly."""
+    oks = stepped(SPAN, "div_span")
+    return {"div_span_ok": float(all(oks)), "div_span_fails": float(oks.count(False))}
+
+
+def measure():
+    r = latency()
+    r.update(fmax())
+    r.update(span())
+    return r
+
+
+def main():
+    import argparse
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--corner", default=None)
+    a = ap.parse_args()
+    if a.corner:
+        os.environ["SIGNOFF_CORNER"] = a.corner
+    try:
+        for k, v in measure().items():
+            common.say(k, v)
+    except common.BenchError as e:
+        common.fail(str(e))
+
+
+if __name__ == "__main__":
+    main()
