@@ -29,7 +29,7 @@ xpd tp tn vdd 0 ref at3 at2 at1 at0 iref_pd ahi hawtc_peakdet
 @SOURCES@
 * start-up kick: 1 mA for 100 ps across the tank
 IKICK tp tn pulse(0 1m 0.2n 10p 10p 100p 1)
-.options method=trap
+.options method=trap klu
 .tran @TSTEP@ @TSTOP@ 0 @TMAX@
 .control
 run

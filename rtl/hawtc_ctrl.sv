@@ -16,6 +16,16 @@
 // filter acts on PD from the edge after that (pdok_q). EN (design review R12) is the
 // EN register, preset by P_EN, so the bias and tank regulator can run from t = 0.
 //
+// Rules the blocks of the next issue must keep (second review of the plan, S1 to S3):
+// - hawtc_lock and hawtc_bandcnt (S1): the FB count is Gray-coded in FB's domain and
+//   captured on REF's FALLING edge, half a REF period from the locked FB edge, for both
+//   the cycle-slip test and band counting; a REF-rising capture reads 255 or 257 in lock.
+// - hawtc_seq (S2): every entry into ACQUIRE restarts the divide-by-16 and recentres the
+//   integrator after a band step; in ACQUIRE the integrator clamps at its rail, and a
+//   band is stepped only after it has stayed at the rail for a set time.
+// - hawtc_bandcnt (S3): all three BAND-check decisions are taken with CF offset by half a
+//   band, like the search's seventh, so the check picks the nearest band.
+//
 // PD and AHI arrive retimed on REF's falling edge (HAWTC block interfaces, Levels):
 // they are taken directly at the rising edge. FB will clock only the band count,
 // behind a synchroniser.
@@ -87,6 +97,7 @@ module hawtc_ctrl (
     logic [5:0]  r_cc, r_cp, r_tail;
     logic [6:0]  r_cf;
     logic [3:0]  r_at;
+    logic [3:0]  p_at_lim;
     logic [4:0]  r_kp;
     logic [11:0] r_ki_hi, r_ki_lo;
     logic [15:0] r_lockwin;
@@ -109,7 +120,7 @@ module hawtc_ctrl (
         .en(r_en), .mode(r_mode), .relock_en(r_relock_en), .ovr_cc(r_ovr_cc),
         .ovr_cf(r_ovr_cf), .ovr_cp(r_ovr_cp), .ovr_tail(r_ovr_tail), .ovr_gear(r_ovr_gear),
         .gear(r_gear), .cc(r_cc), .cf(r_cf), .cp(r_cp), .tail(r_tail), .classb(r_classb),
-        .at(r_at), .kp(r_kp), .ki_hi(r_ki_hi), .ki_lo(r_ki_lo), .lockwin(r_lockwin),
+        .at(r_at), .p_at_lim(p_at_lim), .kp(r_kp), .ki_hi(r_ki_hi), .ki_lo(r_ki_lo), .lockwin(r_lockwin),
         .lol_mask(r_lol_mask),
         .st_state(4'd0), .st_lock(1'b0), .st_lol(1'b0), .st_fallback(1'b0),
         .st_gear(lf_gear), .st_shift(lf_mask_lol), .st_wait(lf_wait),
@@ -154,7 +165,7 @@ module hawtc_ctrl (
     assign CP       = run_q ? cp_q     : therm32(6'd16);
     assign TAIL     = run_q ? r_tail   : P_TAIL;
     assign CLASSB   = run_q ? classb_r : P_CLASSB;
-    assign AT       = run_q ? r_at     : P_AT;
+    assign AT       = run_q ? r_at     : p_at_lim;
     assign EN       = run_q ? r_en     : P_EN;
     assign RSTN     = run_q;
     assign LOCK     = 1'b0;

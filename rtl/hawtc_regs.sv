@@ -15,7 +15,8 @@
 //  2 CF      [6:0] fine units on, 0..64, used with OVR_CF
 //  3 CP      [5:0] proportional units on, 0..32, used with OVR_CP
 //  4 TAIL    [5:0] tail code  [8] CLASSB (class in auto and open-loop modes)
-//  5 AT      [3:0] amplitude target, 0.50 + 0.05 AT V differential peak
+//  5 AT      [3:0] amplitude target, 0.50 + 0.05 AT V differential peak, at most AT_MAX:
+//            a larger write or preset is held at AT_MAX (second review of the plan, S4)
 //  6 KP      [4:0] low-gear proportional units
 //  7 KI_HI   [11:0] high-gear integral step, in 1/4096 of a fine unit a cycle
 //  8 KI_LO   [11:0] low- and step-gear integral step, same unit
@@ -63,6 +64,7 @@ module hawtc_regs (
     output logic [5:0]  tail,
     output logic        classb,
     output logic [3:0]  at,
+    output logic [3:0]  p_at_lim,   // the AT preset held at AT_MAX, for the reset outputs
     output logic [4:0]  kp,
     output logic [11:0] ki_hi,
     output logic [11:0] ki_lo,
@@ -88,6 +90,14 @@ module hawtc_regs (
     localparam logic [15:0] LOCKWIN_DEF = 16'd256;
     localparam logic [6:0]  CF_DEF      = 7'd32;     // mid fine range
     localparam logic [5:0]  CP_DEF      = 6'd16;     // centre of the proportional bank
+    // Highest amplitude target the DCO may be asked for (second review of the plan, S4):
+    // a tank node peaks at VCT + 1.1 A / 2 with the allowed +10 % amplitude error; VCT is
+    // 1.367 V at ff_cold (bench dco_tankreg, no load), so A <= 1.06 V keeps it within
+    // 1.95 V, and the worst bank device (coarse plate against its pull-up well) read
+    // 1.917 V at 1.045 V in class-C at ff_cold (dco.measure): AT = 10, 1.00 V (1.10 V with
+    // its error), is the highest code that keeps both within 1.95 V by that arithmetic.
+    localparam logic [3:0]  AT_MAX      = 4'd10;
+    assign p_at_lim = (p_at > AT_MAX) ? AT_MAX : p_at;
 
     logic sticky_lol, sticky_shift;
 
@@ -97,7 +107,7 @@ module hawtc_regs (
             ovr_cc <= 1'b0;  ovr_cf <= 1'b0;  ovr_cp <= 1'b0;  ovr_tail <= 1'b0;
             ovr_gear <= p_ovr_gear;  gear <= p_gear;
             cc <= p_cc;  cf <= CF_DEF;  cp <= CP_DEF;  tail <= p_tail;  classb <= p_classb;
-            at <= p_at;  kp <= p_kp;  ki_hi <= KI_HI_DEF;  ki_lo <= KI_LO_DEF;
+            at <= p_at_lim;  kp <= p_kp;  ki_hi <= KI_HI_DEF;  ki_lo <= KI_LO_DEF;
             lockwin <= LOCKWIN_DEF;  lol_mask <= 1'b0;
             sticky_lol <= 1'b0;  sticky_shift <= 1'b0;
         end else begin
@@ -112,7 +122,7 @@ module hawtc_regs (
                     4'd2:  cf <= (wdata[6:0] > 7'd64) ? 7'd64 : wdata[6:0];
                     4'd3:  cp <= (wdata[5:0] > 6'd32) ? 6'd32 : wdata[5:0];
                     4'd4:  begin tail <= wdata[5:0];  classb <= wdata[8]; end
-                    4'd5:  at <= wdata[3:0];
+                    4'd5:  at <= (wdata[3:0] > AT_MAX) ? AT_MAX : wdata[3:0];
                     4'd6:  kp <= wdata[4:0];
                     4'd7:  ki_hi <= wdata[11:0];
                     4'd8:  ki_lo <= wdata[11:0];

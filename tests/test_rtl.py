@@ -56,6 +56,20 @@ def test_filter_bench():
     assert "MISMATCH" not in out and "FAIL" not in out, out
 
 
+def test_regs_at_limit_bench():
+    """Second review of the plan, S4: AT is held at AT_MAX by the registers."""
+    obj = ROOT / "build/tb/obj_regs"
+    obj.mkdir(parents=True, exist_ok=True)
+    rc, out = sh(["verilator", "--binary", "--timing", "--top-module", "hawtc_regs_tb",
+                  "--Mdir", str(obj), "-o", "hawtc_regs_tb", "-CFLAGS", "-O0",
+                  "tb/hawtc_regs_tb.sv", "rtl/hawtc_regs.sv"])
+    assert rc == 0, out[-3000:]
+    rc, out = sh([str(obj / "hawtc_regs_tb")])
+    assert rc == 0, out
+    assert re.search(r"^hawtc_regs_tb: PASS \d+ checks$", out, re.MULTILINE), out
+    assert "FAIL" not in out, out
+
+
 # ---- the filter in Python, for the smoke deck's presets and PD ----
 
 def lf_reference(pd_at_edge, n_edges, release_edge, cfi, cff, gear=0, kp=1,

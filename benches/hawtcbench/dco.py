@@ -20,9 +20,11 @@ TSTEP = 5e-12          # print step
 TMAX = 5e-12           # at most 5 ps a step: 50 steps a cycle up to 4 GHz (trap)
 EDGE = 50e-12          # code edges (HAWTC block interfaces, Levels and polarities)
 T_START = 25e-9        # first segment: start-up from the kick, gate bias and tail
-T_CODE = 2e-9          # settling after a change of capacitor codes only
+T_CODE = 4e-9          # settling after a change of capacitor codes only (amplitude
+                       # and tail-node transients: 2 ns gave prop units of 20.6 and
+                       # 27.2 kHz in two tt runs)
 T_BIAS = 20e-9         # settling after a change of tail code or class (gate RC 16 ns)
-T_MEAS = 3.5e-9        # measuring window, about 11 cycles
+T_MEAS = 5e-9          # measuring window, about 16 cycles
 
 TAIL_DEFAULT = 40      # class-C tail code for about 0.9 V at the centre, tt
                        # (dco.measure, tt: 0.908 V at CC 31, CF 32, CP 16)
