@@ -2,7 +2,10 @@
 """HAWTC bench: the one script behind the `blocks` and `loop` command benches.
 
     python3 benches/hawtc_bench.py blocks [--corner C]   measure the blocks at a corner
-    python3 benches/hawtc_bench.py loop [--corner C]     presets, divider latency, whole loop
+    python3 benches/hawtc_bench.py loop [--corner C] [--behav all|none|b1,b2,...]
+                                                         presets, divider latency, whole loop;
+                                                         --behav: leaf blocks taken from their
+                                                         behavioural views (default none)
     python3 benches/hawtc_bench.py deck FILE [--corner C] render one deck template and run it
 
 Under signoff the corner comes from $SIGNOFF_CORNER; by hand from --corner.
@@ -23,6 +26,7 @@ def main():
     ap.add_argument("what", choices=["blocks", "loop", "deck"])
     ap.add_argument("file", nargs="?")
     ap.add_argument("--corner", default=None)
+    ap.add_argument("--behav", default="none")
     a = ap.parse_args()
     if a.corner:
         if "SIGNOFF_CORNER" in os.environ and os.environ["SIGNOFF_CORNER"] != a.corner:
@@ -41,7 +45,7 @@ def main():
             blocks.main()
         else:
             from hawtcbench import loop
-            loop.main()
+            loop.main(a.behav)
     except common.BenchError as e:
         common.fail(str(e))
 

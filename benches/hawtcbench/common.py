@@ -111,10 +111,10 @@ def vdd():
 def render(template, out, **subs):
     """Copy a deck template, replacing @KEY@ tokens (HEADER, CELLS, ROOT are given)."""
     text = Path(template).read_text() if Path(template).exists() else template
-    if "@HEADER@" in text:
-        subs.setdefault("HEADER", str(header_path()))
-    if "@CELLS@" in text:
-        subs.setdefault("CELLS", str(cells_path()))
+    if "@HEADER@" in text and "HEADER" not in subs:
+        subs["HEADER"] = str(header_path())
+    if "@CELLS@" in text and "CELLS" not in subs:
+        subs["CELLS"] = str(cells_path())
     subs.setdefault("ROOT", str(ROOT))
     for k, v in subs.items():
         text = text.replace(f"@{k}@", str(v))

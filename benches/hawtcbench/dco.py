@@ -292,6 +292,11 @@ def measure(with_pair=False):
             steps.append((hi - lo) / 64.0)
     if not steps:
         raise common.BenchError("no band's fine range reaches into 3.12..3.28 GHz")
+    # every band with its fine range, for the tuning-curve plot (docs/plots)
+    with open(common.workdir("dco") / "bands.csv", "w") as fh:
+        fh.write("band,f_cf0_ghz,f_cf64_ghz\n")
+        for k in range(64):
+            fh.write(f"{k},{fband(k, 0) / 1e9:.6f},{fband(k, 64) / 1e9:.6f}\n")
     # the DCO's power (core, regulator, bias terminations) at the centre, class-C
     _, tm, te = segs[0]
     m = (t >= tm) & (t <= te)

@@ -1,0 +1,627 @@
+"""The loop bench: the corner's whole loop, logic through d_cosim (design review R1).
+
+    python3 benches/hawtc_bench.py loop [--corner C] [--behav all|none|b1,b2,...]
+
+--behav names leaf blocks with or without hawtc_; "all" may come first and "-b"
+takes a block out again: "--behav all,-bias,-clkbuf" is the loop with the
+transistor bias and clock buffer and every other block behavioural.
+
+1. The leaf blocks' netlist, block by block: the blocks named by --behav from
+   circuits/behavioural/, the others as transistors from $SIGNOFF_NETLIST or
+   circuits/ (by hand, a block with no transistor file yet takes its behavioural
+   view, and the bench says so).
+2. The logic's library, built by rtl/cosim.mk into the work folder.
+3. Presets near 3.2 GHz at the corner from short DCO runs (dco.find_presets) on the
+   same netlist, with the DCO's state at a TP maximum; every other node from the
+   loop deck's operating point (logic in reset, tank at rest). From that state the
+   loop deck runs 153 ns in reset, and every node's voltage and inductor's current
+   at its last TP maximum is the initial state of the runs that follow.
+4. The divider's restart latency: a short run of the loop deck, logic open loop,
+   RSTN released at REF edge 1, FB's first rise against the REF edges. REF's later
+   edges are then shifted by ref_delay so that they meet FB. The same run measures
+   the DCO in this deck, and the fine code and its fraction are trimmed to it (the
+   trapezoidal rule's frequency error depends on the deck's steps: HAWTC note,
+   Presets trimmed in the loop's own deck); a move of the integer part repeats
+   the run.
+5. The whole loop, closed, in the step gear: 10 cycles to settle, a 20 ps REF step
+   (REF later) at cycle 12, 28 cycles after it. The bench judges lock over the last
+   12 cycles (PD changes sign at least every 4 cycles, abs(sum PD) <= 4, phase error
+   within 3 ps), measures the step's slew and settling, and the supply power.
+
+Cycle k is REF's k-th rising edge from the release (k = 1). Per cycle the record
+holds the phase error (FB rise minus REF rise at VDD/2), the BBPD's decision on that
+edge (PD after REF's falling edge), and the codes the logic set on that edge (CF
+and CP units on, the TAIL code); it is saved as loop_record.csv in the work folder.
+"""
+import csv
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import common
+
+T_REF = 10e-9            # 100 MHz
+EDGE = 50e-12            # REF edges (HAWTC block interfaces, Levels and polarities)
+T_ARSTN = 3e-9           # ARSTN rises here, before REF's first edge
+T_REL = 5e-9             # REF's first rising edge (mid-crossing): the release
+N_LAST = 40              # last recorded cycle
+K_STEP = 12              # the 20 ps step (REF later) from this edge on
+STEP = 20e-12
+N_LOCK = 12              # lock judged over the last 12 cycles
+LOCK_PS = 3.0
+ALIGN_PS = 2.0
+TMAX = 5e-12             # 62 steps a DCO cycle at 3.2 GHz; the DCO presets use 5 ps
+TSTEP = 5e-12
+T_SETTLE = 153e-9        # settling run in reset: ends 3 ns into a REF low phase
+LAT_CYCLES = 2.6         # the latency run: release plus 2.6 REF periods
+LOGIC_MW = 2.0           # HAWTC architecture, Budgets: logic (flow estimate)
+F_TARGET = 3.2e9
+GEAR_STEP = 2            # P_GEAR: 0 high, 1 low, 2 step gear
+KP = 1
+AT = 8
+
+
+def say(msg):
+    print(f"loop: {msg}", file=sys.stderr, flush=True)
+
+
+# --- the leaf blocks ---------------------------------------------------------------
+
+def parse_behav(arg):
+    """--behav: none, all, or a list of blocks (with or without hawtc_), where all
+    may come first and -block takes a block out: "all,-bias,-div16"."""
+    out = set()
+    for w in (b.strip() for b in (arg or "none").split(",")):
+        if w in ("", "none"):
+            continue
+        if w == "all":
+            out |= set(common.CELLS)
+            continue
+        drop = w.startswith("-")
+        n = w.lstrip("-")
+        n = n if n.startswith("hawtc_") else f"hawtc_{n}"
+        if n not in common.CELLS:
+            raise common.BenchError(f"--behav: {n} is not a leaf block")
+        if drop:
+            out.discard(n)
+        else:
+            out.add(n)
+    return out
+
+
+def _drop_subckts(text, blocks):
+    """The netlist without the .subckt definitions of `blocks` and their parts
+    (hawtc_<block>_<part>)."""
+    out, skip = [], False
+    for line in text.splitlines():
+        w = line.split()
+        if not skip and w and w[0].lower() == ".subckt" and len(w) > 1:
+            n = w[1].lower()
+            if any(n == b or (n.startswith(b + "_") and n not in common.CELLS)
+                   for b in blocks):
+                skip = True
+        if skip:
+            if w and w[0].lower() == ".ends":
+                skip = False
+            continue
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def cells(behav):
+    """Write the loop's cells netlist; return (path, blocks taken behavioural)."""
+    wd = common.workdir("loop")
+    beh = set(behav)
+    if "SIGNOFF_NETLIST" in os.environ:
+        src = Path(os.environ["SIGNOFF_NETLIST"])
+        if not src.exists():
+            raise common.BenchError(f"cells netlist {src} missing")
+        text = src.read_text()
+        for c in common.CELLS:
+            if c not in beh and not re.search(rf"^\s*\.subckt\s+{c}\s", text,
+                                              re.IGNORECASE | re.MULTILINE):
+                raise common.BenchError(f"cell {c} not in {src}")
+        parts = [f"* cells of the loop bench: {src}, behavioural views of "
+                 f"{' '.join(sorted(beh)) or 'none'}", _drop_subckts(text, beh)]
+    else:
+        parts = []
+        for c in common.CELLS:
+            f = common.ROOT / "circuits" / f"{c}.sp"
+            if c in beh:
+                continue
+            if f.exists():
+                parts.append(f.read_text())
+            else:
+                say(f"{c}: no transistor view in circuits/, its behavioural view stands in")
+                beh.add(c)
+    for c in common.CELLS:
+        if c in beh:
+            f = common.ROOT / "circuits" / "behavioural" / f"{c}.sp"
+            if not f.exists():
+                raise common.BenchError(f"no behavioural view {f}")
+            parts.append(f.read_text())
+    p = wd / "cells.spice"
+    p.write_text("\n".join(parts))
+    return p, beh
+
+
+# --- the logic -----------------------------------------------------------------------
+
+def cosim_library():
+    """Build the logic's d_cosim library in the work folder (rtl/cosim.mk)."""
+    mk = common.ROOT / "rtl" / "cosim.mk"
+    top = common.ROOT / "rtl" / "hawtc_cosim.sv"
+    if not mk.exists() or not top.exists():
+        raise common.BenchError("rtl/cosim.mk or rtl/hawtc_cosim.sv missing")
+    if "MSB first" not in top.read_text()[:3000]:
+        raise common.BenchError("rtl/hawtc_cosim.sv does not state its bit order "
+                                "(MSB first) in its header")
+    d = common.workdir("loop") / "cosim"        # make's recipe rebuilds it whole
+    r = subprocess.run(["make", "-s", "-f", str(mk), "cosim", f"COSIM_DIR={d}"],
+                       cwd=common.ROOT, capture_output=True, text=True)
+    so = d / "hawtc_cosim.so"
+    if r.returncode != 0 or not so.exists():
+        raise common.BenchError(f"cosim build failed: {(r.stdout + r.stderr)[-600:]}")
+    return so
+
+
+def in_vec(pre, closed):
+    """in_vec bit -> digital node (HAWTC cosimulation interface)."""
+    b = {0: "dref", 1: "darstn", 2: "dpd", 3: "dahi", 4: "dfb"}
+
+    def field(lo, width, value):
+        for i in range(width):
+            b[lo + i] = "dhi" if (int(value) >> i) & 1 else "dlo"
+    field(5, 6, pre["cc"])
+    field(11, 6, pre["cfi"])
+    field(17, 12, pre["cff"])
+    field(29, 6, pre["tail"])
+    field(35, 1, 0)                 # class-C
+    field(36, 4, AT)
+    field(40, 2, GEAR_STEP)
+    field(42, 5, KP)
+    field(47, 1, 1 if closed else 0)
+    return [b[i] for i in range(48)]
+
+
+def out_names():
+    """out_vec bit -> analog node (no brackets: XSPICE reads them as vectors)."""
+    n = [f"cc{i}" for i in range(6)] + [f"cf{i}" for i in range(64)] + \
+        [f"cp{i}" for i in range(32)] + [f"tail{i}" for i in range(6)] + \
+        ["CLASSB"] + [f"at{i}" for i in range(4)] + ["RSTN", "EN", "LOCK", "FALLBACK"]
+    assert len(n) == 117
+    return n
+
+
+def _wrap(words, first, width=88):
+    lines, line = [], first
+    for w in words:
+        if len(line) + len(w) + 1 > width:
+            lines.append(line)
+            line = "+"
+        line += " " + w
+    lines.append(line)
+    return "\n".join(lines)
+
+
+def _bus(name, w):
+    return [f"{name}{i}" for i in range(w - 1, -1, -1)]
+
+
+def pll_instance():
+    ports = ["VDD", "0", "REF"] + _bus("cc", 6) + _bus("cf", 64) + _bus("cp", 32) + \
+        _bus("tail", 6) + ["CLASSB"] + _bus("at", 4) + \
+        ["RSTN", "EN", "PD", "AHI", "FB", "FBB", "CK", "CKB", "hawtc_pll"]
+    return _wrap(ports, "xpll")
+
+
+def logic_instance(pre, closed):
+    ins = list(reversed(in_vec(pre, closed)))                 # MSB first
+    outs = [f"dq{i}" for i in range(116, -1, -1)]
+    a = _wrap(["["] + ins + ["]", "["] + outs + ["]", "hawtc_logic"], "Alogic")
+    names = out_names()
+    d = _wrap(["["] + outs + ["]", "["] + [names[i] for i in range(116, -1, -1)] +
+              ["]", "dac_cmos"], "Adac")
+    return a, d
+
+
+def probes():
+    cf = " + ".join(f"v(cf{i})" for i in range(64))
+    cp = " + ".join(f"v(cp{i})" for i in range(32))
+    tl = " + ".join(f"{1 << i} * v(tail{i})" for i in range(6))
+    return (_wrap(f"({cf}) / v(VDD)".split(), "BCFU cfu 0 V =") + "\n" +
+            _wrap(f"({cp}) / v(VDD)".split(), "BCPU cpu 0 V =") + "\n" +
+            _wrap(f"({tl}) / v(VDD)".split(), "BTLU tlu 0 V ="))
+
+
+def ref_pwl(edges, vdd):
+    """REF from the mid-crossing times of its rising edges; high for half a period."""
+    pts = [(0.0, 0.0)]
+    for e in edges:
+        pts += [(e - EDGE / 2, 0.0), (e + EDGE / 2, vdd),
+                (e + T_REF / 2 - EDGE / 2, vdd), (e + T_REF / 2 + EDGE / 2, 0.0)]
+    return _wrap([f"{t:.9g} {v:.4g}" for t, v in pts], "").lstrip("\n ")
+
+
+def edges(n, delay=0.0, step=True):
+    """Rising-edge times, k = 1..n: the release, then shifted by delay, then the step."""
+    e = []
+    for k in range(1, n + 1):
+        t = T_REL + (k - 1) * T_REF
+        if k >= 2:
+            t += delay
+        if step and k >= K_STEP:
+            t += STEP
+        e.append(t)
+    return e
+
+
+def ic_line(ic):
+    items = [f"v({n})={v:.6g}" for n, v in sorted(ic.items())]
+    return _wrap(items, "").lstrip("\n ") if items else ""
+
+
+def reset_sources(pre, vdd):
+    """The logic's outputs in reset as DC sources (for the operating point, where the
+    bridges would leave every code at 0)."""
+    v = {}
+    for i in range(6):
+        v[f"cc{i}"] = (pre["cc"] >> i) & 1
+        v[f"tail{i}"] = (pre["tail"] >> i) & 1
+    for i in range(64):
+        v[f"cf{i}"] = int(i < pre["cfi"])
+    for i in range(32):
+        v[f"cp{i}"] = int(i < 16)
+    for i in range(4):
+        v[f"at{i}"] = (AT >> i) & 1
+    v.update(CLASSB=0, RSTN=0, EN=1, LOCK=0, FALLBACK=0)
+    return "\n".join(f"VR_{n} {n} 0 {vdd * b:.4g}" for n, b in v.items())
+
+
+def render(name, pre, so, cells_path, closed, ref_edges, tstop, ic, waves="",
+           op=False, il=None, t_arstn=T_ARSTN):
+    wd = common.workdir("loop")
+    out = wd / f"{name}.dat"
+    if out.exists():
+        out.unlink()
+    vdd = common.vdd()
+    logic, dac = logic_instance(pre, closed)
+    if op:
+        logic, dac = "* (no logic at the operating point)", reset_sources(pre, vdd)
+    deck = common.render(
+        common.ROOT / "benches" / "loop.sp", wd / f"{name}.sp",
+        CELLS=str(cells_path), REF_PWL=ref_pwl(ref_edges, vdd),
+        T_ARSTN=f"{t_arstn:.6g}", T_ARSTN1=f"{t_arstn + EDGE:.6g}",
+        ALTER="\n".join(f"alter @{n}[ic] = {v:.6g}" for n, v in sorted((il or {}).items())),
+        PLL=pll_instance(), LOGIC=logic, COSIM=str(so), DAC=dac, PROBES=probes(),
+        IC=ic_line(ic), TSTEP=f"{TSTEP:.4g}", TSTOP=f"{tstop:.9g}",
+        TMAX=f"{TMAX:.4g}", OUT=out.name, WAVES=waves)
+    return deck, out
+
+
+def op_state(pre, so, cells_path):
+    """Node voltages of the loop deck's operating point (logic in reset, codes at the
+    presets, tank at rest): the initial state of every node the DCO's .ic does not
+    name. Transistor blocks would otherwise start from 0 V under uic."""
+    deck, _ = render("loop_op", pre, so, cells_path, False, edges(2, 0.0, False),
+                     2 * T_REF, {}, op=True)
+    text = deck.read_text()
+    a = text.index("\n.ic ")
+    b = text.index("\n.options method=trap")
+    text = text[:a] + text[b:text.index("\n.tran ")] + "\n" + \
+        ".control\nop\nprint all\necho \"loop_op_done = 1\"\n.endc\n.end\n"
+    deck.write_text(text)
+    common.run(deck, expect=["loop_op_done"])
+    state = {}
+    pat = re.compile(r"^\s*(?:v\()?([A-Za-z0-9_.\[\]]+)\)?\s*=\s*([-+0-9.eE]+)\s*$")
+    for line in deck.with_suffix(".log").read_text().splitlines():
+        m = pat.match(line)
+        if m and "#" not in m.group(1) and m.group(1) != "loop_op_done":
+            state[m.group(1).lower()] = float(m.group(2))
+    if not state:
+        raise common.BenchError(f"{deck.name}: no node voltages printed")
+    return state
+
+
+def read_raw(path):
+    """An ngspice binary rawfile (one real plot): names and an array [points, vars]."""
+    data = Path(path).read_bytes()
+    k = data.find(b"Binary:\n")
+    if k < 0:
+        raise common.BenchError(f"{path}: not a binary rawfile")
+    head = data[:k].decode(errors="replace").splitlines()
+    nv = int(next(h for h in head if h.startswith("No. Variables:")).split(":")[1])
+    npts = int(next(h for h in head if h.startswith("No. Points:")).split(":")[1])
+    i = head.index("Variables:")
+    names = [h.split()[1] for h in head[i + 1:i + 1 + nv]]
+    arr = np.frombuffer(data[k + 8:k + 8 + 8 * nv * npts], dtype=np.float64)
+    if arr.size != nv * npts:
+        raise common.BenchError(f"{path}: truncated")
+    return names, arr.reshape(npts, nv)
+
+
+def settle_run(pre, so, cells_path, ic):
+    """Run the loop deck in reset (ARSTN low, codes at the presets, REF running) for
+    T_SETTLE from `ic`, and take every node's voltage and every inductor's current
+    at the last TP maximum while REF is low: the state the loop runs start from.
+    A transistor DCO started from the DCO deck's few nodes drifted by about 400 kHz
+    over the first 100 ns, more than the step gear holds."""
+    n = int(T_SETTLE / T_REF) + 1
+    e = edges(n, 0.0, step=False)
+    tstop = T_SETTLE
+    deck, _ = render("loop_settle", pre, so, cells_path, False, e, tstop, ic,
+                     t_arstn=tstop + T_REF)
+    text = deck.read_text()
+    a = text.index("\n.tran ")
+    text = text[:a] + f"\n.tran {TSTEP:.4g} {tstop:.9g} {tstop - 0.4e-9:.9g} {TMAX:.4g} uic\n" \
+        ".control\nrun\nwrite loop_settle.raw\necho \"loop_settle_done = 1\"\n.endc\n.end\n"
+    deck.write_text(text)
+    raw = deck.parent / "loop_settle.raw"
+    if raw.exists():
+        raw.unlink()
+    common.run(deck, expect=["loop_settle_done"])
+    names, d = read_raw(raw)
+    low = [nm.lower() for nm in names]
+    it = low.index("time")
+    itp = low.index("v(xpll.tp)") if "v(xpll.tp)" in low else low.index("xpll.tp")
+    t = d[:, it]
+    # REF is low from 10k ns to 10k + 5 ns; the raw holds the last 0.4 ns
+    j = int(np.argmax(d[:, itp]))
+    if j in (0, len(t) - 1):
+        raise common.BenchError("settling run: no TP maximum in its last 0.4 ns")
+    state, il = {}, {}
+    for nm, col in zip(low, d[j]):
+        if nm == "time":
+            continue
+        if nm.startswith("i(l.") or (nm.startswith("i(l") and "." not in nm):
+            il[nm[2:-1]] = float(col)            # inductor current, i(l.path.name)
+            continue
+        if nm.startswith("i(") or "#" in nm:
+            continue
+        node = nm[2:-1] if nm.startswith("v(") and nm.endswith(")") else nm
+        state[node] = float(col)
+    say(f"settled {T_SETTLE * 1e9:.0f} ns in reset: {len(state)} nodes, "
+        f"{len(il)} inductors, state at {t[j] * 1e9:.4f} ns")
+    return state, il
+
+
+def run(deck, out, tstop):
+    common.run(deck, expect=["loop_tstop"])
+    t, cols = common.read_wrdata(out)
+    if t[-1] < 0.999 * tstop:
+        raise common.BenchError(f"{deck.name}: transient stopped at {t[-1]:.4g} s")
+    return t, cols
+
+
+# --- presets and the DCO's state ------------------------------------------------------
+
+def presets(cells_path):
+    """dco.find_presets on the loop's own netlist (the blocks as selected)."""
+    from . import dco
+    old = os.environ.get("SIGNOFF_NETLIST")
+    os.environ["SIGNOFF_NETLIST"] = str(cells_path)
+    try:
+        p = dco.find_presets()
+    finally:
+        if old is None:
+            del os.environ["SIGNOFF_NETLIST"]
+        else:
+            os.environ["SIGNOFF_NETLIST"] = old
+    pre = dict(cc=int(p["cc"]), cfi=int(p["cf"]), cff=int(p["frac12"]),
+               tail=int(p["tail"]), f_hz=float(p["freq_hz"]),
+               step_hz=float(p["freq_cf_hz"]) - float(p["freq_cf1_hz"]))
+    if pre["step_hz"] <= 0:
+        raise common.BenchError("presets: fine step not positive")
+    # the DCO bench instantiates hawtc_dco as xdco with its tank on tp, tn; here both
+    # are inside xpll
+    ic = {f"xpll.{n}": float(v) for n, v in p["ic"].items()}
+    return pre, ic
+
+
+def latency_run(pre, so, cells_path, ic, il, vdd):
+    """Open-loop run: FB's first rise after the release, the REF delay that meets it,
+    the DCO's mean frequency at the preset codes (CF = cfi in reset and held)."""
+    e_lat = edges(int(LAT_CYCLES) + 2, 0.0, step=False)
+    tstop = T_REL + LAT_CYCLES * T_REF
+    deck, out = render("loop_latency", pre, so, cells_path, False, e_lat, tstop, ic,
+                       waves="v(xpll.TP,xpll.TN)", il=il)
+    t, cols = run(deck, out, tstop)
+    rc = common.crossings(t, cols[0], vdd / 2)
+    r1 = rc[np.abs(rc - T_REL) < 1e-9]
+    if len(r1) != 1:
+        raise common.BenchError("latency run: REF's release edge not found")
+    fc = common.crossings(t, cols[1], vdd / 2)
+    fc = fc[fc > r1[0]]
+    if len(fc) == 0:
+        raise common.BenchError("latency run: FB never rose after the release")
+    lat = fc[0] - r1[0]
+    # REF's edge j + 1 meets the first FB rise that comes at least half a period
+    # after the release (REF's first high phase is not shortened)
+    fa = fc[fc - r1[0] > 0.5 * T_REF + 2 * EDGE]
+    if len(fa) == 0:
+        raise common.BenchError("latency run: no FB rise half a period after the release")
+    j = int(round((fa[0] - r1[0]) / T_REF))
+    delay = fa[0] - r1[0] - j * T_REF
+    f_pre = common.freq(t, cols[6], 2e-9, tstop)
+    return lat, delay, j, f_pre
+
+
+# --- the record ------------------------------------------------------------------------
+
+def record(t, cols, ref_edges, vdd):
+    ref, fb, pd, cfu, cpu = cols[:5]
+    tlu = cols[6]
+    rc = common.crossings(t, ref, vdd / 2)
+    fc = common.crossings(t, fb, vdd / 2)
+    rows = []
+    for k, e in enumerate(ref_edges, start=1):
+        if k < 2:
+            continue
+        r = rc[np.abs(rc - e) < 1e-9]
+        if len(r) != 1:
+            raise common.BenchError(f"REF edge {k} not found near {e:.6g} s")
+        f = fc[np.abs(fc - r[0]) < T_REF / 2]
+        if len(f) != 1:
+            raise common.BenchError(f"cycle {k}: {len(f)} FB rises within half a period "
+                                    f"of REF at {r[0]:.6g} s")
+        err = (f[0] - r[0]) * 1e12
+        p = float(np.interp(r[0] + 0.75 * T_REF, t, pd)) > vdd / 2
+        cf = float(np.interp(r[0] + 0.25 * T_REF, t, cfu))
+        cp = float(np.interp(r[0] + 0.25 * T_REF, t, cpu))
+        tl = float(np.interp(r[0] + 0.25 * T_REF, t, tlu))
+        rows.append(dict(cycle=k, t_ref=r[0], err_ps=err, pd=int(p),
+                         cf=int(round(cf)), cp=int(round(cp)), tail=int(round(tl))))
+    return rows
+
+
+def judge_lock(rows, last=None):
+    """Lock over the last 12 cycles (or over `last`): no run of more than 4 equal PD,
+    abs(sum PD as +-1) <= 4, phase error within 3 ps."""
+    last = rows[-N_LOCK:] if last is None else last
+    pdv = [r["pd"] for r in last]
+    run_max, run_len = 1, 1
+    for a, b in zip(pdv, pdv[1:]):
+        run_len = run_len + 1 if a == b else 1
+        run_max = max(run_max, run_len)
+    s = sum(1 if p else -1 for p in pdv)
+    emax = max(abs(r["err_ps"]) for r in last)
+    ok = run_max <= 4 and abs(s) <= 4 and emax <= LOCK_PS
+    return ok, run_max, s, emax
+
+
+def step_figures(rows):
+    """Slew (ps a cycle, fit from 80 % to 20 % of the step) and settling (cycles)."""
+    after = [r for r in rows if r["cycle"] >= K_STEP]
+    hi, lo = -0.8 * STEP * 1e12, -0.2 * STEP * 1e12
+    pts = []
+    for r in after:
+        if r["err_ps"] > lo:
+            break
+        if r["err_ps"] >= hi:
+            pts.append((r["cycle"], r["err_ps"]))
+    slew = None
+    if len(pts) >= 2:
+        slew = float(np.polyfit([p[0] for p in pts], [p[1] for p in pts], 1)[0])
+    settle = None
+    for i, r in enumerate(after):
+        if all(abs(x["err_ps"]) <= LOCK_PS for x in after[i:]):
+            settle = r["cycle"] - K_STEP
+            break
+    return slew, settle, len(pts)
+
+
+def power(t, ivdd, t0, t1, vdd):
+    m = (t >= t0) & (t <= t1)
+    if m.sum() < 10:
+        raise common.BenchError("too few points for the supply power")
+    i_mean = np.trapezoid(ivdd[m], t[m]) / (t[m][-1] - t[m][0])
+    return -vdd * i_mean * 1e3
+
+
+# --- main ---------------------------------------------------------------------------------
+
+def main(behav_arg="none"):
+    t_start = time.monotonic()
+    vdd = common.vdd()
+    corner = common.corner_name()
+    wd = common.workdir("loop")
+    cells_path, beh = cells(parse_behav(behav_arg))
+    say(f"corner {corner}; behavioural views: {' '.join(sorted(beh)) or 'none'}")
+    so = cosim_library()
+
+    pre, ic_dco = presets(cells_path)
+    # initial state: the operating point for every node, the DCO's state over it,
+    # then settled in reset
+    ic0 = op_state(pre, so, cells_path)
+    ic0.update(ic_dco)
+    ic, il = settle_run(pre, so, cells_path, ic0)
+    t_pre = time.monotonic()
+    say(f"presets cc {pre['cc']} cf {pre['cfi']} + {pre['cff']}/4096 tail {pre['tail']}, "
+        f"{pre['f_hz'] / 1e9:.6f} GHz ({t_pre - t_start:.0f} s)")
+
+    # divider restart latency and the DCO's frequency in the loop's own deck: the
+    # same deck, open loop, REF undelayed. The trapezoidal rule's phase error, and so
+    # the tank's frequency, depends on the step sizes, which differ from the DCO
+    # deck's by a few hundred kHz, more than the loop pulls in 40 cycles (ki_lo): the
+    # fine code is trimmed to the frequency measured here, with the DCO deck's fine
+    # step, and the run repeated while the integer part moves.
+    for it in range(2):
+        lat, delay, j, f_pre = latency_run(pre, so, cells_path, ic, il, vdd)
+        x = pre["cfi"] + (f_pre - F_TARGET) / pre["step_hz"]
+        cfi = int(np.clip(np.floor(x), 0, 63)) if it == 0 else pre["cfi"]
+        cff = int(np.clip(round((x - cfi) * 4096), 0, 4095))
+        say(f"run {it + 1}: restart latency {lat * 1e9:.4f} ns, REF edge {j + 1} meets "
+            f"FB's first rise with REF delayed {delay * 1e12:.2f} ps; DCO "
+            f"{f_pre / 1e9:.6f} GHz at CF {pre['cfi']}: trimmed to CF {cfi} + "
+            f"{cff}/4096")
+        if abs(x - cfi - cff / 4096) > 0.25:
+            raise common.BenchError(f"fine code trim: {x:.3f} units out of reach of CF {cfi}")
+        moved = cfi != pre["cfi"]
+        pre["cfi"], pre["cff"] = cfi, cff
+        if not moved:
+            break
+    t_lat = time.monotonic()
+
+    # the whole loop
+    e_run = edges(N_LAST, delay, step=True)
+    tstop = e_run[-1] + 0.8 * T_REF
+    deck, out = render("loop", pre, so, cells_path, True, e_run, tstop, ic,
+                       waves="v(tlu)", il=il)
+    t, cols = run(deck, out, tstop)
+    t_run = time.monotonic()
+    rows = record(t, cols, e_run, vdd)
+    with open(wd / "loop_record.csv", "w", newline="") as fh:
+        w = csv.writer(fh)
+        w.writerow(["cycle", "phase_err_ps", "pd", "cf_units", "cp_units", "tail"])
+        for r in rows:
+            w.writerow([r["cycle"], f"{r['err_ps']:.3f}", r["pd"], r["cf"], r["cp"],
+                        r["tail"]])
+    for r in rows:
+        say(f"cycle {r['cycle']:2d}  err {r['err_ps']:8.2f} ps  PD {r['pd']}  "
+            f"CF {r['cf']:2d}  CP {r['cp']:2d}  TAIL {r['tail']:2d}")
+
+    ok, run_max, s, emax = judge_lock(rows)
+    # the same test over the 10 cycles before the step (2 to 11): a diagnostic of
+    # the loop's hold before the step, not the bench's judgement
+    ok_pre = judge_lock(rows, [r for r in rows if r["cycle"] < K_STEP])[0]
+    last = rows[-N_LOCK:]
+    p_an = power(t, cols[5], last[0]["t_ref"], last[-1]["t_ref"], vdd)
+    slew, settle, npts = step_figures(rows)
+    align = next(r["err_ps"] for r in rows if r["cycle"] == j + 1)
+
+    common.say("locked", 1 if ok else 0)
+    common.say("lock_pd_run_max", run_max)
+    common.say("lock_pd_sum", s)
+    common.say("lock_phase_err_max_ps", emax)
+    common.say("locked_before_step", 1 if ok_pre else 0)
+    common.say("power_mw", p_an + LOGIC_MW)
+    common.say("analog_power_mw", p_an)
+    common.say("logic_power_mw", LOGIC_MW)
+    common.say("restart_latency_ns", lat * 1e9)
+    common.say("ref_delay_ps", delay * 1e12)
+    common.say("ref_align_err_ps", align)
+    common.say("preset_cc", pre["cc"])
+    common.say("preset_cfi", pre["cfi"])
+    common.say("preset_cff", pre["cff"])
+    common.say("preset_tail", pre["tail"])
+    common.say("f_preset_ghz", f_pre / 1e9)
+    if slew is not None:
+        common.say("step_slew_ps", abs(slew))
+    if settle is not None:
+        common.say("step_settle_cycles", settle)
+    say(f"run times: presets {t_pre - t_start:.0f} s, latency {t_lat - t_pre:.0f} s, "
+        f"loop {t_run - t_lat:.0f} s; record {wd / 'loop_record.csv'}")
+    missing = []
+    if slew is None:
+        missing.append(f"step_slew_ps ({npts} cycles between 80 and 20 % of the step)")
+    if settle is None:
+        missing.append("step_settle_cycles (the phase error never stayed within 3 ps)")
+    if abs(align) > ALIGN_PS:
+        missing.append(f"REF met FB {align:.2f} ps off at the aligned edge (limit 2 ps)")
+    if missing:
+        raise common.BenchError("; ".join(missing))
