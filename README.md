@@ -28,7 +28,30 @@ FB◄┤ div16  │◄───┤ div2 │   │CC CF CP TAIL     │ EN RSTN
 
 ## Results
 
-@RESULTS@
+First-cut transistors, schematics (no layout yet). Blocks: `python3 benches/hawtc_bench.py
+blocks --corner C` (the `blocks` bench), runs of 2026-12-21 at each corner; loop: `python3
+benches/hawtc_bench.py loop --corner C` (the `loop` bench), runs of 2026-12-21. What is not
+met or not yet measured is on `signoff/pending`.
+
+| row (limit) | tt | ss_hot | ff_cold | source |
+|---|---|---|---|---|
+| lowest frequency, fmin_ghz (<= 3.12 GHz) | 2.901 | 2.724 | 3.099 | blocks |
+| highest frequency, fmax_ghz (>= 3.28 GHz) | 3.596 | 3.416 | 3.795 | blocks |
+| band overlap, least of 63 (>= 30 %) | 49.1 | 39.0 | 57.3 | blocks |
+| fine step over the bands serving 3.12 to 3.28 GHz (200 to 400 kHz) | 299.6 to 350.5 | 295.9 to 348.5 | 301.2 to 354.4 | blocks |
+| device stress, stress_v (<= 1.95 V) | 1.825 | 1.739 | 1.916 | blocks |
+| serializer clock duty error (<= 5 %) | 0.79 | 0.74 | 1.07 | blocks |
+| proportional unit (plan: about 20 kHz, design review R2) | 24.3 kHz | 19.6 kHz | 31.8 kHz | blocks, tail code 40 at every corner |
+| class-B minus class-C frequency (design review R5) | -0.25 MHz | -0.14 MHz | -0.88 MHz | blocks |
+| divider restart latency, ideal tank drive (within 0.4 ns, R3) | -0.052 ns | +0.056 ns | -0.142 ns | blocks |
+| AHI settled before the logic's edge (R9) | 4.76 ns | 4.68 ns | 4.82 ns | blocks |
+| class-C amplitude at tail code 40 | 0.895 V | 0.774 V | 1.045 V | blocks |
+@LOOPROWS@
+| amplitude, detector offset, bandwidth, lock time, jitter, model-to-transistor step, logic, flow | not yet measured | | | `signoff/pending` |
+
+Block power at tt (blocks bench): DCO core, tank regulator and bias terminations
+7.36 mW, serializer buffer into 2 x 100 fF 4.85 mW, dividers 1.64 mW, peak detector
+0.08 mW, BBPD 0.01 mW, bias 0.19 mW.
 
 ## Commands
 
