@@ -11,7 +11,7 @@ later piece of work; on `signoff/pending`). A figure here names the run that mad
 
 | # | finding | test or run | state |
 |---|---|---|---|
-| R1 | the ~40-cycle transistor loop could not show lock or a 20 ps step | `loop` bench (`python3 benches/hawtc_bench.py loop`): presets in reset through `hawtc_cosim`, DCO from `.ic`, REF delayed to meet FB, step gear; rows lock_typical, lock, step_slew, step_settle | @R1@ |
+| R1 | the ~40-cycle transistor loop could not show lock or a 20 ps step | `loop` bench (`python3 benches/hawtc_bench.py loop`): presets in reset through `hawtc_cosim`, DCO from `.ic`, REF delayed to meet FB, step gear; rows lock_typical, lock, step_slew, step_settle | open: the bench runs as the finding asks (presets through the cosimulation wrapper, `.ic` from a settled run in reset, REF meeting FB within 0.03 ps at tt, step gear): the loop settles, slews the step at 1.15 ps a cycle and holds a limit cycle, but about a point 2.7 ps off at tt and 3.0 ps at ss_hot, so the lock test's 3 ps fails (4.50 and 3.91 ps; loop runs of 2026-12-21). Cause and fix: note loop-bbpd-offset-real-edges. Rows lock_typical and lock on `signoff/pending`; step_slew and step_settle wait for the model |
 | R2 | proportional unit sized from the whole jitter budget | `blocks` bench prints `prop_unit_khz` at each corner (target about 20 kHz, spread at most 1.5:1); row bandwidth and the model's sigma_t come with the model | open: the unit is sized at 24 kHz (note loop-step-gear-slew): 24.3 kHz at tt, 19.6 at ss_hot, 31.8 at ff_cold (blocks, tail code 40 at every corner, so the amplitude differs by corner: 0.77 to 1.05 V); the spread, 1.62:1, is over the plan's 1.5:1 at that fixed tail code (the bank alone on its test tank at 0.9 V: 1.13:1, bench bank_cv_prop); it is judged again at the amplitude loop's code when that exists. Row bandwidth waits for the model |
 | R3 | band-search sign biased by the divider's restart latency | `blocks` bench prints `restart_latency_ns` at each corner (divider bench); the `loop` bench measures it again in its preliminary run; the cocotb case with the latency comes with the band search | answered for the divider: restart latency -0.052 / +0.056 / -0.142 ns at tt / ss_hot / ff_cold (blocks, ideal tank drive), within 0.4 ns; the band-search case comes with the band search (on `signoff/pending`) |
 | R4 | binary search only brackets the target; fallback skipped the band check | cocotb cases sweeping the target across a band, on fallback too | not built: band search and sequencer come with the next issue |

@@ -1,0 +1,25 @@
+# The transistor loop holds its phase about 3 ps off: the BBPD's trip moves with FB's edges
+
+**Failure (first recorded attempt at rows lock_typical and lock).** The whole
+transistor loop (loop bench, `python3 benches/hawtc_bench.py loop --corner tt`, run of
+2026-12-21 21:39) settles, slews the 20 ps step at 1.15 ps a cycle and keeps a
+bang-bang limit cycle, but about a point 2.7 ps off: PD turns to 1 (FB early) only
+when FB's rise leads REF's by more than 2.6 to 2.75 ps. Over the last 12 cycles the
+phase error runs from -0.09 to -4.50 ps, PD runs are at most 3 and sum to 2: the lock
+test fails on the phase error alone (4.50 ps against 3 ps). ss_hot (run of 21:3x in
+/work/runs) does the same about -3.0 ps: 3.91 ps. Power at tt is 16.17 mW with the
+2.0 mW logic budget (row power met).
+
+**Cause.** hawtc_bbpd brings its trip point to REF's crossing with one inverter in
+each of FB and FBB, whose delay cancels the StrongARM's late aperture (about 27 ps).
+An inverter's delay follows its input's edge: the detector's own bench drives FB and
+FBB with 50 ps linear edges and trips at -0.12 ps at tt, but in the loop FB and FBB
+come from hawtc_div16's output drivers, whose edges differ, and the same inverters
+then put the trip near -2.7 ps. The compensation rests on the driver's edge rate.
+
+**Fix (not yet made).** Make the FB path's delay independent of the divider's edge:
+two inverter stages (the second sees the first's own edge) or a matched replica of
+REF's path in FB and FBB, then re-centre the trip with the real divide-by-16 driving
+the detector, in a short deck (div2 + div16 from an ideal tank, REF swept against
+FB) before the whole loop is rerun. Rows lock_typical and lock stay on
+signoff/pending until then, with the figures above.
