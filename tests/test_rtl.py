@@ -101,7 +101,7 @@ def lf_reference(pd_at_edge, n_edges, release_edge, cfi, cff, gear=0, kp=1,
 
 
 def test_cosim_smoke():
-    rc, out = sh(["make", "-f", "rtl/cosim.mk", "cosim"])
+    rc, out = sh(["make", "--no-print-directory", "-f", "rtl/cosim.mk", "cosim"])
     assert rc == 0, out[-3000:]
     so = Path(out.strip().splitlines()[-1])
     assert so.is_absolute() and so.exists() and so.name == "hawtc_cosim.so", out[-2000:]
