@@ -17,6 +17,15 @@ FBB with 50 ps linear edges and trips at -0.12 ps at tt, but in the loop FB and 
 come from hawtc_div16's output drivers, whose edges differ, and the same inverters
 then put the trip near -2.7 ps. The compensation rests on the driver's edge rate.
 
+**Measured since (scratch deck, not a project bench).** hawtc_div2_cml and
+hawtc_div16 from an ideal 3.2 GHz tank drive hawtc_bbpd, REF swept 0.4 ps a cycle
+across FB at tt: the trip sits at -2.8 ps (between -2.6 and -3.1 ps), as in the loop;
+FB's 10-90 % rise is 80 ps against the detector bench's 40 ps. The crosswise
+inverters' length moves it: 0.28 um puts it at -0.24 ps, 0.27 um at +0.9 ps, 0.25 um
+above +3 ps. The 0.28 um trim was not put into the loop in this session: the whole
+loop takes about 50 minutes a corner and there was no time to rerun it before the
+session's end.
+
 **Fix (not yet made).** Make the FB path's delay independent of the divider's edge:
 two inverter stages (the second sees the first's own edge) or a matched replica of
 REF's path in FB and FBB, then re-centre the trip with the real divide-by-16 driving
