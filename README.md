@@ -47,9 +47,9 @@ met or not yet measured is on `signoff/pending`.
 | AHI settled before the logic's edge (R9) | 4.76 ns | 4.68 ns | 4.82 ns | blocks |
 | class-C amplitude at tail code 40 | 0.895 V | 0.774 V | 1.045 V | blocks |
 | transistor loop locked, lock_typical / lock (locked = 1) | 0: limit cycle 2.7 ps off, phase error up to 4.50 ps (limit 3) | 0: 3.0 ps off, up to 3.91 ps | 0: up to 5.51 ps, never settles within 3 ps | loop |
-| loop power with the logic's 2.0 mW budget (<= 26 mW, tt) | 16.17 mW (analog 14.17) | 15.39 mW | | loop |
-| 20 ps step: slew, settling (transistors) | 1.15 ps a cycle, 28 cycles | 1.15 ps a cycle, 26 cycles | | loop |
-| divider restart latency in the loop (REF edge to FB's first rise) | 10.187 ns | 10.293 ns | | loop |
+| loop power with the logic's 2.0 mW budget (<= 26 mW, tt) | 16.17 mW (analog 14.17) | 15.39 mW | 17.33 mW | loop |
+| 20 ps step: slew, settling (transistors) | 1.15 ps a cycle, 28 cycles | 1.15 ps a cycle, 26 cycles | 1.40 ps a cycle, never within 3 ps | loop |
+| divider restart latency in the loop (REF edge to FB's first rise) | 10.187 ns | 10.293 ns | 10.095 ns | loop |
 | amplitude, detector offset, bandwidth, lock time, jitter, model-to-transistor step, logic, flow | not yet measured | | | `signoff/pending` |
 
 Plots (`make plots`): `docs/plots/lock_transient_tt.png`, the transistor loop at tt
