@@ -3,7 +3,7 @@
 #   make loop-behav   the same loop on the behavioural views (fast)
 #   make blocks       the blocks bench at tt (DCO tuning, dividers, detectors, buffer, bias)
 #   make test         pytest, then signoff run signoff/hawtc.toml, then signoff/pending
-#   make plots        the lock transient and tuning-curve PNGs in docs/plots/
+#   make plots        the lock transient and tuning-curve PNGs in doc/plots/
 SHELL   := /bin/bash
 PYTHON  ?= python3
 CORNER  ?= tt
@@ -26,10 +26,10 @@ setup: $(STAMP)
 include rtl/cosim.mk
 
 loop: $(STAMP) cosim
-	$(PYTHON) benches/hawtc_bench.py loop --corner $(CORNER)
+	$(PYTHON) benches/hawtc_bench.py loop --full --corner $(CORNER)
 
 loop-behav: $(STAMP) cosim
-	$(PYTHON) benches/hawtc_bench.py loop --corner $(CORNER) --behav all
+	$(PYTHON) benches/hawtc_bench.py loop --full --corner $(CORNER) --behav all
 
 blocks: $(STAMP)
 	$(PYTHON) benches/hawtc_bench.py blocks --corner $(CORNER)
@@ -41,7 +41,7 @@ test: $(STAMP) cosim
 	@cat signoff/pending
 
 plots: $(STAMP)
-	$(PYTHON) docs/plots/make_plots.py
+	$(PYTHON) doc/plots/make_plots.py
 
 clean:
 	rm -rf $(BUILD)

@@ -1,13 +1,14 @@
-* HAWTC BBPD bench: one FB rising edge per REF cycle, each at its own offset from
-* REF's rising edge (FB and FBB complementary, 50 ps linear edges, 0 to VDD), REF
-* 100 MHz with 50 ps edges (HAWTC block interfaces, Levels and polarities).
-* The PWL lists and the run length come from detectors.py (bbpd_run).
+* HAWTC BBPD, trip and resolution against FB's offset from REF
 .include @HEADER@
 .include @ROOT@/circuits/hawtc_bbpd.sp
+.include @ROOT@/benches/ref_driver.sp
 
 VDD vdd 0 {vdd}
-* REF: 50 % crossing of the rising edge i at 5.025 ns + i * 10 ns
-VREF ref 0 PULSE(0 {vdd} 5n 50p 50p 4.95n 10n)
+* REF, 100 MHz, through its driver (own supply, outside the detector's power)
+VREF refs 0 PULSE(0 {vdd} 5n 50p 50p 4.95n 10n)
+VDDR vddr 0 {vdd}
+xref refs ref vddr 0 bench_ref_driver
+* one FB edge a REF cycle, each at its own offset
 VFB fb 0 PWL(@FBPWL@)
 VFBB fbb 0 PWL(@FBBPWL@)
 XBBPD ref fb fbb vdd 0 pd hawtc_bbpd

@@ -1,28 +1,23 @@
-* HAWTC cosimulation smoke deck: the logic (hawtc_cosim, Verilator) through d_cosim.
-* REF 100 MHz from a pulse, ARSTN released at 22 ns, PD = 1 (DCO fast) for the first
-* acting cycles, then toggling every REF cycle. Presets: CC 31, integrator 32 + 0.5
-* (CFI 32, CFF 0x800), TAIL 20, class-C, AT 8, high gear, Kp 1, loop closed.
-* Shows the codes in reset, RSTN's release, and the fine code moving in high gear:
-* up by the integral and proportional paths while PD = 1, then +-2 units about the
-* integrator while PD toggles. It also checks the bit order of the instance lists
-* (highest bit first; the interface is listed in rtl/hawtc_cosim.sv):
-* CC = 31 and TAIL = 20 read back as binary, and CF[0] on, CF[63] off at 32 units.
-* Library: `make cosim` (rtl/cosim.mk) builds @ROOT@/build/cosim/hawtc_cosim.so.
-* Run: python3 benches/hawtc_bench.py deck benches/cosim_smoke.sp --corner tt
+* HAWTC logic through d_cosim, codes in reset, at release and in high gear
 
 .include @HEADER@
+.include @ROOT@/benches/ref_driver.sp
 
 Vhi hi 0 {vdd}
-Vref ref 0 PULSE(0 {vdd} 5n 50p 50p 4.95n 10n)
+* REF, 100 MHz, through its driver (own supply)
+Vref refs 0 PULSE(0 {vdd} 5n 50p 50p 4.95n 10n)
+Vddr vddr 0 {vdd}
+xref refs ref vddr 0 bench_ref_driver
 Varstn arstn 0 PWL(0 0 22n 0 22.05n {vdd})
-* PD as the BBPD gives it: retimed on REF's falling edge (10 ns + k 10 ns)
+* PD as the BBPD gives it: retimed on REF's falling edge; 1 (DCO fast) to 150 ns,
+* then toggling every REF cycle
 Vpd pd 0 PULSE({vdd} 0 150n 50p 50p 9.95n 20n)
 
 * analogue to digital: threshold at mid supply, 1 ps (the default is 1 ns)
 Aadc [ref arstn pd hi 0] [dref darstn dpd dhi dlo] adc_mid
 .model adc_mid adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 
-* in_vec[47] first, in_vec[0] (REF) last
+* in_vec[47] first, in_vec[0] (REF) last, as in rtl/hawtc_cosim.sv
 Alogic [
 + dhi                     $ 47 P_CLOSED
 + dlo dlo dlo dlo dhi     $ 46..42 P_KP = 1
@@ -44,6 +39,7 @@ Alogic [
 + dcf25 dcf24 dcf23 dcf22 dcf21 dcf20 dcf19 dcf18 dcf17 dcf16 dcf15 dcf14 dcf13 dcf12
 + dcf11 dcf10 dcf9 dcf8 dcf7 dcf6 dcf5 dcf4 dcf3 dcf2 dcf1 dcf0 dcc5 dcc4 dcc3 dcc2 dcc1
 + dcc0 ] hawtc_logic
+* the library: make cosim (rtl/cosim.mk)
 .model hawtc_logic d_cosim simulation="@ROOT@/build/cosim/hawtc_cosim.so" delay=20p
 
 * digital to analogue: 0 to VDD, 50 ps edges (HAWTC block interfaces, Levels)
@@ -103,11 +99,11 @@ meas tran cf0_t0 find cf0l at=1n
 meas tran cf63_t0 find cf63l at=1n
 meas tran lock_t0 find lockl at=1n
 meas tran fallback_t0 find fbl at=1n
-* RSTN's release: the first REF rising edge after ARSTN (25 ns)
+* RSTN's release: the first REF rising edge after ARSTN (25 ns at the source)
 meas tran rstn_rise_ns when rstnl=0.5 rise=1
 let rstn_rise_ns = rstn_rise_ns*1e9
 echo "rstn_rise_ns = $&rstn_rise_ns"
-* codes 3 ns after each REF rising edge k (edge at 5 + 10 k ns), k = 0 .. 38
+* codes 3 ns after each REF rising edge k (5 + 10 k ns at the source), k = 0 .. 38
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38
   let tk = 8e-9 + $k*10e-9
   meas tran cf_e$k find cfn at=$&tk

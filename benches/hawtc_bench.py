@@ -1,16 +1,11 @@
 #!/usr/bin/env python3
 """HAWTC bench: the one script behind the `blocks` and `loop` command benches.
 
-    python3 benches/hawtc_bench.py blocks [--corner C]   measure the blocks at a corner
-    python3 benches/hawtc_bench.py loop [--corner C] [--behav all|none|b1,b2,...]
-                                                         presets, divider latency, whole loop;
-                                                         --behav: leaf blocks taken from their
-                                                         behavioural views (default none)
-    python3 benches/hawtc_bench.py deck FILE [--corner C] render one deck template and run it
+    python3 benches/hawtc_bench.py blocks [--corner C]
+    python3 benches/hawtc_bench.py loop [--corner C] [--full] [--behav all|none|b1,b2,...]
+    python3 benches/hawtc_bench.py deck FILE [--corner C]
 
-Under signoff the corner comes from $SIGNOFF_CORNER; by hand from --corner.
-It prints figures as 'name = number' and exits non-zero with a plain message when a
-simulation fails, a measure finds nothing or a figure is missing.
+`loop` runs the 17-cycle lock run; --full runs 40 cycles with the 20 ps step.
 """
 import argparse
 import os
@@ -27,6 +22,7 @@ def main():
     ap.add_argument("file", nargs="?")
     ap.add_argument("--corner", default=None)
     ap.add_argument("--behav", default="none")
+    ap.add_argument("--full", action="store_true")
     a = ap.parse_args()
     if a.corner:
         if "SIGNOFF_CORNER" in os.environ and os.environ["SIGNOFF_CORNER"] != a.corner:
@@ -45,7 +41,7 @@ def main():
             blocks.main()
         else:
             from hawtcbench import loop
-            loop.main(a.behav)
+            loop.main(a.behav, a.full)
     except common.BenchError as e:
         common.fail(str(e))
 

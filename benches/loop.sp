@@ -1,21 +1,15 @@
-* HAWTC whole-loop deck (template; benches/hawtcbench/loop.py fills the generated
-* parts). hawtc_pll with the serializer's 100 fF on CK and CKB, the logic
-* (hawtc_cosim, Verilator) through d_cosim, and REF as a PWL source: released at
-* its first rising edge, later edges shifted so that they meet FB, and a 20 ps step
-* (REF later) at cycle 12 (HAWTC architecture, Benches and the sign-off run; design
-* review R1). Every node starts from .ic (uic) and every inductor from its current
-* (alter before the run), taken from a settling run of this deck in reset that
-* itself started from the DCO's class-C state; the logic starts from its presets
-* in reset. loop.py reads REF, FB, PD, the unit counts and
-* the supply current from wrdata; it judges lock and measures the step.
+* HAWTC whole loop, logic through d_cosim
 .include @HEADER@
 .include @CELLS@
 .include @ROOT@/circuits/hawtc_dco.sp
 .include @ROOT@/circuits/hawtc_pll.sp
+.include @ROOT@/benches/ref_driver.sp
 
 VDD VDD 0 {vdd}
-* REF, 100 MHz, 50 ps edges
-VREF REF 0 PWL(@REF_PWL@)
+* REF, 100 MHz, through its driver (own supply, outside the loop's power)
+VREF REFS 0 PWL(@REF_PWL@)
+VDDR VDDR 0 {vdd}
+xref REFS REF VDDR 0 bench_ref_driver
 * ARSTN rises before REF's first edge: that edge releases the divider
 VARSTN ARSTN 0 PWL(0 0 @T_ARSTN@ 0 @T_ARSTN1@ {vdd})
 
@@ -35,6 +29,8 @@ Alo dlo logic_lo
 .model hawtc_logic d_cosim simulation="@COSIM@" delay=1p
 * outputs to CMOS levels, 50 ps edges (HAWTC block interfaces, Levels and polarities)
 @DAC@
+* preset levels held over the first 100 ps (loop.py, logic_instance)
+VINIT vinit 0 PWL(0 {vdd} 100p {vdd} 110p 0)
 .model dac_cmos dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
 + t_rise=50p t_fall=50p)
 
@@ -44,6 +40,7 @@ Alo dlo logic_lo
 * --- the DCO's state at its class-C operating point, and the rest of the loop's
 .ic @IC@
 
+@SAVE@
 .options method=trap
 .tran @TSTEP@ @TSTOP@ 0 @TMAX@ uic
 .control

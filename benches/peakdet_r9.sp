@@ -1,21 +1,16 @@
-* HAWTC peak detector, design review R9: AHI settled half a REF period before the
-* logic's next rising edge. AT = 8 (0.90 V target); the tank's differential peak
-* amplitude steps between acen - 5.6 % and acen + 5.6 % (0.85 V and 0.95 V for
-* acen = 0.90 V) 1 ns after every other REF rising edge, so AHI changes every
-* other cycle. detectors.py sets acen to the trip found at the corner. Tank sine
-* 3.2 GHz on a 1.3 V common mode, CLK = REF 100 MHz with 50 ps edges, IREF_PD an
-* ideal 15 uA.
-* Prints ahi_setup_ns: over REF rising edges 3 to 14, the least time from AHI last
-* leaving the band 10 % to 90 % of VDD to that edge (a cycle where AHI did not move
-* counts as settled the whole period), and ahi_flips, the cycles where it moved.
-* Every edge must find AHI at a rail: ahi_bad counts those that did not.
+* HAWTC peak detector, AHI's setup to the logic's REF edge (design review R9)
 .include @HEADER@
 .include @ROOT@/circuits/hawtc_peakdet.sp
+.include @ROOT@/benches/ref_driver.sp
 
 VDD vdd 0 {vdd}
-VCLK clk 0 PULSE(0 {vdd} 5n 50p 50p 4.95n 10n)
+* REF, 100 MHz, through its driver (own supply)
+VREF refs 0 PULSE(0 {vdd} 5n 50p 50p 4.95n 10n)
+VDDR vddr 0 {vdd}
+xref refs ref vddr 0 bench_ref_driver
+* IREF_PD, ideal
 IREF vdd iref 15u
-* sw: -1 low, +1 high
+* amplitude acen -/+ 5.6 %, stepped 1 ns after every other REF edge
 VSW sw 0 PWL(0.000n -1
 + 26.025n -1
 + 26.125n 1
@@ -35,13 +30,15 @@ VAT3 at3 0 {vdd}
 VAT2 at2 0 0
 VAT1 at1 0 0
 VAT0 at0 0 0
+* acen: the corner's trip, set by detectors.py
 .param acen=0.9
 BAMP amp 0 V = {acen} * (1 + 0.0556 * v(sw))
+* the tank, 3.2 GHz on a 1.3 V common mode
 BTP tps 0 V = 1.3 + 0.5 * v(amp) * sin(2 * pi * 3.2e9 * time)
 BTN tns 0 V = 1.3 - 0.5 * v(amp) * sin(2 * pi * 3.2e9 * time)
 VITP tps tp 0
 VITN tns tn 0
-XPD tp tn vdd 0 clk at3 at2 at1 at0 iref ahi hawtc_peakdet
+XPD tp tn vdd 0 ref at3 at2 at1 at0 iref ahi hawtc_peakdet
 * the logic's flip-flop input on AHI
 CIN ahi 0 2f
 
@@ -50,22 +47,23 @@ CIN ahi 0 2f
 
 .control
 run
-wrdata peakdet_r9.txt v(clk) v(ahi) v(amp) v(xpd.s) v(xpd.r)
-linearize v(ahi)
+wrdata peakdet_r9.txt v(ref) v(ahi) v(amp) v(xpd.s) v(xpd.r)
+let vh = 0.5 * vecmax(v(vddr))
 let vd = vecmax(v(ahi))
 let inb = pos(v(ahi) - 0.1 * vd) * pos(0.9 * vd - v(ahi))
 let tb = time * inb
-let dt = 6.25e-12
+* over REF edges 3 to 14 (measured at VDD/2): least time from AHI last inside
+* 10 to 90 % to the edge; a cycle where AHI did not move counts a whole period
 let worst = 1
 let flips = 0
 let bad = 0
 let n = 2
 while n < 14
   let n = n + 1
-  let tr = 5.025e-9 + n * 10e-9
-  let i1 = floor((tr - 10e-9) / dt)
-  let i2 = floor((tr - 0.02e-9) / dt)
-  let m = vecmax(tb[i1,i2])
+  let nr = n + 1
+  meas tran tr when v(ref)=$&vh rise=$&nr
+  let win = (time gt tr - 10e-9) * (time lt tr - 0.02e-9)
+  let m = vecmax(tb * win)
   let su = 10e-9
   if m > 0
     let su = tr - m
@@ -74,7 +72,8 @@ while n < 14
   if su < worst
     let worst = su
   end
-  let va = v(ahi)[i2]
+  let ta = tr - 0.02e-9
+  meas tran va find v(ahi) at=$&ta
   if (va > 0.1 * vd) & (va < 0.9 * vd)
     let bad = bad + 1
   end

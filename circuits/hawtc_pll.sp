@@ -1,15 +1,4 @@
-* hawtc_pll: the analog part of HAWTC, every block but the logic (HAWTC architecture,
-* Loop). The logic drives the codes, RSTN and EN and reads PD, AHI and FB; the
-* deck around it puts the serializer's 100 fF on CK and CKB. Included by decks,
-* never listed as a cell; its leaf blocks come from the cells netlist, hawtc_dco
-* from its own file.
-*   xdco    DCO: core, banks, coil and tank regulator on the tank TP/TN
-*   xdiv2   CML divide-by-2 on the tank          D2/D2B 1.6 GHz
-*   xdiv16  divide-by-16, restarted by RSTN      FB/FBB 100 MHz, N = 32 in all
-*   xbbpd   bang-bang detector: FB against REF   PD = 1: FB early, DCO fast
-*   xpd     peak detector on the tank, on REF    AHI = 1: amplitude above AT
-*   xbuf    CML-to-CMOS buffer to the serializer CK/CKB 3.2 GHz
-*   xbias   bias, EN from the logic              15 uA to each block
+* every analog block of HAWTC; the logic drives the codes, RSTN and EN
 .subckt hawtc_pll VDD VSS REF CC[5] CC[4] CC[3] CC[2] CC[1] CC[0] CF[63] CF[62] CF[61]
 + CF[60] CF[59] CF[58] CF[57] CF[56] CF[55] CF[54] CF[53] CF[52] CF[51] CF[50] CF[49]
 + CF[48] CF[47] CF[46] CF[45] CF[44] CF[43] CF[42] CF[41] CF[40] CF[39] CF[38] CF[37]

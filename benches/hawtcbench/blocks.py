@@ -6,7 +6,6 @@ A part that fails stops the bench with its message (BenchError): no figure is
 printed in place of one that was not measured.
 """
 import importlib
-import sys
 import time
 
 from . import common
@@ -22,6 +21,7 @@ PARTS = [
 
 
 def main():
+    t_start = time.time()
     for name, need in PARTS:
         t0 = time.time()
         mod = importlib.import_module(f"hawtcbench.{name}")
@@ -31,5 +31,5 @@ def main():
             raise common.BenchError(f"part {name} gave no {missing}")
         for k, v in figs.items():
             common.say(k, v)
-        print(f"hawtc_bench: {name} took {time.time() - t0:.0f} s", file=sys.stderr,
-              flush=True)
+        common.say(f"time_{name}_s", time.time() - t0)
+    common.say("time_total_s", time.time() - t_start)

@@ -292,7 +292,7 @@ def measure(with_pair=False):
             steps.append((hi - lo) / 64.0)
     if not steps:
         raise common.BenchError("no band's fine range reaches into 3.12..3.28 GHz")
-    # every band with its fine range, for the tuning-curve plot (docs/plots)
+    # every band with its fine range, for the tuning-curve plot (doc/plots)
     with open(common.workdir("dco") / "bands.csv", "w") as fh:
         fh.write("band,f_cf0_ghz,f_cf64_ghz\n")
         for k in range(64):
@@ -352,7 +352,8 @@ def find_presets(f_target=3.2e9, tail=TAIL_DEFAULT):
     # DCO's state is probed in the last segment
     codes = list(range(n0 - HALF, n0 + HALF + 1))
     pts = [dict(c0, cc=cc, cf=n0)] + [dict(c0, cc=cc, cf=n) for n in codes] + \
-        [dict(c0, cc=cc, cf=n0)]
+        [dict(c0, cc=cc, cf=n0, cp=0), dict(c0, cc=cc, cf=n0, cp=32),
+         dict(c0, cc=cc, cf=n0)]
     t, vd, cols, segs, _ = _run(pts, "dco_presets",
                                 probes=[f"v({p})" for p in IC_NODES])
     fs = [_segment(t, vd, tm, te) for (_, tm, te) in segs]
@@ -360,6 +361,8 @@ def find_presets(f_target=3.2e9, tail=TAIL_DEFAULT):
     drift = (fs[-1][0] - fs[0][0]) / (tmid[-1] - tmid[0])
     fc = np.array([fs[1 + j][0] - drift * (tmid[1 + j] - tmid[-1])
                    for j in range(len(codes))])      # referred to the last segment
+    # the step gear's 16 proportional units each way
+    f_cp0, f_cp32 = (fs[-3 + j][0] - drift * (tmid[-3 + j] - tmid[-1]) for j in (0, 1))
     # the two adjacent codes that bracket f_target (frequency falls with CF)
     j = [k for k in range(len(codes) - 1) if fc[k] >= f_target > fc[k + 1]]
     if not j:
@@ -378,6 +381,7 @@ def find_presets(f_target=3.2e9, tail=TAIL_DEFAULT):
     ic = {p: float(c[idx]) for p, c in zip(IC_NODES, cols)}
     return dict(cc=cc, cf=cf, frac12=frac12, tail=tail, freq_hz=float(fc[k]),
                 freq_cf_hz=float(fc[k]), freq_cf1_hz=float(fc[k + 1]),
+                prop16_hz=float(0.5 * (f_cp0 - f_cp32)),
                 drift_hz_per_s=float(drift), amp_v=float(fs[-1][1]),
                 ic_cf=n0, t_ic=float(t[idx]), ic=ic)
 

@@ -7,20 +7,26 @@
                   pd_trip_err_at15_pct, pd_trip_v_at8, pd_tank_cap_ff,
                   pd_tank_rpar_kohm, pd_power_mw, ahi_setup_ns, ahi_flips, ahi_wrong}
 
+In every deck REF comes through the bench's reference driver (benches/ref_driver.sp),
+so its edges are taken from the waveform at the detector's pin, at VDD/2, never
+from the source's schedule.
+
 BBPD (deck bbpd_sweep.sp): each REF cycle of one transient carries one FB rising
-edge at its own offset dt from REF's rising edge (dt > 0: FB late). Three
-transients close in on the trip point: 2.5 ps steps from -20 to +60 ps, then 21
-probes across the bracket found (0.125 ps apart), then 21 across the next
-(0.00625 ps apart, 2 ps time step instead of 5 ps). A decision is clean when the
-comparator has resolved (outputs VDD/2 apart) 0.3 ns before REF's falling edge and
-PD is at a rail, without a crossing, from 1 ns after that edge to the next rising
-edge. The offset is the dt where PD flips (PD = 1 below it: FB early). The window
-is the width of the dt interval holding probes that were not clean; when every
-probe was clean it is the last bracket's width (an upper bound), or, where clean
-decisions came out of order within 0.05 ps (the run's own resolution), the width
-of that disorder. The metastable window extrapolates the
-comparator's resolution time, t = t0 - tau ln|dt - offset| fitted over the finer
-two transients, to the time the flop leaves it (REF's fall - 0.3 ns).
+edge at its own offset dt, FB's crossing minus REF's (dt > 0: FB late). A short
+run finds REF's lag behind its source, to place FB's edges; three transients then
+close in on the trip point: 2.5 ps steps from -20 to +60 ps, then 21 probes across
+the bracket found and 0.4 ps either side (0.165 ps apart), then 21 across the next
+and 0.005 ps either side (about 0.009 ps apart); the last two at a 2 ps time step
+instead of 5 ps, since REF's computed crossing moves by up to 0.2 ps with the step. A decision is clean when the comparator has resolved
+(outputs VDD/2 apart) 0.3 ns before REF's falling edge and PD is at a rail, without
+a crossing, from 1 ns after that edge to the next rising edge. The offset is the dt
+where PD flips (PD = 1 below it: FB early). The window is the width of the dt
+interval holding probes that were not clean; when every probe was clean it is the
+last bracket's width (an upper bound), or, where clean decisions came out of order
+within 0.05 ps (the run's own resolution), the width of that disorder. The
+metastable window extrapolates the comparator's resolution time,
+t = t0 - tau ln|dt - offset| fitted over the finer two transients, to the time the
+flop leaves it (REF's fall - 0.3 ns).
 
 Peak detector (deck peakdet_trip.sp): a differential sine at 3.2 GHz on a 1.3 V
 common mode, amplitude and AT by PWL. Per AT code (0, 8, 15): one REF cycle at 0.75
@@ -38,18 +44,39 @@ import numpy as np
 from . import common
 
 TREF = 10e-9
-T0 = 5.025e-9          # 50 % point of REF's first rising edge in the decks
+T0 = 5.025e-9          # 50 % point of the REF source's first rising edge
 EDGE = 50e-12          # FB / FBB 0-to-100 % edge
 SETUP = 0.3e-9         # the flop's master must see the latch before REF falls
 
 
+def ref_edges(t, ref, n):
+    """REF's first n rising crossings at VDD/2 and all its falling ones, as measured;
+    the rising ones must be a REF period apart."""
+    v = common.vdd()
+    rise = common.crossings(t, ref, v / 2, rising=True)
+    fall = common.crossings(t, ref, v / 2, rising=False)
+    if len(rise) < n:
+        raise common.BenchError(f"REF rose {len(rise)} times, {n} edges wanted")
+    rise = rise[:n]
+    if n > 1 and np.max(np.abs(np.diff(rise) - TREF)) > 0.01 * TREF:
+        raise common.BenchError("REF's rising edges are not 10 ns apart")
+    return rise, fall
+
+
+def _fall_after(fall, tr):
+    f = fall[(fall > tr) & (fall < tr + TREF)]
+    if len(f) != 1:
+        raise common.BenchError(f"REF: {len(f)} falling edges after {tr:.6g} s")
+    return f[0]
+
+
 # ----------------------------------------------------------------------------- BBPD
-def _fb_pwl(dts, v):
-    """PWL of FB and FBB: cycle i (1..n) has its FB rising edge at REF's + dts[i-1],
-    and its falling edge half a period later."""
+def _fb_pwl(dts, lag, v):
+    """PWL of FB and FBB: cycle i (1..n) has its FB rising edge dts[i-1] after the
+    REF source's plus lag, and its falling edge half a period later."""
     fb = [(0.0, 0.0)]
     for i, dt in enumerate(dts, start=1):
-        tr = T0 + i * TREF + dt
+        tr = T0 + i * TREF + lag + dt
         tf = tr + TREF / 2
         fb += [(tr - EDGE / 2, 0.0), (tr + EDGE / 2, v), (tf - EDGE / 2, v), (tf + EDGE / 2, 0.0)]
     def txt(pts, inv):
@@ -57,12 +84,15 @@ def _fb_pwl(dts, v):
     return txt(fb, False), txt(fb, True)
 
 
-def bbpd_run(dts, tag, tmax=5e-12):
-    """One transient with one FB edge per REF cycle; per cycle: pd, clean, t_res."""
+def bbpd_run(dts, tag, lag=0.0, tmax=5e-12):
+    """One transient with one FB edge per REF cycle, placed dts after the REF source's
+    edge plus lag; per cycle: the measured offset dt, pd, clean, t_res, REF's lag.
+    A first cycle at dt = 0 is not counted: FB's first edge after the operating
+    point decides differently (0.1 ps of offset at tt)."""
     v = common.vdd()
     wd = common.workdir("det")
-    fbp, fbbp = _fb_pwl(dts, v)
-    n = len(dts)
+    fbp, fbbp = _fb_pwl([0.0] + list(dts), lag, v)
+    n = len(dts) + 1
     tstop = T0 + (n + 1.6) * TREF
     out = wd / f"bbpd_{tag}.txt"
     if out.exists():
@@ -73,11 +103,19 @@ def bbpd_run(dts, tag, tmax=5e-12):
                          OUT=out.name, VDD=v)
     figs = common.run(deck, expect=["bbpd_power_mw"])
     t, (ref, fb, fbb, om, op, q, pd) = common.read_wrdata(out)
+    if t[-1] < 0.999 * tstop:
+        raise common.BenchError(f"bbpd_{tag}: transient stopped at {t[-1]:.4g} s")
+    rise, fall = ref_edges(t, ref, n + 2)
+    fbc = common.crossings(t, fb, v / 2, rising=True)
     res = []
-    for i, dt in enumerate(dts, start=1):
-        tr = T0 + i * TREF
-        tfall = tr + TREF / 2
-        tnext = tr + TREF
+    for i in range(2, n + 1):
+        tr = rise[i]
+        tfall = _fall_after(fall, tr)
+        tnext = rise[i + 1]
+        f = fbc[np.abs(fbc - tr) < TREF / 2]
+        if len(f) != 1:
+            raise common.BenchError(f"BBPD: {len(f)} FB rises near REF at {tr:.6g} s")
+        dt = f[0] - tr
         # comparator resolution: first time after REF's rise the outputs are VDD/2
         # apart (both fall together first; the difference is the decision)
         w = (t > tr - 0.1e-9) & (t < tfall)
@@ -88,14 +126,14 @@ def bbpd_run(dts, tag, tmax=5e-12):
         p = pd[w2]
         hi = bool(np.all(p > 0.9 * v))
         lo_ = bool(np.all(p < 0.1 * v))
-        clean = (tres < TREF / 2 - SETUP) and (hi or lo_)
-        # clock to PD: REF's fall (50 %) to PD's 50 % crossing, when PD changed
+        clean = (tres < tfall - tr - SETUP) and (hi or lo_)
+        # clock to PD: REF's fall to PD's crossing (both at VDD/2), when PD changed
         c = np.concatenate([common.crossings(t, pd, v / 2, True),
                             common.crossings(t, pd, v / 2, False)])
         c = c[(c > tfall) & (c < tnext)]
-        tfall50 = tfall + 0.025e-9
         res.append(dict(dt=dt, pd=1 if hi else (0 if lo_ else None), clean=clean,
-                        tres=tres, clk_to_pd=(c.min() - tfall50) if len(c) else None))
+                        tres=tres, clk_to_pd=(c.min() - tfall) if len(c) else None,
+                        high=tfall - tr, lag=tr - (T0 + i * TREF)))
     return res, figs
 
 
@@ -117,15 +155,24 @@ def _trip(res):
     return a, b
 
 
+def _lag(res, near=None):
+    """REF's mean lag behind its source, over the cycles at the offsets near if given."""
+    sel = [r["lag"] for r in res if near is None or r["dt"] in near]
+    return float(np.mean(sel))
+
+
 def bbpd_measure():
+    # REF's lag behind its source at the detector's pin, with FB's edges far off
+    r0, _ = bbpd_run([TREF / 4], "lag")
     coarse = [x * 2.5e-12 for x in range(-8, 25)]
-    r1, f1 = bbpd_run(coarse, "coarse")
+    r1, f1 = bbpd_run(coarse, "coarse", _lag(r0))
     a, b = _trip(r1)
-    mid = list(np.linspace(a, b, 21))
-    r2, _ = bbpd_run(mid, "mid")
+    # REF's crossing at a 5 ps step sits up to about 0.2 ps off the one at 2 ps
+    mid = list(np.linspace(a - 0.4e-12, b + 0.4e-12, 21))
+    r2, _ = bbpd_run(mid, "mid", _lag(r1, (a, b)), tmax=2e-12)
     a, b = _trip(r2)
-    fine = list(np.linspace(a, b, 21))
-    r3, _ = bbpd_run(fine, "fine", tmax=2e-12)
+    fine = list(np.linspace(a - 0.005e-12, b + 0.005e-12, 21))
+    r3, _ = bbpd_run(fine, "fine", _lag(r2, (a, b)), tmax=2e-12)
     a, b = _trip(r3)
     allr = r1 + r2 + r3
     off = 0.5 * (a + b)
@@ -143,7 +190,7 @@ def bbpd_measure():
     if tau <= 0:
         raise common.BenchError(f"BBPD: resolution time does not grow near the trip "
                                 f"(tau = {tau})")
-    tavail = TREF / 2 - SETUP
+    tavail = float(np.mean([r["high"] for r in r2 + r3])) - SETUP
     meta = 2 * math.exp(-(tavail - t0) / tau)
     c2p = [r["clk_to_pd"] for r in allr if r["clk_to_pd"] is not None]
     if not c2p:
@@ -200,9 +247,8 @@ def pd_run(amp_pts, segs, ncyc, tag):
     return t, cols, figs
 
 
-def _ahi_at(t, ahi, n, v):
-    """AHI as the logic reads it at REF rising edge n (n >= 1): must be at a rail."""
-    tr = T0 + n * TREF
+def _ahi_at(t, ahi, tr, v):
+    """AHI as the logic reads it at the REF rising edge at tr: must be at a rail."""
     x = float(np.interp(tr - 0.02e-9, t, ahi))
     if x > 0.9 * v:
         return 1
@@ -225,7 +271,8 @@ def trip_run(codes=TRIP_CODES, tag="trip"):
     over the last 1 ns before the next REF edge (the comparator's inputs when it
     decides); the trip is where that mean crosses zero, by linear interpolation between
     the levels around it. AHI must agree with the sign of S - R at every level where
-    it is over 2 mV."""
+    it is over 2 mV. The REF edges are the measured ones; the stimulus is placed
+    from the REF source's."""
     ncod = 1 + len(LEVELS)
     pts, segs, lv = [(0.0, 0.75 * target(codes[0]))], [], []
     for j, k in enumerate(codes):
@@ -239,19 +286,21 @@ def trip_run(codes=TRIP_CODES, tag="trip"):
             ts = T0 + (n0 + 1 + m) * TREF + 1e-9
             pts += [(ts, pts[-1][1]), (ts + 0.1e-9, f * a)]
             lv.append((k, f, n0 + 2 + m))        # decided at REF edge n0 + 2 + m
-    t, cols, figs = pd_run(pts, segs, len(codes) * ncod + 2, tag)
-    clk, ahi, amp, s, r, itp, tp, gr = cols
+    ncyc = len(codes) * ncod + 2
+    t, cols, figs = pd_run(pts, segs, ncyc, tag)
+    ref, ahi, amp, s, r, itp, tp, gr = cols
     v = common.vdd()
+    rise, _ = ref_edges(t, ref, ncyc + 1)
     trips = {}
     for k in codes:
         x, y = [], []
         for kk, f, n in lv:
             if kk != k:
                 continue
-            tr = T0 + n * TREF
+            tr = rise[n]
             w = (t > tr - 1e-9) & (t <= tr)
             d = float(np.mean(s[w] - r[w]))
-            got = _ahi_at(t, ahi, n + 1, v)
+            got = _ahi_at(t, ahi, rise[n + 1], v)
             if abs(d) > 2e-3 and got != (d > 0):
                 raise common.BenchError(f"AT={k}: AHI={got} with S-R = {d * 1e3:.1f} mV "
                                         f"at {f:.2f} of the target")
@@ -268,7 +317,7 @@ def trip_run(codes=TRIP_CODES, tag="trip"):
     # tank periods at the second code's level 1.00
     k1 = codes[1] if len(codes) > 1 else codes[0]
     n = [n for kk, f, n in lv if kk == k1 and abs(f - 1.0) < 1e-9][0]
-    t0 = T0 + (n - 1) * TREF + 3e-9
+    t0 = rise[n - 1] + 3e-9
     tt = t0 + np.arange(0, 16 * 64) / (64 * F0)
     i_ = np.interp(tt, t, itp)
     vp = 0.5 * target(k1)
@@ -299,13 +348,13 @@ def r9_run(acen=0.9):
     if figs["ahi_bad"] != 0 or figs["ahi_flips"] < 4:
         raise common.BenchError(f"R9 deck: AHI off a rail at {figs['ahi_bad']:.0f} "
                                 f"edges, {figs['ahi_flips']:.0f} changes")
-    t, (clk, ahi, amp, s, r) = common.read_wrdata(out)
+    t, (ref, ahi, amp, s, r) = common.read_wrdata(out)
     v = common.vdd()
+    rise, _ = ref_edges(t, ref, 15)
     wrong = 0
     for n in range(3, 15):
-        tr = T0 + n * TREF
-        want = 1 if float(np.interp(tr - TREF, t, amp)) > acen else 0
-        wrong += _ahi_at(t, ahi, n, v) != want
+        want = 1 if float(np.interp(rise[n - 1], t, amp)) > acen else 0
+        wrong += _ahi_at(t, ahi, rise[n], v) != want
     return {"ahi_setup_ns": figs["ahi_setup_ns"], "ahi_flips": figs["ahi_flips"],
             "ahi_wrong": wrong}
 

@@ -1,37 +1,7 @@
-"""The loop bench: the corner's whole loop, logic through d_cosim (design review R1).
+"""The corner's whole transistor loop with the logic through d_cosim.
 
-    python3 benches/hawtc_bench.py loop [--corner C] [--behav all|none|b1,b2,...]
-
---behav names leaf blocks with or without hawtc_; "all" may come first and "-b"
-takes a block out again: "--behav all,-bias,-clkbuf" is the loop with the
-transistor bias and clock buffer and every other block behavioural.
-
-1. The leaf blocks' netlist, block by block: the blocks named by --behav from
-   circuits/behavioural/, the others as transistors from $SIGNOFF_NETLIST or
-   circuits/ (by hand, a block with no transistor file yet takes its behavioural
-   view, and the bench says so).
-2. The logic's library, built by rtl/cosim.mk into the work folder.
-3. Presets near 3.2 GHz at the corner from short DCO runs (dco.find_presets) on the
-   same netlist, with the DCO's state at a TP maximum; every other node from the
-   loop deck's operating point (logic in reset, tank at rest). From that state the
-   loop deck runs 153 ns in reset, and every node's voltage and inductor's current
-   at its last TP maximum is the initial state of the runs that follow.
-4. The divider's restart latency: a short run of the loop deck, logic open loop,
-   RSTN released at REF edge 1, FB's first rise against the REF edges. REF's later
-   edges are then shifted by ref_delay so that they meet FB. The same run measures
-   the DCO in this deck, and the fine code and its fraction are trimmed to it (the
-   trapezoidal rule's frequency error depends on the deck's steps: HAWTC note,
-   Presets trimmed in the loop's own deck); a move of the integer part repeats
-   the run.
-5. The whole loop, closed, in the step gear: 10 cycles to settle, a 20 ps REF step
-   (REF later) at cycle 12, 28 cycles after it. The bench judges lock over the last
-   12 cycles (PD changes sign at least every 4 cycles, abs(sum PD) <= 4, phase error
-   within 3 ps), measures the step's slew and settling, and the supply power.
-
-Cycle k is REF's k-th rising edge from the release (k = 1). Per cycle the record
-holds the phase error (FB rise minus REF rise at VDD/2), the BBPD's decision on that
-edge (PD after REF's falling edge), and the codes the logic set on that edge (CF
-and CP units on, the TAIL code); it is saved as loop_record.csv in the work folder.
+--behav takes leaf blocks from circuits/behavioural/ ("all,-bias" is every block
+behavioural but the bias). Cycle k is REF's k-th rising edge from the release.
 """
 import csv
 import os
@@ -39,25 +9,30 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from . import common
+from . import common, trip
 
 T_REF = 10e-9            # 100 MHz
 EDGE = 50e-12            # REF edges (HAWTC block interfaces, Levels and polarities)
 T_ARSTN = 3e-9           # ARSTN rises here, before REF's first edge
 T_REL = 5e-9             # REF's first rising edge (mid-crossing): the release
-N_LAST = 40              # last recorded cycle
+N_LAST = 40              # last recorded cycle of the whole run with the step
+N_LOCK_RUN = 17          # the lock run: release, 4 cycles to settle, 12 judged
 K_STEP = 12              # the 20 ps step (REF later) from this edge on
 STEP = 20e-12
 N_LOCK = 12              # lock judged over the last 12 cycles
-LOCK_PS = 3.0
+LOCK_PS = 3.0            # the first lock test's bound, still printed
+LOCK_MEAN_PS = 1.0
 ALIGN_PS = 2.0
-TMAX = 5e-12             # 62 steps a DCO cycle at 3.2 GHz; the DCO presets use 5 ps
-TSTEP = 5e-12
-T_SETTLE = 153e-9        # settling run in reset: ends 3 ns into a REF low phase
+T_FREE = 20e-9           # free-running frequency before the loop closes
+FREE_KHZ = 30.0
+TMAX = 6.25e-12          # 50 steps a DCO cycle at 3.2 GHz
+TSTEP = 6.25e-12
+T_SETTLE = 63e-9         # settling run in reset: ends 3 ns into a REF low phase
 LAT_CYCLES = 2.6         # the latency run: release plus 2.6 REF periods
 LOGIC_MW = 2.0           # HAWTC architecture, Budgets: logic (flow estimate)
 F_TARGET = 3.2e9
@@ -221,13 +196,20 @@ def pll_instance():
 
 
 def logic_instance(pre, closed):
+    """The logic and its output bridges. Under uic a dac_bridge starts at 0 and the
+    presets reach it a step later, which would drop TAIL, EN and the codes for tens
+    of ps at the start of each run and kick the tank's amplitude and frequency for
+    tens of ns: each output whose preset is 1 is held high over the first 100 ps."""
     ins = list(reversed(in_vec(pre, closed)))                 # MSB first
     outs = [f"dq{i}" for i in range(116, -1, -1)]
     a = _wrap(["["] + ins + ["]", "["] + outs + ["]", "hawtc_logic"], "Alogic")
     names = out_names()
-    d = _wrap(["["] + outs + ["]", "["] + [names[i] for i in range(116, -1, -1)] +
-              ["]", "dac_cmos"], "Adac")
-    return a, d
+    high = reset_levels(pre)
+    held = [f"Bhold{i} {names[i]} 0 V = max(v(qa{i}), v(vinit))"
+            for i in range(117) if high.get(names[i])]
+    dac_out = [f"qa{i}" if high.get(names[i]) else names[i] for i in range(116, -1, -1)]
+    d = _wrap(["["] + outs + ["]", "["] + dac_out + ["]", "dac_cmos"], "Adac")
+    return a, d + "\n" + "\n".join(held)
 
 
 def probes():
@@ -266,9 +248,8 @@ def ic_line(ic):
     return _wrap(items, "").lstrip("\n ") if items else ""
 
 
-def reset_sources(pre, vdd):
-    """The logic's outputs in reset as DC sources (for the operating point, where the
-    bridges would leave every code at 0)."""
+def reset_levels(pre):
+    """The logic's outputs in reset, node -> 0 or 1."""
     v = {}
     for i in range(6):
         v[f"cc{i}"] = (pre["cc"] >> i) & 1
@@ -280,11 +261,25 @@ def reset_sources(pre, vdd):
     for i in range(4):
         v[f"at{i}"] = (AT >> i) & 1
     v.update(CLASSB=0, RSTN=0, EN=1, LOCK=0, FALLBACK=0)
-    return "\n".join(f"VR_{n} {n} 0 {vdd * b:.4g}" for n, b in v.items())
+    return v
+
+
+def reset_sources(pre, vdd):
+    """The logic's outputs in reset as DC sources, for the operating point."""
+    return "\n".join(f"VR_{n} {n} 0 {vdd * b:.4g}" for n, b in reset_levels(pre).items())
+
+
+def _save(waves):
+    """Only the recorded vectors: the loop's rawfile in memory grows past a GB."""
+    vecs = ["v(REF)", "v(FB)", "v(PD)", "v(cfu)", "v(cpu)", "i(VDD)"]
+    for w in waves.split():
+        m = re.fullmatch(r"v\(([^,()]+),([^,()]+)\)", w)
+        vecs += [f"v({m.group(1)})", f"v({m.group(2)})"] if m else [w]
+    return ".save " + " ".join(vecs)
 
 
 def render(name, pre, so, cells_path, closed, ref_edges, tstop, ic, waves="",
-           op=False, il=None, t_arstn=T_ARSTN):
+           op=False, il=None, t_arstn=T_ARSTN, save=True):
     wd = common.workdir("loop")
     out = wd / f"{name}.dat"
     if out.exists():
@@ -300,7 +295,8 @@ def render(name, pre, so, cells_path, closed, ref_edges, tstop, ic, waves="",
         ALTER="\n".join(f"alter @{n}[ic] = {v:.6g}" for n, v in sorted((il or {}).items())),
         PLL=pll_instance(), LOGIC=logic, COSIM=str(so), DAC=dac, PROBES=probes(),
         IC=ic_line(ic), TSTEP=f"{TSTEP:.4g}", TSTOP=f"{tstop:.9g}",
-        TMAX=f"{TMAX:.4g}", OUT=out.name, WAVES=waves)
+        TMAX=f"{TMAX:.4g}", OUT=out.name, WAVES=waves,
+        SAVE=_save(waves) if save else "")
     return deck, out
 
 
@@ -309,7 +305,7 @@ def op_state(pre, so, cells_path):
     presets, tank at rest): the initial state of every node the DCO's .ic does not
     name. Transistor blocks would otherwise start from 0 V under uic."""
     deck, _ = render("loop_op", pre, so, cells_path, False, edges(2, 0.0, False),
-                     2 * T_REF, {}, op=True)
+                     2 * T_REF, {}, op=True, save=False)
     text = deck.read_text()
     a = text.index("\n.ic ")
     b = text.index("\n.options method=trap")
@@ -355,7 +351,7 @@ def settle_run(pre, so, cells_path, ic):
     e = edges(n, 0.0, step=False)
     tstop = T_SETTLE
     deck, _ = render("loop_settle", pre, so, cells_path, False, e, tstop, ic,
-                     t_arstn=tstop + T_REF)
+                     t_arstn=tstop + T_REF, save=False)
     text = deck.read_text()
     a = text.index("\n.tran ")
     text = text[:a] + f"\n.tran {TSTEP:.4g} {tstop:.9g} {tstop - 0.4e-9:.9g} {TMAX:.4g} uic\n" \
@@ -414,9 +410,11 @@ def presets(cells_path):
             os.environ["SIGNOFF_NETLIST"] = old
     pre = dict(cc=int(p["cc"]), cfi=int(p["cf"]), cff=int(p["frac12"]),
                tail=int(p["tail"]), f_hz=float(p["freq_hz"]),
-               step_hz=float(p["freq_cf_hz"]) - float(p["freq_cf1_hz"]))
-    if pre["step_hz"] <= 0:
-        raise common.BenchError("presets: fine step not positive")
+               step_hz=float(p["freq_cf_hz"]) - float(p["freq_cf1_hz"]),
+               prop16_hz=float(p["prop16_hz"]), amp_v=float(p["amp_v"]),
+               vct=float(p["ic"]["xdco.vct"]))
+    if pre["step_hz"] <= 0 or pre["prop16_hz"] <= 0:
+        raise common.BenchError("presets: fine or proportional step not positive")
     # the DCO bench instantiates hawtc_dco as xdco with its tank on tp, tn; here both
     # are inside xpll
     ic = {f"xpll.{n}": float(v) for n, v in p["ic"].items()}
@@ -448,7 +446,8 @@ def latency_run(pre, so, cells_path, ic, il, vdd):
     j = int(round((fa[0] - r1[0]) / T_REF))
     delay = fa[0] - r1[0] - j * T_REF
     f_pre = common.freq(t, cols[6], 2e-9, tstop)
-    return lat, delay, j, f_pre
+    f_late = common.freq(t, cols[6], tstop - T_FREE, tstop)
+    return lat, delay, j, f_pre, f_late
 
 
 # --- the record ------------------------------------------------------------------------
@@ -479,9 +478,10 @@ def record(t, cols, ref_edges, vdd):
     return rows
 
 
-def judge_lock(rows, last=None):
+def judge_lock(rows, trip, band, last=None):
     """Lock over the last 12 cycles (or over `last`): no run of more than 4 equal PD,
-    abs(sum PD as +-1) <= 4, phase error within 3 ps."""
+    abs(sum PD as +-1) <= 4, the mean of FB - REF - trip within 1 ps and its peak
+    within `band` (2D + u + 0.5 ps)."""
     last = rows[-N_LOCK:] if last is None else last
     pdv = [r["pd"] for r in last]
     run_max, run_len = 1, 1
@@ -489,30 +489,42 @@ def judge_lock(rows, last=None):
         run_len = run_len + 1 if a == b else 1
         run_max = max(run_max, run_len)
     s = sum(1 if p else -1 for p in pdv)
-    emax = max(abs(r["err_ps"]) for r in last)
-    ok = run_max <= 4 and abs(s) <= 4 and emax <= LOCK_PS
-    return ok, run_max, s, emax
+    x = np.array([r["err_ps"] - trip for r in last])
+    mean, peak = float(x.mean()), float(np.abs(x).max())
+    ok = run_max <= 4 and abs(s) <= 4 and abs(mean) <= LOCK_MEAN_PS and peak <= band
+    return ok, run_max, s, mean, peak
 
 
-def step_figures(rows):
-    """Slew (ps a cycle, fit from 80 % to 20 % of the step) and settling (cycles)."""
+def step_figures(rows, trip, band):
+    """Slew (ps a cycle, fit from 80 % to 20 % of the step) and settling (cycles
+    until FB - REF - trip stays within the lock band)."""
     after = [r for r in rows if r["cycle"] >= K_STEP]
     hi, lo = -0.8 * STEP * 1e12, -0.2 * STEP * 1e12
     pts = []
     for r in after:
-        if r["err_ps"] > lo:
+        x = r["err_ps"] - trip
+        if x > lo:
             break
-        if r["err_ps"] >= hi:
-            pts.append((r["cycle"], r["err_ps"]))
+        if x >= hi:
+            pts.append((r["cycle"], x))
     slew = None
     if len(pts) >= 2:
         slew = float(np.polyfit([p[0] for p in pts], [p[1] for p in pts], 1)[0])
     settle = None
     for i, r in enumerate(after):
-        if all(abs(x["err_ps"]) <= LOCK_PS for x in after[i:]):
+        if all(abs(x["err_ps"] - trip) <= band for x in after[i:]):
             settle = r["cycle"] - K_STEP
             break
     return slew, settle, len(pts)
+
+
+def count_slips(t, ref, fb, t0, t1, vdd):
+    """FB rises less REF rises from the REF edge that meets FB's first rise to the
+    last one: 0 when the loop neither gains nor loses a cycle."""
+    rc = common.crossings(t, ref, vdd / 2)
+    fc = common.crossings(t, fb, vdd / 2)
+    lo, hi = t0 - T_REF / 2, t1 + T_REF / 2
+    return int(((fc > lo) & (fc < hi)).sum()) - int(((rc > lo) & (rc < hi)).sum())
 
 
 def power(t, ivdd, t0, t1, vdd):
@@ -525,7 +537,7 @@ def power(t, ivdd, t0, t1, vdd):
 
 # --- main ---------------------------------------------------------------------------------
 
-def main(behav_arg="none"):
+def main(behav_arg="none", full=False):
     t_start = time.monotonic()
     vdd = common.vdd()
     corner = common.corner_name()
@@ -535,40 +547,58 @@ def main(behav_arg="none"):
     so = cosim_library()
 
     pre, ic_dco = presets(cells_path)
-    # initial state: the operating point for every node, the DCO's state over it,
-    # then settled in reset
-    ic0 = op_state(pre, so, cells_path)
-    ic0.update(ic_dco)
-    ic, il = settle_run(pre, so, cells_path, ic0)
     t_pre = time.monotonic()
     say(f"presets cc {pre['cc']} cf {pre['cfi']} + {pre['cff']}/4096 tail {pre['tail']}, "
         f"{pre['f_hz'] / 1e9:.6f} GHz ({t_pre - t_start:.0f} s)")
 
-    # divider restart latency and the DCO's frequency in the loop's own deck: the
-    # same deck, open loop, REF undelayed. The trapezoidal rule's phase error, and so
-    # the tank's frequency, depends on the step sizes, which differ from the DCO
-    # deck's by a few hundred kHz, more than the loop pulls in 40 cycles (ki_lo): the
-    # fine code is trimmed to the frequency measured here, with the DCO deck's fine
-    # step, and the run repeated while the integer part moves.
-    for it in range(2):
-        lat, delay, j, f_pre = latency_run(pre, so, cells_path, ic, il, vdd)
-        x = pre["cfi"] + (f_pre - F_TARGET) / pre["step_hz"]
-        cfi = int(np.clip(np.floor(x), 0, 63)) if it == 0 else pre["cfi"]
-        cff = int(np.clip(round((x - cfi) * 4096), 0, 4095))
-        say(f"run {it + 1}: restart latency {lat * 1e9:.4f} ns, REF edge {j + 1} meets "
-            f"FB's first rise with REF delayed {delay * 1e12:.2f} ps; DCO "
-            f"{f_pre / 1e9:.6f} GHz at CF {pre['cfi']}: trimmed to CF {cfi} + "
-            f"{cff}/4096")
-        if abs(x - cfi - cff / 4096) > 0.25:
-            raise common.BenchError(f"fine code trim: {x:.3f} units out of reach of CF {cfi}")
-        moved = cfi != pre["cfi"]
-        pre["cfi"], pre["cff"] = cfi, cff
-        if not moved:
-            break
-    t_lat = time.monotonic()
+    # the detector's trip runs beside the settling and latency runs (one ngspice each)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        trip_job = pool.submit(trip.measure, cells_path, pre["amp_v"], pre["vct"])
+        ic0 = op_state(pre, so, cells_path)
+        ic0.update(ic_dco)
+        ic, il = settle_run(pre, so, cells_path, ic0)
+        t_settle = time.monotonic()
 
-    # the whole loop
-    e_run = edges(N_LAST, delay, step=True)
+        # divider restart latency and the DCO's frequency in the loop's own deck, open
+        # loop: the trapezoidal rule's frequency error follows the deck's steps, so the
+        # fine code is trimmed to the frequency measured here; when the integer part
+        # moves the run is repeated at the new code, whose first FB rise comes
+        # earlier or later by the change of frequency over the restart latency
+        for it in range(2):
+            lat, delay, j, f_pre, f_late = latency_run(pre, so, cells_path, ic, il, vdd)
+            x = pre["cfi"] + (f_pre - F_TARGET) / pre["step_hz"]
+            cfi = int(np.clip(np.floor(x), 0, 63)) if it == 0 else pre["cfi"]
+            cff = int(np.clip(round((x - cfi) * 4096), 0, 4095))
+            say(f"run {it + 1}: restart latency {lat * 1e9:.4f} ns, REF edge {j + 1} meets "
+                f"FB's first rise with REF delayed {delay * 1e12:.2f} ps; DCO "
+                f"{f_pre / 1e9:.6f} GHz at CF {pre['cfi']}: trimmed to CF {cfi} + "
+                f"{cff}/4096")
+            if abs(x - cfi - cff / 4096) > 0.25:
+                raise common.BenchError(f"fine code trim: {x:.3f} units out of reach of "
+                                        f"CF {cfi}")
+            moved = cfi != pre["cfi"]
+            pre["cfi"], pre["cff"] = cfi, cff
+            if not moved:
+                break
+        f_free_err = f_late - cff / 4096 * pre["step_hz"] - F_TARGET
+        say(f"free-running error over the last 20 ns before the loop closes: "
+            f"{f_free_err / 1e3:.2f} kHz")
+        if abs(f_free_err) > FREE_KHZ * 1e3:
+            raise common.BenchError(f"free-running error {f_free_err / 1e3:.1f} kHz before "
+                                    f"the loop closes (limit 30 kHz)")
+        t_lat = time.monotonic()
+        trip_s, trip_w = trip_job.result()
+    t_trip = time.monotonic()
+    trip_ps = trip_s * 1e12
+    d_ps = T_REF * pre["prop16_hz"] / F_TARGET * 1e12
+    u_ps = T_REF * pre["step_hz"] / F_TARGET * 1e12
+    band = 2 * d_ps + u_ps + 0.5
+    say(f"trip {trip_ps:.3f} ps (bracket {trip_w * 1e12:.3f} ps), D {d_ps:.3f} ps, "
+        f"u {u_ps:.3f} ps, lock band {band:.3f} ps")
+
+    # the closed loop, REF meeting FB at the trip: the lock run, or with --full the
+    # 40 cycles with the 20 ps step at cycle 12
+    e_run = edges(N_LAST if full else N_LOCK_RUN, delay - trip_s, step=full)
     tstop = e_run[-1] + 0.8 * T_REF
     deck, out = render("loop", pre, so, cells_path, True, e_run, tstop, ic,
                        waves="v(tlu)", il=il)
@@ -577,51 +607,70 @@ def main(behav_arg="none"):
     rows = record(t, cols, e_run, vdd)
     with open(wd / "loop_record.csv", "w", newline="") as fh:
         w = csv.writer(fh)
-        w.writerow(["cycle", "phase_err_ps", "pd", "cf_units", "cp_units", "tail"])
+        w.writerow(["cycle", "phase_err_ps", "pd", "cf_units", "cp_units", "tail",
+                    "trip_ps", "lock_band_ps"])
         for r in rows:
             w.writerow([r["cycle"], f"{r['err_ps']:.3f}", r["pd"], r["cf"], r["cp"],
-                        r["tail"]])
+                        r["tail"], f"{trip_ps:.3f}", f"{band:.3f}"])
     for r in rows:
         say(f"cycle {r['cycle']:2d}  err {r['err_ps']:8.2f} ps  PD {r['pd']}  "
             f"CF {r['cf']:2d}  CP {r['cp']:2d}  TAIL {r['tail']:2d}")
 
-    ok, run_max, s, emax = judge_lock(rows)
-    # the same test over the 10 cycles before the step (2 to 11): a diagnostic of
-    # the loop's hold before the step, not the bench's judgement
-    ok_pre = judge_lock(rows, [r for r in rows if r["cycle"] < K_STEP])[0]
+    ok, run_max, s, mean, peak = judge_lock(rows, trip_ps, band)
+    slips = count_slips(t, cols[0], cols[1], e_run[j], e_run[-1], vdd)
     last = rows[-N_LOCK:]
+    emax = max(abs(r["err_ps"]) for r in last)
     p_an = power(t, cols[5], last[0]["t_ref"], last[-1]["t_ref"], vdd)
-    slew, settle, npts = step_figures(rows)
+    if full:
+        ok_pre = judge_lock(rows, trip_ps, band,
+                            [r for r in rows if r["cycle"] < K_STEP])[0]
+        slew, settle, npts = step_figures(rows, trip_ps, band)
     align = next(r["err_ps"] for r in rows if r["cycle"] == j + 1)
 
-    common.say("locked", 1 if ok else 0)
+    common.say("locked", 1 if ok and slips == 0 else 0)
     common.say("lock_pd_run_max", run_max)
     common.say("lock_pd_sum", s)
+    common.say("lock_mean_ps", mean)
+    common.say("lock_peak_ps", peak)
+    common.say("lock_band_ps", band)
     common.say("lock_phase_err_max_ps", emax)
-    common.say("locked_before_step", 1 if ok_pre else 0)
+    common.say("fb_count_err", slips)
+    common.say("lock_run_cycles", len(rows) + 1)
+    common.say("trip_ps", trip_ps)
+    common.say("trip_bracket_ps", trip_w * 1e12)
+    common.say("step_gear_d_ps", d_ps)
+    common.say("fine_unit_u_ps", u_ps)
     common.say("power_mw", p_an + LOGIC_MW)
     common.say("analog_power_mw", p_an)
     common.say("logic_power_mw", LOGIC_MW)
     common.say("restart_latency_ns", lat * 1e9)
-    common.say("ref_delay_ps", delay * 1e12)
-    common.say("ref_align_err_ps", align)
+    common.say("ref_delay_ps", (delay - trip_s) * 1e12)
+    common.say("ref_align_err_ps", align - trip_ps)
+    common.say("free_running_err_khz", f_free_err / 1e3)
     common.say("preset_cc", pre["cc"])
     common.say("preset_cfi", pre["cfi"])
     common.say("preset_cff", pre["cff"])
     common.say("preset_tail", pre["tail"])
     common.say("f_preset_ghz", f_pre / 1e9)
-    if slew is not None:
-        common.say("step_slew_ps", abs(slew))
-    if settle is not None:
-        common.say("step_settle_cycles", settle)
-    say(f"run times: presets {t_pre - t_start:.0f} s, latency {t_lat - t_pre:.0f} s, "
-        f"loop {t_run - t_lat:.0f} s; record {wd / 'loop_record.csv'}")
+    if full:
+        common.say("locked_before_step", 1 if ok_pre else 0)
+        if slew is not None:
+            common.say("step_slew_ps", abs(slew))
+        if settle is not None:
+            common.say("step_settle_cycles", settle)
+    times = dict(presets=t_pre - t_start, settle=t_settle - t_pre,
+                 latency=t_lat - t_settle, trip_wait=t_trip - t_lat, loop=t_run - t_trip,
+                 total=time.monotonic() - t_start)
+    for k, v in times.items():
+        common.say(f"time_{k}_s", v)
+    say(f"record {wd / 'loop_record.csv'}")
     missing = []
-    if slew is None:
+    if full and slew is None:
         missing.append(f"step_slew_ps ({npts} cycles between 80 and 20 % of the step)")
-    if settle is None:
-        missing.append("step_settle_cycles (the phase error never stayed within 3 ps)")
-    if abs(align) > ALIGN_PS:
-        missing.append(f"REF met FB {align:.2f} ps off at the aligned edge (limit 2 ps)")
+    if full and settle is None:
+        missing.append("step_settle_cycles (FB - REF - trip never stayed in the lock band)")
+    if abs(align - trip_ps) > ALIGN_PS:
+        missing.append(f"REF met FB {align - trip_ps:.2f} ps off the trip at the aligned "
+                       f"edge (limit 2 ps)")
     if missing:
         raise common.BenchError("; ".join(missing))

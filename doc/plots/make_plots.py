@@ -1,12 +1,6 @@
 #!/usr/bin/env python3
-"""Generator of the two committed plots (`make plots`), from the last runs at tt:
-
-  lock_transient_tt.png  the transistor loop's lock transient: phase error, PD and CP
-                         units against REF cycle, from `make loop`
-                         (build/bench/tt/loop/loop_record.csv)
-  tuning_tt.png          the DCO's tuning curves: every coarse band with its fine range,
-                         from `make blocks` (build/bench/tt/dco/bands.csv)
-"""
+"""Generator of the committed plots in doc/plots, from the last `make loop` and
+`make blocks` at tt (build/bench/tt)."""
 import csv
 import sys
 from pathlib import Path
@@ -17,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
-OUT = ROOT / "docs/plots"
+OUT = ROOT / "doc/plots"
 RUN = ROOT / "build/bench/tt"
 
 
@@ -32,8 +26,10 @@ def lock_transient():
     r = rows(RUN / "loop/loop_record.csv")
     cyc = [int(x["cycle"]) for x in r]
     fig, ax = plt.subplots(3, 1, figsize=(6.4, 5.2), sharex=True)
+    trip, band = float(r[0]["trip_ps"]), float(r[0]["lock_band_ps"])
     ax[0].plot(cyc, [float(x["phase_err_ps"]) for x in r], "o-", ms=3)
-    ax[0].axhspan(-3, 3, color="0.9")
+    ax[0].axhspan(trip - band, trip + band, color="0.9")
+    ax[0].axhline(trip, color="0.5", lw=0.8)
     ax[0].set_ylabel("FB - REF (ps)")
     ax[1].step(cyc, [int(x["pd"]) for x in r], where="mid")
     ax[1].set_ylabel("PD")

@@ -1,0 +1,37 @@
+* HAWTC detector trip with the real dividers
+.include @HEADER@
+.include @CELLS@
+.include @ROOT@/benches/ref_driver.sp
+
+VDD VDD 0 {vdd}
+VDDR VDDR 0 {vdd}
+VEN EN 0 {vdd}
+xbias VDD 0 EN IREF_DCO IREF_BP IREF_PD IREF_DIV IREF_BUF IREF_REG hawtc_bias
+
+* tank at exactly 3.2 GHz, the loop's amplitude and centre tap
+VTP TPS 0 SIN(@VCT@ @AMP@ 3.2e9 0 0 0)
+VTN TNS 0 SIN(@VCT@ @AMP@ 3.2e9 0 0 180)
+RTP TPS TP 100
+RTN TNS TN 100
+
+xdiv2 TP TN VDD 0 IREF_DIV D2 D2B hawtc_div2_cml
+xdiv16 D2 D2B VDD 0 RSTN FB FBB hawtc_div16
+xbbpd REF FB FBB VDD 0 PD hawtc_bbpd
+xpd TP TN VDD 0 REF VDD 0 0 0 IREF_PD AHI hawtc_peakdet
+VRSTN RSTN 0 PWL(0 0 @T_RSTN@ 0 @T_RSTN1@ {vdd})
+
+VREFS REFS 0 PWL(@REF_PWL@)
+xref REFS REF VDDR 0 bench_ref_driver
+
+* logic inputs
+CPD PD 0 2f
+CAHI AHI 0 2f
+
+.options method=trap
+.tran @TMAX@ @TSTOP@ 0 @TMAX@
+.control
+run
+wrdata @OUT@ v(REF) v(FB) v(PD)
+echo "trip_tstop = @TSTOP@"
+.endc
+.end

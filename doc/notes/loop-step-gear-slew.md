@@ -4,7 +4,7 @@
 judges lock over the last 12 of the 28 cycles after the step. With the plan's 20 kHz
 proportional unit the step gear's 16 units move 320 kHz, 1.0 ps a cycle, and with the
 one-cycle loop latency the phase error is still 3 to 5 ps at the window's start: the
-behavioural loop and the first swaps (docs/notes/loop-swaps.md, rows 1 and 3, loop at
+behavioural loop and the first swaps (doc/notes/loop-swaps.md, rows 1 and 3, loop at
 tt) failed or passed the lock test by where the limit cycle stood at the step.
 
 **Cause.** 20 ps at 1.0 ps a cycle plus one cycle of latency ends at cycle 33, inside

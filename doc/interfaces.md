@@ -10,7 +10,7 @@ the core are sized against.
 | signal | level | meaning |
 |---|---|---|
 | VDD, VSS | corner supply ({vdd} in every deck: 1.8 V, 1.71 V, 1.89 V), 0 V | |
-| REF | CMOS 0 to VDD, 100 MHz, 50 ps edges | rising edge: logic clock, BBPD and peak-detector decision |
+| REF | CMOS 0 to VDD, 100 MHz, from the benches' reference driver (50 ohm into two kit inverters, about 30 ps edges) | rising edge: logic clock, BBPD and peak-detector decision |
 | codes CC, CF, CP, TAIL, AT, CLASSB, EN, RSTN | CMOS 0 to VDD from the logic (d_cosim outputs through dac_bridge, 50 ps edges) | |
 | CC[5:0] | binary, bit i weighs 2^i | a bit at 1 adds capacitance: frequency falls |
 | CF[63:0] | thermometer (CF[k] on for k < n) | a unit at 1 adds capacitance: frequency falls |

@@ -32,3 +32,10 @@ REF's path in FB and FBB, then re-centre the trip with the real divide-by-16 dri
 the detector, in a short deck (div2 + div16 from an ideal tank, REF swept against
 FB) before the whole loop is rerun. Rows lock_typical and lock stay on
 signoff/pending until then, with the figures above.
+
+**Outcome.** The trim was not taken. A detector whose input stages match REF's and
+FB's paths cannot hold its trip to half a picosecond over the corners, and the
+static offset of a transmit clock against REF costs nothing downstream, so the
+loop bench now measures the trip with the real dividers driving and REF from its
+driver (trip.py) and judges lock against it. The trip is printed at every corner as
+the static phase offset; the runs are in the HAWTC note, Loop runs with the trip.
