@@ -29,7 +29,8 @@ the fix working), **open** (it exists and does not pass yet, listed in
      - ``loop`` bench; rows lock_typical, lock, step_slew, step_settle
      - answered for lock: the 17-cycle lock run locks at tt, ss_hot and ff_cold
        (``loop`` runs of 2026-12-22); the 40-cycle run with the step is ``make
-       loop`` (@R1STEP@); rows step_slew and step_settle wait for the model
+       loop`` (tt, run of 2026-12-22: locked before and after the step, slew 1.19 ps a
+       cycle, 15 cycles into the lock band); rows step_slew and step_settle wait for the model
    * - R2
      - The proportional unit was sized from the whole jitter budget, so the low-gear
        bandwidth came out above 3 MHz.

@@ -56,7 +56,7 @@ cycle 12 (`--full`), recorded at tt. What is not met or not yet measured is on
 | loop power with the logic's 2.0 mW budget (<= 26 mW, tt) | 16.17 mW (analog 14.17) | 15.38 mW | 17.32 mW | loop |
 | free-running error before the loop closes (within 30 kHz) | -6.5 kHz | -7.7 kHz | -1.3 kHz | loop |
 | divider restart latency in the loop (REF edge to FB's first rise) | 10.117 ns | 10.205 ns | 10.039 ns | loop |
-| 20 ps step on transistors: slew, settling into the lock band | @ST_TT@ | | | `make loop`, tt |
+| 20 ps step on transistors: slew, settling into the lock band | 1.19 ps a cycle, 15 cycles; locked before and after the step | | | `make loop`, tt |
 | amplitude, detector offset, bandwidth, lock time, jitter, model-to-transistor step, logic, flow | not yet measured | | | `signoff/pending` |
 
 Plots (`make plots`): `doc/plots/lock_transient_tt.png`, the 40-cycle transistor loop

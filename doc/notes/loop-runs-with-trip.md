@@ -28,3 +28,10 @@ code and REF's delay is taken from it (loop.py, main). The run took 44 minutes
 
 Each locked, with no cycle gained or lost, REF's aligned edge within 0.6 ps of the
 trip and the free-running error 1.3 to 7.7 kHz.
+
+**Second 40-cycle run (loop --full, tt, 2026-12-22 02:32, beside the lock runs and a
+CI run).** With the repeated latency run REF met FB 0.08 ps off the trip. Locked
+before the step and over the last 12 cycles (runs of 3, sum 0, mean -0.35 ps, peak
+2.29 ps), 16.17 mW, the step slewed at 1.19 ps a cycle and settled into the band 15
+cycles after it. The bench took 3506 s (loop 2113 s) with up to nine simulations on
+the machine, so it stays `make loop`; the loop bench runs the lock run.
