@@ -172,9 +172,8 @@ the fix working), **open** (it exists and does not pass yet, listed in
      - ``loop`` prints ``time_*_s`` and ``free_running_err_khz`` at every corner
      - open: 50 steps a DCO cycle, a 63 ns settling run, free-running error
        -6.5 / -7.7 / -1.3 kHz; the 17-cycle transistor lock run stands in for the
-       40-cycle loop; presets still come from the DCO deck; the bench took 37.8 /
-       30.1 / 46.8 min with seven other simulations on the machine (``loop`` runs
-       of 2026-12-22)
+       40-cycle loop; presets still come from the DCO deck; the bench took 36.4 /
+       29.3 / 42.8 min in a clean-clone CI run of 2026-12-22 (43.7 min in all)
    * - R15
      - ``hawtc_div2_cml`` carries a 2 % load asymmetry made for the simulator.
      - low
