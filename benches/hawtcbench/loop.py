@@ -25,7 +25,6 @@ N_LOCK_RUN = 17          # the lock run: release, 4 cycles to settle, 12 judged
 K_STEP = 12              # the 20 ps step (REF later) from this edge on
 STEP = 20e-12
 N_LOCK = 12              # lock judged over the last 12 cycles
-LOCK_PS = 3.0            # the first lock test's bound, still printed
 LOCK_MEAN_PS = 1.0
 ALIGN_PS = 2.0
 T_FREE = 20e-9           # free-running frequency before the loop closes
