@@ -64,7 +64,7 @@ at tt (`make loop`, run of 2026-12-22: phase error with the trip and the lock ba
 CP and CF units against REF cycle), and `doc/plots/tuning_tt.png`, every coarse band
 with its fine range at tt (blocks bench, run of 2026-12-22).
 
-Block power at tt (blocks bench): DCO core, tank regulator and bias terminations
+Block power at tt (blocks bench, run of 2026-12-22): DCO core, tank regulator and bias terminations
 7.36 mW, serializer buffer into 2 x 100 fF 4.85 mW, dividers 1.64 mW, peak detector
 0.08 mW, BBPD 0.01 mW, bias 0.19 mW.
 
