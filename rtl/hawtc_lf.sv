@@ -1,34 +1,3 @@
-// hawtc_lf: HAWTC two-gear proportional-integral loop filter on REF (100 MHz).
-// HAWTC architecture, section Logic; design review R6 (high gear), R7 (gear shift).
-//
-// Integral path: acc, 6.12 fixed point (acc[17:12] integer part 0..63 = CF units,
-// acc[11:0] fraction), clamped at 0 and at 63 + 4095/4096. PD = 1 (DCO fast) moves it
-// up by KI (more fine capacitance, lower frequency), PD = 0 down.
-// Fine units on  = clamp(int + sd [+-2 in high gear], 0, 64), where sd is the carry of a
-// first-order sigma-delta on the fraction with one LSB of dither from a 16-bit LFSR
-// (x^16 + x^14 + x^13 + x^11 + 1, fixed seed 0xACE1). Integrator, sigma-delta and LFSR
-// step only on acting edges, so an open loop holds every code.
-// Proportional units on CP = 16 +- Kp (low gear), 16 +- 16 (step gear), 16 (high gear).
-//
-// Gears (gear_req and gear): 0 high (ACQUIRE), 1 low (LOCKED), 2 step (forced).
-// Going from high to low gear is glitch-free (R7): the request waits for the next PD
-// sign change; at that edge the integrator is loaded with its mean over the last 32
-// acting cycles and mask_lol pulses for one cycle (the lock detector masks loss of lock
-// for one lock window from it). Every other gear change takes effect at once.
-//
-// How the 32-cycle mean is kept: a 32-deep delay line hist[] of the integrator at
-// 6.6 precision (acc[17:6]) and the running sum msum of its 32 entries,
-// msum <= msum + new entry - oldest entry, on every acting edge. msum/32 is the exact
-// mean of the truncated values, held as 6.11 (msum has 17 bits), so the load is
-// acc <= {msum, 1'b0}. In reset every entry holds the preset integrator. 6.6 is enough:
-// 1/64 of a fine unit is 5 kHz at 320 kHz a unit, a quarter of the low gear's 20 kHz
-// proportional unit; the line costs 32 x 12 flip-flops.
-//
-// act: the filter acts on PD at this REF edge (loop closed, PD valid after the
-// divider's release). When act = 0 every register holds: codes held.
-// load: presets into every register (while the logic is in reset).
-// Outputs *_d are next-state values: the caller registers them on the same edge, so a
-// code moves right after the REF edge that took PD (loop latency 1 REF cycle).
 `timescale 1ns / 1ps
 module hawtc_lf (
     input  logic        clk,        // REF
@@ -66,7 +35,7 @@ module hawtc_lf (
     logic [16:0] msum_q, msum_n;         // sum of hist_q
     logic        shift_now;
 
-    // ---- gear: high-to-low waits for a PD sign change (R7) ----
+    // gear: high to low waits for a pd sign change
     assign shift_wait = (gear_q == GEAR_HIGH) && (gear_req == GEAR_LOW);
     assign shift_now  = act && shift_wait && pd_seen_q && (pd != pd_last_q);
     always_comb begin
@@ -80,7 +49,7 @@ module hawtc_lf (
         end
     end
 
-    // ---- integral path, clamped at both rails ----
+    // integral path, clamped at both rails
     logic [11:0] ki;
     logic signed [19:0] acc_s;
     assign ki = (gear_n == GEAR_HIGH) ? ki_hi : ki_lo;
@@ -97,16 +66,18 @@ module hawtc_lf (
             acc_n = {msum_q, 1'b0};       // the mean of the last 32 cycles, 6.11 -> 6.12
     end
 
-    // ---- 32-cycle mean: delay line and running sum ----
+    // 32-cycle mean: delay line and running sum
+    // The line holds the integrator at 6.6: 1/64 of a fine unit is 5 kHz, a quarter of
+    // the low gear's proportional unit, and the sum divided by 32 is 6.11.
     assign msum_n = msum_q + {5'd0, acc_n[17:6]} - {5'd0, hist_q[31]};
 
-    // ---- first-order sigma-delta with LSB dither ----
+    // first-order sigma-delta with LSB dither
     logic [12:0] sd_sum;
     assign lfsr_n = {lfsr_q[14:0], lfsr_q[15] ^ lfsr_q[13] ^ lfsr_q[12] ^ lfsr_q[10]};
     assign sd_sum = {1'b0, sd_q} + {1'b0, acc_n[11:0]} + {12'd0, lfsr_q[0]};
     assign sd_n   = sd_sum[11:0];
 
-    // ---- codes ----
+    // codes
     always_comb begin
         logic signed [8:0] f;
         logic signed [7:0] p;

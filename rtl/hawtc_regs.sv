@@ -1,44 +1,13 @@
-// hawtc_regs: HAWTC register file on the register bus, synchronous to REF.
-// HAWTC architecture, section Logic (registers) and design review R12 (relock enable).
-//
-// Bus: ADDR[3:0], WDATA[15:0], WE (write at the REF edge), RDATA[15:0] (combinational
-// read of the addressed register). While load = 1 (the logic in reset) every register
-// takes its preset instead of a bus write: this is how the reset defaults reach it. The
-// first REF edge after ARSTN rises still loads, so a write needs RSTN = 1 before its edge.
-//
-// Map (bits not listed read 0 and ignore writes):
-//  0 CTRL    [0] EN (bias and tank regulator on)  [2:1] MODE: 0 auto, 1 force class-B,
-//            2 force class-C, 3 open loop (codes held)  [3] RELOCK_EN  [4] OVR_CC
-//            [5] OVR_CF  [6] OVR_CP  [7] OVR_TAIL  [8] OVR_GEAR  [10:9] GEAR
-//            (0 high, 1 low, 2 step)
-//  1 CC      [5:0] coarse band (binary)
-//  2 CF      [6:0] fine units on, 0..64, used with OVR_CF
-//  3 CP      [5:0] proportional units on, 0..32, used with OVR_CP
-//  4 TAIL    [5:0] tail code  [8] CLASSB (class in auto and open-loop modes)
-//  5 AT      [3:0] amplitude target, 0.50 + 0.05 AT V differential peak, at most AT_MAX:
-//            a larger write or preset is held at AT_MAX (second review of the plan, S4)
-//  6 KP      [4:0] low-gear proportional units
-//  7 KI_HI   [11:0] high-gear integral step, in 1/4096 of a fine unit a cycle
-//  8 KI_LO   [11:0] low- and step-gear integral step, same unit
-//  9 LOCKWIN [15:0] lock window in REF cycles
-// 10 LOLMASK [0] mask loss of lock
-// 11 STATUS  read: [3:0] state [4] lock [5] sticky loss of lock [6] fallback
-//            [8:7] gear in effect [9] sticky gear shift (mask_lol seen)
-//            [10] high-to-low shift waiting; write 1 to bit 5 or 9 clears it
-// 12 CODES0  read: [5:0] CC [12:6] fine units on
-// 13 CODES1  read: [5:0] proportional units on [11:6] TAIL [12] CLASSB
-// 14 INTEG   read: [15:0] integrator, integer part [15:10] and fraction [9:0]
-//            (the top 10 of its 12 fraction bits)
 `timescale 1ns / 1ps
 module hawtc_regs (
-    input  logic        clk,        // REF
-    input  logic        load,       // 1: take presets (logic in reset)
+    input  logic        clk,
+    input  logic        load,         // logic in reset: presets instead of bus writes
     // bus
     input  logic [3:0]  addr,
     input  logic [15:0] wdata,
     input  logic        we,
     output logic [15:0] rdata,
-    // presets (the reset defaults)
+    // presets
     input  logic        p_en,
     input  logic [1:0]  p_mode,
     input  logic [5:0]  p_cc,
@@ -64,7 +33,7 @@ module hawtc_regs (
     output logic [5:0]  tail,
     output logic        classb,
     output logic [3:0]  at,
-    output logic [3:0]  p_at_lim,   // the AT preset held at AT_MAX, for the reset outputs
+    output logic [3:0]  p_at_lim,
     output logic [4:0]  kp,
     output logic [11:0] ki_hi,
     output logic [11:0] ki_lo,
@@ -73,33 +42,33 @@ module hawtc_regs (
     // status
     input  logic [3:0]  st_state,
     input  logic        st_lock,
-    input  logic        st_lol,       // loss-of-lock event (sets the sticky bit)
+    input  logic        st_lol,       // loss of lock, sets the sticky bit
     input  logic        st_fallback,
     input  logic [1:0]  st_gear,
-    input  logic        st_shift,     // mask_lol pulse (sets the sticky bit)
+    input  logic        st_shift,     // gear shift, sets the sticky bit
     input  logic        st_wait,
+    input  logic        st_masked,
     input  logic [5:0]  st_cc,
     input  logic [6:0]  st_cf,
     input  logic [5:0]  st_cp,
     input  logic [5:0]  st_tail,
     input  logic        st_classb,
-    input  logic [15:0] st_acc       // integrator, 6.10
+    input  logic [15:0] st_acc,
+    input  logic [5:0]  st_band_b
 );
-    localparam logic [11:0] KI_HI_DEF   = 12'd1280;  // 0.31 fine unit a cycle (R6)
-    localparam logic [11:0] KI_LO_DEF   = 12'd5;     // integral zero near BW/5
+    localparam logic [11:0] KI_HI_DEF   = 12'd1280;   // 0.31 fine unit a cycle
+    localparam logic [11:0] KI_LO_DEF   = 12'd5;      // integral zero near BW/5
     localparam logic [15:0] LOCKWIN_DEF = 16'd256;
-    localparam logic [6:0]  CF_DEF      = 7'd32;     // mid fine range
-    localparam logic [5:0]  CP_DEF      = 6'd16;     // centre of the proportional bank
-    // Highest amplitude target the DCO may be asked for (second review of the plan, S4):
-    // a tank node peaks at VCT + 1.1 A / 2 with the allowed +10 % amplitude error; VCT is
-    // 1.367 V at ff_cold (bench dco_tankreg, no load), so A <= 1.06 V keeps it within
-    // 1.95 V, and the worst bank device (coarse plate against its pull-up well) read
-    // 1.917 V at 1.045 V in class-C at ff_cold (dco.measure): AT = 10, 1.00 V (1.10 V with
-    // its error), is the highest code that keeps both within 1.95 V by that arithmetic.
+    localparam logic [6:0]  CF_DEF      = 7'd32;
+    localparam logic [5:0]  CP_DEF      = 6'd16;
+    // AT = 10 (1.00 V, 1.10 V with its 10 % error) is the highest target that keeps the
+    // tank nodes and the coarse bank within 1.95 V at ff_cold: larger codes are held at 10.
     localparam logic [3:0]  AT_MAX      = 4'd10;
     assign p_at_lim = (p_at > AT_MAX) ? AT_MAX : p_at;
 
-    logic sticky_lol, sticky_shift;
+    logic sticky_lol, sticky_shift, clear_lol, clear_shift;
+    assign clear_lol   = we && addr == 4'd11 && wdata[5];
+    assign clear_shift = we && addr == 4'd11 && wdata[9];
 
     always_ff @(posedge clk) begin
         if (load) begin
@@ -131,9 +100,9 @@ module hawtc_regs (
                     default: ;
                 endcase
             end
-            // A new event wins over a clear in the same cycle.
-            sticky_lol   <= st_lol   | (sticky_lol   & ~(we && addr == 4'd11 && wdata[5]));
-            sticky_shift <= st_shift | (sticky_shift & ~(we && addr == 4'd11 && wdata[9]));
+            // an event wins over a clear in the same cycle
+            sticky_lol   <= st_lol   | (sticky_lol   & ~clear_lol);
+            sticky_shift <= st_shift | (sticky_shift & ~clear_shift);
         end
     end
 
@@ -151,11 +120,12 @@ module hawtc_regs (
             4'd8:  rdata = {4'd0, ki_lo};
             4'd9:  rdata = lockwin;
             4'd10: rdata = {15'd0, lol_mask};
-            4'd11: rdata = {5'd0, st_wait, sticky_shift, st_gear, st_fallback, sticky_lol,
-                            st_lock, st_state};
+            4'd11: rdata = {4'd0, st_masked, st_wait, sticky_shift, st_gear, st_fallback,
+                            sticky_lol, st_lock, st_state};
             4'd12: rdata = {3'd0, st_cf, st_cc};
             4'd13: rdata = {3'd0, st_classb, st_tail, st_cp};
             4'd14: rdata = st_acc;
+            4'd15: rdata = {10'd0, st_band_b};
             default: rdata = 16'd0;
         endcase
     end

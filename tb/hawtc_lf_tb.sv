@@ -1,24 +1,8 @@
-// hawtc_lf_tb: self-checking bench of the HAWTC loop filter, through hawtc_ctrl and its
-// register bus (Verilator --binary --timing; tests/test_rtl.py builds and runs it).
-//
-// A reference model of the filter, written from the HAWTC architecture (section Logic)
-// and the cosimulation interface (rtl/hawtc_cosim.sv) in plain integer arithmetic, runs beside the
-// design; after every REF rising edge the fine and proportional codes (as unit counts,
-// and as thermometers), RSTN and the other codes are compared with it. PD changes on
-// REF's falling edge, as the BBPD's retiming flop gives it. PD comes from a fixed-seed
-// xorshift generator or from directed patterns.
-//
-// Cases: presets before the first edge and RSTN's release; the PD hold-off; high gear
-// with random PD; both rails; low gear with Kp 1 and 5; the step gear; the glitch-free
-// shift from high to low gear (waits for a PD sign change, loads the 32-cycle mean,
-// sets the sticky shift bit); open loop; CF and CP overrides; the sigma-delta's mean
-// over 4096 cycles with the integrator held (KI_LO = 0).
-// Output: one line "hawtc_lf_tb: PASS <checks> checks" or "hawtc_lf_tb: FAIL ...".
 `timescale 1ns / 1ps
 // The model keeps flags in int and tests them as booleans.
 /* verilator lint_off WIDTHTRUNC */
 module hawtc_lf_tb;
-    // ---- design ----
+    // design
     logic        REF = 1'b0, ARSTN = 1'b0, PD = 1'b0;
     logic [3:0]  ADDR = 4'd0;
     logic [15:0] WDATA = 16'd0, RDATA;
@@ -37,14 +21,14 @@ module hawtc_lf_tb;
 
     hawtc_ctrl dut (
         .REF, .ARSTN, .PD, .AHI(1'b0), .FB(1'b0), .ADDR, .WDATA, .WE, .RDATA,
-        .P_EN(1'b1), .P_CC, .P_CFI, .P_CFF, .P_TAIL, .P_CLASSB, .P_AT, .P_OVR_GEAR(1'b1),
-        .P_GEAR, .P_KP, .P_CLOSED,
+        .P_EN(1'b1), .P_MODE(P_CLOSED ? 2'd2 : 2'd3), .P_LOOP(1'b1), .P_CC, .P_CFI, .P_CFF,
+        .P_TAIL, .P_CLASSB, .P_AT, .P_OVR_GEAR(1'b1), .P_GEAR, .P_KP,
         .CC, .CF, .CP, .TAIL, .CLASSB, .AT, .RSTN, .EN, .LOCK, .FALLBACK
     );
 
     always #5 REF = ~REF;   // 100 MHz
 
-    // ---- reference model ----
+    // reference model
     int m_run, m_pdok, m_acc, m_sd, m_lfsr, m_gear, m_pdlast, m_pdseen, m_cf, m_cp;
     int m_hist[$];
     int m_ki_hi = 1280, m_ki_lo = 5, m_kp = 1, m_gear_reg = 0, m_open = 0;
@@ -121,7 +105,7 @@ module hawtc_lf_tb;
         m_pdlast = pd;  m_pdseen = 1;
     endtask
 
-    // ---- checks ----
+    // checks
     int checks = 0, errors = 0;
     task automatic check(string what, int got, int exp);
         checks++;
@@ -227,6 +211,15 @@ module hawtc_lf_tb;
         @(posedge REF);  model_load();
         #2;
         ARSTN = 1'b1;
+        lock_detector_off();
+    endtask
+
+    // A lock window of 0 never declares lock and the mask holds off loss of lock: the
+    // sequencer then leaves the filter alone, with FB tied low.
+    task automatic lock_detector_off();
+        cycle(int'(PD), "release");
+        bus_write(9, 0);
+        bus_write(10, 1);
     endtask
 
     int sumcf, n, n0;
@@ -246,6 +239,8 @@ module hawtc_lf_tb;
         check("hold-off CF", popc64(CF), 32);
         cycle(1, "first act");             // 35 ns: first PD acted on
         check("first act CF", popc64(CF), 34);
+        bus_write(9, 0);
+        bus_write(10, 1);
 
         // High gear, random PD.
         for (int i = 0; i < 600; i++) cycle(rbit(), "high random");

@@ -1,6 +1,3 @@
-// hawtc_regs_tb: self-checking bench of the register file's AT limit (second review
-// of the plan, S4): a preset or a bus write above AT_MAX is held at AT_MAX, and every
-// value up to it is taken as written. Prints "hawtc_regs_tb: PASS n checks" or FAILs.
 `timescale 1ns / 1ps
 module hawtc_regs_tb;
     logic clk = 1'b0, load = 1'b1, we = 1'b0;
@@ -19,8 +16,9 @@ module hawtc_regs_tb;
         .ovr_gear(), .gear(), .cc(), .cf(), .cp(), .tail(), .classb(), .at(at),
         .p_at_lim(p_at_lim), .kp(), .ki_hi(), .ki_lo(), .lockwin(), .lol_mask(),
         .st_state(4'd0), .st_lock(1'b0), .st_lol(1'b0), .st_fallback(1'b0),
-        .st_gear(2'd0), .st_shift(1'b0), .st_wait(1'b0), .st_cc(6'd0), .st_cf(7'd0),
-        .st_cp(6'd0), .st_tail(6'd0), .st_classb(1'b0), .st_acc(16'd0));
+        .st_gear(2'd0), .st_shift(1'b0), .st_wait(1'b0), .st_masked(1'b0), .st_cc(6'd0),
+        .st_cf(7'd0), .st_cp(6'd0), .st_tail(6'd0), .st_classb(1'b0), .st_acc(16'd0),
+        .st_band_b(6'd0));
 
     task automatic check(input logic [3:0] got, input logic [3:0] want, input string what);
         checks++;

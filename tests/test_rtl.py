@@ -1,16 +1,5 @@
-"""HAWTC logic: lint, synthesis, the filter's self-checking bench, and the d_cosim library.
-
-    python3 -m pytest -q tests/test_rtl.py
-
-- lint: `verilator --lint-only -Wall` on rtl/ (tops hawtc_cosim and hawtc_ctrl);
-- synthesis: `yosys -p "read_slang ...; synth -top hawtc_ctrl; check -assert"`, no latches;
-- tb/hawtc_lf_tb.sv built with Verilator (--binary --timing) and run: it must print PASS;
-- `make -f rtl/cosim.mk cosim` builds build/cosim/hawtc_cosim.so, and
-  benches/cosim_smoke.sp runs it through d_cosim in ngspice; the codes it prints are
-  compared with a reference model of the filter written here in Python from the
-  cosimulation interface (rtl/hawtc_cosim.sv) and the HAWTC architecture, section Logic.
-Every tool run that fails, and every figure that is missing, fails its test.
-"""
+"""Lint, synthesis and benches of the HAWTC logic, and its d_cosim library."""
+import os
 import re
 import subprocess
 import sys
@@ -19,7 +8,8 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-RTL = ["rtl/hawtc_ctrl.sv", "rtl/hawtc_lf.sv", "rtl/hawtc_regs.sv"]
+RTL = ["rtl/hawtc_fbcnt.sv", "rtl/hawtc_bandcnt.sv", "rtl/hawtc_aac.sv", "rtl/hawtc_lock.sv",
+       "rtl/hawtc_seq.sv", "rtl/hawtc_lf.sv", "rtl/hawtc_regs.sv", "rtl/hawtc_ctrl.sv"]
 COSIM = RTL + ["rtl/hawtc_cosim.sv"]
 
 
@@ -41,6 +31,55 @@ def test_synth():
     assert "ERROR" not in out, out[-3000:]
     assert not re.search(r"\$_?DLATCH", out, re.IGNORECASE), "synthesis made a latch"
     assert re.search(r"\$_DFF", out), "no flip-flops in the netlist"
+
+
+LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+
+
+def test_synth_sky130():
+    pdk = os.environ.get("PDK_ROOT", "")
+    lib = Path(pdk) / LIBERTY
+    assert pdk and lib.exists(), f"no liberty file at {lib}"
+    netlist = ROOT / "build/tb/hawtc_ctrl_sky130.v"
+    netlist.parent.mkdir(parents=True, exist_ok=True)
+    script = (f"read_liberty -lib {lib}; read_slang {' '.join(RTL)}; synth -top hawtc_ctrl; "
+              f"dfflibmap -liberty {lib}; abc -liberty {lib}; opt_clean; check -assert; "
+              f"stat -liberty {lib}; write_verilog -noattr {netlist}")
+    rc, out = sh(["yosys", "-p", script])
+    assert rc == 0, out[-3000:]
+    text = netlist.read_text()
+    cells = set(re.findall(r"^\s*\\?(sky130_fd_sc_hd__\w+)\s", text, re.MULTILINE))
+    assert any(c.startswith("sky130_fd_sc_hd__dfrtp") for c in cells), sorted(cells)
+    latches = [c for c in cells if re.match(r"sky130_fd_sc_hd__(dl|sdl)", c)]
+    assert not latches, f"latch cells in the mapped netlist: {latches}"
+    assert not re.search(r"\$_\w+_", text), "cells left unmapped"
+
+
+def test_reset_bench():
+    """Every output known at every REF edge from reset on (Icarus)."""
+    exe = ROOT / "build/tb/hawtc_reset_tb.vvp"
+    exe.parent.mkdir(parents=True, exist_ok=True)
+    rc, out = sh(["iverilog", "-g2012", "-o", str(exe), "-s", "hawtc_reset_tb",
+                  "tb/hawtc_reset_tb.sv", *RTL])
+    assert rc == 0, out[-3000:]
+    rc, out = sh(["vvp", "-n", str(exe)])
+    assert rc == 0, out[-3000:]
+    assert re.search(r"^hawtc_reset_tb: PASS \d+ checks$", out, re.MULTILINE), out[-3000:]
+    assert "FAIL" not in out, out[-3000:]
+
+
+def test_sequencer_bench():
+    """Cold start, fallback, band sweep, relock and loss-of-lock rules on a DCO model."""
+    obj = ROOT / "build/tb/obj_seq"
+    obj.mkdir(parents=True, exist_ok=True)
+    rc, out = sh(["verilator", "--binary", "--timing", "-Wno-ZERODLY",
+                  "--top-module", "hawtc_seq_tb", "--Mdir", str(obj), "-o", "hawtc_seq_tb",
+                  "-CFLAGS", "-O1", "tb/hawtc_seq_tb.sv", *RTL])
+    assert rc == 0, out[-3000:]
+    rc, out = sh([str(obj / "hawtc_seq_tb")])
+    assert rc == 0, out[-3000:]
+    assert re.search(r"^hawtc_seq_tb: PASS \d+ checks$", out, re.MULTILINE), out[-3000:]
+    assert "FAIL" not in out, out[-3000:]
 
 
 def test_filter_bench():

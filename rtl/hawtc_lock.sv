@@ -1,0 +1,118 @@
+`timescale 1ns / 1ps
+module hawtc_lock #(
+    parameter int SLIP_WIN = 256,
+    parameter int PD_WIN   = 512,
+    parameter int PD_LOSS  = 384
+) (
+    input  logic        clk,
+    input  logic        arstn,
+    input  logic        load,
+    input  logic        fb,
+    input  logic        act,       // the filter acts on pd at this edge
+    input  logic        loop,      // sequencer in ACQUIRE or LOCKED
+    input  logic        armed,     // sequencer in LOCKED
+    input  logic        pd,
+    input  logic [5:0]  integer_part,
+    input  logic [15:0] window,    // 0: lock is never declared
+    input  logic        mask,
+    input  logic        mask_lol,  // gear shift: mask for one window
+    output logic        lock,
+    output logic        lol,       // loss of lock, one cycle
+    output logic        masked
+);
+    localparam int PW = $clog2(PD_WIN);
+    localparam int SW = $clog2(SLIP_WIN);
+
+    logic [9:0] count;
+    hawtc_fbcnt #(.W(10)) u_fbcnt (.fb(fb), .ref_clk(clk), .arstn(arstn), .count(count));
+
+    logic rail;
+    assign rail = (integer_part == 6'd0) || (integer_part == 6'd63);
+
+    // lock window
+    logic [15:0]        win_q, win_n;
+    logic signed [16:0] sum_q, sum_n;
+    logic [5:0]         first_int_q;
+    logic               win_end, win_ok;
+    assign win_n   = win_q + 1'b1;
+    assign sum_n   = pd ? sum_q + 17'sd1 : sum_q - 17'sd1;
+    assign win_end = act && (window != 16'd0) && (win_n >= window);
+    assign win_ok  = (sum_n <= $signed({4'd0, window[15:3]}))
+                  && (sum_n >= -$signed({4'd0, window[15:3]}))
+                  && ((integer_part > first_int_q) ? integer_part - first_int_q
+                                                    : first_int_q - integer_part) <= 6'd2;
+
+    // cycle slip: fb edges between two falling-edge captures SLIP_WIN cycles apart
+    logic       slip_on_q, slip_end, slip;
+    logic [SW-1:0] slip_q;
+    logic [9:0] first_q, edges;
+    assign edges    = count - first_q;
+    assign slip_end = act && armed && slip_on_q && (slip_q == SW'(SLIP_WIN - 1));
+    assign slip     = slip_end && (edges != 10'(SLIP_WIN));
+
+    // pd sum over PD_WIN cycles
+    logic [PW-1:0]      pdw_q;
+    logic signed [PW+1:0] pds_q, pds_n;
+    logic                 pd_end, pd_loss;
+    assign pds_n   = pd ? pds_q + (PW+2)'(1) : pds_q - (PW+2)'(1);
+    assign pd_end  = act && armed && (pdw_q == PW'(PD_WIN - 1));
+    assign pd_loss = pd_end && ((pds_n >= $signed((PW+2)'(PD_LOSS)))
+                             || (pds_n <= -$signed((PW+2)'(PD_LOSS))));
+
+    // mask for one window after a gear shift
+    logic [15:0] hold_q;
+    assign masked = mask || (hold_q != 16'd0);
+
+    logic loss;
+    assign loss = armed && !masked && (slip || pd_loss || (act && rail));
+
+    always_ff @(posedge clk) begin
+        if (load) begin
+            win_q     <= '0;
+            sum_q     <= '0;
+            first_int_q <= '0;
+            slip_on_q <= 1'b0;
+            slip_q    <= '0;
+            first_q   <= '0;
+            pdw_q     <= '0;
+            pds_q     <= '0;
+            hold_q    <= '0;
+            lock      <= 1'b0;
+            lol       <= 1'b0;
+        end else begin
+            lol <= loss;
+            if (loss || !loop) lock <= 1'b0;
+            else if (win_end && win_ok) lock <= 1'b1;
+
+            if (mask_lol) hold_q <= window;
+            else if (hold_q != 16'd0) hold_q <= hold_q - 1'b1;
+
+            if (!act || win_end) begin
+                win_q <= '0;
+                sum_q <= '0;
+            end else begin
+                if (win_q == 16'd0) first_int_q <= integer_part;
+                win_q <= win_n;
+                sum_q <= sum_n;
+            end
+
+            if (!act || !armed) begin
+                slip_on_q <= 1'b0;
+            end else if (!slip_on_q || slip_end) begin
+                slip_on_q <= 1'b1;
+                slip_q    <= '0;
+                first_q   <= count;
+            end else begin
+                slip_q <= slip_q + 1'b1;
+            end
+
+            if (!act || !armed || pd_end) begin
+                pdw_q <= '0;
+                pds_q <= '0;
+            end else begin
+                pdw_q <= pdw_q + 1'b1;
+                pds_q <= pds_n;
+            end
+        end
+    end
+endmodule

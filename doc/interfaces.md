@@ -54,3 +54,113 @@ VSS. A drawn block drops its wire loads.
 
 A frequency change is df = -f dC / (2 C); a capacitance from one tank node to VSS
 counts half in the differential capacitance.
+
+## Logic ports and registers
+
+`hawtc_ctrl` runs on REF's rising edge. PD and AHI arrive retimed on REF's falling
+edge and are taken at the next rising edge. FB reaches only `hawtc_bandcnt` and
+`hawtc_lock`, where a Gray count in FB's domain is captured on REF's falling edge
+through two flops. A count taken there sits half a period from the FB edges of a
+locked loop, so a window of 256 cycles reads 256 and a window of M after a restart
+reads M when the frequency is right.
+
+| port | direction | width | meaning |
+|---|---|---|---|
+| REF | in | 1 | 100 MHz logic clock |
+| ARSTN | in | 1 | 0: reset; the presets show on the outputs at once and load at every REF edge |
+| PD, AHI, FB | in | 1 each | detector sign, amplitude above target, divided clock |
+| ADDR, WDATA, WE | in | 4, 16, 1 | register write at the REF edge, from the second edge after ARSTN rises |
+| RDATA | out | 16 | combinational read of ADDR |
+| P_EN | in | 1 | EN register preset |
+| P_MODE | in | 2 | MODE register preset |
+| P_LOOP | in | 1 | 1: start in the closed loop from the presets, 0: cold start from RESET |
+| P_CC, P_CFI, P_CFF, P_TAIL, P_CLASSB, P_AT | in | 6, 6, 12, 6, 1, 4 | codes in reset; integrator P_CFI + P_CFF / 4096 |
+| P_OVR_GEAR, P_GEAR, P_KP | in | 1, 2, 5 | gear override, gear (0 high, 1 low, 2 step), Kp |
+| CC, CF, CP, TAIL, CLASSB, AT | out | 6, 64, 32, 6, 1, 4 | codes to the DCO and the peak detector |
+| RSTN | out | 1 | divide-by-16 reset, one flop, released on a REF edge |
+| EN | out | 1 | bias and tank regulator on; 0 in RESET |
+| LOCK, FALLBACK | out | 1 each | lock declared, class-C given up for class-B |
+
+With P_LOOP = 1 the sequencer starts in ACQUIRE (P_GEAR 0 or 3) or LOCKED (P_GEAR 1
+or 2), RSTN rises on the first REF edge after ARSTN, and the filter acts on PD from
+the edge after that. A cold start ties P_LOOP = 0, P_MODE = 0, P_EN = 1, P_CFI = 32,
+P_CFF = 0, P_OVR_GEAR = 0 and P_AT to the target.
+
+`hawtc_cosim` wraps it for d_cosim with the bus tied off, P_EN = 1, P_LOOP = 1,
+P_OVR_GEAR = 1, and MODE force class-B or force class-C by P_CLASSB when P_CLOSED = 1,
+open loop when 0. The d_cosim instance lists each vector from its highest bit down.
+
+| in_vec | signal | out_vec | signal |
+|---|---|---|---|
+| 0 | REF | 0..5 | CC[0..5] |
+| 1 | ARSTN | 6..69 | CF[0..63] |
+| 2 | PD | 70..101 | CP[0..31] |
+| 3 | AHI | 102..107 | TAIL[0..5] |
+| 4 | FB | 108 | CLASSB |
+| 5..10 | P_CC[0..5] | 109..112 | AT[0..3] |
+| 11..16 | P_CFI[0..5] | 113 | RSTN |
+| 17..28 | P_CFF[0..11] | 114 | EN |
+| 29..34 | P_TAIL[0..5] | 115 | LOCK |
+| 35 | P_CLASSB | 116 | FALLBACK |
+| 36..39 | P_AT[0..3] | | |
+| 40..41 | P_GEAR[0..1] | | |
+| 42..46 | P_KP[0..4] | | |
+| 47 | P_CLOSED | | |
+
+### Registers
+
+Bits not listed read 0 and ignore writes. Reset values are loaded while ARSTN is low.
+
+| address | name | bits | reset | meaning |
+|---|---|---|---|---|
+| 0 | CTRL | [0] EN, [2:1] MODE, [3] RELOCK_EN, [4] OVR_CC, [5] OVR_CF, [6] OVR_CP, [7] OVR_TAIL, [8] OVR_GEAR, [10:9] GEAR | P_EN, P_MODE, 1, 0, 0, 0, 0, P_OVR_GEAR, P_GEAR | MODE 0 auto, 1 force class-B, 2 force class-C, 3 open loop; GEAR 0 high, 1 low, 2 step |
+| 1 | CC | [5:0] | P_CC | coarse band with OVR_CC |
+| 2 | CF | [6:0] | 32 | fine units on with OVR_CF, held at 64 |
+| 3 | CP | [5:0] | 16 | proportional units on with OVR_CP, held at 32 |
+| 4 | TAIL | [5:0] TAIL, [8] CLASSB | P_TAIL, P_CLASSB | tail code and class with OVR_TAIL |
+| 5 | AT | [3:0] | P_AT | amplitude target 0.50 + 0.05 AT V, held at 10 |
+| 6 | KP | [4:0] | P_KP | low-gear proportional units |
+| 7 | KI_HI | [11:0] | 1280 | high-gear integral step in 1/4096 fine unit |
+| 8 | KI_LO | [11:0] | 5 | low- and step-gear integral step |
+| 9 | LOCKWIN | [15:0] | 256 | lock window in REF cycles; 0 never declares lock |
+| 10 | LOLMASK | [0] | 0 | holds off loss of lock |
+| 11 | STATUS | [3:0] state, [4] lock, [5] sticky loss of lock, [6] fallback, [8:7] gear in effect, [9] sticky gear shift, [10] shift waiting, [11] loss of lock masked | | writing 1 to bit 5 or 9 clears it |
+| 12 | CODES0 | [5:0] CC, [12:6] fine units on | | read only |
+| 13 | CODES1 | [5:0] proportional units on, [11:6] TAIL, [12] CLASSB | | read only |
+| 14 | INTEG | [15:10] integer part, [9:0] fraction | | read only |
+| 15 | BAND | [5:0] class-B band from the search | | read only |
+
+### Sequence
+
+The sequencer's state reads in STATUS[3:0]. Times are counts of REF cycles.
+
+| state | code | what it does | time |
+|---|---|---|---|
+| RESET | 0 | EN = 0, class-B, tail code 32, CC 32 | 1 |
+| BIAS | 1 | EN = 1, divider held | 100 |
+| CLASSB | 2 | class-B start at tail code 32 | 200 |
+| BAND | 3 | 6 binary decisions on CC at 32 fine units, a seventh at 48 | 7 x 135 |
+| CLASSC | 4 | CLASSB = 0, AT = 0, then the majority of 8 AHI samples | 208 |
+| AMP | 5 | tail steps on the majority of 8 AHI samples | at most 32 x 15 |
+| BANDCHK | 6 | 3 binary decisions over the band less 3 to the band plus 4, all at 48 fine units | 3 x 135 |
+| ACQUIRE | 7 | divider restarted, integrator at 32.0, high gear | to lock |
+| LOCKED | 8 | low gear after the next PD sign change | |
+
+A band decision holds the divider for 3 cycles with the new codes, releases it, and
+counts the FB edges between the falling edges of REF half a cycle and M + 0.5 cycles
+after the release, M = 128. The first FB rise comes about one REF period after the
+release, so a DCO on target makes M edges. More than M means FB is fast and the band
+goes up, and a tie goes up when PD was 1 at the M-th edge. Class-C that does not start, or whose amplitude control
+ends at tail code 63 still below target, sets FALLBACK and returns to class-B at tail
+code 32 for 200 cycles. MODE force class-C never falls back, and force class-B skips
+class-C. ACQUIRE is entered only from BANDCHK, and the check's base is the class-B band,
+the present band after a loss of lock, or one band toward the rail when RELOCK_EN is
+set and the integrator's integer part sits at 0 or 63, in LOCKED at once and in
+ACQUIRE after 256 cycles there.
+
+Lock is declared at the end of a LOCKWIN window in which abs(sum PD) <= LOCKWIN / 8
+and the integer part ends within 2 of where it began. Once declared, loss of lock in
+LOCKED comes from FB edges over 256 cycles other than 256, abs(sum PD) >= 384 over 512
+cycles, or the integer part at a rail, unless LOLMASK is set or a gear shift came less
+than one window before. EN = 0 holds the sequencer in RESET, and MODE 3 freezes the
+sequencer and the filter with every code held.
