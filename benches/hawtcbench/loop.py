@@ -496,25 +496,10 @@ def judge_lock(rows, trip, band, last=None):
 
 def step_figures(rows, trip, band):
     """Slew (ps a cycle, fit from 80 % to 20 % of the step) and settling (cycles
-    until FB - REF - trip stays within the lock band)."""
-    after = [r for r in rows if r["cycle"] >= K_STEP]
-    hi, lo = -0.8 * STEP * 1e12, -0.2 * STEP * 1e12
-    pts = []
-    for r in after:
-        x = r["err_ps"] - trip
-        if x > lo:
-            break
-        if x >= hi:
-            pts.append((r["cycle"], x))
-    slew = None
-    if len(pts) >= 2:
-        slew = float(np.polyfit([p[0] for p in pts], [p[1] for p in pts], 1)[0])
-    settle = None
-    for i, r in enumerate(after):
-        if all(abs(x["err_ps"] - trip) <= band for x in after[i:]):
-            settle = r["cycle"] - K_STEP
-            break
-    return slew, settle, len(pts)
+    until FB - REF - trip stays within the lock band), as the model measures its own."""
+    sys.path.insert(0, str(common.ROOT))
+    from model.loop import step_measures
+    return step_measures(rows, trip, band, k_step=K_STEP, step_ps=STEP * 1e12)
 
 
 def count_slips(t, ref, fb, t0, t1, vdd):
