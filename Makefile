@@ -1,9 +1,3 @@
-# HAWTC: the transistor loop, its benches, tests and sign-off.
-#   make loop         the whole transistor loop at tt (presets, divider latency, lock, step)
-#   make loop-behav   the same loop on the behavioural views (fast)
-#   make blocks       the blocks bench at tt (DCO tuning, dividers, detectors, buffer, bias)
-#   make test         pytest, then signoff run signoff/hawtc.toml, then signoff/pending
-#   make plots        the lock transient and tuning-curve PNGs in doc/plots/
 SHELL   := /bin/bash
 PYTHON  ?= python3
 CORNER  ?= tt
@@ -12,8 +6,7 @@ STAMP   := $(BUILD)/.setup
 
 .PHONY: setup loop loop-behav blocks test plots clean
 
-# Everything the project needs that a fresh machine may lack: pip packages by name.
-# The EDA tools (ngspice 45, Verilator, Yosys, signoff) come with the machine image.
+# pip packages a fresh machine may lack, the eda tools come with the image
 $(STAMP): requirements.txt
 	@mkdir -p $(BUILD)
 	@for t in ngspice verilator yosys signoff; do \

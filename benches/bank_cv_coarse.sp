@@ -1,19 +1,12 @@
-* bank_cv_coarse: coarse bank capacitance and loss against code, at the tank's
-* operating point: TP and TN driven by 1.3 V +- 0.45 V sine at 3.2 GHz in
-* antiphase (0.9 V differential peak), codes 0 to 63 stepped by PULSE sources
-* in one transient, 7.5 ns a code (24 cycles): 16 cycles to settle (a bottom
-* plate turned off takes about 5 ns to return to 1.3 V), 8 cycles measured.
-* The fundamental of the differential current gives
-* C = (2/T) int(id cos wt) / (0.9 w) and G = (2/T) int(id sin wt) / 0.9.
-* The tank Q printed is the Q = 10, 1.5 nH coil (Rp = 302 ohm differential) in
-* parallel with the bank's 1/G, at 3.2 GHz. Trap, 3.125 ps maximum step.
+* bank_cv_coarse coarse bank capacitance against code
 .include @HEADER@
 .include @ROOT@/circuits/hawtc_dco_coarse.sp
 .param f0=3.2e9 tw=7.5n
 VDD vdd 0 {vdd}
 VTP tp 0 SIN(1.3 0.45 {f0})
 VTN tn 0 SIN(1.3 -0.45 {f0})
-* Code k during [k tw, (k+1) tw): bit i is a square wave of period 2^(i+1) tw.
+* code k during [k tw, (k+1) tw)
+* 16 of each code's 24 cycles let a released bottom plate return to its bias
 V0 cc0 0 PULSE(0 {vdd} {1*tw} 50p 50p {1*tw-50p} {2*tw})
 V1 cc1 0 PULSE(0 {vdd} {2*tw} 50p 50p {2*tw-50p} {4*tw})
 V2 cc2 0 PULSE(0 {vdd} {4*tw} 50p 50p {4*tw-50p} {8*tw})
@@ -47,7 +40,7 @@ while k < 64
   echo "c_code$&k = $&cc"
   let k = k + 1
 end
-* Summary: fF differential, ohm differential; tank Q with the 1.5 nH, Q = 10 coil.
+* summary
 let c_min = cv[0]*1e15
 let c_max = cv[63]*1e15
 let lsb = (cv[63] - cv[0])/63*1e15
@@ -89,10 +82,7 @@ echo "coarse_rp_code0_ohm = $&rp0"
 echo "coarse_rp_code63_ohm = $&rp63"
 echo "coarse_q_code0 = $&q0"
 echo "coarse_q_code63 = $&q63"
-* Thin-oxide stress: the largest voltage between any two terminals of the
-* devices of units 5 and 0 and their drivers' outputs (HAWTC specification,
-* device_stress), in the settled part of every code (stress_v) and over the
-* whole run with the code edges (stress_edge_v).
+* thin-oxide stress, settled and with the code edges
 let ph = time - floor(time/7.5n)*7.5n
 let msk = ph gt 5n
 let stress = 0

@@ -1,19 +1,11 @@
-* bank_cv_prop: proportional bank capacitance and loss against code at the tank's
-* operating point: TP and TN driven by 1.3 V +- 0.45 V sine at 3.2 GHz in
-* antiphase (0.9 V differential peak); thermometer code n = 0 to 32 stepped
-* by PULSE sources in one transient, 5 ns a code (16 cycles): 8 cycles to
-* settle, 8 measured. The fundamental of the differential current gives
-* C = (2/T) int(id cos wt) / (0.9 w) and G = (2/T) int(id sin wt) / 0.9.
-* A step of dC (differential) moves 3.2 GHz by -3.2 GHz dC / (2 x 1.649 pF)
-* (HAWTC block interfaces, Tank budget).
-* Trap, 3.125 ps maximum step.
+* bank_cv_prop proportional bank capacitance against code
 .include @HEADER@
 .include @ROOT@/circuits/hawtc_dco_prop.sp
 .param f0=3.2e9 tw=5n
 VDD vdd 0 {vdd}
 VTP tp 0 SIN(1.3 0.45 {f0})
 VTN tn 0 SIN(1.3 -0.45 {f0})
-* Unit k turns on at (k+1) tw: code n during [n tw, (n+1) tw).
+* unit k turns on at (k+1) tw
 V0 cp0 0 PULSE(0 {vdd} {1*tw} 50p 50p 1 2)
 V1 cp1 0 PULSE(0 {vdd} {2*tw} 50p 50p 1 2)
 V2 cp2 0 PULSE(0 {vdd} {3*tw} 50p 50p 1 2)
@@ -67,7 +59,7 @@ while k < 33
   let gv[k] = 2*qs/2.5n/0.9
   let k = k + 1
 end
-* fF differential; kHz at 3.2 GHz on the 1.649 pF tank.
+* summary, kHz on the 1.649 pF tank
 let c_min = cv[0]*1e15
 let c_max = cv[32]*1e15
 let unit = (cv[32] - cv[0])/32*1e15
@@ -95,10 +87,7 @@ let rp0 = 1/gv[0]
 let rpn = 1/gv[32]
 echo "prop_rp_code0_ohm = $&rp0"
 echo "prop_rp_code32_ohm = $&rpn"
-* Thin-oxide stress: the largest voltage between any two terminals of the
-* unit's devices (HAWTC specification, device_stress), in the settled part of
-* every code (stress_v) and over the whole run with the code edges
-* (stress_edge_v).
+* thin-oxide stress, settled and with the code edges
 let ph = time - floor(time/5n)*5n
 let msk = ph gt 2.5n
 let stress = 0

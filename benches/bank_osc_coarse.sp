@@ -1,16 +1,6 @@
-* bank_osc_coarse: coarse bank frequency steps on the test tank.
-* The bank on an ideal test tank: 1.5 nH differential (two 0.75 nH halves to a
-* 1.3 V centre tap), Rp = 302 ohm differential (Q = 10 at 3.2 GHz), a fixed
-* 1.154 pF differential so that the total is about 1.649 pF at the mid code,
-* and a cubic negative conductance (-2/Rp + g3 v^3, g3 set for 0.9 V
-* differential peak with the coil alone) that holds the amplitude near 0.9 V.
-* A 100 ps current kick starts it. Codes 0 1 2 4 8 16 31 32 63 are stepped by PWL in one
-* transient; each holds 37.6 ns: 10 ns to settle, then the mean frequency
-* over 64 counted cycles between rising zero crossings of TP - TN (room for
-* them down to 2.5 GHz).
-* Trap, 6.25 ps maximum step (50 a cycle).
-* The fixed capacitance takes the coarse bank at CC = 31.5 (tt, bank_cv_coarse)
-* to 1.649 pF.
+* bank_osc_coarse coarse bank steps on a test tank
+* the fixed capacitor takes the bank at mid code to the tank budget, and a cubic
+* negative conductance holds the amplitude near 0.9 V
 .include @HEADER@
 .include @ROOT@/circuits/hawtc_dco_coarse.sp
 VDD vdd 0 {vdd}
@@ -106,7 +96,7 @@ let fm = f/1e6
 let fv[8] = f
 echo "coarse_f_code63_mhz = $&fm"
 echo "coarse_amp_code63_v = $&amp"
-* Bits from the frequencies: C = 1/(w^2 L), dC in fF differential.
+* bits from the frequencies
 let cv = 1/((2*pi*fv)^2*1.5e-9)
 let b0 = (cv[1]-cv[0])*1e15
 let b1 = (cv[2]-cv[0])*1e15

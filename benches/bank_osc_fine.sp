@@ -1,16 +1,6 @@
-* bank_osc_fine: fine bank frequency step on the test tank.
-* The bank on an ideal test tank: 1.5 nH differential (two 0.75 nH halves to a
-* 1.3 V centre tap), Rp = 302 ohm differential (Q = 10 at 3.2 GHz), a fixed
-* 1.625 pF differential so that the total is about 1.649 pF at the mid code,
-* and a cubic negative conductance (-2/Rp + g3 v^3, g3 set for 0.9 V
-* differential peak with the coil alone) that holds the amplitude near 0.9 V.
-* A 100 ps current kick starts it. Codes 0 31 32 33 64 are stepped by PWL in one
-* transient; each holds 37.6 ns: 10 ns to settle, then the mean frequency
-* over 64 counted cycles between rising zero crossings of TP - TN (room for
-* them down to 2.5 GHz).
-* Trap, 6.25 ps maximum step (50 a cycle).
-* The fixed capacitance takes the fine bank at CF = 32 (tt, bank_cv_fine) to
-* 1.649 pF.
+* bank_osc_fine fine bank step on a test tank
+* the fixed capacitor takes the bank at mid code to the tank budget, and a cubic
+* negative conductance holds the amplitude near 0.9 V
 .include @HEADER@
 .include @ROOT@/circuits/hawtc_dco_fine.sp
 VDD vdd 0 {vdd}
@@ -132,8 +122,8 @@ let fm = f/1e6
 let fv[4] = f
 echo "fine_f_code64_mhz = $&fm"
 echo "fine_amp_code64_v = $&amp"
-* Fine step in kHz: mean over the bank, and the two steps at the centre,
-* scaled to 3.2 GHz (df/f = -dC/2C, so a step scales as f^3 at fixed dC).
+* steps scaled to 3.2 GHz
+* a step scales as f^3 at fixed dC, since df/f = -dC/2C
 let avg = (fv[0]-fv[4])/64/1e3*(3.2e9/fv[2])^3
 let s31 = (fv[1]-fv[2])/1e3*(3.2e9/fv[2])^3
 let s32 = (fv[2]-fv[3])/1e3*(3.2e9/fv[2])^3

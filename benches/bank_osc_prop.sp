@@ -1,16 +1,6 @@
-* bank_osc_prop: proportional bank unit on the test tank.
-* The bank on an ideal test tank: 1.5 nH differential (two 0.75 nH halves to a
-* 1.3 V centre tap), Rp = 302 ohm differential (Q = 10 at 3.2 GHz), a fixed
-* 1.632 pF differential so that the total is about 1.649 pF at the mid code,
-* and a cubic negative conductance (-2/Rp + g3 v^3, g3 set for 0.9 V
-* differential peak with the coil alone) that holds the amplitude near 0.9 V.
-* A 100 ps current kick starts it. Codes 0 16 32 are stepped by PWL in one
-* transient; each holds 63.2 ns: 10 ns to settle, then the mean frequency
-* over 128 counted cycles between rising zero crossings of TP - TN (room for
-* them down to 2.5 GHz).
-* Trap, 6.25 ps maximum step (50 a cycle).
-* The fixed capacitance takes the proportional bank at CP = 16 (tt,
-* bank_cv_prop) to 1.649 pF.
+* bank_osc_prop proportional bank unit on a test tank
+* the fixed capacitor takes the bank at mid code to the tank budget, and a cubic
+* negative conductance holds the amplitude near 0.9 V
 .include @HEADER@
 .include @ROOT@/circuits/hawtc_dco_prop.sp
 VDD vdd 0 {vdd}
@@ -84,7 +74,7 @@ let fm = f/1e6
 let fv[2] = f
 echo "prop_f_code32_mhz = $&fm"
 echo "prop_amp_code32_v = $&amp"
-* Proportional unit in kHz at 3.2 GHz: all 32 units on against off, divided.
+* unit scaled to 3.2 GHz
 let unit = (fv[0]-fv[2])/32/1e3*(3.2e9/fv[1])^3
 let lo = (fv[0]-fv[1])/16/1e3*(3.2e9/fv[1])^3
 let hi = (fv[1]-fv[2])/16/1e3*(3.2e9/fv[1])^3

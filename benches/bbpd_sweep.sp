@@ -1,21 +1,21 @@
-* HAWTC BBPD, trip and resolution against FB's offset from REF
+* bbpd_sweep detector trip against FB's offset
 .include @HEADER@
 .include @ROOT@/circuits/hawtc_bbpd.sp
 .include @ROOT@/benches/ref_driver.sp
 
 VDD vdd 0 {vdd}
-* REF, 100 MHz, through its driver (own supply, outside the detector's power)
+* REF through its driver, on its own supply
 VREF refs 0 PULSE(0 {vdd} 5n 50p 50p 4.95n 10n)
 VDDR vddr 0 {vdd}
 xref refs ref vddr 0 bench_ref_driver
-* one FB edge a REF cycle, each at its own offset
+* one FB edge a REF cycle at its own offset
 VFB fb 0 PWL(@FBPWL@)
 VFBB fbb 0 PWL(@FBBPWL@)
 XBBPD ref fb fbb vdd 0 pd hawtc_bbpd
-* the logic's flip-flop input on PD
+* logic input load
 CIN pd 0 2f
 
-* minbreak: PWL breakpoints a few fs apart otherwise stall the step control
+* PWL breakpoints a few fs apart otherwise stall the step control
 .options method=trap reltol=1e-4 minbreak=1e-15
 .tran @TMAX@ @TSTOP@ 0 @TMAX@
 

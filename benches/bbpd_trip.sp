@@ -1,4 +1,4 @@
-* HAWTC detector trip with the real dividers
+* bbpd_trip detector trip with the real dividers
 .include @HEADER@
 .include @CELLS@
 .include @ROOT@/benches/ref_driver.sp
@@ -8,7 +8,7 @@ VDDR VDDR 0 {vdd}
 VEN EN 0 {vdd}
 xbias VDD 0 EN IREF_DCO IREF_BP IREF_PD IREF_DIV IREF_BUF IREF_REG hawtc_bias
 
-* tank at exactly 3.2 GHz, the loop's amplitude and centre tap
+* tank at 3.2 GHz
 VTP TPS 0 SIN(@VCT@ @AMP@ 3.2e9 0 0 0)
 VTN TNS 0 SIN(@VCT@ @AMP@ 3.2e9 0 0 180)
 RTP TPS TP 100
@@ -26,6 +26,11 @@ xref REFS REF VDDR 0 bench_ref_driver
 * logic inputs
 CPD PD 0 2f
 CAHI AHI 0 2f
+
+* master latch decided at the start
+* the simulator keeps the divider's balanced operating point, and each run of the
+* sweep must find the divider in the same phase
+.ic v(xdiv2.Q1)={vdd} v(xdiv2.Q1B)={vdd-0.4}
 
 .options method=trap
 .tran @TMAX@ @TSTOP@ 0 @TMAX@

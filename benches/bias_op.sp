@@ -1,26 +1,15 @@
-* hawtc_bias bench: output currents, power, enable and start-up.
-* Five copies of the block in one deck. X1 to X4 put each output into a
-* diode-connected NMOS (nfet_01v8 w=2 l=1, a receiving block's mirror input)
-* through a zero-volt ammeter:
-*   X1  EN = 1 from the DC operating point: currents and power (VDD1 only)
-*   X2  EN = 0: every output must be about 0
-*   X3  VDD3 ramps up in 100 ns from 0, EN3 rises at 300 ns (50 ps edge):
-*       the start-up must reach X1's currents by the end (2 us)
-*   X4  EN tied to its supply, which ramps from 0 to {vdd} in 1 us
-*   X5  EN = 1, every output into a 0.6 V source
-* Figures: op_<output>_ua, op06_<output>_ua (X5), op_power_mw, off_max_ua,
-* tr_<output>_ua and tr4_<output>_ua (X3 and X4 at 1.9 to 2 us), tr_min_ua,
-* tr_max_ua (over X3 and X4). bias_start.dat: IREF_DCO of X3 against time.
+* bias_op bias currents, enable and start-up
 
 .include @HEADER@
-* the cell: signoff's leaf netlist, or circuits/hawtc_bias.sp by hand
+* signoff's leaf netlist or the circuit
 .include @NETLIST@
 
-* a receiving block's mirror input
+* receiving mirror input
 .subckt dload L
 XL L L 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 .ends dload
 
+* X1 enabled
 VDD1 VDD1 0 {vdd}
 X1 VDD1 0 VDD1 O1DCO O1BP O1PD O1DIV O1BUF O1REG hawtc_bias
 VM1DCO O1DCO L1DCO 0
@@ -36,6 +25,7 @@ XL1BUF L1BUF dload
 VM1REG O1REG L1REG 0
 XL1REG L1REG dload
 
+* X2 disabled
 VDD2 VDD2 0 {vdd}
 X2 VDD2 0 0 O2DCO O2BP O2PD O2DIV O2BUF O2REG hawtc_bias
 VM2DCO O2DCO L2DCO 0
@@ -51,6 +41,7 @@ XL2BUF L2BUF dload
 VM2REG O2REG L2REG 0
 XL2REG L2REG dload
 
+* X3 supply ramp, then enable
 VDD3 VDD3 0 PWL(0 0 100n {vdd})
 VEN3 EN3 0 PWL(0 0 300n 0 300.05n {vdd})
 X3 VDD3 0 EN3 O3DCO O3BP O3PD O3DIV O3BUF O3REG hawtc_bias
@@ -67,6 +58,7 @@ XL3BUF L3BUF dload
 VM3REG O3REG L3REG 0
 XL3REG L3REG dload
 
+* X4 enable tied to a slow supply
 VDD4 VDD4 0 PWL(0 0 1u {vdd})
 X4 VDD4 0 VDD4 O4DCO O4BP O4PD O4DIV O4BUF O4REG hawtc_bias
 VM4DCO O4DCO L4DCO 0
@@ -81,7 +73,7 @@ VM4BUF O4BUF L4BUF 0
 XL4BUF L4BUF dload
 VM4REG O4REG L4REG 0
 XL4REG L4REG dload
-* X5: every output held at 0.6 V (the current into a fixed load)
+* X5 outputs into 0.6 V
 VDD5 VDD5 0 {vdd}
 X5 VDD5 0 VDD5 O5DCO O5BP O5PD O5DIV O5BUF O5REG hawtc_bias
 VM5DCO O5DCO 0 0.6
@@ -111,8 +103,8 @@ foreach o dco bp pd div buf reg
 end
 echo "off_max_ua = $&off"
 tran 1n 2u 0 1n
-* final currents: means over the last 100 ns (trap rings one point to the next
-* on the loads' small capacitances; the mean is the operating point)
+* final currents as 100 ns means
+* trap rings from point to point on the loads' small capacitances
 let tmin = 1e9
 let tmax = -1e9
 foreach o dco bp pd div buf reg
@@ -137,8 +129,7 @@ foreach o dco bp pd div buf reg
 end
 echo "tr_min_ua = $&tmin"
 echo "tr_max_ua = $&tmax"
-* IREF_DCO of X3 for the start-up time (taken by clkbias.py over 10 ns means,
-* which cancel the trap ringing)
+* start-up waveform of X3
 wrdata bias_start.dat i(vm3dco)
 .endc
 .end

@@ -1,23 +1,23 @@
-* HAWTC logic through d_cosim, codes in reset, at release and in high gear
+* cosim_smoke logic codes in reset, at release and in high gear
 
 .include @HEADER@
 .include @ROOT@/benches/ref_driver.sp
 
 Vhi hi 0 {vdd}
-* REF, 100 MHz, through its driver (own supply)
+* REF through its driver, on its own supply
 Vref refs 0 PULSE(0 {vdd} 5n 50p 50p 4.95n 10n)
 Vddr vddr 0 {vdd}
 xref refs ref vddr 0 bench_ref_driver
 Varstn arstn 0 PWL(0 0 22n 0 22.05n {vdd})
-* PD as the BBPD gives it: retimed on REF's falling edge; 1 (DCO fast) to 150 ns,
-* then toggling every REF cycle
+* PD retimed as the detector gives it, high to 150 ns then toggling
 Vpd pd 0 PULSE({vdd} 0 150n 50p 50p 9.95n 20n)
 
-* analogue to digital: threshold at mid supply, 1 ps (the default is 1 ns)
+* analogue to digital at mid supply
+* the bridge's default delay is 1 ns
 Aadc [ref arstn pd hi 0] [dref darstn dpd dhi dlo] adc_mid
 .model adc_mid adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 
-* in_vec[47] first, in_vec[0] (REF) last, as in rtl/hawtc_cosim.sv
+* in_vec[47] first, REF last, as in the cosim wrapper
 Alogic [
 + dhi                     $ 47 P_CLOSED
 + dlo dlo dlo dlo dhi     $ 46..42 P_KP = 1
@@ -39,10 +39,10 @@ Alogic [
 + dcf25 dcf24 dcf23 dcf22 dcf21 dcf20 dcf19 dcf18 dcf17 dcf16 dcf15 dcf14 dcf13 dcf12
 + dcf11 dcf10 dcf9 dcf8 dcf7 dcf6 dcf5 dcf4 dcf3 dcf2 dcf1 dcf0 dcc5 dcc4 dcc3 dcc2 dcc1
 + dcc0 ] hawtc_logic
-* the library: make cosim (rtl/cosim.mk)
+* library built by make cosim
 .model hawtc_logic d_cosim simulation="@ROOT@/build/cosim/hawtc_cosim.so" delay=20p
 
-* digital to analogue: 0 to VDD, 50 ps edges (HAWTC block interfaces, Levels)
+* digital to analogue, rail to rail
 Adac [
 + dfallback dlock den drstn dat3 dat2 dat1 dat0 dclassb dtail5 dtail4 dtail3 dtail2
 + dtail1 dtail0 dcp31 dcp30 dcp29 dcp28 dcp27 dcp26 dcp25 dcp24 dcp23 dcp22 dcp21 dcp20
@@ -67,7 +67,7 @@ Adac [
 
 .control
 tran 10p 400n 0 50p
-* unit counts and binary codes, in units of the supply (v(hi))
+* counts and codes in units of the supply
 let cfn = 0*v(hi)
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
   let cfn = cfn + v(cf$k)/v(hi)
@@ -86,7 +86,7 @@ let cf63l = v(cf63)/v(hi)
 let classbl = v(classb)/v(hi)
 let lockl = v(lock)/v(hi)
 let fbl = v(fallback)/v(hi)
-* before the first REF edge (t = 1 ns): presets on the outputs
+* presets before the first REF edge
 meas tran en_t0 find enl at=1n
 meas tran rstn_t0 find rstnl at=1n
 meas tran cc_t0 find ccv at=1n
@@ -99,11 +99,11 @@ meas tran cf0_t0 find cf0l at=1n
 meas tran cf63_t0 find cf63l at=1n
 meas tran lock_t0 find lockl at=1n
 meas tran fallback_t0 find fbl at=1n
-* RSTN's release: the first REF rising edge after ARSTN (25 ns at the source)
+* release on the first REF edge after ARSTN
 meas tran rstn_rise_ns when rstnl=0.5 rise=1
 let rstn_rise_ns = rstn_rise_ns*1e9
 echo "rstn_rise_ns = $&rstn_rise_ns"
-* codes 3 ns after each REF rising edge k (5 + 10 k ns at the source), k = 0 .. 38
+* codes 3 ns after each REF edge
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38
   let tk = 8e-9 + $k*10e-9
   meas tran cf_e$k find cfn at=$&tk

@@ -1,12 +1,10 @@
-* HAWTC coil bench: differential impedance of hawtc_coil resonated at 3.2 GHz by an
-* ideal capacitor; prints the resonance, Rp and Q (HAWTC block interfaces, Tank budget).
+* dco_coil coil impedance at 3.2 GHz
 .include @HEADER@
 .include @ROOT@/circuits/hawtc_coil.sp
 .param lcoil=1.5n
 XL tp tn ct 0 hawtc_coil
 VCT ct 0 1.3
-* ideal tuning capacitor across the ends, sized for 3.2 GHz with 1.5 nH less the
-* coil's own oxide capacitance (35 fF a side, 17.5 fF differential)
+* tuning capacitor, less the coil's own oxide capacitance
 CT tp tn 1.632p
 IAC 0 tp dc 0 ac 1
 IACN 0 tn dc 0 ac -1

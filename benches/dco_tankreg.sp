@@ -1,8 +1,4 @@
-* HAWTC tank regulator bench: hawtc_tankreg alone, IREF_REG from an ideal 15 uA
-* source (HAWTC block interfaces, Bias). EN rises at 0.1 us; the load steps 0 -> 6 mA
-* at 1 us (10 ns edge) and back to 1 mA at 2 us; EN falls at 3 us.
-* Prints VCT unloaded, at 6 mA and at 1 mA, the droop of the step, the pass gate
-* at 6 mA, and VCT 0.5 us after EN falls.
+* dco_tankreg regulator load step and enable
 .include @HEADER@
 .include @ROOT@/circuits/hawtc_tankreg.sp
 VDD vdd 0 {vdd}

@@ -1,12 +1,4 @@
 #!/usr/bin/env python3
-"""HAWTC bench: the one script behind the `blocks` and `loop` command benches.
-
-    python3 benches/hawtc_bench.py blocks [--corner C]
-    python3 benches/hawtc_bench.py loop [--corner C] [--full] [--behav all|none|b1,b2,...]
-    python3 benches/hawtc_bench.py deck FILE [--corner C]
-
-`loop` runs the 17-cycle lock run; --full runs 40 cycles with the 20 ps step.
-"""
 import argparse
 import os
 import sys

@@ -1,16 +1,28 @@
-* HAWTC peak detector, AHI's setup to the logic's REF edge (design review R9)
+* peakdet_r9 AHI setup to the logic's REF edge
 .include @HEADER@
-.include @ROOT@/circuits/hawtc_peakdet.sp
+.include @CELLS@
 .include @ROOT@/benches/ref_driver.sp
 
+* mirror loads on the unused bias outputs
+.subckt bench_iref_load L
+XL L L 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+.ends bench_iref_load
+
 VDD vdd 0 {vdd}
-* REF, 100 MHz, through its driver (own supply)
+* REF through its driver, on its own supply
 VREF refs 0 PULSE(0 {vdd} 5n 50p 50p 4.95n 10n)
 VDDR vddr 0 {vdd}
 xref refs ref vddr 0 bench_ref_driver
-* IREF_PD, ideal
-IREF vdd iref 15u
-* amplitude acen -/+ 5.6 %, stepped 1 ns after every other REF edge
+* bias block on its own supply
+* the target takes part of its step from this current
+VDDB vddb 0 {vdd}
+XB vddb 0 vddb idco ibp iref idiv ibuf ireg hawtc_bias
+XL1 idco bench_iref_load
+XL2 ibp bench_iref_load
+XL3 idiv bench_iref_load
+XL4 ibuf bench_iref_load
+XL5 ireg bench_iref_load
+* amplitude steps after every other REF edge
 VSW sw 0 PWL(0.000n -1
 + 26.025n -1
 + 26.125n 1
@@ -30,16 +42,16 @@ VAT3 at3 0 {vdd}
 VAT2 at2 0 0
 VAT1 at1 0 0
 VAT0 at0 0 0
-* acen: the corner's trip, set by detectors.py
+* the corner's trip, set by the script
 .param acen=0.9
 BAMP amp 0 V = {acen} * (1 + 0.0556 * v(sw))
-* the tank, 3.2 GHz on a 1.3 V common mode
+* tank
 BTP tps 0 V = 1.3 + 0.5 * v(amp) * sin(2 * pi * 3.2e9 * time)
 BTN tns 0 V = 1.3 - 0.5 * v(amp) * sin(2 * pi * 3.2e9 * time)
 VITP tps tp 0
 VITN tns tn 0
 XPD tp tn vdd 0 ref at3 at2 at1 at0 iref ahi hawtc_peakdet
-* the logic's flip-flop input on AHI
+* logic input load
 CIN ahi 0 2f
 
 .options method=trap minbreak=1e-15
@@ -52,8 +64,8 @@ let vh = 0.5 * vecmax(v(vddr))
 let vd = vecmax(v(ahi))
 let inb = pos(v(ahi) - 0.1 * vd) * pos(0.9 * vd - v(ahi))
 let tb = time * inb
-* over REF edges 3 to 14 (measured at VDD/2): least time from AHI last inside
-* 10 to 90 % to the edge; a cycle where AHI did not move counts a whole period
+* worst setup over REF edges 3 to 14
+* a cycle where AHI did not move counts a whole period
 let worst = 1
 let flips = 0
 let bad = 0

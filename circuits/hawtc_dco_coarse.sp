@@ -1,60 +1,34 @@
-* hawtc_dco_coarse: coarse capacitor bank of the DCO, 64 bands.
-* HAWTC architecture, Blocks and ports; HAWTC block interfaces, Tank budget.
-* CC[5:0] binary, bit i = 2^i unit cells (m = U on every device) for
-* matching; a bit at 1 adds capacitance. One unit is a differential MIM pair
-* across an NMOS switch: LSB 10.6 fF differential (about 10 MHz at 3.2 GHz),
-* 63 LSB = 0.67 pF.
-* Measured (bank_cv_coarse, 0.9 V differential peak at 1.3 V, 3.2 GHz):
-*   LSB 10.60 fF at tt, 12.62 fF at ss_hot, 8.80 fF at ff_cold (every step
-*   within 0.3 % of the mean); bank 161 to 829 fF at tt, 174 to 969 fF at
-*   ss_hot, 148 to 702 fF at ff_cold (CC = 0 to 63); tank Q with the
-*   Q = 10 coil at CC = 63: 8.9, 8.1, 9.4.
-*
-* Off state: the switch gate is at 0 and each bottom plate is held at its own
-* tank node's common mode (1.3 V) by a small PMOS across its MIM, so the switch
-* and its junctions stay reverse biased over the whole 0.45 V swing, and every
-* device stays within 1.95 V (HAWTC design review, R10; bank_cv_coarse at
-* ff_cold: 1.90 V settled, 1.93 V at a code edge). The PMOS sits
-* across the MIM, so it carries no DC current and only the MIM-to-parasitic
-* fraction of the swing: its loss is negligible.
-* On state: the switch gate is at VDD and both bottom plates are pulled to VSS,
-* so the switch works at full gate drive (Vgs = VDD).
+* hawtc_dco_coarse binary coarse bank
 
-* One LSB unit (10.6 fF differential step). G high: capacitance on.
+* lsb unit
 .subckt hawtc_dco_coarse_unit TP TN G VDD VSS U=1
-* U: unit cells in parallel (2^i for bit i), given to every device as m.
-* MIM pair: 3.445 x 3.445 um is 25.85 fF at 2 fF/um2 with the kit's 0.15 um
-* edge growth. On: 13 fF differential (two in series, plus the bias PMOS's
-* drain junction across each MIM). Off: each MIM in series with about 7 fF of
-* switch and pull-down parasitics on its bottom plate, about 2.6 fF
-* differential. Step 10.6 fF.
+* mim pair
+* U unit cells in parallel, given to every device as m for matching
 XCP TP A sky130_fd_pr__cap_mim_m3_1 w=3.445 l=3.445 m={U}
 XCN TN B sky130_fd_pr__cap_mim_m3_1 w=3.445 l=3.445 m={U}
-* Switch: 10 um in 4 fingers, series loss about 90 ohm a unit at tt: 63 units
-* in parallel (1.4 ohm) leave the tank Q at 8.9 at CC = 63 at tt and 8.0 at
-* ss_hot (coil Q = 10). Its overlap and junctions (about 5 fF a side) set most
-* of the off-state remainder.
+* switch
+* 10 um in 4 fingers keeps the tank Q with every unit on. its overlap and junctions
+* set most of the off-state remainder
 XSW A G B VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 m={U}
 + ad=1.45 as=2.18 pd=11.16 ps=16.74 nrd=0.029 nrs=0.029
-* Pull-downs: minimum devices; they only set the on-state DC (0 V) of the plates.
+* pull-downs, minimum size
 XPDA A G VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m={U}
 + ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 XPDB B G VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m={U}
 + ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-* Off-state bias: PMOS across each MIM, on when G = 0. Minimum size: after a
-* turn-off the plate climbs from 0 to 1.3 V in about 5 ns (0.42/0.5 took 10 ns),
-* and with only about 20 % of the swing across it the loss stays small (an off
-* unit is about 1.1 Mohm differential). Its n-well is its source, the tank
-* node: right after a turn-off the plate swings about 0.6 V below VSS (switch
-* charge plus the coupled swing), which against an n-well at VDD was 2.35 V.
+* off-state bias
+* each bottom plate is held at its tank node's common mode, so the switch stays
+* reverse biased and every device stays within 1.95 V. minimum size lets the
+* plate recover fast after a turn-off. the n-well sits on the tank node, since the
+* plate swings below VSS right after a turn-off and an n-well at VDD overstressed it
 XPUA TP G A TP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m={U}
 + ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 XPUB TN G B TN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m={U}
 + ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 .ends hawtc_dco_coarse_unit
 
-* Gate driver of one bit: two inverters, G = C. The second scales with the
-* bit's unit count (U) so that every bit switches in about the same time.
+* gate driver
+* the second inverter scales with U so every bit switches in about the same time
 .subckt hawtc_dco_coarse_drv C G VDD VSS U=1
 XN1 CB C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69

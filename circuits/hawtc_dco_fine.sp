@@ -1,40 +1,21 @@
-* hawtc_dco_fine: fine capacitor bank of the DCO, 64 equal thermometer units.
-* HAWTC architecture, Blocks and ports; HAWTC block interfaces, Tank budget.
-* A unit at 1 adds 0.33 fF differential (320 kHz at 3.2 GHz).
-* Measured (bank_cv_fine, 0.9 V differential peak at 1.3 V, 3.2 GHz, on a
-* 1.649 pF tank): 318.4 kHz at tt, 312.9 kHz at ss_hot, 322.5 kHz at ff_cold;
-* bank 13.2 to 34.2 fF at tt (CF = 0 to 64).
-*
-* A unit is a pair of nfet_01v8 capacitors, gate on the tank node, source and
-* drain tied together and driven by a local inverter from CF. CF = 1: the
-* channel node is at VSS, the gate (0.85 to 1.75 V over a cycle) is inverted
-* over the whole swing and the unit shows its inversion capacitance. CF = 0: the channel node is
-* at VDD, Vgs stays below 0 over the cycle, only overlap and a small depletion
-* capacitance remain. The channel node is shared by the TP and TN capacitors,
-* so it is a virtual ground for the differential signal and the inverter
-* carries only common-mode current. Stress: gate to channel at most the tank
-* peak (CF = 1), channel to body VDD (CF = 0).
+* hawtc_dco_fine thermometer fine bank
 
 .subckt hawtc_dco_fine_unit TP TN C VDD VSS
-* Local inverter: S = not C. Minimum devices: it drives only the channels'
-* common-mode charge.
+* local inverter, minimum size for common-mode charge only
 XN1 S C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 XP1 S C VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-* MOS capacitors: 0.5 x 0.235 um. Each steps by about 0.66 fF between inversion
-* and depletion (0.42 x 0.2 um stepped 0.44 fF: the step grows about
-* 6 fF/um2 of drawn area beyond a 27 nm length offset), so the pair steps
-* 0.33 fF differential. Both sizes sit inside one model bin (W 0.42 to 0.55,
-* L 0.18 to 0.25).
+* mos capacitor pair
+* the channel node is a virtual ground shared by both sides. the size sets the step
+* and stays inside one model bin
 XMP S TP S VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.235
 + ad=0.15 as=0.15 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
 XMN S TN S VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.235
 + ad=0.15 as=0.15 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
-* Channel-node capacitor to VSS, 0.42 x 1 um (about 3 fF while S is high). A
-* rising CF couples through the inverter's gate-drain overlap into S while S
-* sits at VDD with both capacitors depleted: without it S overshot VDD by
-* 0.11 V for about 20 ps at each such edge (2.0 V at ff_cold).
+* channel-node capacitor
+* a rising CF couples through the inverter's overlap into S while S sits at VDD,
+* and without it S overshot VDD at ff_cold
 XMD VSS S VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 .ends hawtc_dco_fine_unit

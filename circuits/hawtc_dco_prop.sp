@@ -1,27 +1,7 @@
-* hawtc_dco_prop: proportional capacitor bank of the DCO, 32 thermometer units.
-* HAWTC architecture, Blocks and ports; HAWTC design review, R2.
-* A unit at 1 adds about 0.025 fF differential (24.3 kHz at 3.2 GHz, 7.6 ppm, run
-* bank_cv_prop at tt): the plan's "about 20 kHz", sized up so that the step gear's
-* 16 units slew 1.2 ps a REF cycle and a 20 ps step settles within the loop bench's
-* 28 cycles (note loop-step-gear-slew); low-gear bandwidth about 2.2 MHz.
-* Measured (bank_cv_prop, 0.9 V differential peak at 1.3 V, 3.2 GHz, on a
-* 1.649 pF tank): 24.25 kHz at tt, 22.79 kHz at ss_hot, 25.75 kHz at ff_cold
-* (1.13:1); bank 17.6 to 18.4 fF at ss_hot, 18.5 to 19.3 fF at ff_cold (CP = 0 to 32).
-*
-* A unit is two fine-bank-like MOS capacitor pairs switched in opposition: pair
-* A (L = 0.165 um) turns on and pair B (L = 0.15 um) turns off when CP goes to
-* 1. The step is the difference of the two pairs, about Cox W dL with
-* dL = 15 nm on W = 0.50 um (0.42 um gave 0.019 fF, 0.46 um 0.022 fF,
-* 0.52 um 0.026 fF): a drawn sub-fF
-* difference. Both pairs share process, voltage and temperature, the same
-* model bin and the same gate waveform, so overlap, junction and depletion
-* terms cancel and the step follows the inversion capacitance per area and the
-* drawn dL: its spread over corners stays well inside 1.5:1.
-* Channel nodes SA, SB are shared by the TP and TN capacitors (virtual grounds
-* for the differential signal). Stress as in the fine bank.
+* hawtc_dco_prop thermometer proportional bank
 
 .subckt hawtc_dco_prop_unit TP TN C VDD VSS
-* SA = not C (pair A on when C = 1), SB = C (pair B on when C = 0).
+* local inverters, SA = not C, SB = C
 XN1 SA C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 XP1 SA C VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
@@ -30,19 +10,20 @@ XN2 SB SA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 XP2 SB SA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-* Pair A, the longer one.
+* pair A, 15 nm longer
+* the step is the difference of two pairs switched in opposition, so overlap,
+* junction and depletion terms cancel and a sub-fF step follows the drawn length
 XAP SA TP SA VSS sky130_fd_pr__nfet_01v8 w=0.50 l=0.165
 + ad=0.13 as=0.13 pd=1.5 ps=1.5 nrd=0.63 nrs=0.63
 XAN SA TN SA VSS sky130_fd_pr__nfet_01v8 w=0.50 l=0.165
 + ad=0.13 as=0.13 pd=1.5 ps=1.5 nrd=0.63 nrs=0.63
-* Pair B, minimum length.
+* pair B, minimum length
 XBP SB TP SB VSS sky130_fd_pr__nfet_01v8 w=0.50 l=0.15
 + ad=0.13 as=0.13 pd=1.5 ps=1.5 nrd=0.63 nrs=0.63
 XBN SB TN SB VSS sky130_fd_pr__nfet_01v8 w=0.50 l=0.15
 + ad=0.13 as=0.13 pd=1.5 ps=1.5 nrd=0.63 nrs=0.63
-* Channel-node capacitors to VSS, 0.42 x 1 um each: they hold the inverters'
-* edge feedthrough on a high channel node below 1.95 V at ff_cold (as in the
-* fine bank).
+* channel-node capacitors
+* they hold the inverters' edge feedthrough below 1.95 V at ff_cold
 XDA VSS SA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 XDB VSS SB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1

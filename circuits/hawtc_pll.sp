@@ -1,4 +1,4 @@
-* every analog block of HAWTC; the logic drives the codes, RSTN and EN
+* hawtc_pll analog blocks, codes from the logic
 .subckt hawtc_pll VDD VSS REF CC[5] CC[4] CC[3] CC[2] CC[1] CC[0] CF[63] CF[62] CF[61]
 + CF[60] CF[59] CF[58] CF[57] CF[56] CF[55] CF[54] CF[53] CF[52] CF[51] CF[50] CF[49]
 + CF[48] CF[47] CF[46] CF[45] CF[44] CF[43] CF[42] CF[41] CF[40] CF[39] CF[38] CF[37]

@@ -45,8 +45,8 @@ module hawtc_bandcnt #(
     endfunction
 
     // trial codes
-    // The check tries base - 3 to base + 3 at CF offset by half a band and ends on
-    // base - 3 plus the number found fast, which is the nearest band.
+    // the check tries base - 3 to base + 3 with CF half a band up, and ends on
+    // base - 3 plus the number found fast, the nearest band
     logic [5:0] trial_cc, search_band, check_band;
     logic [6:0] trial_cf;
     logic [2:0] trial_offset, offset_n;

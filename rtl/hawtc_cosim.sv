@@ -1,8 +1,6 @@
 `timescale 1ns / 1ps
-// The d_cosim instance lists both vectors MSB first: its first input node is in_vec[47]
-// (P_CLOSED), its last in_vec[0] (REF); its first output node is out_vec[116]
-// (FALLBACK), its last out_vec[0] (CC[0]). doc/interfaces.md tables every bit.
 module hawtc_cosim (
+    // d_cosim lists both vectors msb first, so its first node is the top bit
     input  logic [47:0]  in_vec,
     output logic [116:0] out_vec
 );

@@ -8,7 +8,7 @@ module hawtc_fbcnt #(
     output logic [W-1:0] count
 );
     // gray count in fb's domain
-    // ARSTN is released while the divide-by-16 is held in reset, so fb is still then.
+    // ARSTN is released while the divider is held in reset, so fb is still then
     logic [W-1:0] bin_q, gray_q, bin_n;
     assign bin_n = bin_q + 1'b1;
     always_ff @(posedge fb or negedge arstn) begin
@@ -22,8 +22,8 @@ module hawtc_fbcnt #(
     end
 
     // capture on ref's falling edge, two stages
-    // The falling edge lies half a period from the fb edges of a locked loop, so a
-    // window between two captures counts each fb edge once.
+    // the falling edge lies half a period from a locked loop's fb edges, so a window
+    // between two captures counts each fb edge once
     logic [W-1:0] sync1_q, sync2_q;
     always_ff @(negedge ref_clk or negedge arstn) begin
         if (!arstn) begin

@@ -67,8 +67,8 @@ module hawtc_lf (
     end
 
     // 32-cycle mean: delay line and running sum
-    // The line holds the integrator at 6.6: 1/64 of a fine unit is 5 kHz, a quarter of
-    // the low gear's proportional unit, and the sum divided by 32 is 6.11.
+    // the line holds the integrator at 6.6, a 1/64 fine unit being a quarter of the
+    // low gear's proportional unit, and the sum divided by 32 is 6.11
     assign msum_n = msum_q + {5'd0, acc_n[17:6]} - {5'd0, hist_q[31]};
 
     // first-order sigma-delta with LSB dither

@@ -61,8 +61,8 @@ module hawtc_regs (
     localparam logic [15:0] LOCKWIN_DEF = 16'd256;
     localparam logic [6:0]  CF_DEF      = 7'd32;
     localparam logic [5:0]  CP_DEF      = 6'd16;
-    // AT = 10 (1.00 V, 1.10 V with its 10 % error) is the highest target that keeps the
-    // tank nodes and the coarse bank within 1.95 V at ff_cold: larger codes are held at 10.
+    // larger targets are held at AT = 10, the highest that keeps the tank nodes and
+    // the coarse bank within 1.95 V at ff_cold with the target's error
     localparam logic [3:0]  AT_MAX      = 4'd10;
     assign p_at_lim = (p_at > AT_MAX) ? AT_MAX : p_at;
 

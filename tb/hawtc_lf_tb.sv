@@ -1,5 +1,5 @@
 `timescale 1ns / 1ps
-// The model keeps flags in int and tests them as booleans.
+// the model keeps flags in int and tests them as booleans
 /* verilator lint_off WIDTHTRUNC */
 module hawtc_lf_tb;
     // design
@@ -57,7 +57,7 @@ module hawtc_lf_tb;
         m_open = P_CLOSED ? 0 : 1;  m_ovr_cf = 0;  m_ovr_cp = 0;  m_cf_reg = 32;  m_cp_reg = 16;
     endtask
 
-    // One REF rising edge of the filter: pd as sampled at that edge.
+    // one REF edge of the filter, pd as sampled there
     task automatic model_edge(int pd);
         int carry, s, sum, newgear, shift, prop_cf, prop_cp, fb;
         v_ovr_cf = m_ovr_cf;  v_ovr_cp = m_ovr_cp;  v_cf_reg = m_cf_reg;  v_cp_reg = m_cp_reg;
@@ -139,15 +139,15 @@ module hawtc_lf_tb;
         check({tag, " FALLBACK"}, int'(FALLBACK), 0);
     endtask
 
-    // PD source: fixed-seed xorshift32
+    // PD source, fixed-seed xorshift32
     int unsigned rng = 32'h1234_5678;
     function automatic int rbit();
         rng ^= rng << 13;  rng ^= rng >> 17;  rng ^= rng << 5;
         return int'(rng[7]);
     endfunction
 
-    // One REF cycle: at the falling edge set PD (and any bus write), at the rising edge
-    // step the model, then check just before the next falling edge.
+    // one REF cycle: PD and any bus write at the falling edge, the model steps at the
+    // rising edge and is checked just before the next falling edge
     task automatic cycle(int pd, string tag, int do_check = 1);
         @(negedge REF);
         PD = pd[0];
@@ -158,7 +158,7 @@ module hawtc_lf_tb;
         if (do_check) check_codes(tag);
     endtask
 
-    // A register write takes effect at the next REF edge; the model follows it there.
+    // a register write takes effect at the next REF edge, and the model follows it there
     task automatic bus_write(int a, int d);
         int was_run;
         @(negedge REF);
@@ -190,14 +190,14 @@ module hawtc_lf_tb;
                (gear << 9);
     endfunction
 
-    // Read a register between edges (RDATA is combinational): call right after cycle().
+    // RDATA is combinational, so read right after cycle()
     task automatic rd(int a, output int v);
         ADDR = a[3:0];
         #0.1;
         v = int'(RDATA);
     endtask
 
-    // Reset with new presets: ARSTN low for two REF cycles, released between edges.
+    // reset with new presets, released between edges
     task automatic reset_with(int cfi, int cff, int gear, int kp, int closed);
         @(negedge REF);
         ARSTN = 1'b0;
@@ -214,8 +214,8 @@ module hawtc_lf_tb;
         lock_detector_off();
     endtask
 
-    // A lock window of 0 never declares lock and the mask holds off loss of lock: the
-    // sequencer then leaves the filter alone, with FB tied low.
+    // a lock window of 0 never declares lock and the mask holds off loss of lock, so
+    // the sequencer leaves the filter alone with FB tied low
     task automatic lock_detector_off();
         cycle(int'(PD), "release");
         bus_write(9, 0);
@@ -224,13 +224,13 @@ module hawtc_lf_tb;
 
     int sumcf, n, n0;
     initial begin
-        // Presets on the outputs before any REF edge (the DCO starts on them).
+        // presets on the outputs before any REF edge
         m_run = 0;  m_pdok = 0;
         #1;
         model_load();
         check_codes("t0");
         check("t0 RSTN", int'(RSTN), 0);
-        // RSTN rises at the first REF edge after ARSTN; PD at the next edge is discarded.
+        // RSTN rises at the first REF edge after ARSTN, and PD at the next is discarded
         @(posedge REF);  model_load();     // 5 ns, still in reset
         #2;  ARSTN = 1'b1;                 // released at 7 ns
         cycle(1, "release");               // 15 ns: RSTN rises, codes = presets
@@ -242,10 +242,10 @@ module hawtc_lf_tb;
         bus_write(9, 0);
         bus_write(10, 1);
 
-        // High gear, random PD.
+        // high gear, random PD
         for (int i = 0; i < 600; i++) cycle(rbit(), "high random");
 
-        // Rails: top, then bottom.
+        // rails
         reset_with(63, 4000, 0, 1, 1);
         for (int i = 0; i < 40; i++) cycle(1, "top rail");
         check("top rail CF", popc64(CF), 64);
@@ -256,19 +256,19 @@ module hawtc_lf_tb;
         for (int i = 0; i < 40; i++) cycle(0, "bottom rail");
         check("bottom rail CF", popc64(CF), 0);
 
-        // Low gear, Kp 1 from the preset, then Kp 5 by the register.
+        // low gear, Kp from the preset then the register
         reset_with(20, 1234, 1, 1, 1);
         for (int i = 0; i < 300; i++) cycle(rbit(), "low kp1");
         bus_write(6, 5);
         for (int i = 0; i < 300; i++) cycle(rbit(), "low kp5");
 
-        // Step gear from the preset.
+        // step gear from the preset
         reset_with(40, 2222, 2, 1, 1);
         for (int i = 0; i < 100; i++) cycle(rbit(), "step");
         check("step CP", (popc64({32'd0, CP}) == 0 || popc64({32'd0, CP}) == 32) ? 1 : 0, 1);
 
-        // Glitch-free shift: high gear with PD = 1 for 40 cycles (a ramp), request low
-        // gear, hold PD = 1 for 10 more cycles (no shift), then a sign change.
+        // glitch-free shift
+        // a ramp in high gear, a low gear request held without a sign change, then one
         reset_with(10, 0, 0, 1, 1);
         for (int i = 0; i < 40; i++) cycle(1, "ramp");
         bus_write(0, ctrl_word(2, 1, 0, 0));     // force class-C, gear low requested
@@ -299,11 +299,11 @@ module hawtc_lf_tb;
         for (int i = 0; i < 100; i++) cycle(rbit(), "shift random");
         check("shift random gear", int'(dut.u_lf.gear_q), 1);
 
-        // Open loop from the preset: codes held whatever PD does.
+        // open loop from the preset
         reset_with(45, 3000, 0, 1, 0);
         for (int i = 0; i < 50; i++) cycle(rbit(), "open loop");
         check("open loop CF", popc64(CF), 45);
-        // Open loop by MODE, then closed again.
+        // open loop by MODE, then closed again
         reset_with(30, 0, 0, 1, 1);
         for (int i = 0; i < 20; i++) cycle(rbit(), "before open");
         bus_write(0, ctrl_word(3, 0, 0, 0));
@@ -311,7 +311,7 @@ module hawtc_lf_tb;
         bus_write(0, ctrl_word(2, 0, 0, 0));
         for (int i = 0; i < 30; i++) cycle(rbit(), "closed again");
 
-        // Overrides of CF and CP.
+        // CF and CP overrides
         bus_write(2, 50);
         bus_write(3, 3);
         bus_write(0, ctrl_word(2, 0, 1, 1));
@@ -324,10 +324,10 @@ module hawtc_lf_tb;
         bus_write(0, ctrl_word(2, 0, 0, 0));
         for (int i = 0; i < 20; i++) cycle(rbit(), "override off");
 
-        // Sigma-delta: integrator held (low gear, KI_LO = 0), PD alternating; the sum of
-        // CF over 4096 cycles is the integrator in units of 1/4096 (6.12 read as an
-        // integer), within 2 (the dither adds half an LSB on average, and the sigma-delta
-        // starts from zero).
+        // sigma-delta
+        // with the integrator held, CF summed over 4096 cycles is the integrator as a
+        // 6.12 integer, within 2, since the dither adds half an LSB on average and the
+        // sigma-delta starts from zero
         reset_with(17, 'h9A4, 1, 1, 1);
         bus_write(8, 0);                         // lost: the release edge loads presets
         cycle(0, "sigma-delta start");

@@ -1,33 +1,3 @@
-"""Serializer clock buffer and bias: the figures of hawtc_clkbuf and hawtc_bias.
-
-    measure() -> {duty_err_pct, clkbuf_power_mw, clkbuf_delay_ps, clkbuf_cin_ff,
-                  iref_ua, iref_min_ua, iref_max_ua, bias_power_mw,
-                  bias_start_ns, ...}
-
-Buffer (deck clkbuf_duty.sp): an ideal 3.2 GHz differential sine at VCT = 1.3 V
-whose differential peak steps 0.90, 0.50, 1.25 V (40 ns each) in one transient,
-CK and CKB into 100 fF each. Over the last 5 ns of each step (15 cycles), once
-the duty loop has settled (its VB moves under 2 mV there), duty of CK and CKB
-at VDD/2; duty_err_pct is the worst abs(duty - 50) of both outputs at any
-amplitude and at IREF_BUF of 10, 15 and 20 uA. Power, delay (TP - TN rising
-zero crossing to the next CK rising at VDD/2), 20-80 % edges and the tank input
-capacitance (fundamental of the TP current over the TP voltage) at 0.90 V, the
-class-C amplitude at AT = 8, with 15 uA.
-
-Bias (deck bias_op.sp): every output into a diode-connected NMOS load
-(nfet_01v8 w=2 l=1, a receiving block's mirror input) at the DC operating
-point with EN = 1, and with EN = 0 (bias_off_max_ua); in one transient, EN
-rising 200 ns after VDD, and EN tied to a supply ramping up in 1 us: both must
-end within 1 % of the operating point, else the run fails. iref_ua is the mean
-of the six outputs at the operating point, iref_06v_ua the same into 0.6 V,
-bias_power_mw the supply power there (outputs included), bias_start_ns the time
-from EN rising to IREF_DCO's last 10 ns mean outside 1 % of its final value.
-
-Each deck includes signoff's leaf netlist ($SIGNOFF_NETLIST) when there is one,
-else the block's own file.
-
-Run by hand: python3 benches/hawtcbench/clkbias.py [--corner C]
-"""
 import os
 import sys
 from pathlib import Path
@@ -39,13 +9,13 @@ from hawtcbench import common  # noqa: E402
 
 F0 = 3.2e9
 T0 = 1.0 / F0
-# amplitude steps of clkbuf_duty.sp: (differential peak V, window start, window end)
+# amplitude steps of the duty deck, differential peak and window
 STEPS = [(0.90, 35.0e-9, 39.9e-9), (0.50, 75.0e-9, 79.9e-9), (1.25, 115.0e-9, 119.99e-9)]
 OUTS = ["IREF_DCO", "IREF_BP", "IREF_PD", "IREF_DIV", "IREF_BUF", "IREF_REG"]
 
 
 def _netlist(cell):
-    """The cell's netlist: signoff's leaf netlist, or the block's own file."""
+    """signoff's leaf netlist, or the block's own file"""
     if "SIGNOFF_NETLIST" in os.environ:
         return os.environ["SIGNOFF_NETLIST"]
     f = common.ROOT / "circuits" / f"{cell}.sp"
@@ -55,7 +25,7 @@ def _netlist(cell):
 
 
 def _duty(t, v, level, t0, t1):
-    """Mean duty cycle (%) of v over whole periods between t0 and t1."""
+    """mean duty in percent over whole periods"""
     r = common.crossings(t, v, level, rising=True)
     f = common.crossings(t, v, level, rising=False)
     r = r[(r >= t0) & (r <= t1)]
@@ -74,7 +44,7 @@ def _duty(t, v, level, t0, t1):
 
 
 def _window(t, t0, t1):
-    """Index window over whole periods of the tank starting at t0."""
+    """window over whole tank periods from t0"""
     n = int((t1 - t0) / T0)
     return (t >= t0) & (t <= t0 + n * T0), t0 + n * T0
 
@@ -85,7 +55,7 @@ def _mean(t, y, m):
 
 
 def _edges(t, v, vdd, t0, t1):
-    """Mean 20-80 % rise and fall times (s) of v between t0 and t1."""
+    """mean 20-80 % rise and fall times"""
     out = []
     for rising in (True, False):
         lo = common.crossings(t, v, 0.2 * vdd, rising)
@@ -105,7 +75,6 @@ def _edges(t, v, vdd, t0, t1):
 
 
 def run_clkbuf(vdd, ibuf_ua):
-    """One run of clkbuf_duty.sp with IREF_BUF = ibuf_ua; its figures."""
     wd = common.workdir("clkbias")
     tag = f"i{int(round(ibuf_ua))}"
     deck = common.render(Path(__file__).resolve().parents[1] / "clkbuf_duty.sp",
@@ -122,7 +91,7 @@ def run_clkbuf(vdd, ibuf_ua):
             d = _duty(t, v, vdd / 2, t0, t1)
             out[f"duty_{name}_{int(round(amp * 100)):03d}_pct"] = d
             worst = max(worst, abs(d - 50.0))
-        # the duty loop must have settled: VB still within 2 mV over the window
+        # the duty loop must have settled, VB within 2 mV over the window
         m = (t >= t0) & (t <= t1)
         drift = float(np.max(vb[m]) - np.min(vb[m]))
         out[f"vb_drift_{int(round(amp * 100)):03d}_mv"] = drift * 1e3
@@ -130,7 +99,7 @@ def run_clkbuf(vdd, ibuf_ua):
             raise common.BenchError(f"clkbuf: duty loop not settled at {amp} V "
                                     f"(VB moves {drift * 1e3:.1f} mV in the window)")
     out["duty_err_pct"] = worst
-    # power, delay, edges, input capacitance at the class-C amplitude (first step)
+        # figures at the class-C amplitude
     amp, t0, t1 = STEPS[0]
     m, tend = _window(t, t0, t1)
     out["clkbuf_power_mw"] = -vdd * _mean(t, idd, m) * 1e3
@@ -147,8 +116,7 @@ def run_clkbuf(vdd, ibuf_ua):
     tr, tf = _edges(t, ck, vdd, t0, tend - T0)
     out["clkbuf_rise_ps"] = tr * 1e12
     out["clkbuf_fall_ps"] = tf * 1e12
-    # fundamental of the TP node: v(TP) = vct + vd/2; VTP runs from the source
-    # (TPS) to TP, so i(VTP) is the current into the cell
+    # tank input admittance at the fundamental, i(VTP) being the current into the cell
     tt = t[m]
     w = 2 * np.pi * F0
     e = np.exp(-1j * w * tt)
@@ -159,8 +127,7 @@ def run_clkbuf(vdd, ibuf_ua):
 
 
 def measure_clkbuf(vdd):
-    """Nominal IREF_BUF (15 uA) figures; duty_err_pct is the worst over 10, 15
-    and 20 uA (HAWTC interfaces, Bias: a block works from 10 to 20 uA)."""
+    """figures at 15 uA, with the worst duty error over the bias range"""
     out = run_clkbuf(vdd, 15.0)
     out["duty_err_nom_pct"] = out["duty_err_pct"]
     for i in (10.0, 20.0):
@@ -186,13 +153,12 @@ def measure_bias(vdd):
            "iref_max_ua": float(max(op)), "bias_power_mw": figs["op_power_mw"],
            "bias_off_max_ua": figs["off_max_ua"],
            "bias_tran_min_ua": figs["tr_min_ua"], "bias_tran_max_ua": figs["tr_max_ua"]}
-    # both transient starts (EN rising; EN with the supply) must land on the
-    # operating point, not on the zero-current state
+    # both starts must land on the operating point, not the zero-current state
     for k in ("tr_min_ua", "tr_max_ua"):
         if abs(figs[k] - float(np.mean(op))) > 0.01 * float(np.mean(op)):
             raise common.BenchError(f"bias: transient start ends at {figs[k]:.4g} uA, "
                                     f"the operating point is {np.mean(op):.4g} uA")
-    # start-up time: EN rise (300 ns) to the last 10 ns mean of IREF_DCO outside 1 %
+    # start-up time, EN rise to IREF_DCO's last 10 ns mean outside 1 %
     t, (i3,) = common.read_wrdata(wd / "bias_start.dat")
     fin = figs["tr_iref_dco_ua"] * 1e-6
     grid = np.arange(300e-9, t[-1] - 10e-9, 5e-9)

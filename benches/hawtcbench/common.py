@@ -1,12 +1,3 @@
-"""Shared bench plumbing: corner, models header, cells, deck rendering, ngspice runs,
-waveform reading and edge times.
-
-Under `signoff`, the header and the cells come from $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST and the work folder is $SIGNOFF_DIR. Run by hand
-(`python3 benches/hawtc_bench.py ... --corner tt`), the header is written the same
-way from the corner table of the specification and the cells are the leaf blocks
-of circuits/.
-"""
 import os
 import re
 import subprocess
@@ -19,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
 
-# The twelve leaf blocks of the plan, in the order of its table.
+# leaf blocks
 CELLS = ["hawtc_coil", "hawtc_tankreg", "hawtc_dco_core", "hawtc_dco_coarse",
          "hawtc_dco_fine", "hawtc_dco_prop", "hawtc_peakdet", "hawtc_div2_cml",
          "hawtc_div16", "hawtc_bbpd", "hawtc_clkbuf", "hawtc_bias"]
@@ -33,7 +24,7 @@ set ngbehavior=hsa
 
 
 class BenchError(RuntimeError):
-    """A simulation failed, a measure found nothing or a figure is missing."""
+    """a simulation failed, a measure found nothing or a figure is missing"""
 
 
 def corners():
@@ -46,7 +37,7 @@ def corner_name():
 
 
 def header_text(name):
-    """The models header of a corner, as signoff writes it."""
+    """models header of a corner, as signoff writes it"""
     c = corners()[name]
     rc = {"high": "high", "low": "low"}
     res = rc.get(c.get("res", ""), "typical")
@@ -88,7 +79,7 @@ def header_path():
 
 
 def cells_path():
-    """The leaf blocks' netlist: signoff's, or circuits/ concatenated."""
+    """signoff's leaf netlist, or the circuits concatenated"""
     if "SIGNOFF_NETLIST" in os.environ:
         return Path(os.environ["SIGNOFF_NETLIST"])
     p = workdir() / "cells.spice"
@@ -109,7 +100,7 @@ def vdd():
 
 
 def render(template, out, **subs):
-    """Copy a deck template, replacing @KEY@ tokens (HEADER, CELLS, ROOT are given)."""
+    """copy a deck template, replacing @KEY@ tokens"""
     text = Path(template).read_text() if Path(template).exists() else template
     if "@HEADER@" in text and "HEADER" not in subs:
         subs["HEADER"] = str(header_path())
@@ -131,10 +122,9 @@ BAD = re.compile(r"(^|\s)(error|fatal|aborted|failed|singular|timestep too small
 
 
 def run(deck, expect=(), timeout=None):
-    """Run ngspice in batch on a deck (in its folder); return its 'name = number' lines.
+    """run ngspice beside the deck and return its 'name = number' lines
 
-    Raises BenchError on a non-zero exit, an error line, or a figure of `expect`
-    that was not printed. The log is kept beside the deck.
+    an exit code, an error line or a figure of expect not printed raises BenchError
     """
     deck = Path(deck)
     log = deck.with_suffix(".log")
@@ -164,7 +154,7 @@ def run(deck, expect=(), timeout=None):
 
 
 def read_wrdata(path):
-    """Columns of an ngspice wrdata file (x y x y ...): returns t and the y columns."""
+    """time and y columns of a wrdata file (x y x y ...)"""
     path = Path(path)
     if not path.exists() or path.stat().st_size == 0:
         raise BenchError(f"waveform {path} was not written")
@@ -173,7 +163,7 @@ def read_wrdata(path):
 
 
 def crossings(t, v, level=0.0, rising=True):
-    """Times where v crosses level (linear interpolation)."""
+    """times where v crosses level, interpolated"""
     s = v - level
     if rising:
         i = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0]
@@ -183,7 +173,7 @@ def crossings(t, v, level=0.0, rising=True):
 
 
 def freq(t, v, t0, t1, level=0.0):
-    """Mean frequency of v between t0 and t1 from its rising crossings (Hz)."""
+    """mean frequency from the rising crossings between t0 and t1"""
     c = crossings(t, v, level)
     c = c[(c >= t0) & (c <= t1)]
     if len(c) < 3:
@@ -192,7 +182,7 @@ def freq(t, v, t0, t1, level=0.0):
 
 
 def say(name, value):
-    """Print a figure the way signoff reads it."""
+    """print a figure the way signoff reads it"""
     print(f"{name} = {value:.6g}", flush=True)
 
 

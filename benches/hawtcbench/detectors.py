@@ -1,47 +1,8 @@
-"""Detector benches: the bang-bang phase detector (hawtc_bbpd) and the peak detector
-(hawtc_peakdet), at the current corner.
-
-    measure() -> {bbpd_offset_ps, bbpd_window_ps, bbpd_metastable_ps, bbpd_tau_ps,
-                  bbpd_tres_far_ps, bbpd_clk_to_pd_ns, bbpd_power_mw,
-                  pd_trip_err_pct, pd_trip_err_max_pct, pd_trip_err_at0_pct,
-                  pd_trip_err_at15_pct, pd_trip_v_at8, pd_tank_cap_ff,
-                  pd_tank_rpar_kohm, pd_power_mw, ahi_setup_ns, ahi_flips, ahi_wrong}
-
-In every deck REF comes through the bench's reference driver (benches/ref_driver.sp),
-so its edges are taken from the waveform at the detector's pin, at VDD/2, never
-from the source's schedule.
-
-BBPD (deck bbpd_sweep.sp): each REF cycle of one transient carries one FB rising
-edge at its own offset dt, FB's crossing minus REF's (dt > 0: FB late). A short
-run finds REF's lag behind its source, to place FB's edges; three transients then
-close in on the trip point: 2.5 ps steps from -20 to +60 ps, then 21 probes across
-the bracket found and 0.4 ps either side (0.165 ps apart), then 21 across the next
-and 0.005 ps either side (about 0.009 ps apart); the last two at a 2 ps time step
-instead of 5 ps, since REF's computed crossing moves by up to 0.2 ps with the step. A decision is clean when the comparator has resolved
-(outputs VDD/2 apart) 0.3 ns before REF's falling edge and PD is at a rail, without
-a crossing, from 1 ns after that edge to the next rising edge. The offset is the dt
-where PD flips (PD = 1 below it: FB early). The window is the width of the dt
-interval holding probes that were not clean; when every probe was clean it is the
-last bracket's width (an upper bound), or, where clean decisions came out of order
-within 0.05 ps (the run's own resolution), the width of that disorder. The
-metastable window extrapolates the comparator's resolution time,
-t = t0 - tau ln|dt - offset| fitted over the finer two transients, to the time the
-flop leaves it (REF's fall - 0.3 ns).
-
-Peak detector (deck peakdet_trip.sp): a differential sine at 3.2 GHz on a 1.3 V
-common mode, amplitude and AT by PWL. Per AT code (0, 8, 15): one REF cycle at 0.75
-of the target, then one cycle at each of 0.80, 0.85, ... 1.20 of it. The trip
-is where the mean of S - R (the comparator's inputs) over the last 1 ns before each
-REF edge crosses zero, by linear interpolation between levels; AHI must agree with
-the sign of S - R wherever that is over 2 mV (the comparator's own share). The R9
-deck (peakdet_r9.sp) steps the amplitude across the AT = 8 target every other REF
-cycle and prints the least time from AHI settled to the next REF rising edge.
-"""
 import math
 
 import numpy as np
 
-from . import common
+from . import common, dco
 
 TREF = 10e-9
 T0 = 5.025e-9          # 50 % point of the REF source's first rising edge
@@ -50,8 +11,11 @@ SETUP = 0.3e-9         # the flop's master must see the latch before REF falls
 
 
 def ref_edges(t, ref, n):
-    """REF's first n rising crossings at VDD/2 and all its falling ones, as measured;
-    the rising ones must be a REF period apart."""
+    """REF's first n rising and all falling crossings at the detector's pin
+
+    edges come from the waveform, never from the source's schedule, since REF passes
+    through its driver
+    """
     v = common.vdd()
     rise = common.crossings(t, ref, v / 2, rising=True)
     fall = common.crossings(t, ref, v / 2, rising=False)
@@ -70,10 +34,9 @@ def _fall_after(fall, tr):
     return f[0]
 
 
-# ----------------------------------------------------------------------------- BBPD
+# bbpd
 def _fb_pwl(dts, lag, v):
-    """PWL of FB and FBB: cycle i (1..n) has its FB rising edge dts[i-1] after the
-    REF source's plus lag, and its falling edge half a period later."""
+    """FB and FBB PWLs, cycle i rising dts[i-1] after the REF source's edge plus lag"""
     fb = [(0.0, 0.0)]
     for i, dt in enumerate(dts, start=1):
         tr = T0 + i * TREF + lag + dt
@@ -85,10 +48,12 @@ def _fb_pwl(dts, lag, v):
 
 
 def bbpd_run(dts, tag, lag=0.0, tmax=5e-12):
-    """One transient with one FB edge per REF cycle, placed dts after the REF source's
-    edge plus lag; per cycle: the measured offset dt, pd, clean, t_res, REF's lag.
-    A first cycle at dt = 0 is not counted: FB's first edge after the operating
-    point decides differently (0.1 ps of offset at tt)."""
+    """one transient with one FB edge per REF cycle, and per cycle its offset, pd,
+    clean, resolution time and REF's lag
+
+    a first cycle at dt = 0 is not counted, since FB's first edge after the operating
+    point decides differently
+    """
     v = common.vdd()
     wd = common.workdir("det")
     fbp, fbbp = _fb_pwl([0.0] + list(dts), lag, v)
@@ -116,8 +81,8 @@ def bbpd_run(dts, tag, lag=0.0, tmax=5e-12):
         if len(f) != 1:
             raise common.BenchError(f"BBPD: {len(f)} FB rises near REF at {tr:.6g} s")
         dt = f[0] - tr
-        # comparator resolution: first time after REF's rise the outputs are VDD/2
-        # apart (both fall together first; the difference is the decision)
+        # comparator resolution, the first time after REF's rise the outputs are
+        # VDD/2 apart, since both fall together first
         w = (t > tr - 0.1e-9) & (t < tfall)
         k = common.crossings(t[w], np.abs(om[w] - op[w]), v / 2, rising=True)
         tres = (k[0] - tr) if len(k) else math.inf
@@ -127,7 +92,7 @@ def bbpd_run(dts, tag, lag=0.0, tmax=5e-12):
         hi = bool(np.all(p > 0.9 * v))
         lo_ = bool(np.all(p < 0.1 * v))
         clean = (tres < tfall - tr - SETUP) and (hi or lo_)
-        # clock to PD: REF's fall to PD's crossing (both at VDD/2), when PD changed
+        # clock to PD, when PD changed
         c = np.concatenate([common.crossings(t, pd, v / 2, True),
                             common.crossings(t, pd, v / 2, False)])
         c = c[(c > tfall) & (c < tnext)]
@@ -138,9 +103,11 @@ def bbpd_run(dts, tag, lag=0.0, tmax=5e-12):
 
 
 def _trip(res):
-    """Bracket (a, b) of the flip from PD = 1 (FB early, dt low) to PD = 0. Where the
-    clean decisions are out of order (the run's own resolution), the bracket spans
-    the disordered probes; a wider disorder than 0.05 ps is a failure."""
+    """bracket of the flip from PD = 1 to PD = 0
+
+    out-of-order clean decisions widen the bracket to the disordered probes, and a
+    disorder wider than 0.05 ps fails
+    """
     s = sorted(res, key=lambda r: r["dt"])
     ones = [r["dt"] for r in s if r["clean"] and r["pd"] == 1]
     zeros = [r["dt"] for r in s if r["clean"] and r["pd"] == 0]
@@ -156,13 +123,13 @@ def _trip(res):
 
 
 def _lag(res, near=None):
-    """REF's mean lag behind its source, over the cycles at the offsets near if given."""
+    """REF's mean lag behind its source, over the cycles at the offsets near"""
     sel = [r["lag"] for r in res if near is None or r["dt"] in near]
     return float(np.mean(sel))
 
 
 def bbpd_measure():
-    # REF's lag behind its source at the detector's pin, with FB's edges far off
+    # REF's lag at the detector's pin, with FB's edges far off
     r0, _ = bbpd_run([TREF / 4], "lag")
     coarse = [x * 2.5e-12 for x in range(-8, 25)]
     r1, f1 = bbpd_run(coarse, "coarse", _lag(r0))
@@ -178,7 +145,7 @@ def bbpd_measure():
     off = 0.5 * (a + b)
     bad = [r["dt"] for r in allr if not r["clean"]]
     window = (max(bad) - min(bad) + (b - a)) if bad else (b - a)
-    # resolution time against ln|dt - offset|: tau and the extrapolated window
+    # resolution time against ln|dt - offset|, extrapolated to the flop's setup
     pts = [(math.log(abs(r["dt"] - off)), r["tres"]) for r in r2 + r3
            if r["clean"] and abs(r["dt"] - off) > 0.2 * (b - a)]
     x = np.array([p[0] for p in pts])
@@ -202,12 +169,12 @@ def bbpd_measure():
 
 
 
-# ------------------------------------------------------------------ peak detector
+# peak detector
 F0 = 3.2e9
 
 
 def target(k):
-    """AT code k to its target differential peak amplitude (V)."""
+    """AT code to its target differential peak"""
     return 0.50 + 0.05 * k
 
 
@@ -216,7 +183,7 @@ def _pwl(pts):
 
 
 def _at_pwls(segs, v):
-    """PWL of the four AT bits: segs = [(t_start, k), ...]; 50 ps edges."""
+    """PWLs of the four AT bits through segs of (start, code)"""
     out = []
     for bit in (3, 2, 1, 0):
         pts = []
@@ -231,7 +198,6 @@ def _at_pwls(segs, v):
 
 
 def pd_run(amp_pts, segs, ncyc, tag):
-    """One transient of the peak detector; returns (t, cols, figs)."""
     v = common.vdd()
     wd = common.workdir("det")
     out = wd / f"peakdet_{tag}.txt"
@@ -248,7 +214,7 @@ def pd_run(amp_pts, segs, ncyc, tag):
 
 
 def _ahi_at(t, ahi, tr, v):
-    """AHI as the logic reads it at the REF rising edge at tr: must be at a rail."""
+    """AHI as the logic reads it at a REF edge, which must be at a rail"""
     x = float(np.interp(tr - 0.02e-9, t, ahi))
     if x > 0.9 * v:
         return 1
@@ -258,21 +224,17 @@ def _ahi_at(t, ahi, tr, v):
 
 
 TRIP_CODES = (0, 8, 15)
-# of the target, one REF cycle each, rising: 5 % apart from 0.80 to 1.20, wide enough
-# for the corners (the target moves with VDD)
+# of the target, one REF cycle each, rising
 LEVELS = (0.80, 0.85, 0.90, 0.95, 1.00, 1.05, 1.10, 1.15, 1.20)
 
 
 def trip_run(codes=TRIP_CODES, tag="trip"):
-    """Trip amplitude per AT code (V, differential peak), tank load and power.
+    """trip amplitude per AT code, tank load and power
 
-    Per code: one REF cycle at 0.75 of the target (AT settles), then one cycle at each
-    level of LEVELS, each starting 1 ns after a REF edge. At each level the mean of S - R
-    over the last 1 ns before the next REF edge (the comparator's inputs when it
-    decides); the trip is where that mean crosses zero, by linear interpolation between
-    the levels around it. AHI must agree with the sign of S - R at every level where
-    it is over 2 mV. The REF edges are the measured ones; the stimulus is placed
-    from the REF source's."""
+    the trip is where the mean of S - R over the last 1 ns before each REF edge
+    crosses zero between levels. AHI must agree with the sign of S - R wherever that
+    is over 2 mV, the comparator's own share
+    """
     ncod = 1 + len(LEVELS)
     pts, segs, lv = [(0.0, 0.75 * target(codes[0]))], [], []
     for j, k in enumerate(codes):
@@ -313,8 +275,7 @@ def trip_run(codes=TRIP_CODES, tag="trip"):
                                     f"{LEVELS[0]} to {LEVELS[-1]} of the target: {y}")
         i = up[0]
         trips[k] = x[i] - y[i] * (x[i + 1] - x[i]) / (y[i + 1] - y[i])
-    # tank load at TP: the current's parts across and in phase with the sine over 16
-    # tank periods at the second code's level 1.00
+    # tank load at TP over 16 periods, at the second code's target
     k1 = codes[1] if len(codes) > 1 else codes[0]
     n = [n for kk, f, n in lv if kk == k1 and abs(f - 1.0) < 1e-9][0]
     t0 = rise[n - 1] + 3e-9
@@ -330,10 +291,8 @@ def trip_run(codes=TRIP_CODES, tag="trip"):
 
 
 def r9_run(acen=0.9):
-    """The R9 deck (peakdet_r9.sp: AT = 8, amplitude acen -/+ 5.6 % every other REF
-    cycle; acen the trip found at the corner): ahi_setup_ns and ahi_flips as the deck
-    prints them, and ahi_wrong, the edges whose AHI is not the decision the amplitude
-    called for."""
+    """AHI setup deck at the corner's trip, and ahi_wrong, the edges whose AHI is not
+    the decision the amplitude called for"""
     wd = common.workdir("det")
     out = wd / "peakdet_r9.txt"
     if out.exists():
@@ -359,6 +318,20 @@ def r9_run(acen=0.9):
             "ahi_wrong": wrong}
 
 
+def supply_run():
+    """target tap offset at the corner's supply and its move from 1.80 V"""
+    wd = common.workdir("det")
+    deck = common.render(common.ROOT / "benches/peakdet_supply.sp", wd / "peakdet_supply.sp")
+    return common.run(deck, expect=["pd_supply_term_pct", "pd_tap8_offset_v"])
+
+
+def dac_half_step_pct(code):
+    # the amplitude is current-limited there, so one step moves it by 1/code
+    if code < 1:
+        raise common.BenchError(f"tail code {code}: no current-limited amplitude")
+    return 50.0 / code
+
+
 def peakdet_measure():
     trips, load, figs = trip_run()
     err = {k: (a / target(k) - 1) * 100 for k, a in trips.items()}
@@ -367,6 +340,9 @@ def peakdet_measure():
          "pd_trip_err_at0_pct": err[0], "pd_trip_err_at15_pct": err[15],
          "pd_trip_v_at8": trips[8], "pd_power_mw": figs["pd_power_mw"]}
     f.update(load)
+    f["pd_target_err_pct"] = err[8]
+    f.update(supply_run())
+    f["dac_half_step_pct"] = dac_half_step_pct(dco.TAIL_DEFAULT)
     f.update(r9_run(trips[8]))
     return f
 

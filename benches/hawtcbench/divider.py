@@ -1,24 +1,3 @@
-"""Divider bench: hawtc_div2_cml then hawtc_div16 from an ideal tank signal.
-
-measure() returns, at the corner of $SIGNOFF_CORNER (or --corner):
-  restart_latency_ns  first FB rise after a release of RSTN on a REF edge, minus the
-                      nearest later REF edge (release + n x 10 ns, n >= 1); signed
-  div_fmax_ghz        highest input frequency of a stepped sweep (0.9 V) that every
-                      stage divides correctly, all lower steps too
-  div_power_mw        supply power of both dividers at 3.2 GHz, 0.9 V, 15 uA
-and beside them: the latency over N_PHASES DCO phases against REF (min, max, worst
-absolute), the division ratio (32), each divider's power, the FB/FBB skew (FBB
-fall minus FB rise), the tank load of the divide-by-2 (capacitance and
-conductance of TP at 3.2 GHz, large signal), and
-div_span_ok (1 when the chain divides at 2.9 and 3.6 GHz, 0.5 and 1.25 V
-differential peak, 10 and 20 uA of IREF_DIV, all eight together).
-
-Decks: benches/div_latency.sp (3.2 GHz, RSTN released N_PHASES times) and
-benches/div_steps.sp (frequency, amplitude and IREF_DIV stepped; run twice, for
-fmax and for the span). About 2.5 minutes a corner, one ngspice at a time.
-
-    python3 benches/hawtcbench/divider.py [--corner tt]
-"""
 import os
 import sys
 from pathlib import Path
@@ -36,14 +15,13 @@ FIN = 3.2e9
 T_REF = 10e-9
 T_D2 = 2 / FIN
 AMP = 0.9                      # differential peak, the class-C amplitude at AT = 8
-# Releases: a REF edge plus a fraction k/n of a D2 period (the DCO phase at a release
-# is arbitrary against REF; n phases span one D2 period). The first slot (k = 0)
-# runs on for one FB period (division and power); each later slot is 20 ns long.
+# each release is a REF edge plus k/n of a D2 period, since the dco phase at a release
+# is arbitrary against REF. the first slot runs on for one FB period
 N_PHASES = 4
 
 
 def releases(n=N_PHASES):
-    """(REF edge, offset) of each release and the time RSTN falls again after it."""
+    """REF edge and offset of each release, and when RSTN falls again after it"""
     rel = [(10e-9, 0.0)] + [(20e-9 + 20e-9 * k, T_D2 * k / n) for k in range(1, n)]
     again = [32e-9] + [t + d + 13e-9 for t, d in rel[1:-1]]
     return rel, again, rel[-1][0] + rel[-1][1] + 14e-9
@@ -57,8 +35,10 @@ T_FIRST, T_STEP, T_RAMP, T_SETTLE = 5e-9, 3e-9, 0.1e-9, 1e-9
 
 
 def divcells():
-    """Include lines for the two dividers: signoff's netlist, the twelve cells once
-    they all exist, or the two leaf files alone while the others are being made."""
+    """include lines for the dividers
+
+    signoff's netlist, every cell once they all exist, or the two leaf files alone
+    """
     if "SIGNOFF_NETLIST" in os.environ or all(
             (common.ROOT / "circuits" / f"{c}.sp").exists() for c in common.CELLS):
         return f".include {common.cells_path()}"
@@ -81,7 +61,7 @@ def rstn_pwl(rel, again):
 
 
 def step_pwls(steps):
-    """PWLs of frequency, amplitude and IREF through steps (f GHz, amp V, iref A)."""
+    """frequency, amplitude and IREF PWLs through steps (GHz, V, A)"""
     pf, pa, pi, t, bounds = [], [], [], 0.0, []
     for k, (f, a, i) in enumerate(steps):
         t1 = t + (T_FIRST if k == 0 else T_STEP)
@@ -93,7 +73,7 @@ def step_pwls(steps):
 
 
 def latency(n=N_PHASES):
-    """Restart latency over n DCO phases, division ratio, power, FB/FBB skew."""
+    """restart latency over n dco phases, ratio, power and FB/FBB skew"""
     rel_plan, again, tstop = releases(n)
     wd = common.workdir("divider")
     out = wd / "div_latency.txt"
@@ -115,7 +95,7 @@ def latency(n=N_PHASES):
             raise common.BenchError(f"div_latency: no FB rise after the release at "
                                     f"{tr * 1e9:.3f} ns")
         t1 = after[0]
-        # the release is the REF edge; the slot's offset d stands for the DCO phase
+        # the slot's offset stands for the dco phase
         k = max(1, round((t1 - tr) / T_REF))
         lats.append((t1 - (tr + k * T_REF)) * 1e9)
     # division and power over the FB period after the first release
@@ -127,8 +107,7 @@ def latency(n=N_PHASES):
     m = (t >= t0) & (t <= t1)
     p2 = -np.trapezoid(i2[m], t[m]) / (t1 - t0) * vdd * 1e3
     p16 = -np.trapezoid(i16[m], t[m]) / (t1 - t0) * vdd * 1e3
-    # the tank's load: large-signal admittance of TP at 3.2 GHz, whole input cycles
-    # of the same FB period (current into the block is -i(VTP))
+        # tank load, large-signal admittance of TP over whole input cycles
     tc0 = t0 + np.floor((t1 - t0) * FIN) / FIN
     mc = (t >= t0) & (t <= tc0)
     ph = np.exp(-2j * np.pi * FIN * t[mc])
@@ -147,8 +126,8 @@ def latency(n=N_PHASES):
 
 
 def _steps_ok(t, ph, v, level, ratio, tol, t0, a, t1):
-    """Every rising edge of v in [t0, t1] comes `ratio` input cycles after the one
-    before it, and [a, t1] holds as many edges as its input cycles call for (less one)."""
+    """every rising edge in [t0, t1] comes ratio input cycles after the one before,
+    and [a, t1] holds as many edges as its input cycles call for, less one"""
     c = common.crossings(t, v, level, rising=True)
     c = c[(c >= t0) & (c <= t1)]
     need = np.floor((np.interp(t1, t, ph) - np.interp(a, t, ph)) / ratio) - 1
@@ -159,7 +138,7 @@ def _steps_ok(t, ph, v, level, ratio, tol, t0, a, t1):
 
 
 def stepped(steps, name):
-    """Run div_steps.sp through steps; True for each step every stage divides."""
+    """per step, true when every stage divides"""
     wd = common.workdir("divider")
     out = wd / f"{name}.txt"
     fp, ap, ip, bounds = step_pwls(steps)
@@ -174,8 +153,8 @@ def stepped(steps, name):
     oks = []
     for k, (start, end) in enumerate(bounds):
         a = start + (T_SETTLE if k else 2e-9)
-        # D2 and C0 on this step; Q1 and FB from the release on (their edges
-        # are sparse), the FB edges up to 2 ns on for the divider's latency
+        # Q1 and FB from the release on, since their edges are sparse, and FB on
+        # for 2 ns more for the divider's latency
         oks.append(_steps_ok(t, ph, d2, lv, 2, 0.5, a, a, end)
                    and _steps_ok(t, ph, c0, lv, 4, 1.0, a, a, end)
                    and _steps_ok(t, ph, q1, lv, 8, 1.0, 2e-9, a, end)
@@ -184,8 +163,7 @@ def stepped(steps, name):
 
 
 def fmax():
-    """Highest frequency of LEVELS_GHZ divided correctly, with all lower ones
-    (2.9 to 3.6 GHz is span()'s)."""
+    """highest of LEVELS_GHZ divided correctly with all lower ones"""
     oks = stepped([(f, AMP, 15e-6) for f in LEVELS_GHZ], "div_fmax")
     best = 0.0
     for f, ok in zip(LEVELS_GHZ, oks):
@@ -196,7 +174,6 @@ def fmax():
 
 
 def span():
-    """1 when every corner of the block's range (SPAN) divides correctly."""
     oks = stepped(SPAN, "div_span")
     return {"div_span_ok": float(all(oks)), "div_span_fails": float(oks.count(False))}
 

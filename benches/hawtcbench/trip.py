@@ -1,10 +1,9 @@
-"""The detector's trip point with the real dividers driving it and REF from its
-driver. The tank is a 3.2 GHz source, so FB's period is exactly 10 ns and each REF
-cycle can carry its own offset; offsets are the measured FB - REF at VDD/2."""
 import numpy as np
 
 from . import common
 
+# the tank is an ideal 3.2 GHz source, so FB's period is exactly T_REF and each REF
+# cycle can carry its own offset
 T_REF = 10e-9
 EDGE = 50e-12
 T_RSTN = 3e-9
@@ -44,7 +43,7 @@ def _run(tag, cells_path, edges, amp, vct):
 
 
 def _cycles(t, ref, fb, pd, edges, first):
-    """(offset, PD) of each REF edge from index `first` on."""
+    """offset and PD of each REF edge from index first on"""
     vdd = common.vdd()
     rc = common.crossings(t, ref, vdd / 2)
     fc = common.crossings(t, fb, vdd / 2)
@@ -65,8 +64,10 @@ def _cycles(t, ref, fb, pd, edges, first):
 
 
 def bracket(points):
-    """(a, b): the largest offset with PD = 1 and the smallest with PD = 0, in order;
-    decisions out of order within DISORDER_PS give the disordered span instead."""
+    """largest offset with PD = 1 and smallest with PD = 0
+
+    decisions out of order within DISORDER_PS give the disordered span instead
+    """
     ones = [x for x, p in points if p == 1]
     zeros = [x for x, p in points if p == 0]
     if not ones or not zeros:
@@ -80,7 +81,7 @@ def bracket(points):
 
 
 def measure(cells_path, amp, vct):
-    """Trip (s) and the width of its last bracket (s)."""
+    """trip and the width of its last bracket, in seconds"""
     probe = [T_FIRST + k * T_REF for k in range(3)]
     t, ref, fb, pd = _run("phase", cells_path, probe, amp, vct)
     vdd = common.vdd()

@@ -1,5 +1,4 @@
-* hawtc_bias, behavioural view: six 15 uA outputs sourced from VDD while EN = 1
-* (HAWTC block interfaces, Bias), each falling off within 0.2 V of VDD.
+* hawtc_bias behavioural view
 .subckt hawtc_bias VDD VSS EN IREF_DCO IREF_BP IREF_PD IREF_DIV IREF_BUF IREF_REG
 BEN wen VSS V = 0.5 + 0.5 * tanh((v(EN,VSS) - 0.5 * v(VDD,VSS)) / 0.09)
 B1 VDD IREF_DCO I = 15u * v(wen) * tanh(max(v(VDD,IREF_DCO), 0) / 0.2)
@@ -8,7 +7,7 @@ B3 VDD IREF_PD I = 15u * v(wen) * tanh(max(v(VDD,IREF_PD), 0) / 0.2)
 B4 VDD IREF_DIV I = 15u * v(wen) * tanh(max(v(VDD,IREF_DIV), 0) / 0.2)
 B5 VDD IREF_BUF I = 15u * v(wen) * tanh(max(v(VDD,IREF_BUF), 0) / 0.2)
 B6 VDD IREF_REG I = 15u * v(wen) * tanh(max(v(VDD,IREF_REG), 0) / 0.2)
-* the beta multiplier's own branches (HAWTC architecture, Budgets: 0.3 mW in all)
+* the reference's own branches
 BQ VDD VSS I = 80u * v(wen)
 CW1 IREF_DCO VSS 5f
 CW2 IREF_BP VSS 5f

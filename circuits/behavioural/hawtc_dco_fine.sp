@@ -1,11 +1,5 @@
-* hawtc_dco_fine, behavioural view: thermometer bank of 64 equal units: a unit at 1 adds capacitance.
-* The bank is a capacitance multiplier on the tank: CRP and CRN (CREF from each tank
-* node to VSS, integrated by the simulator like any capacitor) give the nodes'
-* charging currents in VSP and VSN; BP and BN return them (the reference capacitors
-* load nothing) and put (code x UNIT / CREF) times their difference between TP and
-* TN: a differential capacitance that follows the code without a charge step and
-* without switch loss, and starts consistent with any initial tank voltage.
-* Unit 0.33 fF differential, 320 kHz at 3.2 GHz (HAWTC block interfaces, Tank budget).
+* hawtc_dco_fine behavioural view
+* a capacitance multiplier like the coarse bank's
 .subckt hawtc_dco_fine TP TN VDD VSS CF[63] CF[62] CF[61] CF[60] CF[59] CF[58] CF[57]
 + CF[56] CF[55] CF[54] CF[53] CF[52] CF[51] CF[50] CF[49] CF[48] CF[47] CF[46] CF[45]
 + CF[44] CF[43] CF[42] CF[41] CF[40] CF[39] CF[38] CF[37] CF[36] CF[35] CF[34] CF[33]
@@ -17,7 +11,7 @@ CRP TP yp {CREF}
 VSP yp VSS 0
 CRN TN yn {CREF}
 VSN yn VSS 0
-* the code as a count of units, each bit a 0..1 weight with its threshold at VDD/2
+* code as a count of units
 BU u VSS V = (
 +    1 * (0.5 + 0.5 * tanh((v(CF[63],VSS) - 0.5 * v(VDD,VSS)) / 0.09))
 + +  1 * (0.5 + 0.5 * tanh((v(CF[62],VSS) - 0.5 * v(VDD,VSS)) / 0.09))

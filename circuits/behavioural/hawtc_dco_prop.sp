@@ -1,11 +1,5 @@
-* hawtc_dco_prop, behavioural view: thermometer bank of 32 proportional units, 16 on at the centre.
-* The bank is a capacitance multiplier on the tank: CRP and CRN (CREF from each tank
-* node to VSS, integrated by the simulator like any capacitor) give the nodes'
-* charging currents in VSP and VSN; BP and BN return them (the reference capacitors
-* load nothing) and put (code x UNIT / CREF) times their difference between TP and
-* TN: a differential capacitance that follows the code without a charge step and
-* without switch loss, and starts consistent with any initial tank voltage.
-* Unit 0.021 fF differential, 20 kHz at 3.2 GHz (HAWTC block interfaces, Tank budget).
+* hawtc_dco_prop behavioural view
+* a capacitance multiplier like the coarse bank's
 .subckt hawtc_dco_prop TP TN VDD VSS CP[31] CP[30] CP[29] CP[28] CP[27] CP[26] CP[25]
 + CP[24] CP[23] CP[22] CP[21] CP[20] CP[19] CP[18] CP[17] CP[16] CP[15] CP[14] CP[13]
 + CP[12] CP[11] CP[10] CP[9] CP[8] CP[7] CP[6] CP[5] CP[4] CP[3] CP[2] CP[1] CP[0]
@@ -14,7 +8,7 @@ CRP TP yp {CREF}
 VSP yp VSS 0
 CRN TN yn {CREF}
 VSN yn VSS 0
-* the code as a count of units, each bit a 0..1 weight with its threshold at VDD/2
+* code as a count of units
 BU u VSS V = (
 +    1 * (0.5 + 0.5 * tanh((v(CP[31],VSS) - 0.5 * v(VDD,VSS)) / 0.09))
 + +  1 * (0.5 + 0.5 * tanh((v(CP[30],VSS) - 0.5 * v(VDD,VSS)) / 0.09))

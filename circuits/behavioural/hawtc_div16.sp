@@ -1,23 +1,12 @@
-* hawtc_div16, behavioural view: divide-by-16 of D2 as a ripple of four toggle
-* stages, each a master-slave whose output is an algebraic function of its clock,
-* as in the behavioural divide-by-2: Q = (1 - W) S + W M with W the clock's level,
-* S following M only while the clock is high, M following 1 - S only while it is
-* low. FB's edge then follows D2's by algebra and owes nothing to the simulator's
-* steps. Stage 1 is clocked by D2, each later stage by the previous stage's
-* inverted output (a ripple counter that counts D2's rising edges).
-* RSTN = 0 holds every state node at the count 8 (FB high), masters and slaves
-* alike, so that a stage whose clock is high at the release does not toggle.
-* After a release, FB falls at the 8th rising edge of D2 and rises at the 16th: at
-* 3.2 GHz the first FB rise comes 9.4 to 10 ns after the release, at the next REF
-* edge (HAWTC architecture, Blocks and ports: hawtc_div16, R3).
-* State nodes are 0..1 on 1 fF with a 3 ps time constant; FB and FBB are VDD x Q4
-* and VDD x (1 - Q4) behind 2 kohm: edges of about 30 ps, which the time points
-* resolve for the crossing that the loop bench measures.
+* hawtc_div16 behavioural view, ripple of four toggles
+* each output is an algebraic function of its clock, so FB's edge follows D2's
+* whatever the time steps. reset holds the count at 8 so the first FB rise after a
+* release lands on the next REF edge
 .subckt hawtc_div16 D2 D2B VDD VSS RSTN FB FBB
 .param G=3.3e-4
-* reset weight: 1 while RSTN is low
+* reset weight
 BRS rs VSS V = 0.5 * (1 - tanh((v(RSTN,VSS) - 0.5 * v(VDD,VSS)) / 0.09))
-* stage 1: clocked by D2; reset to 0
+* stage 1 on D2, reset to 0
 BW1 w1 VSS V = 0.5 + 0.5 * tanh((v(D2,VSS) - 0.5 * v(VDD,VSS)) / 0.27)
 BWS1 ws1 VSS V = 0.5 + 0.5 * tanh((v(D2,VSS) - 0.9 * v(VDD,VSS)) / 0.036)
 BWM1 wm1 VSS V = 0.5 + 0.5 * tanh((0.1 * v(VDD,VSS) - v(D2,VSS)) / 0.036)
@@ -28,7 +17,7 @@ BM1 VSS m1 I = G * ((1 - v(rs)) * v(wm1) * (0.5 + 0.5 * tanh((0.5 - v(s1,VSS)) /
 BS1 VSS s1 I = G * ((1 - v(rs)) * v(ws1) * (v(m1,VSS) - v(s1,VSS))
 + + 10 * v(rs) * (0 - v(s1,VSS)))
 BQ1 q1 VSS V = (1 - v(w1)) * v(s1,VSS) + v(w1) * v(m1,VSS)
-* stage 2: clocked by the falling edge of stage 1; reset to 0
+* stage 2, reset to 0
 BW2 w2 VSS V = 0.5 + 0.5 * tanh(((1 - v(q1)) - 0.5) / 0.15)
 BWS2 ws2 VSS V = 0.5 + 0.5 * tanh(((1 - v(q1)) - 0.9) / 0.02)
 BWM2 wm2 VSS V = 0.5 + 0.5 * tanh((0.1 - (1 - v(q1))) / 0.02)
@@ -39,7 +28,7 @@ BM2 VSS m2 I = G * ((1 - v(rs)) * v(wm2) * (0.5 + 0.5 * tanh((0.5 - v(s2,VSS)) /
 BS2 VSS s2 I = G * ((1 - v(rs)) * v(ws2) * (v(m2,VSS) - v(s2,VSS))
 + + 10 * v(rs) * (0 - v(s2,VSS)))
 BQ2 q2 VSS V = (1 - v(w2)) * v(s2,VSS) + v(w2) * v(m2,VSS)
-* stage 3: clocked by the falling edge of stage 2; reset to 0
+* stage 3, reset to 0
 BW3 w3 VSS V = 0.5 + 0.5 * tanh(((1 - v(q2)) - 0.5) / 0.15)
 BWS3 ws3 VSS V = 0.5 + 0.5 * tanh(((1 - v(q2)) - 0.9) / 0.02)
 BWM3 wm3 VSS V = 0.5 + 0.5 * tanh((0.1 - (1 - v(q2))) / 0.02)
@@ -50,7 +39,7 @@ BM3 VSS m3 I = G * ((1 - v(rs)) * v(wm3) * (0.5 + 0.5 * tanh((0.5 - v(s3,VSS)) /
 BS3 VSS s3 I = G * ((1 - v(rs)) * v(ws3) * (v(m3,VSS) - v(s3,VSS))
 + + 10 * v(rs) * (0 - v(s3,VSS)))
 BQ3 q3 VSS V = (1 - v(w3)) * v(s3,VSS) + v(w3) * v(m3,VSS)
-* stage 4: clocked by the falling edge of stage 3; reset to 1
+* stage 4, reset to 1
 BW4 w4 VSS V = 0.5 + 0.5 * tanh(((1 - v(q3)) - 0.5) / 0.15)
 BWS4 ws4 VSS V = 0.5 + 0.5 * tanh(((1 - v(q3)) - 0.9) / 0.02)
 BWM4 wm4 VSS V = 0.5 + 0.5 * tanh((0.1 - (1 - v(q3))) / 0.02)
@@ -61,16 +50,17 @@ BM4 VSS m4 I = G * ((1 - v(rs)) * v(wm4) * (0.5 + 0.5 * tanh((0.5 - v(s4,VSS)) /
 BS4 VSS s4 I = G * ((1 - v(rs)) * v(ws4) * (v(m4,VSS) - v(s4,VSS))
 + + 10 * v(rs) * (1 - v(s4,VSS)))
 BQ4 q4 VSS V = (1 - v(w4)) * v(s4,VSS) + v(w4) * v(m4,VSS)
+* outputs, 2 kohm edges the time steps resolve
 BO1 o1 VSS V = v(VDD,VSS) * v(q4) + v(VSS)
 BO2 o2 VSS V = v(VDD,VSS) * (1 - v(q4)) + v(VSS)
 RO1 o1 FB 2k
 RO2 o2 FBB 2k
-* supply current of the TSPC and static stages (HAWTC architecture, Budgets: 1.0 mW)
+* supply current
 IQ VDD VSS 0.55m
-* input capacitance of the first stage
+* input capacitance
 CD2 D2 VSS 2f
 CD2B D2B VSS 2f
-* wire loads (HAWTC block interfaces, Wire loads)
+* wire loads
 CW1 FB VSS 5f
 CW2 FBB VSS 5f
 .ends hawtc_div16

@@ -15,6 +15,7 @@ two nodes, turns that into an offset of several mV.
 
 **Fix.** 400 fF on each of S and R, equal 8 uA sinks, and the 8/0.5 PMOS pair with
 minimum-length latch devices; the trip run then found AHI in agreement with the
-sign of S - R at every level over 2 mV at all three corners. The comparator's
-mismatch offset stays (mismatch samples at tt: up to about 6 mV on 8 samples,
-the largest single contribution to the detector's offset).
+sign of S - R at every level over 2 mV at all three corners. A 16/1 pair with the
+minimum-length latch, tried later to halve the pair's mismatch (about 1.2 % of the
+target, one sigma), was clean at tt and ss_hot but decided AHI = 0 at S - R = +5.1 mV
+at ff_cold, AT = 15, so the pair stays at 8/0.5.
