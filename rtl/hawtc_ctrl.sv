@@ -47,8 +47,8 @@ module hawtc_ctrl (
     endfunction
 
     // release and pd hold-off
-    // The PD taken one edge after a release of RSTN was sampled while FB was held, so
-    // the filter acts from the edge after that.
+    // the pd taken one edge after a release of RSTN was sampled while FB was held,
+    // so the filter acts from the edge after that
     logic run_q, pdok_q, load, act, freeze;
     always_ff @(posedge REF or negedge ARSTN) begin
         if (!ARSTN) begin
@@ -86,7 +86,7 @@ module hawtc_ctrl (
     logic        seq_classb, seq_at_zero, seq_rstn, seq_en, seq_centre, seq_gear_low;
     logic        seq_fallback, cnt_start, cnt_check, cnt_busy, cnt_done, cnt_rstn;
     logic        aac_start, aac_busy, aac_up, aac_down, aac_done, aac_fail;
-    logic        lock_q, lol, lol_masked, loop, sub_load;
+    logic        lock_q, lol, lol_masked, loop, sub_load, fast, slow, pd_loop;
     logic [1:0]  lf_p_gear;
 
     assign freeze   = r_mode == MODE_OPEN;
@@ -114,7 +114,7 @@ module hawtc_ctrl (
         .clk(REF), .load(load), .freeze(freeze),
         .p_loop(P_LOOP), .p_gear(P_GEAR), .p_cc(P_CC), .p_tail(P_TAIL), .p_classb(P_CLASSB),
         .en(r_en), .mode(r_mode), .relock_en(r_relock_en), .ahi(AHI), .act(act),
-        .integer_part(lf_acc[17:12]), .lock(lock_q), .lol(lol),
+        .integer_part(lf_acc[17:12]), .fast(fast), .slow(slow), .lock(lock_q), .lol(lol),
         .cnt_start(cnt_start), .cnt_check(cnt_check), .cnt_base(cnt_base),
         .cnt_busy(cnt_busy), .cnt_done(cnt_done), .cnt_cc(cnt_cc), .cnt_band(cnt_band),
         .aac_start(aac_start), .aac_up(aac_up), .aac_down(aac_down), .aac_done(aac_done),
@@ -139,10 +139,14 @@ module hawtc_ctrl (
 
     hawtc_lock u_lock (
         .clk(REF), .arstn(ARSTN), .load(load), .fb(FB), .act(act), .loop(loop),
-        .armed(seq_state == LOCKED && lock_q), .pd(PD), .integer_part(lf_acc[17:12]),
-        .window(r_lockwin), .mask(r_lol_mask), .mask_lol(lf_mask_lol),
-        .lock(lock_q), .lol(lol), .masked(lol_masked)
+        .armed(seq_state == LOCKED && lock_q), .acquire(seq_state == ACQUIRE), .pd(PD),
+        .integer_part(lf_acc[17:12]), .window(r_lockwin), .mask(r_lol_mask),
+        .mask_lol(lf_mask_lol), .lock(lock_q), .lol(lol), .masked(lol_masked),
+        .fast(fast), .slow(slow)
     );
+
+    // a loop that slipped a cycle in acquire takes its sign from the fb count
+    assign pd_loop = fast || (PD && !slow);
 
     // the sequencer recentres the filter outside the loop states
     assign lf_load     = load || seq_centre;
@@ -150,7 +154,7 @@ module hawtc_ctrl (
     assign lf_p_gear  = load ? P_GEAR : 2'd0;
 
     hawtc_lf u_lf (
-        .clk(REF), .load(lf_load), .act(act), .pd(PD),
+        .clk(REF), .load(lf_load), .act(act), .pd(pd_loop),
         .gear_req(lf_gear_req), .kp(r_kp), .ki_hi(r_ki_hi), .ki_lo(r_ki_lo),
         .p_int(load ? P_CFI : 6'd32), .p_frac(load ? P_CFF : 12'd0), .p_gear(lf_p_gear),
         .cf_d(lf_cf_d), .cp_d(lf_cp_d), .cf_q(lf_cf_q), .cp_q(lf_cp_q), .acc_q(lf_acc),
@@ -158,7 +162,7 @@ module hawtc_ctrl (
     );
 
     // registered outputs
-    // RSTN is one flop, so that a restart never glitches the divider.
+    // RSTN is one flop, so a restart never glitches the divider
     logic [63:0] cf_q;
     logic [31:0] cp_q;
     logic        rstn_q;

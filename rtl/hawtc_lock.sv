@@ -11,6 +11,7 @@ module hawtc_lock #(
     input  logic        act,       // the filter acts on pd at this edge
     input  logic        loop,      // sequencer in ACQUIRE or LOCKED
     input  logic        armed,     // sequencer in LOCKED
+    input  logic        acquire,   // sequencer in ACQUIRE
     input  logic        pd,
     input  logic [5:0]  integer_part,
     input  logic [15:0] window,    // 0: lock is never declared
@@ -18,7 +19,9 @@ module hawtc_lock #(
     input  logic        mask_lol,  // gear shift: mask for one window
     output logic        lock,
     output logic        lol,       // loss of lock, one cycle
-    output logic        masked
+    output logic        masked,
+    output logic        fast,      // acquire: fb over half a cycle ahead of ref
+    output logic        slow       // acquire: fb over half a cycle behind
 );
     localparam int PW = $clog2(PD_WIN);
     localparam int SW = $clog2(SLIP_WIN);
@@ -30,17 +33,22 @@ module hawtc_lock #(
     assign rail = (integer_part == 6'd0) || (integer_part == 6'd63);
 
     // lock window
+    // A loop slipping cycles at a large frequency error can hold abs(sum PD) and the
+    // integrator within bounds, so the window also needs one FB edge a REF cycle.
     logic [15:0]        win_q, win_n;
     logic signed [16:0] sum_q, sum_n;
     logic [5:0]         first_int_q;
+    logic [9:0]         first_cnt_q, win_edges;
     logic               win_end, win_ok;
-    assign win_n   = win_q + 1'b1;
-    assign sum_n   = pd ? sum_q + 17'sd1 : sum_q - 17'sd1;
-    assign win_end = act && (window != 16'd0) && (win_n >= window);
-    assign win_ok  = (sum_n <= $signed({4'd0, window[15:3]}))
-                  && (sum_n >= -$signed({4'd0, window[15:3]}))
-                  && ((integer_part > first_int_q) ? integer_part - first_int_q
-                                                    : first_int_q - integer_part) <= 6'd2;
+    assign win_n     = win_q + 1'b1;
+    assign sum_n     = pd ? sum_q + 17'sd1 : sum_q - 17'sd1;
+    assign win_end   = act && (window != 16'd0) && (win_n >= window);
+    assign win_edges = count - first_cnt_q;
+    assign win_ok    = (sum_n <= $signed({4'd0, window[15:3]}))
+                    && (sum_n >= -$signed({4'd0, window[15:3]}))
+                    && ((integer_part > first_int_q) ? integer_part - first_int_q
+                                                      : first_int_q - integer_part) <= 6'd2
+                    && (win_edges == 10'(window - 16'd1));
 
     // cycle slip: fb edges between two falling-edge captures SLIP_WIN cycles apart
     logic       slip_on_q, slip_end, slip;
@@ -63,6 +71,22 @@ module hawtc_lock #(
     logic [15:0] hold_q;
     assign masked = mask || (hold_q != 16'd0);
 
+    // lead of fb over ref in acquire
+    // Past half a cycle the detector's sign wraps and would pull the integrator back
+    // while the loop slips, so the lead gives the sign until the phase returns. It
+    // counts from the first fb edge after the restart, whose capture lags the release.
+    logic signed [2:0] lead_q, lead_n;
+    logic [9:0]        last_q, step;
+    logic              track_q;
+    assign step = count - last_q;
+    always_comb begin
+        lead_n = lead_q;
+        if (step == 10'd0 && lead_q != -3'sd3) lead_n = lead_q - 3'sd1;
+        else if (step > 10'd1 && lead_q != 3'sd3) lead_n = lead_q + 3'sd1;
+    end
+    assign fast = lead_q > 3'sd0;
+    assign slow = lead_q < 3'sd0;
+
     logic loss;
     assign loss = armed && !masked && (slip || pd_loss || (act && rail));
 
@@ -71,12 +95,16 @@ module hawtc_lock #(
             win_q     <= '0;
             sum_q     <= '0;
             first_int_q <= '0;
+            first_cnt_q <= '0;
             slip_on_q <= 1'b0;
             slip_q    <= '0;
             first_q   <= '0;
             pdw_q     <= '0;
             pds_q     <= '0;
             hold_q    <= '0;
+            last_q    <= '0;
+            track_q   <= 1'b0;
+            lead_q    <= '0;
             lock      <= 1'b0;
             lol       <= 1'b0;
         end else begin
@@ -91,7 +119,10 @@ module hawtc_lock #(
                 win_q <= '0;
                 sum_q <= '0;
             end else begin
-                if (win_q == 16'd0) first_int_q <= integer_part;
+                if (win_q == 16'd0) begin
+                    first_int_q <= integer_part;
+                    first_cnt_q <= count;
+                end
                 win_q <= win_n;
                 sum_q <= sum_n;
             end
@@ -104,6 +135,16 @@ module hawtc_lock #(
                 first_q   <= count;
             end else begin
                 slip_q <= slip_q + 1'b1;
+            end
+
+            last_q <= count;
+            if (!act || !acquire) begin
+                track_q <= 1'b0;
+                lead_q  <= '0;
+            end else if (!track_q) begin
+                track_q <= step != 10'd0;
+            end else begin
+                lead_q <= lead_n;
             end
 
             if (!act || !armed || pd_end) begin

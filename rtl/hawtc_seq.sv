@@ -6,6 +6,7 @@ module hawtc_seq #(
     parameter int         SAMPLES  = 8,
     parameter int         T_RESTART = 3,
     parameter int         T_RAIL   = 256,
+    parameter int         T_RAIL_LONG = 512,
     parameter logic [5:0] CC_START = 6'd32,
     parameter logic [5:0] TAIL_B   = 6'd32,   // at most 32: class-B gives 12 % more amplitude
     parameter logic [5:0] TAIL_C   = 6'd32
@@ -26,6 +27,8 @@ module hawtc_seq #(
     input  logic       ahi,
     input  logic       act,
     input  logic [5:0] integer_part,
+    input  logic       fast,
+    input  logic       slow,
     input  logic       lock,
     input  logic       lol,
     // band count
@@ -69,19 +72,25 @@ module hawtc_seq #(
     localparam logic [1:0] MODE_FORCEC = 2'd2;
 
     localparam int TW = $clog2(T_BIAS + T_CLASSB + T_CLASSC + SAMPLES + T_RESTART + 1);
-    localparam int RW = $clog2(T_RAIL);
+    localparam int RW = $clog2(T_RAIL_LONG);
     localparam int SW = $clog2(SAMPLES + 1);
 
     logic [TW-1:0] tick_q;
     logic [RW-1:0] rail_q;
     logic [SW-1:0] ones_q, ones_n;
-    logic          started, top, rail;
+    logic          started, top, rail, beyond;
     logic [5:0]    step_band;
 
     assign ones_n    = ones_q + SW'(ahi && tick_q < TW'(SAMPLES));
     assign started   = ones_n > SW'(SAMPLES / 2);
     assign top       = integer_part == 6'd63;
     assign rail      = top || integer_part == 6'd0;
+    // A band step needs T_RAIL cycles at the rail and a slip toward it, because a loop
+    // that overshoots within reach also rests at the rail while its phase unwinds. A
+    // target just past the rail takes thousands of cycles to slip, so T_RAIL_LONG
+    // cycles at the rail step a band without one.
+    assign beyond    = (rail_q >= RW'(T_RAIL - 1) && (top ? fast : slow))
+                    || rail_q == RW'(T_RAIL_LONG - 1);
     // the integrator at its top rail wants more capacitance: the next band up
     assign step_band = top ? ((cc == 6'd63) ? cc : cc + 1'b1)
                            : ((cc == 6'd0)  ? cc : cc - 1'b1);
@@ -211,10 +220,9 @@ module hawtc_seq #(
                         state <= LOCKED;
                     end else if (!(act && rail)) begin
                         rail_q <= '0;
-                    end else if (rail_q != RW'(T_RAIL - 1)) begin
-                        rail_q <= rail_q + 1'b1;
-                    end else if (relock_en) begin
-                        // a band step only after T_RAIL cycles at the rail
+                    end else if (!(relock_en && beyond)) begin
+                        if (rail_q != RW'(T_RAIL_LONG - 1)) rail_q <= rail_q + 1'b1;
+                    end else begin
                         cnt_start <= 1'b1;
                         cnt_check <= 1'b1;
                         cnt_base  <= step_band;

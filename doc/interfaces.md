@@ -155,8 +155,15 @@ ends at tail code 63 still below target, sets FALLBACK and returns to class-B at
 code 32 for 200 cycles. MODE force class-C never falls back, and force class-B skips
 class-C. ACQUIRE is entered only from BANDCHK, and the check's base is the class-B band,
 the present band after a loss of lock, or one band toward the rail when RELOCK_EN is
-set and the integrator's integer part sits at 0 or 63, in LOCKED at once and in
-ACQUIRE after 256 cycles there.
+set and the integrator's integer part sits at 0 or 63. In LOCKED that step comes at
+once. In ACQUIRE it comes after 256 cycles at the rail once FB has slipped a cycle
+toward it, or after 512 cycles there without a slip.
+
+In ACQUIRE `hawtc_lock` keeps the lead of FB over REF from its FB count, starting at
+the first FB edge after the divider's restart. While FB is more than half a cycle
+ahead or behind, the filter takes its sign from the lead instead of PD, since PD has
+wrapped. A loop beyond the fine bank's reach then holds its integrator at the rail
+the count points to rather than slipping cycles around it.
 
 Lock is declared at the end of a LOCKWIN window in which abs(sum PD) <= LOCKWIN / 8
 and the integer part ends within 2 of where it began. Once declared, loss of lock in
