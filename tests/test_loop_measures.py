@@ -104,3 +104,18 @@ def test_count_slips():
     # 18 REF rises in the window; FB at 9 ns gives 20, at 11 ns 16
     assert loop.count_slips(t, ref, square(t, 9e-9, 5e-9), 15e-9, 185e-9, 1.8) == 2
     assert loop.count_slips(t, ref, square(t, 11e-9, 5e-9), 15e-9, 185e-9, 1.8) == -2
+
+
+def test_model_step_follows_the_measured_steps():
+    pre = dict(cc=31, cfi=28, cff=243, step_hz=340e3, prop16_hz=16 * 24.3e3)
+    fit = loop.DeckFit(pre)
+    assert fit.frequency(31, 28 + 243 / 4096, 16) == pytest.approx(loop.F_TARGET)
+    assert fit.frequency(31, 29, 16) < fit.frequency(31, 28, 16)
+    slew, settle, n = loop.model_step(pre, -2.8 * PS, 4.0)
+    # one step-gear unit a cycle: 16 proportional units against the 20 ps step
+    d_ps = 16 * 24.3e3 / loop.F_TARGET * loop.T_REF * 1e12
+    assert 0.8 * d_ps < slew < 1.5 * d_ps
+    assert 20 / (1.5 * d_ps) < settle < 40
+    # a proportional unit twice as large slews about twice as fast
+    fast = loop.model_step(dict(pre, prop16_hz=2 * pre["prop16_hz"]), -2.8 * PS, 8.0)[0]
+    assert fast == pytest.approx(2 * slew, rel=0.25)

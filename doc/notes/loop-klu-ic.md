@@ -7,8 +7,11 @@ element doesn't exist in the matrix, but KLU mode cannot create a new element.
 Please specify an existing element for .ic", wrote its rawfile, then "doAnalyses:
 out of memory", and ngspice exited 1.
 
-**Cause.** The loop deck sets every node by .ic under uic; KLU cannot add the matrix
-entries that .ic needs on nodes without them.
+**Cause.** The loop deck sets every node by .ic under uic. Nets that only a source
+drives (ARSTN, the preset hold node, the probe nets and the dac_bridge outputs) have
+no diagonal entry in KLU's matrix, and KLU cannot add one for their .ic.
 
-**Fix.** The loop deck keeps ngspice's default sparse solver: `.options method=trap`
-only. Every run in the HAWTC note, Loop swaps, used it.
+**Fix.** Those nets are left out of the .ic line, since their sources set them
+anyway. The loop deck runs with KLU. The ss_hot and ff_cold loop runs of 2026-12-22
+went through the operating point, settling, latency and trip runs with it, and the
+ss_hot run locked.
