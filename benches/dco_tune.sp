@@ -14,6 +14,10 @@ xdiv tp tn vdd 0 iref_div d2 d2b hawtc_div2_cml
 xbuf tp tn vdd 0 iref_buf ck ckb hawtc_clkbuf
 CCK ck 0 100f
 CCKB ckb 0 100f
+* master latch decided at the start
+* a simulator keeps the divider's balanced operating point, which mismatch and noise
+* leave at once in silicon
+.ic v(xdiv.q1)={vdd} v(xdiv.q1b)={vdd-0.4}
 * peak detector at its default target AT = 8 (0.90 V), clocked by REF at 100 MHz
 * through its driver (own supply)
 VREF refs 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
@@ -31,6 +35,7 @@ IKICK tp tn pulse(0 1m 0.2n 10p 10p 100p 1)
 .options method=trap klu
 .tran @TSTEP@ @TSTOP@ 0 @TMAX@
 .control
+@SAVES@
 run
 let vd = v(tp) - v(tn)
 wrdata @OUT@ vd @PROBES@

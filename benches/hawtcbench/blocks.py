@@ -1,35 +1,164 @@
-"""The `blocks` bench: every leaf block measured at the corner.
-
-Each part's measure() runs its own decks through $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST and returns its figures; this prints them all as 'name = number'.
-A part that fails stops the bench with its message (BenchError): no figure is
-printed in place of one that was not measured.
-"""
 import importlib
+import json
+import math
+import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 from . import common
 
-# Part, and the figures it must give (the locked rows' figures among them).
-PARTS = [
-    ("dco", ["fmin_ghz", "fmax_ghz", "band_overlap_min_pct", "fine_step_min_khz",
-             "fine_step_max_khz", "prop_unit_khz", "classb_shift_mhz", "stress_v"]),
-    ("clkbias", ["duty_err_pct"]),
-    ("divider", ["restart_latency_ns"]),
-    ("detectors", ["ahi_setup_ns"]),
-]
+# part, and the figures it must give
+PARTS = {
+    "dco": ["fmin_ghz", "fmax_ghz", "band_overlap_min_pct", "fine_step_min_khz",
+            "fine_step_max_khz", "prop_unit_khz", "classb_shift_mhz", "stress_v",
+            "amp_classc_v"],
+    "clkbias": ["duty_err_pct"],
+    "divider": ["restart_latency_ns"],
+    "detectors": ["ahi_setup_ns"],
+    "noise": ["dco_l1mhz_dbc", "fom_dbc", "dco_white_c", "dco_flicker_c",
+              "dco_white_c_classb", "dco_flicker_c_classb", "div_jitter_fs",
+              "bbpd_noise_fs"],
+}
+MODEL_FIGS = ["bw_low_mhz", "jitter_ps", "jitter_classb_ps", "ref_spur_dbc"]
+AT = 8                  # the amplitude target at reset, 0.90 V
+T_AMP = 60e-9           # the final amplitude's settling from the start-up kick
+FIT_FIGS = ["prop_unit_khz", "fine_step_min_khz", "classb_shift_mhz", "amp_classc_v",
+            "restart_latency_ns"]
+
+
+def _part(name):
+    t0 = time.monotonic()
+    figs = importlib.import_module(f"hawtcbench.{name}").measure()
+    missing = [k for k in PARTS[name] if k not in figs]
+    if missing:
+        raise common.BenchError(f"part {name} gave no {missing}")
+    figs[f"time_{name}_s"] = time.monotonic() - t0
+    return figs
+
+
+def _dco_and_sweep():
+    from . import dco
+    figs = _part("dco")
+    t0 = time.monotonic()
+    codes = dco.lock_band_codes()
+    sweep = dco.amp_sweep(codes=codes)
+    sweep["sweep_cc"], sweep["sweep_cf"] = codes["cc"], codes["cf"]
+    # the tuning run's centre amplitude stands where the sweep repeats it
+    figs.update({k: v for k, v in sweep.items() if k not in figs})
+    figs["time_amp_sweep_s"] = time.monotonic() - t0
+    return figs
+
+
+def _others():
+    figs = {}
+    for name in ("clkbias", "divider", "detectors", "noise"):
+        figs.update(_part(name))
+    return figs
+
+
+def target(k):
+    return 0.50 + 0.05 * k
+
+
+def pd_targets(figs):
+    """The peak detector's trip at every AT code: a line through the three codes
+    measured on transistors at this corner."""
+    import numpy as np
+    codes = [0, 8, 15]
+    err = [figs["pd_trip_err_at0_pct"], figs["pd_trip_err_pct"],
+           figs["pd_trip_err_at15_pct"]]
+    trips = [target(k) * (1 + e / 100) for k, e in zip(codes, err)]
+    slope, icpt = np.polyfit(codes, trips, 1)
+    return [float(icpt + slope * k) for k in range(16)]
+
+
+def model_figures(figs):
+    """The model fitted on this run's folder: its loop figures, noise figures being
+    estimates from device noise."""
+    sys.path.insert(0, str(common.ROOT))
+    from model import ModelError
+    from model.figures import figures
+    from model.fit import CornerFit
+
+    from . import dco
+
+    fit_figs = {k: figs[k] for k in FIT_FIGS}
+    # the band table comes from the tuning run's range segments
+    fit_figs["bands_tail_code"] = dco.TAIL_FMAX
+    fit_figs["pd_target_v"] = pd_targets(figs)
+    wd = common.workdir()
+    (wd / "figs.json").write_text(json.dumps(fit_figs, indent=1))
+    try:
+        fit = CornerFit.from_run(wd, fit_figs, corner=common.corner_name())
+        fit.require_noise()
+        out = figures(fit, trip_s=0.0)
+    except ModelError as e:
+        raise common.BenchError(f"model: {e}") from None
+    missing = [k for k in MODEL_FIGS if k not in out]
+    if missing:
+        raise common.BenchError(f"model gave no {missing}")
+    # the noise part prints the oscillator's FoM from the same noise file
+    out["model_fom_dbc"] = out.pop("fom_dbc")
+    return out, fit
+
+
+def cold_start(fit):
+    """The logic's cold start against the model fitted here, in class-C and with
+    class-B forced, then the tank's amplitude on transistors at the codes and tail
+    code on which the class-C start ended."""
+    from tb import cold_start as cold
+    from model import ModelError
+
+    from . import dco
+
+    wd = common.workdir()
+    try:
+        c = cold.run(fit, work=wd / "cold_start")
+        b = cold.run(fit, classb=True, work=wd / "cold_start_classb")
+    except (ModelError, RuntimeError) as e:
+        raise common.BenchError(f"cold start: {e}") from None
+    if not c["locked"] or c["lock_time_us"] is None:
+        raise common.BenchError("the logic's cold start against the model did not lock")
+    out = dict(lock_time_us=c["lock_time_us"], classc_final=c["classc_final"],
+               final_fallback=c["fallback"], final_tail=c["final_tail"],
+               final_cc=c["final_cc"], final_cf=c["final_cf"])
+    if b["locked"] and b["lock_time_us"] is not None:
+        out["lock_time_classb_us"] = b["lock_time_us"]
+
+    point = dict(cc=c["final_cc"], cf=c["final_cf"], cp=16, tail=c["final_tail"],
+                 classb=0 if c["classc_final"] else 1, settle=T_AMP)
+    r = dco.tune([point], "dco_final_amp")[0]
+    out["amp_final_v"] = r["amp_v"]
+    out["amp_final_freq_ghz"] = r["freq_hz"] / 1e9
+    out["amp_err_pct"] = (r["amp_v"] / target(AT) - 1) * 100
+    out["amp_err_abs_pct"] = abs(out["amp_err_pct"])
+    return out
 
 
 def main():
-    t_start = time.time()
-    for name, need in PARTS:
-        t0 = time.time()
-        mod = importlib.import_module(f"hawtcbench.{name}")
-        figs = mod.measure()
-        missing = [k for k in need if k not in figs]
-        if missing:
-            raise common.BenchError(f"part {name} gave no {missing}")
-        for k, v in figs.items():
-            common.say(k, v)
-        common.say(f"time_{name}_s", time.time() - t0)
-    common.say("time_total_s", time.time() - t_start)
+    t_start = time.monotonic()
+    figs = {}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(_dco_and_sweep), pool.submit(_others)]
+        for job in jobs:
+            figs.update(job.result())
+
+    print("blocks: phase noise, jitter, FoM and spur figures are estimates from "
+          "simulated sensitivities and device noise; no transient carries device "
+          "noise", file=sys.stderr, flush=True)
+    t0 = time.monotonic()
+    model, fit = model_figures(figs)
+    figs.update(model)
+    figs["time_model_s"] = time.monotonic() - t0
+
+    t0 = time.monotonic()
+    figs.update(cold_start(fit))
+    figs["time_cold_start_s"] = time.monotonic() - t0
+
+    for k, v in figs.items():
+        if isinstance(v, bool) or not isinstance(v, (int, float)):
+            continue
+        if not math.isfinite(v):
+            raise common.BenchError(f"figure {k} is {v}")
+        common.say(k, v)
+    common.say("time_total_s", time.monotonic() - t_start)

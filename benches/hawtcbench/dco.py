@@ -11,6 +11,7 @@ Figures never rest on a failed measurement: a segment with too few crossings, a
 missing waveform or a failed run raises common.BenchError.
 """
 import os
+import sys
 
 import numpy as np
 
@@ -97,17 +98,21 @@ def _bits(p):
 
 
 def _schedule(points):
-    """Segment start, measure start and end times for each point."""
+    """Segment start, measure start and end times for each point (a point may set
+    its own settle and meas times)."""
     segs, t, prev = [], 0.0, None
     for p in points:
-        if prev is None:
+        if "settle" in p:
+            settle = p["settle"]
+        elif prev is None:
             settle = T_START
         elif p["tail"] != prev["tail"] or p["classb"] != prev["classb"]:
             settle = T_BIAS
         else:
             settle = T_CODE
-        segs.append((t, t + settle, t + settle + T_MEAS))
-        t += settle + T_MEAS
+        meas = p.get("meas", T_MEAS)
+        segs.append((t, t + settle, t + settle + meas))
+        t += settle + meas
         prev = p
     return segs, t
 
@@ -141,8 +146,9 @@ def _norm(p):
     return q
 
 
-def _run(points, name, probes=(), tstop_extra=0.0):
-    """Render and run one deck over the points; return (t, vd, probe columns, segs)."""
+def _run(points, name, probes=(), tstop_extra=0.0, saves=None, tmax=TMAX):
+    """Render and run one deck over the points; return (t, vd, probe columns, segs).
+    With `saves`, ngspice keeps only those vectors (tp and tn are added)."""
     points = [_norm(p) for p in points]
     segs, tstop = _schedule(points)
     tstop += tstop_extra
@@ -156,8 +162,9 @@ def _run(points, name, probes=(), tstop_extra=0.0):
         common.ROOT / "benches/dco_tune.sp", wd / f"{name}.sp",
         INCLUDES=inc, BIAS=_bias(has_bias), DCOPORTS=_ports(),
         SOURCES=_sources(points, segs, common.vdd()), TSTEP=f"{TSTEP:.4g}",
-        TSTOP=f"{tstop:.6g}", TMAX=f"{TMAX:.4g}", OUT=out.name,
-        PROBES=" ".join(probes))
+        TSTOP=f"{tstop:.6g}", TMAX=f"{tmax:.4g}", OUT=out.name,
+        PROBES=" ".join(probes),
+        SAVES="save " + " ".join(["v(tp)", "v(tn)", *saves]) if saves else "")
     common.run(deck, expect=["dco_tstop"])
     t, cols = common.read_wrdata(out)
     out.unlink()                           # waveforms are not kept
@@ -322,6 +329,171 @@ def measure(with_pair=False):
         centre_model_offset_mhz=(fband(31, 32, 16) - f[0]) / 1e6,
         dco_power_mw=1e3 * p_dco)
     return (figs, pair) if with_pair else figs
+
+
+# amplitude sweep
+# Class-C runs first: back from class-B, its gate bias recovers through the replica's
+# 20 k in hundreds of ns, while class-B's gates reach VCT in about 22 ns (tt). After
+# a tail step the amplitude per mA needs about 15 ns to hold.
+SWEEP = (("C", 40, 16e-9, 3e-9),       # class, tail code, settle, measure
+         ("C", 56, 12e-9, 3e-9),
+         ("C", 32, 14e-9, 3e-9),
+         ("B", 24, 34e-9, 3e-9),
+         ("B", 32, 14e-9, 3e-9),
+         ("B", 40, 14e-9, 3e-9))
+SWEEP_TMAX = 6.25e-12  # 50 steps a cycle at 3.2 GHz
+AMP_AT10 = 1.00        # differential peak at AT = 10
+CONDUCTING = 0.05      # a device conducts above 5 % of its peak drain current
+PAIR = ["@m.xdco.xcore.xm1.msky130_fd_pr__nfet_01v8[id]",
+        "@m.xdco.xcore.xm2.msky130_fd_pr__nfet_01v8[id]"]
+
+
+def _cycles(t, vd, t0, t1):
+    """Samples over the whole cycles of vd between t0 and t1."""
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(vd))
+            and np.all(np.diff(t) > 0)):
+        raise common.BenchError("waveform with gaps or out-of-order times")
+    c = common.crossings(t, vd, 0.0, rising=True)
+    c = c[(c >= t0) & (c <= t1)]
+    if len(c) < 8:
+        raise common.BenchError(f"no oscillation between {t0:.4g} and {t1:.4g} s "
+                                f"({len(c)} crossings)")
+    return (t >= c[0]) & (t <= c[-1])
+
+
+def _mean(t, x):
+    return float(np.trapezoid(x, t) / (t[-1] - t[0]))
+
+
+def _conduction_deg(t, i):
+    """Degrees of the cycle in which the current i is over CONDUCTING of its peak,
+    over samples that span whole cycles; the crossings are interpolated."""
+    s = i - CONDUCTING * i.max()
+    a, b = s[:-1], s[1:]
+    part = np.where((a > 0) & (b > 0), 1.0, 0.0)
+    cross = (a > 0) != (b > 0)
+    part[cross] = np.maximum(a[cross], b[cross]) / np.abs(a[cross] - b[cross])
+    return 360.0 * float(np.sum(part * np.diff(t)) / (t[-1] - t[0]))
+
+
+def _sweep_row(t, vd, vtail, pair, cls, tail, t0, t1):
+    """One sweep point from the samples of its measuring window. The tail current is
+    the pair's mean drain current: it equals the DAC's once the tail node has settled,
+    and while the tail still moves it is the current the tank sees."""
+    m = _cycles(t, vd, t0, t1)
+    tw = t[m]
+    c = common.crossings(tw, vd[m], 0.0, rising=True)
+    i1, i2 = pair[0][m], pair[1][m]
+    if min(i1.max(), i2.max()) <= 0:
+        raise common.BenchError(f"class {cls} tail {tail}: a pair device carries no "
+                                f"current")
+    return dict(cls=cls, tail=tail, amp=0.5 * float(vd[m].max() - vd[m].min()),
+                freq=(len(c) - 1) / (c[-1] - c[0]), itail=_mean(tw, i1 + i2),
+                vtail=_mean(tw, vtail[m]),
+                cond=0.5 * (_conduction_deg(tw, i1) + _conduction_deg(tw, i2)))
+
+
+def _lowest_code(rows, level):
+    """Lowest tail code at which the amplitude reaches level, interpolated between
+    the swept codes and rounded up, with the stress interpolated at that code; None
+    when the top swept code stays below level."""
+    rows = sorted(rows, key=lambda r: r["tail"])
+    if rows[0]["amp"] >= level:
+        raise common.BenchError(f"amplitude {rows[0]['amp']:.3f} V at tail code "
+                                f"{rows[0]['tail']}, the lowest swept, already "
+                                f"reaches {level} V")
+    for lo, hi in zip(rows[:-1], rows[1:]):
+        if hi["amp"] >= level:
+            x = lo["tail"] + (hi["tail"] - lo["tail"]) * (level - lo["amp"]) / \
+                (hi["amp"] - lo["amp"])
+            code = int(np.ceil(x - 1e-9))
+            w = (code - lo["tail"]) / (hi["tail"] - lo["tail"])
+            return code, lo["stress"] + w * (hi["stress"] - lo["stress"])
+    return None
+
+
+def write_sweep(path, rows):
+    with open(path, "w") as fh:
+        fh.write("class,tail,amp_v,freq_hz,itail_ma,vtail_v,conduction_deg,"
+                 "stress_v\n")
+        for r in rows:
+            fh.write(f"{r['cls']},{r['tail']},{r['amp']:.5f},{r['freq']:.6e},"
+                     f"{1e3 * r['itail']:.5f},{r['vtail']:.5f},{r['cond']:.2f},"
+                     f"{r['stress']:.4f}\n")
+
+
+def sweep_figures(rows, tail=TAIL_DEFAULT):
+    """Class figures at one tail code, and class-C's lowest code for AT = 10."""
+    def at(cls):
+        r = [x for x in rows if x["cls"] == cls and x["tail"] == tail]
+        if len(r) != 1:
+            raise common.BenchError(f"sweep has {len(r)} class-{cls} points at "
+                                    f"tail code {tail}")
+        return r[0]
+
+    c, b = at("C"), at("B")
+    per_c = c["amp"] / (1e3 * c["itail"])
+    per_b = b["amp"] / (1e3 * b["itail"])
+    figs = dict(sweep_amp_classc_v=c["amp"], sweep_amp_classb_v=b["amp"],
+                sweep_tail_code=tail,
+                amp_per_ma_classc_v=per_c, amp_per_ma_classb_v=per_b,
+                amp_per_ma_ratio=per_c / per_b,
+                vtail_classc_v=c["vtail"], vtail_classb_v=b["vtail"],
+                conduction_classc_deg=c["cond"], conduction_classb_deg=b["cond"])
+    found = _lowest_code([x for x in rows if x["cls"] == "C"], AMP_AT10)
+    figs["at10_reached_classc"] = int(found is not None)
+    if found:
+        figs["tail_at10_classc"], figs["stress_at10_classc_v"] = found
+    return figs
+
+
+def lock_band_codes(f_target=3.2e9):
+    """The coarse band and fine code nearest f_target from this run's band table
+    (dco/bands.csv): the tank there has the impedance that the locked loop sees."""
+    sys.path.insert(0, str(common.ROOT))
+    from model import ModelError
+    from model.fit import read_bands
+    try:
+        hi, lo = read_bands(common.workdir("dco") / "bands.csv")
+    except ModelError as e:
+        raise common.BenchError(f"band table: {e}") from None
+    u0, u64, ut = 1.0 / hi ** 2, 1.0 / lo ** 2, 1.0 / f_target ** 2
+    x = 64.0 * (ut - u0) / (u64 - u0)
+    cc = int(np.argmin(np.abs(x - 32.0)))
+    if not 0 <= x[cc] <= 64:
+        raise common.BenchError(f"no band reaches {f_target / 1e9:.4f} GHz")
+    return dict(cc=cc, cf=int(round(x[cc])))
+
+
+def amp_sweep(schedule=SWEEP, codes=None):
+    """Amplitude against tail code in both classes, at the centre code set or at
+    `codes` ({cc, cf}), from one transient; writes dco/amp_sweep.csv and returns the
+    figures at TAIL_DEFAULT."""
+    base = dict(CENTRE, **(codes or {}))
+    pts = [dict(base, tail=k, classb=int(cls == "B"), settle=ts, meas=tm)
+           for cls, k, ts, tm in schedule]
+    probes = STRESS_NODES + _bank_probes()
+    names = [f"v({p})" for p in probes]
+    t, vd, cols, segs, pts = _run(pts, "dco_amp_sweep", probes=names + PAIR,
+                                  saves=names + PAIR, tmax=SWEEP_TMAX)
+    volts, pair = cols[:len(probes)], cols[len(probes):]
+    vtail = volts[probes.index("xdco.xcore.tail")]
+    gate = 0.5 * (volts[probes.index("xdco.xcore.gp")] +
+                  volts[probes.index("xdco.xcore.gn")]) - volts[probes.index("xdco.vct")]
+    rows = []
+    for (cls, k, _, _), (_, tm, te) in zip(schedule, segs):
+        r = _sweep_row(t, vd, vtail, pair, cls, k, tm, te)
+        r["stress"], _ = _stress(t, volts, probes, tm, te)
+        m = (t >= tm) & (t <= te)
+        r["gate"] = _mean(t[m], gate[m])
+        rows.append(r)
+    write_sweep(common.workdir("dco") / "amp_sweep.csv", rows)
+    figs = sweep_figures(rows)
+    # class-B's gates still below VCT at the default code: its amplitude per mA reads
+    # high by about 0.04 % a mV there (tt)
+    last = [r for r in rows if r["cls"] == "B" and r["tail"] == TAIL_DEFAULT]
+    figs["gate_below_vct_classb_mv"] = -1e3 * last[0]["gate"]
+    return figs
 
 
 def find_presets(f_target=3.2e9, tail=TAIL_DEFAULT):

@@ -1,7 +1,10 @@
 #!/usr/bin/env python3
 """Generator of the committed plots in doc/plots, from the last `make loop` and
-`make blocks` at tt (build/bench/tt)."""
+`make blocks` at tt (build/bench/tt), and the phase noise by source from the last
+`make blocks` at the corner of the largest jitter (build/bench/PN_CORNER)."""
 import csv
+import json
+import os
 import sys
 from pathlib import Path
 
@@ -13,6 +16,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parents[2]
 OUT = ROOT / "doc/plots"
 RUN = ROOT / "build/bench/tt"
+# the corner of the largest jitter in the blocks bench
+PN_CORNER = os.environ.get("PN_CORNER", "ff_cold")
 
 
 def rows(path):
@@ -58,6 +63,25 @@ def tuning():
     fig.savefig(OUT / "tuning_tt.png", dpi=90)
 
 
+def phase_noise(corner):
+    """Phase noise by source at the corner, from its `make blocks` run folder."""
+    sys.path.insert(0, str(ROOT))
+    from model import ModelError
+    from model.plots import draw
+    from model.fit import CornerFit
+
+    run = ROOT / "build/bench" / corner
+    figs = run / "figs.json"
+    if not figs.exists():
+        sys.exit(f"make_plots: {figs} is missing: run `CORNER={corner} make blocks` first")
+    try:
+        fit = CornerFit.from_run(run, json.loads(figs.read_text()), corner)
+        draw(fit, OUT / f"phase_noise_{corner}.png")
+    except ModelError as e:
+        sys.exit(f"make_plots: {e}")
+
+
 if __name__ == "__main__":
     lock_transient()
     tuning()
+    phase_noise(PN_CORNER)

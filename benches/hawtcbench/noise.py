@@ -1,0 +1,867 @@
+import json
+import math
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+    from hawtcbench import common, dco, detectors, divider  # noqa: E402
+else:
+    from . import common, dco, detectors, divider
+
+BENCHES = Path(__file__).resolve().parents[1]
+F_NOM = 3.2e9
+T_REF = 10e-9
+TSTEP = 5e-12
+F_FLICKER = 1e6            # flicker is read here and carried as 1/f from it
+
+# kicks: 60 fC is about 4 % of q_max, 8 ps against a 312 ps cycle
+KICK_EDGE = 2e-12
+KICK_FLAT = 6e-12
+KICK_Q = 60e-15
+KICK_GAP = 3               # cycles from one kick to the next
+T_FIRST = 5e-9
+T_QUIET = 2.5e-9           # after the last kick: its tail settles, then the bias points
+START_I = 12e-3            # 1.2 pC in 100 ps, near the tank's charge at 0.9 V
+N_KICKS = {"classc": 24, "classb": 20}
+N_PHASES = 32
+N_HARM = 5
+DEG_DRIFT = 5
+
+# crossings this close to an event are left out of the fit
+MASK_KICK = 8e-12
+MASK_REF = (-20e-12, 150e-12)
+
+CLASSES = {"classc": dict(dco.CENTRE, tail=dco.TAIL_DEFAULT, classb=0),
+           "classb": dict(dco.CENTRE, tail=dco.TAIL_CLASSB, classb=1)}
+
+
+# kick schedule
+def kick_times(n, t_first=T_FIRST, gap=KICK_GAP, period=1 / F_NOM):
+    """Centroids of n kicks, `gap` cycles apart, each at its own phase of the cycle
+    (golden-ratio steps, so the phases do not follow the order of the kicks)."""
+    frac = (np.arange(n) * 0.6180339887) % 1.0
+    return t_first + (np.arange(n) * gap + frac) * period
+
+
+def kick_charges(n, q=KICK_Q):
+    """Kicks alternate in sign: a train of one sign steps the phase like a ramp,
+    which the fit could not tell from a frequency offset, and so loses the ISF's
+    mean."""
+    return q * (1.0 - 2.0 * (np.arange(n) % 2))
+
+
+def kick_pwl(times, q, edge=KICK_EDGE, flat=KICK_FLAT):
+    qs = np.broadcast_to(np.asarray(q, float), np.shape(times))
+    pts = [(0.0, 0.0)]
+    for t, qk in zip(times, qs):
+        amp = qk / (edge + flat)
+        t0 = t - edge - flat / 2
+        pts += [(t0, 0.0), (t0 + edge, amp), (t0 + edge + flat, amp),
+                (t0 + 2 * edge + flat, 0.0)]
+    return " ".join(f"{t:.6e} {i:.6g}" for t, i in pts)
+
+
+# impulse sensitivity from one transient
+def high_time(c, rise, fall):
+    """Time REF has spent high before each instant of c."""
+    out = np.zeros_like(c)
+    for r in rise:
+        after = fall[fall > r]
+        f = after[0] if len(after) else np.inf
+        out += np.clip(np.minimum(c, f) - r, 0.0, None)
+    return out
+
+
+def _columns(n, c, kick_t, kick_x, kick_w, rise, fall, tau, deg):
+    s = (n - n.mean()) / max(1.0, 0.5 * np.ptp(n))
+    cols = [s ** k for k in range(deg + 1)]
+    # the divide-by-2 loads alternate cycles differently
+    cols.append(1.0 - 2.0 * (n % 2))
+    cols += [(c > tj).astype(float) for tj in kick_t]
+    tails = np.array([np.where(c > tj, 1 - np.exp(-(c - tj) / tau), 0.0)
+                      for tj in kick_t])
+    for w in _tail_basis(kick_x):
+        cols.append((w * kick_w) @ tails)
+    for edges in (rise, fall):
+        cols.append(sum((c > e).astype(float) for e in edges) if len(edges) else 0 * c)
+        cols.append(sum(np.where(c > e, 1 - np.exp(-(c - e) / tau), 0.0)
+                        for e in edges) if len(edges) else 0 * c)
+    cols.append(high_time(c, rise, fall) * 1e9)
+    return np.array(cols).T
+
+
+def _tail_basis(x):
+    """Phase functions of a kick's slow part (amplitude settling turned into phase)."""
+    return [np.ones_like(x), np.cos(x), np.sin(x), np.cos(2 * x), np.sin(2 * x)]
+
+
+def isf_fit(cross, kick_t, kick_q, rise, fall, f0, q_max, deg=DEG_DRIFT,
+            tau_range=(0.1e-9, 5e-9)):
+    """Per-kick phase shift from the rising zero crossings of one transient.
+
+    Model of the crossing times: a slow drift (polynomial in the crossing count),
+    at each kick an immediate step and a slow part that settles with one time
+    constant tau (amplitude turned into phase), its size a smooth function of the
+    kick's phase, and at each REF edge a step and slow part of its own with the
+    frequency offset while REF is high. tau is searched. Returns the kicks'
+    phases x (rad from the rising crossing of TP - TN), the ISF samples
+    gamma = phase advance x q_max / q, the REF terms and the fit's residual."""
+    c = np.asarray(cross, float)
+    kick_t = np.asarray(kick_t, float)
+    kick_q = np.broadcast_to(np.asarray(kick_q, float), kick_t.shape)
+    rise, fall = np.asarray(rise, float), np.asarray(fall, float)
+    if not (np.all(np.isfinite(c)) and np.all(np.isfinite(kick_t))):
+        raise common.BenchError("ISF: crossings or kick times are not finite")
+    if len(kick_t) < 20:
+        raise common.BenchError(f"ISF: {len(kick_t)} kicks, at least 20 needed")
+    if len(c) < 8 or c[0] > kick_t[0] - 1e-9 or c[-1] < kick_t[-1] + 1.5e-9:
+        raise common.BenchError("ISF: the waveform does not cover the kicks and "
+                                "1.5 ns after the last one")
+    # the start-up kick leaves crossings of its own before the tank runs
+    per = np.diff(c[c > kick_t[0] - 2e-9])
+    if np.any(np.abs(per / np.median(per) - 1) > 0.2):
+        raise common.BenchError("ISF: a crossing is missing or doubled")
+    # a kick's phase counts from the crossing before it, in the period before that
+    # (the one after it is moved by the kick itself)
+    x = np.empty(len(kick_t))
+    for j, tj in enumerate(kick_t):
+        k = np.searchsorted(c, tj) - 1
+        x[j] = 2 * np.pi * (tj - c[k]) / (c[k] - c[k - 1])
+    gaps = np.diff(np.sort(np.concatenate([x, [x.min() + 2 * np.pi]])))
+    if gaps.max() > 2 * np.pi / 5:
+        raise common.BenchError("ISF: the kicks leave a fifth of the cycle uncovered")
+
+    # the fit spans 1 ns before the first kick to the end
+    n_all = np.arange(len(c), dtype=float)
+    keep = c > kick_t[0] - 1e-9
+    for tj in kick_t:
+        keep &= np.abs(c - tj) > MASK_KICK
+    for e in np.concatenate([rise, fall]):
+        keep &= ~((c > e + MASK_REF[0]) & (c < e + MASK_REF[1]))
+    n, cc = n_all[keep], c[keep]
+    y = (cc - cc[0]) * 1e12
+    rise = rise[(rise > cc[0]) & (rise < cc[-1])]
+    fall = fall[(fall > cc[0]) & (fall < cc[-1])]
+
+    # a kick's slow part scales with its charge
+    qn = kick_q / np.max(np.abs(kick_q))
+
+    def solve(tau):
+        a = _columns(n, cc, kick_t, x, qn, rise, fall, tau, deg)
+        p, *_ = np.linalg.lstsq(a, y, rcond=None)
+        r = y - a @ p
+        return float(r @ r), p, r
+
+    # golden search of tau over 0.1 to 5 ns (log)
+    lo, hi = math.log(tau_range[0]), math.log(tau_range[1])
+    g = (math.sqrt(5) - 1) / 2
+    a1, a2 = hi - g * (hi - lo), lo + g * (hi - lo)
+    f1, f2 = solve(math.exp(a1))[0], solve(math.exp(a2))[0]
+    for _ in range(30):
+        if f1 < f2:
+            hi, a2, f2 = a2, a1, f1
+            a1 = hi - g * (hi - lo)
+            f1 = solve(math.exp(a1))[0]
+        else:
+            lo, a1, f1 = a1, a2, f2
+            a2 = lo + g * (hi - lo)
+            f2 = solve(math.exp(a2))[0]
+    tau = math.exp(0.5 * (lo + hi))
+    ssr, p, r = solve(tau)
+    nk = len(kick_t)
+    i0 = deg + 2
+    step = p[i0:i0 + nk]
+    beta = p[i0 + nk:i0 + nk + 5]
+    slow = (np.array(_tail_basis(x)).T @ beta) * qn
+    rr, rs, fr, fs, dh = p[i0 + nk + 5:i0 + nk + 10]
+    shift = (step + slow) * 1e-12                      # crossing delay, s
+    gamma = -shift * 2 * np.pi * f0 * q_max / kick_q
+    if np.corrcoef(gamma, np.cos(x))[0, 1] < 0.5:
+        raise common.BenchError("ISF: the kicks' phase shifts do not follow the "
+                                "waveform's slope (kick sign or phase swapped)")
+    return dict(x=x, gamma=gamma, shift_s=shift, slow_s=slow * 1e-12, tau_s=tau,
+                resid_s=float(np.sqrt(ssr / len(y))) * 1e-12,
+                ref_rise_ps=(rr, rs), ref_fall_ps=(fr, fs), ref_high_ps_per_ns=dh,
+                n_cross=int(len(y)))
+
+
+def ref_pattern(fit, t_high, f0, t_ref=T_REF, f_ref=None):
+    """The REF period's phase pattern from the fit's REF terms: peak-to-peak (s of
+    crossing time), the fundamental's phase amplitude (rad) and the equivalent FM
+    deviation (Hz)."""
+    f_ref = f_ref or 1 / t_ref
+    tau = fit["tau_s"]
+    rr, rs = fit["ref_rise_ps"]
+    fr, fs = fit["ref_fall_ps"]
+    dh = fit["ref_high_ps_per_ns"]
+    t = np.linspace(0, t_ref, 2000, endpoint=False)
+    p = rr + rs * (1 - np.exp(-t / tau)) + dh * np.minimum(t, t_high) * 1e9
+    up = t > t_high
+    p = p + np.where(up, fr + fs * (1 - np.exp(-(t - t_high) / tau)), 0.0)
+    total = rr + rs + fr + fs + dh * t_high * 1e9
+    p = (p - total * t / t_ref) * 1e-12
+    amp = 2 * abs(np.mean(p * np.exp(-2j * np.pi * t / t_ref)))
+    phi1 = 2 * np.pi * f0 * amp
+    return dict(pp_s=float(np.ptp(p)), fund_s=float(amp), phi1_rad=float(phi1),
+                dev_hz=float(phi1 * f_ref),
+                spur_dbc=float(20 * math.log10(max(phi1, 1e-30) / 2)))
+
+
+# ISF and noise arithmetic
+def fourier_fit(x, y, nh=N_HARM):
+    """Coefficients (a0, a1, b1, a2, b2, ...) of y(x) by least squares."""
+    x, y = np.asarray(x, float), np.asarray(y, float)
+    if len(x) < 2 * nh + 1 + 4:
+        raise common.BenchError(f"ISF: {len(x)} samples for {nh} harmonics")
+    a = _fourier_rows(x, nh)
+    coef, *_ = np.linalg.lstsq(a, y, rcond=None)
+    return coef
+
+
+def _fourier_rows(x, nh):
+    cols = [np.ones_like(x)]
+    for h in range(1, nh + 1):
+        cols += [np.cos(h * x), np.sin(h * x)]
+    return np.array(cols).T
+
+
+def fourier_eval(coef, x):
+    nh = (len(coef) - 1) // 2
+    return _fourier_rows(np.asarray(x, float), nh) @ coef
+
+
+def gamma_stats(coef):
+    """rms and mean of the ISF over the cycle."""
+    rms = math.sqrt(coef[0] ** 2 + 0.5 * float(np.sum(np.asarray(coef[1:]) ** 2)))
+    return rms, float(coef[0])
+
+
+def source_terms(q_max, g, s_white, s_flicker, baseband=False):
+    """One noise source's share of L(df) = 10 log(white_c / df^2 + flicker_c / df^3).
+
+    g is its effective ISF per unit of its current at N equally spaced phases,
+    s_white its white PSD (A^2/Hz, one-sided) and s_flicker its flicker PSD at
+    F_FLICKER, each at those phases or constant. A baseband source (the tail)
+    reaches the tank only through g's mean."""
+    g = np.asarray(g, float)
+    sw = np.broadcast_to(np.asarray(s_white, float), g.shape)
+    sf = np.broadcast_to(np.asarray(s_flicker, float), g.shape)
+    if not (np.all(np.isfinite(g)) and np.all(np.isfinite(sw)) and
+            np.all(np.isfinite(sf))):
+        raise common.BenchError("noise source: ISF or PSD not finite")
+    if np.any(sw < 0) or np.any(sf < 0):
+        raise common.BenchError("noise source: negative PSD")
+    k = 1 / (8 * math.pi ** 2 * q_max ** 2)
+    if baseband:
+        white = k * float(np.mean(g * np.sqrt(sw))) ** 2
+    else:
+        white = k * float(np.mean(g ** 2 * sw))
+    flicker = k * float(np.mean(g * np.sqrt(sf * F_FLICKER))) ** 2
+    smax = float(sw.max())
+    geff = math.sqrt(float(np.mean(g ** 2 * sw)) / smax) if smax > 0 else 0.0
+    return dict(white_c=white, flicker_c=flicker, gamma_eff_rms=geff)
+
+
+def l_dbc(white_c, flicker_c, df):
+    v = white_c / df ** 2 + flicker_c / df ** 3
+    if not v > 0:
+        raise common.BenchError("phase noise: no noise")
+    return 10 * math.log10(v)
+
+
+def fom(l_dbc_1m, f0, p_w, df=1e6):
+    if not p_w > 0:
+        raise common.BenchError("FoM: power not positive")
+    return -l_dbc_1m + 20 * math.log10(f0 / df) - 10 * math.log10(p_w / 1e-3)
+
+
+# netlist and noise files
+def subckt_devices(text, name):
+    """Kit devices of one subcircuit: (instance, nodes, model, params)."""
+    lines, out, inside = [], [], False
+    for raw in text.splitlines():
+        s = raw.split("$")[0].rstrip()
+        if s.startswith("+") and lines:
+            lines[-1] += " " + s[1:]
+        elif s and not s.startswith("*"):
+            lines.append(s)
+    for s in lines:
+        w = s.split()
+        low = [t.lower() for t in w]
+        if low[0] == ".subckt":
+            inside = low[1] == name.lower()
+        elif low[0] == ".ends":
+            inside = False
+        elif inside and low[0].startswith("x"):
+            k = next((i for i, t in enumerate(low) if t.startswith("sky130_fd_pr__")), None)
+            if k is not None:
+                out.append((w[0], low[1:k], low[k], " ".join(w[k + 1:])))
+    return out
+
+
+def read_raw(path):
+    """Vectors of an ascii raw file (real values) by name."""
+    path = Path(path)
+    if not path.exists():
+        raise common.BenchError(f"noise file {path} was not written")
+    lines = path.read_text().splitlines()
+    try:
+        nv = int(next(x for x in lines if x.startswith("No. Variables:")).split(":")[1])
+        npt = int(next(x for x in lines if x.startswith("No. Points:")).split(":")[1])
+        i = lines.index("Variables:")
+        names = [lines[i + 1 + k].split()[1] for k in range(nv)]
+        j = lines.index("Values:")
+    except (StopIteration, ValueError, IndexError) as e:
+        raise common.BenchError(f"{path}: not an ascii raw file") from e
+    vals = " ".join(lines[j + 1:]).split()
+    nums = []
+    for k, t in enumerate(vals):
+        if k % (nv + 1) == 0:
+            continue
+        nums.append(float(t.split(",")[0]))
+    if len(nums) != nv * npt:
+        raise common.BenchError(f"{path}: {len(nums)} values, {nv * npt} expected")
+    a = np.array(nums).reshape(npt, nv)
+    if not np.all(np.isfinite(a)):
+        raise common.BenchError(f"{path}: values not finite")
+    return {n.lower(): a[:, k] for k, n in enumerate(names)}
+
+
+SUFFIX = re.compile(r"[._](1overf|thermal|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|"
+                    r"rg|rs|shot|flicker)$")
+
+
+def device_noise(vecs):
+    """Output noise of each device: {device: (total^2, flicker^2)} per point."""
+    out = {}
+    for n, v in vecs.items():
+        if not n.startswith("onoise") or n == "onoise_spectrum" or SUFFIX.search(n):
+            continue
+        dev = n[len("onoise") + 1:]
+        fl = vecs.get(f"{n}.1overf", vecs.get(f"{n}_1overf", np.zeros_like(v)))
+        out[dev] = (v ** 2, fl ** 2)
+    if not out:
+        raise common.BenchError("noise file holds no device contributions")
+    return out
+
+
+# DCO decks
+def _wd():
+    return common.workdir("noise")
+
+
+def _run_deck(template, name, expect=(), **subs):
+    deck = common.render(BENCHES / template, _wd() / f"{name}.sp", **subs)
+    return common.run(deck, expect=expect)
+
+
+def tank(codes):
+    """The tank with the tail off at the centre codes: differential capacitance near
+    F_NOM and each device's Norton noise current across TP - TN there."""
+    inc, has_bias = dco._includes()
+    p = dco._norm(dict(codes, tail=0, classb=0))
+    out = _wd() / "dco_tank_noise.raw"
+    if out.exists():
+        out.unlink()
+    figs = _run_deck("dco_tank_noise.sp", "dco_tank_noise", expect=["tank_c"],
+                     INCLUDES=inc, BIAS=dco._bias(has_bias), DCOPORTS=dco._ports(),
+                     SOURCES=dco._sources([p], [(0, 0, 1)], common.vdd()),
+                     FLO=f"{0.99 * F_NOM:.6g}", FHI=f"{1.01 * F_NOM:.6g}",
+                     F0=f"{F_NOM:.6g}", OUT=out.name)
+    v = read_raw(out)
+    z = float(v["onoise_spectrum"][0] / v["inoise_spectrum"][0])
+    groups = {"coil": 0.0, "bias_resistors": 0.0, "tank_loads": 0.0}
+    for dev, (tot, _) in device_noise(v).items():
+        s = float(tot[0]) / z ** 2
+        if "xcoil" in dev:
+            groups["coil"] += s
+        elif "xcore.xrg" in dev:
+            groups["bias_resistors"] += s
+        else:
+            groups["tank_loads"] += s
+    if not figs["tank_c"] > 0:
+        raise common.BenchError(f"tank capacitance {figs['tank_c']}")
+    return figs["tank_c"], groups, z
+
+
+def tail_noise(p):
+    """White and flicker PSD (A^2/Hz) of the tail current at F_FLICKER, core and
+    bias block at their operating point, the tank nodes at the centre tap."""
+    inc, has_bias = dco._includes()
+    p = dco._norm(p)
+    out = _wd() / f"dco_tail_noise_{p['tail']}_{p['classb']}.raw"
+    if out.exists():
+        out.unlink()
+    tl = " ".join(f"tail[{i}]" for i in range(5, -1, -1))
+    _run_deck("dco_tail_noise.sp", out.stem, INCLUDES=inc, BIAS=dco._bias(has_bias),
+              VCT="1.3", TAILPORTS=tl,
+              SOURCES=dco._sources([p], [(0, 0, 1)], common.vdd()), OUT=out.name)
+    v = read_raw(out)
+    k = int(np.argmin(np.abs(v["frequency"] - F_FLICKER)))
+    total = float(v["onoise_spectrum"][k] ** 2)
+    flick = sum(float(fl[k]) for _, fl in device_noise(v).values())
+    return max(total - flick, 0.0), flick
+
+
+def pair_devices():
+    """The pair's kit devices of hawtc_dco_core: drain on TP or TN, gate on gp or gn,
+    source on the tail."""
+    if "SIGNOFF_NETLIST" in os.environ:
+        text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    else:
+        text = (common.ROOT / "circuits/hawtc_dco_core.sp").read_text()
+    devs = subckt_devices(text, "hawtc_dco_core")
+    pair = [d for d in devs if d[1][0] in ("tp", "tn") and d[1][1] in ("gp", "gn")
+            and d[1][2] == "tail" and "nfet" in d[2]]
+    sides = {d[1][0] for d in pair}
+    if sides != {"tp", "tn"}:
+        raise common.BenchError("hawtc_dco_core: no pair device found on TP and TN")
+    for d in pair:
+        if d[1][3] != "vss":
+            raise common.BenchError(f"pair device {d[0]}: body on {d[1][3]}, not VSS")
+    return pair
+
+
+def forced_noise(copies, name):
+    """Noise of device copies with every terminal held (deck device_noise.sp).
+
+    copies: (tag, model, params, terminal volts, sensed terminal). Returns per tag
+    the white and flicker PSD (A^2/Hz) at F_FLICKER of the sensed terminal's
+    current, the current it delivers into its node (A) and gm (0 for resistors)."""
+    lines, prints, chain, prev = [], [], [], "0"
+    for tag, model, params, volts, sense in copies:
+        nodes = [f"n{k}_{tag}" for k in range(len(volts))]
+        for k, v in enumerate(volts):
+            lines.append(f"V{k}_{tag} {nodes[k]} 0 {v:.6f}")
+        lines.append(f"x{tag} {' '.join(nodes)} {model} {params}")
+        chain.append(f"H_{tag} o_{tag} {prev} V{sense}_{tag} 1")
+        prev = f"o_{tag}"
+        prints.append(f"let i_{tag} = i(v{sense}_{tag})\necho \"i_{tag} = $&i_{tag}\"")
+        if "fet" in model:
+            prints.append(f"let g_{tag} = @m.x{tag}.m{model}[gm]\n"
+                          f"echo \"gm_{tag} = $&g_{tag}\"")
+    chain.append(f"EOUT out 0 {prev} 0 1")
+    out = _wd() / f"{name}.raw"
+    if out.exists():
+        out.unlink()
+    figs = _run_deck("device_noise.sp", name, expect=[f"i_{c[0]}" for c in copies],
+                     DEVICES="\n".join(lines + chain), PRINTS="\n".join(prints),
+                     OUT=out.name)
+    v = read_raw(out)
+    dn = device_noise(v)
+    kf = int(np.argmin(np.abs(v["frequency"] - F_FLICKER)))
+    res = {}
+    for tag, model, *_ in copies:
+        keys = [k for k in dn if k.split(".")[:2] in (["m", f"x{tag}"], ["r", f"x{tag}"])]
+        if not keys:
+            raise common.BenchError(f"{name}: no noise of device copy {tag}")
+        tot = sum(float(dn[k][0][kf]) for k in keys)
+        fl = sum(float(dn[k][1][kf]) for k in keys)
+        res[tag] = (max(tot - fl, 0.0), fl, figs[f"i_{tag}"], figs.get(f"gm_{tag}", 0.0))
+    return res
+
+
+def pair_noise(points):
+    """Drain noise and gm of each pair device at each bias point.
+
+    points: {cls: {"tp": [...], "tn": [...], "gp": ..., "gn": ..., "tail": ...}}.
+    Returns {cls: {side: (s_white[k], s_flicker[k], gm[k])}}, side tp or tn, the
+    device fingers of a side summed."""
+    pair = pair_devices()
+    copies, where = [], []
+    for cls, pt in points.items():
+        for k in range(len(pt["tp"])):
+            for i, (inst, nodes, model, params) in enumerate(pair):
+                tag = f"{cls[-1]}{k}_{i}"
+                volts = [pt[nodes[0]][k], pt[nodes[1]][k], pt["tail"][k], 0.0]
+                copies.append((tag, model, params, volts, 0))
+                where.append((cls, nodes[0], k, tag))
+    got = forced_noise(copies, "dco_pair_noise")
+    res = {}
+    for cls, pt in points.items():
+        n = len(pt["tp"])
+        res[cls] = {s: [np.zeros(n), np.zeros(n), np.zeros(n)] for s in ("tp", "tn")}
+    for cls, side, k, tag in where:
+        sw, sf, _, gm = got[tag]
+        r = res[cls][side]
+        r[0][k] += sw
+        r[1][k] += sf
+        r[2][k] += gm
+    return res
+
+
+# dividers and detector
+def _logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        t = raw.split("$")[0].rstrip()
+        if t.startswith("+") and lines:
+            lines[-1] += " " + t[1:]
+        elif t.strip() and not t.lstrip().startswith("*"):
+            lines.append(t.strip())
+    return lines
+
+
+def subckts(text):
+    """Subcircuits of a netlist: name -> (ports, element lines)."""
+    out, cur = {}, None
+    for s in _logical_lines(text):
+        w = s.split()
+        low = w[0].lower()
+        if low == ".subckt":
+            cur = (w[1].lower(), [t.lower() for t in w[2:] if "=" not in t], [])
+            out[cur[0]] = (cur[1], cur[2])
+        elif low == ".ends":
+            cur = None
+        elif cur is not None:
+            cur[2].append(w)
+    return out
+
+
+def flatten(text, top_line):
+    """Kit devices under one instance line, e.g. 'xd2 tp tn vdd2 0 iref d2 d2b
+    hawtc_div2_cml': (path, nodes, model, params), nodes named as ngspice names
+    them from the top (a subcircuit's own net n of instance xa.xb is xa.xb.n)."""
+    subs = subckts(text)
+    out = []
+
+    def walk(words, prefix, netmap):
+        name = words[0].lower()
+        k = next((i for i, t in enumerate(words) if "=" in t), len(words))
+        cell = words[k - 1].lower()
+        nodes = [netmap(t.lower()) for t in words[1:k - 1]]
+        if cell.startswith("sky130_fd_pr__"):
+            out.append((prefix + name, nodes, cell, " ".join(words[k:])))
+            return
+        if cell not in subs:
+            return
+        ports, body = subs[cell]
+        if len(ports) != len(nodes):
+            raise common.BenchError(f"{name}: {len(nodes)} nodes for {cell}'s "
+                                    f"{len(ports)} ports")
+        inner = dict(zip(ports, nodes))
+        path = prefix + name + "."
+
+        def m(n, inner=inner, path=path):
+            if n in ("0", "gnd"):
+                return "0"
+            return inner.get(n, path + n)
+        for w in body:
+            if w[0].lower().startswith("x"):
+                walk(w, path, m)
+
+    walk(top_line.split(), "", lambda n: n.lower())
+    return out
+
+
+def _attached(devs, node):
+    """Noisy devices with a channel or body terminal on node, and which terminal."""
+    out = []
+    for path, nodes, model, params in devs:
+        if "cap" in model:
+            continue
+        ends = (0, 2) if "fet" in model else (0, 1)
+        for e in ends:
+            if nodes[e] == node:
+                out.append((path, nodes, model, params, e))
+                break
+    return out
+
+
+def edge_jitter(devs, t, wave, node, t_cross, name):
+    """Noise-charge estimate of one switching node's edge jitter: the white noise
+    of the devices on the node, held at their voltages at the crossing, integrated
+    over the time the node has been moving, against the current that drives it:
+    sigma^2 = S t_int / (2 I^2)."""
+    on = _attached(devs, node)
+    if not on:
+        raise common.BenchError(f"{name}: no device drives {node}")
+    v = wave[node]
+    lo, hi = float(np.min(v)), float(np.max(v))
+    k = np.searchsorted(t, t_cross)
+    rising = v[min(k + 1, len(v) - 1)] > v[max(k - 1, 0)]
+    start = lo + 0.1 * (hi - lo) if rising else hi - 0.1 * (hi - lo)
+    c = common.crossings(t, v, start, rising=rising)
+    c = c[c < t_cross]
+    if not len(c):
+        raise common.BenchError(f"{name}: {node} has no edge start before {t_cross:.4g}")
+    t_int = t_cross - c[-1]
+    copies = []
+    for j, (path, nodes, model, params, e) in enumerate(on):
+        volts = [float(np.interp(t_cross, t, wave[n])) if n != "0" else 0.0
+                 for n in nodes]
+        copies.append((f"e{j}", model, params, volts, e))
+    got = forced_noise(copies, name)
+    s = sum(g[0] for g in got.values())
+    # the current that drives the edge; a pass gate to the next node is its load
+    sign = 1.0 if rising else -1.0
+    i = sum(max(sign * g[2], 0.0) for g in got.values())
+    if not i > 0:
+        raise common.BenchError(f"{name}: no current moves {node} at its crossing")
+    return math.sqrt(s * t_int / 2) / i, t_int, i
+
+
+DIV_PATHS = {1: ["xd2.q2", "xd2.xo1.a", "xd2.xo1.b", "d2", "xd16.o2n", "xd16.ma",
+                 "fb"],
+             0: ["xd2.q2b", "xd2.xo2.a", "xd2.xo2.b", "d2b", "xd16.oa", "xd16.ma",
+                 "fb"]}
+
+
+def div_jitter():
+    """rms jitter of an FB rise from the dividers: each switching node on the path
+    from the tank to FB adds its noise-charge share (edge_jitter) at the crossing
+    that leads to that FB rise."""
+    text = common.cells_path().read_text()
+    d2 = flatten(text, "xd2 tp tn vdd2 0 iref d2 d2b hawtc_div2_cml")
+    d16 = flatten(text, "xd16 d2 d2b vdd16 0 rstn fb fbb hawtc_div16")
+    devs = d2 + d16
+    nodes = sorted({n for d in devs for n in d[1]} - {"0"})
+    wd = _wd()
+    out = wd / "div_noise.txt"
+    if out.exists():
+        out.unlink()
+    _run_deck("div_noise.sp", "div_noise", expect=["div_noise_done"],
+              DIVCELLS=divider.divcells(), AMP=divider.AMP, TSTOP="11.5n",
+              OUT=out.name, PROBES=" ".join(f"v({n})" for n in nodes))
+    t, cols = common.read_wrdata(out)
+    wave = dict(zip(nodes, cols))
+    for p in DIV_PATHS.values():
+        for n in p:
+            if n not in wave:
+                raise common.BenchError(f"div_jitter: node {n} is not in the dividers")
+    vdd = common.vdd()
+    f = int(np.interp(t[-1], t, wave["xd16.f"]) > vdd / 2)
+    path = DIV_PATHS[f]
+    fb = common.crossings(t, wave["fb"], vdd / 2, rising=True)
+    fb = fb[fb > 8e-9]
+    if not len(fb):
+        raise common.BenchError("div_jitter: no FB rise after 8 ns")
+    t_next, parts = fb[0], []
+    for n in reversed(path):
+        v = wave[n]
+        level = 0.5 * (float(np.min(v[t > 5e-9])) + float(np.max(v[t > 5e-9])))
+        c = np.concatenate([common.crossings(t, v, level, True),
+                            common.crossings(t, v, level, False)])
+        c = np.sort(c[c <= t_next])
+        if not len(c):
+            raise common.BenchError(f"div_jitter: {n} does not switch before "
+                                    f"{t_next:.4g} s")
+        sig, t_int, i = edge_jitter(devs, t, wave, n, c[-1],
+                                    f"div_noise_{n.replace('.', '_')}")
+        parts.append(dict(node=n, sigma_s=sig, t_int_s=t_int, current_a=i))
+        t_next = c[-1]
+    total = math.sqrt(sum(p["sigma_s"] ** 2 for p in parts))
+    return total, parts[::-1]
+
+
+def _bbpd_run(nodes, lag, tag, ncyc):
+    """One FB edge in each of ncyc REF cycles, lag after the REF source's edge;
+    returns the waveforms, REF's last rise at the pin and its lag."""
+    v = common.vdd()
+    fbp, fbbp = detectors._fb_pwl([0.0] * ncyc, lag, v)
+    tstop = detectors.T0 + (ncyc + 0.55) * T_REF
+    out = _wd() / f"{tag}.txt"
+    if out.exists():
+        out.unlink()
+    _run_deck("bbpd_noise.sp", tag, expect=["bbpd_noise_done"],
+              FBPWL=fbp.replace("\n+ ", " "), FBBPWL=fbbp.replace("\n+ ", " "),
+              TSTOP=f"{tstop * 1e9:.2f}n", OUT=out.name,
+              PROBES=" ".join(f"v({n})" for n in nodes))
+    t, cols = common.read_wrdata(out)
+    edge = detectors.T0 + ncyc * T_REF
+    rise = common.crossings(t, cols[0], v / 2, rising=True)
+    rise = rise[np.abs(rise - edge) < 1e-9]
+    if len(rise) != 1:
+        raise common.BenchError(f"{tag}: no REF edge near {edge:.4g} s")
+    return t, dict(zip(nodes, cols[1:])), rise[0], rise[0] - edge
+
+
+def bbpd_noise():
+    """Input-referred rms noise of the BBPD in seconds at FB's edge, FB crossing at
+    REF's crossing at the detector's pin: the StrongARM pair's white noise over its
+    integration time against its gm, and the two input inverters' edges
+    (noise-charge), over the slope of fbd - fbbd at REF's crossing."""
+    text = (common.ROOT / "circuits/hawtc_bbpd.sp").read_text()
+    devs = flatten(text, "xbbpd ref fb fbb vdd 0 pd hawtc_bbpd")
+    nodes = sorted({n for d in devs for n in d[1]} - {"0"})
+    v = common.vdd()
+    # REF's delay through its driver, with FB's edges far away, then FB on it
+    _, _, _, lag = _bbpd_run(nodes, T_REF / 4, "bbpd_noise_lag", 1)
+    t, wave, tr, _ = _bbpd_run(nodes, lag, "bbpd_noise", 2)
+    pair = [d for d in devs if d[1][1] in ("xbbpd.fbd", "xbbpd.fbbd")
+            and d[1][0] in ("xbbpd.x", "xbbpd.y")]
+    if len(pair) != 2:
+        raise common.BenchError("bbpd_noise: the StrongARM pair was not found")
+    om, op = wave["xbbpd.om"], wave["xbbpd.op"]
+    k = np.nonzero((t > tr) & (np.minimum(om, op) < 0.9 * v))[0]
+    if not len(k):
+        raise common.BenchError("bbpd_noise: the latch never left its precharge")
+    t_int = t[k[0]] - tr
+    diff = wave["xbbpd.fbd"] - wave["xbbpd.fbbd"]
+    slope = abs(float(np.interp(tr + 1e-12, t, diff) -
+                      np.interp(tr - 1e-12, t, diff)) / 2e-12)
+    if not slope > 0:
+        raise common.BenchError("bbpd_noise: fbd - fbbd is flat at REF's edge")
+    tm = tr + 0.5 * t_int
+    copies = []
+    for j, (path, nodes_, model, params) in enumerate(pair):
+        volts = [float(np.interp(tm, t, wave[n])) for n in nodes_[:3]] + [0.0]
+        copies.append((f"p{j}", model, params, volts, 0))
+    got = forced_noise(copies, "bbpd_pair_noise")
+    s = sum(g[0] for g in got.values())
+    gm = float(np.mean([g[3] for g in got.values()]))
+    if not gm > 1e-6:
+        raise common.BenchError(f"bbpd_noise: the pair's gm is {gm:.3g} S "
+                                "at mid-integration")
+    sig_v = math.sqrt(s / (2 * t_int)) / gm
+    parts = [dict(node="pair", sigma_s=sig_v / slope, t_int_s=t_int, gm_s=gm,
+                  slope_v_per_s=slope)]
+    for n in ("xbbpd.fbd", "xbbpd.fbbd"):
+        c = np.concatenate([common.crossings(t, wave[n], v / 2, True),
+                            common.crossings(t, wave[n], v / 2, False)])
+        c = c[np.abs(c - tr) < 0.3e-9]
+        if len(c) != 1:
+            raise common.BenchError(f"bbpd_noise: {n} does not cross once near REF")
+        sig, ti, i = edge_jitter(devs, t, wave, n, c[0], f"bbpd_noise_{n[6:]}")
+        # fbd - fbbd crosses at the mean of the two edges' times
+        parts.append(dict(node=n, sigma_s=0.5 * sig, t_int_s=ti, current_a=i))
+    return math.sqrt(sum(p["sigma_s"] ** 2 for p in parts)), parts
+
+
+def isf_run(cls, codes):
+    """One transient at the class's codes with its kicks; returns the waveforms."""
+    inc, has_bias = dco._includes()
+    p = dco._norm(codes)
+    kt = kick_times(N_KICKS[cls])
+    tstop = kt[-1] + T_QUIET
+    out = _wd() / f"dco_isf_{cls}.dat"
+    if out.exists():
+        out.unlink()
+    probes = ["v(tp)", "v(tn)", "v(xdco.xcore.gp)", "v(xdco.xcore.gn)",
+              "v(xdco.xcore.tail)", "i(vddd)"]
+    _run_deck("dco_isf.sp", f"dco_isf_{cls}", expect=["isf_tstop"],
+              INCLUDES=inc, BIAS=dco._bias(has_bias), DCOPORTS=dco._ports(),
+              SOURCES=dco._sources([p], [(0, 0, tstop)], common.vdd()),
+              START=f"{START_I:.4g}", KICKS=kick_pwl(kt, kick_charges(len(kt))),
+              TSTEP=f"{TSTEP:.4g}", TMAX=f"{TSTEP:.4g}", TSTOP=f"{tstop:.6g}",
+              OUT=out.name, PROBES=" ".join(probes))
+    t, cols = common.read_wrdata(out)
+    out.unlink()
+    if t[-1] < 0.999 * tstop:
+        raise common.BenchError(f"dco_isf_{cls}: transient stopped at {t[-1]:.4g} s")
+    names = ["vd", "ref", "tp", "tn", "gp", "gn", "tail", "idd"]
+    return kt, dict(zip(["t"] + names, [t] + list(cols)))
+
+
+def bias_points(w, kt, n=N_PHASES):
+    """Node voltages at n equally spaced phases of the last whole cycle, which
+    starts after the last kick's slow part has settled."""
+    t = w["t"]
+    c = common.crossings(t, w["vd"])
+    c = c[c > kt[-1] + 1.5e-9]
+    if len(c) < 3:
+        raise common.BenchError("bias points: fewer than 3 crossings after the kicks")
+    t0, t1 = c[-2], c[-1]
+    ts = t0 + (t1 - t0) * np.arange(n) / n
+    pts = {k: np.interp(ts, t, w[k]) for k in ("tp", "tn", "gp", "gn", "tail")}
+    m = (t >= c[0]) & (t <= c[-1])
+    idd = -np.trapezoid(w["idd"][m], t[m]) / (t[m][-1] - t[m][0])
+    amp = 0.5 * float(np.ptp(w["vd"][m]))
+    f0 = (len(c) - 1) / (c[-1] - c[0])
+    return pts, 2 * np.pi * np.arange(n) / n, idd, amp, f0
+
+
+def dco_figures(cls, w, kt, c_tank, groups, pair, tail_psd):
+    """Figures of one class from its transient and the noise decks."""
+    pts, xk, idd, amp, f0 = bias_points(w, kt)
+    q_max = c_tank * amp
+    v = common.vdd()
+    c = common.crossings(w["t"], w["vd"])
+    rise = common.crossings(w["t"], w["ref"], v / 2, rising=True)
+    fall = common.crossings(w["t"], w["ref"], v / 2, rising=False)
+    fit = isf_fit(c, kt, kick_charges(len(kt)), rise, fall, f0, q_max)
+    coef = fourier_fit(fit["x"], fit["gamma"])
+    g_rms, g_dc = gamma_stats(coef)
+    gd = fourier_eval(coef, xk)
+    sw1, sf1, gm1 = pair["tp"]
+    sw2, sf2, gm2 = pair["tn"]
+    gsum = float(np.mean(gm1 + gm2))
+    if not gsum > 0:
+        raise common.BenchError(f"{cls}: the pair's gm is zero over the cycle")
+    terms = {}
+    p1 = source_terms(q_max, -0.5 * gd, sw1, sf1)
+    p2 = source_terms(q_max, 0.5 * gd, sw2, sf2)
+    terms["pair"] = dict(white_c=p1["white_c"] + p2["white_c"],
+                         flicker_c=p1["flicker_c"] + p2["flicker_c"],
+                         gamma_eff_rms=math.sqrt(0.5 * (p1["gamma_eff_rms"] ** 2 +
+                                                        p2["gamma_eff_rms"] ** 2)))
+    g_tail = -0.5 * gd * (gm1 - gm2) / gsum
+    terms["tail_dac"] = source_terms(q_max, g_tail, tail_psd[0], tail_psd[1],
+                                     baseband=True)
+    for name, s in groups.items():
+        terms[name] = source_terms(q_max, gd, s, 0.0)
+    white = sum(t["white_c"] for t in terms.values())
+    flicker = sum(t["flicker_c"] for t in terms.values())
+    l1m = l_dbc(white, flicker, 1e6)
+    p_w = idd * v
+    contrib = [dict(source=k, white_c=t["white_c"], flicker_c=t["flicker_c"],
+                    gamma_eff_rms=t["gamma_eff_rms"],
+                    l1mhz_dbc=l_dbc(t["white_c"], t["flicker_c"], 1e6))
+               for k, t in terms.items()]
+    return dict(dco_white_c=white, dco_flicker_c=flicker, dco_l1mhz_dbc=l1m,
+                p_dco_mw=p_w * 1e3, fom_dbc=fom(l1m, f0, p_w), gamma_rms=g_rms,
+                gamma_dc=g_dc, q_max=q_max, c_tank=c_tank, v_amp=amp, f0_hz=f0,
+                isf_tau_s=fit["tau_s"], isf_resid_s=fit["resid_s"],
+                isf_coef=[float(a) for a in coef],
+                isf_kicks=[dict(x=float(a), gamma=float(b)) for a, b in
+                           zip(fit["x"], fit["gamma"])],
+                contributions=contrib), fit, rise, fall
+
+
+def measure_dco():
+    c_tank, groups, _ = tank(dco.CENTRE)
+    runs = {cls: isf_run(cls, codes) for cls, codes in CLASSES.items()}
+    pts = {cls: bias_points(w, kt)[0] for cls, (kt, w) in runs.items()}
+    pair = pair_noise(pts)
+    out, spur = {}, None
+    for cls, (kt, w) in runs.items():
+        figs, fit, rise, fall = dco_figures(cls, w, kt, c_tank, groups, pair[cls],
+                                            tail_noise(CLASSES[cls]))
+        sfx = "" if cls == "classc" else "_classb"
+        out.update({k + sfx: v for k, v in figs.items()})
+        if cls == "classc":
+            n = min(len(rise), len(fall))
+            t_high = float(np.mean(fall[fall > rise[0]][:n] - rise[:n])) if n else 0.5 * T_REF
+            spur = ref_pattern(fit, t_high, figs["f0_hz"])
+    # the model takes the pattern's fundamental, the peak-to-peak is printed beside it
+    out.update(ref_spur_phase_s=spur["fund_s"], ref_pattern_pp_fs=spur["pp_s"] * 1e15,
+               ref_spur_dev_hz=spur["dev_hz"], ref_pattern_spur_dbc=spur["spur_dbc"])
+    return out
+
+
+def measure():
+    t0 = time.time()
+    res = measure_dco()
+    res["div_jitter_s"], res["div_jitter_parts"] = div_jitter()
+    res["bbpd_noise_s"], res["bbpd_noise_parts"] = bbpd_noise()
+    res["div_jitter_fs"] = res["div_jitter_s"] * 1e15
+    res["bbpd_noise_fs"] = res["bbpd_noise_s"] * 1e15
+    res["ref_spur_phase_fs"] = res["ref_spur_phase_s"] * 1e15
+    res["time_noise_s"] = time.time() - t0
+    (_wd() / "noise.json").write_text(json.dumps(res, indent=1))
+    figs = {k: v for k, v in res.items() if isinstance(v, float)}
+    for sfx in ("", "_classb"):
+        for c in res["contributions" + sfx]:
+            figs[f"l1mhz_{c['source']}{sfx}_dbc"] = c["l1mhz_dbc"]
+    for part in ("div_jitter", "bbpd_noise"):
+        for c in res[part + "_parts"]:
+            node = c["node"].replace("xbbpd.", "").replace(".", "_")
+            figs[f"{part}_{node}_fs"] = c["sigma_s"] * 1e15
+    return figs
+

@@ -1,0 +1,169 @@
+"""The DCO amplitude sweep's measurements on synthetic waveforms with known answers."""
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+from hawtcbench import common, dco  # noqa: E402
+from model import ModelError  # noqa: E402
+from model.fit import read_sweep  # noqa: E402
+
+F = 3.2e9
+W = 2 * math.pi * F
+
+
+def clipped_cosine(t, angle_deg, phase=0.0, peak=2e-3):
+    """Drain current of a device conducting over angle_deg of each cycle."""
+    c = math.cos(math.radians(angle_deg) / 2)
+    return peak * np.maximum(0.0, np.cos(W * t + phase) - c) / (1 - c)
+
+
+def over_threshold_deg(angle_deg):
+    c = math.cos(math.radians(angle_deg) / 2)
+    return 2 * math.degrees(math.acos(c + dco.CONDUCTING * (1 - c)))
+
+
+def tank(cycles=40, steps=50, amp=0.9, angle_deg=140.0):
+    t = np.arange(0, cycles * steps + 1) / (steps * F)
+    vd = amp * np.sin(W * t)
+    i1 = clipped_cosine(t, angle_deg, -math.pi / 2)
+    i2 = clipped_cosine(t, angle_deg, math.pi / 2)
+    vtail = 0.35 + 0.02 * np.sin(2 * W * t)
+    return t, vd, vtail, [i1, i2]
+
+
+# measuring window
+
+@pytest.mark.parametrize("steps, within", [(500, 0.01), (50, 3.6)])
+def test_conduction_angle_of_a_clipped_cosine(steps, within):
+    # at 50 steps a cycle the kink where conduction starts costs up to half a step
+    t = np.arange(0, 20 * steps + 1) / (steps * F)
+    for angle in (120.0, 170.0, 250.0):
+        got = dco._conduction_deg(t, clipped_cosine(t, angle))
+        assert abs(got - over_threshold_deg(angle)) < within
+
+
+def test_row_of_a_known_tank():
+    t, vd, vtail, pair = tank(amp=0.9, angle_deg=140.0)
+    r = dco._sweep_row(t, vd, vtail, pair, "C", 40, 0.0, t[-1])
+    c = math.cos(math.radians(70.0))
+    mean_one = 2e-3 * (math.sin(math.radians(70.0)) - math.radians(70.0) * c) / \
+        (math.pi * (1 - c))
+    assert abs(r["amp"] - 0.9) < 2e-3
+    assert abs(r["freq"] / F - 1) < 1e-6
+    assert abs(r["itail"] / (2 * mean_one) - 1) < 5e-3
+    assert abs(r["vtail"] - 0.35) < 1e-3
+    assert abs(r["cond"] - over_threshold_deg(140.0)) < 0.5
+
+
+def test_window_without_oscillation_fails():
+    t, _, vtail, pair = tank()
+    flat = np.full_like(t, 1e-3)
+    with pytest.raises(common.BenchError):
+        dco._sweep_row(t, flat, vtail, pair, "C", 40, 0.0, t[-1])
+
+
+def test_garbled_waveform_fails():
+    t, vd, vtail, pair = tank()
+    vd = vd.copy()
+    vd[300] = np.nan
+    with pytest.raises(common.BenchError):
+        dco._sweep_row(t, vd, vtail, pair, "C", 40, 0.0, t[-1])
+    t2 = t.copy()
+    t2[[400, 401]] = t2[[401, 400]]
+    with pytest.raises(common.BenchError):
+        dco._sweep_row(t2, tank()[1], vtail, pair, "C", 40, 0.0, t[-1])
+
+
+def test_pair_without_current_fails():
+    t, vd, vtail, pair = tank()
+    with pytest.raises(common.BenchError):
+        dco._sweep_row(t, vd, vtail, [pair[0], np.zeros_like(t)], "B", 40, 0.0, t[-1])
+
+
+# worst and lowest picks
+
+def stress_columns(tp_peak, tn_peak):
+    t = np.linspace(0, 1e-9, 201)
+    v = {n: np.zeros_like(t) for n in dco.STRESS_NODES}
+    v["tp"] = tp_peak * np.sin(W * t) ** 2
+    v["tn"] = tn_peak * np.cos(W * t) ** 2
+    return t, [v[n] for n in dco.STRESS_NODES]
+
+
+@pytest.mark.parametrize("tp_peak, tn_peak, pair", [(1.9, 1.7, "tp"), (1.7, 1.9, "tn")])
+def test_stress_picks_the_worst_in_either_order(tp_peak, tn_peak, pair):
+    t, cols = stress_columns(tp_peak, tn_peak)
+    worst, where = dco._stress(t, cols, dco.STRESS_NODES, 0.0, t[-1])
+    assert abs(worst - 1.9) < 1e-3 and where[0] == pair
+
+
+def rows_c(amps, stresses, tails=(32, 40, 56)):
+    return [dict(cls="C", tail=k, amp=a, stress=s)
+            for k, a, s in zip(tails, amps, stresses)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lowest_code_for_at10_in_either_order(order):
+    rows = rows_c([0.72, 0.90, 1.26], [1.70, 1.78, 1.94])[::order]
+    code, stress = dco._lowest_code(rows, 1.0)
+    # 0.90 V at 40, 1.26 V at 56: 1.0 V at 44.4, rounded up to 45
+    assert code == 45
+    assert abs(stress - (1.78 + 5 / 16 * (1.94 - 1.78))) < 1e-9
+
+
+def test_lowest_code_below_the_sweep_fails_and_above_is_none():
+    with pytest.raises(common.BenchError):
+        dco._lowest_code(rows_c([1.02, 1.2, 1.5], [1.8, 1.9, 2.0]), 1.0)
+    assert dco._lowest_code(rows_c([0.5, 0.6, 0.8], [1.6, 1.7, 1.8]), 1.0) is None
+
+
+def sweep_rows():
+    out = []
+    for cls, k, amp, ima, vt, cond in (
+            ("C", 32, 0.72, 3.17, 0.350, 164.0), ("C", 40, 0.90, 3.90, 0.357, 165.0),
+            ("C", 56, 1.26, 5.40, 0.380, 160.0), ("B", 24, 0.54, 2.45, 0.560, 175.0),
+            ("B", 32, 0.73, 3.29, 0.555, 174.0), ("B", 40, 0.92, 4.08, 0.580, 172.0)):
+        out.append(dict(cls=cls, tail=k, amp=amp, freq=3.197e9, itail=ima * 1e-3,
+                        vtail=vt, cond=cond, stress=1.6 + 0.2 * amp))
+    return out
+
+
+def test_figures_at_the_default_code():
+    figs = dco.sweep_figures(sweep_rows())
+    assert abs(figs["amp_per_ma_classc_v"] - 0.90 / 3.90) < 1e-12
+    assert abs(figs["amp_per_ma_ratio"] - (0.90 / 3.90) / (0.92 / 4.08)) < 1e-12
+    assert figs["tail_at10_classc"] == 45 and figs["at10_reached_classc"] == 1
+    assert figs["vtail_classb_v"] == 0.580 and figs["conduction_classc_deg"] == 165.0
+
+
+def test_figures_without_class_b_at_the_default_code_fail():
+    rows = [r for r in sweep_rows() if not (r["cls"] == "B" and r["tail"] == 40)]
+    with pytest.raises(common.BenchError):
+        dco.sweep_figures(rows)
+
+
+# the table the model reads
+
+def test_table_reads_back_in_the_model(tmp_path):
+    path = tmp_path / "amp_sweep.csv"
+    dco.write_sweep(path, sweep_rows())
+    sweep = read_sweep(path)
+    assert list(sweep["C"].tail) == [32, 40, 56]
+    assert abs(sweep["B"].itail_ma[-1] - 4.08) < 1e-9
+    assert abs(sweep["C"].amplitude(40) - 0.90) < 1e-9
+
+
+def test_garbled_table_fails_in_the_model(tmp_path):
+    path = tmp_path / "amp_sweep.csv"
+    dco.write_sweep(path, sweep_rows())
+    lines = path.read_text().splitlines()
+    lines[2] = lines[2].replace("0.90000", "0.9O000")
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ModelError):
+        read_sweep(path)

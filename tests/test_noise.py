@@ -1,0 +1,232 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+from hawtcbench import common, noise  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+F0 = 3.2e9
+T = 1 / F0
+Q_MAX = 1.5e-12
+Q = 60e-15
+TAU = 1.2e-9
+QS = noise.kick_charges(24, Q)
+
+
+def isf_true(x):
+    return 0.05 + 0.95 * np.cos(x - 0.2) + 0.12 * np.cos(2 * x + 0.5) - 0.05 * np.sin(3 * x)
+
+
+def isf_true_rms():
+    return math.sqrt(0.05 ** 2 + 0.5 * (0.95 ** 2 + 0.12 ** 2 + 0.05 ** 2))
+
+
+def record(n_kicks=24, sign=1.0, slow=0.06, ref=True, drift=2e-4):
+    """Crossing times of an oscillator kicked at noise.kick_times with
+    noise.kick_charges: each kick moves
+    the later crossings by its ISF share at once and by a slow part that settles
+    with TAU; REF edges every 10 ns add steps and a frequency offset while high."""
+    kt = noise.kick_times(n_kicks)
+    n = np.arange(int((kt[-1] + 3e-9) / T))
+    u = n / len(n)
+    c = n * T * (1 + drift * u ** 2) + 0.1e-12 * np.sin(2 * np.pi * u)
+    rise = np.arange(2e-9, c[-1], 10e-9)
+    fall = rise + 5e-9
+    if ref:
+        for r in rise:
+            d = c - r
+            c = c + np.where(d > 0, 0.010e-12 + 0.004e-12 * (1 - np.exp(-d / TAU)), 0)
+        for f in fall:
+            d = c - f
+            c = c + np.where(d > 0, -0.006e-12, 0)
+        c = c - 0.012e-12 * noise.high_time(c, rise, fall) * 1e9
+    c = c + 0.02e-12 * (1 - 2 * (n % 2))
+    for tj, q in zip(kt, noise.kick_charges(n_kicks, Q)):
+        k = np.searchsorted(c, tj) - 1
+        x = 2 * np.pi * (tj - c[k]) / (c[k] - c[k - 1])
+        fast = -isf_true(x) * q / Q_MAX / (2 * np.pi * F0)
+        late = -slow * np.sin(x) * q / Q_MAX / (2 * np.pi * F0)
+        d = c - tj
+        c = c + np.where(d > 0, sign * (fast + late * (1 - np.exp(-d / TAU))), 0)
+    return c, kt, rise, fall
+
+
+def test_isf_recovered():
+    c, kt, rise, fall = record()
+    fit = noise.isf_fit(c, kt, QS, rise, fall, F0, Q_MAX)
+    want = isf_true(fit["x"]) + 0.06 * np.sin(fit["x"])
+    assert np.max(np.abs(fit["gamma"] - want)) < 0.03
+    coef = noise.fourier_fit(fit["x"], fit["gamma"])
+    rms, dc = noise.gamma_stats(coef)
+    rms_want = math.sqrt(isf_true_rms() ** 2 + 0.5 * 0.06 ** 2)
+    assert rms == pytest.approx(rms_want, rel=0.03)
+    assert dc == pytest.approx(0.05, abs=0.02)
+    assert fit["tau_s"] == pytest.approx(TAU, rel=0.2, abs=0)
+
+
+def test_isf_swapped_kick_sign_fails():
+    c, kt, rise, fall = record()
+    with pytest.raises(common.BenchError):
+        noise.isf_fit(c, kt, -QS, rise, fall, F0, Q_MAX)
+    c, kt, rise, fall = record(sign=-1.0)
+    with pytest.raises(common.BenchError):
+        noise.isf_fit(c, kt, QS, rise, fall, F0, Q_MAX)
+
+
+def test_isf_truncated_waveform_fails():
+    c, kt, rise, fall = record()
+    cut = c[c < kt[-1] + 0.5e-9]
+    with pytest.raises(common.BenchError):
+        noise.isf_fit(cut, kt, QS, rise, fall, F0, Q_MAX)
+    gap = np.delete(c, len(c) // 2)
+    with pytest.raises(common.BenchError):
+        noise.isf_fit(gap, kt, QS, rise, fall, F0, Q_MAX)
+    nan = c.copy()
+    nan[10] = np.nan
+    with pytest.raises(common.BenchError):
+        noise.isf_fit(nan, kt, QS, rise, fall, F0, Q_MAX)
+
+
+def test_isf_ignores_the_start_up_crossings():
+    c, kt, rise, fall = record()
+    early = np.array([0.05e-9, 0.06e-9, 0.4e-9])
+    fit = noise.isf_fit(np.concatenate([early, c[c > 1e-9]]), kt, QS, rise, fall, F0,
+                        Q_MAX)
+    want = isf_true(fit["x"]) + 0.06 * np.sin(fit["x"])
+    assert np.max(np.abs(fit["gamma"] - want)) < 0.03
+
+
+def test_isf_needs_twenty_kicks():
+    c, kt, rise, fall = record(n_kicks=24)
+    with pytest.raises(common.BenchError):
+        noise.isf_fit(c, kt[:12], QS[:12], rise, fall, F0, Q_MAX)
+
+
+def test_ref_pattern():
+    c, kt, rise, fall = record()
+    fit = noise.isf_fit(c, kt, QS, rise, fall, F0, Q_MAX)
+    pat = noise.ref_pattern(fit, 5e-9, F0)
+    # 0.014 ps up at the rise, 0.06 ps down while high and 0.006 ps down at the
+    # fall, less the period's mean slope: 0.040 ps from the top corner to the
+    # bottom one (the rise's slow part rounds the top)
+    assert pat["pp_s"] * 1e12 == pytest.approx(0.040, rel=0.1)
+    assert pat["dev_hz"] > 0
+
+
+def test_ref_pattern_of_a_step_at_the_rise():
+    # a 1 ps step at each REF rise, less the period's mean slope, is a sawtooth of
+    # 1 ps whose fundamental has a peak of 1 / pi ps
+    fit = dict(tau_s=1e-9, ref_rise_ps=(1.0, 0.0), ref_fall_ps=(0.0, 0.0),
+               ref_high_ps_per_ns=0.0)
+    pat = noise.ref_pattern(fit, 5e-9, F0)
+    assert pat["pp_s"] == pytest.approx(1e-12, rel=1e-3)
+    assert pat["fund_s"] == pytest.approx(1e-12 / math.pi, rel=1e-3)
+    assert pat["spur_dbc"] == pytest.approx(
+        20 * math.log10(2 * math.pi * F0 * 1e-12 / math.pi / 2), abs=0.01)
+    # the sign of the step does not change the spur
+    fit["ref_rise_ps"] = (-1.0, 0.0)
+    assert noise.ref_pattern(fit, 5e-9, F0)["fund_s"] == pytest.approx(pat["fund_s"])
+
+
+def test_fourier_fit_and_stats():
+    x = np.linspace(0, 2 * np.pi, 24, endpoint=False)
+    coef = noise.fourier_fit(x, 0.3 + 0.8 * np.cos(x))
+    rms, dc = noise.gamma_stats(coef)
+    assert rms == pytest.approx(math.sqrt(0.09 + 0.32))
+    assert dc == pytest.approx(0.3)
+    with pytest.raises(common.BenchError):
+        noise.fourier_fit(x[:8], np.cos(x[:8]))
+
+
+def test_phase_noise_of_a_resistor_tank():
+    """A tank of R alone, ISF cos: L = kT / (R C^2 V^2 dw^2), Lee's (2kT/P)(w0/2Q dw)^2."""
+    kt, r, cap, v = 1.380649e-23 * 300, 300.0, 1.6e-12, 0.9
+    x = 2 * np.pi * np.arange(32) / 32
+    t = noise.source_terms(cap * v, np.cos(x), 4 * kt / r, 0.0)
+    df = 1e6
+    want = kt / (r * cap ** 2 * v ** 2 * (2 * np.pi * df) ** 2)
+    assert noise.l_dbc(t["white_c"], t["flicker_c"], df) == pytest.approx(
+        10 * math.log10(want), abs=0.01)
+    assert t["gamma_eff_rms"] == pytest.approx(math.sqrt(0.5))
+
+
+def test_flicker_through_the_mean_only():
+    x = 2 * np.pi * np.arange(32) / 32
+    odd = noise.source_terms(1e-12, np.cos(x), 0.0, 1e-20)
+    even = noise.source_terms(1e-12, 0.2 + 0 * x, 0.0, 1e-20)
+    want = 0.04 * 1e-20 * noise.F_FLICKER / (8 * math.pi ** 2 * 1e-24)
+    assert even["flicker_c"] == pytest.approx(want)
+    assert odd["flicker_c"] < 1e-12 * want
+    l1 = noise.l_dbc(0.0, even["flicker_c"], 1e5)
+    l2 = noise.l_dbc(0.0, even["flicker_c"], 1e6)
+    assert l1 - l2 == pytest.approx(30.0)
+
+
+def test_baseband_source_uses_the_mean():
+    x = 2 * np.pi * np.arange(32) / 32
+    t = noise.source_terms(1e-12, np.cos(x), 1e-20, 0.0, baseband=True)
+    full = noise.source_terms(1e-12, np.cos(x), 1e-20, 0.0)
+    assert t["white_c"] < 1e-12 * full["white_c"]
+
+
+def test_bad_psd_fails():
+    x = np.zeros(8)
+    with pytest.raises(common.BenchError):
+        noise.source_terms(1e-12, x, -1e-20, 0.0)
+    with pytest.raises(common.BenchError):
+        noise.source_terms(1e-12, x, np.nan, 0.0)
+
+
+def test_fom_on_a_known_l():
+    # -120 dBc/Hz at 1 MHz from 3.2 GHz on 10 mW: 120 + 70.1 - 10
+    assert noise.fom(-120.0, 3.2e9, 10e-3) == pytest.approx(180.103, abs=1e-3)
+    with pytest.raises(common.BenchError):
+        noise.fom(-120.0, 3.2e9, 0.0)
+
+
+def test_kick_pwl_charge():
+    pwl = np.array(noise.kick_pwl([1e-9, 2e-9], 60e-15).split(), float).reshape(-1, 2)
+    q = np.trapezoid(pwl[:, 1], pwl[:, 0])
+    assert q * 1e15 == pytest.approx(120.0, rel=1e-6)
+    qs = noise.kick_charges(4, 60e-15)
+    pwl = np.array(noise.kick_pwl([1e-9, 2e-9, 3e-9, 4e-9], qs).split(),
+                   float).reshape(-1, 2)
+    assert np.trapezoid(pwl[:, 1], pwl[:, 0]) == pytest.approx(0.0, abs=1e-20)
+    assert list(np.sign(qs)) == [1, -1, 1, -1]
+
+
+def test_read_raw_and_device_noise():
+    v = noise.read_raw(CASES / "noise_tail.txt")
+    dn = noise.device_noise(v)
+    assert set(dn) == {"m.xa.msky130_fd_pr__nfet_01v8", "r1"}
+    tot, fl = dn["m.xa.msky130_fd_pr__nfet_01v8"]
+    assert tot[0] == pytest.approx(4e-20, rel=1e-6, abs=0)
+    assert fl[0] == pytest.approx(1e-20, rel=1e-6, abs=0)
+
+
+def test_read_raw_garbled_fails(tmp_path):
+    with pytest.raises(common.BenchError):
+        noise.read_raw(tmp_path / "missing.raw")
+    bad = tmp_path / "bad.raw"
+    bad.write_text((CASES / "noise_tail.txt").read_text().replace("No. Points: 2",
+                                                                   "No. Points: 3"))
+    with pytest.raises(common.BenchError):
+        noise.read_raw(bad)
+
+
+def test_subckt_devices():
+    text = """.subckt top A B
+X1 A g t VSS sky130_fd_pr__nfet_01v8 w=6
++ l=0.15 m=16
+R1 A B 1k
+.ends top
+.subckt other A
+X9 A A A A sky130_fd_pr__nfet_01v8 w=1 l=1
+.ends other"""
+    devs = noise.subckt_devices(text, "top")
+    assert devs == [("X1", ["a", "g", "t", "vss"], "sky130_fd_pr__nfet_01v8",
+                     "w=6 l=0.15 m=16")]
