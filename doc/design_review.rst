@@ -44,44 +44,50 @@ the fix working), **open** (it exists and does not pass yet, listed in
        per ns).
      - high
      - The divide-by-16's reset state puts the first FB rise within 0.4 ns of REF.
-     - ``blocks`` prints ``restart_latency_ns``; the ``loop`` bench measures it in its
-       own deck; the cocotb case comes with the band search
-     - answered for the divider: -0.052 / +0.056 / -0.142 ns (``blocks`` runs of
-       2026-12-21); the cocotb case not built
+     - ``blocks`` prints ``restart_latency_ns``; the ``loop`` bench measures it in
+       its own deck; logic case ``restart_latency`` (the latency in the plant)
+     - answered: the divider's latency within 0.4 ns at every corner (``blocks``);
+       the logic case passes (logic bench run of 2026-12-22)
    * - R4
      - Six binary decisions only bracket the target, and the fallback skipped the
        band check.
      - high
      - A seventh decision at half a band; a band check at every entry into ACQUIRE.
-     - cocotb cases sweeping the target across a band, also on fallback
-     - not built
+     - logic cases ``band_sweep`` and ``band_sweep_fallback`` (the target swept
+       across a whole band)
+     - answered: both pass, lock within 27.9 us, 33.2 us on fallback (logic bench run
+       of 2026-12-22)
    * - R5
      - A one-band check could not absorb the class-B to class-C shift.
      - medium
      - A band check of three decisions over +-4 bands.
-     - ``blocks`` prints ``classb_shift_mhz``; cocotb four-band case
-     - measured: -0.25 / -0.14 / -0.88 MHz (``blocks`` runs of 2026-12-21); the
-       cocotb case not built
+     - ``blocks`` prints ``classb_shift_mhz``; logic case ``class_shift`` (four
+       bands)
+     - answered for +4 and -3 bands (logic bench run of 2026-12-22); the band check
+       reaches base -3 to +4, so a -4 shift is out of its reach
    * - R6
      - Acquisition overran its budget (4,900 cycles at 6.5 MHz).
      - high
      - High gear of +-2 fine units with about 100 kHz a cycle of integral.
-     - row lock_time; cocotb case from a 9 MHz error
-     - not built
+     - row lock_time; logic case ``start_9mhz``
+     - answered: 7.7 us from +-9 MHz (logic bench run of 2026-12-22); cold start
+       25.33 us at the tt fit
    * - R7
      - The gear shift left an error that the low gear could not hold.
      - medium
      - At a PD sign change the integrator is loaded with its 32-cycle mean; loss of
        lock is masked for one window.
-     - ``tb/hawtc_lf_tb.sv`` in ``tests/test_rtl.py``; the model case with the model
-     - answered in RTL; the model case not built
+     - ``tb/hawtc_lf_tb.sv`` in ``tests/test_rtl.py``; logic case ``gear_shift``
+     - answered: no loss of lock at the shift, peak excursion 2.6 ps (logic bench run
+       of 2026-12-22)
    * - R8
      - Loss of lock fired on an ordinary reference phase hit.
      - high
      - Loss of lock on a cycle slip, abs(sum PD) >= 384 of 512, or the integer part at
        a rail.
-     - cocotb: a 20 ps step keeps lock, a 2 MHz jump raises loss of lock
-     - not built
+     - logic cases ``step_keeps_lock`` and ``jump_raises_lol``
+     - answered: the 20 ps step keeps lock (PD runs of 132 and 150 cycles), a 2 MHz
+       jump raises loss of lock after 511 cycles (logic bench run of 2026-12-22)
    * - R9
      - AHI was made and sampled on the same REF edge.
      - high
@@ -115,30 +121,34 @@ the fix working), **open** (it exists and does not pass yet, listed in
        window's ends.
      - medium
      - Capture a Gray-coded FB count on REF's falling edge.
-     - cocotb case with FB jittered across REF
-     - not built
+     - logic case ``fb_jitter`` (FB jittered across REF)
+     - answered (logic bench run of 2026-12-22)
    * - S2
      - ACQUIRE starts at an uncontrolled phase and can drive the integrator to the
        wrong rail.
      - high
      - Restart the divider at every entry into ACQUIRE, recentre after a band step,
        step a band only after a set time at a rail.
-     - cocotb cases of the sequencer
-     - not built
+     - logic cases ``rail_band_step``, ``far_band_start``, ``relock_enable``
+     - answered after a fix: ACQUIRE could be trapped slipping cycles off its rail;
+       the filter now takes its sign from the FB count once FB is half a cycle ahead
+       or behind, and a band step follows 256 cycles at a rail after a slip or 512
+       without (logic bench run of 2026-12-22; note on the acquire rail trap)
    * - S3
      - The band check's plain decisions bracket the target from below.
      - medium
      - All three band-check decisions at a CF offset of half a band.
-     - cocotb sweep of the tank across a band
-     - not built
+     - logic case ``check_sweep`` (tank swept across a band)
+     - answered (logic bench run of 2026-12-22)
    * - S4
      - AT up to 15 with +10 % error overstresses the core.
      - high
      - ``hawtc_regs`` holds AT at 10.
-     - ``tb/hawtc_regs_tb.sv`` checks every code; stress at the highest target with
-       the amplitude control
-     - open: the register limit is checked; the simulated stress at AT = 10 needs
-       the amplitude control
+     - ``tb/hawtc_regs_tb.sv`` checks every code; the DCO's amplitude sweep gives the
+       stress at the lowest class-C tail code that reaches AT = 10
+     - open: 1.860 / 1.775 / 1.915 V at tt / ss_hot / ff_cold at that code (amplitude
+       sweep runs of 2026-12-22); the +10 % amplitude error above it is not
+       simulated, and ff_cold reaches 2.035 V at tail code 56
    * - S5
      - The power row left out the logic's 2.0 mW.
      - medium
@@ -178,33 +188,43 @@ the fix working), **open** (it exists and does not pass yet, listed in
      - ``hawtc_div2_cml`` carries a 2 % load asymmetry made for the simulator.
      - low
      - Equal loads; the bench starts the divider from an initial condition.
-     - divider bench at every corner
-     - not built
+     - divider bench at every corner from its initial condition; the loop and DCO
+       decks set the same initial condition
+     - answered: equal loads, ``.ic`` on the master latch; the divider divides at
+       every corner and the loop locks at all three (``loop`` runs of 2026-12-22)
    * - R16
      - The core shows no class-C advantage (0.89 V against 1.00 V at tail code 40).
      - high
      - A pair several times wider, its gate bias holding the tail at the DAC's
        headroom.
-     - DCO bench prints amplitude per unit of tail current in both classes
-     - not built
+     - the DCO's amplitude sweep in ``blocks`` prints amplitude per mA of tail
+       current in both classes, tail voltage and conduction angle
+     - open: class-C over class-B amplitude per mA is 1.008 / 1.006 / 1.028 at tt /
+       ss_hot / ff_cold, conduction 166 / 185 / 145 degrees against 170 / 188 / 157
+       (amplitude sweep runs of 2026-12-22); two wider-pair attempts are recorded in
+       the notes and gained nothing
    * - R17
      - Figures in netlist comments disagreed with the benches.
      - low
      - Figures live once, in the datasheet with their run.
-     - reading the datasheet against the CI run
-     - open: the figure table is gone from ``hawtc_dco.sp``; the datasheet is not
-       written
+     - the datasheet read against the runs it names
+     - answered: figures live in the datasheet with their run; the netlists keep the
+       reasons for sizes
    * - R18
      - Files do not follow the specification's style and places.
      - low
      - One pass over every file; ``doc/`` with this table; ``tests/cases/`` and
        ``tests/fixtures/``.
      - reading the files
-     - open: ``doc/`` and this table are in place; the pass over every file is not
-       done
+     - open: one pass over the netlists, RTL, decks, bench plumbing and Makefile; the
+       model, the newest bench scripts and the tests are not yet passed over
    * - R19
      - The amplitude target follows the supply (-5 % at ss_hot, +5 % at ff_cold).
      - high
      - A target referred to the bias block, or a budget per corner.
-     - ``blocks`` prints the amplitude error's terms; ``pdmm``
-     - not built
+     - ``blocks`` prints ``pd_target_err_pct``, ``pd_supply_term_pct`` and
+       ``dac_half_step_pct``; the ``pdmm`` bench (30 samples)
+     - open: the target is budgeted per corner (a mirror of IREF_PD draws from the
+       ladder's bias tap, so the resistor's corner drift cancels the supply's); the
+       detector's 3-sigma offset is within 10 % at every corner, but the goal
+       amplitude plus offset exceeds 10 % (``signoff/pending``)
