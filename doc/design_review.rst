@@ -28,17 +28,20 @@ the fix working), **open** (it exists and does not pass yet, listed in
        in a forced step gear; the bench judges lock over its last 12 cycles.
      - ``loop`` bench; rows lock_typical, lock, step_slew, step_settle
      - answered for lock: the 17-cycle lock run locks at tt, ss_hot and ff_cold
-       (``loop`` runs of 2026-12-22); the 40-cycle run with the step is ``make
-       loop`` (tt, run of 2026-12-22: locked before and after the step, slew 1.19 ps a
-       cycle, 15 cycles into the lock band); rows step_slew and step_settle wait for the model
+       (clean-clone CI run of 2026-12-22); the 40-cycle run with the step is ``make
+       loop`` at tt, which now steps the model beside the transistors and is not yet
+       run on the present design; rows step_slew and step_settle stay open
    * - R2
      - The proportional unit was sized from the whole jitter budget, so the low-gear
        bandwidth came out above 3 MHz.
      - high
      - A unit of about 20 kHz, spread at most 1.5:1, Kp register to trim.
-     - ``blocks`` prints ``prop_unit_khz`` at each corner; row bandwidth with the model
-     - open: 24.3 / 19.6 / 31.8 kHz at tt / ss_hot / ff_cold at tail code 40
-       (``blocks`` runs of 2026-12-21), a 1.62:1 spread; row bandwidth not built
+     - ``blocks`` prints ``prop_unit_khz`` at each corner; row bandwidth with the
+       model
+     - open: 24.3 / 19.6 / 31.8 kHz at tt / ss_hot / ff_cold at tail code 40, a
+       1.62:1 spread; low-gear bandwidth 1.21 / 1.14 / 0.89 MHz from the model, below
+       1 MHz at ff_cold where the DCO's phase noise lowers the detector's gain
+       (clean-clone CI run of 2026-12-22)
    * - R3
      - The band search's sign was biased by the divider's restart latency (2.5 MHz
        per ns).
@@ -146,9 +149,9 @@ the fix working), **open** (it exists and does not pass yet, listed in
      - ``hawtc_regs`` holds AT at 10.
      - ``tb/hawtc_regs_tb.sv`` checks every code; the DCO's amplitude sweep gives the
        stress at the lowest class-C tail code that reaches AT = 10
-     - open: 1.860 / 1.775 / 1.915 V at tt / ss_hot / ff_cold at that code (amplitude
-       sweep runs of 2026-12-22); the +10 % amplitude error above it is not
-       simulated, and ff_cold reaches 2.035 V at tail code 56
+     - open: 1.860 / 1.778 / 1.924 V at tt / ss_hot / ff_cold at that code
+       (clean-clone CI run of 2026-12-22); the +10 % amplitude error above it is not
+       simulated
    * - S5
      - The power row left out the logic's 2.0 mW.
      - medium
@@ -167,9 +170,9 @@ the fix working), **open** (it exists and does not pass yet, listed in
      - ``loop`` bench (``trip_ps``, ``step_gear_d_ps``, ``fine_unit_u_ps``,
        ``lock_mean_ps``, ``lock_peak_ps``); the behavioural loop with the trip forced
        and REF swept
-     - open: the ``loop`` bench judges against the trip, -2.83 / -1.10 / -4.97 ps
-       at tt / ss_hot / ff_cold, with mean -0.39 / -0.02 / -0.35 ps and peak 2.74 /
-       2.78 / 2.81 ps against bands of 4.07 / 3.82 / 4.11 ps (``loop`` runs of
+     - open: the ``loop`` bench judges against the trip, -2.84 / -0.62 / -4.97 ps at
+       tt / ss_hot / ff_cold, with mean -0.30 / -0.48 / -0.34 ps and peak 2.84 / 2.69
+       / 2.97 ps against bands of 4.07 / 3.82 / 4.11 ps (clean-clone CI run of
        2026-12-22); every deck takes REF from ``benches/ref_driver.sp``; the
        behavioural loop with the trip forced is not run
    * - R14
@@ -180,10 +183,10 @@ the fix working), **open** (it exists and does not pass yet, listed in
        cycle, the free-running error printed and gated at 30 kHz; the two-run form
        where the 40-cycle loop can't fit.
      - ``loop`` prints ``time_*_s`` and ``free_running_err_khz`` at every corner
-     - open: 50 steps a DCO cycle, a 63 ns settling run, free-running error
-       -6.5 / -7.7 / -1.3 kHz; the 17-cycle transistor lock run stands in for the
-       40-cycle loop; presets still come from the DCO deck; the bench took 36.4 /
-       29.3 / 42.8 min in a clean-clone CI run of 2026-12-22 (43.7 min in all)
+     - open: 50 steps a DCO cycle, KLU in the loop deck, free-running error -6.5 /
+       -7.9 / -1.2 kHz; the 17-cycle transistor lock run stands in for the 40-cycle
+       loop; presets still come from the DCO deck; the bench took 54.7 / 48.4 / 67.1
+       min and the whole run 77.5 min (clean-clone CI run of 2026-12-22)
    * - R15
      - ``hawtc_div2_cml`` carries a 2 % load asymmetry made for the simulator.
      - low
@@ -199,9 +202,9 @@ the fix working), **open** (it exists and does not pass yet, listed in
        headroom.
      - the DCO's amplitude sweep in ``blocks`` prints amplitude per mA of tail
        current in both classes, tail voltage and conduction angle
-     - open: class-C over class-B amplitude per mA is 1.008 / 1.006 / 1.028 at tt /
-       ss_hot / ff_cold, conduction 166 / 185 / 145 degrees against 170 / 188 / 157
-       (amplitude sweep runs of 2026-12-22); two wider-pair attempts are recorded in
+     - open: class-C over class-B amplitude per mA at the band that locks is 1.008 /
+       1.014 / 1.020 at tt / ss_hot / ff_cold, conduction 166 / 175 / 151 degrees
+       against 170 / 179 / 160 (clean-clone CI run of 2026-12-22); two wider-pair attempts are recorded in
        the notes and gained nothing
    * - R17
      - Figures in netlist comments disagreed with the benches.

@@ -28,45 +28,39 @@ FB◄┤ div16  │◄───┤ div2 │   │CC CF CP TAIL     │ EN RSTN
 
 ## Results
 
-First-cut transistors, schematics (no layout yet). Blocks: `python3 benches/hawtc_bench.py
-blocks --corner C` (the `blocks` bench), runs of 2026-12-22 at each corner. Loop: the
-`loop` bench (`python3 benches/hawtc_bench.py loop --corner C`), runs of 2026-12-22 at
-each corner: the 17-cycle lock run from the trimmed presets, REF placed at the
-detector's trip. `make loop` runs the same loop for 40 cycles with the 20 ps step at
-cycle 12 (`--full`), recorded at tt. What is not met or not yet measured is on
+First-cut transistors, on schematics (the banks are not drawn yet). The datasheet
+(`doc/datasheet.md`) tables every row at every corner with its run; the figures here
+come from the same clean-clone CI run of 2026-12-22. Rows marked (model) come from the
+model fitted to the block simulations of that run at that corner, and its noise
+figures are estimates from device noise. What is not met or not yet measured is on
 `signoff/pending`.
 
-| row (limit) | tt | ss_hot | ff_cold | source |
-|---|---|---|---|---|
-| lowest frequency, fmin_ghz (<= 3.12 GHz) | 2.901 | 2.724 | 3.099 | blocks |
-| highest frequency, fmax_ghz (>= 3.28 GHz) | 3.596 | 3.416 | 3.795 | blocks |
-| band overlap, least of 63 (>= 30 %) | 49.1 | 38.9 | 57.3 | blocks |
-| fine step over the bands serving 3.12 to 3.28 GHz (200 to 400 kHz) | 299.6 to 350.5 | 295.9 to 348.5 | 301.2 to 354.5 | blocks |
-| device stress, stress_v (<= 1.95 V) | 1.825 | 1.739 | 1.916 | blocks |
-| serializer clock duty error (<= 5 %) | 0.79 | 0.74 | 1.07 | blocks |
-| proportional unit (design review R2: about 20 kHz) | 24.3 kHz | 19.6 kHz | 31.8 kHz | blocks, tail code 40 |
-| class-B minus class-C frequency (R5) | -0.25 MHz | -0.14 MHz | -0.88 MHz | blocks |
-| divider restart latency, ideal tank drive (within 0.4 ns, R3) | -0.052 ns | +0.056 ns | -0.142 ns | blocks |
-| AHI settled before the logic's edge (R9) | 4.75 ns | 4.68 ns | 4.81 ns | blocks |
-| class-C amplitude at tail code 40 | 0.895 V | 0.774 V | 1.045 V | blocks |
-| transistor loop locked, lock_typical and lock (locked = 1) | 1: PD runs of 3 at most, sum 0 | 1: runs of 4, sum 2 | 1: runs of 3, sum 0 | loop |
-| detector trip, the static phase offset (FB - REF) | -2.83 ps | -1.10 ps | -4.97 ps | loop |
-| mean and peak of FB - REF - trip over the last 12 cycles (within 1 ps and 2D + u + 0.5 ps) | -0.39 ps, 2.74 ps (band 4.07) | -0.02 ps, 2.78 ps (band 3.82) | -0.35 ps, 2.81 ps (band 4.11) | loop |
-| step gear's phase move D, fine unit u, a REF cycle | 1.23 ps, 1.12 ps | 1.14 ps, 1.04 ps | 1.30 ps, 1.01 ps | loop |
-| loop power with the logic's 2.0 mW budget (<= 26 mW, tt) | 16.17 mW (analog 14.17) | 15.38 mW | 17.32 mW | loop |
-| free-running error before the loop closes (within 30 kHz) | -6.5 kHz | -7.7 kHz | -1.3 kHz | loop |
-| divider restart latency in the loop (REF edge to FB's first rise) | 10.117 ns | 10.205 ns | 10.039 ns | loop |
-| 20 ps step on transistors: slew, settling into the lock band | 1.19 ps a cycle, 15 cycles; locked before and after the step | | | `make loop`, tt |
-| amplitude, detector offset, bandwidth, lock time, jitter, model-to-transistor step, logic, flow | not yet measured | | | `signoff/pending` |
+| row (limit) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| lowest and highest frequency (at most 3.12, at least 3.28 GHz) | 2.901, 3.596 | 2.724, 3.416 | 3.099, 3.795 |
+| least band overlap (at least 30 %) | 49.1 | 39.0 | 57.3 |
+| fine step over the bands serving 3.12 to 3.28 GHz (200 to 400 kHz) | 299.6 to 350.5 | 296.0 to 348.6 | 301.1 to 354.4 |
+| device stress (at most 1.95 V) | 1.825 | 1.739 | 1.916 |
+| serializer clock duty error (at most 5 %) | 0.79 | 0.74 | 1.07 |
+| amplitude at the logic's final tail code (within 10 %) | +3.46 | +2.60 | +3.98 |
+| detector offset, 30 mismatch samples at tt (mean and 3 sigma within 10 %) | -1.02, 3 sigma -7.80 to +5.76 | | |
+| cold-start lock, model (at most 40 us) | 25.33 | 25.18 | 22.62 |
+| low-gear bandwidth, model (1 to 3 MHz) | 1.21 | 1.14 | 0.89, not met |
+| jitter, model from device noise (at most 2.5 ps) | 1.91 | 0.49 | 5.91, not met |
+| reference or limit-cycle spur, model (at most -45 dBc, stretch) | -48.9 | -50.3 | -46.7 |
+| oscillator FoM (at least 185 dBc/Hz, stretch) | 154.6 | 168.1 | 146.8 |
+| transistor loop locked (lock_typical, lock) | yes | yes | yes |
+| detector trip, the static phase offset | -2.84 ps | -0.62 ps | -4.97 ps |
+| loop power with the logic's 2.0 mW (at most 26 mW, tt) | 16.17 | 15.38 | 17.33 |
+| model against transistors on the 20 ps step (within 20 %) | not run | | |
+| logic bench, failing cases (none) | 0 | | |
 
-Plots (`make plots`): `doc/plots/lock_transient_tt.png`, the 40-cycle transistor loop
-at tt (`make loop`, run of 2026-12-22: phase error with the trip and the lock band, PD,
-CP and CF units against REF cycle), and `doc/plots/tuning_tt.png`, every coarse band
-with its fine range at tt (blocks bench, run of 2026-12-22).
-
-Block power at tt (blocks bench, run of 2026-12-22): DCO core, tank regulator and bias terminations
-7.36 mW, serializer buffer into 2 x 100 fF 4.85 mW, dividers 1.64 mW, peak detector
-0.08 mW, BBPD 0.01 mW, bias 0.19 mW.
+Plots (`make plots`): `doc/plots/lock_transient_tt.png` (the 40-cycle transistor loop
+at tt, `make loop`, an earlier run of 2026-12-22, before the divider's equal loads and
+the detector's new target), `doc/plots/tuning_tt.png` (every coarse band with its fine
+range at tt, a blocks run of 2026-12-22 before the same changes) and
+`doc/plots/phase_noise_ff_cold.png` (phase noise by source at ff_cold, blocks run of
+2026-12-22).
 
 ## Commands
 
@@ -85,7 +79,10 @@ Also: `make loop-behav` (the same loop on the behavioural views, fast; listed on
 
 The project needs `signoff`, the machine's sign-off command: `signoff/hawtc.toml`
 includes the specification's locked table (`signoff/hawtc.limits.toml`, an unchanged
-copy) and names the leaf blocks and the two command benches, `blocks` and `loop`.
+copy) and names the leaf blocks and the benches: `blocks` and `loop` (commands of
+`benches/hawtc_bench.py`), `pdmm` (the peak detector's trip over 30 mismatch samples)
+and `logic` (the cocotb bench of the RTL against the model, `tb/run_logic.py`), and the
+logic's planted fault (`tests/faults/`).
 Only a run whose last line is SIGNOFF PASS is signed off. Until then `signoff run`
 ends SIGNOFF OPEN at best, and `signoff/pending` lists, a row each with its reason,
 every row not yet met or measured and every part of the specification not built yet.
@@ -97,8 +94,8 @@ every row not yet met or measured and every part of the specification not built 
 | `circuits/` | the twelve leaf blocks, one `.subckt` a file, and the levels above (`hawtc_dco.sp`, `hawtc_pll.sp`), which decks include and which are not cells; `circuits/behavioural/` the behavioural view of each leaf |
 | `benches/` | deck templates and `hawtc_bench.py`, the one script behind the `blocks` and `loop` benches (its code in `benches/hawtcbench/`) |
 | `rtl/` | the logic: loop filter, registers, control top, cosimulation wrapper, and the d_cosim build (`rtl/cosim.mk`) |
-| `tb/` | the logic's own bench |
-| `model/` | the time-domain model (comes with the next piece of work) |
-| `tests/` | pytest: bench plumbing, the loop bench's measurements, the logic's bench, lint and synthesis |
+| `tb/` | the logic's benches: SystemVerilog benches of single blocks, and the cocotb bench of `hawtc_ctrl` against the model (`run_logic.py`, its cases in `logic_cases.py`, the cold start the `blocks` bench uses in `cold_start.py`) |
+| `model/` | the model: the band table and fits read from a `blocks` run (`fit.py`), the loop at the reference rate (`loop.py`), its linearised form, phase noise and jitter (`linear.py`, `figures.py`) |
+| `tests/` | pytest: bench plumbing, the loop bench's measurements, the model, the noise and amplitude-sweep measurements, the pdmm deck, the logic bench, lint and synthesis; `tests/cases/` holds the inputs the project writes, `tests/faults/` the planted bugs |
 | `signoff/` | sign-off configuration, the locked table's copy, the pending list |
-| `doc/` | `interfaces.md` (levels, polarities, tank budget), `design_review.rst` (the review table), `notes/` (each design failure with its cause and fix), `plots/` (PNGs and their generator) |
+| `doc/` | `datasheet.md` (every row at every corner with its run), `interfaces.md` (levels, polarities, tank budget, registers), `design_review.rst` (the review table), `notes/` (each design failure with its cause and fix), `plots/` (PNGs and their generator) |

@@ -1,0 +1,172 @@
+# HAWTC datasheet
+
+HAWTC multiplies a 100 MHz reference by 32 to 3.2 GHz for the 6.4 Gb/s half-rate
+serializer of a SKY130 link chip. A bang-bang phase detector drives a digital loop
+filter with two gears and a sigma-delta fine path, which tunes an NMOS class-C LC
+oscillator through coarse, fine and proportional capacitor banks. The oscillator
+starts in class-B, its amplitude is held by a peak detector and a tail-current DAC,
+and it falls back to class-B when class-C can't reach the amplitude target.
+
+Every figure below names the run that made it. Circuit figures come from the
+schematics (the banks are not drawn yet), with junction areas and estimated wire
+loads. Bandwidth, lock time, jitter and spur come from the model fitted to the
+block simulations of the same run at the same corner. Jitter, phase noise and FoM
+are estimates from simulated sensitivities and device noise, since ngspice has no
+periodic noise analysis and its devices are silent in a transient.
+
+## Operating conditions
+
+| corner | process | supply | temperature | resistors and capacitors |
+|---|---|---|---|---|
+| tt | typical | 1.80 V | 27 C | typical |
+| ss_hot | slow | 1.71 V | 125 C | high |
+| ff_cold | fast | 1.89 V | -40 C | low |
+
+## Loop
+
+The logic runs on REF. The detector's sign reaches the filter one REF cycle after
+its edge, and the codes move the oscillator right after, so the loop latency is one
+cycle. The filter has a high gear for acquisition and a low gear for lock, with a
+proportional path of one CP unit (about 20 kHz) and an integral path through a
+first-order sigma-delta on the fine bank. A step gear (16 CP units) is used by the
+transistor loop bench to show lock and the 20 ps step within a short run.
+
+The transistor loop bench (`loop`) runs every block on transistors with the logic
+cosimulated. It starts from presets trimmed in the loop's own deck, places REF at the
+detector's trip and judges the last 12 of 17 REF cycles: no PD run over 4, the PD sum
+within 4, the mean of FB - REF - trip within 1 ps and its peak within the lock band
+2D + u + 0.5 ps, where D is the step gear's phase move a cycle and u the fine unit's.
+The trip is the loop's static phase offset.
+
+## Start-up
+
+After reset the sequencer enables the bias and starts the oscillator in class-B,
+searches the coarse band by counting FB against REF (seven decisions, the last at
+half a band, pick the nearest band), switches to class-C, runs the amplitude control until the peak
+detector's AHI settles and acquires in the high gear. A band check follows every entry
+into ACQUIRE. When class-C can't reach the amplitude target, the sequencer falls back to
+class-B, sets the fallback bit and locks there. The register map and the sequence are
+in the block interfaces document.
+
+## Results
+
+All figures below come from one clean-clone CI run of 2026-12-22 (`.ci/run` on commit
+1f54e92, `signoff run signoff/hawtc.toml`), on schematics. Rows marked (model) come
+from the model fitted in the same `blocks` run at that corner, and noise figures are
+estimates from device noise. Rows not met stand in `signoff/pending` with their reason.
+
+### Oscillator and banks (`blocks`)
+
+| row | limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| lowest frequency, all units on | at most 3.12 GHz | 2.901 | 2.724 | 3.099 |
+| highest frequency, all units off | at least 3.28 GHz | 3.596 | 3.416 | 3.795 |
+| least overlap of adjacent bands | at least 30 % | 49.1 | 39.0 | 57.3 |
+| fine step over the bands serving 3.12 to 3.28 GHz | 200 to 400 kHz | 299.6 to 350.5 | 296.0 to 348.6 | 301.1 to 354.4 |
+| proportional unit at tail code 40 | about 20 kHz | 24.3 | 19.6 | 31.8 |
+| class-B minus class-C frequency | reported | -0.25 MHz | -0.14 MHz | -0.89 MHz |
+| device stress, thin-oxide devices of the DCO | at most 1.95 V | 1.825 | 1.739 | 1.916 |
+| class-C amplitude at tail code 40, centre codes | reported | 0.895 V | 0.774 V | 1.045 V |
+| class-C over class-B amplitude per mA, band that locks | above 1 | 1.008 | 1.014 | 1.020 |
+| conduction angle, class-C and class-B | reported | 166 and 170 degrees | 175 and 179 | 151 and 160 |
+| tail voltage, class-C and class-B | reported | 0.359 and 0.573 V | 0.394 and 0.493 | 0.363 and 0.681 |
+| lowest class-C tail code reaching 1.0 V, stress there | reported | 46, 1.860 V | 44, 1.778 V | 45, 1.924 V |
+| serializer clock duty error | at most 5 % | 0.79 | 0.74 | 1.07 |
+
+### Dividers and detectors (`blocks`)
+
+| row | limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| divider restart latency, ideal tank drive | within 0.4 ns | -0.052 ns | +0.056 ns | -0.142 ns |
+| AHI settled before the logic's edge | reported | 4.75 ns | 4.68 ns | 4.81 ns |
+| detector trip at AT = 8 against 0.90 V, nominal devices | reported | -0.43 % | +0.39 % | +0.50 % |
+| supply's share of the target's move | reported | 0.00 % | -4.34 % | +4.55 % |
+| half a tail-DAC step at tail code 40 | reported | 1.25 % | 1.25 % | 1.25 % |
+
+The supply's share is cancelled by the bias current's drift through the target's
+bias tap, so the trip stays within 0.5 % of its target at every corner.
+
+### Amplitude and start-up (`blocks`, `pdmm`)
+
+| row | limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| amplitude against 0.90 V at the logic's final tail code | within 10 % | +3.46 % (0.931 V, code 41) | +2.60 % (0.923 V, code 40) | +3.98 % (0.936 V, code 40) |
+| start-up ends in class-C | class-C | yes | yes | yes |
+| cold-start lock, class-C (model) | at most 40 us | 25.33 us | 25.18 us | 22.62 us |
+| cold-start lock, class-B forced (model) | reported | 21.73 us | 21.73 us | 19.17 us |
+| detector offset at AT = 8, 30 mismatch samples at tt (`pdmm`) | mean and 3 sigma within 10 % | mean -1.02 %, sigma 2.26 %, 3 sigma -7.80 to +5.76 % | | |
+
+The final amplitude is simulated on transistors at the codes and tail code on which
+the logic's cold start against the model ended.
+
+### Noise, bandwidth and spur (`blocks`, model)
+
+| row | limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| DCO phase noise at 1 MHz, centre codes | reported | -93.2 dBc/Hz | -107.0 | -85.2 |
+| oscillator FoM at 1 MHz | at least 185 dBc/Hz (stretch) | 154.6 | 168.1 | 146.8 |
+| divider jitter, detector noise | reported | 337 fs, 184 fs | 494, 199 | 305, 114 |
+| low-gear bandwidth | 1 to 3 MHz | 1.21 | 1.14 | 0.89 |
+| jitter, 10 kHz to 50 MHz | at most 2.5 ps (2.0 stretch) | 1.91 | 0.49 | 5.91 |
+| jitter in the class-B fallback | reported | 1.32 ps | 0.66 | 8.18 |
+| largest reference or limit-cycle spur | at most -45 dBc (stretch) | -48.9 | -50.3 | -46.7 |
+
+The tail DAC's reference noise sets the DCO's phase noise; it is mirrored about 270
+times with no filter on the DAC's gate line. That is why the jitter and bandwidth rows
+miss at ff_cold and the FoM misses everywhere. The noise part takes the DCO at the
+centre codes, which run at 3.40 GHz at ff_cold. `doc/plots/phase_noise_ff_cold.png`
+shows the phase noise by source at ff_cold (blocks run of 2026-12-22).
+
+### Transistor loop (`loop`)
+
+Every block on transistors with the logic cosimulated, 17 REF cycles from the trimmed
+presets, the last 12 judged (CI run above).
+
+| row | limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| locked | locked | yes | yes | yes |
+| longest PD run, PD sum over the last 12 cycles | at most 4, within 4 | 4, +2 | 3, 0 | 3, +2 |
+| detector trip, the static phase offset (FB - REF) | reported | -2.84 ps | -0.62 ps | -4.97 ps |
+| mean of FB - REF - trip | within 1 ps | -0.30 ps | -0.48 ps | -0.34 ps |
+| peak of FB - REF - trip, against the lock band | within the band | 2.84 of 4.07 ps | 2.69 of 3.82 ps | 2.97 of 4.11 ps |
+| step gear's phase move D, fine unit u, a REF cycle | reported | 1.23, 1.11 ps | 1.14, 1.05 ps | 1.30, 1.01 ps |
+| free-running error before the loop closes | within 30 kHz | -6.5 kHz | -7.9 kHz | -1.2 kHz |
+| divider restart latency in the loop, REF edge to FB's first rise | reported | 10.117 ns | 10.205 ns | 10.039 ns |
+| supply power at lock with the logic's 2.0 mW | at most 26 mW at tt | 16.17 mW | 15.38 mW | 17.33 mW |
+| model against transistors on the 20 ps step | within 20 % | not run | not run | not run |
+
+The 20 ps step runs in the 40-cycle loop of `make loop` at tt, which now steps the
+model from the same presets beside the transistors; it has not been run on the
+present design.
+
+### Logic (`logic`)
+
+The cocotb bench runs 22 cases of `hawtc_ctrl` against the model fitted at tt and
+ends with 0 failures (CI run above, 134 s). The cases cover cold start, restart
+latency in the plant, the target swept across a band (also on fallback), a four-band
+class shift, starts from 9 MHz and from two bands off, the gear shift, a 20 ps step
+that keeps lock, a 2 MHz jump that raises loss of lock, FB jittered across REF, the
+tank swept across a band, an unreachable amplitude target that ends in class-B with
+the fallback bit and lock, every mode and override, the register fields and reset in
+lock. The planted off-by-one in the cycle-slip count fails 8 of them (a run of
+2026-12-22 on a patched copy), and the sign-off's fault check catches it in the CI run.
+
+### Power at tt (`blocks`, `loop`)
+
+| block | power |
+|---|---|
+| DCO core, tank regulator and bias terminations | 7.36 mW |
+| serializer buffer into 2 x 100 fF | 4.85 mW |
+| dividers (divide-by-2 1.23 mW, divide-by-16 0.41 mW) | 1.64 mW |
+| bias | 0.19 mW |
+| peak detector | 0.06 mW |
+| bang-bang detector | 0.01 mW |
+| logic (the plan's budget until the flow is run) | 2.0 mW |
+
+## Not met
+
+The figures that miss their limit, and the parts of the specification not built yet,
+are listed with their reasons in `signoff/pending`. In short: the jitter and the
+low-gear bandwidth at ff_cold, the FoM at every corner, the amplitude with the
+detector's offset (11.8 % against 10), the model-against-transistor step, the
+logic's flow, the drawn banks, the describing-function check and the circuit faults.
