@@ -6,6 +6,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 
 from . import common
+from .detectors import target
 
 # part, and the figures it must give
 PARTS = {
@@ -54,10 +55,6 @@ def _others():
     for name in ("clkbias", "divider", "detectors", "noise"):
         figs.update(_part(name))
     return figs
-
-
-def target(k):
-    return 0.50 + 0.05 * k
 
 
 def pd_targets(figs):
