@@ -1,4 +1,3 @@
-"""The model's figures at one corner, as the blocks bench prints them."""
 import math
 
 from . import ModelError, linear
@@ -6,9 +5,10 @@ from .loop import lock_band_ps, step_measures, step_response
 
 
 def figures(fit, trip_s=0.0):
-    """Loop figures of the fitted corner, each a float. Noise figures are estimates
-    from device noise and the stated reference; the step is the model's noiseless
-    20 ps step in the step gear, measured as the loop bench measures its own."""
+    """Loop figures of the fitted corner, each a float.
+
+    Noise figures are estimates from device noise, and the step is the noiseless
+    20 ps step in the step gear."""
     parts = linear.sigma_parts(fit)
     sig = linear.sigma_t(fit)
     jit, jit_parts = linear.jitter(fit)

@@ -138,19 +138,12 @@ def read_sweep(path):
 
 @dataclass(frozen=True)
 class NoiseFit:
-    """Device noise of the loop's blocks at the corner (noise/noise.json).
+    """Device noise of the loop's blocks at the corner.
 
-    The DCO's free-running phase noise is L(df) = 10 log10(dco_white_c / df^2 +
-    dco_flicker_c / df^3) dBc/Hz at F0, both coefficients in Hz (class-C, and with
-    the _classb keys in class-B). div_jitter_s is the rms jitter that the dividers
-    add to each FB edge, bbpd_noise_s the detector's input-referred rms noise, both
-    white from one REF edge to the next. p_dco_mw is the DCO's supply power.
-
-    ref_spur_phase_s is the peak, in seconds of FB (or tank) time, of the component
-    at f_ref of the periodic timing disturbance that every REF edge leaves on the
-    tank (code updates, divider and detector kick-back). An FM deviation df_pk at
-    f_ref converts as df_pk / (2 pi f_ref F0). The spur is 20 log10(beta / 2) with
-    beta = 2 pi F0 ref_spur_phase_s.
+    The DCO gives L(df) = 10 log10(dco_white_c / df^2 + dco_flicker_c / df^3) dBc/Hz
+    at F0. The divider and detector jitters are rms and white from one REF edge to
+    the next. ref_spur_phase_s is the peak at f_ref of the timing disturbance that
+    every REF edge leaves on the tank, in seconds.
     """
     dco_white_c: float
     dco_flicker_c: float

@@ -1,9 +1,4 @@
-"""The linearised loop: detector gain from the jitter at its input, bandwidth, output
-phase noise by source, integrated jitter, spurs and the oscillator's FoM.
-
-Every noise figure here is an estimate from device noise simulated at the corner
-(noise/noise.json) and the stated reference profile, never a transient's jitter.
-"""
+"""The linearised loop at the reference rate."""
 import math
 
 import numpy as np
@@ -141,9 +136,8 @@ def closed_loop(fit, f, kp=KP, ki=KI_LO, classb=False):
 
 def phase_noise(fit, f, kp=KP, ki=KI_LO, classb=False):
     """Single-sideband phase noise at the tank by source (linear, 1/Hz) and the total.
-    DCO and sigma-delta are shaped by 1 - H; the reference (times N^2), dividers,
-    detector noise and the detector's own quantisation (bb, (pi/2 - 1) sigma_t^2 at
-    its input) by H."""
+
+    DCO and sigma-delta pass through 1 - H, the other sources through H."""
     f = np.asarray(f, dtype=float)
     h = closed_loop(fit, f, kp, ki, classb)
     high, low = np.abs(1 - h) ** 2, np.abs(h) ** 2

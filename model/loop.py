@@ -1,9 +1,4 @@
-"""The loop in the time domain at the reference rate.
-
-k counts REF rising edges. t_FB[k+1] = t_FB[k] + N / f[k] + d[k], t_REF[k] = k T +
-r[k] + s[k], x[k] = t_FB[k] - t_REF[k] - x_trip, PD[k] = 1 when x[k] + v[k] < 0.
-The logic takes PD[k] at edge k + 1 and its codes set f[k + 1].
-"""
+"""The loop in the time domain at the reference rate."""
 import math
 from collections import deque
 
@@ -121,10 +116,10 @@ class Noise:
 
 def simulate(fit, cycles, gear=GEAR_LOW, kp=KP, ki_lo=KI_LO, trip_s=0.0,
              k_step=None, step_s=0.0, noise=None, presets=None):
-    """The sampled loop from the release (edge 1) as the loop bench runs it: codes at
-    the presets until edge 3, which acts on PD[2]; FB's first rise meets REF's edge 2
-    at the trip. Returns rows for k = 2 .. cycles (cycle, err_ps = FB - REF, x_s, pd,
-    cf, cp)."""
+    """The sampled loop from the release at edge 1, as the loop bench runs it.
+
+    The codes stay at the presets until edge 3, which acts on PD[2], and FB's first
+    rise meets REF's edge 2 at the trip. Rows run from k = 2 to cycles."""
     cc, cfi, cff = presets or fit.presets()
     filt = LoopFilter(kp=kp, ki_lo=ki_lo)
     filt.load(cfi, cff, gear)
@@ -151,9 +146,8 @@ def simulate(fit, cycles, gear=GEAR_LOW, kp=KP, ki_lo=KI_LO, trip_s=0.0,
 
 
 def step_response(fit, trip_s, steps=STEP_CYCLES, k_step=K_STEP, step_s=STEP_S):
-    """The loop bench's step run in the model: step gear, noiseless, REF later by
-    step_s from edge k_step. Rows as loop.record gives them (cycle, err_ps, pd, cf,
-    cp), for loop.step_figures."""
+    """The loop bench's step run in the model, noiseless in the step gear, with REF
+    later by step_s from edge k_step."""
     rows = simulate(fit, steps, gear=GEAR_STEP, trip_s=trip_s, k_step=k_step,
                     step_s=step_s)
     return [dict(cycle=r["cycle"], err_ps=r["err_ps"], pd=r["pd"], cf=r["cf"],
@@ -194,19 +188,14 @@ def step_measures(rows, trip_ps, band_ps, k_step=K_STEP, step_ps=STEP_S * 1e12):
 class Plant:
     """The analogue side of the loop for the logic's bench, one REF period a call.
 
-    cycle() takes the logic's outputs as registered at REF edge k (held until edge
-    k + 1) and advances the tank over that period. It returns PD and AHI as the
-    detector and the peak detector decide them at edge k + 1 (present them from the
-    falling edge after it, so that the logic takes them at edge k + 2), and the FB
-    rising edges in (t_REF[k], t_REF[k + 1]], in seconds from REF edge 0.
-
-    Settling times are those of the block notes: bias outputs within 1 % 110 to
-    125 ns after EN, the core's gate bias RC 16 ns after a class change, the tail
-    current and amplitude about 30 ns to 1 % after a tail step. A class-C core does
-    not start from rest. classc_gain scales the class-C amplitude (below 1 makes an
-    unreachable target).
+    cycle() takes the logic's outputs registered at REF edge k and returns PD and AHI
+    as decided at edge k + 1, with the FB rises of the period in seconds from REF
+    edge 0. Present PD and AHI from the falling edge after k + 1, so that the logic
+    takes them at edge k + 2, as the retiming flops give them.
     """
 
+    # the time constants give the bias 110 to 125 ns to 1 % after EN, the gate bias
+    # 16 ns and the amplitude about 30 ns to 1 % after a tail step
     def __init__(self, fit, seed=1, noise=True, trip_s=0.0, classc_gain=1.0,
                  tau_bias=25e-9, tau_class=16e-9, tau_amp=6.5e-9):
         self.fit = fit
@@ -246,6 +235,7 @@ class Plant:
         a_c = self.classc_gain * fit.amplitude(False, tail)
         a_b = fit.amplitude(True, tail)
         target = self.bias * ((1 - c) * a_c + c * a_b)
+        # a class-C core does not start from rest
         if c < 0.5 and self.amp < A_OSC:
             target = 0.0
         elif target > 0 and self.amp < A_OSC:

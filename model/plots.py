@@ -1,10 +1,4 @@
-"""Phase noise at the tank by source, from a blocks run folder.
-
-    python3 -m model.plots RUN_FOLDER [--figs FILE] [--corner NAME] [--out DIR]
-
-RUN_FOLDER holds dco/bands.csv, dco/amp_sweep.csv and noise/noise.json; FILE is a
-JSON object of the bench's figures (default RUN_FOLDER/figs.json).
-"""
+"""Phase noise at the tank by source, from a blocks run folder."""
 import argparse
 import json
 import sys

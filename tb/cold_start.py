@@ -22,10 +22,8 @@ KEYS = ("lock_time_us", "locked", "classc_final", "fallback", "final_tail", "fin
 
 
 def run(fit, classb=False, seed=1, work=None, sim="icarus"):
-    """Cold start from reset to LOCK (at most LIMIT REF cycles), then HOLD cycles more,
-    in class-B alone when classb is set (the mode register's force class-B). Returns
-    lock_time_us (None without lock), locked, classc_final, fallback and the final
-    tail, coarse and fine codes."""
+    """Cold start from reset to LOCK, then HOLD cycles more, forced to class-B when
+    classb is set. Returns the KEYS of the result, lock_time_us None without lock."""
     if not isinstance(fit, CornerFit):
         raise ModelError(f"cold start needs a CornerFit, not {type(fit).__name__}")
     fit.check()

@@ -70,7 +70,7 @@ module hawtc_ctrl_bench (
         .EN(en), .LOCK(lock), .FALLBACK(fallback)
     );
 
-    // units on, and whether each bank is a clean thermometer code
+    // units on and thermometer checks
     logic [6:0] cf_units;
     logic [5:0] cp_units;
     logic       cf_therm, cp_therm;

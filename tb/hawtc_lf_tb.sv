@@ -34,7 +34,7 @@ module hawtc_lf_tb;
     int m_ki_hi = 1280, m_ki_lo = 5, m_kp = 1, m_gear_reg = 0, m_open = 0;
     int m_ovr_cf = 0, m_ovr_cp = 0, m_cf_reg = 32, m_cp_reg = 16;
     int m_shifts = 0;
-    // the override fields as the output stage took them at the last edge
+    // overrides as the output stage took them at the last edge
     int v_ovr_cf = 0, v_ovr_cp = 0, v_cf_reg = 32, v_cp_reg = 16;
 
     function automatic int clampi(int v, int lo, int hi);
@@ -139,15 +139,14 @@ module hawtc_lf_tb;
         check({tag, " FALLBACK"}, int'(FALLBACK), 0);
     endtask
 
-    // PD source, fixed-seed xorshift32
+    // pd source, fixed-seed xorshift32
     int unsigned rng = 32'h1234_5678;
     function automatic int rbit();
         rng ^= rng << 13;  rng ^= rng >> 17;  rng ^= rng << 5;
         return int'(rng[7]);
     endfunction
 
-    // one REF cycle: PD and any bus write at the falling edge, the model steps at the
-    // rising edge and is checked just before the next falling edge
+    // one REF cycle
     task automatic cycle(int pd, string tag, int do_check = 1);
         @(negedge REF);
         PD = pd[0];
@@ -158,7 +157,7 @@ module hawtc_lf_tb;
         if (do_check) check_codes(tag);
     endtask
 
-    // a register write takes effect at the next REF edge, and the model follows it there
+    // bus write, in effect from the next REF edge
     task automatic bus_write(int a, int d);
         int was_run;
         @(negedge REF);
@@ -190,7 +189,7 @@ module hawtc_lf_tb;
                (gear << 9);
     endfunction
 
-    // RDATA is combinational, so read right after cycle()
+    // read right after cycle(), since RDATA is combinational
     task automatic rd(int a, output int v);
         ADDR = a[3:0];
         #0.1;
@@ -214,8 +213,8 @@ module hawtc_lf_tb;
         lock_detector_off();
     endtask
 
-    // a lock window of 0 never declares lock and the mask holds off loss of lock, so
-    // the sequencer leaves the filter alone with FB tied low
+    // set a lock window of 0 and mask loss of lock, so that the sequencer leaves the
+    // filter alone with FB tied low
     task automatic lock_detector_off();
         cycle(int'(PD), "release");
         bus_write(9, 0);
@@ -268,7 +267,6 @@ module hawtc_lf_tb;
         check("step CP", (popc64({32'd0, CP}) == 0 || popc64({32'd0, CP}) == 32) ? 1 : 0, 1);
 
         // glitch-free shift
-        // a ramp in high gear, a low gear request held without a sign change, then one
         reset_with(10, 0, 0, 1, 1);
         for (int i = 0; i < 40; i++) cycle(1, "ramp");
         bus_write(0, ctrl_word(2, 1, 0, 0));     // force class-C, gear low requested
@@ -292,7 +290,7 @@ module hawtc_lf_tb;
         bus_write(11, 1 << 9);
         rd(11, n);
         check("STATUS sticky shift cleared", (n >> 9) & 1, 0);
-        // a shift request with PD changing sign at once (high random then low)
+        // shift request under random pd
         bus_write(0, ctrl_word(2, 0, 0, 0));
         for (int i = 0; i < 50; i++) cycle(rbit(), "back to high");
         bus_write(0, ctrl_word(2, 1, 0, 0));
@@ -325,13 +323,12 @@ module hawtc_lf_tb;
         for (int i = 0; i < 20; i++) cycle(rbit(), "override off");
 
         // sigma-delta
-        // with the integrator held, CF summed over 4096 cycles is the integrator as a
-        // 6.12 integer, within 2, since the dither adds half an LSB on average and the
-        // sigma-delta starts from zero
+        // allow 2 between the sum of CF over 4096 cycles and the held integrator, since
+        // the dither adds half an LSB on average and the sigma-delta starts from zero
         reset_with(17, 'h9A4, 1, 1, 1);
-        bus_write(8, 0);                         // lost: the release edge loads presets
+        bus_write(8, 0);                         // lost to the release edge's load
         cycle(0, "sigma-delta start");
-        bus_write(8, 0);                         // KI_LO = 0 from the next edge
+        bus_write(8, 0);                         // ki_lo 0 from the next edge
         sumcf = 0;
         for (int i = 0; i < 4096; i++) begin
             cycle(i % 2, "sigma-delta");

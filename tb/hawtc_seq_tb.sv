@@ -67,9 +67,7 @@ module hawtc_seq_tb;
         end
     end
 
-    // dco phase in cycles, stepped every 0.25 ns between REF edges; fb rises at every
-    // 32 cycles after a release (the first after 32 cycles plus the latency error) and
-    // falls 16 cycles later
+    // dco phase and fb edges
     localparam real STEP = 0.25;
     real phase = 0.0, t_release = 0.0, t_cross, f_step;
     int  next_toggle = 0;
@@ -126,8 +124,7 @@ module hawtc_seq_tb;
         end
     endtask
 
-    // rules on every entry into ACQUIRE: from a band check, divider restarted, integrator
-    // at the centre
+    // rules at every entry into ACQUIRE
     int state_q = RESET, entries = 0, lols = 0, cycle_n = 0, rail_cycles = 0;
     int rail_max = 0, entered = 0;
     int dur[16];
@@ -264,7 +261,7 @@ module hawtc_seq_tb;
               (st & 15) == LOCKED && ((st >> 4) & 1) == 1 && ((st >> 6) & 1) == 0
               && ((st >> 9) & 1) == 1);
 
-        // unreachable amplitude target: class-B, fallback, lock
+        // unreachable amplitude target
         defaults();
         amp_max = 0.85;
         cold_start(cyc);
@@ -287,7 +284,7 @@ module hawtc_seq_tb;
         check("no class-C start: fallback and lock",
               cyc > 0 && CLASSB == 1'b1 && FALLBACK == 1'b1);
 
-        // target swept across a band, with the divider's restart latency
+        // band sweep with restart latency
         foreach (lat[j]) foreach (frac[i]) begin
             defaults();
             latency = lat[j];
@@ -326,7 +323,7 @@ module hawtc_seq_tb;
         hold(5000, "fb jitter");
         jitter = 0.0007;
 
-        // 2 MHz jump: loss of lock, then relock; masked, no loss
+        // 2 MHz jump, masked then unmasked
         write(10, 1);
         f_top = f_top - 0.002;
         hold(2000, "2 MHz jump masked");
@@ -342,7 +339,7 @@ module hawtc_seq_tb;
         check("relock after the jump", LOCK == 1'b1);
         check("relock on the nearest band", int'(CC) == nearest(f_top + shift_c));
 
-        // drift in LOCKED until the integrator's rail: one band up, relock
+        // drift in LOCKED to the integrator's rail
         write(8, 64);
         cc0 = int'(CC);
         l0 = lols;
@@ -355,7 +352,7 @@ module hawtc_seq_tb;
         wait_lock(3000);
         check("drift: relocked", LOCK == 1'b1);
 
-        // drift in ACQUIRE (no lock window): band stepped after T_RAIL cycles at the rail
+        // drift in ACQUIRE without a lock window
         defaults();
         cold_start(cyc);
         write(9, 0);

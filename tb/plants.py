@@ -1,5 +1,4 @@
-"""Plants for the logic's bench: the model's CornerFit, and copies of it moved in
-frequency, class shift, restart latency or divider jitter."""
+"""Plants for the logic's bench, from the model's fit."""
 import dataclasses
 import json
 import sys

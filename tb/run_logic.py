@@ -16,7 +16,7 @@ TOP = "hawtc_ctrl_bench"
 def build(work, sim):
     import cocotb_tools.runner as runners
 
-    # one compile job: the bench must hold to one core
+    # build with one job, since the bench must hold to one core
     runners.MAX_PARALLEL_BUILD_JOBS = 1
     runner = runners.get_runner(sim)
     args = []
@@ -75,7 +75,7 @@ def main():
         sys.exit(1)
     elapsed = time.monotonic() - t0
 
-    # a failing case is counted; only a simulation that gave no result exits non-zero
+    # count a failing case, and exit non-zero only when a case gave no result
     failures = 0
     missing = 0
     for name in wanted:

@@ -1,8 +1,3 @@
-"""The bench plumbing: edge times, frequency, figure parsing and failures.
-
-These test the project's own measuring code (benches/hawtcbench/common.py) on
-signals and decks whose answers are known; signoff's checks are not tested here.
-"""
 import sys
 from pathlib import Path
 
@@ -23,7 +18,7 @@ def test_crossings_of_a_sine_at_50_points_a_cycle():
 
 
 def test_freq_resolves_a_proportional_unit():
-    # 20 kHz at 3.2 GHz (6 ppm) over 400 cycles of a 50-point sine.
+    # 20 kHz at 3.2 GHz, 6 ppm
     f1, f2 = 3.2e9, 3.2e9 + 20e3
     t = np.arange(0, 400 / f1, 1 / (50 * f1))
     d = common.freq(t, np.sin(2 * np.pi * f2 * t), 0, t[-1]) - common.freq(

@@ -1,4 +1,3 @@
-"""The DCO amplitude sweep's measurements on synthetic waveforms with known answers."""
 import math
 import sys
 from pathlib import Path

@@ -1,4 +1,3 @@
-"""The logic bench's pieces: the view's packing, the plants, one case, the cold start."""
 import json
 import re
 import shutil

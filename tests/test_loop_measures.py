@@ -1,5 +1,3 @@
-"""The loop bench's own measurements: the detector's trip bracket, the lock test
-and the step's slew and settling, on records whose answers are known."""
 import sys
 from pathlib import Path
 

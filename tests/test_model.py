@@ -1,5 +1,3 @@
-"""tests/cases/model_tt holds run files written for these tests, near the blocks
-bench's figures at tt. They are not a run."""
 import csv
 import dataclasses
 import json
@@ -23,6 +21,7 @@ from model.loop import (GEAR_HIGH, GEAR_LOW, GEAR_STEP, LoopFilter, Noise,  # no
                         Plant, T_REF, lock_band_ps, simulate, step_measures,
                         step_response)
 
+# files written for these tests near the blocks bench's figures at tt, not a run
 CASE = ROOT / "tests" / "cases" / "model_tt"
 TRIP = -2.83e-12
 

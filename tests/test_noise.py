@@ -27,9 +27,11 @@ def isf_true_rms():
 
 def record(n_kicks=24, sign=1.0, slow=0.06, ref=True, drift=2e-4):
     """Crossing times of an oscillator kicked at noise.kick_times with
-    noise.kick_charges: each kick moves
-    the later crossings by its ISF share at once and by a slow part that settles
-    with TAU; REF edges every 10 ns add steps and a frequency offset while high."""
+    noise.kick_charges.
+
+    Each kick moves the later crossings by its ISF share at once and by a slow part
+    that settles with TAU. REF adds steps at its edges and a frequency offset while
+    high."""
     kt = noise.kick_times(n_kicks)
     n = np.arange(int((kt[-1] + 3e-9) / T))
     u = n / len(n)

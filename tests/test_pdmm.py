@@ -1,6 +1,3 @@
-"""The pdmm deck's search for the peak detector's trip, run on stand-ins for the
-cells whose trip is known (tests/cases/pdmm_standin.sp), and the detectors part's
-tail half-step."""
 import re
 import subprocess
 import sys
@@ -12,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 from hawtcbench import common, detectors  # noqa: E402
 
+# stand-ins for the cells, with a known trip
 STANDIN = ROOT / "tests/cases/pdmm_standin.sp"
 FIG = re.compile(r"^pd_offset_pct = (\S+)$", re.M)
 

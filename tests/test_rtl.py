@@ -1,4 +1,3 @@
-"""Lint, synthesis and benches of the HAWTC logic, and its d_cosim library."""
 import os
 import re
 import subprocess
@@ -96,7 +95,7 @@ def test_filter_bench():
 
 
 def test_regs_at_limit_bench():
-    """Second review of the plan, S4: AT is held at AT_MAX by the registers."""
+    """AT is held at AT_MAX by the registers."""
     obj = ROOT / "build/tb/obj_regs"
     obj.mkdir(parents=True, exist_ok=True)
     rc, out = sh(["verilator", "--binary", "--timing", "--top-module", "hawtc_regs_tb",
@@ -109,14 +108,14 @@ def test_regs_at_limit_bench():
     assert "FAIL" not in out, out
 
 
-# ---- the filter in Python, for the smoke deck's presets and PD ----
+# the filter for the smoke deck
 
 def lf_reference(pd_at_edge, n_edges, release_edge, cfi, cff, gear=0, kp=1,
                  ki_hi=1280, ki_lo=5):
     """Fine and proportional units on after each REF edge 0 .. n_edges-1.
 
-    Edges before release_edge are in reset (presets). release_edge raises RSTN; PD at
-    the edge after it is discarded; the filter acts from release_edge + 2 on.
+    RSTN rises at release_edge, PD at the next edge is discarded and the filter acts
+    from release_edge + 2 on.
     """
     acc = cfi * 4096 + cff
     sd, lfsr = 0, 0xACE1
@@ -151,7 +150,7 @@ def test_cosim_smoke():
     figs = {m.group(1): float(m.group(2)) for m in
             re.finditer(r"^(\w+) = ([-+0-9.eE]+)$", out, re.MULTILINE)}
 
-    # presets on the outputs before the first REF edge; bit order of both lists
+    # presets before the first REF edge
     want = {"en_t0": 1, "rstn_t0": 0, "cc_t0": 31, "tail_t0": 20, "at_t0": 8,
             "classb_t0": 0, "cf_t0": 32, "cp_t0": 16, "cf0_t0": 1, "cf63_t0": 0,
             "lock_t0": 0, "fallback_t0": 0, "cc_end": 31, "en_end": 1}
@@ -161,7 +160,7 @@ def test_cosim_smoke():
     # RSTN rises at the first REF edge after ARSTN (22 ns): the edge at 25 ns
     assert 25.0 < figs["rstn_rise_ns"] < 25.3, figs.get("rstn_rise_ns")
 
-    # REF rising edges at 5 + 10 k ns; PD = 1 until 150 ns, then 0 at 155 ns, 1 at 165 ns...
+    # pd 1 until 150 ns, then alternating
     def pd(k):
         return 1 if k < 15 else (k - 15) % 2
     ref = lf_reference(pd, 39, release_edge=2, cfi=32, cff=0x800)
@@ -169,5 +168,5 @@ def test_cosim_smoke():
         for name, val in ((f"cf_e{k}", cf), (f"cp_e{k}", cp)):
             assert name in figs, f"smoke deck printed no {name}"
             assert abs(figs[name] - val) < 0.02, f"{name} = {figs[name]}, expected {val}"
-    # the codes moved: the fine code left its preset
+    # the fine code left its preset
     assert len({cf for cf, _ in ref}) > 3
