@@ -4,7 +4,7 @@ CORNER  ?= tt
 BUILD   := build
 STAMP   := $(BUILD)/.setup
 
-.PHONY: setup loop loop-behav blocks test plots clean
+.PHONY: setup loop loop-behav loop-r13 blocks test plots clean
 
 # pip packages a fresh machine may lack, the eda tools come with the image
 $(STAMP): requirements.txt
@@ -23,6 +23,9 @@ loop: $(STAMP) cosim
 
 loop-behav: $(STAMP) cosim
 	$(PYTHON) benches/hawtc_bench.py loop --full --corner $(CORNER) --behav all
+
+loop-r13: $(STAMP) cosim
+	cd benches && SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m hawtcbench.r13
 
 blocks: $(STAMP)
 	$(PYTHON) benches/hawtc_bench.py blocks --corner $(CORNER)

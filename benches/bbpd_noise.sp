@@ -14,6 +14,7 @@ CIN pd 0 2f
 .options method=trap reltol=1e-4
 .tran 2p @TSTOP@ 0 2p
 .control
+save v(ref) @PROBES@
 run
 wrdata @OUT@ v(ref) @PROBES@
 echo "bbpd_noise_done = 1"

@@ -20,6 +20,7 @@ CIN pd 0 2f
 .tran @TMAX@ @TSTOP@ 0 @TMAX@
 
 .control
+save v(ref) v(fb) v(fbb) v(xbbpd.om) v(xbbpd.op) v(xbbpd.q) v(pd) i(VDD)
 run
 wrdata @OUT@ v(ref) v(fb) v(fbb) v(xbbpd.om) v(xbbpd.op) v(xbbpd.q) v(pd)
 let ivdd = -i(VDD)

@@ -30,7 +30,7 @@ CAHI AHI 0 2f
 * master latch decided at the start
 * the simulator keeps the divider's balanced operating point, and each run of the
 * sweep must find the divider in the same phase
-.ic v(xdiv2.Q1)={vdd} v(xdiv2.Q1B)={vdd-0.4}
+.ic v(xdiv2.Q1)=@Q1@ v(xdiv2.Q1B)=@Q1B@
 
 .options method=trap
 .tran @TMAX@ @TSTOP@ 0 @TMAX@

@@ -24,6 +24,7 @@ CLCKB CKB 0 100f
 
 .options method=trap
 .control
+save v(CK) v(CKB) v(TP) v(TN) i(VDD) i(VTP) v(XBUF.VB)
 tran 1p 120n 0 3.125p
 wrdata clkbuf_duty.dat v(CK) v(CKB) v(TP,TN) i(VDD) i(VTP) v(XBUF.VB)
 let ok = 1

@@ -37,6 +37,7 @@ IISF tn tp pwl(@KICKS@)
 .options method=trap klu
 .tran @TSTEP@ @TSTOP@ 0 @TMAX@
 .control
+save v(tp) v(tn) v(ref) @PROBES@
 run
 let vd = v(tp) - v(tn)
 wrdata @OUT@ vd v(ref) @PROBES@

@@ -23,7 +23,7 @@ VAT1 at1 0 0
 VAT0 at0 0 0
 xpd tp tn vdd 0 ref at3 at2 at1 at0 iref_pd ahi hawtc_peakdet
 
-* codes at the centre, tail off: the pair does not conduct
+* codes, tail off: the pair does not conduct
 @SOURCES@
 
 * test current into tp out of tn

@@ -17,7 +17,7 @@ CCKB ckb 0 100f
 * master latch decided at the start
 * a simulator keeps the divider's balanced operating point, which mismatch and noise
 * leave at once in silicon
-.ic v(xdiv.q1)={vdd} v(xdiv.q1b)={vdd-0.4}
+.ic v(xdiv.q1)=@Q1@ v(xdiv.q1b)=@Q1B@
 * peak detector at its default target AT = 8 (0.90 V), clocked by REF at 100 MHz
 * through its driver (own supply)
 VREF refs 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)

@@ -27,6 +27,7 @@ XD16 D2 D2B VDD16 0 RSTN FB FBB hawtc_div16
 * 62 steps a tank cycle
 .tran 5p @TSTOP@ 0 5p
 .control
+save v(RSTN) v(D2) v(FB) v(FBB) i(VDD2) i(VDD16) v(TP) i(VTP)
 run
 wrdata @WRDATA@ v(RSTN) v(D2) v(FB) v(FBB) i(VDD2) i(VDD16) v(TP) i(VTP)
 echo "sim_done = 1"

@@ -14,6 +14,7 @@ xd16 d2 d2b vdd16 0 rstn fb fbb hawtc_div16
 .options method=trap
 .tran 2.5p @TSTOP@ 0 2.5p
 .control
+save @PROBES@
 run
 wrdata @OUT@ @PROBES@
 echo "div_noise_done = 1"

@@ -29,6 +29,7 @@ XD16 D2 D2B VDD16 0 RSTN FB FBB hawtc_div16
 * 48 steps a cycle at 8.4 GHz, 138 at 2.9 GHz
 .tran 2.5p @TSTOP@ 0 2.5p
 .control
+save v(PH) v(D2) v(XD16.C0) v(XD16.Q1) v(FB)
 run
 wrdata @WRDATA@ v(PH) v(D2) v(XD16.C0) v(XD16.Q1) v(FB)
 echo "sim_done = 1"

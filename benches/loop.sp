@@ -41,7 +41,7 @@ VINIT vinit 0 PWL(0 {vdd} 100p {vdd} 110p 0)
 .ic @IC@
 
 @SAVE@
-.options method=trap klu
+.options method=trap @SOLVER@
 .tran @TSTEP@ @TSTOP@ 0 @TMAX@ uic
 .control
 @ALTER@

@@ -58,6 +58,7 @@ CIN ahi 0 2f
 .tran 6.25p 155n 0 6.25p
 
 .control
+save v(ref) v(ahi) v(amp) v(xpd.s) v(xpd.r) v(vddr)
 run
 wrdata peakdet_r9.txt v(ref) v(ahi) v(amp) v(xpd.s) v(xpd.r)
 let vh = 0.5 * vecmax(v(vddr))

@@ -42,6 +42,7 @@ CIN ahi 0 2f
 .tran 6.25p @TSTOP@ 0 6.25p
 
 .control
+save v(ref) v(ahi) v(amp) v(xpd.s) v(xpd.r) i(VITP) v(tp) v(xpd.gr) i(VDD)
 run
 wrdata @OUT@ v(ref) v(ahi) v(amp) v(xpd.s) v(xpd.r) i(VITP) v(tp) v(xpd.gr)
 let ivdd = -i(VDD)

@@ -2,8 +2,8 @@ import importlib
 import json
 import math
 import sys
+import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
 
 from . import common
 from .detectors import target
@@ -37,23 +37,90 @@ def _part(name):
     return figs
 
 
-def _dco_and_sweep():
+def _sweep(codes):
     from . import dco
-    figs = _part("dco")
     t0 = time.monotonic()
-    codes = dco.lock_band_codes()
-    sweep = dco.amp_sweep(codes=codes)
-    sweep["sweep_cc"], sweep["sweep_cf"] = codes["cc"], codes["cf"]
-    # the tuning run's centre amplitude stands where the sweep repeats it
-    figs.update({k: v for k, v in sweep.items() if k not in figs})
+    figs = dco.amp_sweep(codes=codes)
+    figs["sweep_cc"], figs["sweep_cf"] = codes["cc"], codes["cf"]
     figs["time_amp_sweep_s"] = time.monotonic() - t0
     return figs
 
 
-def _others():
-    figs = {}
-    for name in ("clkbias", "divider", "detectors", "noise"):
-        figs.update(_part(name))
+def _timed(fn, *args):
+    t0 = time.monotonic()
+    res = fn(*args)
+    return res, time.monotonic() - t0
+
+
+def _parallel(tasks, threads=2):
+    """Run tasks on `threads` threads. tasks: (name, function, names of the tasks
+    whose results it takes), in order of preference: a free thread takes the first
+    task whose inputs are there. Returns each task's result by name."""
+    done, failed, pending = {}, [], list(tasks)
+    cond = threading.Condition()
+
+    def take():
+        with cond:
+            while not failed and pending:
+                for task in pending:
+                    if all(n in done for n in task[2]):
+                        pending.remove(task)
+                        return task
+                cond.wait()
+            return None
+
+    def worker():
+        while (task := take()) is not None:
+            name, fn, needs = task
+            try:
+                res = fn(*[done[n] for n in needs])
+            except BaseException as e:
+                with cond:
+                    failed.append(e)
+                    cond.notify_all()
+                return
+            with cond:
+                done[name] = res
+                cond.notify_all()
+
+    workers = [threading.Thread(target=worker) for _ in range(threads)]
+    for w in workers:
+        w.start()
+    for w in workers:
+        w.join()
+    if failed:
+        raise failed[0]
+    return done
+
+
+def measure_parts():
+    """Every part's figures. The amplitude sweep and the DCO's noise run at the band
+    and fine code nearest the loop's 3.2 GHz, from the dco part's band table, so they
+    start when it ends; the other parts fill the second thread meanwhile."""
+    from . import dco, noise
+
+    tasks = [("dco", lambda: _part("dco"), []),
+             ("codes", lambda _: dco.lock_band_codes(), ["dco"]),
+             ("sweep", _sweep, ["codes"]),
+             ("noise_dco", lambda c: _timed(noise.measure_dco, c), ["codes"]),
+             ("divider", lambda: _part("divider"), []),
+             ("detectors", lambda: _part("detectors"), []),
+             ("noise_paths", lambda: _timed(noise.measure_paths), []),
+             ("clkbias", lambda: _part("clkbias"), [])]
+    got = _parallel(tasks)
+
+    figs = dict(got["dco"])
+    # the tuning run's centre amplitude stands where the sweep repeats it
+    figs.update({k: v for k, v in got["sweep"].items() if k not in figs})
+    for name in ("clkbias", "divider", "detectors"):
+        figs.update(got[name])
+    (res_dco, t_dco), (res_paths, t_paths) = got["noise_dco"], got["noise_paths"]
+    nfigs = noise.figures({**res_dco, **res_paths})
+    missing = [k for k in PARTS["noise"] if k not in nfigs]
+    if missing:
+        raise common.BenchError(f"part noise gave no {missing}")
+    figs.update(nfigs)
+    figs["time_noise_s"] = t_dco + t_paths
     return figs
 
 
@@ -134,11 +201,7 @@ def cold_start(fit):
 
 def main():
     t_start = time.monotonic()
-    figs = {}
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(_dco_and_sweep), pool.submit(_others)]
-        for job in jobs:
-            figs.update(job.result())
+    figs = measure_parts()
 
     print("blocks: phase noise, jitter, FoM and spur figures are estimates from "
           "simulated sensitivities and device noise; no transient carries device "

@@ -2,6 +2,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import tomllib
 from pathlib import Path
 
@@ -61,21 +62,31 @@ def header_text(name):
     return "\n".join(lines) + "\n"
 
 
+def _write(path, text):
+    """Write text unless the file holds it already, by renaming a whole copy over it:
+    the bench's threads share these files, and an ngspice run that reads one while
+    another thread rewrites it in place reads an empty or partial file."""
+    path = Path(path)
+    if not path.exists() or path.read_text() != text:
+        tmp = path.with_name(f".{path.name}.{os.getpid()}.{threading.get_ident()}")
+        tmp.write_text(text)
+        os.replace(tmp, path)
+    return path
+
+
 def workdir(sub=None):
     base = Path(os.environ["SIGNOFF_DIR"]) if "SIGNOFF_DIR" in os.environ else \
         ROOT / "build/bench" / corner_name()
     d = base / sub if sub else base
     d.mkdir(parents=True, exist_ok=True)
-    (d / ".spiceinit").write_text(SPICEINIT)
+    _write(d / ".spiceinit", SPICEINIT)
     return d
 
 
 def header_path():
     if "SIGNOFF_HEADER" in os.environ:
         return Path(os.environ["SIGNOFF_HEADER"])
-    p = workdir() / "header.spice"
-    p.write_text(header_text(corner_name()))
-    return p
+    return _write(workdir() / "header.spice", header_text(corner_name()))
 
 
 def cells_path():
@@ -89,8 +100,7 @@ def cells_path():
         if not f.exists():
             raise BenchError(f"cell {c} has no schematic {f}")
         parts.append(f.read_text())
-    p.write_text("\n".join(parts))
-    return p
+    return _write(p, "\n".join(parts))
 
 
 def vdd():
@@ -128,7 +138,7 @@ def run(deck, expect=(), timeout=None):
     """
     deck = Path(deck)
     log = deck.with_suffix(".log")
-    (deck.parent / ".spiceinit").write_text(SPICEINIT)
+    _write(deck.parent / ".spiceinit", SPICEINIT)
     try:
         p = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
                            capture_output=True, text=True, timeout=timeout)

@@ -1,15 +1,3 @@
-"""DCO benches: tuning points, the blocks bench's DCO figures and the loop's presets.
-
-Every function renders benches/dco_tune.sp: hawtc_dco with the real divide-by-2,
-clock buffer (100 fF on CK and CKB) and peak detector on its tank (design review
-R11), hawtc_bias on the IREF_* ports, and its codes stepped by PWL inside ONE
-transient, one segment a code set. Each segment settles, then its mean frequency is
-taken from the rising crossings of v(tp) - v(tn) over a whole number of cycles and
-its amplitude (differential peak) from the same window.
-
-Figures never rest on a failed measurement: a segment with too few crossings, a
-missing waveform or a failed run raises common.BenchError.
-"""
 import os
 import sys
 
@@ -147,8 +135,9 @@ def _norm(p):
 
 
 def _run(points, name, probes=(), tstop_extra=0.0, saves=None, tmax=TMAX):
-    """Render and run one deck over the points; return (t, vd, probe columns, segs).
-    With `saves`, ngspice keeps only those vectors (tp and tn are added)."""
+    """Run dco_tune.sp over the points, its codes stepped by PWL inside one
+    transient, one segment a code set; return (t, vd, probe columns, segs).
+    ngspice keeps only tp, tn and `saves`, the probes unless given."""
     points = [_norm(p) for p in points]
     segs, tstop = _schedule(points)
     tstop += tstop_extra
@@ -163,8 +152,9 @@ def _run(points, name, probes=(), tstop_extra=0.0, saves=None, tmax=TMAX):
         INCLUDES=inc, BIAS=_bias(has_bias), DCOPORTS=_ports(),
         SOURCES=_sources(points, segs, common.vdd()), TSTEP=f"{TSTEP:.4g}",
         TSTOP=f"{tstop:.6g}", TMAX=f"{tmax:.4g}", OUT=out.name,
-        PROBES=" ".join(probes),
-        SAVES="save " + " ".join(["v(tp)", "v(tn)", *saves]) if saves else "")
+        Q1=f"{common.vdd():.4g}", Q1B=f"{common.vdd() - 0.4:.4g}", PROBES=" ".join(probes),
+        SAVES="save " + " ".join(["v(tp)", "v(tn)", *(probes if saves is None
+                                                        else saves)]))
     common.run(deck, expect=["dco_tstop"])
     t, cols = common.read_wrdata(out)
     out.unlink()                           # waveforms are not kept
@@ -475,7 +465,7 @@ def amp_sweep(schedule=SWEEP, codes=None):
     probes = STRESS_NODES + _bank_probes()
     names = [f"v({p})" for p in probes]
     t, vd, cols, segs, pts = _run(pts, "dco_amp_sweep", probes=names + PAIR,
-                                  saves=names + PAIR, tmax=SWEEP_TMAX)
+                                  tmax=SWEEP_TMAX)
     volts, pair = cols[:len(probes)], cols[len(probes):]
     vtail = volts[probes.index("xdco.xcore.tail")]
     gate = 0.5 * (volts[probes.index("xdco.xcore.gp")] +
@@ -496,18 +486,19 @@ def amp_sweep(schedule=SWEEP, codes=None):
     return figs
 
 
-def find_presets(f_target=3.2e9, tail=TAIL_DEFAULT):
+def find_presets(f_target=3.2e9, tail=TAIL_DEFAULT, tmax=TMAX):
     """Codes nearest f_target in class-C at `tail` (CP = 16): cc, cf, the 12-bit
-    fraction between the two CF codes bracketing f_target, the measured frequency,
-    and `ic`, the DCO's state at a TP maximum late in the run, named from a top
-    level that instantiates hawtc_dco as xdco (design review R1)."""
-    # 1: the band model around the centre code set: each coarse bit toggled from
-    # CC = 31, and the fine bank's span, as 1/f^2 shares (additive in capacitance)
+    fraction, the fine step and the step gear's span there, and `ic`, the DCO's state
+    at a TP maximum late in the run, named from a top level that instantiates
+    hawtc_dco as xdco (design review R1). `tmax` is the caller's time step: the
+    trapezoidal rule's frequency error follows it."""
+    # band model around the centre, each coarse bit toggled from CC = 31 and the
+    # fine bank's span, as 1/f^2 shares (additive in capacitance)
     c0 = dict(cc=31, cf=32, cp=16, tail=tail, classb=0)
     pts = [dict(c0)] + [dict(c0, cc=31 ^ (1 << i)) for i in range(6)] + \
         [dict(c0, cf=0), dict(c0, cf=64)]
-    r = tune(pts, "dco_presets_bits")
-    u = 1.0 / np.array([x["freq_hz"] for x in r]) ** 2
+    t, vd, _, segs, _ = _run(pts, "dco_presets_bits", tmax=tmax)
+    u = 1.0 / np.array([_segment(t, vd, tm, te)[0] for (_, tm, te) in segs]) ** 2
     sign = [(-1.0 if (31 >> i) & 1 else 1.0) for i in range(6)]
     a_bit = [sign[i] * (u[1 + i] - u[0]) for i in range(6)]
     a_fine = (u[8] - u[7]) / 64.0
@@ -518,47 +509,43 @@ def find_presets(f_target=3.2e9, tail=TAIL_DEFAULT):
         return 32 + (ut - u[0] - d) / a_fine
 
     cc = min(range(64), key=lambda k: abs(n_at(k) - 32))
-    n0 = int(np.clip(round(n_at(cc)), HALF, 64 - HALF))
-    # 2: CF codes n0 - HALF .. n0 + HALF measured directly at cc, between two
-    # segments at n0 that give the drift since the start (removed linearly); the
+    n0 = int(np.clip(round(n_at(cc) - SPAN / 2), 0, 64 - SPAN))
+
+    # the band: the estimate, SPAN codes above it and the step gear's span, each
+    # against the estimate's frequency interpolated to its time from the three
+    # segments at the estimate, so that the drift since the start drops out. the
     # DCO's state is probed in the last segment
-    codes = list(range(n0 - HALF, n0 + HALF + 1))
-    pts = [dict(c0, cc=cc, cf=n0)] + [dict(c0, cc=cc, cf=n) for n in codes] + \
-        [dict(c0, cc=cc, cf=n0, cp=0), dict(c0, cc=cc, cf=n0, cp=32),
-         dict(c0, cc=cc, cf=n0)]
-    t, vd, cols, segs, _ = _run(pts, "dco_presets",
+    ref = dict(c0, cc=cc, cf=n0)
+    pts = [ref, dict(ref, cf=n0 + SPAN), ref, dict(ref, cp=0), dict(ref, cp=32), ref]
+    t, vd, cols, segs, _ = _run(pts, "dco_presets", tmax=tmax,
                                 probes=[f"v({p})" for p in IC_NODES])
     fs = [_segment(t, vd, tm, te) for (_, tm, te) in segs]
     tmid = np.array([0.5 * (tm + te) for (_, tm, te) in segs])
-    drift = (fs[-1][0] - fs[0][0]) / (tmid[-1] - tmid[0])
-    fc = np.array([fs[1 + j][0] - drift * (tmid[1 + j] - tmid[-1])
-                   for j in range(len(codes))])      # referred to the last segment
-    # the step gear's 16 proportional units each way
-    f_cp0, f_cp32 = (fs[-3 + j][0] - drift * (tmid[-3 + j] - tmid[-1]) for j in (0, 1))
-    # the two adjacent codes that bracket f_target (frequency falls with CF)
-    j = [k for k in range(len(codes) - 1) if fc[k] >= f_target > fc[k + 1]]
-    if not j:
-        raise common.BenchError(
-            f"presets: CF {codes[0]}..{codes[-1]} at CC {cc} do not bracket "
-            f"{f_target:.6g} Hz ({fc[0]:.6g} .. {fc[-1]:.6g})")
-    k = j[0]
-    cf = codes[k]
-    frac12 = int(np.clip(round(4096 * (fc[k] - f_target) / (fc[k] - fc[k + 1])),
-                         0, 4095))
+    f = np.array([x[0] for x in fs])
+    at_ref = [0, 2, 5]
+    f_ref = np.interp(tmid, tmid[at_ref], f[at_ref])
+    step = (f_ref[1] - f[1]) / SPAN
+    if step <= 0:
+        raise common.BenchError(f"presets: fine step {step:.4g} Hz not positive at CC {cc}")
+    prop16 = 0.5 * ((f[3] - f_ref[3]) - (f[4] - f_ref[4]))
+    x = n0 + (f[-1] - f_target) / step
+    cf = int(np.clip(np.floor(x), 0, 63))
+    frac12 = int(np.clip(round(4096 * (x - cf)), 0, 4095))
+    drift = (f[-1] - f[0]) / (tmid[-1] - tmid[0])
+
     # state at the last TP maximum of the run (latest 40 % of the last segment)
     tp = cols[IC_NODES.index("tp")]
     win = np.nonzero((t >= segs[-1][1]) & (t <= segs[-1][2]))[0]
     late = win[-max(2, int(0.4 * len(win))):]
     idx = int(late[np.argmax(tp[late])])
     ic = {p: float(c[idx]) for p, c in zip(IC_NODES, cols)}
-    return dict(cc=cc, cf=cf, frac12=frac12, tail=tail, freq_hz=float(fc[k]),
-                freq_cf_hz=float(fc[k]), freq_cf1_hz=float(fc[k + 1]),
-                prop16_hz=float(0.5 * (f_cp0 - f_cp32)),
-                drift_hz_per_s=float(drift), amp_v=float(fs[-1][1]),
-                ic_cf=n0, t_ic=float(t[idx]), ic=ic)
+    return dict(cc=cc, cf=cf, frac12=frac12, tail=tail,
+                freq_hz=float(f[-1] - (cf - n0) * step), step_hz=float(step),
+                prop16_hz=float(prop16), drift_hz_per_s=float(drift),
+                amp_v=float(fs[-1][1]), ic_cf=n0, t_ic=float(t[idx]), ic=ic)
 
 
-HALF = 3               # CF codes measured each side of the model's estimate
+SPAN = 4               # CF codes between the two points of the fine step
 
 
 # Nodes of the DCO's state for .ic, as seen from a top level that instantiates

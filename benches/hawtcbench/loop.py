@@ -1,8 +1,3 @@
-"""The corner's whole transistor loop with the logic through d_cosim.
-
---behav takes leaf blocks from circuits/behavioural/ ("all,-bias" is every block
-behavioural but the bias). Cycle k is REF's k-th rising edge from the release.
-"""
 import csv
 import os
 import re
@@ -44,7 +39,7 @@ def say(msg):
     print(f"loop: {msg}", file=sys.stderr, flush=True)
 
 
-# --- the leaf blocks ---------------------------------------------------------------
+# the leaf blocks
 
 def parse_behav(arg):
     """--behav: none, all, or a list of blocks (with or without hawtc_), where all
@@ -121,10 +116,12 @@ def cells(behav):
             parts.append(f.read_text())
     p = wd / "cells.spice"
     p.write_text("\n".join(parts))
+    # KLU has no entry for the .ic of a node that only a behavioural source drives
+    SOLVER[p] = "" if beh else "klu"
     return p, beh
 
 
-# --- the logic -----------------------------------------------------------------------
+# the logic
 
 def cosim_library():
     """Build the logic's d_cosim library in the work folder (rtl/cosim.mk)."""
@@ -239,6 +236,8 @@ def edges(n, delay=0.0, step=True):
     return e
 
 
+SOLVER = {}
+
 # nets that only a source drives: KLU has no diagonal entry for their .ic
 NO_IC = {"arstn", "vinit", "cfu", "cpu", "tlu", "lock", "fallback"}
 
@@ -296,7 +295,7 @@ def render(name, pre, so, cells_path, closed, ref_edges, tstop, ic, waves="",
         ALTER="\n".join(f"alter @{n}[ic] = {v:.6g}" for n, v in sorted((il or {}).items())),
         PLL=pll_instance(), LOGIC=logic, COSIM=str(so), DAC=dac, PROBES=probes(),
         IC=ic_line(ic), TSTEP=f"{TSTEP:.4g}", TSTOP=f"{tstop:.9g}",
-        TMAX=f"{TMAX:.4g}", OUT=out.name, WAVES=waves,
+        TMAX=f"{TMAX:.4g}", OUT=out.name, WAVES=waves, SOLVER=SOLVER.get(cells_path, "klu"),
         SAVE=_save(waves) if save else "")
     return deck, out
 
@@ -345,8 +344,8 @@ def read_raw(path):
 def settle_run(pre, so, cells_path, ic):
     """Run the loop deck in reset (ARSTN low, codes at the presets, REF running) for
     T_SETTLE from `ic`, and take every node's voltage and every inductor's current
-    at the last TP maximum while REF is low: the state the loop runs start from.
-    A transistor DCO started from the DCO deck's few nodes drifted by about 400 kHz
+    at the last TP maximum while REF is low: the state the loop runs start from,
+    and the DCO's frequency over the last T_FREE. A transistor DCO started from the DCO deck's few nodes drifted by about 400 kHz
     over the first 100 ns, more than the step gear holds."""
     n = int(T_SETTLE / T_REF) + 1
     e = edges(n, 0.0, step=False)
@@ -355,7 +354,8 @@ def settle_run(pre, so, cells_path, ic):
                      t_arstn=tstop + T_REF, save=False)
     text = deck.read_text()
     a = text.index("\n.tran ")
-    text = text[:a] + f"\n.tran {TSTEP:.4g} {tstop:.9g} {tstop - 0.4e-9:.9g} {TMAX:.4g} uic\n" \
+    text = text[:a] + f"\n.tran {TSTEP:.4g} {tstop:.9g} {tstop - T_FREE - 0.4e-9:.9g} " \
+        f"{TMAX:.4g} uic\n" \
         ".control\nrun\nwrite loop_settle.raw\necho \"loop_settle_done = 1\"\n.endc\n.end\n"
     deck.write_text(text)
     raw = deck.parent / "loop_settle.raw"
@@ -366,10 +366,13 @@ def settle_run(pre, so, cells_path, ic):
     low = [nm.lower() for nm in names]
     it = low.index("time")
     itp = low.index("v(xpll.tp)") if "v(xpll.tp)" in low else low.index("xpll.tp")
+    itn = low.index("v(xpll.tn)") if "v(xpll.tn)" in low else low.index("xpll.tn")
     t = d[:, it]
-    # REF is low from 10k ns to 10k + 5 ns; the raw holds the last 0.4 ns
-    j = int(np.argmax(d[:, itp]))
-    if j in (0, len(t) - 1):
+    f_settle = common.freq(t, d[:, itp] - d[:, itn], tstop - T_FREE, tstop)
+    # REF is low from 10k ns to 10k + 5 ns: the state is taken in the last 0.4 ns
+    last = np.nonzero(t >= tstop - 0.4e-9)[0]
+    j = int(last[np.argmax(d[last, itp])])
+    if j in (last[0], len(t) - 1):
         raise common.BenchError("settling run: no TP maximum in its last 0.4 ns")
     state, il = {}, {}
     for nm, col in zip(low, d[j]):
@@ -383,8 +386,8 @@ def settle_run(pre, so, cells_path, ic):
         node = nm[2:-1] if nm.startswith("v(") and nm.endswith(")") else nm
         state[node] = float(col)
     say(f"settled {T_SETTLE * 1e9:.0f} ns in reset: {len(state)} nodes, "
-        f"{len(il)} inductors, state at {t[j] * 1e9:.4f} ns")
-    return state, il
+        f"{len(il)} inductors, state at {t[j] * 1e9:.4f} ns, DCO {f_settle / 1e9:.6f} GHz")
+    return state, il, f_settle
 
 
 def run(deck, out, tstop):
@@ -395,7 +398,7 @@ def run(deck, out, tstop):
     return t, cols
 
 
-# --- presets and the DCO's state ------------------------------------------------------
+# presets and the DCO's state
 
 def presets(cells_path):
     """dco.find_presets on the loop's own netlist (the blocks as selected)."""
@@ -403,15 +406,14 @@ def presets(cells_path):
     old = os.environ.get("SIGNOFF_NETLIST")
     os.environ["SIGNOFF_NETLIST"] = str(cells_path)
     try:
-        p = dco.find_presets()
+        p = dco.find_presets(F_TARGET, tmax=TMAX)
     finally:
         if old is None:
             del os.environ["SIGNOFF_NETLIST"]
         else:
             os.environ["SIGNOFF_NETLIST"] = old
     pre = dict(cc=int(p["cc"]), cfi=int(p["cf"]), cff=int(p["frac12"]),
-               tail=int(p["tail"]), f_hz=float(p["freq_hz"]),
-               step_hz=float(p["freq_cf_hz"]) - float(p["freq_cf1_hz"]),
+               tail=int(p["tail"]), f_hz=float(p["freq_hz"]), step_hz=float(p["step_hz"]),
                prop16_hz=float(p["prop16_hz"]), amp_v=float(p["amp_v"]),
                vct=float(p["ic"]["xdco.vct"]))
     if pre["step_hz"] <= 0 or pre["prop16_hz"] <= 0:
@@ -451,7 +453,7 @@ def latency_run(pre, so, cells_path, ic, il, vdd):
     return lat, delay, j, f_pre, f_late
 
 
-# --- the record ------------------------------------------------------------------------
+# the record
 
 def record(t, cols, ref_edges, vdd):
     ref, fb, pd, cfu, cpu = cols[:5]
@@ -547,14 +549,17 @@ def power(t, ivdd, t0, t1, vdd):
     return -vdd * i_mean * 1e3
 
 
-# --- main ---------------------------------------------------------------------------------
-
-def main(behav_arg="none", full=False):
+def main(behav_arg="none", full=False, skew=0.0, ref_offset_d=0.0):
     t_start = time.monotonic()
     vdd = common.vdd()
     corner = common.corner_name()
     wd = common.workdir("loop")
     cells_path, beh = cells(parse_behav(behav_arg))
+    if skew:
+        head = ".subckt hawtc_bbpd REF FB FBB VDD VSS PD params: skew=0\n"
+        if head not in cells_path.read_text():
+            raise common.BenchError("skew: the detector's view has no skew parameter")
+        cells_path.write_text(cells_path.read_text().replace(head, f"{head[:-2]}{skew:.6g}\n"))
     say(f"corner {corner}; behavioural views: {' '.join(sorted(beh)) or 'none'}")
     so = cosim_library()
 
@@ -570,8 +575,13 @@ def main(behav_arg="none", full=False):
         ic0.update(ic_dco)
         # the divider's master latch decided, as in the divider's own bench
         ic0["xpll.xdiv2.q1"], ic0["xpll.xdiv2.q1b"] = vdd, vdd - 0.4
-        ic, il = settle_run(pre, so, cells_path, ic0)
+        ic, il, f_settle = settle_run(pre, so, cells_path, ic0)
         t_settle = time.monotonic()
+        x = pre["cfi"] + (f_settle - F_TARGET) / pre["step_hz"]
+        cfi = int(np.clip(np.floor(x), 0, 63))
+        say(f"settling run: DCO {f_settle / 1e9:.6f} GHz at CF {pre['cfi']}: CF {cfi} "
+            f"taken for the latency run")
+        pre["cfi"] = cfi
 
         # divider restart latency and the DCO's frequency in the loop's own deck, open
         # loop: the trapezoidal rule's frequency error follows the deck's steps, so the
@@ -612,7 +622,8 @@ def main(behav_arg="none", full=False):
 
     # the closed loop, REF meeting FB at the trip: the lock run, or with --full the
     # 40 cycles with the 20 ps step at cycle 12
-    e_run = edges(N_LAST if full else N_LOCK_RUN, delay - trip_s, step=full)
+    off_ps = ref_offset_d * d_ps
+    e_run = edges(N_LAST if full else N_LOCK_RUN, delay - trip_s + off_ps * 1e-12, step=full)
     tstop = e_run[-1] + 0.8 * T_REF
     deck, out = render("loop", pre, so, cells_path, True, e_run, tstop, ic,
                        waves="v(tlu)", il=il)
@@ -692,8 +703,8 @@ def main(behav_arg="none", full=False):
         missing.append(f"step_slew_ps ({npts} cycles between 80 and 20 % of the step)")
     if full and settle is None:
         missing.append("step_settle_cycles (FB - REF - trip never stayed in the lock band)")
-    if abs(align - trip_ps) > ALIGN_PS:
-        missing.append(f"REF met FB {align - trip_ps:.2f} ps off the trip at the aligned "
-                       f"edge (limit 2 ps)")
+    if abs(align - trip_ps + off_ps) > ALIGN_PS:
+        missing.append(f"REF met FB {align - trip_ps + off_ps:.2f} ps off the trip and offset "
+                       f"at the aligned edge (limit 2 ps)")
     if missing:
         raise common.BenchError("; ".join(missing))

@@ -37,8 +37,12 @@ DEG_DRIFT = 5
 MASK_KICK = 8e-12
 MASK_REF = (-20e-12, 150e-12)
 
-CLASSES = {"classc": dict(dco.CENTRE, tail=dco.TAIL_DEFAULT, classb=0),
-           "classb": dict(dco.CENTRE, tail=dco.TAIL_CLASSB, classb=1)}
+
+def classes(codes):
+    """Both classes at the coarse band and fine code of `codes` ({cc, cf})."""
+    base = dict(dco.CENTRE, cc=codes["cc"], cf=codes["cf"])
+    return {"classc": dict(base, tail=dco.TAIL_DEFAULT, classb=0),
+            "classb": dict(base, tail=dco.TAIL_CLASSB, classb=1)}
 
 
 # kick schedule
@@ -362,8 +366,8 @@ def _run_deck(template, name, expect=(), **subs):
 
 
 def tank(codes):
-    """The tank with the tail off at the centre codes: differential capacitance near
-    F_NOM and each device's Norton noise current across TP - TN there."""
+    """The tank with the tail off at `codes`: differential capacitance near F_NOM
+    and each device's Norton noise current across TP - TN there."""
     inc, has_bias = dco._includes()
     p = dco._norm(dict(codes, tail=0, classb=0))
     out = _wd() / "dco_tank_noise.raw"
@@ -824,15 +828,18 @@ def dco_figures(cls, w, kt, c_tank, groups, pair, tail_psd):
                 contributions=contrib), fit, rise, fall
 
 
-def measure_dco():
-    c_tank, groups, _ = tank(dco.CENTRE)
-    runs = {cls: isf_run(cls, codes) for cls, codes in CLASSES.items()}
+def measure_dco(codes):
+    """The DCO's noise figures at `codes` ({cc, cf}), the band and fine code on which
+    the loop locks: the tank, the ISF runs in both classes and the tail noise."""
+    cls_codes = classes(codes)
+    c_tank, groups, _ = tank(cls_codes["classc"])
+    runs = {cls: isf_run(cls, p) for cls, p in cls_codes.items()}
     pts = {cls: bias_points(w, kt)[0] for cls, (kt, w) in runs.items()}
     pair = pair_noise(pts)
     out, spur = {}, None
     for cls, (kt, w) in runs.items():
         figs, fit, rise, fall = dco_figures(cls, w, kt, c_tank, groups, pair[cls],
-                                            tail_noise(CLASSES[cls]))
+                                            tail_noise(cls_codes[cls]))
         sfx = "" if cls == "classc" else "_classb"
         out.update({k + sfx: v for k, v in figs.items()})
         if cls == "classc":
@@ -842,20 +849,28 @@ def measure_dco():
     # the model takes the pattern's fundamental, the peak-to-peak is printed beside it
     out.update(ref_spur_phase_s=spur["fund_s"], ref_pattern_pp_fs=spur["pp_s"] * 1e15,
                ref_spur_dev_hz=spur["dev_hz"], ref_pattern_spur_dbc=spur["spur_dbc"])
+    out["noise_cc"], out["noise_cf"] = int(codes["cc"]), int(codes["cf"])
     return out
 
 
-def measure():
-    t0 = time.time()
-    res = measure_dco()
+def measure_paths():
+    """The dividers' and the BBPD's jitter, from decks that do not take the DCO's
+    codes."""
+    res = {}
     res["div_jitter_s"], res["div_jitter_parts"] = div_jitter()
     res["bbpd_noise_s"], res["bbpd_noise_parts"] = bbpd_noise()
+    return res
+
+
+def figures(res):
+    """The printed figures of measure_dco and measure_paths together; writes
+    noise/noise.json, which the model reads."""
+    res = dict(res)
     res["div_jitter_fs"] = res["div_jitter_s"] * 1e15
     res["bbpd_noise_fs"] = res["bbpd_noise_s"] * 1e15
     res["ref_spur_phase_fs"] = res["ref_spur_phase_s"] * 1e15
-    res["time_noise_s"] = time.time() - t0
     (_wd() / "noise.json").write_text(json.dumps(res, indent=1))
-    figs = {k: v for k, v in res.items() if isinstance(v, float)}
+    figs = {k: v for k, v in res.items() if isinstance(v, (int, float))}
     for sfx in ("", "_classb"):
         for c in res["contributions" + sfx]:
             figs[f"l1mhz_{c['source']}{sfx}_dbc"] = c["l1mhz_dbc"]
@@ -865,3 +880,10 @@ def measure():
             figs[f"{part}_{node}_fs"] = c["sigma_s"] * 1e15
     return figs
 
+
+def measure(codes):
+    t0 = time.time()
+    res = measure_dco(codes)
+    res.update(measure_paths())
+    res["time_noise_s"] = time.time() - t0
+    return figures(res)

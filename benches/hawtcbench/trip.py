@@ -34,7 +34,7 @@ def _run(tag, cells_path, edges, amp, vct):
         CELLS=str(cells_path), VCT=f"{vct:.5g}", AMP=f"{amp / 2:.5g}",
         T_RSTN=f"{T_RSTN:.6g}", T_RSTN1=f"{T_RSTN + EDGE:.6g}",
         REF_PWL=_pwl(edges, vdd), TMAX=f"{TMAX:.4g}", TSTOP=f"{tstop:.9g}",
-        OUT=out.name)
+        OUT=out.name, Q1=f"{vdd:.4g}", Q1B=f"{vdd - 0.4:.4g}")
     common.run(deck, expect=["trip_tstop"])
     t, (ref, fb, pd) = common.read_wrdata(out)
     if t[-1] < 0.999 * tstop:
