@@ -31,21 +31,31 @@ XCBC IREF_BP VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 XCBC2 vbc VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 RBC IREF_BP vbc 1
 * tail dac
-* an lvt follower holds the gate line vgt against the channel charge that a
-* switching bit gives back. with a plain diode vgt moved tens of mV and was slow to
-* recover. the mim on IREF_DCO keeps the follower loop's crossing below the vgt pole
-* units at L = 0.5 for output resistance, wide for a low saturation voltage.
-* bit i is 2^i units behind a switch of 2^i units
+* an lvt follower sets vgt for the diode XTD. the mim on IREF_DCO keeps the
+* follower loop's crossing below the vgt pole
 XTD IREF_DCO vgt VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5
 XTF VDD IREF_DCO vgt VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15
 XTR vgt VSS VSS sky130_fd_pr__res_high_po w=0.35 l=7
 XTC IREF_DCO VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-XT0 nb0 vgt VSS VSS sky130_fd_pr__nfet_01v8 w=45 l=0.5 m=1
-XT1 nb1 vgt VSS VSS sky130_fd_pr__nfet_01v8 w=45 l=0.5 m=2
-XT2 nb2 vgt VSS VSS sky130_fd_pr__nfet_01v8 w=45 l=0.5 m=4
-XT3 nb3 vgt VSS VSS sky130_fd_pr__nfet_01v8 w=45 l=0.5 m=8
-XT4 nb4 vgt VSS VSS sky130_fd_pr__nfet_01v8 w=45 l=0.5 m=16
-XT5 nb5 vgt VSS VSS sky130_fd_pr__nfet_01v8 w=45 l=0.5 m=32
+* gate line filter
+* the dac multiplies the reference's noise by about 270. the follower's gate is
+* filtered, and a copy of the follower drives the dac's gates and takes the channel
+* charge that a switching bit gives back. an rc on the gates themselves held that
+* charge for microseconds
+* 210 k against 20 pF, a corner near 40 khz
+XRF IREF_DCO vgf VSS sky130_fd_pr__res_high_po w=0.35 l=215
+XCF vgf VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* copies of XTF and XTR, so vgd sits at vgt
+XTG VDD vgf vgd VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15
+XTL vgd VSS VSS sky130_fd_pr__res_high_po w=0.35 l=7
+* units at L = 0.5 for output resistance, wide for a low saturation voltage.
+* bit i is 2^i units behind a switch of 2^i units
+XT0 nb0 vgd VSS VSS sky130_fd_pr__nfet_01v8 w=45 l=0.5 m=1
+XT1 nb1 vgd VSS VSS sky130_fd_pr__nfet_01v8 w=45 l=0.5 m=2
+XT2 nb2 vgd VSS VSS sky130_fd_pr__nfet_01v8 w=45 l=0.5 m=4
+XT3 nb3 vgd VSS VSS sky130_fd_pr__nfet_01v8 w=45 l=0.5 m=8
+XT4 nb4 vgd VSS VSS sky130_fd_pr__nfet_01v8 w=45 l=0.5 m=16
+XT5 nb5 vgd VSS VSS sky130_fd_pr__nfet_01v8 w=45 l=0.5 m=32
 XS0 tail TAIL[0] nb0 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=1
 XS1 tail TAIL[1] nb1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2
 XS2 tail TAIL[2] nb2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4

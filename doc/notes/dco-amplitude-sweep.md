@@ -96,3 +96,13 @@ The pair is the one in the note on the narrow pair, 16 x 6 / 0.15 um a side with
 class-C gate bias at 1.02 V. That attempt read class-B ahead at tail code 24, but it
 read class-B before its tail had settled, as the note on the sweep's settling
 describes. The 64 x 6 um pair of the note on the wide pair is not on this core.
+
+## With the filtered gate line
+
+The tail DAC's gates are now driven by a copy of the follower from a filtered node
+(note on the tail DAC's noise). In a tail step from 32 to 40 at tt its gate line was
+back within 0.2 mV about 17 ns after the step, where the old line was still 2 mV low
+and rang for about 35 ns. The sweep's tail currents moved by up to 11 % against the
+rows above, with the amplitude per mA within 0.6 %, and the lowest class-C code for
+1.0 V came to 44 at tt and 43 at ff_cold (DCO deck runs of 2026-12-22). The settling
+table above holds for the old line only.

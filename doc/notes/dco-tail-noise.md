@@ -24,10 +24,34 @@ its effective ISF, which the kicks' slow part (amplitude turned into phase) keep
 away from zero. At ff_cold that slow part is largest, the ISF's peak sits about 48 degrees
 from the waveform's zero crossing and its mean is 0.21 against 0.02 at tt.
 
-**Fix.** Not made yet, since the core stays as it is for this work. The gate line
-needs a low-pass well below 1 MHz between the helper and the DAC's gates (a
-res_high_po and MIM of about 100 kOhm and 20 pF, for about 80 kHz), with the
-follower kept for the charge that a switching bit gives back. A larger IREF_DCO
-and longer DAC devices lower the flicker further. Without the tail's share the
-estimate at tt is -117 dBc/Hz and about 178 dBc/Hz of FoM, still short of 185,
-set by the pair and the coil.
+**Fix.** The follower's gate is filtered by 210 k and 20 pF, a corner near 40 kHz,
+and a copy of the follower with its load drives the DAC's gates from the filtered
+node. The filter carries no DC current and the copy sits at vgt, so the operating
+point stays. The copy adds 0.19 mW. A first version put 100 k and 20 pF on the DAC's
+gates themselves. It gave 0.52 nA per root hertz at tt, but the gates kept the
+charge that a switching bit gives back: 45 ns after a tail step from 32 to 40 they
+sat 4.8 mV above vgt with 8 % more tail current, with a time constant of about 3 us.
+The copy takes that charge back within about 17 ns, where the old helper loop rang
+for about 35 ns (tail steps in the DCO deck, tt). The blocks bench's DCO noise part
+gave these figures, ss_hot not run.
+
+| corner | tail noise at 1 MHz, nA per root hertz | L(1 MHz), dBc/Hz | tail DAC | FoM, dBc/Hz | class-B L(1 MHz) | class-B FoM |
+|---|---|---|---|---|---|---|
+| tt, before | 3.06 | -93.2 | -93.2 | 154.6 | -95.8 | 158.0 |
+| tt, after | 0.41 | -109.9 | -110.8 | 171.3 | -114.1 | 176.1 |
+| ff_cold, before | 3.25 | -85.2 | -85.2 | 146.8 | -83.4 | 145.7 |
+| ff_cold, after | 0.47 | -101.1 | -101.9 | 162.6 | -102.5 | 164.7 |
+
+The range, the overlaps, the fine step and the proportional unit stay within 0.7 %,
+and the centre amplitudes within 1.5 % (dco.measure). The amplitude sweep's rows
+moved by up to 11 % in tail current, with the amplitude per mA within 0.6 %. In a
+tail step at tt the old gate line was still 2 mV low 17 ns after the step and the
+new one within 0.2 mV, so the old rows were read before their line had settled. The
+tail DAC still leads in class-C. The bias block's noise now reaches it mostly
+through IREF_BP and the class-C bias replica, which the filter does not cover. An
+ideal filter on vbc took the tail noise at tt from 0.41 to 0.28 nA per root hertz.
+The copy's own thermal noise gives most of the rest.
+
+The blocks bench at ff_cold, run on the fixed core, gave 0.63 ps of jitter against
+5.91 before, 0.55 ps in class-B against 8.18, and a low-gear bandwidth of 2.20 MHz
+against 0.89. Its spur came to -48.1 dBc and its cold start locked in 22.5 us.
