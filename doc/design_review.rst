@@ -173,8 +173,11 @@ the fix working), **open** (it exists and does not pass yet, listed in
      - open: the ``loop`` bench judges against the trip, -2.84 / -0.62 / -4.97 ps at
        tt / ss_hot / ff_cold, with mean -0.30 / -0.48 / -0.34 ps and peak 2.84 / 2.69
        / 2.97 ps against bands of 4.07 / 3.82 / 4.11 ps (clean-clone CI run of
-       2026-12-22); every deck takes REF from ``benches/ref_driver.sp``; the
-       behavioural loop with the trip forced is not run
+       2026-12-22); every deck takes REF from ``benches/ref_driver.sp``. The
+       behavioural detector now decides at REF's mid-swing crossing, and
+       ``make loop-r13`` ran the behavioural loop at tt with the trip forced to 0,
+       +0.5 and -0.5 ps and REF moved by 0, D/3 and 2D/3: all five runs locked
+       (note on the behavioural detector, runs of 2026-12-22)
    * - R14
      - The loop bench passed its time limit in CI; presets from another deck were off
        by up to 1 MHz.
@@ -185,8 +188,14 @@ the fix working), **open** (it exists and does not pass yet, listed in
      - ``loop`` prints ``time_*_s`` and ``free_running_err_khz`` at every corner
      - open: 50 steps a DCO cycle, KLU in the loop deck, free-running error -6.5 /
        -7.9 / -1.2 kHz; the 17-cycle transistor lock run stands in for the 40-cycle
-       loop; presets still come from the DCO deck; the bench took 54.7 / 48.4 / 67.1
-       min and the whole run 77.5 min (clean-clone CI run of 2026-12-22)
+       loop; the bench took 54.7 / 48.4 / 67.1 min and the whole run 77.5 min
+       (clean-clone CI run of 2026-12-22). The presets now come from two shorter
+       DCO-deck runs at the loop's own 6.25 ps step, and the loop deck's settling
+       run sets the fine code, so one latency run is left; single-corner runs of
+       2026-12-22 under load took 42 min at ss_hot and 55 min at ff_cold. The single
+       code-stepped transient in the loop's deck is not built. The 40-cycle run with
+       the 20 ps step (``make loop``, tt) gave the model's slew and settling within
+       2.8 % and 7.1 % of the transistors'.
    * - R15
      - ``hawtc_div2_cml`` carries a 2 % load asymmetry made for the simulator.
      - low
@@ -219,8 +228,9 @@ the fix working), **open** (it exists and does not pass yet, listed in
      - One pass over every file; ``doc/`` with this table; ``tests/cases/`` and
        ``tests/fixtures/``.
      - reading the files
-     - open: one pass over the netlists, RTL, decks, bench plumbing and Makefile; the
-       model, the newest bench scripts and the tests are not yet passed over
+     - open: one pass over the netlists, RTL, decks, bench plumbing, Makefile, the
+       model, the logic's bench and the tests; the loop and DCO bench code lost its
+       headers and ruled lines, the other bench scripts are not yet passed over
    * - R19
      - The amplitude target follows the supply (-5 % at ss_hot, +5 % at ff_cold).
      - high

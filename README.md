@@ -52,12 +52,12 @@ figures are estimates from device noise. What is not met or not yet measured is 
 | transistor loop locked (lock_typical, lock) | yes | yes | yes |
 | detector trip, the static phase offset | -2.84 ps | -0.62 ps | -4.97 ps |
 | loop power with the logic's 2.0 mW (at most 26 mW, tt) | 16.17 | 15.38 | 17.33 |
-| model against transistors on the 20 ps step (within 20 %) | not run | | |
+| model against transistors on the 20 ps step, slew and settling (within 20 %), `make loop` outside CI | 2.8 %, 7.1 % | not run | not run |
 | logic bench, failing cases (none) | 0 | | |
 
 Plots (`make plots`): `doc/plots/lock_transient_tt.png` (the 40-cycle transistor loop
-at tt, `make loop`, an earlier run of 2026-12-22, before the divider's equal loads and
-the detector's new target), `doc/plots/tuning_tt.png` (every coarse band with its fine
+at tt, `make loop`, run of 2026-12-22 on the commit before the presets at the loop's
+own step), `doc/plots/tuning_tt.png` (every coarse band with its fine
 range at tt, a blocks run of 2026-12-22 before the same changes) and
 `doc/plots/phase_noise_ff_cold.png` (phase noise by source at ff_cold, blocks run of
 2026-12-22).
@@ -70,8 +70,9 @@ Two commands do all set-up on a fresh machine (they install the Python packages 
     make loop     # the transistor loop at tt for 40 cycles, with the 20 ps step
     make test     # pytest, then `signoff run signoff/hawtc.toml`, then prints signoff/pending
 
-Also: `make loop-behav` (the same loop on the behavioural views, fast; listed on
-`signoff/pending` while its detector view misses REF's real edge), `make blocks`
+Also: `make loop-behav` (the same loop on the behavioural views, about 10 minutes),
+`make loop-r13` (behavioural lock runs at tt with the detector's trip forced to 0 and
++-0.5 ps and REF moved over one step-gear move, about 35 minutes), `make blocks`
 (the blocks bench at tt), `make plots` (the PNGs in `doc/plots/` from the last
 `make loop` and `make blocks`), `CORNER=ss_hot make loop` for another corner.
 
