@@ -61,16 +61,16 @@ estimates from device noise. Rows not met stand in `signoff/pending` with their 
 |---|---|---|---|---|
 | lowest frequency, all units on | at most 3.12 GHz | 2.901 | 2.724 | 3.099 |
 | highest frequency, all units off | at least 3.28 GHz | 3.596 | 3.416 | 3.795 |
-| least overlap of adjacent bands | at least 30 % | 49.1 | 39.0 | 57.3 |
-| fine step over the bands serving 3.12 to 3.28 GHz | 200 to 400 kHz | 299.6 to 350.5 | 296.0 to 348.6 | 301.1 to 354.4 |
-| proportional unit at tail code 40 | about 20 kHz | 24.3 | 19.6 | 31.8 |
-| class-B minus class-C frequency | reported | -0.25 MHz | -0.14 MHz | -0.89 MHz |
-| device stress, thin-oxide devices of the DCO | at most 1.95 V | 1.825 | 1.739 | 1.916 |
-| class-C amplitude at tail code 40, centre codes | reported | 0.895 V | 0.774 V | 1.045 V |
-| class-C over class-B amplitude per mA, band that locks | above 1 | 1.008 | 1.014 | 1.020 |
-| conduction angle, class-C and class-B | reported | 166 and 170 degrees | 175 and 179 | 151 and 160 |
-| tail voltage, class-C and class-B | reported | 0.359 and 0.573 V | 0.394 and 0.493 | 0.363 and 0.681 |
-| lowest class-C tail code reaching 1.0 V, stress there | reported | 46, 1.860 V | 44, 1.778 V | 45, 1.924 V |
+| least overlap of adjacent bands | at least 30 % | 49.2 | 39.0 | 57.3 |
+| fine step over the bands serving 3.12 to 3.28 GHz | 200 to 400 kHz | 300.1 to 351.0 | 296.2 to 348.8 | 301.6 to 355.0 |
+| proportional unit at tail code 40 | about 20 kHz | 24.4 | 19.5 | 31.6 |
+| class-B minus class-C frequency | reported | -0.50 MHz | -0.21 MHz | -0.97 MHz |
+| device stress, thin-oxide devices of the DCO | at most 1.95 V | 1.826 | 1.739 | 1.916 |
+| class-C amplitude at tail code 40, centre codes | reported | 0.905 V | 0.793 V | 1.045 V |
+| class-C over class-B amplitude per mA, band that locks | above 1 | 1.006 | 1.012 | 1.015 |
+| conduction angle, class-C and class-B | reported | 164 and 169 degrees | 174 and 179 | 150 and 159 |
+| tail voltage, class-C and class-B | reported | 0.363 and 0.577 V | 0.394 and 0.492 | 0.370 and 0.685 |
+| lowest class-C tail code reaching 1.0 V, stress there | reported | 44, 1.863 V | 43, 1.777 V | 43, 1.933 V |
 | serializer clock duty error | at most 5 % | 0.79 | 0.74 | 1.07 |
 
 ### Dividers and detectors (`blocks`)
@@ -90,9 +90,9 @@ bias tap, so the trip stays within 0.5 % of its target at every corner.
 
 | row | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| amplitude against 0.90 V at the logic's final tail code | within 10 % | +3.46 % (0.931 V, code 41) | +2.60 % (0.923 V, code 40) | +3.98 % (0.936 V, code 40) |
+| amplitude against 0.90 V at the logic's final tail code | within 10 % | +0.66 % (0.906 V, code 40) | -0.21 % (0.898 V, code 39) | +1.15 % (0.910 V, code 39) |
 | start-up ends in class-C | class-C | yes | yes | yes |
-| cold-start lock, class-C (model) | at most 40 us | 25.33 us | 25.18 us | 22.62 us |
+| cold-start lock, class-C (model) | at most 40 us | 25.18 us | 25.03 us | 22.47 us |
 | cold-start lock, class-B forced (model) | reported | 21.73 us | 21.73 us | 19.17 us |
 | detector offset at AT = 8, 30 mismatch samples at tt (`pdmm`) | mean and 3 sigma within 10 % | mean -1.02 %, sigma 2.26 %, 3 sigma -7.80 to +5.76 % | | |
 
@@ -103,19 +103,24 @@ the logic's cold start against the model ended.
 
 | row | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| DCO phase noise at 1 MHz, centre codes | reported | -93.2 dBc/Hz | -107.0 | -85.2 |
-| oscillator FoM at 1 MHz | at least 185 dBc/Hz (stretch) | 154.6 | 168.1 | 146.8 |
+| DCO phase noise at 1 MHz, band that locks, class-C | reported | -108.3 dBc/Hz | -115.2 | -106.3 |
+| oscillator FoM at 1 MHz | at least 185 dBc/Hz (stretch) | 169.6 | 176.6 | 167.4 |
 | divider jitter, detector noise | reported | 337 fs, 184 fs | 494, 199 | 305, 114 |
-| low-gear bandwidth | 1 to 3 MHz | 1.21 | 1.14 | 0.89 |
-| jitter, 10 kHz to 50 MHz | at most 2.5 ps (2.0 stretch) | 1.91 | 0.49 | 5.91 |
-| jitter in the class-B fallback | reported | 1.32 ps | 0.66 | 8.18 |
-| largest reference or limit-cycle spur | at most -45 dBc (stretch) | -48.9 | -50.3 | -46.7 |
+| low-gear bandwidth | 1 to 3 MHz | 1.70 | 1.15 | 2.33 |
+| jitter, 10 kHz to 50 MHz | at most 2.5 ps (2.0 stretch) | 0.41 | 0.34 | 0.43 |
+| jitter in the class-B fallback | reported | 0.33 ps | 0.33 | 0.36 |
+| largest reference or limit-cycle spur | at most -45 dBc (stretch) | -49.5 | -49.5 | -48.1 |
 
-The tail DAC's reference noise sets the DCO's phase noise; it is mirrored about 270
-times with no filter on the DAC's gate line. That is why the jitter and bandwidth rows
-miss at ff_cold and the FoM misses everywhere. The noise part takes the DCO at the
-centre codes, which run at 3.40 GHz at ff_cold. `doc/plots/phase_noise_ff_cold.png`
-shows the phase noise by source at ff_cold (blocks run of 2026-12-22).
+The noise part takes the DCO at the band and fine code that lock (CC 31, CF 25 at
+tt, CC 15, CF 28 at ss_hot, CC 52, CF 33 at ff_cold). The tail DAC's gates are driven
+from a filtered node, so the reference's noise, mirrored about 270 times, no longer
+sets the phase noise. At tt the tail DAC gives -109.1 dBc/Hz at 1 MHz, the pair
+-116.3, the coil -126.7, the tank's loads -138.0 and the gate bias resistors -146.3.
+The tail DAC term is estimated as white plus flicker from its density at 1 MHz,
+while the filter makes it fall above 40 kHz, so the estimate reads high above 1 MHz,
+where the loop passes the DCO's noise. The FoM still misses the 185 dBc/Hz stretch
+row. `doc/plots/phase_noise_ff_cold.png` shows the phase noise by source at ff_cold
+from a blocks run of 2026-12-22 before the filter and the band that locks.
 
 ### Transistor loop (`loop`)
 
@@ -155,7 +160,7 @@ lock. The planted off-by-one in the cycle-slip count fails 8 of them (a run of
 
 | block | power |
 |---|---|
-| DCO core, tank regulator and bias terminations | 7.36 mW |
+| DCO core, tank regulator and bias terminations | 7.61 mW |
 | serializer buffer into 2 x 100 fF | 4.85 mW |
 | dividers (divide-by-2 1.23 mW, divide-by-16 0.41 mW) | 1.64 mW |
 | bias | 0.19 mW |
