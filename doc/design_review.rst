@@ -28,9 +28,10 @@ the fix working), **open** (it exists and does not pass yet, listed in
        in a forced step gear; the bench judges lock over its last 12 cycles.
      - ``loop`` bench; rows lock_typical, lock, step_slew, step_settle
      - answered for lock: the 17-cycle lock run locks at tt, ss_hot and ff_cold
-       (clean-clone CI run of 2026-12-22); the 40-cycle run with the step is ``make
-       loop`` at tt, which now steps the model beside the transistors and is not yet
-       run on the present design; rows step_slew and step_settle stay open
+       (clean-clone CI run of 2026-12-22 on 0034b43); the 40-cycle run with the step is ``make loop`` at tt, which gave the
+       model's slew and settling within 2.8 % and 7.1 % of the transistors' (run of
+       2026-12-22 on ec039d3); it is not run at ss_hot and ff_cold, so rows step_slew
+       and step_settle stay open
    * - R2
      - The proportional unit was sized from the whole jitter budget, so the low-gear
        bandwidth came out above 3 MHz.
@@ -38,10 +39,10 @@ the fix working), **open** (it exists and does not pass yet, listed in
      - A unit of about 20 kHz, spread at most 1.5:1, Kp register to trim.
      - ``blocks`` prints ``prop_unit_khz`` at each corner; row bandwidth with the
        model
-     - open: 24.3 / 19.6 / 31.8 kHz at tt / ss_hot / ff_cold at tail code 40, a
-       1.62:1 spread; low-gear bandwidth 1.21 / 1.14 / 0.89 MHz from the model, below
-       1 MHz at ff_cold where the DCO's phase noise lowers the detector's gain
-       (clean-clone CI run of 2026-12-22)
+     - open: 24.4 / 19.5 / 31.6 kHz at tt / ss_hot / ff_cold at tail code 40, a
+       1.62:1 spread; the low-gear bandwidth is within 1 to 3 MHz at every corner,
+       1.70 / 1.15 / 2.33 MHz from the model, since the tail DAC's filtered gate line
+       took the DCO's phase noise off the detector (clean-clone CI run of 2026-12-22 on 0034b43)
    * - R3
      - The band search's sign was biased by the divider's restart latency (2.5 MHz
        per ns).
@@ -149,8 +150,8 @@ the fix working), **open** (it exists and does not pass yet, listed in
      - ``hawtc_regs`` holds AT at 10.
      - ``tb/hawtc_regs_tb.sv`` checks every code; the DCO's amplitude sweep gives the
        stress at the lowest class-C tail code that reaches AT = 10
-     - open: 1.860 / 1.778 / 1.924 V at tt / ss_hot / ff_cold at that code
-       (clean-clone CI run of 2026-12-22); the +10 % amplitude error above it is not
+     - open: 1.863 / 1.777 / 1.933 V at tt / ss_hot / ff_cold at that code
+       (clean-clone CI run of 2026-12-22 on 0034b43); the +10 % amplitude error above it is not
        simulated
    * - S5
      - The power row left out the logic's 2.0 mW.
@@ -170,10 +171,9 @@ the fix working), **open** (it exists and does not pass yet, listed in
      - ``loop`` bench (``trip_ps``, ``step_gear_d_ps``, ``fine_unit_u_ps``,
        ``lock_mean_ps``, ``lock_peak_ps``); the behavioural loop with the trip forced
        and REF swept
-     - open: the ``loop`` bench judges against the trip, -2.84 / -0.62 / -4.97 ps at
-       tt / ss_hot / ff_cold, with mean -0.30 / -0.48 / -0.34 ps and peak 2.84 / 2.69
-       / 2.97 ps against bands of 4.07 / 3.82 / 4.11 ps (clean-clone CI run of
-       2026-12-22); every deck takes REF from ``benches/ref_driver.sp``. The
+     - answered: the ``loop`` bench judges against the trip, -2.84 / -1.11 / -4.97 ps
+       at tt / ss_hot / ff_cold, with mean +0.01 / -0.50 / -0.18 ps and peak 2.54 /
+       2.72 / 2.01 ps against bands of 3.95 / 3.78 / 4.14 ps (clean-clone CI run of 2026-12-22 on 0034b43); every deck takes REF from ``benches/ref_driver.sp``. The
        behavioural detector now decides at REF's mid-swing crossing, and
        ``make loop-r13`` ran the behavioural loop at tt with the trip forced to 0,
        +0.5 and -0.5 ps and REF moved by 0, D/3 and 2D/3: all five runs locked
@@ -186,13 +186,12 @@ the fix working), **open** (it exists and does not pass yet, listed in
        cycle, the free-running error printed and gated at 30 kHz; the two-run form
        where the 40-cycle loop can't fit.
      - ``loop`` prints ``time_*_s`` and ``free_running_err_khz`` at every corner
-     - open: 50 steps a DCO cycle, KLU in the loop deck, free-running error -6.5 /
-       -7.9 / -1.2 kHz; the 17-cycle transistor lock run stands in for the 40-cycle
-       loop; the bench took 54.7 / 48.4 / 67.1 min and the whole run 77.5 min
-       (clean-clone CI run of 2026-12-22). The presets now come from two shorter
-       DCO-deck runs at the loop's own 6.25 ps step, and the loop deck's settling
-       run sets the fine code, so one latency run is left; single-corner runs of
-       2026-12-22 under load took 42 min at ss_hot and 55 min at ff_cold. The single
+     - open: 50 steps a DCO cycle, KLU in the loop deck, free-running error -8.5 /
+       -7.9 / -4.0 kHz; the 17-cycle transistor lock run stands in for the 40-cycle
+       loop. The presets come from two shorter DCO-deck runs at the loop's own
+       6.25 ps step, and the loop deck's settling run sets the fine code, so one
+       latency run is left; the bench took 47.7 / 43.4 / 55.0 min and the whole run
+       63.4 min and 323 CPU min (clean-clone CI run of 2026-12-22 on 0034b43), over 30 min a corner. The single
        code-stepped transient in the loop's deck is not built. The 40-cycle run with
        the 20 ps step (``make loop``, tt) gave the model's slew and settling within
        2.8 % and 7.1 % of the transistors'.
@@ -211,10 +210,10 @@ the fix working), **open** (it exists and does not pass yet, listed in
        headroom.
      - the DCO's amplitude sweep in ``blocks`` prints amplitude per mA of tail
        current in both classes, tail voltage and conduction angle
-     - open: class-C over class-B amplitude per mA at the band that locks is 1.008 /
-       1.014 / 1.020 at tt / ss_hot / ff_cold, conduction 166 / 175 / 151 degrees
-       against 170 / 179 / 160 (clean-clone CI run of 2026-12-22); two wider-pair attempts are recorded in
-       the notes and gained nothing
+     - open: class-C over class-B amplitude per mA at the band that locks is 1.006 /
+       1.012 / 1.015 at tt / ss_hot / ff_cold, conduction 164 / 174 / 150 degrees
+       against 169 / 179 / 159 (clean-clone CI run of 2026-12-22 on 0034b43); two wider-pair attempts are recorded in the
+       notes and gained nothing
    * - R17
      - Figures in netlist comments disagreed with the benches.
      - low
@@ -239,5 +238,5 @@ the fix working), **open** (it exists and does not pass yet, listed in
        ``dac_half_step_pct``; the ``pdmm`` bench (30 samples)
      - open: the target is budgeted per corner (a mirror of IREF_PD draws from the
        ladder's bias tap, so the resistor's corner drift cancels the supply's); the
-       detector's 3-sigma offset is within 10 % at every corner, but the goal
-       amplitude plus offset exceeds 10 % (``signoff/pending``)
+       detector's 3-sigma offset is within 10 % at every corner, and the goal
+       amplitude plus offset comes to 8.95 % against 10 (clean-clone CI run of 2026-12-22 on 0034b43); answered

@@ -30,7 +30,7 @@ FB◄┤ div16  │◄───┤ div2 │   │CC CF CP TAIL     │ EN RSTN
 
 First-cut transistors, on schematics (the banks are not drawn yet). The datasheet
 (`doc/datasheet.md`) tables every row at every corner with its run; the figures here
-come from the same clean-clone CI run of 2026-12-22. Rows marked (model) come from the
+come from the same clean-clone CI run of 2026-12-22 on commit 0034b43. Rows marked (model) come from the
 model fitted to the block simulations of that run at that corner, and its noise
 figures are estimates from device noise. What is not met or not yet measured is on
 `signoff/pending`.
@@ -38,20 +38,21 @@ figures are estimates from device noise. What is not met or not yet measured is 
 | row (limit) | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | lowest and highest frequency (at most 3.12, at least 3.28 GHz) | 2.901, 3.596 | 2.724, 3.416 | 3.099, 3.795 |
-| least band overlap (at least 30 %) | 49.1 | 39.0 | 57.3 |
-| fine step over the bands serving 3.12 to 3.28 GHz (200 to 400 kHz) | 299.6 to 350.5 | 296.0 to 348.6 | 301.1 to 354.4 |
-| device stress (at most 1.95 V) | 1.825 | 1.739 | 1.916 |
+| least band overlap (at least 30 %) | 49.2 | 39.0 | 57.3 |
+| fine step over the bands serving 3.12 to 3.28 GHz (200 to 400 kHz) | 300.1 to 351.0 | 296.2 to 348.8 | 301.6 to 355.0 |
+| device stress (at most 1.95 V) | 1.826 | 1.739 | 1.916 |
 | serializer clock duty error (at most 5 %) | 0.79 | 0.74 | 1.07 |
-| amplitude at the logic's final tail code (within 10 %) | +3.46 | +2.60 | +3.98 |
+| amplitude at the logic's final tail code (within 10 %) | +0.66 | -0.21 | +1.15 |
 | detector offset, 30 mismatch samples at tt (mean and 3 sigma within 10 %) | -1.02, 3 sigma -7.80 to +5.76 | | |
-| cold-start lock, model (at most 40 us) | 25.33 | 25.18 | 22.62 |
-| low-gear bandwidth, model (1 to 3 MHz) | 1.21 | 1.14 | 0.89, not met |
-| jitter, model from device noise (at most 2.5 ps) | 1.91 | 0.49 | 5.91, not met |
-| reference or limit-cycle spur, model (at most -45 dBc, stretch) | -48.9 | -50.3 | -46.7 |
-| oscillator FoM (at least 185 dBc/Hz, stretch) | 154.6 | 168.1 | 146.8 |
+| amplitude plus the detector's 3-sigma offset (goal, at most 10 %) | 8.95 | | |
+| cold-start lock, model (at most 40 us) | 25.18 | 25.03 | 22.47 |
+| low-gear bandwidth, model (1 to 3 MHz) | 1.70 | 1.15 | 2.33 |
+| jitter, model from device noise (at most 2.5 ps) | 0.41 | 0.34 | 0.43 |
+| reference or limit-cycle spur, model (at most -45 dBc, stretch) | -49.5 | -49.5 | -48.1 |
+| oscillator FoM (at least 185 dBc/Hz, stretch) | 169.6, not met | 176.6, not met | 167.4, not met |
 | transistor loop locked (lock_typical, lock) | yes | yes | yes |
-| detector trip, the static phase offset | -2.84 ps | -0.62 ps | -4.97 ps |
-| loop power with the logic's 2.0 mW (at most 26 mW, tt) | 16.17 | 15.38 | 17.33 |
+| detector trip, the static phase offset | -2.84 ps | -1.11 ps | -4.97 ps |
+| loop power with the logic's 2.0 mW (at most 26 mW, tt) | 16.33 | 15.51 | 17.53 |
 | model against transistors on the 20 ps step, slew and settling (within 20 %), `make loop` outside CI | 2.8 %, 7.1 % | not run | not run |
 | logic bench, failing cases (none) | 0 | | |
 
@@ -59,8 +60,8 @@ Plots (`make plots`): `doc/plots/lock_transient_tt.png` (the 40-cycle transistor
 at tt, `make loop`, run of 2026-12-22 on the commit before the presets at the loop's
 own step), `doc/plots/tuning_tt.png` (every coarse band with its fine
 range at tt, a blocks run of 2026-12-22 before the same changes) and
-`doc/plots/phase_noise_ff_cold.png` (phase noise by source at ff_cold, blocks run of
-2026-12-22).
+`doc/plots/phase_noise_ff_cold.png` (phase noise by source at ff_cold, from the blocks
+bench of the CI run named above).
 
 ## Commands
 
