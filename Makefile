@@ -4,7 +4,7 @@ CORNER  ?= tt
 BUILD   := build
 STAMP   := $(BUILD)/.setup
 
-.PHONY: setup loop loop-behav loop-r13 blocks test plots clean
+.PHONY: setup loop loop-behav loop-trip-cases blocks test plots clean
 
 # pip packages a fresh machine may lack, the eda tools come with the image
 $(STAMP): requirements.txt
@@ -24,17 +24,17 @@ loop: $(STAMP) cosim
 loop-behav: $(STAMP) cosim
 	$(PYTHON) benches/hawtc_bench.py loop --full --corner $(CORNER) --behav all
 
-loop-r13: $(STAMP) cosim
-	cd benches && SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m hawtcbench.r13
+loop-trip-cases: $(STAMP) cosim
+	cd benches && SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m hawtcbench.trip_cases
 
 blocks: $(STAMP)
 	$(PYTHON) benches/hawtc_bench.py blocks --corner $(CORNER)
 
 test: $(STAMP) cosim
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/hawtc.toml
-	@echo "== signoff/pending (what is not met or not built yet) =="
-	@cat signoff/pending
+	signoff run signoff/hawtc.toml; rc=$$?; \
+	  echo "== signoff/pending (what is not met or not built yet) =="; \
+	  cat signoff/pending; exit $$rc
 
 plots: $(STAMP)
 	$(PYTHON) doc/plots/make_plots.py

@@ -175,7 +175,7 @@ the fix working), **open** (it exists and does not pass yet, listed in
        at tt / ss_hot / ff_cold, with mean +0.01 / -0.50 / -0.18 ps and peak 2.54 /
        2.72 / 2.01 ps against bands of 3.95 / 3.78 / 4.14 ps (clean-clone CI run of 2026-12-22 on 0034b43); every deck takes REF from ``benches/ref_driver.sp``. The
        behavioural detector now decides at REF's mid-swing crossing, and
-       ``make loop-r13`` ran the behavioural loop at tt with the trip forced to 0,
+       ``make loop-trip-cases`` ran the behavioural loop at tt with the trip forced to 0,
        +0.5 and -0.5 ps and REF moved by 0, D/3 and 2D/3: all five runs locked
        (note on the behavioural detector, runs of 2026-12-22)
    * - R14
@@ -227,9 +227,10 @@ the fix working), **open** (it exists and does not pass yet, listed in
      - One pass over every file; ``doc/`` with this table; ``tests/cases/`` and
        ``tests/fixtures/``.
      - reading the files
-     - open: one pass over the netlists, RTL, decks, bench plumbing, Makefile, the
-       model, the logic's bench and the tests; the loop and DCO bench code lost its
-       headers and ruled lines, the other bench scripts are not yet passed over
+     - answered: one pass over the netlists, RTL, decks, bench scripts, Makefile,
+       sign-off configuration, the model, the logic's bench, the tests and the
+       documents; the forced-trip runs and the AHI setup deck lost the review numbers
+       from their names (``make loop-trip-cases``, ``benches/peakdet_setup.sp``)
    * - R19
      - The amplitude target follows the supply (-5 % at ss_hot, +5 % at ff_cold).
      - high

@@ -117,3 +117,27 @@ def test_model_step_follows_the_measured_steps():
     # a proportional unit twice as large slews about twice as fast
     fast = loop.model_step(dict(pre, prop16_hz=2 * pre["prop16_hz"]), -2.8 * PS, 8.0)[0]
     assert fast == pytest.approx(2 * slew, rel=0.25)
+
+
+def level_at(sources, node, t):
+    """a PWL source's value at t, from the deck text"""
+    line = next(s for s in sources.replace("\n+", " ").splitlines()
+                if s.startswith(f"VR_{node} "))
+    if "pwl(" not in line:
+        return float(line.split()[-1])
+    v = [float(w) for w in line.split("pwl(")[1].rstrip(" )").split()]
+    return float(np.interp(t, v[0::2], v[1::2]))
+
+
+def test_stepped_sources_follow_the_steps():
+    pre = dict(cc=31, cfi=20, cff=0, tail=40)
+    steps = [(0.0, pre, 16), (30e-9, dict(pre, cfi=16), 16), (40e-9, pre, 16),
+             (50e-9, pre, 0), (60e-9, pre, 32)]
+    src = loop.stepped_sources(steps, 1.8)
+    on = [sum(level_at(src, f"cf{i}", t) for i in range(64)) / 1.8
+          for t in (10e-9, 35e-9, 45e-9)]
+    assert on == pytest.approx([20, 16, 20])
+    cp = [sum(level_at(src, f"cp{i}", t) for i in range(32)) / 1.8
+          for t in (45e-9, 55e-9, 65e-9)]
+    assert cp == pytest.approx([16, 0, 32])
+    assert level_at(src, "RSTN", 55e-9) == 0.0 and level_at(src, "EN", 55e-9) == 1.8

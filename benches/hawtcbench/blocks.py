@@ -8,7 +8,7 @@ import time
 from . import common
 from .detectors import target
 
-# part, and the figures it must give
+# figures each part must give
 PARTS = {
     "dco": ["fmin_ghz", "fmax_ghz", "band_overlap_min_pct", "fine_step_min_khz",
             "fine_step_max_khz", "prop_unit_khz", "classb_shift_mhz", "stress_v",
@@ -21,8 +21,8 @@ PARTS = {
               "bbpd_noise_fs"],
 }
 MODEL_FIGS = ["bw_low_mhz", "jitter_ps", "jitter_classb_ps", "ref_spur_dbc"]
-AT = 8                  # the amplitude target at reset, 0.90 V
-T_AMP = 60e-9           # the final amplitude's settling from the start-up kick
+AT = 8                  # amplitude target at reset, 0.90 V
+T_AMP = 60e-9           # settling after the start-up kick
 FIT_FIGS = ["prop_unit_khz", "fine_step_min_khz", "classb_shift_mhz", "amp_classc_v",
             "restart_latency_ns"]
 
@@ -53,9 +53,8 @@ def _timed(fn, *args):
 
 
 def _parallel(tasks, threads=2):
-    """Run tasks on `threads` threads. tasks: (name, function, names of the tasks
-    whose results it takes), in order of preference: a free thread takes the first
-    task whose inputs are there. Returns each task's result by name."""
+    """results by name of tasks (name, function, names of its input tasks), a free
+    thread taking the first task in the list whose inputs are ready"""
     done, failed, pending = {}, [], list(tasks)
     cond = threading.Condition()
 
@@ -94,9 +93,8 @@ def _parallel(tasks, threads=2):
 
 
 def measure_parts():
-    """Every part's figures. The amplitude sweep and the DCO's noise run at the band
-    and fine code nearest the loop's 3.2 GHz, from the dco part's band table, so they
-    start when it ends; the other parts fill the second thread meanwhile."""
+    """every part's figures. the amplitude sweep and the DCO noise wait for the dco
+    part, since they run at the codes nearest 3.2 GHz in its band table"""
     from . import dco, noise
 
     tasks = [("dco", lambda: _part("dco"), []),
@@ -110,7 +108,7 @@ def measure_parts():
     got = _parallel(tasks)
 
     figs = dict(got["dco"])
-    # the tuning run's centre amplitude stands where the sweep repeats it
+    # keep the tuning run's centre amplitude over the sweep's repeat of it
     figs.update({k: v for k, v in got["sweep"].items() if k not in figs})
     for name in ("clkbias", "divider", "detectors"):
         figs.update(got[name])
@@ -125,8 +123,7 @@ def measure_parts():
 
 
 def pd_targets(figs):
-    """The peak detector's trip at every AT code: a line through the three codes
-    measured on transistors at this corner."""
+    """peak detector trip (V) per AT code, a line through the three measured codes"""
     import numpy as np
     codes = [0, 8, 15]
     err = [figs["pd_trip_err_at0_pct"], figs["pd_trip_err_pct"],
@@ -137,8 +134,7 @@ def pd_targets(figs):
 
 
 def model_figures(figs):
-    """The model fitted on this run's folder: its loop figures, noise figures being
-    estimates from device noise."""
+    """figures of the model fitted to this run's folder, and the fit"""
     sys.path.insert(0, str(common.ROOT))
     from model import ModelError
     from model.figures import figures
@@ -147,7 +143,7 @@ def model_figures(figs):
     from . import dco
 
     fit_figs = {k: figs[k] for k in FIT_FIGS}
-    # the band table comes from the tuning run's range segments
+    # band table from the tuning run
     fit_figs["bands_tail_code"] = dco.TAIL_FMAX
     fit_figs["pd_target_v"] = pd_targets(figs)
     wd = common.workdir()
@@ -161,15 +157,14 @@ def model_figures(figs):
     missing = [k for k in MODEL_FIGS if k not in out]
     if missing:
         raise common.BenchError(f"model gave no {missing}")
-    # the noise part prints the oscillator's FoM from the same noise file
+    # rename the model's FoM, since the noise part prints its own from the same file
     out["model_fom_dbc"] = out.pop("fom_dbc")
     return out, fit
 
 
 def cold_start(fit):
-    """The logic's cold start against the model fitted here, in class-C and with
-    class-B forced, then the tank's amplitude on transistors at the codes and tail
-    code on which the class-C start ended."""
+    """cold start against the fit in class-C and forced class-B, then the amplitude
+    on transistors at the codes where the class-C start ended"""
     from tb import cold_start as cold
     from model import ModelError
 

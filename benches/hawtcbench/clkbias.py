@@ -30,12 +30,14 @@ def _duty(t, v, level, t0, t1):
     f = common.crossings(t, v, level, rising=False)
     r = r[(r >= t0) & (r <= t1)]
     if len(r) < 4:
-        raise common.BenchError(f"duty: fewer than 4 rising edges in {t0:.3g}..{t1:.3g} s")
+        raise common.BenchError(
+            f"duty: fewer than 4 rising edges in {t0:.3g}..{t1:.3g} s")
     highs = []
     for a, b in zip(r[:-1], r[1:]):
         ff = f[(f > a) & (f < b)]
         if len(ff) != 1:
-            raise common.BenchError(f"duty: {len(ff)} falling edges in one period at {a:.4g} s")
+            raise common.BenchError(
+                f"duty: {len(ff)} falling edges in one period at {a:.4g} s")
         highs.append((ff[0] - a) / (b - a))
     per = np.diff(r)
     if np.max(np.abs(per - T0)) > 0.05 * T0:
@@ -80,7 +82,8 @@ def run_clkbuf(vdd, ibuf_ua):
     deck = common.render(Path(__file__).resolve().parents[1] / "clkbuf_duty.sp",
                          wd / f"clkbuf_duty_{tag}.sp", IBUF=f"{ibuf_ua}u",
                          NETLIST=_netlist("hawtc_clkbuf"))
-    text = deck.read_text().replace("wrdata clkbuf_duty.dat", f"wrdata clkbuf_duty_{tag}.dat")
+    text = deck.read_text().replace("wrdata clkbuf_duty.dat",
+                                    f"wrdata clkbuf_duty_{tag}.dat")
     deck.write_text(text)
     common.run(deck, expect=["sim_ok"])
     t, (ck, ckb, vd, idd, itp, vb) = common.read_wrdata(wd / f"clkbuf_duty_{tag}.dat")
@@ -91,7 +94,7 @@ def run_clkbuf(vdd, ibuf_ua):
             d = _duty(t, v, vdd / 2, t0, t1)
             out[f"duty_{name}_{int(round(amp * 100)):03d}_pct"] = d
             worst = max(worst, abs(d - 50.0))
-        # the duty loop must have settled, VB within 2 mV over the window
+        # require VB within 2 mV over the window, else the duty loop has not settled
         m = (t >= t0) & (t <= t1)
         drift = float(np.max(vb[m]) - np.min(vb[m]))
         out[f"vb_drift_{int(round(amp * 100)):03d}_mv"] = drift * 1e3
@@ -99,7 +102,7 @@ def run_clkbuf(vdd, ibuf_ua):
             raise common.BenchError(f"clkbuf: duty loop not settled at {amp} V "
                                     f"(VB moves {drift * 1e3:.1f} mV in the window)")
     out["duty_err_pct"] = worst
-        # figures at the class-C amplitude
+    # figures at the class-C amplitude
     amp, t0, t1 = STEPS[0]
     m, tend = _window(t, t0, t1)
     out["clkbuf_power_mw"] = -vdd * _mean(t, idd, m) * 1e3
@@ -116,7 +119,7 @@ def run_clkbuf(vdd, ibuf_ua):
     tr, tf = _edges(t, ck, vdd, t0, tend - T0)
     out["clkbuf_rise_ps"] = tr * 1e12
     out["clkbuf_fall_ps"] = tf * 1e12
-    # tank input admittance at the fundamental, i(VTP) being the current into the cell
+    # input admittance at the fundamental, i(VTP) flowing into the cell
     tt = t[m]
     w = 2 * np.pi * F0
     e = np.exp(-1j * w * tt)
@@ -158,7 +161,7 @@ def measure_bias(vdd):
         if abs(figs[k] - float(np.mean(op))) > 0.01 * float(np.mean(op)):
             raise common.BenchError(f"bias: transient start ends at {figs[k]:.4g} uA, "
                                     f"the operating point is {np.mean(op):.4g} uA")
-    # start-up time, EN rise to IREF_DCO's last 10 ns mean outside 1 %
+    # start-up time from EN to IREF_DCO's last 10 ns mean outside 1 %
     t, (i3,) = common.read_wrdata(wd / "bias_start.dat")
     fin = figs["tr_iref_dco_ua"] * 1e-6
     grid = np.arange(300e-9, t[-1] - 10e-9, 5e-9)

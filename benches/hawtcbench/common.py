@@ -63,9 +63,8 @@ def header_text(name):
 
 
 def _write(path, text):
-    """Write text unless the file holds it already, by renaming a whole copy over it:
-    the bench's threads share these files, and an ngspice run that reads one while
-    another thread rewrites it in place reads an empty or partial file."""
+    # rename a whole copy over the file, since the bench's threads share these files
+    # and an ngspice run reading one while it is rewritten in place reads it partial
     path = Path(path)
     if not path.exists() or path.read_text() != text:
         tmp = path.with_name(f".{path.name}.{os.getpid()}.{threading.get_ident()}")
@@ -132,10 +131,8 @@ BAD = re.compile(r"(^|\s)(error|fatal|aborted|failed|singular|timestep too small
 
 
 def run(deck, expect=(), timeout=None):
-    """run ngspice beside the deck and return its 'name = number' lines
-
-    an exit code, an error line or a figure of expect not printed raises BenchError
-    """
+    """run ngspice beside the deck and return its 'name = number' lines as a dict.
+    an exit code, an error line or a missing figure of expect raises BenchError"""
     deck = Path(deck)
     log = deck.with_suffix(".log")
     _write(deck.parent / ".spiceinit", SPICEINIT)

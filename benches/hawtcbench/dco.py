@@ -6,38 +6,32 @@ import numpy as np
 from . import common
 
 TSTEP = 5e-12          # print step
-TMAX = 5e-12           # at most 5 ps a step: 50 steps a cycle up to 4 GHz (trap)
+TMAX = 5e-12           # 50 steps a cycle up to 4 GHz (trap)
 EDGE = 50e-12          # code edges (HAWTC block interfaces, Levels and polarities)
-T_START = 25e-9        # first segment: start-up from the kick, gate bias and tail
-T_CODE = 4e-9          # settling after a change of capacitor codes only (amplitude
-                       # and tail-node transients: 2 ns gave prop units of 20.6 and
-                       # 27.2 kHz in two tt runs)
-T_BIAS = 20e-9         # settling after a change of tail code or class (gate RC 16 ns)
-T_MEAS = 5e-9          # measuring window, about 16 cycles
+T_START = 25e-9        # start-up from the kick, gate bias and tail
+# settle 4 ns after a capacitor code change, since 2 ns left amplitude and tail-node
+# transients that gave prop units of 20.6 and 27.2 kHz in two tt runs
+T_CODE = 4e-9
+T_BIAS = 20e-9         # after a tail code or class change (gate RC 16 ns)
+T_MEAS = 5e-9          # about 16 cycles
 
-TAIL_DEFAULT = 40      # class-C tail code for about 0.9 V at the centre, tt
-                       # (dco.measure, tt: 0.908 V at CC 31, CF 32, CP 16)
-# measure() stands in for the amplitude loop at the top of the range with a lower
-# tail code: about 0.9 V there at tt (dco.measure at tail 40, tt: 1.25 V at CC = 0,
-# 0.89 V at the centre, 0.69 V at CC = 63). The bottom of the range, where the
-# amplitude is lowest, is measured at the same code, since every change of tail
-# code costs a 20 ns settling. Class-B runs at its own tail code (the sequencer's
-# fixed class-B code): class-B gives about 12 % more amplitude than class-C at one
-# code (dco.measure, tt: 1.00 V against 0.89 V at tail 40).
+TAIL_DEFAULT = 40      # class-C, 0.908 V at the centre (tt)
+# run the top of the range at a lower tail code, standing in for the amplitude loop,
+# since tail 40 gives 1.25 V at CC = 0 (tt). the bottom of the range stays at this
+# code because every change of tail code costs 20 ns of settling.
 TAIL_FMAX = 29
-TAIL_CLASSB = 32
+TAIL_CLASSB = 32       # the sequencer's fixed class-B code
 CENTRE = dict(cc=31, cf=32, cp=16)
 
-# Cells the DCO deck needs besides hawtc_dco's own (its leaf blocks are among them).
+# cells of the DCO deck
 DECK_CELLS = ["hawtc_coil", "hawtc_tankreg", "hawtc_dco_core", "hawtc_dco_coarse",
               "hawtc_dco_fine", "hawtc_dco_prop", "hawtc_peakdet", "hawtc_div2_cml",
               "hawtc_clkbuf", "hawtc_bias"]
 
 
 def _includes():
-    """The cells: signoff's netlist, or circuits/. hawtc_bias may be missing (ideal
-    15 uA sources stand in, HAWTC block interfaces, Bias); any other missing cell
-    fails."""
+    """include lines of the cells and whether hawtc_bias is among them. ideal 15 uA
+    sources stand in for a missing hawtc_bias (HAWTC block interfaces, Bias)"""
     if "SIGNOFF_NETLIST" in os.environ:
         return f".include {os.environ['SIGNOFF_NETLIST']}", True
     lines, missing = [], []
@@ -72,7 +66,7 @@ def _ports():
 
 
 def _bits(p):
-    """Node -> logic value of one code set."""
+    """node -> logic value of one code set"""
     b = {}
     for i in range(6):
         b[f"cc[{i}]"] = (p["cc"] >> i) & 1
@@ -86,8 +80,7 @@ def _bits(p):
 
 
 def _schedule(points):
-    """Segment start, measure start and end times for each point (a point may set
-    its own settle and meas times)."""
+    """segment start, measure start and end times of each point"""
     segs, t, prev = [], 0.0, None
     for p in points:
         if "settle" in p:
@@ -106,7 +99,7 @@ def _schedule(points):
 
 
 def _sources(points, segs, vdd):
-    """One PWL source a code bit: the level of each segment, 50 ps edges."""
+    """one PWL source a code bit, 50 ps edges"""
     bits = [_bits(p) for p in points]
     out = []
     for n in bits[0]:
@@ -135,9 +128,9 @@ def _norm(p):
 
 
 def _run(points, name, probes=(), tstop_extra=0.0, saves=None, tmax=TMAX):
-    """Run dco_tune.sp over the points, its codes stepped by PWL inside one
-    transient, one segment a code set; return (t, vd, probe columns, segs).
-    ngspice keeps only tp, tn and `saves`, the probes unless given."""
+    """one transient of dco_tune.sp, one segment a code set; returns (t, vd, probe
+    columns, segs, points). only tp, tn and `saves` (the probes unless given) are
+    saved"""
     points = [_norm(p) for p in points]
     segs, tstop = _schedule(points)
     tstop += tstop_extra
@@ -157,14 +150,14 @@ def _run(points, name, probes=(), tstop_extra=0.0, saves=None, tmax=TMAX):
                                                         else saves)]))
     common.run(deck, expect=["dco_tstop"])
     t, cols = common.read_wrdata(out)
-    out.unlink()                           # waveforms are not kept
+    out.unlink()
     if t[-1] < 0.999 * tstop:
         raise common.BenchError(f"{name}: transient stopped at {t[-1]:.4g} s")
     return t, cols[0], cols[1:], segs, points
 
 
 def _segment(t, vd, t0, t1):
-    """Mean frequency over whole cycles and differential peak amplitude in [t0, t1]."""
+    """mean frequency over whole cycles and differential peak amplitude in [t0, t1]"""
     c = common.crossings(t, vd, 0.0, rising=True)
     c = c[(c >= t0) & (c <= t1)]
     if len(c) < 8:
@@ -177,8 +170,8 @@ def _segment(t, vd, t0, t1):
 
 
 def tune(points, name="dco_tune"):
-    """points: dicts {cc, cf, cp, tail, classb}; returns a list of dicts with
-    freq_hz and amp_v (differential peak) added, from one transient."""
+    """points as dicts {cc, cf, cp, tail, classb}, returned with freq_hz and amp_v
+    (differential peak) added"""
     t, vd, _, segs, pts = _run(points, name)
     res = []
     for p, (_, tm, te) in zip(pts, segs):
@@ -187,12 +180,7 @@ def tune(points, name="dco_tune"):
     return res
 
 
-# Nodes probed for device stress (thin-oxide devices of the DCO, between any two
-# of their terminals): the core pair (drains TP/TN, gates gp/gn, source tail, body
-# VSS), the class switch (vbg, VCT, well at VDD), the tail capacitor pfet (gate at
-# the tail, well at VDD), the tail DAC switches (drain at the tail, gate up to VDD),
-# the fine and proportional MOS capacitors (gate on the tank, channel at VSS or
-# VDD, body VSS) and the coarse bank's switches and plate nodes.
+# stress probes on the thin-oxide devices
 STRESS_NODES = ["tp", "tn", "xdco.vct", "xdco.xcore.tail", "xdco.xcore.gp",
                 "xdco.xcore.gn", "xdco.xcore.vbg", "vddd"]
 CORE_PAIRS = [("tp", "xdco.xcore.gp"), ("tn", "xdco.xcore.gn"),
@@ -204,8 +192,8 @@ CORE_PAIRS = [("tp", "xdco.xcore.gp"), ("tn", "xdco.xcore.gn"),
 
 
 def _bank_probes():
-    """Plate and gate nodes of the coarse bank's switches (first unit of each bit),
-    where the bank's file names them so."""
+    """plate and gate nodes of the coarse bank's switches (first unit of each bit),
+    where the bank's netlist names them so"""
     out = []
     f = common.ROOT / "circuits/hawtc_dco_coarse.sp"
     if f.exists() and "hawtc_dco_coarse_unit" in f.read_text():
@@ -216,8 +204,8 @@ def _bank_probes():
 
 
 def _pairs(names):
-    """Terminal pairs to check: the core's, and each coarse unit's switch and
-    pull-up devices (plates a/b against their tank node, the gate g, VSS, VDD)."""
+    """terminal pairs to check, the core's and each coarse unit's (plates a/b against
+    their tank node, the gate g, VSS and VDD)"""
     pairs = list(CORE_PAIRS)
     for n in names:
         if n.startswith("xdco.xcoarse.xu") and n[-2:] in (".a", ".b"):
@@ -229,8 +217,8 @@ def _pairs(names):
 
 
 def _stress(t, cols, names, t0, t1):
-    """Largest voltage between two terminals of a probed thin-oxide device over
-    [t0, t1]; returns (volts, pair)."""
+    """largest voltage between two terminals of a probed device over [t0, t1];
+    returns (volts, pair)"""
     m = (t >= t0) & (t <= t1)
     v = {n: c[m] for n, c in zip(names, cols)}
     v["0"] = np.zeros(m.sum())
@@ -245,9 +233,8 @@ def _stress(t, cols, names, t0, t1):
 
 
 def measure(with_pair=False):
-    """Figures of the DCO for the blocks bench at the current corner, from one
-    transient: the centre at TAIL_DEFAULT (class-C) and TAIL_CLASSB (class-B),
-    then the range and the per-bit shares at TAIL_FMAX."""
+    """figures of the DCO at the current corner from one transient, the centre in
+    both classes, then the range and the per-bit shares at TAIL_FMAX"""
     tail = TAIL_DEFAULT
     base = dict(cc=0, cf=0, cp=0, tail=TAIL_FMAX, classb=0)
     pts = [dict(base, tail=tail, **CENTRE),                # 0: centre, class-C
@@ -264,9 +251,8 @@ def measure(with_pair=False):
     idd = cols[-1]
     fa = np.array([_segment(t, vd, tm, te) for (_, tm, te) in segs])
     f, amp = fa[:, 0], fa[:, 1]
-    # The bands are derived from per-bit capacitances measured in this one
-    # transient: 1/f^2 = 4 pi^2 L C is additive in capacitance, so each bit's
-    # share of 1/f^2 over the all-off point is its capacitance times 4 pi^2 L.
+    # bands from per-bit shares of 1/f^2, which is additive in capacitance
+    # (1/f^2 = 4 pi^2 L C)
     u = 1.0 / f ** 2
     u0 = 0.5 * (u[2] + u[4])              # all off, before and after the prop step
     a_prop = (u[3] - u0) / 32.0
@@ -277,8 +263,7 @@ def measure(with_pair=False):
         bits = sum(a_bit[i] for i in range(6) if (k >> i) & 1)
         return 1.0 / np.sqrt(u[4] + bits + n * a_fine + cp * a_prop)
 
-    # check of the derivation against the directly measured bottom of the range
-    # (same tail code; the centre runs at another tail code and amplitude)
+    # band model against the measured bottom of the range (same tail code)
     err = abs(fband(63, 64, 32) - f[12]) / f[12]
     overlaps, steps = [], []
     for k in range(64):
@@ -289,19 +274,18 @@ def measure(with_pair=False):
             steps.append((hi - lo) / 64.0)
     if not steps:
         raise common.BenchError("no band's fine range reaches into 3.12..3.28 GHz")
-    # every band with its fine range, for the tuning-curve plot (doc/plots)
+    # band table
     with open(common.workdir("dco") / "bands.csv", "w") as fh:
         fh.write("band,f_cf0_ghz,f_cf64_ghz\n")
         for k in range(64):
             fh.write(f"{k},{fband(k, 0) / 1e9:.6f},{fband(k, 64) / 1e9:.6f}\n")
-    # the DCO's power (core, regulator, bias terminations) at the centre, class-C
+    # power at the centre, class-C
     _, tm, te = segs[0]
     m = (t >= tm) & (t <= te)
     p_dco = -common.vdd() * np.trapezoid(idd[m], t[m]) / (t[m][-1] - t[m][0])
-    # proportional unit at the centre code set: df = f^3 a_prop / 2 a unit
+    # proportional unit at the centre, df = f^3 a_prop / 2
     prop_unit = 0.5 * f[0] ** 3 * a_prop
-    # stress over every segment's measuring window: the centre in class-C and
-    # class-B, both ends of the range in class-C
+    # stress over every measuring window
     stress, pair = 0.0, None
     for (_, tm, te) in segs:
         sv, pr = _stress(t, cols, probes, tm, te)
@@ -322,9 +306,9 @@ def measure(with_pair=False):
 
 
 # amplitude sweep
-# Class-C runs first: back from class-B, its gate bias recovers through the replica's
-# 20 k in hundreds of ns, while class-B's gates reach VCT in about 22 ns (tt). After
-# a tail step the amplitude per mA needs about 15 ns to hold.
+# run class-C first, since back from class-B its gate bias recovers through the
+# replica's 20 k in hundreds of ns. class-B's gates reach VCT in about 22 ns (tt), and
+# after a tail step the amplitude per mA needs about 15 ns to hold.
 SWEEP = (("C", 40, 16e-9, 3e-9),       # class, tail code, settle, measure
          ("C", 56, 12e-9, 3e-9),
          ("C", 32, 14e-9, 3e-9),
@@ -339,7 +323,7 @@ PAIR = ["@m.xdco.xcore.xm1.msky130_fd_pr__nfet_01v8[id]",
 
 
 def _cycles(t, vd, t0, t1):
-    """Samples over the whole cycles of vd between t0 and t1."""
+    """samples over the whole cycles of vd between t0 and t1"""
     if not (np.all(np.isfinite(t)) and np.all(np.isfinite(vd))
             and np.all(np.diff(t) > 0)):
         raise common.BenchError("waveform with gaps or out-of-order times")
@@ -356,8 +340,8 @@ def _mean(t, x):
 
 
 def _conduction_deg(t, i):
-    """Degrees of the cycle in which the current i is over CONDUCTING of its peak,
-    over samples that span whole cycles; the crossings are interpolated."""
+    """degrees of the cycle in which i is over CONDUCTING of its peak, over samples
+    that span whole cycles"""
     s = i - CONDUCTING * i.max()
     a, b = s[:-1], s[1:]
     part = np.where((a > 0) & (b > 0), 1.0, 0.0)
@@ -367,9 +351,8 @@ def _conduction_deg(t, i):
 
 
 def _sweep_row(t, vd, vtail, pair, cls, tail, t0, t1):
-    """One sweep point from the samples of its measuring window. The tail current is
-    the pair's mean drain current: it equals the DAC's once the tail node has settled,
-    and while the tail still moves it is the current the tank sees."""
+    """one sweep point from its measuring window. the tail current is the pair's
+    mean drain current, the current the tank sees while the tail node still moves"""
     m = _cycles(t, vd, t0, t1)
     tw = t[m]
     c = common.crossings(tw, vd[m], 0.0, rising=True)
@@ -384,9 +367,8 @@ def _sweep_row(t, vd, vtail, pair, cls, tail, t0, t1):
 
 
 def _lowest_code(rows, level):
-    """Lowest tail code at which the amplitude reaches level, interpolated between
-    the swept codes and rounded up, with the stress interpolated at that code; None
-    when the top swept code stays below level."""
+    """lowest tail code (interpolated, rounded up) at which the amplitude reaches
+    level, and the stress there; None when no swept code reaches it"""
     rows = sorted(rows, key=lambda r: r["tail"])
     if rows[0]["amp"] >= level:
         raise common.BenchError(f"amplitude {rows[0]['amp']:.3f} V at tail code "
@@ -413,7 +395,7 @@ def write_sweep(path, rows):
 
 
 def sweep_figures(rows, tail=TAIL_DEFAULT):
-    """Class figures at one tail code, and class-C's lowest code for AT = 10."""
+    """class figures at one tail code, and class-C's lowest code for AT = 10"""
     def at(cls):
         r = [x for x in rows if x["cls"] == cls and x["tail"] == tail]
         if len(r) != 1:
@@ -438,8 +420,8 @@ def sweep_figures(rows, tail=TAIL_DEFAULT):
 
 
 def lock_band_codes(f_target=3.2e9):
-    """The coarse band and fine code nearest f_target from this run's band table
-    (dco/bands.csv): the tank there has the impedance that the locked loop sees."""
+    """coarse band and fine code nearest f_target from this run's dco/bands.csv,
+    where the tank has the impedance that the locked loop sees"""
     sys.path.insert(0, str(common.ROOT))
     from model import ModelError
     from model.fit import read_bands
@@ -456,9 +438,8 @@ def lock_band_codes(f_target=3.2e9):
 
 
 def amp_sweep(schedule=SWEEP, codes=None):
-    """Amplitude against tail code in both classes, at the centre code set or at
-    `codes` ({cc, cf}), from one transient; writes dco/amp_sweep.csv and returns the
-    figures at TAIL_DEFAULT."""
+    """amplitude against tail code in both classes at the centre or at `codes`
+    ({cc, cf}); writes dco/amp_sweep.csv and returns the figures at TAIL_DEFAULT"""
     base = dict(CENTRE, **(codes or {}))
     pts = [dict(base, tail=k, classb=int(cls == "B"), settle=ts, meas=tm)
            for cls, k, ts, tm in schedule]
@@ -479,26 +460,26 @@ def amp_sweep(schedule=SWEEP, codes=None):
         rows.append(r)
     write_sweep(common.workdir("dco") / "amp_sweep.csv", rows)
     figs = sweep_figures(rows)
-    # class-B's gates still below VCT at the default code: its amplitude per mA reads
-    # high by about 0.04 % a mV there (tt)
+    # class-B's gates sit below VCT at the default code, and its amplitude per mA
+    # reads high by about 0.04 % a mV there (tt)
     last = [r for r in rows if r["cls"] == "B" and r["tail"] == TAIL_DEFAULT]
     figs["gate_below_vct_classb_mv"] = -1e3 * last[0]["gate"]
     return figs
 
 
-def find_presets(f_target=3.2e9, tail=TAIL_DEFAULT, tmax=TMAX):
-    """Codes nearest f_target in class-C at `tail` (CP = 16): cc, cf, the 12-bit
-    fraction, the fine step and the step gear's span there, and `ic`, the DCO's state
-    at a TP maximum late in the run, named from a top level that instantiates
-    hawtc_dco as xdco (design review R1). `tmax` is the caller's time step: the
-    trapezoidal rule's frequency error follows it."""
-    # band model around the centre, each coarse bit toggled from CC = 31 and the
-    # fine bank's span, as 1/f^2 shares (additive in capacitance)
+def band_estimate(f_target=3.2e9, tail=TAIL_DEFAULT, tmax=TMAX):
+    """coarse band nearest f_target in class-C at `tail` (CP = 16) and its fine code,
+    from a band model around the centre. returns cc, cf (a float), step_hz, amp_v and
+    `ic`, the DCO's state at the centre codes after start-up. `tmax` is the caller's
+    time step, since the trapezoidal rule's frequency error follows it."""
+    # coarse bits toggled from CC = 31, and the fine span
     c0 = dict(cc=31, cf=32, cp=16, tail=tail, classb=0)
     pts = [dict(c0)] + [dict(c0, cc=31 ^ (1 << i)) for i in range(6)] + \
         [dict(c0, cf=0), dict(c0, cf=64)]
-    t, vd, _, segs, _ = _run(pts, "dco_presets_bits", tmax=tmax)
-    u = 1.0 / np.array([_segment(t, vd, tm, te)[0] for (_, tm, te) in segs]) ** 2
+    t, vd, cols, segs, _ = _run(pts, "dco_presets_bits", tmax=tmax,
+                                probes=[f"v({p})" for p in IC_NODES])
+    fs = [_segment(t, vd, tm, te) for (_, tm, te) in segs]
+    u = 1.0 / np.array([x[0] for x in fs]) ** 2
     sign = [(-1.0 if (31 >> i) & 1 else 1.0) for i in range(6)]
     a_bit = [sign[i] * (u[1 + i] - u[0]) for i in range(6)]
     a_fine = (u[8] - u[7]) / 64.0
@@ -509,47 +490,19 @@ def find_presets(f_target=3.2e9, tail=TAIL_DEFAULT, tmax=TMAX):
         return 32 + (ut - u[0] - d) / a_fine
 
     cc = min(range(64), key=lambda k: abs(n_at(k) - 32))
-    n0 = int(np.clip(round(n_at(cc) - SPAN / 2), 0, 64 - SPAN))
 
-    # the band: the estimate, SPAN codes above it and the step gear's span, each
-    # against the estimate's frequency interpolated to its time from the three
-    # segments at the estimate, so that the drift since the start drops out. the
-    # DCO's state is probed in the last segment
-    ref = dict(c0, cc=cc, cf=n0)
-    pts = [ref, dict(ref, cf=n0 + SPAN), ref, dict(ref, cp=0), dict(ref, cp=32), ref]
-    t, vd, cols, segs, _ = _run(pts, "dco_presets", tmax=tmax,
-                                probes=[f"v({p})" for p in IC_NODES])
-    fs = [_segment(t, vd, tm, te) for (_, tm, te) in segs]
-    tmid = np.array([0.5 * (tm + te) for (_, tm, te) in segs])
-    f = np.array([x[0] for x in fs])
-    at_ref = [0, 2, 5]
-    f_ref = np.interp(tmid, tmid[at_ref], f[at_ref])
-    step = (f_ref[1] - f[1]) / SPAN
-    if step <= 0:
-        raise common.BenchError(f"presets: fine step {step:.4g} Hz not positive at CC {cc}")
-    prop16 = 0.5 * ((f[3] - f_ref[3]) - (f[4] - f_ref[4]))
-    x = n0 + (f[-1] - f_target) / step
-    cf = int(np.clip(np.floor(x), 0, 63))
-    frac12 = int(np.clip(round(4096 * (x - cf)), 0, 4095))
-    drift = (f[-1] - f[0]) / (tmid[-1] - tmid[0])
-
-    # state at the last TP maximum of the run (latest 40 % of the last segment)
+    # state at the last TP maximum of the centre's window
     tp = cols[IC_NODES.index("tp")]
-    win = np.nonzero((t >= segs[-1][1]) & (t <= segs[-1][2]))[0]
+    win = np.nonzero((t >= segs[0][1]) & (t <= segs[0][2]))[0]
     late = win[-max(2, int(0.4 * len(win))):]
     idx = int(late[np.argmax(tp[late])])
     ic = {p: float(c[idx]) for p, c in zip(IC_NODES, cols)}
-    return dict(cc=cc, cf=cf, frac12=frac12, tail=tail,
-                freq_hz=float(f[-1] - (cf - n0) * step), step_hz=float(step),
-                prop16_hz=float(prop16), drift_hz_per_s=float(drift),
-                amp_v=float(fs[-1][1]), ic_cf=n0, t_ic=float(t[idx]), ic=ic)
+    return dict(cc=cc, cf=float(n_at(cc)), tail=tail,
+                step_hz=float(0.5 * f_target ** 3 * a_fine), amp_v=float(fs[0][1]),
+                ic=ic)
 
 
-SPAN = 4               # CF codes between the two points of the fine step
-
-
-# Nodes of the DCO's state for .ic, as seen from a top level that instantiates
-# hawtc_dco as xdco; "tp" and "tn" are the nets on its TP and TN ports.
+# DCO state for .ic, named for a top level with hawtc_dco as xdco
 IC_NODES = ["tp", "tn", "xdco.vct", "xdco.xcore.tail", "xdco.xcore.gp",
             "xdco.xcore.gn", "xdco.xcore.vbg", "xdco.xcore.vbc", "xdco.xcore.vgt",
             "xdco.xreg.ng", "xdco.xreg.vref", "xdco.xreg.am", "xdco.xreg.tl"]

@@ -11,11 +11,8 @@ SETUP = 0.3e-9         # the flop's master must see the latch before REF falls
 
 
 def ref_edges(t, ref, n):
-    """REF's first n rising and all falling crossings at the detector's pin
-
-    edges come from the waveform, never from the source's schedule, since REF passes
-    through its driver
-    """
+    """REF's first n rising and all falling crossings at the detector's pin. take them
+    from the waveform, not the source's schedule, since REF passes through its driver"""
     v = common.vdd()
     rise = common.crossings(t, ref, v / 2, rising=True)
     fall = common.crossings(t, ref, v / 2, rising=False)
@@ -34,25 +31,26 @@ def _fall_after(fall, tr):
     return f[0]
 
 
-# bbpd
+# bbpd sweeps
 def _fb_pwl(dts, lag, v):
     """FB and FBB PWLs, cycle i rising dts[i-1] after the REF source's edge plus lag"""
     fb = [(0.0, 0.0)]
     for i, dt in enumerate(dts, start=1):
         tr = T0 + i * TREF + lag + dt
         tf = tr + TREF / 2
-        fb += [(tr - EDGE / 2, 0.0), (tr + EDGE / 2, v), (tf - EDGE / 2, v), (tf + EDGE / 2, 0.0)]
+        fb += [(tr - EDGE / 2, 0.0), (tr + EDGE / 2, v), (tf - EDGE / 2, v),
+               (tf + EDGE / 2, 0.0)]
     def txt(pts, inv):
         return "\n+ ".join(f"{t * 1e12:.6f}p {(v - y) if inv else y:.4f}" for t, y in pts)
     return txt(fb, False), txt(fb, True)
 
 
 def bbpd_run(dts, tag, lag=0.0, tmax=5e-12):
-    """one transient with one FB edge per REF cycle, and per cycle its offset, pd,
-    clean, resolution time and REF's lag
+    """per REF cycle its offset, pd, clean, resolution time and REF's lag, and the
+    deck's figures, from one transient with one FB edge per cycle
 
-    a first cycle at dt = 0 is not counted, since FB's first edge after the operating
-    point decides differently
+    an extra first cycle at dt = 0 is not counted, since FB's first edge after the
+    operating point decides differently
     """
     v = common.vdd()
     wd = common.workdir("det")
@@ -134,7 +132,8 @@ def bbpd_measure():
     coarse = [x * 2.5e-12 for x in range(-8, 25)]
     r1, f1 = bbpd_run(coarse, "coarse", _lag(r0))
     a, b = _trip(r1)
-    # REF's crossing at a 5 ps step sits up to about 0.2 ps off the one at 2 ps
+    # widen by 0.4 ps, since REF's crossing at a 5 ps step sits up to 0.2 ps off the
+    # one at 2 ps
     mid = list(np.linspace(a - 0.4e-12, b + 0.4e-12, 21))
     r2, _ = bbpd_run(mid, "mid", _lag(r1, (a, b)), tmax=2e-12)
     a, b = _trip(r2)
@@ -168,13 +167,12 @@ def bbpd_measure():
             "bbpd_clk_to_pd_ns": max(c2p) * 1e9, "bbpd_power_mw": f1["bbpd_power_mw"]}
 
 
-
 # peak detector
 F0 = 3.2e9
 
 
 def target(k):
-    """AT code to its target differential peak"""
+    """target differential peak (V) of AT code k"""
     return 0.50 + 0.05 * k
 
 
@@ -224,16 +222,16 @@ def _ahi_at(t, ahi, tr, v):
 
 
 TRIP_CODES = (0, 8, 15)
-# of the target, one REF cycle each, rising
+# amplitude over target, one REF cycle each, rising
 LEVELS = (0.80, 0.85, 0.90, 0.95, 1.00, 1.05, 1.10, 1.15, 1.20)
 
 
 def trip_run(codes=TRIP_CODES, tag="trip"):
-    """trip amplitude per AT code, tank load and power
+    """trip amplitude (V) per AT code, tank load and power
 
     the trip is where the mean of S - R over the last 1 ns before each REF edge
-    crosses zero between levels. AHI must agree with the sign of S - R wherever that
-    is over 2 mV, the comparator's own share
+    crosses zero. AHI must agree with its sign wherever it is over 2 mV, the
+    comparator's own share
     """
     ncod = 1 + len(LEVELS)
     pts, segs, lv = [(0.0, 0.75 * target(codes[0]))], [], []
@@ -290,22 +288,22 @@ def trip_run(codes=TRIP_CODES, tag="trip"):
     return trips, load, figs
 
 
-def r9_run(acen=0.9):
-    """AHI setup deck at the corner's trip, and ahi_wrong, the edges whose AHI is not
-    the decision the amplitude called for"""
+def setup_run(acen=0.9):
+    """AHI setup figures at the corner's trip, and ahi_wrong, the edges whose AHI
+    disagrees with the amplitude"""
     wd = common.workdir("det")
-    out = wd / "peakdet_r9.txt"
+    out = wd / "peakdet_setup.txt"
     if out.exists():
         out.unlink()
-    text = (common.ROOT / "benches/peakdet_r9.sp").read_text()
+    text = (common.ROOT / "benches/peakdet_setup.sp").read_text()
     if ".param acen=0.9\n" not in text:
-        raise common.BenchError("peakdet_r9.sp: no '.param acen=0.9' line to set")
-    tmpl = wd / "peakdet_r9.tmpl"
+        raise common.BenchError("peakdet_setup.sp: no '.param acen=0.9' line to set")
+    tmpl = wd / "peakdet_setup.tmpl"
     tmpl.write_text(text.replace(".param acen=0.9\n", f".param acen={acen:.5f}\n"))
-    deck = common.render(tmpl, wd / "peakdet_r9.sp")
+    deck = common.render(tmpl, wd / "peakdet_setup.sp")
     figs = common.run(deck, expect=["ahi_setup_ns", "ahi_flips", "ahi_bad"])
     if figs["ahi_bad"] != 0 or figs["ahi_flips"] < 4:
-        raise common.BenchError(f"R9 deck: AHI off a rail at {figs['ahi_bad']:.0f} "
+        raise common.BenchError(f"AHI setup deck: AHI off a rail at {figs['ahi_bad']:.0f} "
                                 f"edges, {figs['ahi_flips']:.0f} changes")
     t, (ref, ahi, amp, s, r) = common.read_wrdata(out)
     v = common.vdd()
@@ -321,7 +319,8 @@ def r9_run(acen=0.9):
 def supply_run():
     """target tap offset at the corner's supply and its move from 1.80 V"""
     wd = common.workdir("det")
-    deck = common.render(common.ROOT / "benches/peakdet_supply.sp", wd / "peakdet_supply.sp")
+    deck = common.render(common.ROOT / "benches/peakdet_supply.sp",
+                         wd / "peakdet_supply.sp")
     return common.run(deck, expect=["pd_supply_term_pct", "pd_tap8_offset_v"])
 
 
@@ -343,7 +342,7 @@ def peakdet_measure():
     f["pd_target_err_pct"] = err[8]
     f.update(supply_run())
     f["dac_half_step_pct"] = dac_half_step_pct(dco.TAIL_DEFAULT)
-    f.update(r9_run(trips[8]))
+    f.update(setup_run(trips[8]))
     return f
 
 

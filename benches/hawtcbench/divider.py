@@ -15,30 +15,29 @@ FIN = 3.2e9
 T_REF = 10e-9
 T_D2 = 2 / FIN
 AMP = 0.9                      # differential peak, the class-C amplitude at AT = 8
-# each release is a REF edge plus k/n of a D2 period, since the dco phase at a release
-# is arbitrary against REF. the first slot runs on for one FB period
+# release k comes k/n of a D2 period after its REF edge, since the dco phase at a
+# release is arbitrary against REF. the first slot runs on for one FB period
 N_PHASES = 4
 
 
 def releases(n=N_PHASES):
-    """REF edge and offset of each release, and when RSTN falls again after it"""
+    """REF edge and offset of each release, when RSTN falls again after it, and the
+    stop time"""
     rel = [(10e-9, 0.0)] + [(20e-9 + 20e-9 * k, T_D2 * k / n) for k in range(1, n)]
     again = [32e-9] + [t + d + 13e-9 for t, d in rel[1:-1]]
     return rel, again, rel[-1][0] + rel[-1][1] + 14e-9
 
 
 EDGE = 50e-12
-LEVELS_GHZ = [3.6, 4.4, 5.2, 6.0, 6.8, 7.6]   # below 3.6 GHz: SPAN
-# the block's range: 2.9 and 3.6 GHz, 0.5 and 1.25 V, 10 and 20 uA
+LEVELS_GHZ = [3.6, 4.4, 5.2, 6.0, 6.8, 7.6]   # SPAN covers below 3.6 GHz
+# corners of the block's range in frequency, amplitude and IREF
 SPAN = [(f, a, i) for i in (10e-6, 20e-6) for a in (0.5, 1.25) for f in (2.9, 3.6)]
 T_FIRST, T_STEP, T_RAMP, T_SETTLE = 5e-9, 3e-9, 0.1e-9, 1e-9
 
 
 def divcells():
-    """include lines for the dividers
-
-    signoff's netlist, every cell once they all exist, or the two leaf files alone
-    """
+    """include lines for the dividers, from signoff's netlist, every cell once they
+    all exist, or the two leaf files"""
     if "SIGNOFF_NETLIST" in os.environ or all(
             (common.ROOT / "circuits" / f"{c}.sp").exists() for c in common.CELLS):
         return f".include {common.cells_path()}"
@@ -61,7 +60,8 @@ def rstn_pwl(rel, again):
 
 
 def step_pwls(steps):
-    """frequency, amplitude and IREF PWLs through steps (GHz, V, A)"""
+    """frequency, amplitude and IREF PWLs through steps (GHz, V, A), and each step's
+    bounds"""
     pf, pa, pi, t, bounds = [], [], [], 0.0, []
     for k, (f, a, i) in enumerate(steps):
         t1 = t + (T_FIRST if k == 0 else T_STEP)
@@ -98,16 +98,17 @@ def latency(n=N_PHASES):
         # the slot's offset stands for the dco phase
         k = max(1, round((t1 - tr) / T_REF))
         lats.append((t1 - (tr + k * T_REF)) * 1e9)
-    # division and power over the FB period after the first release
+    # ratio and power over the first FB period
     first = fbr[(fbr > rel[0]) & (fbr < again[0])]
     if len(first) < 2:
-        raise common.BenchError("div_latency: fewer than 2 FB rises after the first release")
+        raise common.BenchError(
+            "div_latency: fewer than 2 FB rises after the first release")
     t0, t1 = first[0], first[1]
     ratio = (t1 - t0) * FIN
     m = (t >= t0) & (t <= t1)
     p2 = -np.trapezoid(i2[m], t[m]) / (t1 - t0) * vdd * 1e3
     p16 = -np.trapezoid(i16[m], t[m]) / (t1 - t0) * vdd * 1e3
-        # tank load, large-signal admittance of TP over whole input cycles
+    # tank load over whole input cycles
     tc0 = t0 + np.floor((t1 - t0) * FIN) / FIN
     mc = (t >= t0) & (t <= tc0)
     ph = np.exp(-2j * np.pi * FIN * t[mc])
@@ -153,7 +154,7 @@ def stepped(steps, name):
     oks = []
     for k, (start, end) in enumerate(bounds):
         a = start + (T_SETTLE if k else 2e-9)
-        # Q1 and FB from the release on, since their edges are sparse, and FB on
+        # check Q1 and FB from the release on, since their edges are sparse, and FB
         # for 2 ns more for the divider's latency
         oks.append(_steps_ok(t, ph, d2, lv, 2, 0.5, a, a, end)
                    and _steps_ok(t, ph, c0, lv, 4, 1.0, a, a, end)

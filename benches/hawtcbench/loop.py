@@ -13,24 +13,27 @@ from . import common, trip
 
 T_REF = 10e-9            # 100 MHz
 EDGE = 50e-12            # REF edges (HAWTC block interfaces, Levels and polarities)
-T_ARSTN = 3e-9           # ARSTN rises here, before REF's first edge
-T_REL = 5e-9             # REF's first rising edge (mid-crossing): the release
-N_LAST = 40              # last recorded cycle of the whole run with the step
-N_LOCK_RUN = 17          # the lock run: release, 4 cycles to settle, 12 judged
-K_STEP = 12              # the 20 ps step (REF later) from this edge on
+T_ARSTN = 3e-9           # ARSTN rises before REF's first edge
+T_REL = 5e-9             # release, REF's first rising edge (mid-crossing)
+N_LAST = 40              # last cycle of the step run
+N_LOCK_RUN = 17          # release, 4 cycles to settle, 12 judged
+K_STEP = 12              # 20 ps step (REF later) from this edge on
 STEP = 20e-12
 N_LOCK = 12              # lock judged over the last 12 cycles
 LOCK_MEAN_PS = 1.0
 ALIGN_PS = 2.0
-T_FREE = 20e-9           # free-running frequency before the loop closes
+T_FREE = 20e-9           # free-running window before the loop closes
 FREE_KHZ = 30.0
 TMAX = 6.25e-12          # 50 steps a DCO cycle at 3.2 GHz
 TSTEP = 6.25e-12
-T_SETTLE = 63e-9         # settling run in reset: ends 3 ns into a REF low phase
-LAT_CYCLES = 2.6         # the latency run: release plus 2.6 REF periods
-LOGIC_MW = 2.0           # HAWTC architecture, Budgets: logic (flow estimate)
+SPAN = 4                 # fine codes between the two points of the fine step
+T_S0 = 30e-9             # stepped run, settling at the estimate
+T_SEG = 10e-9            # then one REF period a code set
+T_STEPPED = 93e-9        # ends 3 ns into a REF low phase
+LAT_CYCLES = 2.6         # release plus 2.6 REF periods
+LOGIC_MW = 2.0           # logic budget until the flow is run
 F_TARGET = 3.2e9
-GEAR_STEP = 2            # P_GEAR: 0 high, 1 low, 2 step gear
+GEAR_STEP = 2            # P_GEAR 0 high, 1 low, 2 step gear
 KP = 1
 AT = 8
 
@@ -39,11 +42,11 @@ def say(msg):
     print(f"loop: {msg}", file=sys.stderr, flush=True)
 
 
-# the leaf blocks
+# leaf blocks
 
 def parse_behav(arg):
-    """--behav: none, all, or a list of blocks (with or without hawtc_), where all
-    may come first and -block takes a block out: "all,-bias,-div16"."""
+    """--behav as none, all, or a list of blocks (with or without hawtc_). all may
+    come first and -block takes a block out, as in "all,-bias,-div16"."""
     out = set()
     for w in (b.strip() for b in (arg or "none").split(",")):
         if w in ("", "none"):
@@ -64,8 +67,8 @@ def parse_behav(arg):
 
 
 def _drop_subckts(text, blocks):
-    """The netlist without the .subckt definitions of `blocks` and their parts
-    (hawtc_<block>_<part>)."""
+    """the netlist without the .subckt definitions of `blocks` and their parts
+    (hawtc_<block>_<part>)"""
     out, skip = [], False
     for line in text.splitlines():
         w = line.split()
@@ -83,7 +86,7 @@ def _drop_subckts(text, blocks):
 
 
 def cells(behav):
-    """Write the loop's cells netlist; return (path, blocks taken behavioural)."""
+    """writes the loop's cells netlist; returns (path, blocks taken behavioural)"""
     wd = common.workdir("loop")
     beh = set(behav)
     if "SIGNOFF_NETLIST" in os.environ:
@@ -116,15 +119,16 @@ def cells(behav):
             parts.append(f.read_text())
     p = wd / "cells.spice"
     p.write_text("\n".join(parts))
-    # KLU has no entry for the .ic of a node that only a behavioural source drives
+    # use the default solver with behavioural views, since KLU has no entry for the
+    # .ic of a node that only a behavioural source drives
     SOLVER[p] = "" if beh else "klu"
     return p, beh
 
 
-# the logic
+# logic
 
 def cosim_library():
-    """Build the logic's d_cosim library in the work folder (rtl/cosim.mk)."""
+    """builds the logic's d_cosim library in the work folder (rtl/cosim.mk)"""
     mk = common.ROOT / "rtl" / "cosim.mk"
     top = common.ROOT / "rtl" / "hawtc_cosim.sv"
     if not mk.exists() or not top.exists():
@@ -139,7 +143,7 @@ def cosim_library():
 
 
 def in_vec(pre, closed):
-    """in_vec bit -> digital node (HAWTC cosimulation interface)."""
+    """in_vec bit -> digital node (HAWTC block interfaces, Logic ports and registers)"""
     b = {0: "dref", 1: "darstn", 2: "dpd", 3: "dahi", 4: "dfb"}
 
     def field(lo, width, value):
@@ -158,7 +162,8 @@ def in_vec(pre, closed):
 
 
 def out_names():
-    """out_vec bit -> analog node (no brackets: XSPICE reads them as vectors)."""
+    """out_vec bit -> analog node, without brackets since XSPICE reads them as
+    vectors"""
     n = [f"cc{i}" for i in range(6)] + [f"cf{i}" for i in range(64)] + \
         [f"cp{i}" for i in range(32)] + [f"tail{i}" for i in range(6)] + \
         ["CLASSB"] + [f"at{i}" for i in range(4)] + ["RSTN", "EN", "LOCK", "FALLBACK"]
@@ -189,10 +194,10 @@ def pll_instance():
 
 
 def logic_instance(pre, closed):
-    """The logic and its output bridges. Under uic a dac_bridge starts at 0 and the
-    presets reach it a step later, which would drop TAIL, EN and the codes for tens
-    of ps at the start of each run and kick the tank's amplitude and frequency for
-    tens of ns: each output whose preset is 1 is held high over the first 100 ps."""
+    """the logic and its output bridges. each output whose preset is 1 is held high
+    over the first 100 ps, since under uic a dac_bridge starts at 0 and gets the
+    presets a step later, which would drop TAIL, EN and the codes for tens of ps and
+    kick the tank for tens of ns."""
     ins = list(reversed(in_vec(pre, closed)))                 # MSB first
     outs = [f"dq{i}" for i in range(116, -1, -1)]
     a = _wrap(["["] + ins + ["]", "["] + outs + ["]", "hawtc_logic"], "Alogic")
@@ -215,7 +220,7 @@ def probes():
 
 
 def ref_pwl(edges, vdd):
-    """REF from the mid-crossing times of its rising edges; high for half a period."""
+    """REF from the mid-crossing times of its rising edges, high for half a period"""
     pts = [(0.0, 0.0)]
     for e in edges:
         pts += [(e - EDGE / 2, 0.0), (e + EDGE / 2, vdd),
@@ -224,7 +229,8 @@ def ref_pwl(edges, vdd):
 
 
 def edges(n, delay=0.0, step=True):
-    """Rising-edge times, k = 1..n: the release, then shifted by delay, then the step."""
+    """rising-edge times for k = 1..n, those after the release shifted by delay and
+    those from K_STEP on by the step"""
     e = []
     for k in range(1, n + 1):
         t = T_REL + (k - 1) * T_REF
@@ -248,8 +254,8 @@ def ic_line(ic):
     return _wrap(items, "").lstrip("\n ") if items else ""
 
 
-def reset_levels(pre):
-    """The logic's outputs in reset, node -> 0 or 1."""
+def reset_levels(pre, cp=16):
+    """the logic's outputs in reset, node -> 0 or 1"""
     v = {}
     for i in range(6):
         v[f"cc{i}"] = (pre["cc"] >> i) & 1
@@ -257,7 +263,7 @@ def reset_levels(pre):
     for i in range(64):
         v[f"cf{i}"] = int(i < pre["cfi"])
     for i in range(32):
-        v[f"cp{i}"] = int(i < 16)
+        v[f"cp{i}"] = int(i < cp)
     for i in range(4):
         v[f"at{i}"] = (AT >> i) & 1
     v.update(CLASSB=0, RSTN=0, EN=1, LOCK=0, FALLBACK=0)
@@ -265,12 +271,30 @@ def reset_levels(pre):
 
 
 def reset_sources(pre, vdd):
-    """The logic's outputs in reset as DC sources, for the operating point."""
+    """the logic's outputs in reset as DC sources, for the operating point"""
     return "\n".join(f"VR_{n} {n} 0 {vdd * b:.4g}" for n, b in reset_levels(pre).items())
 
 
+def stepped_sources(steps, vdd):
+    """the logic's outputs as PWL sources, steps being (time, preset dict, CP code)
+    with 50 ps edges"""
+    levels = [(t, reset_levels(p, cp)) for t, p, cp in steps]
+    out = []
+    for n, b0 in levels[0][1].items():
+        pts = [(0.0, b0)]
+        for (t, lv), (_, prev) in zip(levels[1:], levels):
+            if lv[n] != prev[n]:
+                pts += [(t, prev[n]), (t + EDGE, lv[n])]
+        if len(pts) == 1:
+            out.append(f"VR_{n} {n} 0 {vdd * b0:.4g}")
+        else:
+            out.append(_wrap([f"{t:.6g} {vdd * b:.4g}" for t, b in pts],
+                             f"VR_{n} {n} 0 pwl(") + " )")
+    return "\n".join(out)
+
+
 def _save(waves):
-    """Only the recorded vectors: the loop's rawfile in memory grows past a GB."""
+    """only the recorded vectors, since the loop's rawfile in memory grows past a GB"""
     vecs = ["v(REF)", "v(FB)", "v(PD)", "v(cfu)", "v(cpu)", "i(VDD)"]
     for w in waves.split():
         m = re.fullmatch(r"v\(([^,()]+),([^,()]+)\)", w)
@@ -279,7 +303,7 @@ def _save(waves):
 
 
 def render(name, pre, so, cells_path, closed, ref_edges, tstop, ic, waves="",
-           op=False, il=None, t_arstn=T_ARSTN, save=True):
+           op=False, il=None, t_arstn=T_ARSTN, save=True, sources=None):
     wd = common.workdir("loop")
     out = wd / f"{name}.dat"
     if out.exists():
@@ -288,6 +312,8 @@ def render(name, pre, so, cells_path, closed, ref_edges, tstop, ic, waves="",
     logic, dac = logic_instance(pre, closed)
     if op:
         logic, dac = "* (no logic at the operating point)", reset_sources(pre, vdd)
+    elif sources:
+        logic, dac = "* (no logic: codes stepped in reset)", sources
     deck = common.render(
         common.ROOT / "benches" / "loop.sp", wd / f"{name}.sp",
         CELLS=str(cells_path), REF_PWL=ref_pwl(ref_edges, vdd),
@@ -301,9 +327,9 @@ def render(name, pre, so, cells_path, closed, ref_edges, tstop, ic, waves="",
 
 
 def op_state(pre, so, cells_path):
-    """Node voltages of the loop deck's operating point (logic in reset, codes at the
-    presets, tank at rest): the initial state of every node the DCO's .ic does not
-    name. Transistor blocks would otherwise start from 0 V under uic."""
+    """node voltages at the loop deck's operating point (logic in reset, codes at the
+    presets, tank at rest). they start every node the DCO's .ic does not name, since
+    transistor blocks would otherwise start from 0 V under uic."""
     deck, _ = render("loop_op", pre, so, cells_path, False, edges(2, 0.0, False),
                      2 * T_REF, {}, op=True, save=False)
     text = deck.read_text()
@@ -325,7 +351,7 @@ def op_state(pre, so, cells_path):
 
 
 def read_raw(path):
-    """An ngspice binary rawfile (one real plot): names and an array [points, vars]."""
+    """ngspice binary rawfile (one real plot) as names and an array [points, vars]"""
     data = Path(path).read_bytes()
     k = data.find(b"Binary:\n")
     if k < 0:
@@ -341,53 +367,86 @@ def read_raw(path):
     return names, arr.reshape(npts, nv)
 
 
-def settle_run(pre, so, cells_path, ic):
-    """Run the loop deck in reset (ARSTN low, codes at the presets, REF running) for
-    T_SETTLE from `ic`, and take every node's voltage and every inductor's current
-    at the last TP maximum while REF is low: the state the loop runs start from,
-    and the DCO's frequency over the last T_FREE. A transistor DCO started from the DCO deck's few nodes drifted by about 400 kHz
-    over the first 100 ns, more than the step gear holds."""
-    n = int(T_SETTLE / T_REF) + 1
-    e = edges(n, 0.0, step=False)
-    tstop = T_SETTLE
-    deck, _ = render("loop_settle", pre, so, cells_path, False, e, tstop, ic,
-                     t_arstn=tstop + T_REF, save=False)
+def stepped_run(pre, so, cells_path, ic):
+    """the presets in the loop deck at its own step, in reset with REF running, from
+    `ic`. T_S0 at the estimate, then one REF period each at SPAN fine units fewer, the
+    estimate, CP = 0, CP = 32 and the estimate again. each code set is measured over
+    its REF high phase, so the REF pattern drops out of the differences, and against
+    the estimate's frequency interpolated over its three periods, so the drift does
+    too. returns the presets found and the state the loop runs start from (node
+    voltages and inductor currents at the last TP maximum while REF is low)."""
+    n0 = pre["cfi"]
+    if not SPAN <= n0 <= 63:
+        raise common.BenchError(f"stepped run: CF {n0} leaves no room for the step")
+    t1 = [T_S0 + k * T_SEG + 0.5e-9 for k in range(5)]
+    steps = [(0.0, pre, 16), (t1[0], dict(pre, cfi=n0 - SPAN), 16), (t1[1], pre, 16),
+             (t1[2], pre, 0), (t1[3], pre, 32), (t1[4], pre, 16)]
+    # measuring windows in the REF high phases
+    high = [T_S0 - T_REF / 2] + [T_S0 + k * T_SEG + T_REF / 2 for k in range(4)] + \
+        [T_STEPPED - 3e-9 - T_REF / 2]
+    tstop = T_STEPPED
+    tstart = T_S0 - T_REF - 0.4e-9
+    n = int(tstop / T_REF) + 1
+    vdd = common.vdd()
+    deck, _ = render("loop_stepped", pre, so, cells_path, False, edges(n, 0.0, step=False),
+                     tstop, ic, t_arstn=tstop + T_REF, save=False,
+                     sources=stepped_sources(steps, vdd))
     text = deck.read_text()
     a = text.index("\n.tran ")
-    text = text[:a] + f"\n.tran {TSTEP:.4g} {tstop:.9g} {tstop - T_FREE - 0.4e-9:.9g} " \
-        f"{TMAX:.4g} uic\n" \
-        ".control\nrun\nwrite loop_settle.raw\necho \"loop_settle_done = 1\"\n.endc\n.end\n"
+    text = text[:a] + f"\n.tran {TSTEP:.4g} {tstop:.9g} {tstart:.9g} {TMAX:.4g} uic\n" \
+        ".control\nrun\nwrite loop_stepped.raw\necho \"loop_stepped_done = 1\"\n.endc\n" \
+        ".end\n"
     deck.write_text(text)
-    raw = deck.parent / "loop_settle.raw"
+    raw = deck.parent / "loop_stepped.raw"
     if raw.exists():
         raw.unlink()
-    common.run(deck, expect=["loop_settle_done"])
+    common.run(deck, expect=["loop_stepped_done"])
     names, d = read_raw(raw)
+    raw.unlink()
     low = [nm.lower() for nm in names]
     it = low.index("time")
     itp = low.index("v(xpll.tp)") if "v(xpll.tp)" in low else low.index("xpll.tp")
     itn = low.index("v(xpll.tn)") if "v(xpll.tn)" in low else low.index("xpll.tn")
-    t = d[:, it]
-    f_settle = common.freq(t, d[:, itp] - d[:, itn], tstop - T_FREE, tstop)
-    # REF is low from 10k ns to 10k + 5 ns: the state is taken in the last 0.4 ns
+    t, vd = d[:, it], d[:, itp] - d[:, itn]
+
+    f = np.array([common.freq(t, vd, w, w + T_REF / 2) for w in high])
+    tmid = np.array(high) + T_REF / 4
+    at_ref = [0, 2, 5]
+    f_ref = np.interp(tmid, tmid[at_ref], f[at_ref])
+    step = (f[1] - f_ref[1]) / SPAN
+    if step <= 0:
+        raise common.BenchError(f"stepped run: fine step {step:.4g} Hz not positive")
+    prop16 = 0.5 * ((f[3] - f_ref[3]) - (f[4] - f_ref[4]))
+    # estimate over the last REF period
+    w_end = tstop - 3e-9 - T_REF
+    f_end = common.freq(t, vd, w_end, w_end + T_REF)
+    x = n0 + (f_end - F_TARGET) / step
+    m = (t >= w_end) & (t <= w_end + T_REF)
+    amp = 0.5 * (vd[m].max() - vd[m].min())
+
+    # state in the last 0.4 ns, while REF is low
     last = np.nonzero(t >= tstop - 0.4e-9)[0]
     j = int(last[np.argmax(d[last, itp])])
     if j in (last[0], len(t) - 1):
-        raise common.BenchError("settling run: no TP maximum in its last 0.4 ns")
+        raise common.BenchError("stepped run: no TP maximum in its last 0.4 ns")
     state, il = {}, {}
     for nm, col in zip(low, d[j]):
         if nm == "time":
             continue
         if nm.startswith("i(l.") or (nm.startswith("i(l") and "." not in nm):
-            il[nm[2:-1]] = float(col)            # inductor current, i(l.path.name)
+            il[nm[2:-1]] = float(col)            # i(l.path.name)
             continue
         if nm.startswith("i(") or "#" in nm:
             continue
         node = nm[2:-1] if nm.startswith("v(") and nm.endswith(")") else nm
         state[node] = float(col)
-    say(f"settled {T_SETTLE * 1e9:.0f} ns in reset: {len(state)} nodes, "
-        f"{len(il)} inductors, state at {t[j] * 1e9:.4f} ns, DCO {f_settle / 1e9:.6f} GHz")
-    return state, il, f_settle
+    found = dict(step_hz=float(step), prop16_hz=float(prop16), x=float(x),
+                 f_hz=float(f_end), amp_v=float(amp),
+                 drift_khz_per_ns=float((f[5] - f[0]) / (tmid[5] - tmid[0]) * 1e-12))
+    say(f"stepped run {tstop * 1e9:.0f} ns in reset: fine step {step / 1e3:.1f} kHz, "
+        f"CP span {prop16 / 1e3:.1f} kHz a side, DCO {f_end / 1e9:.6f} GHz at CF {n0}; "
+        f"{len(state)} nodes, {len(il)} inductors, state at {t[j] * 1e9:.4f} ns")
+    return found, state, il
 
 
 def run(deck, out, tstop):
@@ -400,33 +459,30 @@ def run(deck, out, tstop):
 
 # presets and the DCO's state
 
-def presets(cells_path):
-    """dco.find_presets on the loop's own netlist (the blocks as selected)."""
+def estimate(cells_path):
+    """dco.band_estimate on the loop's own netlist, giving the band, the fine code
+    and the DCO's state to start the stepped run from"""
     from . import dco
     old = os.environ.get("SIGNOFF_NETLIST")
     os.environ["SIGNOFF_NETLIST"] = str(cells_path)
     try:
-        p = dco.find_presets(F_TARGET, tmax=TMAX)
+        e = dco.band_estimate(F_TARGET, tmax=TMAX)
     finally:
         if old is None:
             del os.environ["SIGNOFF_NETLIST"]
         else:
             os.environ["SIGNOFF_NETLIST"] = old
-    pre = dict(cc=int(p["cc"]), cfi=int(p["cf"]), cff=int(p["frac12"]),
-               tail=int(p["tail"]), f_hz=float(p["freq_hz"]), step_hz=float(p["step_hz"]),
-               prop16_hz=float(p["prop16_hz"]), amp_v=float(p["amp_v"]),
-               vct=float(p["ic"]["xdco.vct"]))
-    if pre["step_hz"] <= 0 or pre["prop16_hz"] <= 0:
-        raise common.BenchError("presets: fine or proportional step not positive")
-    # the DCO bench instantiates hawtc_dco as xdco with its tank on tp, tn; here both
-    # are inside xpll
-    ic = {f"xpll.{n}": float(v) for n, v in p["ic"].items()}
-    return pre, ic
+    cfi = int(np.clip(round(e["cf"]), SPAN, 63))
+    pre = dict(cc=int(e["cc"]), cfi=cfi, cff=0, tail=int(e["tail"]),
+               amp_v=float(e["amp_v"]), vct=float(e["ic"]["xdco.vct"]))
+    # the DCO bench's node names, here inside xpll
+    ic = {f"xpll.{n}": float(v) for n, v in e["ic"].items()}
+    return pre, ic, float(e["cf"])
 
 
 def latency_run(pre, so, cells_path, ic, il, vdd):
-    """Open-loop run: FB's first rise after the release, the REF delay that meets it,
-    the DCO's mean frequency at the preset codes (CF = cfi in reset and held)."""
+    """open-loop run giving FB's first rise after the release, the REF delay that
+    meets it and the DCO's mean frequency at the preset codes"""
     e_lat = edges(int(LAT_CYCLES) + 2, 0.0, step=False)
     tstop = T_REL + LAT_CYCLES * T_REF
     deck, out = render("loop_latency", pre, so, cells_path, False, e_lat, tstop, ic,
@@ -453,7 +509,7 @@ def latency_run(pre, so, cells_path, ic, il, vdd):
     return lat, delay, j, f_pre, f_late
 
 
-# the record
+# record
 
 def record(t, cols, ref_edges, vdd):
     ref, fb, pd, cfu, cpu = cols[:5]
@@ -482,9 +538,9 @@ def record(t, cols, ref_edges, vdd):
 
 
 def judge_lock(rows, trip, band, last=None):
-    """Lock over the last 12 cycles (or over `last`): no run of more than 4 equal PD,
-    abs(sum PD as +-1) <= 4, the mean of FB - REF - trip within 1 ps and its peak
-    within `band` (2D + u + 0.5 ps)."""
+    """lock over the last 12 cycles (or over `last`), with no run of more than 4
+    equal PD, abs(sum PD as +-1) <= 4, the mean of FB - REF - trip within 1 ps and its
+    peak within `band` (2D + u + 0.5 ps)"""
     last = rows[-N_LOCK:] if last is None else last
     pdv = [r["pd"] for r in last]
     run_max, run_len = 1, 1
@@ -499,16 +555,16 @@ def judge_lock(rows, trip, band, last=None):
 
 
 def step_figures(rows, trip, band):
-    """Slew (ps a cycle, fit from 80 % to 20 % of the step) and settling (cycles
-    until FB - REF - trip stays within the lock band), as the model measures its own."""
+    """slew (ps a cycle, fit from 80 % to 20 % of the step) and settling (cycles
+    until FB - REF - trip stays within the lock band), as the model measures its own"""
     sys.path.insert(0, str(common.ROOT))
     from model.loop import step_measures
     return step_measures(rows, trip, band, k_step=K_STEP, step_ps=STEP * 1e12)
 
 
 class DeckFit:
-    """The DCO as this bench measured it around the presets, for the model's step:
-    linear in the fine and proportional units."""
+    """the DCO as this bench measured it around the presets, linear in the fine and
+    proportional units"""
 
     def __init__(self, pre):
         self.pre = pre
@@ -523,8 +579,8 @@ class DeckFit:
 
 
 def model_step(pre, trip_s, band):
-    """The model's noiseless 20 ps step in the step gear from the same presets, with
-    the fine and proportional steps and the trip that this bench measured."""
+    """the model's noiseless 20 ps step in the step gear from the same presets, with
+    the fine and proportional steps and the trip that this bench measured"""
     sys.path.insert(0, str(common.ROOT))
     from model.loop import GEAR_STEP as MODEL_GEAR_STEP, simulate
     rows = simulate(DeckFit(pre), N_LAST, gear=MODEL_GEAR_STEP, trip_s=trip_s,
@@ -534,7 +590,7 @@ def model_step(pre, trip_s, band):
 
 def count_slips(t, ref, fb, t0, t1, vdd):
     """FB rises less REF rises from the REF edge that meets FB's first rise to the
-    last one: 0 when the loop neither gains nor loses a cycle."""
+    last one, 0 when the loop neither gains nor loses a cycle"""
     rc = common.crossings(t, ref, vdd / 2)
     fc = common.crossings(t, fb, vdd / 2)
     lo, hi = t0 - T_REF / 2, t1 + T_REF / 2
@@ -559,35 +615,37 @@ def main(behav_arg="none", full=False, skew=0.0, ref_offset_d=0.0):
         head = ".subckt hawtc_bbpd REF FB FBB VDD VSS PD params: skew=0\n"
         if head not in cells_path.read_text():
             raise common.BenchError("skew: the detector's view has no skew parameter")
-        cells_path.write_text(cells_path.read_text().replace(head, f"{head[:-2]}{skew:.6g}\n"))
+        cells_path.write_text(
+            cells_path.read_text().replace(head, f"{head[:-2]}{skew:.6g}\n"))
     say(f"corner {corner}; behavioural views: {' '.join(sorted(beh)) or 'none'}")
     so = cosim_library()
 
-    pre, ic_dco = presets(cells_path)
+    pre, ic_dco, cf_est = estimate(cells_path)
     t_pre = time.monotonic()
-    say(f"presets cc {pre['cc']} cf {pre['cfi']} + {pre['cff']}/4096 tail {pre['tail']}, "
-        f"{pre['f_hz'] / 1e9:.6f} GHz ({t_pre - t_start:.0f} s)")
+    say(f"band estimate cc {pre['cc']} cf {cf_est:.2f} tail {pre['tail']} "
+        f"({t_pre - t_start:.0f} s)")
 
-    # the detector's trip runs beside the settling and latency runs (one ngspice each)
+    # detector trip beside the stepped and latency runs
     with ThreadPoolExecutor(max_workers=1) as pool:
         trip_job = pool.submit(trip.measure, cells_path, pre["amp_v"], pre["vct"])
         ic0 = op_state(pre, so, cells_path)
         ic0.update(ic_dco)
-        # the divider's master latch decided, as in the divider's own bench
+        # divider's master latch decided, as in its own bench
         ic0["xpll.xdiv2.q1"], ic0["xpll.xdiv2.q1b"] = vdd, vdd - 0.4
-        ic, il, f_settle = settle_run(pre, so, cells_path, ic0)
+        found, ic, il = stepped_run(pre, so, cells_path, ic0)
         t_settle = time.monotonic()
-        x = pre["cfi"] + (f_settle - F_TARGET) / pre["step_hz"]
-        cfi = int(np.clip(np.floor(x), 0, 63))
-        say(f"settling run: DCO {f_settle / 1e9:.6f} GHz at CF {pre['cfi']}: CF {cfi} "
-            f"taken for the latency run")
+        pre.update(step_hz=found["step_hz"], prop16_hz=found["prop16_hz"],
+                   f_hz=found["f_hz"], amp_v=found["amp_v"])
+        if pre["prop16_hz"] <= 0:
+            raise common.BenchError("stepped run: proportional span not positive")
+        cfi = int(np.clip(np.floor(found["x"]), 0, 63))
+        say(f"presets cc {pre['cc']} cf {found['x']:.3f} tail {pre['tail']}: CF {cfi} "
+            f"taken for the latency run ({t_settle - t_pre:.0f} s)")
         pre["cfi"] = cfi
 
-        # divider restart latency and the DCO's frequency in the loop's own deck, open
-        # loop: the trapezoidal rule's frequency error follows the deck's steps, so the
-        # fine code is trimmed to the frequency measured here; when the integer part
-        # moves the run is repeated at the new code, whose first FB rise comes
-        # earlier or later by the change of frequency over the restart latency
+        # trim the fine code to the frequency in this deck, since the trapezoidal
+        # rule's frequency error follows the deck's steps. when the integer part moves
+        # the run is repeated, as the first FB rise moves with the frequency.
         for it in range(2):
             lat, delay, j, f_pre, f_late = latency_run(pre, so, cells_path, ic, il, vdd)
             x = pre["cfi"] + (f_pre - F_TARGET) / pre["step_hz"]
@@ -620,10 +678,10 @@ def main(behav_arg="none", full=False, skew=0.0, ref_offset_d=0.0):
     say(f"trip {trip_ps:.3f} ps (bracket {trip_w * 1e12:.3f} ps), D {d_ps:.3f} ps, "
         f"u {u_ps:.3f} ps, lock band {band:.3f} ps")
 
-    # the closed loop, REF meeting FB at the trip: the lock run, or with --full the
-    # 40 cycles with the 20 ps step at cycle 12
+    # closed loop, REF meeting FB at the trip
     off_ps = ref_offset_d * d_ps
-    e_run = edges(N_LAST if full else N_LOCK_RUN, delay - trip_s + off_ps * 1e-12, step=full)
+    e_run = edges(N_LAST if full else N_LOCK_RUN, delay - trip_s + off_ps * 1e-12,
+                  step=full)
     tstop = e_run[-1] + 0.8 * T_REF
     deck, out = render("loop", pre, so, cells_path, True, e_run, tstop, ic,
                        waves="v(tlu)", il=il)
@@ -678,6 +736,9 @@ def main(behav_arg="none", full=False, skew=0.0, ref_offset_d=0.0):
     common.say("preset_cff", pre["cff"])
     common.say("preset_tail", pre["tail"])
     common.say("f_preset_ghz", f_pre / 1e9)
+    common.say("preset_fine_step_khz", pre["step_hz"] / 1e3)
+    common.say("preset_prop16_khz", pre["prop16_hz"] / 1e3)
+    common.say("stepped_drift_khz_per_ns", found["drift_khz_per_ns"])
     if full:
         common.say("locked_before_step", 1 if ok_pre else 0)
         if slew is not None:
@@ -692,7 +753,7 @@ def main(behav_arg="none", full=False, skew=0.0, ref_offset_d=0.0):
             common.say("step_slew_err_pct", abs(abs(m_slew) / abs(slew) - 1) * 100)
         if None not in (settle, m_settle) and settle > 0:
             common.say("step_settle_err_pct", abs(m_settle / settle - 1) * 100)
-    times = dict(presets=t_pre - t_start, settle=t_settle - t_pre,
+    times = dict(estimate=t_pre - t_start, stepped=t_settle - t_pre,
                  latency=t_lat - t_settle, trip_wait=t_trip - t_lat, loop=t_run - t_trip,
                  total=time.monotonic() - t_start)
     for k, v in times.items():
@@ -704,7 +765,8 @@ def main(behav_arg="none", full=False, skew=0.0, ref_offset_d=0.0):
     if full and settle is None:
         missing.append("step_settle_cycles (FB - REF - trip never stayed in the lock band)")
     if abs(align - trip_ps + off_ps) > ALIGN_PS:
-        missing.append(f"REF met FB {align - trip_ps + off_ps:.2f} ps off the trip and offset "
-                       f"at the aligned edge (limit 2 ps)")
+        missing.append(
+            f"REF met FB {align - trip_ps + off_ps:.2f} ps off the trip and offset "
+            f"at the aligned edge (limit 2 ps)")
     if missing:
         raise common.BenchError("; ".join(missing))

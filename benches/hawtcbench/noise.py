@@ -18,28 +18,28 @@ BENCHES = Path(__file__).resolve().parents[1]
 F_NOM = 3.2e9
 T_REF = 10e-9
 TSTEP = 5e-12
-F_FLICKER = 1e6            # flicker is read here and carried as 1/f from it
+F_FLICKER = 1e6            # flicker read here, carried as 1/f from it
 
-# kicks: 60 fC is about 4 % of q_max, 8 ps against a 312 ps cycle
+# kick size, 60 fC being about 4 % of q_max and 8 ps against a 312 ps cycle
 KICK_EDGE = 2e-12
 KICK_FLAT = 6e-12
 KICK_Q = 60e-15
-KICK_GAP = 3               # cycles from one kick to the next
+KICK_GAP = 3               # cycles between kicks
 T_FIRST = 5e-9
-T_QUIET = 2.5e-9           # after the last kick: its tail settles, then the bias points
+T_QUIET = 2.5e-9           # after the last kick, for its tail and the bias points
 START_I = 12e-3            # 1.2 pC in 100 ps, near the tank's charge at 0.9 V
 N_KICKS = {"classc": 24, "classb": 20}
 N_PHASES = 32
 N_HARM = 5
 DEG_DRIFT = 5
 
-# crossings this close to an event are left out of the fit
+# fit masks around kicks and REF edges
 MASK_KICK = 8e-12
 MASK_REF = (-20e-12, 150e-12)
 
 
 def classes(codes):
-    """Both classes at the coarse band and fine code of `codes` ({cc, cf})."""
+    """both classes at the coarse band and fine code of `codes` ({cc, cf})"""
     base = dict(dco.CENTRE, cc=codes["cc"], cf=codes["cf"])
     return {"classc": dict(base, tail=dco.TAIL_DEFAULT, classb=0),
             "classb": dict(base, tail=dco.TAIL_CLASSB, classb=1)}
@@ -47,16 +47,15 @@ def classes(codes):
 
 # kick schedule
 def kick_times(n, t_first=T_FIRST, gap=KICK_GAP, period=1 / F_NOM):
-    """Centroids of n kicks, `gap` cycles apart, each at its own phase of the cycle
-    (golden-ratio steps, so the phases do not follow the order of the kicks)."""
+    """kick centroids (s), in golden-ratio phase steps so that phase does not follow
+    kick order"""
     frac = (np.arange(n) * 0.6180339887) % 1.0
     return t_first + (np.arange(n) * gap + frac) * period
 
 
 def kick_charges(n, q=KICK_Q):
-    """Kicks alternate in sign: a train of one sign steps the phase like a ramp,
-    which the fit could not tell from a frequency offset, and so loses the ISF's
-    mean."""
+    """alternate the sign, since a train of one sign ramps the phase like a frequency
+    offset and the fit would lose the ISF's mean"""
     return q * (1.0 - 2.0 * (np.arange(n) % 2))
 
 
@@ -73,7 +72,7 @@ def kick_pwl(times, q, edge=KICK_EDGE, flat=KICK_FLAT):
 
 # impulse sensitivity from one transient
 def high_time(c, rise, fall):
-    """Time REF has spent high before each instant of c."""
+    """time (s) REF has spent high before each instant of c"""
     out = np.zeros_like(c)
     for r in rise:
         after = fall[fall > r]
@@ -85,7 +84,7 @@ def high_time(c, rise, fall):
 def _columns(n, c, kick_t, kick_x, kick_w, rise, fall, tau, deg):
     s = (n - n.mean()) / max(1.0, 0.5 * np.ptp(n))
     cols = [s ** k for k in range(deg + 1)]
-    # the divide-by-2 loads alternate cycles differently
+    # alternating term, since the divide-by-2 loads alternate cycles differently
     cols.append(1.0 - 2.0 * (n % 2))
     cols += [(c > tj).astype(float) for tj in kick_t]
     tails = np.array([np.where(c > tj, 1 - np.exp(-(c - tj) / tau), 0.0)
@@ -101,21 +100,19 @@ def _columns(n, c, kick_t, kick_x, kick_w, rise, fall, tau, deg):
 
 
 def _tail_basis(x):
-    """Phase functions of a kick's slow part (amplitude settling turned into phase)."""
+    """phase functions of a kick's slow part"""
     return [np.ones_like(x), np.cos(x), np.sin(x), np.cos(2 * x), np.sin(2 * x)]
 
 
 def isf_fit(cross, kick_t, kick_q, rise, fall, f0, q_max, deg=DEG_DRIFT,
             tau_range=(0.1e-9, 5e-9)):
-    """Per-kick phase shift from the rising zero crossings of one transient.
+    """per-kick phase shift from the rising zero crossings of one transient
 
-    Model of the crossing times: a slow drift (polynomial in the crossing count),
-    at each kick an immediate step and a slow part that settles with one time
-    constant tau (amplitude turned into phase), its size a smooth function of the
-    kick's phase, and at each REF edge a step and slow part of its own with the
-    frequency offset while REF is high. tau is searched. Returns the kicks'
-    phases x (rad from the rising crossing of TP - TN), the ISF samples
-    gamma = phase advance x q_max / q, the REF terms and the fit's residual."""
+    the crossings fit a polynomial drift, a step and a slow part of time constant tau
+    at each kick and each REF edge, and a frequency offset while REF is high. returns
+    the kicks' phases x (rad from the rising crossing of TP - TN), the ISF samples
+    gamma = phase advance x q_max / q, the REF terms and the residual (s)
+    """
     c = np.asarray(cross, float)
     kick_t = np.asarray(kick_t, float)
     kick_q = np.broadcast_to(np.asarray(kick_q, float), kick_t.shape)
@@ -127,12 +124,11 @@ def isf_fit(cross, kick_t, kick_q, rise, fall, f0, q_max, deg=DEG_DRIFT,
     if len(c) < 8 or c[0] > kick_t[0] - 1e-9 or c[-1] < kick_t[-1] + 1.5e-9:
         raise common.BenchError("ISF: the waveform does not cover the kicks and "
                                 "1.5 ns after the last one")
-    # the start-up kick leaves crossings of its own before the tank runs
+    # check periods near the kicks only, since the start-up kick leaves crossings of its own
     per = np.diff(c[c > kick_t[0] - 2e-9])
     if np.any(np.abs(per / np.median(per) - 1) > 0.2):
         raise common.BenchError("ISF: a crossing is missing or doubled")
-    # a kick's phase counts from the crossing before it, in the period before that
-    # (the one after it is moved by the kick itself)
+    # phase from the crossing and period before the kick, since the kick moves the next one
     x = np.empty(len(kick_t))
     for j, tj in enumerate(kick_t):
         k = np.searchsorted(c, tj) - 1
@@ -141,7 +137,7 @@ def isf_fit(cross, kick_t, kick_q, rise, fall, f0, q_max, deg=DEG_DRIFT,
     if gaps.max() > 2 * np.pi / 5:
         raise common.BenchError("ISF: the kicks leave a fifth of the cycle uncovered")
 
-    # the fit spans 1 ns before the first kick to the end
+    # fit window and masks
     n_all = np.arange(len(c), dtype=float)
     keep = c > kick_t[0] - 1e-9
     for tj in kick_t:
@@ -162,7 +158,7 @@ def isf_fit(cross, kick_t, kick_q, rise, fall, f0, q_max, deg=DEG_DRIFT,
         r = y - a @ p
         return float(r @ r), p, r
 
-    # golden search of tau over 0.1 to 5 ns (log)
+    # golden search of tau
     lo, hi = math.log(tau_range[0]), math.log(tau_range[1])
     g = (math.sqrt(5) - 1) / 2
     a1, a2 = hi - g * (hi - lo), lo + g * (hi - lo)
@@ -196,9 +192,8 @@ def isf_fit(cross, kick_t, kick_q, rise, fall, f0, q_max, deg=DEG_DRIFT,
 
 
 def ref_pattern(fit, t_high, f0, t_ref=T_REF, f_ref=None):
-    """The REF period's phase pattern from the fit's REF terms: peak-to-peak (s of
-    crossing time), the fundamental's phase amplitude (rad) and the equivalent FM
-    deviation (Hz)."""
+    """peak-to-peak and fundamental (s), phase amplitude (rad), FM deviation (Hz) and
+    spur (dBc) of the REF period's phase pattern"""
     f_ref = f_ref or 1 / t_ref
     tau = fit["tau_s"]
     rr, rs = fit["ref_rise_ps"]
@@ -219,7 +214,7 @@ def ref_pattern(fit, t_high, f0, t_ref=T_REF, f_ref=None):
 
 # ISF and noise arithmetic
 def fourier_fit(x, y, nh=N_HARM):
-    """Coefficients (a0, a1, b1, a2, b2, ...) of y(x) by least squares."""
+    """least-squares coefficients a0, a1, b1, a2, b2 ... of y(x)"""
     x, y = np.asarray(x, float), np.asarray(y, float)
     if len(x) < 2 * nh + 1 + 4:
         raise common.BenchError(f"ISF: {len(x)} samples for {nh} harmonics")
@@ -241,18 +236,18 @@ def fourier_eval(coef, x):
 
 
 def gamma_stats(coef):
-    """rms and mean of the ISF over the cycle."""
+    """rms and mean of the ISF over the cycle"""
     rms = math.sqrt(coef[0] ** 2 + 0.5 * float(np.sum(np.asarray(coef[1:]) ** 2)))
     return rms, float(coef[0])
 
 
 def source_terms(q_max, g, s_white, s_flicker, baseband=False):
-    """One noise source's share of L(df) = 10 log(white_c / df^2 + flicker_c / df^3).
+    """one source's share of L(df) = 10 log(white_c / df^2 + flicker_c / df^3)
 
-    g is its effective ISF per unit of its current at N equally spaced phases,
-    s_white its white PSD (A^2/Hz, one-sided) and s_flicker its flicker PSD at
-    F_FLICKER, each at those phases or constant. A baseband source (the tail)
-    reaches the tank only through g's mean."""
+    g is its ISF per unit current at equally spaced phases, s_white its one-sided white
+    PSD (A^2/Hz) and s_flicker its flicker PSD at F_FLICKER. a baseband source (the tail)
+    reaches the tank only through the mean of g
+    """
     g = np.asarray(g, float)
     sw = np.broadcast_to(np.asarray(s_white, float), g.shape)
     sf = np.broadcast_to(np.asarray(s_flicker, float), g.shape)
@@ -287,7 +282,7 @@ def fom(l_dbc_1m, f0, p_w, df=1e6):
 
 # netlist and noise files
 def subckt_devices(text, name):
-    """Kit devices of one subcircuit: (instance, nodes, model, params)."""
+    """kit devices of one subcircuit as (instance, nodes, model, params)"""
     lines, out, inside = [], [], False
     for raw in text.splitlines():
         s = raw.split("$")[0].rstrip()
@@ -310,7 +305,7 @@ def subckt_devices(text, name):
 
 
 def read_raw(path):
-    """Vectors of an ascii raw file (real values) by name."""
+    """real vectors of an ascii raw file by name"""
     path = Path(path)
     if not path.exists():
         raise common.BenchError(f"noise file {path} was not written")
@@ -342,7 +337,7 @@ SUFFIX = re.compile(r"[._](1overf|thermal|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbs
 
 
 def device_noise(vecs):
-    """Output noise of each device: {device: (total^2, flicker^2)} per point."""
+    """output noise per device as {device: (total^2, flicker^2)} per point"""
     out = {}
     for n, v in vecs.items():
         if not n.startswith("onoise") or n == "onoise_spectrum" or SUFFIX.search(n):
@@ -366,8 +361,8 @@ def _run_deck(template, name, expect=(), **subs):
 
 
 def tank(codes):
-    """The tank with the tail off at `codes`: differential capacitance near F_NOM
-    and each device's Norton noise current across TP - TN there."""
+    """tank with the tail off, its differential capacitance (F) near F_NOM and each
+    device group's Norton noise PSD (A^2/Hz) across TP - TN"""
     inc, has_bias = dco._includes()
     p = dco._norm(dict(codes, tail=0, classb=0))
     out = _wd() / "dco_tank_noise.raw"
@@ -395,8 +390,8 @@ def tank(codes):
 
 
 def tail_noise(p):
-    """White and flicker PSD (A^2/Hz) of the tail current at F_FLICKER, core and
-    bias block at their operating point, the tank nodes at the centre tap."""
+    """white and flicker PSD (A^2/Hz) of the tail current at F_FLICKER, the tank nodes
+    held at the centre tap"""
     inc, has_bias = dco._includes()
     p = dco._norm(p)
     out = _wd() / f"dco_tail_noise_{p['tail']}_{p['classb']}.raw"
@@ -414,8 +409,6 @@ def tail_noise(p):
 
 
 def pair_devices():
-    """The pair's kit devices of hawtc_dco_core: drain on TP or TN, gate on gp or gn,
-    source on the tail."""
     if "SIGNOFF_NETLIST" in os.environ:
         text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     else:
@@ -433,11 +426,12 @@ def pair_devices():
 
 
 def forced_noise(copies, name):
-    """Noise of device copies with every terminal held (deck device_noise.sp).
+    """noise of device copies with every terminal held
 
-    copies: (tag, model, params, terminal volts, sensed terminal). Returns per tag
-    the white and flicker PSD (A^2/Hz) at F_FLICKER of the sensed terminal's
-    current, the current it delivers into its node (A) and gm (0 for resistors)."""
+    copies are (tag, model, params, terminal volts, sensed terminal). returns per tag
+    the white and flicker PSD (A^2/Hz) at F_FLICKER of the sensed current, the current
+    into its node (A) and gm (S, 0 for resistors)
+    """
     lines, prints, chain, prev = [], [], [], "0"
     for tag, model, params, volts, sense in copies:
         nodes = [f"n{k}_{tag}" for k in range(len(volts))]
@@ -472,11 +466,8 @@ def forced_noise(copies, name):
 
 
 def pair_noise(points):
-    """Drain noise and gm of each pair device at each bias point.
-
-    points: {cls: {"tp": [...], "tn": [...], "gp": ..., "gn": ..., "tail": ...}}.
-    Returns {cls: {side: (s_white[k], s_flicker[k], gm[k])}}, side tp or tn, the
-    device fingers of a side summed."""
+    """drain noise and gm of the pair at each bias point, as
+    {cls: {side: (s_white[k], s_flicker[k], gm[k])}} with a side's fingers summed"""
     pair = pair_devices()
     copies, where = [], []
     for cls, pt in points.items():
@@ -513,7 +504,7 @@ def _logical_lines(text):
 
 
 def subckts(text):
-    """Subcircuits of a netlist: name -> (ports, element lines)."""
+    """subcircuits by name as (ports, element lines)"""
     out, cur = {}, None
     for s in _logical_lines(text):
         w = s.split()
@@ -529,9 +520,8 @@ def subckts(text):
 
 
 def flatten(text, top_line):
-    """Kit devices under one instance line, e.g. 'xd2 tp tn vdd2 0 iref d2 d2b
-    hawtc_div2_cml': (path, nodes, model, params), nodes named as ngspice names
-    them from the top (a subcircuit's own net n of instance xa.xb is xa.xb.n)."""
+    """kit devices under one instance line as (path, nodes, model, params), with nodes
+    named as ngspice names them (net n inside xa.xb is xa.xb.n)"""
     subs = subckts(text)
     out = []
 
@@ -565,7 +555,7 @@ def flatten(text, top_line):
 
 
 def _attached(devs, node):
-    """Noisy devices with a channel or body terminal on node, and which terminal."""
+    """noisy devices with a channel or body terminal on node, and which terminal"""
     out = []
     for path, nodes, model, params in devs:
         if "cap" in model:
@@ -579,10 +569,11 @@ def _attached(devs, node):
 
 
 def edge_jitter(devs, t, wave, node, t_cross, name):
-    """Noise-charge estimate of one switching node's edge jitter: the white noise
-    of the devices on the node, held at their voltages at the crossing, integrated
-    over the time the node has been moving, against the current that drives it:
-    sigma^2 = S t_int / (2 I^2)."""
+    """noise-charge edge jitter (s) of one switching node, with t_int (s) and I (A)
+
+    sigma^2 = S t_int / (2 I^2), S being the white noise of the node's devices held at
+    the crossing, t_int the time the node has been moving and I the current driving it
+    """
     on = _attached(devs, node)
     if not on:
         raise common.BenchError(f"{name}: no device drives {node}")
@@ -603,7 +594,7 @@ def edge_jitter(devs, t, wave, node, t_cross, name):
         copies.append((f"e{j}", model, params, volts, e))
     got = forced_noise(copies, name)
     s = sum(g[0] for g in got.values())
-    # the current that drives the edge; a pass gate to the next node is its load
+    # count only current that drives the edge, since a pass gate to the next node is a load
     sign = 1.0 if rising else -1.0
     i = sum(max(sign * g[2], 0.0) for g in got.values())
     if not i > 0:
@@ -618,9 +609,8 @@ DIV_PATHS = {1: ["xd2.q2", "xd2.xo1.a", "xd2.xo1.b", "d2", "xd16.o2n", "xd16.ma"
 
 
 def div_jitter():
-    """rms jitter of an FB rise from the dividers: each switching node on the path
-    from the tank to FB adds its noise-charge share (edge_jitter) at the crossing
-    that leads to that FB rise."""
+    """rms jitter (s) of an FB rise from the dividers and its share per switching node
+    on the path from the tank"""
     text = common.cells_path().read_text()
     d2 = flatten(text, "xd2 tp tn vdd2 0 iref d2 d2b hawtc_div2_cml")
     d16 = flatten(text, "xd16 d2 d2b vdd16 0 rstn fb fbb hawtc_div16")
@@ -665,8 +655,8 @@ def div_jitter():
 
 
 def _bbpd_run(nodes, lag, tag, ncyc):
-    """One FB edge in each of ncyc REF cycles, lag after the REF source's edge;
-    returns the waveforms, REF's last rise at the pin and its lag."""
+    """waveforms, REF's last rise at the pin and its lag, with each FB edge `lag` after
+    the REF source's edge"""
     v = common.vdd()
     fbp, fbbp = detectors._fb_pwl([0.0] * ncyc, lag, v)
     tstop = detectors.T0 + (ncyc + 0.55) * T_REF
@@ -687,15 +677,16 @@ def _bbpd_run(nodes, lag, tag, ncyc):
 
 
 def bbpd_noise():
-    """Input-referred rms noise of the BBPD in seconds at FB's edge, FB crossing at
-    REF's crossing at the detector's pin: the StrongARM pair's white noise over its
-    integration time against its gm, and the two input inverters' edges
-    (noise-charge), over the slope of fbd - fbbd at REF's crossing."""
+    """input-referred rms noise (s) of the BBPD with FB on REF, and its parts
+
+    the parts are the StrongARM pair's white noise over its integration time and the
+    two input inverters' edges, over the slope of fbd - fbbd at REF's crossing
+    """
     text = (common.ROOT / "circuits/hawtc_bbpd.sp").read_text()
     devs = flatten(text, "xbbpd ref fb fbb vdd 0 pd hawtc_bbpd")
     nodes = sorted({n for d in devs for n in d[1]} - {"0"})
     v = common.vdd()
-    # REF's delay through its driver, with FB's edges far away, then FB on it
+    # REF's driver delay, then FB on REF
     _, _, _, lag = _bbpd_run(nodes, T_REF / 4, "bbpd_noise_lag", 1)
     t, wave, tr, _ = _bbpd_run(nodes, lag, "bbpd_noise", 2)
     pair = [d for d in devs if d[1][1] in ("xbbpd.fbd", "xbbpd.fbbd")
@@ -733,13 +724,13 @@ def bbpd_noise():
         if len(c) != 1:
             raise common.BenchError(f"bbpd_noise: {n} does not cross once near REF")
         sig, ti, i = edge_jitter(devs, t, wave, n, c[0], f"bbpd_noise_{n[6:]}")
-        # fbd - fbbd crosses at the mean of the two edges' times
+        # halve each edge, since fbd - fbbd crosses at the mean of the two edges
         parts.append(dict(node=n, sigma_s=0.5 * sig, t_int_s=ti, current_a=i))
     return math.sqrt(sum(p["sigma_s"] ** 2 for p in parts)), parts
 
 
 def isf_run(cls, codes):
-    """One transient at the class's codes with its kicks; returns the waveforms."""
+    """kick times and waveforms of one kicked transient"""
     inc, has_bias = dco._includes()
     p = dco._norm(codes)
     kt = kick_times(N_KICKS[cls])
@@ -764,8 +755,8 @@ def isf_run(cls, codes):
 
 
 def bias_points(w, kt, n=N_PHASES):
-    """Node voltages at n equally spaced phases of the last whole cycle, which
-    starts after the last kick's slow part has settled."""
+    """node voltages at n phases (rad) of the last whole cycle, supply current (A),
+    amplitude (V) and frequency (Hz)"""
     t = w["t"]
     c = common.crossings(t, w["vd"])
     c = c[c > kt[-1] + 1.5e-9]
@@ -782,7 +773,7 @@ def bias_points(w, kt, n=N_PHASES):
 
 
 def dco_figures(cls, w, kt, c_tank, groups, pair, tail_psd):
-    """Figures of one class from its transient and the noise decks."""
+    """figures, ISF fit and REF edges of one class"""
     pts, xk, idd, amp, f0 = bias_points(w, kt)
     q_max = c_tank * amp
     v = common.vdd()
@@ -829,8 +820,7 @@ def dco_figures(cls, w, kt, c_tank, groups, pair, tail_psd):
 
 
 def measure_dco(codes):
-    """The DCO's noise figures at `codes` ({cc, cf}), the band and fine code on which
-    the loop locks: the tank, the ISF runs in both classes and the tail noise."""
+    """DCO noise figures at the band and fine code ({cc, cf}) where the loop locks"""
     cls_codes = classes(codes)
     c_tank, groups, _ = tank(cls_codes["classc"])
     runs = {cls: isf_run(cls, p) for cls, p in cls_codes.items()}
@@ -844,9 +834,10 @@ def measure_dco(codes):
         out.update({k + sfx: v for k, v in figs.items()})
         if cls == "classc":
             n = min(len(rise), len(fall))
-            t_high = float(np.mean(fall[fall > rise[0]][:n] - rise[:n])) if n else 0.5 * T_REF
+            t_high = (float(np.mean(fall[fall > rise[0]][:n] - rise[:n])) if n
+                      else 0.5 * T_REF)
             spur = ref_pattern(fit, t_high, figs["f0_hz"])
-    # the model takes the pattern's fundamental, the peak-to-peak is printed beside it
+    # fundamental for the model, peak-to-peak printed
     out.update(ref_spur_phase_s=spur["fund_s"], ref_pattern_pp_fs=spur["pp_s"] * 1e15,
                ref_spur_dev_hz=spur["dev_hz"], ref_pattern_spur_dbc=spur["spur_dbc"])
     out["noise_cc"], out["noise_cf"] = int(codes["cc"]), int(codes["cf"])
@@ -854,8 +845,7 @@ def measure_dco(codes):
 
 
 def measure_paths():
-    """The dividers' and the BBPD's jitter, from decks that do not take the DCO's
-    codes."""
+    """divider and BBPD jitter, which need no DCO codes"""
     res = {}
     res["div_jitter_s"], res["div_jitter_parts"] = div_jitter()
     res["bbpd_noise_s"], res["bbpd_noise_parts"] = bbpd_noise()
@@ -863,8 +853,8 @@ def measure_paths():
 
 
 def figures(res):
-    """The printed figures of measure_dco and measure_paths together; writes
-    noise/noise.json, which the model reads."""
+    """printed figures of measure_dco and measure_paths. writes noise/noise.json for
+    the model"""
     res = dict(res)
     res["div_jitter_fs"] = res["div_jitter_s"] * 1e15
     res["bbpd_noise_fs"] = res["bbpd_noise_s"] * 1e15

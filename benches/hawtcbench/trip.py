@@ -9,7 +9,7 @@ EDGE = 50e-12
 T_RSTN = 3e-9
 T_FIRST = 5e-9
 TMAX = 5e-12
-COARSE = [4e-12 * k for k in range(-6, 7)]
+COARSE = [4e-12 * k for k in range(-3, 4)]
 N_FINE = 11
 DISORDER_PS = 0.5
 
@@ -101,7 +101,7 @@ def measure(cells_path, amp, vct):
 
     pts = sweep("coarse", COARSE)
     a, b = bracket(pts)
-    # a later REF lowers FB - REF: x = c - dt
+    # a later REF lowers FB - REF, so x = c - dt
     c = np.mean([x + d for (x, _), d in zip(pts, COARSE)])
     fine = list(c - np.linspace(a - 0.2e-12, b + 0.2e-12, N_FINE))
     pts += sweep("fine", fine)

@@ -14,7 +14,7 @@ FIGURES = ["locked", "trip_ps", "trip_bracket_ps", "step_gear_d_ps", "lock_mean_
 
 
 def one(skew, offset_d):
-    """One case in this process: the loop bench's figures on stdout."""
+    """one case in this process, the loop bench's figures on stdout"""
     buf = io.StringIO()
     try:
         with contextlib.redirect_stdout(buf):
@@ -26,16 +26,16 @@ def one(skew, offset_d):
 
 
 def case(skew, offset_d, base):
-    """One case in its own process and work folder. A case runs two simulators at
-    once, so cases run one at a time."""
+    """one case in its own process and work folder. run cases one at a time, since
+    each runs two simulators at once"""
     wd = base / f"skew{skew * 1e12:+.1f}_off{offset_d:.3f}"
     wd.mkdir(parents=True, exist_ok=True)
     env = dict(os.environ, SIGNOFF_DIR=str(wd))
     t0 = time.monotonic()
-    p = subprocess.run([sys.executable, "-m", "hawtcbench.r13", "one", repr(skew),
+    p = subprocess.run([sys.executable, "-m", "hawtcbench.trip_cases", "one", repr(skew),
                         repr(offset_d)], cwd=common.ROOT / "benches", env=env,
                        capture_output=True, text=True)
-    (wd / "r13.log").write_text(p.stdout + "\n" + p.stderr)
+    (wd / "trip_cases.log").write_text(p.stdout + "\n" + p.stderr)
     figs = {}
     for line in p.stdout.splitlines():
         m = common.FIG.match(line)
@@ -46,10 +46,10 @@ def case(skew, offset_d, base):
 
 
 def main():
-    """Every leaf block behavioural, as make loop-behav, and lock runs of 17 cycles.
-    skew moves the detector's trip in its view; the loop bench measures that trip
-    and places REF on it, then REF moves later by a fraction of D."""
-    base = common.workdir("r13").resolve()
+    """forced-trip lock runs of 17 cycles with every leaf block behavioural, as make
+    loop-behav. skew moves the detector's trip, the loop bench places REF on the trip
+    it measures, and REF then moves later by a fraction of D"""
+    base = common.workdir("trip_cases").resolve()
     print(f"{'trip forced':>11} {'REF offset':>16} {'locked':>6} {'trip':>7} "
           f"{'mean':>7} {'peak':>6} {'band':>6} {'run':>3} {'sum':>3} {'time':>6}")
     failed = []
@@ -66,11 +66,11 @@ def main():
               f"{figs.get('lock_pd_sum', float('nan')):3.0f} {sec:5.0f}s", flush=True)
         if not ok:
             failed.append(f"trip {skew * 1e12:+.1f} ps, offset {offset_d:.3f} D: "
-                          f"{err or 'not locked'} ({wd / 'r13.log'})")
+                          f"{err or 'not locked'} ({wd / 'trip_cases.log'})")
     for f in failed:
-        print(f"r13: {f}", file=sys.stderr)
-    common.say("r13_cases", len(CASES))
-    common.say("r13_locked", len(CASES) - len(failed))
+        print(f"trip_cases: {f}", file=sys.stderr)
+    common.say("trip_cases", len(CASES))
+    common.say("trip_cases_locked", len(CASES) - len(failed))
     if failed:
         sys.exit(1)
 

@@ -1,4 +1,4 @@
-* peakdet_r9 AHI setup to the logic's REF edge
+* peakdet_setup AHI setup to the logic's REF edge
 .include @HEADER@
 .include @CELLS@
 .include @ROOT@/benches/ref_driver.sp
@@ -60,7 +60,7 @@ CIN ahi 0 2f
 .control
 save v(ref) v(ahi) v(amp) v(xpd.s) v(xpd.r) v(vddr)
 run
-wrdata peakdet_r9.txt v(ref) v(ahi) v(amp) v(xpd.s) v(xpd.r)
+wrdata peakdet_setup.txt v(ref) v(ahi) v(amp) v(xpd.s) v(xpd.r)
 let vh = 0.5 * vecmax(v(vddr))
 let vd = vecmax(v(ahi))
 let inb = pos(v(ahi) - 0.1 * vd) * pos(0.9 * vd - v(ahi))

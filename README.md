@@ -72,8 +72,9 @@ Two commands do all set-up on a fresh machine (they install the Python packages 
     make test     # pytest, then `signoff run signoff/hawtc.toml`, then prints signoff/pending
 
 Also: `make loop-behav` (the same loop on the behavioural views, about 10 minutes),
-`make loop-r13` (behavioural lock runs at tt with the detector's trip forced to 0 and
-+-0.5 ps and REF moved over one step-gear move, about 35 minutes), `make blocks`
+`make loop-trip-cases` (behavioural lock runs at tt with the detector's trip forced
+to 0 and +-0.5 ps and REF moved over one step-gear move, about 35 minutes),
+`make blocks`
 (the blocks bench at tt), `make plots` (the PNGs in `doc/plots/` from the last
 `make loop` and `make blocks`), `CORNER=ss_hot make loop` for another corner.
 

@@ -32,8 +32,11 @@ first-order sigma-delta on the fine bank. A step gear (16 CP units) is used by t
 transistor loop bench to show lock and the 20 ps step within a short run.
 
 The transistor loop bench (`loop`) runs every block on transistors with the logic
-cosimulated. It starts from presets trimmed in the loop's own deck, places REF at the
-detector's trip and judges the last 12 of 17 REF cycles: no PD run over 4, the PD sum
+cosimulated. It takes the coarse band from a band model in the DCO deck, then the
+fine step, the step gear's span and the fine code from one code-stepped transient in
+its own deck after 30 ns of settling, and trims the fine code's fraction in an
+open-loop run. It places REF at the detector's trip and judges the last 12 of 17 REF
+cycles: no PD run over 4, the PD sum
 within 4, the mean of FB - REF - trip within 1 ps and its peak within the lock band
 2D + u + 0.5 ps, where D is the step gear's phase move a cycle and u the fine unit's.
 The trip is the loop's static phase offset.
@@ -126,8 +129,8 @@ plot function).
 
 ### Transistor loop (`loop`)
 
-Every block on transistors with the logic cosimulated, 17 REF cycles from the trimmed
-presets, the last 12 judged (CI run above).
+Every block on transistors with the logic cosimulated, 17 REF cycles from the state
+at the end of the stepped run, the last 12 judged (CI run above).
 
 | row | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -170,7 +173,7 @@ lock. The planted off-by-one in the cycle-slip count fails 8 of them (a run of
 | bias | 0.19 mW |
 | peak detector | 0.06 mW |
 | bang-bang detector | 0.01 mW |
-| logic (the plan's budget until the flow is run) | 2.0 mW |
+| logic (budget until the flow is run) | 2.0 mW |
 
 ## Not met
 

@@ -1,9 +1,8 @@
 # HAWTC block interfaces
 
-The conventions that every block, bench and the logic share. The plan (HAWTC
-architecture, section "Blocks and ports") fixes the ports; this page fixes their
-levels, polarities and loads, and the tank's capacitance budget that the banks and
-the core are sized against.
+Every block, bench and the logic share these conventions: the ports' levels,
+polarities and loads, and the tank's capacitance budget that the banks and the core
+are sized against.
 
 ## Levels and polarities
 

@@ -52,7 +52,7 @@ of 4 and a sum of -2, locked before the step as well, slewed 1.11 ps a cycle aft
 the 20 ps step (model 1.10 ps) and settled in 16 cycles (model 16). The fine time
 steps make its 40-cycle run take 501 s.
 
-`make loop-r13` runs the same behavioural loop at tt in lock runs of 17 cycles
+`make loop-trip-cases` runs the same behavioural loop at tt in lock runs of 17 cycles
 (12 judged), with the detector's trip forced by its `skew` and REF moved later by a
 fraction of D beyond the aligned edge. The loop bench measures each trip on the
 skewed netlist and places REF on it, so the loop sees the forced trip. All five

@@ -1,6 +1,6 @@
 # Peak detector: AHI a REF cycle late after an amplitude step down
 
-**Seen.** R9 deck (`peakdet_r9.sp`, AT = 8, amplitude stepped down by about 11 %
+**Seen.** R9 deck (`peakdet_setup.sp`, AT = 8, amplitude stepped down by about 11 %
 1 ns after a REF edge). At tt with a 2 uA sink and 100 kOhm gate bias resistors
 (50 fF coupling), S - R was still +7 mV at the next REF edge, so AHI read 1 for one
 more cycle: 3 of 12 decisions wrong. At ss_hot with 4 uA and 30 kOhm (100 fF
