@@ -28,7 +28,7 @@ the fix working), **open** (it exists and does not pass yet, listed in
        in a forced step gear; the bench judges lock over its last 12 cycles.
      - ``loop`` bench; rows lock_typical, lock, step_slew, step_settle
      - answered for lock: the 17-cycle lock run locks at tt, ss_hot and ff_cold
-       (clean-clone CI run of 2026-12-22 on 0034b43); the 40-cycle run with the step is ``make loop`` at tt, which gave the
+       (clean-clone CI run of 2026-12-23 on 7e711ff); the 40-cycle run with the step is ``make loop`` at tt, which gave the
        model's slew and settling within 2.8 % and 7.1 % of the transistors' (run of
        2026-12-22 on ec039d3); it is not run at ss_hot and ff_cold, so rows step_slew
        and step_settle stay open
@@ -42,7 +42,7 @@ the fix working), **open** (it exists and does not pass yet, listed in
      - open: 24.4 / 19.5 / 31.6 kHz at tt / ss_hot / ff_cold at tail code 40, a
        1.62:1 spread; the low-gear bandwidth is within 1 to 3 MHz at every corner,
        1.70 / 1.15 / 2.33 MHz from the model, since the tail DAC's filtered gate line
-       took the DCO's phase noise off the detector (clean-clone CI run of 2026-12-22 on 0034b43)
+       took the DCO's phase noise off the detector (clean-clone CI run of 2026-12-23 on 7e711ff)
    * - R3
      - The band search's sign was biased by the divider's restart latency (2.5 MHz
        per ns).
@@ -151,7 +151,7 @@ the fix working), **open** (it exists and does not pass yet, listed in
      - ``tb/hawtc_regs_tb.sv`` checks every code; the DCO's amplitude sweep gives the
        stress at the lowest class-C tail code that reaches AT = 10
      - open: 1.863 / 1.777 / 1.933 V at tt / ss_hot / ff_cold at that code
-       (clean-clone CI run of 2026-12-22 on 0034b43); the +10 % amplitude error above it is not
+       (clean-clone CI run of 2026-12-23 on 7e711ff); the +10 % amplitude error above it is not
        simulated
    * - S5
      - The power row left out the logic's 2.0 mW.
@@ -171,9 +171,10 @@ the fix working), **open** (it exists and does not pass yet, listed in
      - ``loop`` bench (``trip_ps``, ``step_gear_d_ps``, ``fine_unit_u_ps``,
        ``lock_mean_ps``, ``lock_peak_ps``); the behavioural loop with the trip forced
        and REF swept
-     - answered: the ``loop`` bench judges against the trip, -2.84 / -1.11 / -4.97 ps
-       at tt / ss_hot / ff_cold, with mean +0.01 / -0.50 / -0.18 ps and peak 2.54 /
-       2.72 / 2.01 ps against bands of 3.95 / 3.78 / 4.14 ps (clean-clone CI run of 2026-12-22 on 0034b43); every deck takes REF from ``benches/ref_driver.sp``. The
+     - answered: the ``loop`` bench judges against the trip, -2.68 / -0.83 / -4.92 ps
+       at tt / ss_hot / ff_cold, with mean +0.01 / -0.48 / +0.15 ps and peak 2.53 /
+       2.71 / 3.11 ps against bands of 4.01 / 3.79 / 4.21 ps (clean-clone CI run of
+       2026-12-23 on 7e711ff); every deck takes REF from ``benches/ref_driver.sp``. The
        behavioural detector now decides at REF's mid-swing crossing, and
        ``make loop-trip-cases`` ran the behavioural loop at tt with the trip forced to 0,
        +0.5 and -0.5 ps and REF moved by 0, D/3 and 2D/3: all five runs locked
@@ -186,15 +187,16 @@ the fix working), **open** (it exists and does not pass yet, listed in
        cycle, the free-running error printed and gated at 30 kHz; the two-run form
        where the 40-cycle loop can't fit.
      - ``loop`` prints ``time_*_s`` and ``free_running_err_khz`` at every corner
-     - open: 50 steps a DCO cycle, KLU in the loop deck, free-running error -8.5 /
-       -7.9 / -4.0 kHz; the 17-cycle transistor lock run stands in for the 40-cycle
-       loop. The presets come from two shorter DCO-deck runs at the loop's own
-       6.25 ps step, and the loop deck's settling run sets the fine code, so one
-       latency run is left; the bench took 47.7 / 43.4 / 55.0 min and the whole run
-       63.4 min and 323 CPU min (clean-clone CI run of 2026-12-22 on 0034b43), over 30 min a corner. The single
-       code-stepped transient in the loop's deck is not built. The 40-cycle run with
-       the 20 ps step (``make loop``, tt) gave the model's slew and settling within
-       2.8 % and 7.1 % of the transistors'.
+     - open on time only: the band estimate alone comes from the DCO deck; the fine
+       step, the step gear's span and the fine code come from one code-stepped
+       transient in the loop deck at its 6.25 ps step after 30 ns of settling, and
+       one open-loop run trims the fraction; free-running error -7.9 / -7.9 / -8.5
+       kHz; the 17-cycle transistor lock run stands in for the 40-cycle loop. The
+       bench took 29.4 / 25.3 / 34.8 min and the whole run 40.0 min and 184 CPU min
+       (clean-clone CI run of 2026-12-23 on 7e711ff), so ff_cold is still over 30
+       min (note on the loop bench's time). The 40-cycle run with the 20 ps step
+       (``make loop``, tt) gave the model's slew and settling within 2.8 % and
+       7.1 % of the transistors'.
    * - R15
      - ``hawtc_div2_cml`` carries a 2 % load asymmetry made for the simulator.
      - low
@@ -212,7 +214,7 @@ the fix working), **open** (it exists and does not pass yet, listed in
        current in both classes, tail voltage and conduction angle
      - open: class-C over class-B amplitude per mA at the band that locks is 1.006 /
        1.012 / 1.015 at tt / ss_hot / ff_cold, conduction 164 / 174 / 150 degrees
-       against 169 / 179 / 159 (clean-clone CI run of 2026-12-22 on 0034b43); two wider-pair attempts are recorded in the
+       against 169 / 179 / 159 (clean-clone CI run of 2026-12-23 on 7e711ff); two wider-pair attempts are recorded in the
        notes and gained nothing
    * - R17
      - Figures in netlist comments disagreed with the benches.
@@ -240,4 +242,4 @@ the fix working), **open** (it exists and does not pass yet, listed in
      - open: the target is budgeted per corner (a mirror of IREF_PD draws from the
        ladder's bias tap, so the resistor's corner drift cancels the supply's); the
        detector's 3-sigma offset is within 10 % at every corner, and the goal
-       amplitude plus offset comes to 8.95 % against 10 (clean-clone CI run of 2026-12-22 on 0034b43); answered
+       amplitude plus offset comes to 8.95 % against 10 (clean-clone CI run of 2026-12-23 on 7e711ff); answered

@@ -30,9 +30,9 @@ FB◄┤ div16  │◄───┤ div2 │   │CC CF CP TAIL     │ EN RSTN
 
 First-cut transistors, on schematics (the banks are not drawn yet). The datasheet
 (`doc/datasheet.md`) tables every row at every corner with its run; the figures here
-come from the same clean-clone CI run of 2026-12-22 on commit 0034b43. Rows marked (model) come from the
-model fitted to the block simulations of that run at that corner, and its noise
-figures are estimates from device noise. What is not met or not yet measured is on
+come from the same clean-clone CI run of 2026-12-23 on commit 7e711ff. Rows marked
+(model) come from the model fitted to the block simulations of that run at that
+corner, and its noise figures are estimates from device noise. What is not met or not yet measured is on
 `signoff/pending`.
 
 | row (limit) | tt | ss_hot | ff_cold |
@@ -51,7 +51,7 @@ figures are estimates from device noise. What is not met or not yet measured is 
 | reference or limit-cycle spur, model (at most -45 dBc, stretch) | -49.5 | -49.5 | -48.1 |
 | oscillator FoM (at least 185 dBc/Hz, stretch) | 169.6, not met | 176.6, not met | 167.4, not met |
 | transistor loop locked (lock_typical, lock) | yes | yes | yes |
-| detector trip, the static phase offset | -2.84 ps | -1.11 ps | -4.97 ps |
+| detector trip, the static phase offset | -2.68 ps | -0.83 ps | -4.92 ps |
 | loop power with the logic's 2.0 mW (at most 26 mW, tt) | 16.33 | 15.51 | 17.53 |
 | model against transistors on the 20 ps step, slew and settling (within 20 %), `make loop` outside CI | 2.8 %, 7.1 % | not run | not run |
 | logic bench, failing cases (none) | 0 | | |

@@ -53,8 +53,8 @@ in the block interfaces document.
 
 ## Results
 
-All figures below come from one clean-clone CI run of 2026-12-22 (`.ci/run` on commit
-0034b43, `signoff run signoff/hawtc.toml`), on schematics. Rows marked (model) come
+All figures below come from one clean-clone CI run of 2026-12-23 (`.ci/run` on commit
+7e711ff, `signoff run signoff/hawtc.toml`), on schematics. Rows marked (model) come
 from the model fitted in the same `blocks` run at that corner, and noise figures are
 estimates from device noise. Rows not met stand in `signoff/pending` with their reason.
 
@@ -135,12 +135,12 @@ at the end of the stepped run, the last 12 judged (CI run above).
 | row | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | locked | locked | yes | yes | yes |
-| longest PD run, PD sum over the last 12 cycles | at most 4, within 4 | 3, 0 | 4, +2 | 3, 0 |
-| detector trip, the static phase offset (FB - REF) | reported | -2.84 ps | -1.11 ps | -4.97 ps |
-| mean of FB - REF - trip | within 1 ps | +0.01 ps | -0.50 ps | -0.18 ps |
-| peak of FB - REF - trip, against the lock band | within the band | 2.54 of 3.95 ps | 2.72 of 3.78 ps | 2.01 of 4.14 ps |
-| step gear's phase move D, fine unit u, a REF cycle | reported | 1.22, 1.02 ps | 1.14, 1.00 ps | 1.30, 1.04 ps |
-| free-running error before the loop closes | within 30 kHz | -8.5 kHz | -7.9 kHz | -4.0 kHz |
+| longest PD run, PD sum over the last 12 cycles | at most 4, within 4 | 3, 0 | 3, 0 | 3, +2 |
+| detector trip, the static phase offset (FB - REF) | reported | -2.68 ps | -0.83 ps | -4.92 ps |
+| mean of FB - REF - trip | within 1 ps | +0.01 ps | -0.48 ps | +0.15 ps |
+| peak of FB - REF - trip, against the lock band | within the band | 2.53 of 4.01 ps | 2.71 of 3.79 ps | 3.11 of 4.21 ps |
+| step gear's phase move D, fine unit u, a REF cycle | reported | 1.24, 1.02 ps | 1.16, 0.98 ps | 1.33, 1.05 ps |
+| free-running error before the loop closes | within 30 kHz | -7.9 kHz | -7.9 kHz | -8.5 kHz |
 | divider restart latency in the loop, REF edge to FB's first rise | reported | 10.117 ns | 10.205 ns | 10.039 ns |
 | supply power at lock with the logic's 2.0 mW | at most 26 mW at tt | 16.33 mW | 15.51 mW | 17.53 mW |
 | model against transistors on the 20 ps step, slew and settling | within 20 % | 2.8 %, 7.1 % (`make loop`) | not run | not run |
@@ -175,12 +175,20 @@ lock. The planted off-by-one in the cycle-slip count fails 8 of them (a run of
 | bang-bang detector | 0.01 mW |
 | logic (budget until the flow is run) | 2.0 mW |
 
+### Bench times
+
+In the CI run above the whole run took 40.0 minutes on 8 cores and 184 CPU minutes.
+
+| bench | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| `blocks` (two threads) | 19.3 min | 18.9 min | 20.8 min |
+| `loop` | 29.4 min | 25.3 min | 34.8 min |
+| `loop`: band estimate, stepped run, latency run, lock run | 319, 633, 143, 671 s | 317, 498, 130, 537 s | 342, 726, 178, 844 s |
+
 ## Not met
 
 The figures that miss their limit, and the parts of the specification not built yet,
 are listed with their reasons in `signoff/pending`. In short: the FoM at every corner
 (a stretch row), the model-against-transistor step at ss_hot and ff_cold and inside
 the loop bench, the logic's flow, the drawn banks, the describing-function check and
-the circuit faults. The CI run above ended SIGNOFF FAIL only because the pending list
-still held the bandwidth, jitter and amplitude-goal rows, which it met; the list no
-longer holds them.
+the circuit faults. The CI run above ended SIGNOFF OPEN.

@@ -32,7 +32,9 @@ whole CI run every deck runs about twice as slowly.
    220 s, stepped run 391 s, latency run 95 s, no wait for the trip (390 s), lock run
    969 s. The presets agreed with the old flow to 5/4096 of a fine unit.
 
-**Outcome.** The lock run alone, 183 ns of loop deck, takes 14 to 16 minutes on an
-idle machine and about twice that under a whole CI run, so the 30 minutes a corner
-are out of reach with the loop deck as it is. The bench's time-out stays at 90
-minutes and the row stays on the pending list with its figures.
+**Outcome.** In the clean-clone CI run of 2026-12-23 on 7e711ff the bench took 29.4,
+25.3 and 34.8 minutes at tt, ss_hot and ff_cold, the blocks bench 19.3, 18.9 and 20.8,
+and the whole run 40.0 minutes on 8 cores and 184 CPU minutes (323 before). At
+ff_cold the lock run alone, 183 ns of loop deck, took 14 minutes, so 30 minutes a
+corner stays out of reach there with the loop deck as it is. The bench's time-out
+stays at 90 minutes and the row stays on the pending list with its figures.
