@@ -16,6 +16,9 @@ PARTS = {
     "clkbias": ["duty_err_pct"],
     "divider": ["restart_latency_ns"],
     "detectors": ["ahi_setup_ns"],
+    "df": ["startup_margin", "startup_margin_classb", "vlimit_classb_v",
+           "vlimit_classb_code", "df_amp_classc_v", "df_amp_classb_v", "df_k",
+           "df_rp_ohm", "df_geff0_ms"],
     "noise": ["dco_l1mhz_dbc", "fom_dbc", "dco_white_c", "dco_flicker_c",
               "dco_white_c_classb", "dco_flicker_c_classb", "div_jitter_fs",
               "bbpd_noise_fs"],
@@ -27,9 +30,9 @@ FIT_FIGS = ["prop_unit_khz", "fine_step_min_khz", "classb_shift_mhz", "amp_class
             "restart_latency_ns"]
 
 
-def _part(name):
+def _part(name, *args):
     t0 = time.monotonic()
-    figs = importlib.import_module(f"hawtcbench.{name}").measure()
+    figs = importlib.import_module(f"hawtcbench.{name}").measure(*args)
     missing = [k for k in PARTS[name] if k not in figs]
     if missing:
         raise common.BenchError(f"part {name} gave no {missing}")
@@ -93,14 +96,16 @@ def _parallel(tasks, threads=2):
 
 
 def measure_parts():
-    """every part's figures. the amplitude sweep and the DCO noise wait for the dco
-    part, since they run at the codes nearest 3.2 GHz in its band table"""
+    """every part's figures. the describing function, the amplitude sweep and the DCO
+    noise wait for the dco part, since they run at the codes nearest 3.2 GHz in its
+    band table"""
     from . import dco, noise
 
     tasks = [("dco", lambda: _part("dco"), []),
              ("codes", lambda _: dco.lock_band_codes(), ["dco"]),
              ("sweep", _sweep, ["codes"]),
              ("noise_dco", lambda c: _timed(noise.measure_dco, c), ["codes"]),
+             ("df", lambda c: _part("df", c), ["codes"]),
              ("divider", lambda: _part("divider"), []),
              ("detectors", lambda: _part("detectors"), []),
              ("noise_paths", lambda: _timed(noise.measure_paths), []),
@@ -110,7 +115,7 @@ def measure_parts():
     figs = dict(got["dco"])
     # keep the tuning run's centre amplitude over the sweep's repeat of it
     figs.update({k: v for k, v in got["sweep"].items() if k not in figs})
-    for name in ("clkbias", "divider", "detectors"):
+    for name in ("clkbias", "divider", "detectors", "df"):
         figs.update(got[name])
     (res_dco, t_dco), (res_paths, t_paths) = got["noise_dco"], got["noise_paths"]
     nfigs = noise.figures({**res_dco, **res_paths})

@@ -1,0 +1,96 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.integrate import quad
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+from hawtcbench import common, df  # noqa: E402
+
+V = np.linspace(-2.0, 2.0, 401)
+AMPS = [0.1, 0.5, 1.0, 1.5, 1.9]
+G = 10e-3
+B = 2e-3
+I0 = 2e-3
+V0 = 0.15
+
+
+def cubic(v):
+    return -G * v + B * v ** 3
+
+
+def tanh(v):
+    return -I0 * np.tanh(v / V0)
+
+
+def geff_tanh(amp):
+    """(1/pi) * integral of i(A cos theta) cos theta dtheta over A, to 1e-12"""
+    i1, _ = quad(lambda t: tanh(amp * math.cos(t)) * math.cos(t), 0, 2 * math.pi,
+                 epsabs=1e-15, epsrel=1e-12, limit=200)
+    return i1 / math.pi / amp
+
+
+@pytest.mark.parametrize("amp", AMPS)
+def test_cubic(amp):
+    want = -G + 0.75 * B * amp ** 2
+    assert df.geff(V, cubic(V), amp) == pytest.approx(want, rel=0.01)
+    assert df.geff_gnr(V, cubic(V), amp) == pytest.approx(want, rel=0.01)
+
+
+@pytest.mark.parametrize("amp", AMPS)
+def test_tanh(amp):
+    want = geff_tanh(amp)
+    assert df.geff(V, tanh(V), amp) == pytest.approx(want, rel=0.01)
+    assert df.geff_gnr(V, tanh(V), amp) == pytest.approx(want, rel=0.01)
+
+
+def test_tanh_limits():
+    assert df.geff(V, tanh(V), 0.01) == pytest.approx(-I0 / V0, rel=0.01)
+    # a hard-switched pair gives 4 I0 / pi at large amplitude
+    assert df.geff(V, tanh(V), 1.9) == pytest.approx(-4 * I0 / math.pi / 1.9, rel=0.03)
+
+
+def test_steady_amplitude():
+    rp = 300.0
+    amps = np.arange(0.02, 1.9, 0.005)
+    g = np.array([df.geff(V, tanh(V), a) for a in amps])
+    want = 4 * I0 * rp / math.pi
+    assert df.steady_amplitude(amps, g, rp) == pytest.approx(want, rel=0.02)
+
+
+def test_positive_conductance():
+    amps = np.arange(0.02, 1.9, 0.005)
+    g = np.array([df.geff(V, -cubic(V), a) for a in amps])
+    assert np.all(g > 0)
+    assert df.geff(V, -cubic(V), 0.5) == pytest.approx(G - 0.75 * B * 0.25, rel=0.01)
+    with pytest.raises(common.BenchError, match="no start-up"):
+        df.steady_amplitude(amps, g, 300.0)
+
+
+def test_no_crossing():
+    amps = np.arange(0.02, 1.0, 0.005)
+    g = np.array([df.geff(V, tanh(V), a) for a in amps])
+    with pytest.raises(common.BenchError, match="does not reach"):
+        df.steady_amplitude(amps, g, 1e4)
+
+
+@pytest.mark.parametrize("fn", [df.geff, df.geff_gnr, df.cycle_mean])
+def test_truncated(fn):
+    v = np.linspace(-1.0, 1.0, 101)
+    assert np.isfinite(fn(v, tanh(v), 1.0))
+    with pytest.raises(common.BenchError, match="covers"):
+        fn(v, tanh(v), 1.2)
+    with pytest.raises(common.BenchError, match="covers"):
+        fn(np.linspace(-0.5, 1.5, 101), tanh(v), 1.0)
+
+
+def test_voltage_limit():
+    codes = np.arange(1, 64)
+    amps = 0.02 * codes
+    assert df.voltage_limit(codes, amps) is None
+    amps = np.minimum(0.02 * codes, 0.9 + 0.002 * codes)
+    code, amp = df.voltage_limit(codes, amps)
+    assert (1 - df.LIMIT_DROP) * 0.02 * code > amp
+    assert (1 - df.LIMIT_DROP) * 0.02 * (code - 1) <= amps[code - 2]

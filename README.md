@@ -50,6 +50,8 @@ corner, and its noise figures are estimates from device noise. What is not met o
 | jitter, model from device noise (at most 2.5 ps) | 0.41 | 0.34 | 0.43 |
 | reference or limit-cycle spur, model (at most -45 dBc, stretch) | -49.5 | -49.5 | -48.1 |
 | oscillator FoM (at least 185 dBc/Hz, stretch) | 169.6, not met | 176.6, not met | 167.4, not met |
+| start-up margin, describing function, class-C (reported) | 2.47 | 2.28 | 3.24 |
+| class-B voltage-limited amplitude, describing function (reported) | 1.35 V | 1.33 V | 1.32 V |
 | transistor loop locked (lock_typical, lock) | yes | yes | yes |
 | detector trip, the static phase offset | -2.68 ps | -0.83 ps | -4.92 ps |
 | loop power with the logic's 2.0 mW (at most 26 mW, tt) | 16.33 | 15.51 | 17.53 |
@@ -99,6 +101,6 @@ every row not yet met or measured and every part of the specification not built 
 | `rtl/` | the logic: loop filter, registers, control top, cosimulation wrapper, and the d_cosim build (`rtl/cosim.mk`) |
 | `tb/` | the logic's benches: SystemVerilog benches of single blocks, and the cocotb bench of `hawtc_ctrl` against the model (`run_logic.py`, its cases in `logic_cases.py`, the cold start the `blocks` bench uses in `cold_start.py`) |
 | `model/` | the model: the band table and fits read from a `blocks` run (`fit.py`), the loop at the reference rate (`loop.py`), its linearised form, phase noise and jitter (`linear.py`, `figures.py`) |
-| `tests/` | pytest: bench plumbing, the loop bench's measurements, the model, the noise and amplitude-sweep measurements, the pdmm deck, the logic bench, lint and synthesis; `tests/cases/` holds the inputs the project writes, `tests/faults/` the planted bugs |
+| `tests/` | pytest: bench plumbing, the loop bench's measurements, the model, the noise and amplitude-sweep measurements, the describing function, the pdmm deck, the logic bench, lint and synthesis; `tests/cases/` holds the inputs the project writes, `tests/faults/` the planted bugs |
 | `signoff/` | sign-off configuration, the locked table's copy, the pending list |
 | `doc/` | `datasheet.md` (every row at every corner with its run), `interfaces.md` (levels, polarities, tank budget, registers), `design_review.rst` (the review table), `notes/` (each design failure with its cause and fix), `plots/` (PNGs and their generator) |

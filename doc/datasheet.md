@@ -76,6 +76,23 @@ estimates from device noise. Rows not met stand in `signoff/pending` with their 
 | lowest class-C tail code reaching 1.0 V, stress there | reported | 44, 1.863 V | 43, 1.777 V | 43, 1.933 V |
 | serializer clock duty error | at most 5 % | 0.79 | 0.74 | 1.07 |
 
+The describing-function check sweeps the core's pair currents against the drain swing
+and the tail voltage (DC), drives the gates through the coupling ratio measured at
+3.2 GHz, and holds the tail where the pair's mean current over the cycle equals the
+DAC's. Geff(A) = Gnr[0] - Gnr[2] meets -1/Rp, with Rp the tank's resistance at
+resonance with the tail off, at the band that locks. Its amplitudes agree with the
+transient's at the same codes within 3.2 %. Figures from standalone runs of the
+check on 2026-12-23 at the amplitude sweep's codes of the CI run above.
+
+| row | limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| start-up margin, class-C at tail code 40 (-Geff(0) Rp) | reported | 2.47 | 2.28 | 3.24 |
+| start-up margin, class-B at tail code 32 | reported | 2.16 | 2.03 | 2.67 |
+| class-B voltage-limited point, amplitude and tail code | reported | 1.35 V, 63 | 1.33 V, 63 | 1.32 V, 59 |
+| tank Rp at resonance, gate coupling ratio | reported | 278 ohm, 0.91 | 280 ohm, 0.92 | 279 ohm, 0.91 |
+| class-C amplitude at tail code 40, describing function and transient | reported | 0.929 and 0.909 V | 0.942 and 0.940 V | 0.964 and 0.934 V |
+| class-B amplitude at tail code 32, describing function and transient | reported | 0.750 and 0.749 V | 0.748 and 0.760 V | 0.791 and 0.777 V |
+
 ### Dividers and detectors (`blocks`)
 
 | row | limit | tt | ss_hot | ff_cold |
@@ -190,5 +207,4 @@ In the CI run above the whole run took 40.0 minutes on 8 cores and 184 CPU minut
 The figures that miss their limit, and the parts of the specification not built yet,
 are listed with their reasons in `signoff/pending`. In short: the FoM at every corner
 (a stretch row), the model-against-transistor step at ss_hot and ff_cold and inside
-the loop bench, the logic's flow, the drawn banks, the describing-function check and
-the circuit faults. The CI run above ended SIGNOFF OPEN.
+the loop bench, the logic's flow, the drawn banks and the circuit faults. The CI run above ended SIGNOFF OPEN.
