@@ -28,7 +28,7 @@ the fix working), **open** (it exists and does not pass yet, listed in
        in a forced step gear; the bench judges lock over its last 12 cycles.
      - ``loop`` bench; rows lock_typical, lock, step_slew, step_settle
      - answered for lock: the 17-cycle lock run locks at tt, ss_hot and ff_cold
-       (clean-clone CI run of 2026-12-23 on 7e711ff); the 40-cycle run with the step is ``make loop`` at tt, which gave the
+       (clean-clone CI run of 2026-12-23 on e9e7654); the 40-cycle run with the step is ``make loop`` at tt, which gave the
        model's slew and settling within 2.8 % and 7.1 % of the transistors' (run of
        2026-12-22 on ec039d3); it is not run at ss_hot and ff_cold, so rows step_slew
        and step_settle stay open
@@ -42,7 +42,7 @@ the fix working), **open** (it exists and does not pass yet, listed in
      - open: 24.4 / 19.5 / 31.6 kHz at tt / ss_hot / ff_cold at tail code 40, a
        1.62:1 spread; the low-gear bandwidth is within 1 to 3 MHz at every corner,
        1.70 / 1.15 / 2.33 MHz from the model, since the tail DAC's filtered gate line
-       took the DCO's phase noise off the detector (clean-clone CI run of 2026-12-23 on 7e711ff)
+       took the DCO's phase noise off the detector (clean-clone CI run of 2026-12-23 on e9e7654)
    * - R3
      - The band search's sign was biased by the divider's restart latency (2.5 MHz
        per ns).
@@ -151,7 +151,7 @@ the fix working), **open** (it exists and does not pass yet, listed in
      - ``tb/hawtc_regs_tb.sv`` checks every code; the DCO's amplitude sweep gives the
        stress at the lowest class-C tail code that reaches AT = 10
      - open: 1.863 / 1.777 / 1.933 V at tt / ss_hot / ff_cold at that code
-       (clean-clone CI run of 2026-12-23 on 7e711ff); the +10 % amplitude error above it is not
+       (clean-clone CI run of 2026-12-23 on e9e7654); the +10 % amplitude error above it is not
        simulated
    * - S5
      - The power row left out the logic's 2.0 mW.
@@ -174,7 +174,7 @@ the fix working), **open** (it exists and does not pass yet, listed in
      - answered: the ``loop`` bench judges against the trip, -2.68 / -0.83 / -4.92 ps
        at tt / ss_hot / ff_cold, with mean +0.01 / -0.48 / +0.15 ps and peak 2.53 /
        2.71 / 3.11 ps against bands of 4.01 / 3.79 / 4.21 ps (clean-clone CI run of
-       2026-12-23 on 7e711ff); every deck takes REF from ``benches/ref_driver.sp``. The
+       2026-12-23 on e9e7654); every deck takes REF from ``benches/ref_driver.sp``. The
        behavioural detector now decides at REF's mid-swing crossing, and
        ``make loop-trip-cases`` ran the behavioural loop at tt with the trip forced to 0,
        +0.5 and -0.5 ps and REF moved by 0, D/3 and 2D/3: all five runs locked
@@ -192,8 +192,8 @@ the fix working), **open** (it exists and does not pass yet, listed in
        transient in the loop deck at its 6.25 ps step after 30 ns of settling, and
        one open-loop run trims the fraction; free-running error -7.9 / -7.9 / -8.5
        kHz; the 17-cycle transistor lock run stands in for the 40-cycle loop. The
-       bench took 29.4 / 25.3 / 34.8 min and the whole run 40.0 min and 184 CPU min
-       (clean-clone CI run of 2026-12-23 on 7e711ff), so ff_cold is still over 30
+       bench took 25.3 / 20.1 / 32.3 min and the whole run 36.5 min and 160 CPU min
+       (clean-clone CI run of 2026-12-23 on e9e7654), so ff_cold is still over 30
        min (note on the loop bench's time). The 40-cycle run with the 20 ps step
        (``make loop``, tt) gave the model's slew and settling within 2.8 % and
        7.1 % of the transistors'.
@@ -214,7 +214,7 @@ the fix working), **open** (it exists and does not pass yet, listed in
        current in both classes, tail voltage and conduction angle
      - open: class-C over class-B amplitude per mA at the band that locks is 1.006 /
        1.012 / 1.015 at tt / ss_hot / ff_cold, conduction 164 / 174 / 150 degrees
-       against 169 / 179 / 159 (clean-clone CI run of 2026-12-23 on 7e711ff); two wider-pair attempts are recorded in the
+       against 169 / 179 / 159 (clean-clone CI run of 2026-12-23 on e9e7654); two wider-pair attempts are recorded in the
        notes and gained nothing
    * - R17
      - Figures in netlist comments disagreed with the benches.
@@ -242,4 +242,4 @@ the fix working), **open** (it exists and does not pass yet, listed in
      - open: the target is budgeted per corner (a mirror of IREF_PD draws from the
        ladder's bias tap, so the resistor's corner drift cancels the supply's); the
        detector's 3-sigma offset is within 10 % at every corner, and the goal
-       amplitude plus offset comes to 8.95 % against 10 (clean-clone CI run of 2026-12-23 on 7e711ff); answered
+       amplitude plus offset comes to 8.95 % against 10 (clean-clone CI run of 2026-12-23 on e9e7654); answered

@@ -30,7 +30,7 @@ FB◄┤ div16  │◄───┤ div2 │   │CC CF CP TAIL     │ EN RSTN
 
 First-cut transistors, on schematics (the banks are not drawn yet). The datasheet
 (`doc/datasheet.md`) tables every row at every corner with its run; the figures here
-come from the same clean-clone CI run of 2026-12-23 on commit 7e711ff. Rows marked
+come from the same clean-clone CI run of 2026-12-23 on commit e9e7654. Rows marked
 (model) come from the model fitted to the block simulations of that run at that
 corner, and its noise figures are estimates from device noise. What is not met or not yet measured is on
 `signoff/pending`.

@@ -54,7 +54,7 @@ in the block interfaces document.
 ## Results
 
 All figures below come from one clean-clone CI run of 2026-12-23 (`.ci/run` on commit
-7e711ff, `signoff run signoff/hawtc.toml`), on schematics. Rows marked (model) come
+e9e7654, `signoff run signoff/hawtc.toml`), on schematics. Rows marked (model) come
 from the model fitted in the same `blocks` run at that corner, and noise figures are
 estimates from device noise. Rows not met stand in `signoff/pending` with their reason.
 
@@ -81,8 +81,7 @@ and the tail voltage (DC), drives the gates through the coupling ratio measured 
 3.2 GHz, and holds the tail where the pair's mean current over the cycle equals the
 DAC's. Geff(A) = Gnr[0] - Gnr[2] meets -1/Rp, with Rp the tank's resistance at
 resonance with the tail off, at the band that locks. Its amplitudes agree with the
-transient's at the same codes within 3.2 %. Figures from standalone runs of the
-check on 2026-12-23 at the amplitude sweep's codes of the CI run above.
+transient's at the same codes within 3.2 % (blocks bench, CI run above).
 
 | row | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -194,13 +193,17 @@ lock. The planted off-by-one in the cycle-slip count fails 8 of them (a run of
 
 ### Bench times
 
-In the CI run above the whole run took 40.0 minutes on 8 cores and 184 CPU minutes.
+In the CI run above the whole run took 36.5 minutes on 8 cores and 160 CPU minutes.
+The run before it, on 7e711ff without the describing function, took 40.0 minutes and
+184 CPU minutes, with `blocks` at 19.3, 18.9 and 20.8 minutes and `loop` at 29.4,
+25.3 and 34.8 minutes: the times move by a fifth from run to run with the machine's
+load.
 
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| `blocks` (two threads) | 19.3 min | 18.9 min | 20.8 min |
-| `loop` | 29.4 min | 25.3 min | 34.8 min |
-| `loop`: band estimate, stepped run, latency run, lock run | 319, 633, 143, 671 s | 317, 498, 130, 537 s | 342, 726, 178, 844 s |
+| `blocks` (two threads) | 15.2 min | 14.7 min | 16.0 min |
+| `loop` | 25.3 min | 20.1 min | 32.3 min |
+| `loop`: band estimate, stepped run, latency run, lock run | 246, 466, 124, 684 s | 225, 381, 104, 493 s | 271, 563, 168, 938 s |
 
 ## Not met
 

@@ -38,3 +38,8 @@ and the whole run 40.0 minutes on 8 cores and 184 CPU minutes (323 before). At
 ff_cold the lock run alone, 183 ns of loop deck, took 14 minutes, so 30 minutes a
 corner stays out of reach there with the loop deck as it is. The bench's time-out
 stays at 90 minutes and the row stays on the pending list with its figures.
+
+The next clean-clone CI run, on e9e7654 (2026-12-23), took 25.3, 20.1 and 32.3
+minutes for the bench, 15.2, 14.7 and 16.0 for blocks, and 36.5 minutes and 160 CPU
+minutes in all, with the same figures: the times move by about a fifth from run to
+run with the machine's load.
