@@ -469,7 +469,7 @@ def amp_sweep(schedule=SWEEP, codes=None):
 
 def band_estimate(f_target=3.2e9, tail=TAIL_DEFAULT, tmax=TMAX):
     """coarse band nearest f_target in class-C at `tail` (CP = 16) and its fine code,
-    from a band model around the centre. returns cc, cf (a float), step_hz, amp_v and
+    from a band model around the centre. returns cc, cf (a float), amp_v and
     `ic`, the DCO's state at the centre codes after start-up. `tmax` is the caller's
     time step, since the trapezoidal rule's frequency error follows it."""
     # coarse bits toggled from CC = 31, and the fine span
@@ -497,9 +497,7 @@ def band_estimate(f_target=3.2e9, tail=TAIL_DEFAULT, tmax=TMAX):
     late = win[-max(2, int(0.4 * len(win))):]
     idx = int(late[np.argmax(tp[late])])
     ic = {p: float(c[idx]) for p, c in zip(IC_NODES, cols)}
-    return dict(cc=cc, cf=float(n_at(cc)), tail=tail,
-                step_hz=float(0.5 * f_target ** 3 * a_fine), amp_v=float(fs[0][1]),
-                ic=ic)
+    return dict(cc=cc, cf=float(n_at(cc)), tail=tail, amp_v=float(fs[0][1]), ic=ic)
 
 
 # DCO state for .ic, named for a top level with hawtc_dco as xdco

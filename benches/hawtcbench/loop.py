@@ -272,7 +272,7 @@ def reset_levels(pre, cp=16):
 
 def reset_sources(pre, vdd):
     """the logic's outputs in reset as DC sources, for the operating point"""
-    return "\n".join(f"VR_{n} {n} 0 {vdd * b:.4g}" for n, b in reset_levels(pre).items())
+    return stepped_sources([(0.0, pre, 16)], vdd)
 
 
 def stepped_sources(steps, vdd):
@@ -417,12 +417,12 @@ def stepped_run(pre, so, cells_path, ic):
     if step <= 0:
         raise common.BenchError(f"stepped run: fine step {step:.4g} Hz not positive")
     prop16 = 0.5 * ((f[3] - f_ref[3]) - (f[4] - f_ref[4]))
+    if prop16 <= 0:
+        raise common.BenchError("stepped run: proportional span not positive")
     # estimate over the last REF period
     w_end = tstop - 3e-9 - T_REF
     f_end = common.freq(t, vd, w_end, w_end + T_REF)
     x = n0 + (f_end - F_TARGET) / step
-    m = (t >= w_end) & (t <= w_end + T_REF)
-    amp = 0.5 * (vd[m].max() - vd[m].min())
 
     # state in the last 0.4 ns, while REF is low
     last = np.nonzero(t >= tstop - 0.4e-9)[0]
@@ -441,7 +441,6 @@ def stepped_run(pre, so, cells_path, ic):
         node = nm[2:-1] if nm.startswith("v(") and nm.endswith(")") else nm
         state[node] = float(col)
     found = dict(step_hz=float(step), prop16_hz=float(prop16), x=float(x),
-                 f_hz=float(f_end), amp_v=float(amp),
                  drift_khz_per_ns=float((f[5] - f[0]) / (tmid[5] - tmid[0]) * 1e-12))
     say(f"stepped run {tstop * 1e9:.0f} ns in reset: fine step {step / 1e3:.1f} kHz, "
         f"CP span {prop16 / 1e3:.1f} kHz a side, DCO {f_end / 1e9:.6f} GHz at CF {n0}; "
@@ -634,10 +633,7 @@ def main(behav_arg="none", full=False, skew=0.0, ref_offset_d=0.0):
         ic0["xpll.xdiv2.q1"], ic0["xpll.xdiv2.q1b"] = vdd, vdd - 0.4
         found, ic, il = stepped_run(pre, so, cells_path, ic0)
         t_settle = time.monotonic()
-        pre.update(step_hz=found["step_hz"], prop16_hz=found["prop16_hz"],
-                   f_hz=found["f_hz"], amp_v=found["amp_v"])
-        if pre["prop16_hz"] <= 0:
-            raise common.BenchError("stepped run: proportional span not positive")
+        pre.update(step_hz=found["step_hz"], prop16_hz=found["prop16_hz"])
         cfi = int(np.clip(np.floor(found["x"]), 0, 63))
         say(f"presets cc {pre['cc']} cf {found['x']:.3f} tail {pre['tail']}: CF {cfi} "
             f"taken for the latency run ({t_settle - t_pre:.0f} s)")
