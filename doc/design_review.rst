@@ -193,7 +193,8 @@ the fix working), **open** (it exists and does not pass yet, listed in
        one open-loop run trims the fraction; free-running error -7.9 / -7.9 / -8.5
        kHz; the 17-cycle transistor lock run stands in for the 40-cycle loop. The
        bench took 25.3 / 20.1 / 32.3 min and the whole run 36.5 min and 160 CPU min
-       (clean-clone CI run of 2026-12-23 on e9e7654), so ff_cold is still over 30
+       (clean-clone CI run of 2026-12-23 on e9e7654), and 33.2 / 28.0 / 40.3 min,
+       46.1 min and 225 CPU min in the run on 6fb4234, so ff_cold is still over 30
        min (note on the loop bench's time). The 40-cycle run with the 20 ps step
        (``make loop``, tt) gave the model's slew and settling within 2.8 % and
        7.1 % of the transistors'.

@@ -196,8 +196,10 @@ lock. The planted off-by-one in the cycle-slip count fails 8 of them (a run of
 In the CI run above the whole run took 36.5 minutes on 8 cores and 160 CPU minutes.
 The run before it, on 7e711ff without the describing function, took 40.0 minutes and
 184 CPU minutes, with `blocks` at 19.3, 18.9 and 20.8 minutes and `loop` at 29.4,
-25.3 and 34.8 minutes: the times move by a fifth from run to run with the machine's
-load.
+25.3 and 34.8 minutes. The last run, on 6fb4234 (the same benches less some unread
+state), gave every figure again and took 46.1 minutes and 225 CPU minutes, with
+`blocks` at 22.4, 21.4 and 23.3 minutes and `loop` at 33.2, 28.0 and 40.3 minutes:
+the times move by a third from run to run with the machine's load.
 
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|

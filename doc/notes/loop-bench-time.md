@@ -43,3 +43,7 @@ The next clean-clone CI run, on e9e7654 (2026-12-23), took 25.3, 20.1 and 32.3
 minutes for the bench, 15.2, 14.7 and 16.0 for blocks, and 36.5 minutes and 160 CPU
 minutes in all, with the same figures: the times move by about a fifth from run to
 run with the machine's load.
+
+The run after it, on 6fb4234 with the same benches less some unread state, gave
+every figure again and took 33.2, 28.0 and 40.3 minutes for the bench, 22.4, 21.4
+and 23.3 for blocks, and 46.1 minutes and 225 CPU minutes in all.
