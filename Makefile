@@ -33,6 +33,7 @@ blocks: $(STAMP)
 test: $(STAMP) cosim
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/hawtc.toml; rc=$$?; \
+	  echo "== CPU time of this shell and its children (user, system) =="; times; \
 	  echo "== signoff/pending (what is not met or not built yet) =="; \
 	  cat signoff/pending; exit $$rc
 
