@@ -123,7 +123,7 @@ def read_sweep(path):
             cols["amp_v"].append(amp)
             cols["freq_hz"].append(freq)
             for c in ("itail_ma", "vtail_v", "conduction_deg"):
-                cols[c].append(_number(r[c], where))
+                cols[c].append((_finite if amp >= A_OSC else _number)(r[c], where))
         running = sum(a >= A_OSC for a in cols["amp_v"])
         if running < 3:
             raise ModelError(f"{path}: class {cls} has {running} running points, "

@@ -4,7 +4,7 @@ import math
 import numpy as np
 from scipy.signal.windows import flattop
 
-from . import ModelError
+from . import ModelError, finite
 from .fit import F0, F_REF, N_DIV
 from .loop import GEAR_LOW, KI_LO, KP, T_REF, simulate
 
@@ -30,6 +30,8 @@ def integrate(f, s, f_lo, f_hi):
     f, s = np.asarray(f, dtype=float), np.asarray(s, dtype=float)
     if f.ndim != 1 or f.size < 2 or f.shape != s.shape:
         raise ModelError("spectrum: frequency and value arrays differ or are empty")
+    finite("spectrum", f, s, n=2)
+    finite("spectrum: band", f_lo, f_hi)
     if not (np.all(np.isfinite(s)) and np.all(s > 0) and np.all(np.diff(f) > 0)):
         raise ModelError("spectrum: values must be finite and positive on a rising grid")
     if f_lo < f[0] * (1 - 1e-9) or f_hi > f[-1] * (1 + 1e-9) or f_hi <= f_lo:
@@ -52,6 +54,9 @@ def integrate(f, s, f_lo, f_hi):
 
 def jitter_from(f, l_lin, f0=F0, f_lo=F_LO, f_hi=F_HI):
     """rms jitter in seconds of a single-sideband phase noise l_lin (linear, 1/Hz)."""
+    finite("jitter: carrier", f0)
+    if not f0 > 0:
+        raise ModelError(f"jitter: carrier {f0} Hz")
     return math.sqrt(2 * integrate(f, l_lin, f_lo, f_hi)) / (2 * math.pi * f0)
 
 
@@ -65,9 +70,22 @@ def sigma_ref():
     return jitter_from(f, 10 ** (reference_dbc(f) / 10), F_REF, F_LO, F_REF / 2)
 
 
+def _dco_noise(fit, classb=False):
+    """The DCO's white and flicker terms, each finite, with a positive power."""
+    noise = fit.require_noise()
+    white, flicker = noise.dco(classb)
+    finite("DCO noise", white, flicker, noise.p_dco_mw)
+    if not (white > 0 and flicker >= 0 and noise.p_dco_mw > 0):
+        raise ModelError(f"DCO noise {white}, {flicker} at {noise.p_dco_mw} mW")
+    return white, flicker
+
+
 def dco_dbc(fit, f, classb=False):
-    white, flicker = fit.require_noise().dco(classb)
+    white, flicker = _dco_noise(fit, classb)
     f = np.asarray(f, dtype=float)
+    finite("DCO noise: offset", f)
+    if np.any(f <= 0):
+        raise ModelError("DCO noise: offset frequency not positive")
     return 10 * np.log10(white / f ** 2 + flicker / f ** 3)
 
 
@@ -111,6 +129,9 @@ def kbb(fit, classb=False):
 
 
 def bandwidth(fit, kp=KP, classb=False):
+    _dco_noise(fit, classb)
+    noise = fit.require_noise()
+    finite("bandwidth", kp, fit.prop_unit_hz, noise.div_jitter_s, noise.bbpd_noise_s)
     return kbb(fit, classb) * dt_prop(fit, kp) * F_REF / (2 * math.pi)
 
 
@@ -169,6 +190,7 @@ def jitter(fit, kp=KP, ki=KI_LO, classb=False):
 
 def spur_dbc(peak_s, f0=F0):
     """Sidebands of a sinusoidal timing deviation of peak peak_s (narrow-band PM)."""
+    finite("spur", peak_s, f0)
     beta = 2 * math.pi * f0 * peak_s
     if not beta > 0:
         raise ModelError(f"spur: timing deviation {peak_s} s")
@@ -202,5 +224,7 @@ def limit_cycle_spur(fit, kp=KP, ki=KI_LO, settle=512, cycles=4096):
 
 def fom(fit, df=1e6, classb=False):
     """-L(df) + 20 log(F0 / df) - 10 log(P_DCO / 1 mW), dBc/Hz."""
+    _dco_noise(fit, classb)
+    finite("FoM: offset", df)
     l_df = float(dco_dbc(fit, df, classb))
     return -l_df + 20 * math.log10(F0 / df) - 10 * math.log10(fit.require_noise().p_dco_mw)

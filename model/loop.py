@@ -4,7 +4,7 @@ from collections import deque
 
 import numpy as np
 
-from . import ModelError
+from . import ModelError, finite
 from .fit import A_OSC, CP_MID, F0, F_REF, N_DIV
 
 T_REF = 1.0 / F_REF
@@ -165,6 +165,13 @@ def step_measures(rows, trip_ps, band_ps, k_step=K_STEP, step_ps=STEP_S * 1e12):
     """Slew (ps a cycle, line through the cycles between 80 and 20 % of the step)
     and settling (cycles from the step until FB - REF - trip stays within the band),
     as the loop bench measures its transistor run. None where there is none."""
+    finite("step: record", [r["err_ps"] for r in rows], n=2)
+    finite("step: trip, band and step", trip_ps, band_ps, step_ps)
+    if not band_ps > 0:
+        raise ModelError(f"step: lock band {band_ps} ps")
+    if sum(r["cycle"] >= k_step for r in rows) < 2:
+        raise ModelError(f"step: the record ends before cycle {k_step + 1}, one after "
+                         f"the step")
     after = [r for r in rows if r["cycle"] >= k_step]
     hi, lo = -0.8 * step_ps, -0.2 * step_ps
     pts = []

@@ -53,6 +53,7 @@ def _window(t, t0, t1):
 
 def _mean(t, y, m):
     tt, yy = t[m], y[m]
+    common.finite("mean", tt, yy, n=2)
     return float(np.trapezoid(yy, tt) / (tt[-1] - tt[0]))
 
 
@@ -165,7 +166,9 @@ def measure_bias(vdd):
     t, (i3,) = common.read_wrdata(wd / "bias_start.dat")
     fin = figs["tr_iref_dco_ua"] * 1e-6
     grid = np.arange(300e-9, t[-1] - 10e-9, 5e-9)
+    common.finite("bias start", t, i3, grid, fin, n=1)
     mean = np.array([np.mean(i3[(t >= g) & (t < g + 10e-9)]) for g in grid])
+    common.finite("bias start: 10 ns means", mean)
     off = np.nonzero(np.abs(mean - fin) > 0.01 * abs(fin))[0]
     if len(off) == 0 or grid[off[-1]] > t[-1] - 200e-9:
         raise common.BenchError("bias: IREF_DCO shows no settled start after EN rose")

@@ -28,6 +28,19 @@ class BenchError(RuntimeError):
     """a simulation failed, a measure found nothing or a figure is missing"""
 
 
+def finite(where, *arrays, n=1):
+    """raises BenchError unless each of arrays holds at least n numbers, all finite"""
+    for a in arrays:
+        try:
+            a = np.asarray(a, dtype=float)
+        except (TypeError, ValueError):
+            raise BenchError(f"{where}: values that are not numbers") from None
+        if a.size < n:
+            raise BenchError(f"{where}: {a.size} values, at least {n} needed")
+        if not np.all(np.isfinite(a)):
+            raise BenchError(f"{where}: values that are not finite")
+
+
 def corners():
     limits = tomllib.loads((ROOT / "signoff/hawtc.limits.toml").read_text())
     return {c["name"]: c for c in limits["corner"]}
@@ -165,12 +178,22 @@ def read_wrdata(path):
     path = Path(path)
     if not path.exists() or path.stat().st_size == 0:
         raise BenchError(f"waveform {path} was not written")
-    d = np.loadtxt(path, ndmin=2)
+    try:
+        d = np.loadtxt(path, ndmin=2)
+    except ValueError as e:
+        raise BenchError(f"waveform {path}: {e}") from None
+    if d.shape[1] < 2 or d.shape[1] % 2:
+        raise BenchError(f"waveform {path}: {d.shape[1]} columns, not x y pairs")
+    finite(f"waveform {path}", d)
     return d[:, 0], [d[:, i] for i in range(1, d.shape[1], 2)]
 
 
 def crossings(t, v, level=0.0, rising=True):
     """times where v crosses level, interpolated"""
+    if np.shape(t) != np.shape(v) or np.ndim(t) != 1:
+        raise BenchError(f"crossings: times {np.shape(t)} against values {np.shape(v)}")
+    finite("crossings", t, v, n=2)
+    finite("crossings: level", level)
     s = v - level
     if rising:
         i = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0]
@@ -181,6 +204,7 @@ def crossings(t, v, level=0.0, rising=True):
 
 def freq(t, v, t0, t1, level=0.0):
     """mean frequency from the rising crossings between t0 and t1"""
+    finite("freq: window", t0, t1)
     c = crossings(t, v, level)
     c = c[(c >= t0) & (c <= t1)]
     if len(c) < 3:

@@ -158,6 +158,7 @@ def _run(points, name, probes=(), tstop_extra=0.0, saves=None, tmax=TMAX):
 
 def _segment(t, vd, t0, t1):
     """mean frequency over whole cycles and differential peak amplitude in [t0, t1]"""
+    common.finite("segment: window", t0, t1)
     c = common.crossings(t, vd, 0.0, rising=True)
     c = c[(c >= t0) & (c <= t1)]
     if len(c) < 8:
@@ -324,6 +325,7 @@ PAIR = ["@m.xdco.xcore.xm1.msky130_fd_pr__nfet_01v8[id]",
 
 def _cycles(t, vd, t0, t1):
     """samples over the whole cycles of vd between t0 and t1"""
+    common.finite("cycles: window", t0, t1)
     if not (np.all(np.isfinite(t)) and np.all(np.isfinite(vd))
             and np.all(np.diff(t) > 0)):
         raise common.BenchError("waveform with gaps or out-of-order times")
@@ -342,6 +344,9 @@ def _mean(t, x):
 def _conduction_deg(t, i):
     """degrees of the cycle in which i is over CONDUCTING of its peak, over samples
     that span whole cycles"""
+    common.finite("conduction", t, i, n=2)
+    if not (t[-1] > t[0] and i.max() > 0):
+        raise common.BenchError("conduction: no time span or no current")
     s = i - CONDUCTING * i.max()
     a, b = s[:-1], s[1:]
     part = np.where((a > 0) & (b > 0), 1.0, 0.0)
@@ -369,6 +374,8 @@ def _sweep_row(t, vd, vtail, pair, cls, tail, t0, t1):
 def _lowest_code(rows, level):
     """lowest tail code (interpolated, rounded up) at which the amplitude reaches
     level, and the stress there; None when no swept code reaches it"""
+    common.finite("lowest code", [r["amp"] for r in rows], [r["stress"] for r in rows],
+                  [r["tail"] for r in rows], level)
     rows = sorted(rows, key=lambda r: r["tail"])
     if rows[0]["amp"] >= level:
         raise common.BenchError(f"amplitude {rows[0]['amp']:.3f} V at tail code "

@@ -106,6 +106,7 @@ def _trip(res):
     out-of-order clean decisions widen the bracket to the disordered probes, and a
     disorder wider than 0.05 ps fails
     """
+    common.finite("BBPD: offsets", [r["dt"] for r in res])
     s = sorted(res, key=lambda r: r["dt"])
     ones = [r["dt"] for r in s if r["clean"] and r["pd"] == 1]
     zeros = [r["dt"] for r in s if r["clean"] and r["pd"] == 0]
@@ -259,6 +260,7 @@ def trip_run(codes=TRIP_CODES, tag="trip"):
                 continue
             tr = rise[n]
             w = (t > tr - 1e-9) & (t <= tr)
+            common.finite(f"AT={k}: S-R before REF at {tr:.4g} s", s[w] - r[w], n=2)
             d = float(np.mean(s[w] - r[w]))
             got = _ahi_at(t, ahi, rise[n + 1], v)
             if abs(d) > 2e-3 and got != (d > 0):

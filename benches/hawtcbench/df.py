@@ -7,6 +7,9 @@ from . import common, dco
 
 F0 = 3.2e9
 N_THETA = 512              # samples a cycle, midpoint rule
+# di/dv of a sharply switching pair is a pulse a few sweep steps wide: at 512 angles
+# the Gnr form of a pair switching within 10 mV missed I1 / A by up to 3.7 %
+N_THETA_GNR = 4096
 V_SPAN = (-1.8, 1.8, 0.02)     # differential drain voltage sweep
 VT_SPAN = (0.05, 0.9, 0.025)   # tail voltage sweep
 A_SMALL = 0.02             # small-signal amplitude, one step of the sweep
@@ -72,13 +75,14 @@ def geff(v, i, amp):
 
 def gnr(v, i):
     """di/dv at the samples of v"""
+    common.finite("Gnr", v, i, n=2)
     return np.gradient(np.asarray(i, float), np.asarray(v, float), axis=-1)
 
 
 def geff_gnr(v, i, amp):
     """Gnr[0] - Gnr[2], with Gnr[n] = (1/2 pi) * integral of gnr(A cos theta)
     cos(n theta) dtheta"""
-    theta, g = i_of_theta(v, gnr(v, i), amp)
+    theta, g = i_of_theta(v, gnr(v, i), amp, n=N_THETA_GNR)
     return np.mean(g, axis=-1) - np.mean(g * np.cos(2 * theta), axis=-1)
 
 
@@ -87,6 +91,9 @@ def steady_amplitude(amps, g, rp):
     points of amps. no start-up (Geff(A) above -1/Rp at the smallest amplitude) or
     no crossing within amps raises"""
     amps, g = np.asarray(amps, float), np.asarray(g, float)
+    if amps.shape != g.shape or amps.ndim != 1:
+        raise common.BenchError(f"Geff(A): amplitudes {amps.shape} against {g.shape}")
+    common.finite("Geff(A): amplitudes", amps, n=2)
     if not rp > 0:
         raise common.BenchError(f"tank resistance {rp}")
     s = g * rp + 1.0
@@ -246,6 +253,11 @@ def voltage_limit(codes, amps):
     """first code where the amplitude falls LIMIT_DROP below the current-limited line
     through the origin, whose slope is the highest amplitude per code. None when it
     never does"""
+    if np.shape(codes) != np.shape(amps):
+        raise common.BenchError("voltage limit: codes and amplitudes differ in length")
+    common.finite("voltage limit", codes, amps)
+    if np.any(np.asarray(codes) <= 0):
+        raise common.BenchError("voltage limit: a code not positive")
     per = np.asarray(amps) / np.asarray(codes)
     top = int(np.argmax(per))
     for c, a in zip(codes[top:], amps[top:]):

@@ -82,6 +82,8 @@ def latency(n=N_PHASES):
                          TSTOP=f"{tstop * 1e9:g}n", WRDATA=out.name)
     common.run(deck, expect=["sim_done"])
     t, (rstn, d2, fb, fbb, i2, i16, vtp, itp) = common.read_wrdata(out)
+    if t[-1] < 0.999 * tstop:
+        raise common.BenchError(f"div_latency: transient stopped at {t[-1]:.4g} s")
     vdd = common.vdd()
     rel = common.crossings(t, rstn, vdd / 2, rising=True)
     if len(rel) != len(rel_plan):
@@ -150,6 +152,8 @@ def stepped(steps, name):
                          TSTOP=f"{bounds[-1][1] * 1e9:g}n", WRDATA=out.name)
     common.run(deck, expect=["sim_done"])
     t, (ph, d2, c0, q1, fb) = common.read_wrdata(out)
+    if t[-1] < 0.999 * bounds[-1][1]:
+        raise common.BenchError(f"{name}: transient stopped at {t[-1]:.4g} s")
     lv = common.vdd() / 2
     oks = []
     for k, (start, end) in enumerate(bounds):

@@ -511,6 +511,10 @@ def latency_run(pre, so, cells_path, ic, il, vdd):
 # record
 
 def record(t, cols, ref_edges, vdd):
+    if len(cols) < 7:
+        raise common.BenchError(f"loop record: {len(cols)} waveforms, 7 needed")
+    common.finite("loop record", t, *cols[:7], n=2)
+    common.finite("loop record: REF edges", ref_edges, n=2)
     ref, fb, pd, cfu, cpu = cols[:5]
     tlu = cols[6]
     rc = common.crossings(t, ref, vdd / 2)
@@ -539,8 +543,14 @@ def record(t, cols, ref_edges, vdd):
 def judge_lock(rows, trip, band, last=None):
     """lock over the last 12 cycles (or over `last`), with no run of more than 4
     equal PD, abs(sum PD as +-1) <= 4, the mean of FB - REF - trip within 1 ps and its
-    peak within `band` (2D + u + 0.5 ps)"""
+    peak within `band` (2D + u + 0.5 ps). fewer than 12 cycles raise"""
     last = rows[-N_LOCK:] if last is None else last
+    if len(last) < N_LOCK:
+        raise common.BenchError(f"lock: {len(last)} cycles, {N_LOCK} needed")
+    common.finite("lock: phase errors", [r["err_ps"] for r in last])
+    common.finite("lock: trip and band", trip, band)
+    if any(r["pd"] not in (0, 1) for r in last) or not band > 0:
+        raise common.BenchError("lock: PD not 0 or 1, or a lock band not positive")
     pdv = [r["pd"] for r in last]
     run_max, run_len = 1, 1
     for a, b in zip(pdv, pdv[1:]):
@@ -556,6 +566,8 @@ def judge_lock(rows, trip, band, last=None):
 def step_figures(rows, trip, band):
     """slew (ps a cycle, fit from 80 % to 20 % of the step) and settling (cycles
     until FB - REF - trip stays within the lock band), as the model measures its own"""
+    common.finite("step: phase errors", [r["err_ps"] for r in rows], n=2)
+    common.finite("step: trip and band", trip, band)
     sys.path.insert(0, str(common.ROOT))
     from model.loop import step_measures
     return step_measures(rows, trip, band, k_step=K_STEP, step_ps=STEP * 1e12)
@@ -590,6 +602,11 @@ def model_step(pre, trip_s, band):
 def count_slips(t, ref, fb, t0, t1, vdd):
     """FB rises less REF rises from the REF edge that meets FB's first rise to the
     last one, 0 when the loop neither gains nor loses a cycle"""
+    common.finite("slips: window", t0, t1)
+    common.finite("slips", t, n=2)
+    if not t[0] <= t0 - T_REF / 2 < t1 + T_REF / 2 <= t[-1]:
+        raise common.BenchError(f"slips: the record {t[0]:.4g}..{t[-1]:.4g} s does not "
+                                f"cover {t0:.4g}..{t1:.4g} s and half a period")
     rc = common.crossings(t, ref, vdd / 2)
     fc = common.crossings(t, fb, vdd / 2)
     lo, hi = t0 - T_REF / 2, t1 + T_REF / 2
@@ -597,6 +614,10 @@ def count_slips(t, ref, fb, t0, t1, vdd):
 
 
 def power(t, ivdd, t0, t1, vdd):
+    common.finite("power", t, ivdd, n=10)
+    common.finite("power: window and supply", t0, t1, vdd)
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise common.BenchError(f"power: the record does not cover {t0:.4g}..{t1:.4g} s")
     m = (t >= t0) & (t <= t1)
     if m.sum() < 10:
         raise common.BenchError("too few points for the supply power")

@@ -119,6 +119,10 @@ def isf_fit(cross, kick_t, kick_q, rise, fall, f0, q_max, deg=DEG_DRIFT,
     rise, fall = np.asarray(rise, float), np.asarray(fall, float)
     if not (np.all(np.isfinite(c)) and np.all(np.isfinite(kick_t))):
         raise common.BenchError("ISF: crossings or kick times are not finite")
+    common.finite("ISF: REF edges", rise, fall, n=0)
+    common.finite("ISF: charges, frequency and charge swing", kick_q, f0, q_max)
+    if not (f0 > 0 and q_max > 0):
+        raise common.BenchError(f"ISF: frequency {f0} Hz, charge swing {q_max} C")
     if len(kick_t) < 20:
         raise common.BenchError(f"ISF: {len(kick_t)} kicks, at least 20 needed")
     if len(c) < 8 or c[0] > kick_t[0] - 1e-9 or c[-1] < kick_t[-1] + 1.5e-9:
@@ -195,6 +199,10 @@ def ref_pattern(fit, t_high, f0, t_ref=T_REF, f_ref=None):
     """peak-to-peak and fundamental (s), phase amplitude (rad), FM deviation (Hz) and
     spur (dBc) of the REF period's phase pattern"""
     f_ref = f_ref or 1 / t_ref
+    common.finite("REF pattern", fit["tau_s"], fit["ref_rise_ps"], fit["ref_fall_ps"],
+                  fit["ref_high_ps_per_ns"], t_high, f0, t_ref, f_ref)
+    if not 0 < t_high < t_ref:
+        raise common.BenchError(f"REF pattern: high for {t_high:.4g} s of {t_ref:.4g} s")
     tau = fit["tau_s"]
     rr, rs = fit["ref_rise_ps"]
     fr, fs = fit["ref_fall_ps"]
@@ -216,6 +224,9 @@ def ref_pattern(fit, t_high, f0, t_ref=T_REF, f_ref=None):
 def fourier_fit(x, y, nh=N_HARM):
     """least-squares coefficients a0, a1, b1, a2, b2 ... of y(x)"""
     x, y = np.asarray(x, float), np.asarray(y, float)
+    if x.shape != y.shape or x.ndim != 1:
+        raise common.BenchError(f"ISF: phases {x.shape} against samples {y.shape}")
+    common.finite("ISF samples", x, y, n=0)
     if len(x) < 2 * nh + 1 + 4:
         raise common.BenchError(f"ISF: {len(x)} samples for {nh} harmonics")
     a = _fourier_rows(x, nh)
@@ -237,6 +248,9 @@ def fourier_eval(coef, x):
 
 def gamma_stats(coef):
     """rms and mean of the ISF over the cycle"""
+    common.finite("ISF coefficients", coef, n=3)
+    if len(coef) % 2 == 0:
+        raise common.BenchError(f"ISF: {len(coef)} coefficients, not a0 and pairs")
     rms = math.sqrt(coef[0] ** 2 + 0.5 * float(np.sum(np.asarray(coef[1:]) ** 2)))
     return rms, float(coef[0])
 
@@ -249,6 +263,9 @@ def source_terms(q_max, g, s_white, s_flicker, baseband=False):
     reaches the tank only through the mean of g
     """
     g = np.asarray(g, float)
+    common.finite("noise source: charge swing", q_max)
+    if not q_max > 0 or g.size == 0:
+        raise common.BenchError(f"noise source: charge swing {q_max} C, {g.size} phases")
     sw = np.broadcast_to(np.asarray(s_white, float), g.shape)
     sf = np.broadcast_to(np.asarray(s_flicker, float), g.shape)
     if not (np.all(np.isfinite(g)) and np.all(np.isfinite(sw)) and
@@ -268,6 +285,9 @@ def source_terms(q_max, g, s_white, s_flicker, baseband=False):
 
 
 def l_dbc(white_c, flicker_c, df):
+    common.finite("phase noise", white_c, flicker_c, df)
+    if not df > 0:
+        raise common.BenchError(f"phase noise at {df} Hz")
     v = white_c / df ** 2 + flicker_c / df ** 3
     if not v > 0:
         raise common.BenchError("phase noise: no noise")
@@ -275,6 +295,9 @@ def l_dbc(white_c, flicker_c, df):
 
 
 def fom(l_dbc_1m, f0, p_w, df=1e6):
+    common.finite("FoM", l_dbc_1m, f0, p_w, df)
+    if not (f0 > 0 and df > 0):
+        raise common.BenchError(f"FoM: carrier {f0} Hz, offset {df} Hz")
     if not p_w > 0:
         raise common.BenchError("FoM: power not positive")
     return -l_dbc_1m + 20 * math.log10(f0 / df) - 10 * math.log10(p_w / 1e-3)
@@ -578,6 +601,10 @@ def edge_jitter(devs, t, wave, node, t_cross, name):
     if not on:
         raise common.BenchError(f"{name}: no device drives {node}")
     v = wave[node]
+    common.finite(f"{name}: {node}", t, v, n=3)
+    common.finite(f"{name}: crossing", t_cross)
+    if not t[0] < t_cross < t[-1]:
+        raise common.BenchError(f"{name}: crossing {t_cross:.4g} s outside the record")
     lo, hi = float(np.min(v)), float(np.max(v))
     k = np.searchsorted(t, t_cross)
     rising = v[min(k + 1, len(v) - 1)] > v[max(k - 1, 0)]
@@ -758,6 +785,8 @@ def bias_points(w, kt, n=N_PHASES):
     """node voltages at n phases (rad) of the last whole cycle, supply current (A),
     amplitude (V) and frequency (Hz)"""
     t = w["t"]
+    common.finite("bias points", *(w[k] for k in ("t", "vd", "tp", "tn", "gp", "gn",
+                                                 "tail", "idd")), n=2)
     c = common.crossings(t, w["vd"])
     c = c[c > kt[-1] + 1.5e-9]
     if len(c) < 3:

@@ -68,6 +68,9 @@ def bracket(points):
 
     decisions out of order within DISORDER_PS give the disordered span instead
     """
+    common.finite("trip: offsets", [x for x, _ in points], n=0)
+    if any(p not in (0, 1) for _, p in points):
+        raise common.BenchError("trip: a decision that is not 0 or 1")
     ones = [x for x, p in points if p == 1]
     zeros = [x for x, p in points if p == 0]
     if not ones or not zeros:
