@@ -540,13 +540,13 @@ def record(t, cols, ref_edges, vdd):
     return rows
 
 
-def judge_lock(rows, trip, band, last=None):
-    """lock over the last 12 cycles (or over `last`), with no run of more than 4
+def judge_lock(rows, trip, band, last=None, window=N_LOCK):
+    """lock over the last `window` cycles (or over `last`), with no run of more than 4
     equal PD, abs(sum PD as +-1) <= 4, the mean of FB - REF - trip within 1 ps and its
-    peak within `band` (2D + u + 0.5 ps). fewer than 12 cycles raise"""
-    last = rows[-N_LOCK:] if last is None else last
-    if len(last) < N_LOCK:
-        raise common.BenchError(f"lock: {len(last)} cycles, {N_LOCK} needed")
+    peak within `band` (2D + u + 0.5 ps). fewer cycles than `window` raise"""
+    last = rows[-window:] if last is None else last
+    if len(last) < window:
+        raise common.BenchError(f"lock: {len(last)} cycles, {window} needed")
     common.finite("lock: phase errors", [r["err_ps"] for r in last])
     common.finite("lock: trip and band", trip, band)
     if any(r["pd"] not in (0, 1) for r in last) or not band > 0:
@@ -723,7 +723,7 @@ def main(behav_arg="none", full=False, skew=0.0, ref_offset_d=0.0):
     p_an = power(t, cols[5], last[0]["t_ref"], last[-1]["t_ref"], vdd)
     if full:
         ok_pre = judge_lock(rows, trip_ps, band,
-                            [r for r in rows if r["cycle"] < K_STEP])[0]
+                            [r for r in rows if r["cycle"] < K_STEP], K_STEP - 2)[0]
         slew, settle, npts = step_figures(rows, trip_ps, band)
         m_slew, m_settle, _ = model_step(pre, trip_s, band)
     align = next(r["err_ps"] for r in rows if r["cycle"] == j + 1)
