@@ -154,6 +154,11 @@ class NoiseFit:
     dco_white_c_classb: float | None = None
     dco_flicker_c_classb: float | None = None
 
+    def __post_init__(self):
+        for k, v in vars(self).items():
+            if v is not None:
+                _finite(v, f"noise {k}")
+
     def dco(self, classb=False):
         if not classb:
             return self.dco_white_c, self.dco_flicker_c

@@ -93,6 +93,19 @@ def test_isf_truncated_waveform_fails():
         noise.isf_fit(nan, kt, QS, rise, fall, F0, Q_MAX)
 
 
+def test_isf_refuses_non_finite_edges_charges_or_swing():
+    c, kt, rise, fall = record()
+    bad_rise = rise.copy()
+    bad_rise[1] = np.inf
+    qs = QS.copy()
+    qs[3] = np.nan
+    for q, r, f0, q_max in ((QS, bad_rise, F0, Q_MAX), (qs, rise, F0, Q_MAX),
+                            (QS, rise, np.nan, Q_MAX), (QS, rise, F0, np.inf),
+                            (QS, rise, F0, 0.0)):
+        with pytest.raises(common.BenchError):
+            noise.isf_fit(c, kt, q, r, fall, f0, q_max)
+
+
 def test_isf_ignores_the_start_up_crossings():
     c, kt, rise, fall = record()
     early = np.array([0.05e-9, 0.06e-9, 0.4e-9])
@@ -132,6 +145,11 @@ def test_ref_pattern_of_a_step_at_the_rise():
     # the sign of the step does not change the spur
     fit["ref_rise_ps"] = (-1.0, 0.0)
     assert noise.ref_pattern(fit, 5e-9, F0)["fund_s"] == pytest.approx(pat["fund_s"])
+    for t_high in (0.0, 10e-9, np.nan):
+        with pytest.raises(common.BenchError):
+            noise.ref_pattern(fit, t_high, F0)
+    with pytest.raises(common.BenchError):
+        noise.ref_pattern(dict(fit, tau_s=np.nan), 5e-9, F0)
 
 
 def test_fourier_fit_and_stats():

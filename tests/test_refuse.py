@@ -12,7 +12,8 @@ from scipy.integrate import quad
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from hawtcbench import common, dco, detectors, df, loop, noise, trip  # noqa: E402
+from hawtcbench import (clkbias, common, dco, detectors, df, loop, noise,  # noqa: E402
+                        trip)
 from model import ModelError, linear  # noqa: E402
 from model.fit import F0, CornerFit, NoiseFit, read_sweep  # noqa: E402
 from model.loop import lock_band_ps, step_measures, step_response  # noqa: E402
@@ -33,6 +34,14 @@ def with_noise(fit, **kw):
                 bbpd_noise_s=0.0, ref_spur_phase_s=1e-15)
     base.update(kw)
     return dataclasses.replace(fit, noise=NoiseFit(**base))
+
+
+def spoilt(fit, **kw):
+    """the fit with noise terms set past NoiseFit's own check"""
+    noise = dataclasses.replace(with_noise(fit).noise)
+    for k, v in kw.items():
+        object.__setattr__(noise, k, v)
+    return dataclasses.replace(fit, noise=noise)
 
 
 # waveforms
@@ -202,13 +211,15 @@ def test_model_dco_figures_refuse_a_nan_fit(fit, field):
     assert linear.dco_dbc(good, 1e6) == pytest.approx(-120.0)
     assert linear.fom(good) == pytest.approx(120 + 20 * math.log10(3200), abs=0.01)
     for bad in (NAN, INF):
-        spoilt = with_noise(fit, **{field: bad})
         with pytest.raises(ModelError):
-            linear.dco_dbc(spoilt, 1e6)
+            with_noise(fit, **{field: bad})
+        nan_fit = spoilt(fit, **{field: bad})
         with pytest.raises(ModelError):
-            linear.fom(spoilt)
+            linear.dco_dbc(nan_fit, 1e6)
         with pytest.raises(ModelError):
-            linear.bandwidth(spoilt)
+            linear.fom(nan_fit)
+        with pytest.raises(ModelError):
+            linear.bandwidth(nan_fit)
 
 
 def test_model_figures_refuse_a_nan_offset_or_jitter(fit):
@@ -221,7 +232,9 @@ def test_model_figures_refuse_a_nan_offset_or_jitter(fit):
     assert linear.bandwidth(good) > 0
     for field in ("div_jitter_s", "bbpd_noise_s"):
         with pytest.raises(ModelError):
-            linear.bandwidth(with_noise(fit, **{field: NAN}))
+            with_noise(fit, **{field: NAN})
+        with pytest.raises(ModelError):
+            linear.bandwidth(spoilt(fit, **{field: NAN}))
     with pytest.raises(ModelError):
         linear.bandwidth(good, kp=NAN)
     with pytest.raises(ModelError):
@@ -380,3 +393,54 @@ def test_trip_brackets_refuse_non_finite_offsets():
     assert detectors._trip(res) == (pytest.approx(0.0), pytest.approx(1.0 * PS))
     with pytest.raises(common.BenchError):
         detectors._trip(res + [dict(dt=INF, clean=True, pd=0)])
+
+
+def test_edge_and_bias_points_refuse_non_finite_waves():
+    t = np.linspace(0, 1e-9, 201)
+    wave = {"n1": 1.8 * np.clip((t - 0.4e-9) / 0.2e-9, 0, 1)}
+    wave["n1"][150] = NAN
+    devs = [("xm1", ["n1", "g", "0", "0"], "sky130_fd_pr__nfet_01v8", "w=1 l=0.15")]
+    with pytest.raises(common.BenchError):
+        noise.edge_jitter(devs, t, wave, "n1", 0.5e-9, "edge")
+    wave["n1"][150] = 1.8
+    with pytest.raises(common.BenchError):
+        noise.edge_jitter(devs, t, wave, "n1", 2e-9, "edge")
+    w = {k: np.sin(2 * np.pi * 3.2e9 * np.linspace(0, 5e-9, 2001)) for k in
+         ("vd", "ref", "tp", "tn", "gp", "gn", "tail")}
+    w["t"] = np.linspace(0, 5e-9, 2001)
+    w["idd"] = np.full(2001, -1e-3)
+    _, _, idd, amp, f0 = noise.bias_points(w, [1e-9])
+    assert (idd, amp, f0) == (pytest.approx(1e-3), pytest.approx(1.0, abs=1e-3),
+                              pytest.approx(3.2e9, rel=1e-6))
+    w["idd"] = w["idd"].copy()
+    w["idd"][100] = INF
+    with pytest.raises(common.BenchError):
+        noise.bias_points(w, [1e-9])
+
+
+def test_clock_buffer_means_refuse_empty_or_nan_windows():
+    t = np.linspace(0, 10e-9, 1001)
+    y = np.full_like(t, 2.0)
+    assert clkbias._mean(t, y, t > 5e-9) == pytest.approx(2.0)
+    with pytest.raises(common.BenchError):
+        clkbias._mean(t, y, t > 20e-9)
+    y[700] = NAN
+    with pytest.raises(common.BenchError):
+        clkbias._mean(t, y, t > 5e-9)
+    v = 0.9 + 0.9 * np.sin(2 * np.pi * 3.2e9 * t)
+    assert clkbias._duty(t, v, 0.9, 0, 10e-9) == pytest.approx(50.0, abs=0.1)
+    v[500] = NAN
+    with pytest.raises(common.BenchError):
+        clkbias._duty(t, v, 0.9, 0, 10e-9)
+
+
+def test_dco_segment_refuses_a_nan_window():
+    t = np.linspace(0, 5e-9, 5001)
+    vd = 0.9 * np.sin(2 * np.pi * 3.2e9 * t + 0.3)
+    f, amp = dco._segment(t, vd, 0, 5e-9)
+    assert f == pytest.approx(3.2e9, rel=1e-5) and amp == pytest.approx(0.9, rel=1e-3)
+    with pytest.raises(common.BenchError):
+        dco._segment(t, vd, 0, NAN)
+    vd[2000] = INF
+    with pytest.raises(common.BenchError):
+        dco._segment(t, vd, 0, 5e-9)
