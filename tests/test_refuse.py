@@ -159,6 +159,8 @@ def test_step_record_ending_at_the_step_fails(fit):
     with pytest.raises(ModelError):
         step_measures(short, -2.83, band)
     with pytest.raises(common.BenchError):
+        loop.step_figures(short, -2.83, band)
+    with pytest.raises(common.BenchError):
         loop.step_figures([dict(r, err_ps=NAN) if r["cycle"] == 20 else r for r in rows],
                           -2.83, band)
     with pytest.raises(ModelError):

@@ -568,6 +568,8 @@ def step_figures(rows, trip, band):
     until FB - REF - trip stays within the lock band), as the model measures its own"""
     common.finite("step: phase errors", [r["err_ps"] for r in rows], n=2)
     common.finite("step: trip and band", trip, band)
+    if sum(r["cycle"] >= K_STEP for r in rows) < 2:
+        raise common.BenchError(f"step: the record ends before cycle {K_STEP + 1}")
     sys.path.insert(0, str(common.ROOT))
     from model.loop import step_measures
     return step_measures(rows, trip, band, k_step=K_STEP, step_ps=STEP * 1e12)
