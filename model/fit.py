@@ -123,7 +123,7 @@ def read_sweep(path):
             cols["amp_v"].append(amp)
             cols["freq_hz"].append(freq)
             for c in ("itail_ma", "vtail_v", "conduction_deg"):
-                cols[c].append(_number(r[c], where))
+                cols[c].append((_finite if amp >= A_OSC else _number)(r[c], where))
         running = sum(a >= A_OSC for a in cols["amp_v"])
         if running < 3:
             raise ModelError(f"{path}: class {cls} has {running} running points, "
@@ -153,6 +153,11 @@ class NoiseFit:
     ref_spur_phase_s: float
     dco_white_c_classb: float | None = None
     dco_flicker_c_classb: float | None = None
+
+    def __post_init__(self):
+        for k, v in vars(self).items():
+            if v is not None:
+                _finite(v, f"noise {k}")
 
     def dco(self, classb=False):
         if not classb:

@@ -511,6 +511,10 @@ def latency_run(pre, so, cells_path, ic, il, vdd):
 # record
 
 def record(t, cols, ref_edges, vdd):
+    if len(cols) < 7:
+        raise common.BenchError(f"loop record: {len(cols)} waveforms, 7 needed")
+    common.finite("loop record", t, *cols[:7], n=2)
+    common.finite("loop record: REF edges", ref_edges, n=2)
     ref, fb, pd, cfu, cpu = cols[:5]
     tlu = cols[6]
     rc = common.crossings(t, ref, vdd / 2)
@@ -536,11 +540,17 @@ def record(t, cols, ref_edges, vdd):
     return rows
 
 
-def judge_lock(rows, trip, band, last=None):
-    """lock over the last 12 cycles (or over `last`), with no run of more than 4
+def judge_lock(rows, trip, band, last=None, window=N_LOCK):
+    """lock over the last `window` cycles (or over `last`), with no run of more than 4
     equal PD, abs(sum PD as +-1) <= 4, the mean of FB - REF - trip within 1 ps and its
-    peak within `band` (2D + u + 0.5 ps)"""
-    last = rows[-N_LOCK:] if last is None else last
+    peak within `band` (2D + u + 0.5 ps). fewer cycles than `window` raise"""
+    last = rows[-window:] if last is None else last
+    if len(last) < window:
+        raise common.BenchError(f"lock: {len(last)} cycles, {window} needed")
+    common.finite("lock: phase errors", [r["err_ps"] for r in last])
+    common.finite("lock: trip and band", trip, band)
+    if any(r["pd"] not in (0, 1) for r in last) or not band > 0:
+        raise common.BenchError("lock: PD not 0 or 1, or a lock band not positive")
     pdv = [r["pd"] for r in last]
     run_max, run_len = 1, 1
     for a, b in zip(pdv, pdv[1:]):
@@ -556,6 +566,10 @@ def judge_lock(rows, trip, band, last=None):
 def step_figures(rows, trip, band):
     """slew (ps a cycle, fit from 80 % to 20 % of the step) and settling (cycles
     until FB - REF - trip stays within the lock band), as the model measures its own"""
+    common.finite("step: phase errors", [r["err_ps"] for r in rows], n=2)
+    common.finite("step: trip and band", trip, band)
+    if sum(r["cycle"] >= K_STEP for r in rows) < 2:
+        raise common.BenchError(f"step: the record ends before cycle {K_STEP + 1}")
     sys.path.insert(0, str(common.ROOT))
     from model.loop import step_measures
     return step_measures(rows, trip, band, k_step=K_STEP, step_ps=STEP * 1e12)
@@ -590,6 +604,11 @@ def model_step(pre, trip_s, band):
 def count_slips(t, ref, fb, t0, t1, vdd):
     """FB rises less REF rises from the REF edge that meets FB's first rise to the
     last one, 0 when the loop neither gains nor loses a cycle"""
+    common.finite("slips: window", t0, t1)
+    common.finite("slips", t, n=2)
+    if not t[0] <= t0 - T_REF / 2 < t1 + T_REF / 2 <= t[-1]:
+        raise common.BenchError(f"slips: the record {t[0]:.4g}..{t[-1]:.4g} s does not "
+                                f"cover {t0:.4g}..{t1:.4g} s and half a period")
     rc = common.crossings(t, ref, vdd / 2)
     fc = common.crossings(t, fb, vdd / 2)
     lo, hi = t0 - T_REF / 2, t1 + T_REF / 2
@@ -597,6 +616,10 @@ def count_slips(t, ref, fb, t0, t1, vdd):
 
 
 def power(t, ivdd, t0, t1, vdd):
+    common.finite("power", t, ivdd, n=10)
+    common.finite("power: window and supply", t0, t1, vdd)
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise common.BenchError(f"power: the record does not cover {t0:.4g}..{t1:.4g} s")
     m = (t >= t0) & (t <= t1)
     if m.sum() < 10:
         raise common.BenchError("too few points for the supply power")
@@ -702,7 +725,7 @@ def main(behav_arg="none", full=False, skew=0.0, ref_offset_d=0.0):
     p_an = power(t, cols[5], last[0]["t_ref"], last[-1]["t_ref"], vdd)
     if full:
         ok_pre = judge_lock(rows, trip_ps, band,
-                            [r for r in rows if r["cycle"] < K_STEP])[0]
+                            [r for r in rows if r["cycle"] < K_STEP], K_STEP - 2)[0]
         slew, settle, npts = step_figures(rows, trip_ps, band)
         m_slew, m_settle, _ = model_step(pre, trip_s, band)
     align = next(r["err_ps"] for r in rows if r["cycle"] == j + 1)
