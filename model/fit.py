@@ -27,6 +27,9 @@ NOISE_KEYS = ("dco_white_c", "dco_flicker_c", "p_dco_mw", "div_jitter_s",
 NOISE_KEYS_CLASSB = ("dco_white_c_classb", "dco_flicker_c_classb")
 FIG_KEYS = ("prop_unit_khz", "fine_step_min_khz", "restart_latency_ns",
             "classb_shift_mhz", "amp_classc_v", "bands_tail_code")
+# the transistor start-up run's times
+STARTUP_KEYS = ("startup_dac_us", "startup_classb_window_us", "startup_classc_us",
+                "startup_classc_bias_us")
 
 
 def _number(text, where):
@@ -59,6 +62,33 @@ def _table(path, columns):
         if any(r.get(c) in (None, "") for c in columns):
             raise ModelError(f"{path}: row {i + 2} is short")
     return rows
+
+
+def startup_taus(figs):
+    """The plant's bias, class and amplitude time constants in seconds from the
+    start-up run's times, each taken as one first-order settling:
+
+    tau_bias = t(DAC within 1 %) / ln 100, from EN;
+    tau_amp = t(class-B at 90 %) / ln 10, from the tail's turn-on with the bias
+    settled, since the plant's amplitude starts near zero;
+    tau_class = t(class-C within 5 %) / ln 20, from the class switch, the later of
+    the gate bias's settling into 5 % of its step and the amplitude's into 5 % of
+    its final value, the amplitude taken as following the gate bias at once.
+    """
+    missing = [k for k in STARTUP_KEYS if k not in figs]
+    if missing:
+        raise ModelError(f"start-up figures {missing} missing")
+    t = {k: _finite(figs[k], k) * 1e-6 for k in STARTUP_KEYS}
+    for k in ("startup_dac_us", "startup_classb_window_us"):
+        if not t[k] > 0:
+            raise ModelError(f"{k} = {figs[k]}: a start-up time must be positive")
+    for k in ("startup_classc_us", "startup_classc_bias_us"):
+        if t[k] < 0:
+            raise ModelError(f"{k} = {figs[k]} is negative")
+    t_class = max(t["startup_classc_us"], t["startup_classc_bias_us"])
+    return dict(bias=t["startup_dac_us"] / math.log(100),
+                amp=t["startup_classb_window_us"] / math.log(10),
+                cls=t_class / math.log(20))
 
 
 def read_bands(path):
@@ -199,18 +229,23 @@ class CornerFit:
     amp_classc_v: float
     bands_tail: int
     pd_target_v: tuple
+    tau_bias_s: float
+    tau_class_s: float
+    tau_amp_s: float
     noise: NoiseFit | None = None
     figs: dict = field(default_factory=dict)
 
     @classmethod
     def from_run(cls, folder, figs, corner=None):
         """The fit from a blocks run folder (dco/bands.csv, dco/amp_sweep.csv and,
-        when there, noise/noise.json) and the bench's figures."""
+        when there, noise/noise.json) and the bench's figures, the start-up run's
+        among them."""
         folder = Path(folder)
         missing = [k for k in FIG_KEYS if k not in figs]
         if missing:
             raise ModelError(f"figures {missing} missing")
         f = {k: _finite(figs[k], k) for k in FIG_KEYS}
+        tau = startup_taus(figs)
         hi, lo = read_bands(folder / "dco" / "bands.csv")
         sweep = read_sweep(folder / "dco" / "amp_sweep.csv")
         noise_path = folder / "noise" / "noise.json"
@@ -227,7 +262,8 @@ class CornerFit:
                   restart_latency_s=1e-9 * f["restart_latency_ns"],
                   classb_shift_hz=1e6 * f["classb_shift_mhz"],
                   amp_classc_v=f["amp_classc_v"], bands_tail=int(f["bands_tail_code"]),
-                  pd_target_v=target, noise=noise,
+                  pd_target_v=target, tau_bias_s=tau["bias"],
+                  tau_class_s=tau["cls"], tau_amp_s=tau["amp"], noise=noise,
                   figs=dict(figs))
         fit.check()
         return fit

@@ -194,15 +194,21 @@ class Plant:
     takes them at edge k + 2, as the retiming flops give them.
     """
 
-    # the time constants give the bias 110 to 125 ns to 1 % after EN, the gate bias
-    # 16 ns and the amplitude about 30 ns to 1 % after a tail step
+    # the time constants are the fit's, from the transistor start-up run, unless
+    # given
     def __init__(self, fit, seed=1, noise=True, trip_s=0.0, classc_gain=1.0,
-                 tau_bias=25e-9, tau_class=16e-9, tau_amp=6.5e-9):
+                 tau_bias=None, tau_class=None, tau_amp=None):
         self.fit = fit
         self.noise = Noise(fit, seed) if noise else None
         self.trip = trip_s
         self.classc_gain = classc_gain
-        self.tau_bias, self.tau_class, self.tau_amp = tau_bias, tau_class, tau_amp
+        self.tau_bias = fit.tau_bias_s if tau_bias is None else tau_bias
+        self.tau_class = fit.tau_class_s if tau_class is None else tau_class
+        self.tau_amp = fit.tau_amp_s if tau_amp is None else tau_amp
+        for name in ("tau_bias", "tau_class", "tau_amp"):
+            tau = getattr(self, name)
+            if not (math.isfinite(tau) and tau >= 0):
+                raise ModelError(f"plant {name} = {tau}")
         self.k = 0
         self.ref_step_s = 0.0          # REF phase step, from the next edge on
         self.dco_offset_hz = 0.0       # frequency jump of the tank
@@ -217,6 +223,8 @@ class Plant:
         self.phase_noise = 0.0         # accumulated DCO timing noise, s
 
     def _settle(self, target, state, tau):
+        if tau == 0:
+            return target
         return target + (state - target) * math.exp(-T_REF / tau)
 
     def cycle(self, cc, cf, cp, tail, classb, at, rstn, en):

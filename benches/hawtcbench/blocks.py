@@ -22,12 +22,17 @@ PARTS = {
     "noise": ["dco_l1mhz_dbc", "fom_dbc", "dco_white_c", "dco_flicker_c",
               "dco_white_c_classb", "dco_flicker_c_classb", "div_jitter_fs",
               "bbpd_noise_fs"],
+    "startup": ["startup_dac_us", "startup_vgf_err_mv", "startup_classb_us",
+                "startup_classb_window_us", "startup_classc_us",
+                "startup_classc_bias_us", "time_startup_bias_s", "time_startup_osc_s"],
 }
 MODEL_FIGS = ["bw_low_mhz", "jitter_ps", "jitter_classb_ps", "ref_spur_dbc"]
 AT = 8                  # amplitude target at reset, 0.90 V
 T_AMP = 60e-9           # settling after the start-up kick
 FIT_FIGS = ["prop_unit_khz", "fine_step_min_khz", "classb_shift_mhz", "amp_classc_v",
-            "restart_latency_ns"]
+            "restart_latency_ns", "startup_dac_us", "startup_vgf_err_mv",
+            "startup_classb_us", "startup_classb_window_us", "startup_classc_us",
+            "startup_classc_bias_us"]
 
 
 def _part(name, *args):
@@ -98,7 +103,7 @@ def _parallel(tasks, threads=2):
 def measure_parts():
     """every part's figures. the describing function, the amplitude sweep and the DCO
     noise wait for the dco part, since they run at the codes nearest 3.2 GHz in its
-    band table"""
+    band table. the start-up run stands alone"""
     from . import dco, noise
 
     tasks = [("dco", lambda: _part("dco"), []),
@@ -109,13 +114,14 @@ def measure_parts():
              ("divider", lambda: _part("divider"), []),
              ("detectors", lambda: _part("detectors"), []),
              ("noise_paths", lambda: _timed(noise.measure_paths), []),
-             ("clkbias", lambda: _part("clkbias"), [])]
+             ("clkbias", lambda: _part("clkbias"), []),
+             ("startup", lambda: _part("startup"), [])]
     got = _parallel(tasks)
 
     figs = dict(got["dco"])
     # keep the tuning run's centre amplitude over the sweep's repeat of it
     figs.update({k: v for k, v in got["sweep"].items() if k not in figs})
-    for name in ("clkbias", "divider", "detectors", "df"):
+    for name in ("clkbias", "divider", "detectors", "df", "startup"):
         figs.update(got[name])
     (res_dco, t_dco), (res_paths, t_paths) = got["noise_dco"], got["noise_paths"]
     nfigs = noise.figures({**res_dco, **res_paths})
