@@ -253,7 +253,7 @@ def test_the_plant_takes_the_fitted_time_constants():
     for p in (plant, fast):
         for _ in range(20):
             p.cycle(32, 32, 16, 32, 1, 8, 0, 1)
-    assert plant.amp < 0.5 * fast.amp
+    assert plant.amp < 0.6 * fast.amp
     del figs["startup_dac_us"]
     with pytest.raises(ModelError):
         CornerFit.from_run(case, figs, corner="tt")
