@@ -28,8 +28,7 @@ NOISE_KEYS_CLASSB = ("dco_white_c_classb", "dco_flicker_c_classb")
 FIG_KEYS = ("prop_unit_khz", "fine_step_min_khz", "restart_latency_ns",
             "classb_shift_mhz", "amp_classc_v", "bands_tail_code")
 # the transistor start-up run's times
-STARTUP_KEYS = ("startup_dac_us", "startup_classb_window_us", "startup_classc_us",
-                "startup_classc_bias_us")
+STARTUP_KEYS = ("startup_dac_us", "startup_classb_window_us", "startup_classc_us")
 
 
 def _number(text, where):
@@ -71,9 +70,9 @@ def startup_taus(figs):
     tau_bias = t(DAC within 1 %) / ln 100, from EN;
     tau_amp = t(class-B at 90 %) / ln 10, from the tail's turn-on with the bias
     settled, since the plant's amplitude starts near zero;
-    tau_class = t(class-C within 5 %) / ln 20, from the class switch, the later of
+    tau_class = t(class-C within 5 %) / ln 20, from the class switch (the later of
     the gate bias's settling into 5 % of its step and the amplitude's into 5 % of
-    its final value, the amplitude taken as following the gate bias at once.
+    its final value), the amplitude taken as following the gate bias at once.
     """
     missing = [k for k in STARTUP_KEYS if k not in figs]
     if missing:
@@ -82,13 +81,11 @@ def startup_taus(figs):
     for k in ("startup_dac_us", "startup_classb_window_us"):
         if not t[k] > 0:
             raise ModelError(f"{k} = {figs[k]}: a start-up time must be positive")
-    for k in ("startup_classc_us", "startup_classc_bias_us"):
-        if t[k] < 0:
-            raise ModelError(f"{k} = {figs[k]} is negative")
-    t_class = max(t["startup_classc_us"], t["startup_classc_bias_us"])
+    if t["startup_classc_us"] < 0:
+        raise ModelError(f"startup_classc_us = {figs['startup_classc_us']} is negative")
     return dict(bias=t["startup_dac_us"] / math.log(100),
                 amp=t["startup_classb_window_us"] / math.log(10),
-                cls=t_class / math.log(20))
+                cls=t["startup_classc_us"] / math.log(20))
 
 
 def read_bands(path):

@@ -112,23 +112,20 @@ def test_a_still_tank_fails():
         startup.envelope(t, 1e-4 * np.ones_like(t))
 
 
-def test_the_gate_bias_step_is_tau_ln_20_with_its_ripple_averaged():
-    tau, ts = 5e-9, 20e-9
-    t, vd = tank(lambda t: 0.8 + 0 * t, t1=80e-9)
-    vbg = np.where(t < ts, 1.3, 1.0 + 0.3 * np.exp(-(t - ts) / tau)) + \
-        0.02 * np.cos(4 * np.pi * F * t)
-    tm, vm = startup.cycle_means(t, vd, vbg)
-    t5, step = startup.step_settle(tm, vm, ts, 80e-9, 0.05)
-    assert step == pytest.approx(-0.3, rel=1e-3)
-    assert t5 == pytest.approx(tau * math.log(20), abs=1.0 / F)
+@pytest.mark.parametrize("before, after", [(1.3, 1.0), (1.0, 1.3)])
+def test_the_gate_bias_step_either_way(before, after):
+    tau = 0.5e-6
+    t = np.linspace(0, 8e-6, 401)
+    x = after + (before - after) * np.exp(-t / tau)
+    t5, step = startup.step_time(t, x, before, 0.05)
+    assert step == pytest.approx(after - before, rel=1e-3)
+    assert t5 == pytest.approx(tau * math.log(20), rel=0.01)
 
 
 def test_a_gate_bias_that_still_moves_fails():
-    t, vd = tank(lambda t: 0.8 + 0 * t, t1=80e-9)
-    vbg = np.where(t < 20e-9, 1.3, 1.3 - 0.3 * (t - 20e-9) / 60e-9)
-    tm, vm = startup.cycle_means(t, vd, vbg)
+    t = np.linspace(0, 8e-6, 401)
     with pytest.raises(BenchError):
-        startup.step_settle(tm, vm, 20e-9, 80e-9, 0.05)
+        startup.step_time(t, 1.3 - 0.3 * t / 8e-6, 1.3, 0.05)
 
 
 @pytest.mark.parametrize("bias_end, dac", [(1.0, 31.0), (31.0, 1.0)])
@@ -136,12 +133,23 @@ def test_the_class_b_start_waits_for_the_later_of_bias_and_dac(bias_end, dac):
     assert startup.classb_time(bias_end, dac, 0.02) == pytest.approx(31.02)
 
 
+@pytest.mark.parametrize("window, bias", [(0.004, 2.5), (2.5, 0.004)])
+def test_the_class_c_time_is_the_later_of_amplitude_and_gate_bias(window, bias):
+    assert startup.classc_time(window, bias) == pytest.approx(2.5)
+
+
 # part 1 figures
+SWITCH = 40e-6
+TAU_CLASS = 0.4e-6
+
+
 def bias_record(hold=None):
-    t, i = exponential(final=3e-3)
+    t, i = exponential(final=3e-3, span=48e-6, n=2401)
     vgf = 1.35 - 0.35 * np.exp(-t / 1e-6)
+    after = np.clip(t - SWITCH, 0, None)
+    vbg = np.where(t <= SWITCH, 1.3, 1.0 + 0.3 * np.exp(-after / TAU_CLASS))
     tab = {"time": t, startup.DAC_PROBES[0]: 0.5 * i, startup.DAC_PROBES[1]: 0.5 * i,
-           startup.VGF: vgf}
+           startup.VGF: vgf, startup.VBG: vbg}
     if hold is not None:
         tab[startup.RELEASE_NODE] = np.where(t < hold, 1.8, 0.0)
     return tab
@@ -155,6 +163,9 @@ def test_part_1_figures_at_the_end_of_bias():
     assert figs["startup_release_us"] == pytest.approx(t_bias * 1e6)
     err = 350 * math.exp(-t_bias / 1e-6)
     assert figs["startup_vgf_err_mv"] == pytest.approx(err, rel=0.01)
+    assert figs["startup_classc_bias_us"] == pytest.approx(TAU_CLASS * math.log(20) * 1e6,
+                                                           rel=0.02)
+    assert figs["startup_classc_bias_step_mv"] == pytest.approx(-300, rel=1e-3)
 
 
 def test_part_1_figures_at_the_precharge_release():
@@ -203,9 +214,9 @@ def test_the_state_skips_sources_and_the_coil():
 
 
 # the model's time constants
-def times(dac=0.115129, window=0.014967, classc=0.02, bias=0.047932):
+def times(dac=0.115129, window=0.014967, classc=0.047932):
     return dict(startup_dac_us=dac, startup_classb_window_us=window,
-                startup_classc_us=classc, startup_classc_bias_us=bias)
+                startup_classc_us=classc)
 
 
 def test_known_times_give_known_time_constants():
@@ -213,12 +224,6 @@ def test_known_times_give_known_time_constants():
     assert tau["bias"] == pytest.approx(25e-9, rel=1e-5)
     assert tau["amp"] == pytest.approx(6.5e-9, rel=1e-4)
     assert tau["cls"] == pytest.approx(16e-9, rel=1e-4)
-
-
-@pytest.mark.parametrize("classc, bias", [(0.0599, 0.0), (0.0, 0.0599)])
-def test_the_class_time_is_the_later_of_amplitude_and_gate_bias(classc, bias):
-    tau = startup_taus(times(classc=classc, bias=bias))
-    assert tau["cls"] == pytest.approx(0.0599e-6 / math.log(20))
 
 
 @pytest.mark.parametrize("key", STARTUP_KEYS)
@@ -242,7 +247,7 @@ def test_the_plant_takes_the_fitted_time_constants():
     from model.loop import Plant
     case = ROOT / "tests" / "cases" / "model_tt"
     figs = json.loads((case / "figs.json").read_text())
-    figs.update(times(dac=1.0, window=0.1, classc=0.3, bias=0.0))
+    figs.update(times(dac=1.0, window=0.1, classc=0.3))
     fit = CornerFit.from_run(case, figs, corner="tt")
     plant = Plant(fit, noise=False)
     assert plant.tau_bias == pytest.approx(1e-6 / math.log(100))

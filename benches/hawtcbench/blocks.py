@@ -24,7 +24,8 @@ PARTS = {
               "bbpd_noise_fs"],
     "startup": ["startup_dac_us", "startup_vgf_err_mv", "startup_classb_us",
                 "startup_classb_window_us", "startup_classc_us",
-                "startup_classc_bias_us", "time_startup_bias_s", "time_startup_osc_s"],
+                "startup_classc_bias_us", "startup_classc_window_us",
+                "time_startup_bias_s", "time_startup_osc_s"],
 }
 MODEL_FIGS = ["bw_low_mhz", "jitter_ps", "jitter_classb_ps", "ref_spur_dbc"]
 AT = 8                  # amplitude target at reset, 0.90 V
@@ -32,7 +33,7 @@ T_AMP = 60e-9           # settling after the start-up kick
 FIT_FIGS = ["prop_unit_khz", "fine_step_min_khz", "classb_shift_mhz", "amp_classc_v",
             "restart_latency_ns", "startup_dac_us", "startup_vgf_err_mv",
             "startup_classb_us", "startup_classb_window_us", "startup_classc_us",
-            "startup_classc_bias_us"]
+            "startup_classc_bias_us", "startup_classc_window_us"]
 
 
 def _part(name, *args):

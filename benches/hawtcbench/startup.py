@@ -9,7 +9,8 @@ from . import common, dco
 
 # part 1, from EN with the tank held still
 EDGE = dco.EDGE
-BIAS_TSTOP = 40e-6
+BIAS_SWITCH = 40e-6    # class-B from EN, then class-C at the same code
+BIAS_TSTOP = 48e-6
 BIAS_TMAX = 5e-9
 BIAS_TSTEP = 20e-9     # the interpolated record's grid
 # a bench resistor across the tank, far below the core's negative resistance, holds
@@ -113,15 +114,16 @@ def _deck(name, points, times, tstop, tmax, tstep, hold, ic, saves, write,
     return wd, name, deck
 
 
-def run_bias(tstop=BIAS_TSTOP):
+def run_bias(t_switch=BIAS_SWITCH, tstop=BIAS_TSTOP):
     """part 1: EN from 0 at t = 0, tail code TAIL_B in class-B from EN on, as the
-    sequencer sets it on leaving RESET, the tank held by HOLD_OHM. returns the
-    record (time, DAC current, vgf) and every node's voltage at the end"""
-    pt = dict(CODES, tail=TAIL_B, classb=1)
+    sequencer sets it on leaving RESET, then CLASSB 1 -> 0 at t_switch at TAIL_C,
+    the tank held by HOLD_OHM throughout. returns the record of every node and the
+    pair's currents, and the CPU seconds"""
+    pts = [dict(CODES, tail=TAIL_B, classb=1), dict(CODES, tail=TAIL_C, classb=0)]
     saves = "save all " + " ".join(DAC_PROBES)
     write = "wrdata @NAME@.dat all " + " ".join(DAC_PROBES) + "\nrusage all"
-    wd, name, deck = _deck("startup_bias", [pt], [0.0], tstop, BIAS_TMAX, BIAS_TSTEP,
-                           f"RHOLD tp tn {HOLD_OHM}", "", saves, write,
+    wd, name, deck = _deck("startup_bias", pts, [0.0, t_switch], tstop, BIAS_TMAX,
+                           BIAS_TSTEP, f"RHOLD tp tn {HOLD_OHM}", "", saves, write,
                            loads=LOAD_DIODES, options="interp")
     cpu = _run(deck)
     tab = read_table(wd / f"{name}.dat")
@@ -157,23 +159,22 @@ def state(table, at=-1):
 
 def run_osc(ic, tb=CLASSB_WINDOW, tc=CLASSC_WINDOW):
     """part 2: from ic, the class-B start at TAIL_B from the kick, then CLASSB 1 -> 0
-    at tb at TAIL_C, until tb + tc. returns time, the tank's differential voltage,
-    the pair's gate bias and the CPU seconds"""
+    at tb at TAIL_C, until tb + tc. returns time, the tank's differential voltage
+    and the CPU seconds"""
     pts = [dict(CODES, tail=TAIL_B, classb=1), dict(CODES, tail=TAIL_C, classb=0)]
     # the divider's master latch decided at the start, as in the tuning deck
     vdd = common.vdd()
     ic = ic + f"\n.ic v(xdiv.q1)={vdd:.4g} v(xdiv.q1b)={vdd - 0.4:.4g}"
-    saves = f"save v(tp) v(tn) v({VBG})"
-    write = f"let vd = v(tp) - v(tn)\nwrdata @NAME@.dat vd v({VBG})\nrusage all"
+    saves = "save v(tp) v(tn)"
+    write = "let vd = v(tp) - v(tn)\nwrdata @NAME@.dat vd\nrusage all"
     wd, name, deck = _deck("startup_osc", pts, [0.0, tb], tb + tc, OSC_TMAX, OSC_TSTEP,
                            KICK, ic, saves, write, en_step=False)
     cpu = _run(deck)
     tab = read_table(wd / f"{name}.dat")
     (wd / f"{name}.dat").unlink()
-    vbg = tab.get(f"v({VBG})", tab.get(VBG))
-    if vbg is None or "vd" not in tab:
-        raise common.BenchError(f"{name}: no vd or {VBG} in its record")
-    return tab["time"], tab["vd"], vbg, cpu
+    if "vd" not in tab:
+        raise common.BenchError(f"{name}: no vd in its record")
+    return tab["time"], tab["vd"], cpu
 
 
 # measures
@@ -224,6 +225,19 @@ def settle_time(t, x, tol, what="record"):
         raise common.BenchError(f"{what} ends outside {tol:.3g} of its final value")
     a, b = err[i], err[i + 1]
     return float(t[i] + (t[i + 1] - t[i]) * a / (a - b)), final
+
+
+def step_time(t, x, before, tol, what="record"):
+    """first time from which x stays within tol of the step from `before` to its
+    final value, interpolated, and the step"""
+    t, x = _record(t, x, 21, what)
+    final = final_value(t, x - before, tol, what) + before
+    step = final - before
+    if step == 0:
+        raise common.BenchError(f"{what} makes no step")
+    rel = (x - before) / step
+    t1, _ = settle_time(t, rel, tol, what)
+    return t1, step
 
 
 def envelope(t, vd):
@@ -328,87 +342,54 @@ def release_time(t, hold, vdd):
     return float(c[-1])
 
 
-def bias_figures(tab, has_en=None):
+def bias_figures(tab, has_en=None, t_switch=BIAS_SWITCH):
     """part 1's figures from its record. vgf's error is taken at the release of the
     core's precharge where the core has EN (has_en, read from the netlist unless
     given), else at the end of BIAS"""
-    if "time" not in tab or VGF not in tab or any(p not in tab for p in DAC_PROBES):
-        raise common.BenchError("part 1 record lacks the time, vgf or the pair's "
-                                "currents")
-    t = tab["time"]
-    i_dac = tab[DAC_PROBES[0]] + tab[DAC_PROBES[1]]
+    if any(n not in tab for n in ("time", VGF, VBG, *DAC_PROBES)):
+        raise common.BenchError("part 1 record lacks the time, vgf, vbg or the "
+                                "pair's currents")
+    t_all = tab["time"]
+    b = t_all <= t_switch
+    if b.sum() < 21 or (~b).sum() < 21:
+        raise common.BenchError(f"part 1 record of {len(t_all)} rows does not span "
+                                f"both classes around {t_switch:.4g} s")
+    t = t_all[b]
+    i_dac = tab[DAC_PROBES[0]][b] + tab[DAC_PROBES[1]][b]
     t_dac, i_final = settle_time(t, i_dac, DAC_TOL, "DAC current")
-    vgf = tab[VGF]
+    vgf = tab[VGF][b]
     vgf_final = final_value(t, vgf, 4 * VGF_REST / abs(vgf[-1]), "vgf")
+    # the class switch on the gate bias, into CLASSC_TOL of its step
+    vbg0 = float(np.interp(t_switch, t, tab[VBG][b]))
+    t_c, step = step_time(t_all[~b], tab[VBG][~b], vbg0,
+                          CLASSC_TOL, "class-C gate bias")
     t_bias = seq_time("T_BIAS")
     if core_has_en() if has_en is None else has_en:
         if RELEASE_NODE not in tab:
             raise common.BenchError(f"the core has EN but no node {RELEASE_NODE}")
-        t_rel = release_time(t, tab[RELEASE_NODE], common.vdd())
+        t_rel = release_time(t, tab[RELEASE_NODE][b], common.vdd())
     else:
         t_rel = t_bias
     err = abs(float(np.interp(t_rel, t, vgf)) - vgf_final)
     return dict(startup_dac_us=t_dac * 1e6, startup_dac_final_ma=i_final * 1e3,
                 startup_vgf_err_mv=err * 1e3, startup_vgf_final_v=vgf_final,
-                startup_release_us=t_rel * 1e6, startup_bias_end_us=t_bias * 1e6)
+                startup_release_us=t_rel * 1e6, startup_bias_end_us=t_bias * 1e6,
+                startup_classc_bias_us=(t_c - t_switch) * 1e6,
+                startup_classc_bias_step_mv=step * 1e3)
 
 
-def cycle_means(t, vd, x):
-    """times and means of x over each cycle of vd, rising crossing to rising
-    crossing"""
-    t, x = _record(t, x, 16, "gate bias")
-    c = common.crossings(t, np.asarray(vd, float), 0.0, rising=True)
-    if len(c) < 8:
-        raise common.BenchError("the tank does not oscillate: no cycles to average")
-    cum = np.concatenate(([0.0], np.cumsum(0.5 * (x[1:] + x[:-1]) * np.diff(t))))
-    area = np.interp(c, t, cum)
-    return 0.5 * (c[1:] + c[:-1]), np.diff(area) / np.diff(c)
-
-
-def step_settle(tm, xm, t0, t1, tol, what="gate bias"):
-    """time from t0 after which xm stays within tol of the step it makes from its
-    mean over the FINAL_SPAN before t0 to its mean over the FINAL_SPAN before t1;
-    the drift between the last two spans must stay within a quarter of tol"""
-    tm, xm = _record(tm, xm, 16, what)
-
-    def span(a, b):
-        m = (tm > a) & (tm <= b)
-        if m.sum() < 8:
-            raise common.BenchError(f"{what}: too few cycles in {a:.4g}..{b:.4g} s")
-        return float(xm[m].mean())
-
-    before, final = span(t0 - FINAL_SPAN, t0), span(t1 - FINAL_SPAN, t1)
-    prev = span(t1 - 2 * FINAL_SPAN, t1 - FINAL_SPAN)
-    step = final - before
-    if step == 0 or abs(final - prev) > 0.25 * tol * abs(step):
-        raise common.BenchError(f"{what}: {before:.4g} to {prev:.4g} then {final:.4g} "
-                                f"V before {t1:.4g} s, not settled")
-    m = (tm >= t0) & (tm <= t1)
-    tw, xw = tm[m], xm[m]
-    out = np.nonzero(np.abs(xw - final) > tol * abs(step))[0]
-    if len(out) == 0:
-        return 0.0, step
-    i = out[-1]
-    if i == len(tw) - 1:
-        raise common.BenchError(f"{what} ends outside {tol:.3g} of its step")
-    return float(tw[i + 1] - t0), step
-
-
-def osc_figures(t, vd, vbg, tb=CLASSB_WINDOW, tc=CLASSC_WINDOW):
+def osc_figures(t, vd, tb=CLASSB_WINDOW, tc=CLASSC_WINDOW):
     """part 2's figures: the class-B rise to CLASSB_LEVEL from the start, and the
-    class-C amplitude's settling into CLASSC_TOL of its final value and the gate
-    bias's into CLASSC_TOL of its step from the switch at tb"""
+    class-C amplitude's settling into CLASSC_TOL of its final value from the switch
+    at tb"""
     t = np.asarray(t, float)
     if not len(t) or t[-1] < tb + tc - 1e-12:
         raise common.BenchError(f"part 2 ends before {tb + tc:.4g} s")
     te, ae = envelope(t, vd)
     t_b, a_b = rise_time(te, ae, 0.0, tb, CLASSB_LEVEL, "class-B amplitude")
     t_c, a_c = settle_envelope(te, ae, tb, tb + tc, CLASSC_TOL, "class-C amplitude")
-    tm, vm = cycle_means(t, vd, vbg)
-    t_g, step = step_settle(tm, vm, tb, tb + tc, CLASSC_TOL, "class-C gate bias")
     return dict(startup_classb_window_us=t_b * 1e6, startup_amp_classb_v=a_b,
-                startup_classc_us=t_c * 1e6, startup_amp_classc_v=a_c,
-                startup_classc_bias_us=t_g * 1e6, startup_classc_bias_step_mv=step * 1e3)
+                startup_classc_window_us=t_c * 1e6, startup_amp_classc_v=a_c)
 
 
 def measure():
@@ -419,17 +400,26 @@ def measure():
     figs = bias_figures(tab)
     figs["time_startup_bias_s"] = cpu
     figs["wall_startup_bias_s"] = time.monotonic() - w0
-    ic = state(tab)
+    ic = state(tab, at=int(np.nonzero(tab["time"] <= BIAS_SWITCH)[0][-1]))
     del tab
     w0 = time.monotonic()
-    t, vd, vbg, cpu = run_osc(ic)
-    figs.update(osc_figures(t, vd, vbg))
+    t, vd, cpu = run_osc(ic)
+    figs.update(osc_figures(t, vd))
     figs["time_startup_osc_s"] = cpu
     figs["wall_startup_osc_s"] = time.monotonic() - w0
+    figs["startup_classc_us"] = classc_time(figs["startup_classc_window_us"],
+                                            figs["startup_classc_bias_us"])
     figs["startup_classb_us"] = classb_time(figs["startup_bias_end_us"],
                                             figs["startup_dac_us"],
                                             figs["startup_classb_window_us"])
     return figs
+
+
+def classc_time(window, bias):
+    """the class switch to the class-C amplitude within 5 %: the amplitude follows
+    the gate bias within nanoseconds, so where the gate bias outlasts the window its
+    time stands for the amplitude's"""
+    return max(window, bias)
 
 
 def classb_time(bias_end, dac, window):
