@@ -13,7 +13,7 @@ VEN en 0 {vdd}
 xreg vddd 0 en iref_reg vreg hawtc_tankreg
 ILOAD vreg 0 0
 VCT vct 0 1.2
-xcore tp tn vct vddd 0 @TAILPORTS@ classb iref_dco iref_bp hawtc_dco_core
+xcore tp tn vct vddd 0 @TAILPORTS@ classb en iref_dco iref_bp hawtc_dco_core
 @SOURCES@
 
 * drains about the centre tap

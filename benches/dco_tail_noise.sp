@@ -8,7 +8,7 @@ VEN en 0 {vdd}
 VTP tp 0 @VCT@
 VTN tn 0 @VCT@
 VCT vct 0 @VCT@
-xcore tp tn vct vddd 0 @TAILPORTS@ classb iref_dco iref_bp hawtc_dco_core
+xcore tp tn vct vddd 0 @TAILPORTS@ classb en iref_dco iref_bp hawtc_dco_core
 @SOURCES@
 
 * the tail current is the sum of the pair's drain currents

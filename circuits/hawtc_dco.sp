@@ -11,7 +11,7 @@
 + CP[1] CP[0] TAIL[5] TAIL[4] TAIL[3] TAIL[2] TAIL[1] TAIL[0] CLASSB EN IREF_DCO
 + IREF_BP IREF_REG
 xcore TP TN vct VDD VSS TAIL[5] TAIL[4] TAIL[3] TAIL[2] TAIL[1] TAIL[0] CLASSB
-+ IREF_DCO IREF_BP hawtc_dco_core
++ EN IREF_DCO IREF_BP hawtc_dco_core
 xcoarse TP TN VDD VSS CC[5] CC[4] CC[3] CC[2] CC[1] CC[0] hawtc_dco_coarse
 xfine TP TN VDD VSS CF[63] CF[62] CF[61] CF[60] CF[59] CF[58] CF[57] CF[56] CF[55]
 + CF[54] CF[53] CF[52] CF[51] CF[50] CF[49] CF[48] CF[47] CF[46] CF[45] CF[44]

@@ -1,6 +1,6 @@
 * hawtc_dco_core cross-coupled class-C core
 .subckt hawtc_dco_core TP TN VCT VDD VSS TAIL[5] TAIL[4] TAIL[3] TAIL[2] TAIL[1]
-+ TAIL[0] CLASSB IREF_DCO IREF_BP
++ TAIL[0] CLASSB EN IREF_DCO IREF_BP
 * cross-coupled pair
 * wide, so it carries the class-C current pulses at a low gate-source voltage and
 * leaves the tail about 0.35 V for the dac

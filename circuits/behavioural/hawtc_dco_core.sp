@@ -1,9 +1,9 @@
 * hawtc_dco_core behavioural view, limiting transconductor
 .subckt hawtc_dco_core TP TN VCT VDD VSS TAIL[5] TAIL[4] TAIL[3] TAIL[2] TAIL[1] TAIL[0]
-+ CLASSB IREF_DCO IREF_BP
++ CLASSB EN IREF_DCO IREF_BP
 .param VK=0.15
-* tail code
-BIT ITAIL VSS V = 100u * (
+* tail code, off while EN = 0
+BIT ITAIL VSS V = 100u * (0.5 + 0.5 * tanh((v(EN,VSS) - 0.5 * v(VDD,VSS)) / 0.09)) * (
 +  32 * (0.5 + 0.5 * tanh((v(TAIL[5],VSS) - 0.5 * v(VDD,VSS)) / 0.09))
 + +16 * (0.5 + 0.5 * tanh((v(TAIL[4],VSS) - 0.5 * v(VDD,VSS)) / 0.09))
 + + 8 * (0.5 + 0.5 * tanh((v(TAIL[3],VSS) - 0.5 * v(VDD,VSS)) / 0.09))

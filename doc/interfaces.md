@@ -34,6 +34,22 @@ PMOS mirror into a diode-connected NMOS that sits in the receiving block. A bloc
 own bench feeds its IREF port from an ideal 15 uA source from VDD, and the block
 works from 10 to 20 uA.
 
+## DCO core
+
+`hawtc_dco_core` has its ports in this order:
+`TP TN VCT VDD VSS TAIL[5] TAIL[4] TAIL[3] TAIL[2] TAIL[1] TAIL[0] CLASSB EN IREF_DCO IREF_BP`.
+
+| port | direction | meaning |
+|---|---|---|
+| TP, TN | inout | tank nodes, the pair's drains and the coupling capacitors |
+| VCT | in | tank common mode from the tank regulator; the class-B gate bias |
+| VDD, VSS | supply | |
+| TAIL[5:0] | in | tail DAC code, binary |
+| CLASSB | in | 1: gates at VCT (class-B), 0: gates at the replica's bias (class-C) |
+| EN | in | 1: core on; its rising edge starts the precharge of the core's bias filters |
+| IREF_DCO | in | reference current of the tail DAC, into a diode in the core |
+| IREF_BP | in | reference current of the class-C gate bias replica |
+
 ## Wire loads (until a block is drawn)
 
 Each leaf block carries 5 fF to VSS on each of its output ports that leave the
