@@ -117,15 +117,21 @@ def test_the_gate_bias_step_either_way(before, after):
     tau = 0.5e-6
     t = np.linspace(0, 8e-6, 401)
     x = after + (before - after) * np.exp(-t / tau)
-    t5, step = startup.step_time(t, x, before, 0.05)
-    assert step == pytest.approx(after - before, rel=1e-3)
+    t5, step = startup.step_time(t, x, before, after, 0.05)
+    assert step == pytest.approx(after - before, rel=1e-9)
     assert t5 == pytest.approx(tau * math.log(20), rel=0.01)
 
 
-def test_a_gate_bias_that_still_moves_fails():
+def test_a_gate_bias_short_of_its_final_value_fails():
     t = np.linspace(0, 8e-6, 401)
     with pytest.raises(BenchError):
-        startup.step_time(t, 1.3 - 0.3 * t / 8e-6, 1.3, 0.05)
+        startup.step_time(t, 1.3 - 0.25 * t / 8e-6, 1.3, 1.0, 0.05)
+
+
+def test_a_gate_bias_without_a_step_fails():
+    t = np.linspace(0, 8e-6, 401)
+    with pytest.raises(BenchError):
+        startup.step_time(t, np.full_like(t, 1.3), 1.3, 1.3, 0.05)
 
 
 @pytest.mark.parametrize("bias_end, dac", [(1.0, 31.0), (31.0, 1.0)])
@@ -149,14 +155,14 @@ def bias_record(hold=None):
     after = np.clip(t - SWITCH, 0, None)
     vbg = np.where(t <= SWITCH, 1.3, 1.0 + 0.3 * np.exp(-after / TAU_CLASS))
     tab = {"time": t, startup.DAC_PROBES[0]: 0.5 * i, startup.DAC_PROBES[1]: 0.5 * i,
-           startup.VGF: vgf, startup.VBG: vbg}
+           startup.VGF: vgf, startup.VBG: vbg, "iref_bp": np.full_like(t, 1.0)}
     if hold is not None:
         tab[startup.RELEASE_NODE] = np.where(t < hold, 1.8, 0.0)
     return tab
 
 
 def test_part_1_figures_at_the_end_of_bias():
-    figs = startup.bias_figures(bias_record(), has_en=False)
+    figs = startup.bias_figures(bias_record(), has_en=False, t_switch=SWITCH)
     t_bias = startup.seq_time("T_BIAS")
     assert figs["startup_dac_us"] == pytest.approx(TAU * math.log(100) * 1e6, rel=0.005)
     assert figs["startup_dac_final_ma"] == pytest.approx(3.0, rel=1e-4)
@@ -169,21 +175,21 @@ def test_part_1_figures_at_the_end_of_bias():
 
 
 def test_part_1_figures_at_the_precharge_release():
-    figs = startup.bias_figures(bias_record(hold=5e-6), has_en=True)
+    figs = startup.bias_figures(bias_record(hold=5e-6), has_en=True, t_switch=SWITCH)
     assert figs["startup_release_us"] == pytest.approx(5.0, abs=0.02)
     assert figs["startup_vgf_err_mv"] == pytest.approx(350 * math.exp(-5), rel=0.05)
 
 
 def test_a_core_with_en_and_no_release_node_fails():
     with pytest.raises(BenchError):
-        startup.bias_figures(bias_record(), has_en=True)
+        startup.bias_figures(bias_record(), has_en=True, t_switch=SWITCH)
 
 
 def test_a_record_without_the_dac_current_fails():
     tab = bias_record()
     del tab[startup.DAC_PROBES[1]]
     with pytest.raises(BenchError):
-        startup.bias_figures(tab, has_en=False)
+        startup.bias_figures(tab, has_en=False, t_switch=SWITCH)
 
 
 def test_the_sequencer_times_come_from_its_parameters(tmp_path):

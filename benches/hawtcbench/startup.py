@@ -9,8 +9,9 @@ from . import common, dco
 
 # part 1, from EN with the tank held still
 EDGE = dco.EDGE
-BIAS_SWITCH = 40e-6    # class-B from EN, then class-C at the same code
-BIAS_TSTOP = 48e-6
+# class-B from EN, then class-C at the same code, for the gate bias's settling
+BIAS_SWITCH = 8e-6
+BIAS_TSTOP = 32e-6
 BIAS_TMAX = 5e-9
 BIAS_TSTEP = 20e-9     # the interpolated record's grid
 # a bench resistor across the tank, far below the core's negative resistance, holds
@@ -211,11 +212,12 @@ def final_value(t, x, tol, what="record"):
     return final
 
 
-def settle_time(t, x, tol, what="record"):
+def settle_time(t, x, tol, what="record", final=None):
     """first time from which x stays within tol (a fraction) of its final value,
-    interpolated, and the final value"""
+    interpolated, and the final value (from the record's tail unless given)"""
     t, x = _record(t, x, 21, what)
-    final = final_value(t, x, tol, what)
+    if final is None:
+        final = final_value(t, x, tol, what)
     err = np.abs(x - final) - tol * abs(final)
     out = np.nonzero(err > 0)[0]
     if len(out) == 0:
@@ -227,16 +229,14 @@ def settle_time(t, x, tol, what="record"):
     return float(t[i] + (t[i + 1] - t[i]) * a / (a - b)), final
 
 
-def step_time(t, x, before, tol, what="record"):
-    """first time from which x stays within tol of the step from `before` to its
-    final value, interpolated, and the step"""
+def step_time(t, x, before, final, tol, what="record"):
+    """first time from which x stays within tol of its step from `before` to
+    `final`, interpolated, and the step"""
     t, x = _record(t, x, 21, what)
-    final = final_value(t, x - before, tol, what) + before
     step = final - before
-    if step == 0:
+    if step == 0 or not np.isfinite(step):
         raise common.BenchError(f"{what} makes no step")
-    rel = (x - before) / step
-    t1, _ = settle_time(t, rel, tol, what)
+    t1, _ = settle_time(t, (x - before) / step, tol, what, final=1.0)
     return t1, step
 
 
@@ -346,7 +346,7 @@ def bias_figures(tab, has_en=None, t_switch=BIAS_SWITCH):
     """part 1's figures from its record. vgf's error is taken at the release of the
     core's precharge where the core has EN (has_en, read from the netlist unless
     given), else at the end of BIAS"""
-    if any(n not in tab for n in ("time", VGF, VBG, *DAC_PROBES)):
+    if any(n not in tab for n in ("time", VGF, VBG, "iref_bp", *DAC_PROBES)):
         raise common.BenchError("part 1 record lacks the time, vgf, vbg or the "
                                 "pair's currents")
     t_all = tab["time"]
@@ -359,10 +359,14 @@ def bias_figures(tab, has_en=None, t_switch=BIAS_SWITCH):
     t_dac, i_final = settle_time(t, i_dac, DAC_TOL, "DAC current")
     vgf = tab[VGF][b]
     vgf_final = final_value(t, vgf, 4 * VGF_REST / abs(vgf[-1]), "vgf")
-    # the class switch on the gate bias, into CLASSC_TOL of its step
+    # the class switch on the gate bias, into CLASSC_TOL of its step. no DC current
+    # flows into the gate bias, so in class-C it ends at the replica's IREF_BP,
+    # which itself settles in nanoseconds; the gate bias's own tail runs for tens
+    # of microseconds at ss_hot
+    tc, vbg = t_all[~b], tab[VBG][~b]
     vbg0 = float(np.interp(t_switch, t, tab[VBG][b]))
-    t_c, step = step_time(t_all[~b], tab[VBG][~b], vbg0,
-                          CLASSC_TOL, "class-C gate bias")
+    vbc = final_value(tc, tab["iref_bp"][~b], 2e-3, "IREF_BP")
+    t_c, step = step_time(tc, vbg, vbg0, vbc, CLASSC_TOL, "class-C gate bias")
     t_bias = seq_time("T_BIAS")
     if core_has_en() if has_en is None else has_en:
         if RELEASE_NODE not in tab:
