@@ -52,8 +52,11 @@ OSC_TSTEP = dco.SWEEP_TMAX
 # a simulator has no noise: 1 fC across the tank starts it, about 1 mV on its
 # capacitance
 KICK = "IKICK tp tn pulse(0 10u 0.1n 10p 10p 100p 1)"
-CLASSB_WINDOW = 30e-9
-CLASSC_WINDOW = 40e-9
+# the class-B start reaches 90 % within 10 ns and holds within 1 % by 24 ns
+# (ss_hot); the class-C window follows the amplitude's own response, since the
+# gate bias moves for microseconds after it
+CLASSB_WINDOW = 26e-9
+CLASSC_WINDOW = 20e-9
 CLASSB_LEVEL = 0.90
 CLASSC_TOL = 0.05
 

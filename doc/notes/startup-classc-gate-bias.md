@@ -1,0 +1,19 @@
+# Start-up run: the class-C gate bias settles in microseconds
+
+**Failure.** In the held-tank part of the start-up run, with the core that
+precharges the tail DAC's gate filter, the pair's gate bias (vbg) took 6.6 us at
+tt and 19.6 us at ss_hot after CLASSB fell to come within 5 % of its step to the
+replica's IREF_BP (275 and 150 mV steps), and 0.90 us at ff_cold (395 mV). The
+sequencer allows 2 us of gate-bias settling in CLASSC (blocks start-up part on
+b73e2dd, tt, ss_hot and ff_cold).
+
+**Cause.** What the record shows: at ss_hot vbg stays 100 to 140 mV above the
+filtered vbc for several microseconds after the switch (1.199 against 1.094 V 2 us
+after it), so the class switch XSWC, a regular-threshold device whose gate is at
+VDD and whose source sits near 1.1 V, conducts weakly there. At tt vbg and vbc fall
+together once the class-change bypass has ended, 30 to 45 mV above IREF_BP, so the
+charge of vbg's capacitors leaves through the filter's 330 k.
+
+**Status.** Not fixed here; the core holds the filter and switch as described.
+The model's class time constant is fitted from these times, so the fitted
+plant carries the slow class change into the cold start.
