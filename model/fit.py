@@ -282,6 +282,10 @@ class CornerFit:
             raise ModelError(f"band table at tail code {self.bands_tail}")
         if not abs(self.restart_latency_s) < 0.5 / F_REF:
             raise ModelError(f"restart latency {self.restart_latency_s} s out of range")
+        for name in ("tau_bias_s", "tau_class_s", "tau_amp_s"):
+            tau = getattr(self, name)
+            if not (math.isfinite(tau) and tau >= 0):
+                raise ModelError(f"start-up time constant {name} = {tau}")
 
     def require_noise(self):
         if self.noise is None:

@@ -36,7 +36,7 @@ xpd tp tn vdd 0 ref at3 at2 at1 at0 iref_pd ahi hawtc_peakdet"""
 # with the tank still, the divider's latches and the buffer's chains sit at their
 # thresholds and ring at gigahertz, which at a 2 ns step cost minutes and carried
 # one run into a false solution. part 1 keeps only their bias diodes on the bias
-# block's outputs
+# block's outputs, junctions from the kit's 0.29 um of diffusion beside the gate
 LOAD_DIODES = """XDIVB iref_div iref_div 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 XBUFB iref_buf iref_buf 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1
@@ -49,8 +49,8 @@ VGF_REST = 0.2e-3      # vgf's final value known to 0.2 mV
 # part 2, oscillating windows at a normal step
 OSC_TMAX = dco.SWEEP_TMAX
 OSC_TSTEP = dco.SWEEP_TMAX
-# a simulator has no noise: 1 fC across the tank starts it, about 1 mV on its
-# capacitance
+# a simulator has no noise: 1 fC across the tank starts it, about 0.6 mV on its
+# 1.65 pF
 KICK = "IKICK tp tn pulse(0 10u 0.1n 10p 10p 100p 1)"
 # the class-B start reaches 90 % within 10 ns and holds within 1 % by 24 ns
 # (ss_hot); the class-C window follows the amplitude's own response, since the
@@ -63,6 +63,8 @@ CLASSC_TOL = 0.05
 TAIL_B = 32            # the sequencer's class-B and class-C codes
 TAIL_C = 32
 CODES = dict(cc=32, cf=32, cp=16)   # the sequencer's start codes
+# the DAC's current is read as the pair's drain current: the held tank takes it
+# at DC, so no probe loads the DAC's gate line
 DAC_PROBES = dco.PAIR
 VGF = "xdco.xcore.vgf"
 VBG = "xdco.xcore.vbg"     # the pair's gate bias, the plant's class state
@@ -154,7 +156,7 @@ def state(table, at=-1):
             continue
         v = float(col[at])
         if not np.isfinite(v):
-            raise common.BenchError(f"node {n} is {v} at the end of part 1")
+            raise common.BenchError(f"node {n} is {v} in part 1's record")
         out.append(f"+ v({n})={v:.9g}")
     if not out:
         raise common.BenchError("part 1 gave no node voltages")
@@ -364,8 +366,8 @@ def bias_figures(tab, has_en=None, t_switch=BIAS_SWITCH):
     vgf_final = final_value(t, vgf, 4 * VGF_REST / abs(vgf[-1]), "vgf")
     # the class switch on the gate bias, into CLASSC_TOL of its step. no DC current
     # flows into the gate bias, so in class-C it ends at the replica's IREF_BP,
-    # which itself settles in nanoseconds; the gate bias's own tail runs for tens
-    # of microseconds at ss_hot
+    # which the switch moves by a few millivolts only; the gate bias's own tail
+    # runs for tens of microseconds at ss_hot
     tc, vbg = t_all[~b], tab[VBG][~b]
     vbg0 = float(np.interp(t_switch, t, tab[VBG][b]))
     vbc = final_value(tc, tab["iref_bp"][~b], 2e-3, "IREF_BP")
@@ -401,7 +403,7 @@ def osc_figures(t, vd, tb=CLASSB_WINDOW, tc=CLASSC_WINDOW):
 
 def measure():
     """the start-up run: part 1 from EN with the tank still, part 2 oscillating from
-    part 1's end"""
+    part 1's state at its class switch"""
     w0 = time.monotonic()
     tab, cpu = run_bias()
     figs = bias_figures(tab)
