@@ -13,5 +13,6 @@ into a false solution.
 
 **Fix.** The first part loads the bias block's IREF_DIV, IREF_BUF and IREF_PD with
 copies of each block's bias diode only; the oscillating windows of the second part
-carry the whole divider, buffer and detector. The same 2 us took 8.6 s. A part one
-run of 40 us at a 5 ns step then took 69 CPU seconds at tt.
+carry the whole divider, buffer and detector. The same 2 us took 8.6 s. A first part
+of 40 us at a 5 ns step then took 69 CPU seconds at tt, on the core before its EN
+port.
