@@ -4,8 +4,8 @@
 precharges the tail DAC's gate filter, the pair's gate bias (vbg) took 6.6 us at
 tt and 19.6 us at ss_hot after CLASSB fell to come within 5 % of its step to the
 replica's IREF_BP (275 and 150 mV steps), and 0.90 us at ff_cold (395 mV). The
-sequencer allows 2 us of gate-bias settling in CLASSC (blocks start-up part on
-b73e2dd, tt, ss_hot and ff_cold).
+sequencer allows 2 us of gate-bias settling in CLASSC (the blocks bench's
+start-up part alone on ecee55a at tt and ff_cold, on 68ba00e at ss_hot).
 
 **Cause.** What the record shows: at ss_hot vbg stays 100 to 140 mV above the
 filtered vbc for several microseconds after the switch (1.199 against 1.094 V 2 us
