@@ -2,35 +2,36 @@
 
 * gates
 .subckt hawtc_div16_inv A Y VDD VSS
-XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
-XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+* diffusion 0.29 um beside each gate: ad = as = 0.29 w, pd = ps = 2 (w + 0.29)
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends hawtc_div16_inv
 
 * output driver
 .subckt hawtc_div16_invx A Y VDD VSS
-XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends hawtc_div16_invx
 
 * series devices doubled so the gate drives like the inverter
 .subckt hawtc_div16_nand2 A B Y VDD VSS
-XN1 Y A N1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XN2 N1 B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XP1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XP2 Y B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XN1 Y A N1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN2 N1 B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP2 Y B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends hawtc_div16_nand2
 
 .subckt hawtc_div16_nor2 A B Y VDD VSS
-XN1 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
-XN2 Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
-XP1 Y A P1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
-XP2 P1 B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XN1 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XN2 Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XP1 Y A P1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP2 P1 B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends hawtc_div16_nor2
 
 * transmission gate, on with GN = 1
 .subckt hawtc_div16_tg A B GN GP VDD VSS
-XN A GN B VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
-XP A GP B VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XN A GN B VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XP A GP B VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends hawtc_div16_tg
 
 * static flops, clear on R
@@ -64,15 +65,15 @@ XT4 QB C CKB CKI VDD VSS hawtc_div16_tg
 * tspc flop, O = not D
 * O is dynamic while CK = 0, which is safe since D2 never stops
 .subckt hawtc_div16_tspc CK D O VDD VSS
-XP1 P1 D VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XP2 X CK P1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XN1 X D VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
-XP3 Y CK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XN2 Y X N2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XN3 N2 CK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XP4 O Y VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XN4 O CK N4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XN5 N4 Y VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XP1 P1 D VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP2 X CK P1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN1 X D VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XP3 Y CK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN2 Y X N2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN3 N2 CK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP4 O Y VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN4 O CK N4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN5 N4 Y VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends hawtc_div16_tspc
 
 * output tspc flop
@@ -80,45 +81,45 @@ XN5 N4 Y VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 * widened until both take equal time, since FB and FBB take opposite O edges and
 * the detector compares FB with FBB
 .subckt hawtc_div16_tspco CK D O VDD VSS
-XP1 P1 D VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XP2 X CK P1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XN1 X D VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
-XP3 Y CK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XN2 Y X N2 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
-XN3 N2 CK VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
-XP4 O Y VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
-XN4 O CK N4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XN5 N4 Y VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XP1 P1 D VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP2 X CK P1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN1 X D VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XP3 Y CK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN2 Y X N2 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XN3 N2 CK VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XP4 O Y VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN4 O CK N4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN5 N4 Y VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends hawtc_div16_tspco
 
 * tspc toggle, O = 0 while R = 1
 .subckt hawtc_div16_tspct CK O R VDD VSS
-XPR P0 R VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XP1 P1 O P0 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XP2 X CK P1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XN1 X O VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
-XNR X R VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
-XP3 Y CK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XN2 Y X N2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XN3 N2 CK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XP4 O Y VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XN4 O CK N4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XN5 N4 Y VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XPR P0 R VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP1 P1 O P0 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP2 X CK P1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN1 X O VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNR X R VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XP3 Y CK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN2 Y X N2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN3 N2 CK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP4 O Y VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN4 O CK N4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN5 N4 Y VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends hawtc_div16_tspct
 
 * tspc toggle, O = 1 while RN = 0
 .subckt hawtc_div16_tspct1 CK O RN VDD VSS
-XP1 P1 O VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XP2 X CK P1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XPR X RN VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
-XN1 X O NR VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XNR NR RN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XP3 Y CK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XN2 Y X N2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XN3 N2 CK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XP4 O Y VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XN4 O CK N4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XN5 N4 Y VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XP1 P1 O VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP2 X CK P1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPR X RN VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XN1 X O NR VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNR NR RN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP3 Y CK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN2 Y X N2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN3 N2 CK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP4 O Y VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN4 O CK N4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN5 N4 Y VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends hawtc_div16_tspct1
 
 * divider

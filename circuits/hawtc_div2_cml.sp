@@ -31,7 +31,7 @@ XMC2 NS2 CKB NT VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 * tail
 * 14 units of 2 x 0.5 um against the diode's one, 210 uA from 15 uA. the length is
 * for output resistance, the width for about 0.15 V of saturation voltage
-XMT NT VB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=14
+XMT NT VB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends hawtc_div2_cml_latch
 
 .subckt hawtc_div2_cml_conv IN OUT VDD VSS
@@ -61,7 +61,7 @@ XP3 OUT B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 .subckt hawtc_div2_cml TP TN VDD VSS IREF_DIV D2 D2B
 * bias diode
 * 2 x 0.5 um, fed by the bias block's pmos mirror
-XMB IREF_DIV IREF_DIV VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5
+XMB IREF_DIV IREF_DIV VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * master and slave
 * the master tracks while TP is high, the slave while TN is high, and the slave's
@@ -75,10 +75,10 @@ XO1 Q2 D2 VDD VSS hawtc_div2_cml_conv
 XO2 Q2B D2B VDD VSS hawtc_div2_cml_conv
 
 * weak cross-coupled pair ties the two outputs' edges together
-XNX1 D2 D2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XPX1 D2 D2B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XNX2 D2B D2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XPX2 D2B D2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XNX1 D2 D2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPX1 D2 D2B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNX2 D2B D2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPX2 D2B D2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wire loads until drawn
 CW1 D2 VSS 5f
