@@ -24,14 +24,15 @@ XCHF HALF VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * duty amplifier
 * SK on the inverting side, so VB falls when CK and CKB are high too long
 * tail mirrored 1:2 from IREF_BUF, wide enough to stay saturated
-XMIB IREF_BUF IREF_BUF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1
-XMT NT IREF_BUF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1
+* diffusion 0.29 um beside each gate: ad = as = 0.29 w, pd = ps = 2 (w + 0.29)
+XMIB IREF_BUF IREF_BUF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMT NT IREF_BUF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * input pair near weak inversion, so an offset of a few mV is a small duty error.
 * 0.5 um long for matching but short enough to keep NT's pole out of the loop
-XMPA NL HALF NT VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5
-XMPB VB SK NT VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5
-XML1 NL NL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1
-XML2 VB NL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1
+XMPA NL HALF NT VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPB VB SK NT VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XML1 NL NL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML2 VB NL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * integrating capacitor, sets the loop's crossing well under the SK pole
 XCVB VB VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
@@ -63,5 +64,7 @@ XI4 M OUT VDD VSS hawtc_clkbuf_inv wn=12 wp=24
 * inverter, wp = 2 wn balances the edges
 .subckt hawtc_clkbuf_inv IN OUT VDD VSS wn=1 wp=2
 XMN OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15
++ ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 XMP OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15
++ ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends hawtc_clkbuf_inv
