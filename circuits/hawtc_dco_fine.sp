@@ -2,22 +2,23 @@
 
 .subckt hawtc_dco_fine_unit TP TN C VDD VSS
 * local inverter, minimum size for common-mode charge only
+* diffusion 0.29 um beside each gate: ad = as = 0.29 w, pd = ps = 2 (w + 0.29)
 XN1 S C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 XP1 S C VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 * mos capacitor pair
 * the channel node is a virtual ground shared by both sides. the size sets the step
 * and stays inside one model bin
 XMP S TP S VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.235
-+ ad=0.15 as=0.15 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
++ ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
 XMN S TN S VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.235
-+ ad=0.15 as=0.15 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
++ ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
 * channel-node capacitor
 * a rising CF couples through the inverter's overlap into S while S sits at VDD,
 * and without it S overshot VDD at ff_cold
 XMD VSS S VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 .ends hawtc_dco_fine_unit
 
 .subckt hawtc_dco_fine TP TN VDD VSS CF[63] CF[62] CF[61] CF[60] CF[59] CF[58] CF[57] CF[56] CF[55] CF[54] CF[53] CF[52] CF[51] CF[50] CF[49] CF[48] CF[47] CF[46] CF[45] CF[44] CF[43] CF[42] CF[41] CF[40] CF[39] CF[38] CF[37] CF[36] CF[35] CF[34] CF[33] CF[32] CF[31] CF[30] CF[29] CF[28] CF[27] CF[26] CF[25] CF[24] CF[23] CF[22] CF[21] CF[20] CF[19] CF[18] CF[17] CF[16] CF[15] CF[14] CF[13] CF[12] CF[11] CF[10] CF[9] CF[8] CF[7] CF[6] CF[5] CF[4] CF[3] CF[2] CF[1] CF[0]

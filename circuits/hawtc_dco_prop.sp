@@ -2,32 +2,33 @@
 
 .subckt hawtc_dco_prop_unit TP TN C VDD VSS
 * local inverters, SA = not C, SB = C
+* diffusion 0.29 um beside each gate: ad = as = 0.29 w, pd = ps = 2 (w + 0.29)
 XN1 SA C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 XP1 SA C VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 XN2 SB SA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 XP2 SB SA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 * pair A, 15 nm longer
 * the step is the difference of two pairs switched in opposition, so overlap,
 * junction and depletion terms cancel and a sub-fF step follows the drawn length
 XAP SA TP SA VSS sky130_fd_pr__nfet_01v8 w=0.50 l=0.165
-+ ad=0.13 as=0.13 pd=1.5 ps=1.5 nrd=0.63 nrs=0.63
++ ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.63 nrs=0.63
 XAN SA TN SA VSS sky130_fd_pr__nfet_01v8 w=0.50 l=0.165
-+ ad=0.13 as=0.13 pd=1.5 ps=1.5 nrd=0.63 nrs=0.63
++ ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.63 nrs=0.63
 * pair B, minimum length
 XBP SB TP SB VSS sky130_fd_pr__nfet_01v8 w=0.50 l=0.15
-+ ad=0.13 as=0.13 pd=1.5 ps=1.5 nrd=0.63 nrs=0.63
++ ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.63 nrs=0.63
 XBN SB TN SB VSS sky130_fd_pr__nfet_01v8 w=0.50 l=0.15
-+ ad=0.13 as=0.13 pd=1.5 ps=1.5 nrd=0.63 nrs=0.63
++ ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.63 nrs=0.63
 * channel-node capacitors
 * they hold the inverters' edge feedthrough below 1.95 V at ff_cold
 XDA VSS SA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 XDB VSS SB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 .ends hawtc_dco_prop_unit
 
 .subckt hawtc_dco_prop TP TN VDD VSS CP[31] CP[30] CP[29] CP[28] CP[27] CP[26] CP[25] CP[24] CP[23] CP[22] CP[21] CP[20] CP[19] CP[18] CP[17] CP[16] CP[15] CP[14] CP[13] CP[12] CP[11] CP[10] CP[9] CP[8] CP[7] CP[6] CP[5] CP[4] CP[3] CP[2] CP[1] CP[0]
