@@ -3,7 +3,8 @@
 .include @CELLS@
 
 .subckt bench_iref_load L
-XL L L 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+* diffusion 0.29 um beside each gate: ad = as = 0.29 w, pd = ps = 2 (w + 0.29)
+XL L L 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends bench_iref_load
 
 * detector and bias on one supply

@@ -1,52 +1,53 @@
 * hawtc_peakdet amplitude detector
 .subckt hawtc_peakdet_ffn D CK Q VDD VSS
 * clock phases
-XI1n ckb CK VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XI1p ckb CK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XI2n ckd ckb VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XI2p ckd ckb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+* diffusion 0.29 um beside each gate: ad = as = 0.29 w, pd = ps = 2 (w + 0.29)
+XI1n ckb CK VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XI1p ckb CK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI2n ckd ckb VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XI2p ckd ckb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * master input gate
-XT1n D ckd m1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XT1p D ckb m1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XM1n m2 m1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XM1p m2 m1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+XT1n D ckd m1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT1p D ckb m1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1n m2 m1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1p m2 m1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 * master keeper
-XM2n m3 m2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XM2p m3 m2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XT2n m3 ckb m1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XT2p m3 ckd m1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XM2n m3 m2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM2p m3 m2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT2n m3 ckb m1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT2p m3 ckd m1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * slave input gate
-XT3n m2 ckb s1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XT3p m2 ckd s1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XS1n s2 s1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XS1p s2 s1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
-XS2n s3 s2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XS2p s3 s2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XT4n s3 ckd s1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XT4p s3 ckb s1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XT3n m2 ckb s1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT3p m2 ckd s1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS1n s2 s1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS1p s2 s1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XS2n s3 s2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS2p s3 s2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT4n s3 ckd s1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT4p s3 ckb s1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * output inverter, sized for 5 fF wire and a logic input
-XOn Q s1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XOp Q s1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
+XOn Q s1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XOp Q s1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 .ends hawtc_peakdet_ffn
 .subckt hawtc_peakdet_tg A B EN ENB VDD VSS
 * multiplexer switch, passes a dc tap
-XN A EN B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XP A ENB B VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XN A EN B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP A ENB B VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends hawtc_peakdet_tg
 
 .subckt hawtc_peakdet TP TN VDD VSS CLK AT[3] AT[2] AT[1] AT[0] IREF_PD AHI
 * bias
 * long units for low mismatch. mult = m gives the kit's mismatch the area of all
 * the units
-XMD IREF_PD IREF_PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 m=15 mult=15
+XMD IREF_PD IREF_PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 m=15 mult=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * followers' sink
 * S settles after a step down at a rate set by this current. half of it left AHI a
 * REF cycle late at ss_hot
-XMBS S IREF_PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 m=8 mult=8
+XMBS S IREF_PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * replica's sink
 * equal to the followers', since a larger replica current moved the trip over the
 * corners
-XMBR R IREF_PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 m=8 mult=8
+XMBR R IREF_PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ac coupling
 * large against the gate side, so little of the swing is lost to the gates' mos
 * capacitance as it moves over the corners
@@ -58,12 +59,12 @@ XCC2 TN G2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XRB1 G1 VB VSS sky130_fd_pr__res_high_po w=0.35 l=15
 XRB2 G2 VB VSS sky130_fd_pr__res_high_po w=0.35 l=15
 * followers, 0.5 um long for matching
-XM1 VDD G1 S VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5
-XM2 VDD G2 S VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5
+XM1 VDD G1 S VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2 VDD G2 S VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * replica pair
 * M3 sits at the target and M4 is held off to keep R's load equal to S's
-XM3 VDD GR R VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5
-XM4 VDD VSS R VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5
+XM3 VDD GR R VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM4 VDD VSS R VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * hold capacitors
 * equal on S and R and large enough to take the comparator's kickback
 XCS S VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
@@ -73,7 +74,7 @@ XCR R VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * since at 0.35 um the heads' mismatch set the taps' spread. the ladder's own
 * current and the share XMV pulls through XLB move opposite ways over the corners
 * and cancel
-XMV VB IREF_PD VSS VSS sky130_fd_pr__nfet_01v8 w=3.08 l=4
+XMV VB IREF_PD VSS VSS sky130_fd_pr__nfet_01v8 w=3.08 l=4 ad=0.8932 as=0.8932 pd=6.74 ps=6.74
 XLB VB VSS VSS sky130_fd_pr__res_high_po w=0.7 l=433.2
 XL0 T0 VB VSS sky130_fd_pr__res_high_po w=0.7 l=51.80
 XL1 T1 T0 VSS sky130_fd_pr__res_high_po w=0.7 l=5.243
@@ -95,14 +96,14 @@ XLT VDD T15 VSS sky130_fd_pr__res_high_po w=0.7 l=79.45
 * VB decoupling
 XCVB VB VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * AT multiplexer, bit 0 first
-XIA0n A0B AT[0] VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XIA0p A0B AT[0] VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XIA1n A1B AT[1] VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XIA1p A1B AT[1] VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XIA2n A2B AT[2] VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XIA2p A2B AT[2] VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XIA3n A3B AT[3] VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XIA3p A3B AT[3] VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XIA0n A0B AT[0] VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIA0p A0B AT[0] VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIA1n A1B AT[1] VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIA1p A1B AT[1] VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIA2n A2B AT[2] VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIA2p A2B AT[2] VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIA3n A3B AT[3] VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIA3p A3B AT[3] VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XU0_0a T0 M0_0 A0B AT[0] VDD VSS hawtc_peakdet_tg
 XU0_0b T1 M0_0 AT[0] A0B VDD VSS hawtc_peakdet_tg
 XU0_1a T2 M0_1 A0B AT[0] VDD VSS hawtc_peakdet_tg
@@ -139,37 +140,37 @@ XRGR GRM GR VSS sky130_fd_pr__res_high_po w=0.35 l=30
 XCGR GR VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 * strongarm comparator on CLK
 * a pmos pair, since S and R sit too low for an nmos pair. or rises when S > R
-XIC1n ckb CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XIC1p ckb CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15
-XMT t ckb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15
+XIC1n ckb CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XIC1p ckb CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XMT t ckb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * input pair
 * small enough that its kickback gives little error, since S is held only by a
 * capacitor between the peaks
-XMI1 xs S t VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5
-XMI2 xr R t VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5
-XM3L os or xs VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
-XM4L or os xr VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
-XM5L os or VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XM6L or os VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XMI1 xs S t VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMI2 xr R t VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM3L os or xs VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM4L or os xr VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM5L os or VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM6L or os VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * discharge while CLK = 0
-XR1 os ckb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XR2 or ckb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XR3 xs ckb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XR4 xr ckb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XR1 os ckb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XR2 or ckb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XR3 xs ckb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XR4 xr ckb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * output buffers and nand sr latch
 * equal buffers keep the latch's load off the comparator. or high sets q
-XB1n osb os VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XB1p osb os VDD VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
-XB2n orb or VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XB2p orb or VDD VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
-XN1a q orb VDD VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
-XN1b q qb VDD VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
-XN1c q orb n1 VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XN1d n1 qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XN2a qb osb VDD VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
-XN2b qb q VDD VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
-XN2c qb osb n2 VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XN2d n2 q VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XB1n osb os VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XB1p osb os VDD VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XB2n orb or VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XB2p orb or VDD VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XN1a q orb VDD VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XN1b q qb VDD VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XN1c q orb n1 VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XN1d n1 qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XN2a qb osb VDD VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XN2b qb q VDD VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XN2c qb osb n2 VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XN2d n2 q VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 * retiming on CLK's fall, AHI = 1 above the target
 XFF q CLK AHI VDD VSS hawtc_peakdet_ffn
 * wire load until drawn
