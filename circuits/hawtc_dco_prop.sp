@@ -13,16 +13,18 @@ XP2 SB SA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 * pair A, 15 nm longer
 * the step is the difference of two pairs switched in opposition, so overlap,
-* junction and depletion terms cancel and a sub-fF step follows the drawn length
-XAP SA TP SA VSS sky130_fd_pr__nfet_01v8 w=0.50 l=0.165
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.63 nrs=0.63
-XAN SA TN SA VSS sky130_fd_pr__nfet_01v8 w=0.50 l=0.165
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.63 nrs=0.63
+* junction and depletion terms cancel and a sub-fF step follows the drawn length.
+* 0.58 um wide puts both pairs in the model bin from 0.55 um, where the step holds
+* within 0.3 % over the corners. at 0.50 um, one bin down, it spread 1.13:1
+XAP SA TP SA VSS sky130_fd_pr__nfet_01v8 w=0.58 l=0.165
++ ad=0.1682 as=0.1682 pd=1.74 ps=1.74 nrd=0.5 nrs=0.5
+XAN SA TN SA VSS sky130_fd_pr__nfet_01v8 w=0.58 l=0.165
++ ad=0.1682 as=0.1682 pd=1.74 ps=1.74 nrd=0.5 nrs=0.5
 * pair B, minimum length
-XBP SB TP SB VSS sky130_fd_pr__nfet_01v8 w=0.50 l=0.15
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.63 nrs=0.63
-XBN SB TN SB VSS sky130_fd_pr__nfet_01v8 w=0.50 l=0.15
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.63 nrs=0.63
+XBP SB TP SB VSS sky130_fd_pr__nfet_01v8 w=0.58 l=0.15
++ ad=0.1682 as=0.1682 pd=1.74 ps=1.74 nrd=0.5 nrs=0.5
+XBN SB TN SB VSS sky130_fd_pr__nfet_01v8 w=0.58 l=0.15
++ ad=0.1682 as=0.1682 pd=1.74 ps=1.74 nrd=0.5 nrs=0.5
 * channel-node capacitors
 * they hold the inverters' edge feedthrough below 1.95 V at ff_cold
 XDA VSS SA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1
