@@ -166,3 +166,25 @@ def test_garbled_table_fails_in_the_model(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(ModelError):
         read_sweep(path)
+
+
+# the proportional unit in hertz
+
+def test_unit_of_a_known_capacitance_step():
+    # 0.0296 fF on a 1.649 pF tank at 3.2 GHz, df = f dC / (2 C)
+    c, dc = 1.649e-12, 0.0296e-15
+    ind = 1 / ((2 * math.pi * F) ** 2 * c)
+    a = 4 * math.pi ** 2 * ind * dc
+    assert abs(dco.unit_hz(a) / (F * dc / (2 * c)) - 1) < 1e-9
+    assert abs(dco.unit_hz(a) - 28.72e3) < 0.05e3
+
+
+def test_unit_follows_f_cubed():
+    assert abs(dco.unit_hz(1e-24, 3.39e9) / dco.unit_hz(1e-24) - (3.39 / 3.2) ** 3) < 1e-12
+
+
+@pytest.mark.parametrize("a, f", [(float("nan"), 3.2e9), (1e-24, float("nan")),
+                                  (1e-24, 0.0), (float("inf"), 3.2e9)])
+def test_unit_of_a_garbled_share_fails(a, f):
+    with pytest.raises(common.BenchError):
+        dco.unit_hz(a, f)

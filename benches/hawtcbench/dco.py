@@ -22,6 +22,7 @@ TAIL_DEFAULT = 40      # class-C, 0.908 V at the centre (tt)
 TAIL_FMAX = 29
 TAIL_CLASSB = 32       # the sequencer's fixed class-B code
 CENTRE = dict(cc=31, cf=32, cp=16)
+F_LOCK = 3.2e9         # the loop's output frequency
 
 # cells of the DCO deck
 DECK_CELLS = ["hawtc_coil", "hawtc_tankreg", "hawtc_dco_core", "hawtc_dco_coarse",
@@ -232,6 +233,13 @@ def _stress(t, cols, names, t0, t1):
     return worst, pair
 
 
+def unit_hz(a, f=F_LOCK):
+    """frequency step at f of a share a of 1/f^2, df = f^3 a / 2"""
+    if not (np.isfinite(a) and np.isfinite(f) and f > 0):
+        raise common.BenchError(f"unit: share {a} at {f} Hz")
+    return 0.5 * f ** 3 * a
+
+
 def measure(with_pair=False):
     """figures of the DCO at the current corner from one transient, the centre in
     both classes, then the range and the per-bit shares at TAIL_FMAX"""
@@ -283,8 +291,9 @@ def measure(with_pair=False):
     _, tm, te = segs[0]
     m = (t >= tm) & (t <= te)
     p_dco = -common.vdd() * np.trapezoid(idd[m], t[m]) / (t[m][-1] - t[m][0])
-    # proportional unit at the centre, df = f^3 a_prop / 2
-    prop_unit = 0.5 * f[0] ** 3 * a_prop
+    # proportional unit at 3.2 GHz, where the loop runs it. the centre codes sit 3.01
+    # to 3.40 GHz over the corners, and f^3 there spread the unit 1.44:1
+    prop_unit = unit_hz(a_prop)
     # stress over every measuring window
     stress, pair = 0.0, None
     for (_, tm, te) in segs:

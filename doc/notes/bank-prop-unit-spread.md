@@ -44,5 +44,16 @@ against the tank's 1.649 pF):
 | ss_hot | 28.70 kHz (0.02958 fF) | 0.02955 to 0.02963 fF | 1.750 and 1.772 V |
 | ff_cold | 28.71 kHz (0.02959 fF) | 0.02955 to 0.02964 fF | 1.890 and 1.931 V |
 
-The DCO part still evaluates the unit at the centre codes' frequency, so its
-figure keeps the f cubed spread until it is taken at 3.2 GHz.
+The DCO part now gives the unit at 3.2 GHz (`unit_hz`). Its runs with the 0.58 um
+pairs (`dco.measure()`, tail code 40, on 4fe9111; tt before the change, so its
+figure there was scaled by hand):
+
+| corner | centre codes' frequency | unit at the centre (old figure) | unit at 3.2 GHz |
+|---|---|---|---|
+| tt | 3.196 GHz | 29.13 kHz | 29.24 kHz |
+| ss_hot | 3.015 GHz | 24.43 kHz | 29.22 kHz |
+| ff_cold | 3.397 GHz | 35.09 kHz | 29.34 kHz |
+
+At 3.2 GHz the unit spreads 1.004:1, and the old figure would have spread 1.44:1.
+The DCO part reads about 1.6 % above `bank_cv_prop`, as it did with the 0.50 um
+pairs (24.4 against 24.25 kHz at tt).
