@@ -55,5 +55,5 @@ figure there was scaled by hand):
 | ff_cold | 3.397 GHz | 35.09 kHz | 29.34 kHz |
 
 At 3.2 GHz the unit spreads 1.004:1, and the old figure would have spread 1.44:1.
-The DCO part reads about 1.6 % above `bank_cv_prop`, as it did with the 0.50 um
-pairs (24.4 against 24.25 kHz at tt).
+The DCO part reads 1.6 % above `bank_cv_prop` at tt (29.24 against 28.79 kHz),
+and `bank_osc_prop` at tt gives 28.67 kHz scaled to 3.2 GHz.
