@@ -23,5 +23,7 @@ through the bench's driver:
 | ff_cold | -4.85 ps | not run | -4.71 ps |
 
 With 0.37 um the resolution time constant is 27.5 ps at tt, 36.1 ps at ss_hot and
-19.6 ps at ff_cold, and the clock-to-PD delay at most 0.30 ns (ss_hot). The loop's
-trip with the real dividers (`loop` bench) was not rerun here.
+19.6 ps at ff_cold, and the clock-to-PD delay at most 0.30 ns (ss_hot). The trip
+with the real dividers on an ideal 3.2 GHz tank (`trip.measure`, the loop bench's
+part, alone at tt, 0.9 V differential peak, 1.3 V centre tap) is -3.79 ps against
+-2.68 ps before, bracketed to 0.45 ps; it was not run at ss_hot or ff_cold.

@@ -3,8 +3,9 @@
 **Failure.** The kit's FET subcircuits default to ad = as = pd = ps = 0, and
 most transistors of the BBPD, bias block, clock buffer, dividers, peak detector
 and tank regulator gave none, so their drains and sources had no junction
-capacitance. The banks and the CML latches gave them; some bank values were
-rounded, and the proportional pairs' came from an older width.
+capacitance. The banks and the CML divider gave them; some bank values were
+rounded, the proportional pairs' came from an older width, and one pmos of the
+divide-by-2's converter had the perimeter of a narrower device.
 
 **Fix.** Every kit transistor of those blocks, of the banks and of the benches'
 own devices (REF driver, mirror loads) gives them per finger of width W:
@@ -38,12 +39,17 @@ with its input inverters at 0.37 um (see the note on its trip):
 | BBPD trip, window | tt | -1.28 ps, 0.0086 ps | +0.20 ps, 0.0087 ps |
 | | ss_hot | +2.44 ps | +3.62 ps |
 | | ff_cold | -4.85 ps | -4.71 ps |
+| divider jitter, BBPD noise (noise paths) | tt | 337 fs, 184 fs (a) | 327 fs, 131 fs |
 | peak detector trip at AT = 8, AHI setup | tt | -0.43 %, 4.75 ns | -0.42 %, 4.73 ns |
 | | ss_hot | +0.39 %, 4.68 ns (a) | +0.42 %, 4.64 ns |
 | | ff_cold | +0.50 %, 4.81 ns (a) | +0.50 %, 4.80 ns |
 
 (a) The datasheet's clean-clone CI run on 6fb4234, whose blocks are those of
 3e575b2.
+
+The divider's figures at ss_hot and ff_cold were taken before the converter pmos's
+perimeter was mended (2.78 to 2.98 um); at tt the run after it gave the same
+figures to 0.1 ps.
 
 Every block still works at every corner run. The divider's top frequency at
 0.9 V fell at tt and rose at ss_hot, and stays at least 6.0 GHz against the
