@@ -52,7 +52,8 @@ perimeter was mended (2.78 to 2.98 um); at tt the run after it gave the same
 figures to 0.1 ps.
 
 Every block still works at every corner run. The divider's top frequency at
-0.9 V fell at tt and rose at ss_hot, and stays at least 6.0 GHz against the
-3.28 GHz it must divide. The buffer, bias block, regulator and peak detector moved
-by less than their resolution matters. The BBPD's trip moved, which needed the
-fix in its own note.
+0.9 V fell at tt and rose at ss_hot, and stays at least 6.0 GHz, above the DCO's
+3.79 GHz at ff_cold. The duty error moved by at most 0.02 points, the peak
+detector's trip by at most 0.03 points and the regulator by less than 1 mV. The
+BBPD's trip moved 7.9 ps at tt with the old input inverters, which its own note
+mends.
