@@ -7,7 +7,7 @@ e9e7654), 1.62:1 against the 1.5:1 that the low-gear bandwidth allows.
 **Cause.** Two parts. The DCO part turns the unit's share of 1/f^2 into hertz at
 the centre codes' frequency, df = f^3 a / 2, and with fixed centre codes that
 frequency is 3.196 GHz at tt, 3.015 GHz at ss_hot and 3.397 GHz at ff_cold (the
-part's fcentre_ghz, runs below). f cubed alone spreads 1.43:1 (0.99, 0.84 and
+part's fcentre_ghz, runs below). f cubed alone spreads 1.43:1 (1.00, 0.84 and
 1.20 of the value at 3.2 GHz), though the loop always runs the unit at 3.2 GHz. The unit's own capacitance step spread 1.13:1: at 3.2 GHz on the
 1.649 pF tank it gave 24.25 kHz at tt, 22.79 kHz at ss_hot and 25.75 kHz at
 ff_cold, and moved by less than 0.5 % between 0.8 and 1.0 V of differential
