@@ -47,9 +47,9 @@ with its input inverters at 0.37 um (see the note on its trip):
 (a) The datasheet's clean-clone CI run on 6fb4234, whose blocks are those of
 3e575b2.
 
-The divider's figures at ss_hot and ff_cold were taken before the converter pmos's
-perimeter was mended (2.78 to 2.98 um); at tt the run after it gave the same
-figures to 0.1 ps.
+The divider's figures were taken before the converter pmos's perimeter was mended
+(2.78 to 2.98 um); the runs after it gave the same figures to 0.5 ps at every
+corner.
 
 Every block still works at every corner run. The divider's top frequency at
 0.9 V fell at tt and rose at ss_hot, and stays at least 6.0 GHz, above the DCO's
