@@ -6,10 +6,9 @@ module hawtc_bandcnt #(
     parameter int CF_HALF = 16
 ) (
     input  logic       clk,
-    input  logic       arstn,
     input  logic       load,
     input  logic       freeze,
-    input  logic       fb,
+    input  logic [9:0] count,     // fb edges, captured on ref's falling edge
     input  logic       rstn,      // divider reset as driven
     input  logic       pd,
     input  logic       start,
@@ -20,13 +19,11 @@ module hawtc_bandcnt #(
     output logic [5:0] cc,
     output logic [6:0] cf,
     output logic       rstn_req,
-    output logic [5:0] band
+    output logic [5:0] band,
+    output logic       stopped    // with done: a decision counted under M/2 edges
 );
     localparam logic [6:0] CF_TRIAL = 7'(CF_MID + CF_HALF);
     localparam int TW = $clog2(M + 2);
-
-    logic [9:0] count;
-    hawtc_fbcnt #(.W(10)) u_fbcnt (.fb(fb), .ref_clk(clk), .arstn(arstn), .count(count));
 
     typedef enum logic [1:0] {IDLE, CODES, HOLD_DIV, COUNT} phase_t;
     phase_t            phase_q;
@@ -66,9 +63,11 @@ module hawtc_bandcnt #(
     end
 
     // decision: fb fast when it made more than M edges, the last pd breaking a tie
+    // a tank that makes under M/2 edges has stopped, and the search ends there
     logic [9:0] edges;
-    logic       fast, last;
+    logic       fast, last, dead;
     assign edges    = count - first_q;
+    assign dead     = edges < 10'(M / 2);
     assign fast     = (edges > 10'(M)) || ((edges == 10'(M)) && pd_q);
     assign last     = check_q ? (step_q == 3'd2) : (step_q == 3'd6);
     assign code_n   = (fast && step_q != 3'd6) ? trial_cc : code_q;
@@ -93,8 +92,10 @@ module hawtc_bandcnt #(
             cc       <= '0;
             cf       <= 7'(CF_MID);
             band     <= '0;
+            stopped  <= 1'b0;
         end else if (!freeze) begin
-            done <= 1'b0;
+            done    <= 1'b0;
+            stopped <= 1'b0;
             pd_q <= pd;
             case (phase_q)
                 IDLE: if (start) begin
@@ -132,7 +133,15 @@ module hawtc_bandcnt #(
                         offset_q <= offset_n;
                         step_q   <= step_q + 1'b1;
                         phase_q  <= CODES;
-                        if (last) begin
+                        if (dead) begin
+                            band    <= clamp_band(low_q + 8'sd4);
+                            cc      <= clamp_band(low_q + 8'sd4);
+                            cf      <= 7'(CF_MID);
+                            busy    <= 1'b0;
+                            done    <= 1'b1;
+                            stopped <= 1'b1;
+                            phase_q <= IDLE;
+                        end else if (last) begin
                             band    <= check_q ? check_band : search_band;
                             cc      <= check_q ? check_band : search_band;
                             cf      <= 7'(CF_MID);

@@ -1,5 +1,8 @@
 `timescale 1ns / 1ps
-module hawtc_ctrl (
+module hawtc_ctrl #(
+    parameter logic [3:0] AT_MAX   = 4'd8,
+    parameter logic [5:0] TAIL_MAX = 6'd63
+) (
     input  logic        REF,
     input  logic        ARSTN,
     input  logic        PD,
@@ -68,6 +71,7 @@ module hawtc_ctrl (
     logic [5:0]  r_cc, r_cp, r_tail;
     logic [6:0]  r_cf;
     logic [3:0]  r_at, p_at_lim;
+    logic [5:0]  p_tail_lim;
     logic [4:0]  r_kp;
     logic [11:0] r_ki_hi, r_ki_lo;
     logic [15:0] r_lockwin;
@@ -87,6 +91,8 @@ module hawtc_ctrl (
     logic        seq_fallback, cnt_start, cnt_check, cnt_busy, cnt_done, cnt_rstn;
     logic        aac_start, aac_busy, aac_up, aac_down, aac_done, aac_fail;
     logic        lock_q, lol, lol_masked, loop, sub_load, fast, slow, pd_loop;
+    logic        cnt_stopped, lock_stopped, stopped;
+    logic [9:0]  fb_count;
     logic [1:0]  lf_p_gear;
 
     assign freeze   = r_mode == MODE_OPEN;
@@ -94,7 +100,10 @@ module hawtc_ctrl (
     assign act      = RSTN && pdok_q && loop && !freeze;
     assign sub_load = load || !r_en;
 
-    hawtc_regs u_regs (
+    // one fb counter serves the band count and the lock tests
+    hawtc_fbcnt #(.W(10)) u_fbcnt (.fb(FB), .ref_clk(REF), .arstn(ARSTN), .count(fb_count));
+
+    hawtc_regs #(.AT_MAX(AT_MAX), .TAIL_MAX(TAIL_MAX)) u_regs (
         .clk(REF), .load(load),
         .addr(ADDR), .wdata(WDATA), .we(WE), .rdata(RDATA),
         .p_en(P_EN), .p_mode(P_MODE), .p_cc(P_CC), .p_tail(P_TAIL), .p_classb(P_CLASSB),
@@ -102,7 +111,7 @@ module hawtc_ctrl (
         .en(r_en), .mode(r_mode), .relock_en(r_relock_en), .ovr_cc(r_ovr_cc),
         .ovr_cf(r_ovr_cf), .ovr_cp(r_ovr_cp), .ovr_tail(r_ovr_tail), .ovr_gear(r_ovr_gear),
         .gear(r_gear), .cc(r_cc), .cf(r_cf), .cp(r_cp), .tail(r_tail), .classb(r_classb),
-        .at(r_at), .p_at_lim(p_at_lim), .kp(r_kp), .ki_hi(r_ki_hi), .ki_lo(r_ki_lo),
+        .at(r_at), .p_at_lim(p_at_lim), .p_tail_lim(p_tail_lim), .kp(r_kp), .ki_hi(r_ki_hi), .ki_lo(r_ki_lo),
         .lockwin(r_lockwin), .lol_mask(r_lol_mask),
         .st_state(seq_state), .st_lock(LOCK), .st_lol(lol), .st_fallback(FALLBACK),
         .st_gear(lf_gear), .st_shift(lf_mask_lol), .st_wait(lf_wait), .st_masked(lol_masked),
@@ -112,9 +121,11 @@ module hawtc_ctrl (
 
     hawtc_seq u_seq (
         .clk(REF), .load(load), .freeze(freeze),
-        .p_loop(P_LOOP), .p_gear(P_GEAR), .p_cc(P_CC), .p_tail(P_TAIL), .p_classb(P_CLASSB),
+        .p_loop(P_LOOP), .p_gear(P_GEAR), .p_cc(P_CC), .p_tail(p_tail_lim),
+        .p_classb(P_CLASSB),
         .en(r_en), .mode(r_mode), .relock_en(r_relock_en), .ahi(AHI), .act(act),
         .integer_part(lf_acc[17:12]), .fast(fast), .slow(slow), .lock(lock_q), .lol(lol),
+        .stopped(stopped),
         .cnt_start(cnt_start), .cnt_check(cnt_check), .cnt_base(cnt_base),
         .cnt_busy(cnt_busy), .cnt_done(cnt_done), .cnt_cc(cnt_cc), .cnt_band(cnt_band),
         .aac_start(aac_start), .aac_up(aac_up), .aac_down(aac_down), .aac_done(aac_done),
@@ -125,10 +136,10 @@ module hawtc_ctrl (
     );
 
     hawtc_bandcnt u_bandcnt (
-        .clk(REF), .arstn(ARSTN), .load(sub_load), .freeze(freeze), .fb(FB), .rstn(RSTN),
+        .clk(REF), .load(sub_load), .freeze(freeze), .count(fb_count), .rstn(RSTN),
         .pd(PD), .start(cnt_start), .check(cnt_check), .base(cnt_base),
         .busy(cnt_busy), .done(cnt_done), .cc(cnt_cc), .cf(cnt_cf), .rstn_req(cnt_rstn),
-        .band(cnt_band)
+        .band(cnt_band), .stopped(cnt_stopped)
     );
 
     hawtc_aac u_aac (
@@ -138,12 +149,16 @@ module hawtc_ctrl (
     );
 
     hawtc_lock u_lock (
-        .clk(REF), .arstn(ARSTN), .load(load), .fb(FB), .act(act), .loop(loop),
+        .clk(REF), .load(load), .count(fb_count), .act(act), .loop(loop),
         .armed(seq_state == LOCKED && lock_q), .acquire(seq_state == ACQUIRE), .pd(PD),
         .integer_part(lf_acc[17:12]), .window(r_lockwin), .mask(r_lol_mask),
         .mask_lol(lf_mask_lol), .lock(lock_q), .lol(lol), .masked(lol_masked),
-        .fast(fast), .slow(slow)
+        .fast(fast), .slow(slow), .stopped(lock_stopped)
     );
+
+    // a stop seen by the lock tests counts only while the loop still runs, since the
+    // band count's own decision follows a state change
+    assign stopped = (cnt_done && cnt_stopped) || (lock_stopped && loop);
 
     // a loop that slipped a cycle in acquire takes its sign from the fb count
     assign pd_loop = fast || (PD && !slow);
@@ -182,7 +197,7 @@ module hawtc_ctrl (
     assign CC       = run_q ? (r_ovr_cc ? r_cc : seq_cc)             : P_CC;
     assign CF       = run_q ? cf_q                                  : therm64({1'b0, P_CFI});
     assign CP       = run_q ? cp_q                                  : therm32(6'd16);
-    assign TAIL     = run_q ? (r_ovr_tail ? r_tail : seq_tail)       : P_TAIL;
+    assign TAIL     = run_q ? (r_ovr_tail ? r_tail : seq_tail)       : p_tail_lim;
     assign CLASSB   = run_q ? (r_ovr_tail ? r_classb : seq_classb)   : P_CLASSB;
     assign AT       = run_q ? (seq_at_zero ? 4'd0 : r_at)            : p_at_lim;
     assign EN       = run_q ? (r_en && seq_en)                       : (P_EN && P_LOOP);

@@ -7,18 +7,22 @@ module hawtc_fbcnt #(
     input  logic         arstn,
     output logic [W-1:0] count
 );
+    function automatic logic [W-1:0] binary(input logic [W-1:0] g);
+        logic [W-1:0] b;
+        b[W-1] = g[W-1];
+        for (int i = W - 2; i >= 0; i--) b[i] = b[i+1] ^ g[i];
+        return b;
+    endfunction
+
     // gray count in fb's domain
-    // ARSTN is released while the divider is held in reset, so fb is still then
-    logic [W-1:0] bin_q, gray_q, bin_n;
-    assign bin_n = bin_q + 1'b1;
+    // the count is held in gray code alone, so fb clocks W flip-flops and each of its
+    // edges moves one bit. ARSTN is released while the divider is held in reset, so
+    // fb is still then
+    logic [W-1:0] gray_q, next_bin;
+    assign next_bin = binary(gray_q) + 1'b1;
     always_ff @(posedge fb or negedge arstn) begin
-        if (!arstn) begin
-            bin_q  <= '0;
-            gray_q <= '0;
-        end else begin
-            bin_q  <= bin_n;
-            gray_q <= bin_n ^ (bin_n >> 1);
-        end
+        if (!arstn) gray_q <= '0;
+        else        gray_q <= next_bin ^ (next_bin >> 1);
     end
 
     // capture on ref's falling edge, two stages
@@ -34,12 +38,5 @@ module hawtc_fbcnt #(
             sync2_q <= sync1_q;
         end
     end
-
-    function automatic logic [W-1:0] binary(input logic [W-1:0] g);
-        logic [W-1:0] b;
-        b[W-1] = g[W-1];
-        for (int i = W - 2; i >= 0; i--) b[i] = b[i+1] ^ g[i];
-        return b;
-    endfunction
     assign count = binary(sync2_q);
 endmodule

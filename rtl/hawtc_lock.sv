@@ -2,12 +2,12 @@
 module hawtc_lock #(
     parameter int SLIP_WIN = 256,
     parameter int PD_WIN   = 512,
-    parameter int PD_LOSS  = 384
+    parameter int PD_LOSS  = 384,
+    parameter int STOP_WIN = 128
 ) (
     input  logic        clk,
-    input  logic        arstn,
     input  logic        load,
-    input  logic        fb,
+    input  logic [9:0]  count,     // fb edges, captured on ref's falling edge
     input  logic        act,       // the filter acts on pd at this edge
     input  logic        loop,      // sequencer in ACQUIRE or LOCKED
     input  logic        armed,     // sequencer in LOCKED
@@ -21,13 +21,12 @@ module hawtc_lock #(
     output logic        lol,       // loss of lock, one cycle
     output logic        masked,
     output logic        fast,      // acquire: fb over half a cycle ahead of ref
-    output logic        slow       // acquire: fb over half a cycle behind
+    output logic        slow,      // acquire: fb over half a cycle behind
+    output logic        stopped    // under STOP_WIN / 2 fb edges in a window, one cycle
 );
     localparam int PW = $clog2(PD_WIN);
     localparam int SW = $clog2(SLIP_WIN);
-
-    logic [9:0] count;
-    hawtc_fbcnt #(.W(10)) u_fbcnt (.fb(fb), .ref_clk(clk), .arstn(arstn), .count(count));
+    localparam int TW = $clog2(STOP_WIN);
 
     logic rail;
     assign rail = (integer_part == 6'd0) || (integer_part == 6'd63);
@@ -57,6 +56,14 @@ module hawtc_lock #(
     assign edges    = count - first_q;
     assign slip_end = act && armed && slip_on_q && (slip_q == SW'(SLIP_WIN - 1));
     assign slip     = slip_end && (edges != 10'(SLIP_WIN));
+
+    // stopped tank, in either loop state
+    // it needs neither lock nor relock, so a masked loss of lock still finds it
+    logic          stop_on_q, stop_end;
+    logic [TW-1:0] stop_q;
+    logic [9:0]    stop_first_q, stop_edges;
+    assign stop_edges = count - stop_first_q;
+    assign stop_end   = act && stop_on_q && (stop_q == TW'(STOP_WIN - 1));
 
     // pd sum over PD_WIN cycles
     logic [PW-1:0]      pdw_q;
@@ -107,8 +114,13 @@ module hawtc_lock #(
             lead_q    <= '0;
             lock      <= 1'b0;
             lol       <= 1'b0;
+            stop_on_q <= 1'b0;
+            stop_q    <= '0;
+            stop_first_q <= '0;
+            stopped   <= 1'b0;
         end else begin
             lol <= loss;
+            stopped <= stop_end && (stop_edges < 10'(STOP_WIN / 2));
             if (loss || !loop) lock <= 1'b0;
             else if (win_end && win_ok) lock <= 1'b1;
 
@@ -135,6 +147,16 @@ module hawtc_lock #(
                 first_q   <= count;
             end else begin
                 slip_q <= slip_q + 1'b1;
+            end
+
+            if (!act) begin
+                stop_on_q <= 1'b0;
+            end else if (!stop_on_q || stop_end) begin
+                stop_on_q    <= 1'b1;
+                stop_q       <= '0;
+                stop_first_q <= count;
+            end else begin
+                stop_q <= stop_q + 1'b1;
             end
 
             last_q <= count;

@@ -1,5 +1,9 @@
 `timescale 1ns / 1ps
-module hawtc_regs (
+module hawtc_regs #(
+    // the highest AT and TAIL override that keep the tank within its stress limit
+    parameter logic [3:0] AT_MAX   = 4'd8,
+    parameter logic [5:0] TAIL_MAX = 6'd63
+) (
     input  logic        clk,
     input  logic        load,         // logic in reset: presets instead of bus writes
     // bus
@@ -34,6 +38,7 @@ module hawtc_regs (
     output logic        classb,
     output logic [3:0]  at,
     output logic [3:0]  p_at_lim,
+    output logic [5:0]  p_tail_lim,
     output logic [4:0]  kp,
     output logic [11:0] ki_hi,
     output logic [11:0] ki_lo,
@@ -61,10 +66,8 @@ module hawtc_regs (
     localparam logic [15:0] LOCKWIN_DEF = 16'd256;
     localparam logic [6:0]  CF_DEF      = 7'd32;
     localparam logic [5:0]  CP_DEF      = 6'd16;
-    // larger targets are held at AT = 10, the highest that keeps the tank nodes and
-    // the coarse bank within 1.95 V at ff_cold with the target's error
-    localparam logic [3:0]  AT_MAX      = 4'd10;
-    assign p_at_lim = (p_at > AT_MAX) ? AT_MAX : p_at;
+    assign p_at_lim   = (p_at >= AT_MAX) ? AT_MAX : p_at;
+    assign p_tail_lim = (p_tail >= TAIL_MAX) ? TAIL_MAX : p_tail;
 
     logic sticky_lol, sticky_shift, clear_lol, clear_shift;
     assign clear_lol   = we && addr == 4'd11 && wdata[5];
@@ -75,7 +78,7 @@ module hawtc_regs (
             en <= p_en;  mode <= p_mode;  relock_en <= 1'b1;
             ovr_cc <= 1'b0;  ovr_cf <= 1'b0;  ovr_cp <= 1'b0;  ovr_tail <= 1'b0;
             ovr_gear <= p_ovr_gear;  gear <= p_gear;
-            cc <= p_cc;  cf <= CF_DEF;  cp <= CP_DEF;  tail <= p_tail;  classb <= p_classb;
+            cc <= p_cc;  cf <= CF_DEF;  cp <= CP_DEF;  tail <= p_tail_lim;  classb <= p_classb;
             at <= p_at_lim;  kp <= p_kp;  ki_hi <= KI_HI_DEF;  ki_lo <= KI_LO_DEF;
             lockwin <= LOCKWIN_DEF;  lol_mask <= 1'b0;
             sticky_lol <= 1'b0;  sticky_shift <= 1'b0;
@@ -90,8 +93,11 @@ module hawtc_regs (
                     4'd1:  cc <= wdata[5:0];
                     4'd2:  cf <= (wdata[6:0] > 7'd64) ? 7'd64 : wdata[6:0];
                     4'd3:  cp <= (wdata[5:0] > 6'd32) ? 6'd32 : wdata[5:0];
-                    4'd4:  begin tail <= wdata[5:0];  classb <= wdata[8]; end
-                    4'd5:  at <= (wdata[3:0] > AT_MAX) ? AT_MAX : wdata[3:0];
+                    4'd4:  begin
+                        tail   <= (wdata[5:0] >= TAIL_MAX) ? TAIL_MAX : wdata[5:0];
+                        classb <= wdata[8];
+                    end
+                    4'd5:  at <= (wdata[3:0] >= AT_MAX) ? AT_MAX : wdata[3:0];
                     4'd6:  kp <= wdata[4:0];
                     4'd7:  ki_hi <= wdata[11:0];
                     4'd8:  ki_lo <= wdata[11:0];

@@ -31,6 +31,7 @@ module hawtc_seq #(
     input  logic       slow,
     input  logic       lock,
     input  logic       lol,
+    input  logic       stopped,   // a count under half its edges: the tank has stopped
     // band count
     output logic       cnt_start,
     output logic       cnt_check,
@@ -78,7 +79,7 @@ module hawtc_seq #(
     logic [TW-1:0] tick_q;
     logic [RW-1:0] rail_q;
     logic [SW-1:0] ones_q, ones_n;
-    logic          started, top, rail, beyond;
+    logic          started, top, rail, beyond, counting, searched_q;
     logic [5:0]    step_band;
 
     assign ones_n    = ones_q + SW'(ahi && tick_q < TW'(SAMPLES));
@@ -95,6 +96,10 @@ module hawtc_seq #(
     assign step_band = top ? ((cc == 6'd63) ? cc : cc + 1'b1)
                            : ((cc == 6'd0)  ? cc : cc - 1'b1);
 
+    // every state in which fb is counted
+    assign counting = state == BAND || state == BANDCHK || state == ACQUIRE
+                   || state == LOCKED;
+
     assign en_on    = state != RESET;
     assign centre   = state != ACQUIRE && state != LOCKED;
     assign gear_low = state == LOCKED;
@@ -110,6 +115,7 @@ module hawtc_seq #(
             rstn_req  <= p_loop;
             fallback  <= 1'b0;
             band_b    <= p_cc;
+            searched_q <= p_loop;
             tick_q    <= '0;
             rail_q    <= '0;
             ones_q    <= '0;
@@ -129,12 +135,25 @@ module hawtc_seq #(
             if (aac_up && tail != 6'd63) tail <= tail + 1'b1;
             if (aac_down && tail != 6'd0) tail <= tail - 1'b1;
 
-            case (state)
+            if (stopped && counting) begin
+                // restart in class-B; forced class-C restarts the whole sequence
+                classb   <= 1'b1;
+                tail     <= TAIL_B;
+                rstn_req <= 1'b0;
+                if (mode == MODE_FORCEC) begin
+                    state <= RESET;
+                end else begin
+                    fallback <= 1'b1;
+                    tick_q   <= TW'(T_CLASSB - 1);
+                    state    <= CLASSB;
+                end
+            end else case (state)
                 RESET: begin
                     classb   <= 1'b1;
                     tail     <= TAIL_B;
                     cc       <= CC_START;
                     fallback <= 1'b0;
+                    searched_q <= 1'b0;
                     rstn_req <= 1'b0;
                     tick_q   <= TW'(T_BIAS - 1);
                     state    <= BIAS;
@@ -148,17 +167,19 @@ module hawtc_seq #(
                         state  <= CLASSB;
                     end else begin
                         // the class-B start goes on to the search, a fallback to the check
+                        // once a search has found the class-B band
                         rstn_req  <= 1'b1;
                         cnt_start <= 1'b1;
-                        cnt_check <= fallback;
+                        cnt_check <= fallback && searched_q;
                         cnt_base  <= band_b;
-                        state     <= fallback ? BANDCHK : BAND;
+                        state     <= (fallback && searched_q) ? BANDCHK : BAND;
                     end
                 end
 
                 BAND: if (cnt_done) begin
-                    band_b <= cnt_band;
-                    if (mode == MODE_FORCEB) begin
+                    band_b     <= cnt_band;
+                    searched_q <= 1'b1;
+                    if (mode == MODE_FORCEB || fallback) begin
                         cnt_start <= 1'b1;
                         cnt_check <= 1'b1;
                         cnt_base  <= cnt_band;

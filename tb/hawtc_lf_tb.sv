@@ -20,13 +20,20 @@ module hawtc_lf_tb;
     logic        CLASSB, RSTN, EN, LOCK, FALLBACK;
 
     hawtc_ctrl dut (
-        .REF, .ARSTN, .PD, .AHI(1'b0), .FB(1'b0), .ADDR, .WDATA, .WE, .RDATA,
+        .REF, .ARSTN, .PD, .AHI(1'b0), .FB, .ADDR, .WDATA, .WE, .RDATA,
         .P_EN(1'b1), .P_MODE(P_CLOSED ? 2'd2 : 2'd3), .P_LOOP(1'b1), .P_CC, .P_CFI, .P_CFF,
         .P_TAIL, .P_CLASSB, .P_AT, .P_OVR_GEAR(1'b1), .P_GEAR, .P_KP,
         .CC, .CF, .CP, .TAIL, .CLASSB, .AT, .RSTN, .EN, .LOCK, .FALLBACK
     );
 
     always #5 REF = ~REF;   // 100 MHz
+
+    // a running tank: one fb rise a ref period, halfway between ref's edges
+    logic FB = 1'b0;
+    initial begin
+        #2.5;
+        forever #5 FB = ~FB;
+    end
 
     // reference model
     int m_run, m_pdok, m_acc, m_sd, m_lfsr, m_gear, m_pdlast, m_pdseen, m_cf, m_cp;
