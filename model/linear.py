@@ -13,6 +13,10 @@ F_HI = 50e6
 REF_PROFILE = ((1e4, -140.0), (1e5, -150.0))
 REF_FLOOR = -155.0
 SOURCES = ("dco", "sd", "ref", "div", "pd", "bb")
+TRACK_TOP = 10 * F_REF
+TRACK_POINTS = 3000
+FIX_STEPS = 50
+FIX_TOL = 1e-6
 
 
 def reference_dbc(f):
@@ -71,18 +75,6 @@ def dco_dbc(fit, f, classb=False):
     return 10 * np.log10(white / f ** 2 + flicker / f ** 3)
 
 
-def sigma_dco(fit, classb=False):
-    """The DCO's jitter accumulated over one REF period: white FM exactly, flicker
-    through the period's window 4 sin^2(pi f T) from F_LO."""
-    white, flicker = fit.require_noise().dco(classb)
-    var = white * T_REF / F0 ** 2
-    if flicker > 0:
-        f = np.logspace(math.log10(F_LO), math.log10(20 * F_REF), 20001)
-        s = 2 * flicker / f ** 3 * 4 * np.sin(np.pi * f * T_REF) ** 2
-        var += np.trapezoid(s, f) / (2 * np.pi * F0) ** 2
-    return math.sqrt(var)
-
-
 def dt_fine(fit):
     return T_REF * fit.fine_step_hz() / F0
 
@@ -91,47 +83,83 @@ def dt_prop(fit, kp=KP):
     return T_REF * kp * fit.prop_unit_hz / F0
 
 
-def sigma_parts(fit, classb=False):
+def dco_tracking(fit, sigma, kp=KP, ki=KI_LO, classb=False):
+    """rms of the DCO's phase that the loop leaves at the detector, seconds: abs(1 - H)^2
+    L_DCO integrated from F_LO, H taken with the detector's gain at sigma. Past
+    TRACK_TOP the loop no longer acts, and the rest of L_DCO is added in closed form."""
+    white, flicker = fit.require_noise().dco(classb)
+    f = np.logspace(math.log10(F_LO), math.log10(TRACK_TOP), TRACK_POINTS)
+    h = _closed_loop(fit, f, kp, ki, sigma)
+    s = np.abs(1 - h) ** 2 * 10 ** (dco_dbc(fit, f, classb) / 10)
+    var = 2 * (integrate(f, s, F_LO, TRACK_TOP) + white / TRACK_TOP
+               + flicker / (2 * TRACK_TOP ** 2))
+    return math.sqrt(var) / (2 * math.pi * F0)
+
+
+def sigma_parts(fit, kp=KP, ki=KI_LO, classb=False):
     """rms of each source at the detector's input, seconds: the reference floor over
-    the detector's band, the DCO over one REF period, the sigma-delta's phase error,
-    dividers and detector."""
+    the detector's band, the DCO's tracking error, the sigma-delta's phase error,
+    dividers and detector. The tracking error and sigma_t are iterated to their fixed
+    point, since the detector's gain, and with it H, falls as sigma_t grows."""
     noise = fit.require_noise()
-    return dict(ref=sigma_ref(), dco=sigma_dco(fit, classb),
-                sd=dt_fine(fit) / math.sqrt(12), div=noise.div_jitter_s,
-                pd=noise.bbpd_noise_s)
+    parts = dict(ref=sigma_ref(), sd=dt_fine(fit) / math.sqrt(12),
+                 div=noise.div_jitter_s, pd=noise.bbpd_noise_s)
+    floor = math.sqrt(sum(v ** 2 for v in parts.values()))
+    sigma = floor
+    for _ in range(FIX_STEPS):
+        dco = dco_tracking(fit, sigma, kp, ki, classb)
+        new = math.sqrt(floor ** 2 + dco ** 2)
+        if abs(new - sigma) <= FIX_TOL * new:
+            return dict(ref=parts["ref"], dco=dco, sd=parts["sd"], div=parts["div"],
+                        pd=parts["pd"])
+        sigma = new
+    raise ModelError(f"{fit.corner}: sigma_t found no fixed point in {FIX_STEPS} steps "
+                     f"(last {sigma * 1e12:.4f} ps)")
 
 
-def sigma_t(fit, classb=False):
-    return math.sqrt(sum(v ** 2 for v in sigma_parts(fit, classb).values()))
+def sigma_t(fit, kp=KP, ki=KI_LO, classb=False):
+    return math.sqrt(sum(v ** 2 for v in sigma_parts(fit, kp, ki, classb).values()))
 
 
-def kbb(fit, classb=False):
+def _kbb(sigma):
+    return math.sqrt(2 / math.pi) / sigma
+
+
+def kbb(fit, kp=KP, ki=KI_LO, classb=False):
     """Bang-bang gain, PD as +-1 per second of phase error."""
-    return math.sqrt(2 / math.pi) / sigma_t(fit, classb)
+    return _kbb(sigma_t(fit, kp, ki, classb))
 
 
-def bandwidth(fit, kp=KP, classb=False):
-    return kbb(fit, classb) * dt_prop(fit, kp) * F_REF / (2 * math.pi)
+def bandwidth(fit, kp=KP, ki=KI_LO, classb=False):
+    return kbb(fit, kp, ki, classb) * dt_prop(fit, kp) * F_REF / (2 * math.pi)
 
 
-def integral_zero(fit, kp=KP, ki=KI_LO):
-    return (ki / 4096) * fit.fine_step_hz() / (kp * fit.prop_unit_hz) * F_REF / (2 * math.pi)
+def _open_loop(fit, f, kp, ki, sigma):
+    z = np.exp(2j * np.pi * np.asarray(f, dtype=float) * T_REF)
+    c = dt_prop(fit, kp) / z + (ki / 4096) * dt_fine(fit) / (z - 1)
+    return _kbb(sigma) * c / (z - 1)
+
+
+def _closed_loop(fit, f, kp, ki, sigma):
+    f = np.asarray(f, dtype=float)
+    g = _open_loop(fit, f, kp, ki, sigma)
+    return g / (1 + g) * np.sinc(f * T_REF) ** 2
 
 
 def open_loop(fit, f, kp=KP, ki=KI_LO, classb=False):
     """G(z) at z = exp(j 2 pi f T): detector, one cycle of latency, proportional and
     integral paths, the DCO as a phase accumulator."""
-    z = np.exp(2j * np.pi * np.asarray(f, dtype=float) * T_REF)
-    c = dt_prop(fit, kp) / z + (ki / 4096) * dt_fine(fit) / (z - 1)
-    return kbb(fit, classb) * c / (z - 1)
+    return _open_loop(fit, f, kp, ki, sigma_t(fit, kp, ki, classb))
 
 
 def closed_loop(fit, f, kp=KP, ki=KI_LO, classb=False):
     """Reference to tank phase, with the hold of each code over its REF period
     (sinc^2): the loop cannot act on the tank at f_ref itself."""
-    f = np.asarray(f, dtype=float)
-    g = open_loop(fit, f, kp, ki, classb)
-    return g / (1 + g) * np.sinc(f * T_REF) ** 2
+    return _closed_loop(fit, f, kp, ki, sigma_t(fit, kp, ki, classb))
+
+
+def integral_zero(fit, kp=KP, ki=KI_LO):
+    return (ki / 4096) * fit.fine_step_hz() / (kp * fit.prop_unit_hz) * F_REF / (2 * math.pi)
 
 
 def phase_noise(fit, f, kp=KP, ki=KI_LO, classb=False):
@@ -139,12 +167,13 @@ def phase_noise(fit, f, kp=KP, ki=KI_LO, classb=False):
 
     DCO and sigma-delta pass through 1 - H, the other sources through H."""
     f = np.asarray(f, dtype=float)
-    h = closed_loop(fit, f, kp, ki, classb)
+    parts = sigma_parts(fit, kp, ki, classb)
+    sigma = math.sqrt(sum(v ** 2 for v in parts.values()))
+    h = _closed_loop(fit, f, kp, ki, sigma)
     high, low = np.abs(1 - h) ** 2, np.abs(h) ** 2
     w0 = (2 * np.pi * F0) ** 2
-    parts = sigma_parts(fit, classb)
     white = {k: w0 * parts[k] ** 2 * T_REF for k in ("div", "pd")}
-    white["bb"] = w0 * (math.pi / 2 - 1) * sigma_t(fit, classb) ** 2 * T_REF
+    white["bb"] = w0 * (math.pi / 2 - 1) * sigma ** 2 * T_REF
     out = dict(
         dco=high * 10 ** (dco_dbc(fit, f, classb) / 10),
         sd=high * w0 * parts["sd"] ** 2 * T_REF * np.sinc(f * T_REF) ** 4,

@@ -1,4 +1,7 @@
 """hawtc_ctrl_bench against the model's plant, one REF period a step."""
+import json
+import os
+
 from cocotb.triggers import Timer
 from cocotb.utils import get_sim_time
 
@@ -13,6 +16,13 @@ GEAR_HIGH, GEAR_LOW, GEAR_STEP = range(3)
 # register map
 CTRL, REG_CC, REG_CF, REG_CP, REG_TAIL, REG_AT, REG_KP, REG_KI_HI, REG_KI_LO = range(9)
 REG_LOCKWIN, REG_LOLMASK, STATUS, CODES, CODES2, ACC, BAND_B = range(9, 16)
+
+
+
+def param(name):
+    """A design parameter as the bench was built with it."""
+    return json.loads(os.environ["LOGIC_PARAMS"])[name]
+
 
 PRESETS = dict(P_EN=1, P_MODE=MODE_AUTO, P_LOOP=0, P_CC=32, P_CFI=32, P_CFF=0, P_TAIL=32,
                P_CLASSB=1, P_AT=8, P_OVR_GEAR=0, P_GEAR=0, P_KP=1)

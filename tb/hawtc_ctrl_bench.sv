@@ -60,6 +60,23 @@ module hawtc_ctrl_bench (
     logic [3:0]  at;
     logic        classb, rstn, en, lock, fallback;
 
+    // parameters other than the design's own, given to the bench's build
+`ifdef HAWTC_AT_MAX
+    defparam dut.AT_MAX = `HAWTC_AT_MAX;
+`endif
+`ifdef HAWTC_TAIL_MAX
+    defparam dut.TAIL_MAX = `HAWTC_TAIL_MAX;
+`endif
+`ifdef HAWTC_T_BIAS
+    defparam dut.u_seq.T_BIAS = `HAWTC_T_BIAS;
+`endif
+`ifdef HAWTC_T_CLASSB
+    defparam dut.u_seq.T_CLASSB = `HAWTC_T_CLASSB;
+`endif
+`ifdef HAWTC_T_CLASSC
+    defparam dut.u_seq.T_CLASSC = `HAWTC_T_CLASSC;
+`endif
+
     hawtc_ctrl dut (
         .REF(REF), .ARSTN(ARSTN), .PD(PD), .AHI(AHI), .FB(FB),
         .ADDR(ADDR), .WDATA(WDATA), .WE(WE), .RDATA(rdata),

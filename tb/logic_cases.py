@@ -8,7 +8,7 @@ from harness import (ACC, ACQUIRE, AMP, BAND_B, BANDCHK, BIAS, CLASSC, CODES, CO
                      GEAR_HIGH, GEAR_LOW, GEAR_STEP, LOCKED, MODE_FORCEB, MODE_FORCEC,
                      MODE_OPEN, PERIOD_PS, REG_AT, REG_CC, REG_CF, REG_CP, REG_KI_HI,
                      REG_KI_LO, REG_KP, REG_LOCKWIN, REG_LOLMASK, REG_TAIL, STATES, STATUS,
-                     Bench, ctrl_word)
+                     Bench, CLASSB, ctrl_word, param)
 from plants import band_slack_hz, band_step_hz, model_fit, nearest_band, variant
 from model.fit import CENTRE_CF, F0
 from model.loop import Plant
@@ -20,6 +20,8 @@ ACQUIRE_LIMIT = 1000        # 10 us, acquisition and lock in the budget
 RELOCK_LIMIT = 3000
 HOLD = 2048                 # four windows of the loss-of-lock pd sum
 CLASSC_TAIL = 40
+CLASSB_TAIL = 32            # the sequencer's TAIL_B
+STOP_LIMIT = 1000           # a stopped tank restarts within the slip window and a check
 
 
 def state_name(state):
@@ -169,6 +171,12 @@ def bench(dut, fit, seed=1, **kw):
     return b
 
 
+def out_of_reach(fit):
+    """A copy of fit whose class-C amplitude stops short of the target at AT_MAX,
+    the highest the registers allow, and still starts above the lowest target."""
+    return variant(fit, classc_cap_v=0.95 * fit.pd_target_v[param("AT_MAX")])
+
+
 # cases
 
 @case
@@ -224,9 +232,8 @@ async def sweep(dut, c, fallback):
     times = []
     for k in range(8):
         fit = variant(base, offset_bands=k / 8)
-        kw = dict(classc_gain=0.75) if fallback else {}
-        b = bench(dut, fit, seed=1 + k, **kw)
-        presets = dict(P_AT=10) if fallback else {}
+        b = bench(dut, out_of_reach(fit) if fallback else fit, seed=1 + k)
+        presets = dict(P_AT=param("AT_MAX")) if fallback else {}
         limit = FALLBACK_LIMIT if fallback else COLD_LIMIT
         n = await cold_start(b, limit=limit, **presets)
         label = f"offset {k}/8 band"
@@ -506,11 +513,11 @@ async def check_sweep(dut, c):
 
 @case
 async def unreachable_amplitude(dut, c):
-    fit = model_fit()
-    b = bench(dut, fit, classc_gain=0.75)
+    fit = out_of_reach(model_fit())
+    b = bench(dut, fit)
     states = []
     b.watch.append(lambda b: states.append(b.status.state))
-    n = await cold_start(b, limit=FALLBACK_LIMIT, P_AT=10)
+    n = await cold_start(b, limit=FALLBACK_LIMIT, P_AT=param("AT_MAX"))
     c.check(n is not None, f"no lock within {FALLBACK_LIMIT} cycles "
                            f"(state {state_name(b.status.state)})")
     c.check(AMP in states, "amplitude control never ran")
@@ -543,6 +550,49 @@ async def classc_no_start(dut, c):
 
 
 @case
+async def stopped_tank(dut, c):
+    fit = model_fit()
+    for label, writes in (("locked", []),
+                          ("loss of lock masked, relock off",
+                           [(REG_LOLMASK, 1), (CTRL, ctrl_word(relock=0))])):
+        b = bench(dut, fit)
+        n = await cold_start(b)
+        c.check(n is not None, f"{label}: no lock within {COLD_LIMIT} cycles")
+        if n is None:
+            continue
+        await settle_locked(b, c, 256)
+        for addr, data in writes:
+            await b.write(addr, data)
+        states = []
+        b.watch.append(lambda b: states.append(b.status.state))
+        # the class-C tank stops and does not start again by itself
+        b.plant.classc_gain = 0.0
+        n = await b.run_until(lambda b: b.out["FALLBACK"] == 1, STOP_LIMIT)
+        c.check(n is not None, f"{label}: no fallback within {STOP_LIMIT} cycles of the stop")
+        if n is None:
+            continue
+        c.figures[f"logic_stop_fallback_cycles{'' if not writes else '_masked'}"] = n
+        c.check(b.out["CLASSB"] == 1 and b.out["TAIL"] == CLASSB_TAIL,
+                f"{label}: restart in class-B {b.out['CLASSB']} at tail {b.out['TAIL']}, "
+                f"class-B at {CLASSB_TAIL} expected")
+        m = await b.run_until(lambda b: locked(b) and b.status.state == LOCKED,
+                              FALLBACK_LIMIT)
+        c.check(m is not None, f"{label}: no lock within {FALLBACK_LIMIT} cycles of the "
+                               f"fallback (state {state_name(b.status.state)})")
+        c.check(CLASSB in states and BANDCHK in states,
+                f"{label}: no class-B start and band check after the stop")
+        c.check(b.out["CLASSB"] == 1 and b.out["FALLBACK"] == 1
+                and b.out["TAIL"] == CLASSB_TAIL,
+                f"{label}: class-B {b.out['CLASSB']} fallback {b.out['FALLBACK']} "
+                f"tail {b.out['TAIL']} at lock")
+        if m is None:
+            continue
+        lows, lols = await hold_lock(b, 1024)
+        c.check(lows == 0 and lols == 0, f"{label}: lock not held ({lows} low, {lols} lol)")
+        c.note(f"{label}: fallback {n} cycles after the stop, class-B lock {m} after that")
+
+
+@case
 async def mode_force_b(dut, c):
     fit = model_fit()
     b = bench(dut, fit)
@@ -560,9 +610,9 @@ async def mode_force_b(dut, c):
 
 @case
 async def mode_force_c(dut, c):
-    fit = model_fit()
-    b = bench(dut, fit, classc_gain=0.75)
-    n = await cold_start(b, P_MODE=MODE_FORCEC, P_AT=10)
+    fit = out_of_reach(model_fit())
+    b = bench(dut, fit)
+    n = await cold_start(b, P_MODE=MODE_FORCEC, P_AT=param("AT_MAX"))
     c.check(n is not None, f"no lock within {COLD_LIMIT} cycles")
     c.check(b.out["CLASSB"] == 0 and b.out["FALLBACK"] == 0,
             f"class-B {b.out['CLASSB']} fallback {b.out['FALLBACK']}")
@@ -631,6 +681,9 @@ async def overrides(dut, c):
     await expect(ctrl_word(ovr_cp=1), [(REG_CP, 40)], ("cp",), (32,), "CP override clamp")
     await expect(ctrl_word(ovr_tail=1), [(REG_TAIL, 20 | 1 << 8)], ("TAIL", "CLASSB"),
                  (20, 1), "TAIL and CLASSB override")
+    tail_max = param("TAIL_MAX")
+    await expect(ctrl_word(ovr_tail=1), [(REG_TAIL, 63)], ("TAIL", "CLASSB"),
+                 (tail_max, 0), f"TAIL override held at TAIL_MAX = {tail_max}")
     c.check(b.out["cf_therm"] == 1 and b.not_therm == 0, "CF or CP not a thermometer code")
 
     # back to the loop's own codes and lock
@@ -647,11 +700,14 @@ async def register_fields(dut, c):
     if not await locked_low_gear(b, c, fit):
         return
 
-    # read back every writable register
+    # read back every writable register, AT and TAIL held at their limits
+    at_max, tail_max = param("AT_MAX"), param("TAIL_MAX")
     for addr, data, want in ((REG_KI_HI, 0xABC, 0xABC), (REG_KI_LO, 0x123, 0x123),
-                             (REG_LOCKWIN, 0xBEEF, 0xBEEF), (REG_AT, 7, 7),
-                             (REG_AT, 15, 10), (REG_KP, 3, 3), (REG_CC, 45, 45),
-                             (REG_CF, 100, 64), (REG_CP, 33, 32), (REG_TAIL, 0x12A, 0x12A),
+                             (REG_LOCKWIN, 0xBEEF, 0xBEEF), (REG_AT, 7, min(7, at_max)),
+                             (REG_AT, at_max + 1, at_max), (REG_AT, 15, at_max),
+                             (REG_KP, 3, 3), (REG_CC, 45, 45), (REG_CF, 100, 64),
+                             (REG_CP, 33, 32), (REG_TAIL, 0x12A, 0x100 | min(0x2A, tail_max)),
+                             (REG_TAIL, 0x13F, 0x100 | tail_max),
                              (REG_LOLMASK, 1, 1), (REG_LOLMASK, 0, 0)):
         await b.write(addr, data)
         got = await b.read(addr)
@@ -662,13 +718,13 @@ async def register_fields(dut, c):
     await b.write(REG_LOCKWIN, 256)
     c.check(await b.read(CTRL) == ctrl_word(), "control word after reset")
 
-    # AT drives the peak detector's target, held at 10
+    # AT drives the peak detector's target, held at AT_MAX
     await b.write(REG_AT, 6)
     await b.run(1)
-    c.check(b.out["AT"] == 6, f"AT {b.out['AT']}, 6 expected")
+    c.check(b.out["AT"] == min(6, at_max), f"AT {b.out['AT']}, {min(6, at_max)} expected")
     await b.write(REG_AT, 13)
     await b.run(1)
-    c.check(b.out["AT"] == 10, f"AT {b.out['AT']} for a write of 13, 10 expected")
+    c.check(b.out["AT"] == at_max, f"AT {b.out['AT']} for a write of 13, {at_max} expected")
     await b.write(REG_AT, 8)
 
     # kp sets the low gear's proportional step
@@ -746,7 +802,7 @@ async def reset_in_lock(dut, c):
         o = b.out
         seen.append((o["CC"], o["cf"], o["cp"], o["TAIL"], o["CLASSB"], o["AT"], o["RSTN"],
                      o["EN"], o["LOCK"], o["FALLBACK"]))
-    want = (20, 12, 16, 33, 1, 10, 0, 0, 0, 0)
+    want = (20, 12, 16, min(33, param("TAIL_MAX")), 1, param("AT_MAX"), 0, 0, 0, 0)
     c.check(all(s == want for s in seen[1:]), f"outputs in reset {seen[-1]}, {want} expected")
     b.presets(P_CC=32, P_CFI=32, P_TAIL=32, P_CLASSB=1, P_AT=8)
     b.dut.ARSTN.value = 1

@@ -1,18 +1,17 @@
 """Plants for the logic's bench, from the model's fit."""
 import dataclasses
-import json
 import sys
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
+for p in (str(ROOT), str(ROOT / "tb")):
+    if p not in sys.path:
+        sys.path.insert(0, p)
 
-from model.fit import CENTRE_CF, F0, CornerFit, Sweep  # noqa: E402
-
-MODEL_CASE = ROOT / "tests" / "cases" / "model_tt"
+import make_plant  # noqa: E402
+from model.fit import CENTRE_CF, F0, Sweep  # noqa: E402
 
 
 @dataclasses.dataclass(frozen=True)
@@ -26,17 +25,28 @@ class QuickSweep(Sweep):
         return self._line
 
 
+@dataclasses.dataclass(frozen=True)
+class CappedSweep(QuickSweep):
+    """A sweep whose amplitude stops at cap_v, its frequency line kept from the run."""
+    cap_v: float = float("inf")
+
+    def amplitude(self, tail):
+        return min(self.cap_v, Sweep.amplitude(self, tail))
+
+
+def _fields(sweep):
+    return {f.name: getattr(sweep, f.name) for f in dataclasses.fields(Sweep)}
+
+
 def quick(fit):
-    sweep = {k: QuickSweep(**{f.name: getattr(v, f.name) for f in dataclasses.fields(Sweep)})
+    sweep = {k: v if isinstance(v, QuickSweep) else QuickSweep(**_fields(v))
              for k, v in fit.sweep.items()}
     return dataclasses.replace(fit, sweep=sweep)
 
 
-def model_fit(folder=MODEL_CASE, corner="tt"):
-    """The fit of a blocks run folder (its figures in figs.json beside the tables)."""
-    folder = Path(folder)
-    figs = json.loads((folder / "figs.json").read_text())
-    return quick(CornerFit.from_run(folder, figs, corner=corner))
+def model_fit(plant=make_plant.PLANT):
+    """The fit of the plant file that make_plant.py writes from a blocks run at tt."""
+    return quick(make_plant.read(plant))
 
 
 def band_step_hz(fit, cc):
@@ -44,10 +54,11 @@ def band_step_hz(fit, cc):
 
 
 def variant(fit, offset_hz=0.0, offset_bands=0.0, shift_hz=None, shift_bands=None,
-            latency_s=None, div_jitter_s=None):
+            latency_s=None, div_jitter_s=None, classc_cap_v=None):
     """A copy of fit with the whole tank moved up by offset_hz plus offset_bands band
     steps, class-C shift_hz (or shift_bands band steps) above class-B, another restart
-    latency or another divider jitter."""
+    latency, another divider jitter, or a class-C amplitude that stops at
+    classc_cap_v."""
     cc, _, _ = fit.presets()
     step = band_step_hz(fit, cc)
     scale = 1.0 + (offset_hz + offset_bands * step) / F0
@@ -60,6 +71,10 @@ def variant(fit, offset_hz=0.0, offset_bands=0.0, shift_hz=None, shift_bands=Non
         moved = dataclasses.replace(b, freq_hz=b.freq_hz + now - shift_hz)
         changes["sweep"] = dict(fit.sweep, B=moved)
         changes["classb_shift_hz"] = -shift_hz
+    if classc_cap_v is not None:
+        sweep = dict(changes.get("sweep", fit.sweep))
+        sweep["C"] = CappedSweep(**_fields(sweep["C"]), cap_v=classc_cap_v)
+        changes["sweep"] = sweep
     if latency_s is not None:
         changes["restart_latency_s"] = latency_s
     if div_jitter_s is not None:

@@ -22,7 +22,7 @@ from model.loop import (GEAR_HIGH, GEAR_LOW, GEAR_STEP, LoopFilter, Noise,  # no
                         step_response)
 
 # files written for these tests near the blocks bench's figures at tt, not a run
-CASE = ROOT / "tests" / "cases" / "model_tt"
+CASE = ROOT / "tests" / "cases" / "model_known"
 TRIP = -2.83e-12
 
 
@@ -445,13 +445,60 @@ def test_phase_noise_by_source(fit):
     assert pn["sd"][0] < pn["sd"][1] - 60
 
 
-def test_dco_jitter_over_one_period(fit):
+def test_dco_jitter_over_one_period_in_the_time_domain(fit):
     white = with_noise(fit, dco_white_c=2.0, dco_flicker_c=0.0)
-    want = math.sqrt(2.0 * T_REF) / F0
-    assert linear.sigma_dco(white) == pytest.approx(want, rel=1e-9, abs=0)
-    assert Noise(white).dco == pytest.approx(want, rel=1e-9, abs=0)
-    flicker = with_noise(fit, dco_white_c=2.0, dco_flicker_c=1e6)
-    assert linear.sigma_dco(flicker) > want
+    assert Noise(white).dco == pytest.approx(math.sqrt(2.0 * T_REF) / F0, rel=1e-9, abs=0)
+
+
+def test_sigma_t_is_at_its_fixed_point(fit):
+    parts = linear.sigma_parts(fit)
+    sig = linear.sigma_t(fit)
+    assert sig == pytest.approx(math.sqrt(sum(v ** 2 for v in parts.values())))
+    # the tracking error taken with the detector's gain at sigma_t gives sigma_t back
+    again = linear.dco_tracking(fit, sig)
+    assert again == pytest.approx(parts["dco"], rel=1e-5)
+    floor = math.sqrt(sum(v ** 2 for k, v in parts.items() if k != "dco"))
+    assert math.sqrt(floor ** 2 + again ** 2) == pytest.approx(sig, rel=1e-5)
+    # a larger sigma_t lowers the gain and leaves more of the DCO
+    assert linear.dco_tracking(fit, 2 * sig) > again
+
+
+def test_a_quiet_dco_gives_the_floor(fit):
+    quiet = with_noise(fit, dco_white_c=1e-12, div_jitter_s=0.3e-12, bbpd_noise_s=0.2e-12)
+    parts = linear.sigma_parts(quiet)
+    floor = math.sqrt(linear.sigma_ref() ** 2 + linear.dt_fine(fit) ** 2 / 12
+                      + 0.3e-12 ** 2 + 0.2e-12 ** 2)
+    assert parts["dco"] < 1e-16
+    assert linear.sigma_t(quiet) == pytest.approx(floor, rel=1e-6)
+
+
+def test_tracking_of_white_fm_against_the_closed_form(fit):
+    # a proportional loop crossing over at fc leaves pi c / fc rad^2 of a white-FM
+    # L = c / f^2, less the peaking of its one cycle of latency
+    c = 1.0
+    known = with_noise(fit, dco_white_c=c, dco_flicker_c=0.0)
+    sig = 0.5e-12
+    fc = linear._kbb(sig) * linear.dt_prop(fit) * 1e8 / (2 * math.pi)
+    want = math.sqrt(math.pi * c / fc) / (2 * math.pi * F0)
+    assert linear.dco_tracking(known, sig, ki=0) == pytest.approx(want, rel=0.15)
+    four = with_noise(fit, dco_white_c=4 * c, dco_flicker_c=0.0)
+    assert linear.dco_tracking(four, sig, ki=0) == pytest.approx(
+        2 * linear.dco_tracking(known, sig, ki=0), rel=1e-9)
+
+
+def test_a_noisier_dco_lowers_the_bandwidth(fit):
+    low = with_noise(fit, dco_white_c=1.0, div_jitter_s=0.3e-12, bbpd_noise_s=0.2e-12)
+    high = with_noise(fit, dco_white_c=30.0, div_jitter_s=0.3e-12, bbpd_noise_s=0.2e-12)
+    assert linear.sigma_t(high) > linear.sigma_t(low)
+    assert linear.bandwidth(high) < linear.bandwidth(low)
+    assert linear.bandwidth(low) * linear.sigma_t(low) == pytest.approx(
+        linear.bandwidth(high) * linear.sigma_t(high))
+
+
+def test_no_fixed_point_fails(fit, monkeypatch):
+    monkeypatch.setattr(linear, "FIX_STEPS", 1)
+    with pytest.raises(ModelError):
+        linear.sigma_t(with_noise(fit, dco_white_c=30.0))
 
 
 def test_fom_on_a_known_noise(fit):
