@@ -1,7 +1,11 @@
 `timescale 1ns / 1ps
 module hawtc_ctrl #(
     parameter logic [3:0] AT_MAX   = 4'd8,
-    parameter logic [5:0] TAIL_MAX = 6'd63
+    parameter logic [5:0] TAIL_MAX = 6'd63,
+    // sequencer times in REF cycles, the same as hawtc_seq's own
+    parameter int         T_BIAS   = 100,
+    parameter int         T_CLASSB = 200,
+    parameter int         T_CLASSC = 200
 ) (
     input  logic        REF,
     input  logic        ARSTN,
@@ -119,7 +123,7 @@ module hawtc_ctrl #(
         .st_acc(lf_acc[17:2]), .st_band_b(seq_band_b)
     );
 
-    hawtc_seq u_seq (
+    hawtc_seq #(.T_BIAS(T_BIAS), .T_CLASSB(T_CLASSB), .T_CLASSC(T_CLASSC)) u_seq (
         .clk(REF), .load(load), .freeze(freeze),
         .p_loop(P_LOOP), .p_gear(P_GEAR), .p_cc(P_CC), .p_tail(p_tail_lim),
         .p_classb(P_CLASSB),

@@ -68,13 +68,13 @@ module hawtc_ctrl_bench (
     defparam dut.TAIL_MAX = `HAWTC_TAIL_MAX;
 `endif
 `ifdef HAWTC_T_BIAS
-    defparam dut.u_seq.T_BIAS = `HAWTC_T_BIAS;
+    defparam dut.T_BIAS = `HAWTC_T_BIAS;
 `endif
 `ifdef HAWTC_T_CLASSB
-    defparam dut.u_seq.T_CLASSB = `HAWTC_T_CLASSB;
+    defparam dut.T_CLASSB = `HAWTC_T_CLASSB;
 `endif
 `ifdef HAWTC_T_CLASSC
-    defparam dut.u_seq.T_CLASSC = `HAWTC_T_CLASSC;
+    defparam dut.T_CLASSC = `HAWTC_T_CLASSC;
 `endif
 
     hawtc_ctrl dut (

@@ -181,11 +181,12 @@ def test_a_spoilt_plant_fails(tmp_path, spoil):
 def test_bench_parameters_default_to_the_design():
     ctrl = (ROOT / "rtl" / "hawtc_ctrl.sv").read_text()
     seq = (ROOT / "rtl" / "hawtc_seq.sv").read_text()
-    for name, text in (("AT_MAX", ctrl), ("TAIL_MAX", ctrl), ("T_BIAS", seq),
-                       ("T_CLASSB", seq), ("T_CLASSC", seq)):
-        m = re.search(rf"parameter\s+[^=;]*\b{name}\s*=\s*(?:\d+'d)?(\d+)", text)
-        assert m, name
-        assert run_logic.PARAMS[name] == int(m[1]), name
+    for name, texts in (("AT_MAX", [ctrl]), ("TAIL_MAX", [ctrl]), ("T_BIAS", [ctrl, seq]),
+                        ("T_CLASSB", [ctrl, seq]), ("T_CLASSC", [ctrl, seq])):
+        for text in texts:
+            m = re.search(rf"parameter\s+[^=;]*\b{name}\s*=\s*(?:\d+'d)?(\d+)", text)
+            assert m, name
+            assert run_logic.PARAMS[name] == int(m[1]), name
     bench = (ROOT / "tb" / "hawtc_ctrl_bench.sv").read_text()
     for name in run_logic.PARAMS:
         assert f"`ifdef HAWTC_{name}" in bench, name
