@@ -27,8 +27,8 @@ CASES = [
 # cases that fail on the plant as it stands, each with its cause; they run and print
 # as misses, and count as failures again once they are taken off this list
 MISSES = {
-    "start_9mhz": "the tt run's plant puts 3.2 GHz 9.6 MHz from CF 32 once class-C's "
-                  "amplitude offset is counted, so the pull-in reaches the integrator's "
-                  "top rail, steps a band and locks after 1282 cycles (note on the "
-                  "9 MHz start)",
+    "start_9mhz": "on the tt run's plant the case's tank sits 9.5 MHz fast at CF 32 "
+                  "once class-C's amplitude offset is counted, so the pull-in reaches "
+                  "the integrator's top rail, steps a band and locks after 1282 cycles "
+                  "(note on the 9 MHz start)",
 }

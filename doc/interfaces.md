@@ -57,11 +57,23 @@ counts half in the differential capacitance.
 ## Logic ports and registers
 
 `hawtc_ctrl` runs on REF's rising edge. PD and AHI arrive retimed on REF's falling
-edge and are taken at the next rising edge. FB reaches only `hawtc_bandcnt` and
-`hawtc_lock`, where a Gray count in FB's domain is captured on REF's falling edge
-through two flops. A count taken there sits half a period from the FB edges of a
-locked loop, so a window of 256 cycles reads 256 and a window of M after a restart
-reads M when the frequency is right.
+edge and are taken at the next rising edge. FB clocks one counter, `hawtc_fbcnt`: a
+10-bit register held in Gray code, so FB clocks 10 flip-flops and each FB edge moves
+one bit. Its count is captured on REF's falling edge through two flops and read by
+the band count, the slip test, the lock window's edge count, the lead of FB in
+ACQUIRE and the stopped-tank test. A count taken there sits half a period from the
+FB edges of a locked loop, so a window of 256 cycles reads 256 and a window of M after
+a restart reads M when the frequency is right.
+
+Until the flow gives FB's net, the loop and trip decks load FB with one
+sky130_fd_sc_hd__dfrtp_1 clock pin and 33 fF: the other nine clock pins at 1.79 fF
+each (the cell's tt Liberty) and about 100 um of met1 wire at 0.172 fF/um.
+
+| parameter | default | meaning |
+|---|---|---|
+| AT_MAX | 8 | highest AT the registers and the preset allow, set from the stress run |
+| TAIL_MAX | 63 | highest tail code of the TAIL override and the P_TAIL preset |
+| T_BIAS, T_CLASSB, T_CLASSC | 100, 200, 200 | BIAS, class-B start and class-C gate-bias times in REF cycles, set from the measured start-up at every corner |
 
 | port | direction | width | meaning |
 |---|---|---|---|
@@ -116,8 +128,8 @@ Bits not listed read 0 and ignore writes. Reset values are loaded while ARSTN is
 | 1 | CC | [5:0] | P_CC | coarse band with OVR_CC |
 | 2 | CF | [6:0] | 32 | fine units on with OVR_CF, held at 64 |
 | 3 | CP | [5:0] | 16 | proportional units on with OVR_CP, held at 32 |
-| 4 | TAIL | [5:0] TAIL, [8] CLASSB | P_TAIL, P_CLASSB | tail code and class with OVR_TAIL |
-| 5 | AT | [3:0] | P_AT | amplitude target 0.50 + 0.05 AT V, held at 10 |
+| 4 | TAIL | [5:0] TAIL, [8] CLASSB | P_TAIL, P_CLASSB | test register: tail code and class with OVR_TAIL, held at TAIL_MAX |
+| 5 | AT | [3:0] | P_AT | amplitude target 0.50 + 0.05 AT V, held at AT_MAX |
 | 6 | KP | [4:0] | P_KP | low-gear proportional units |
 | 7 | KI_HI | [11:0] | 1280 | high-gear integral step in 1/4096 fine unit |
 | 8 | KI_LO | [11:0] | 5 | low- and step-gear integral step |
@@ -129,6 +141,12 @@ Bits not listed read 0 and ignore writes. Reset values are loaded while ARSTN is
 | 14 | INTEG | [15:10] integer part, [9:0] fraction | | read only |
 | 15 | BAND | [5:0] class-B band from the search | | read only |
 
+AT and P_AT above AT_MAX read and act as AT_MAX, and TAIL and P_TAIL above TAIL_MAX as
+TAIL_MAX. The TAIL override is a test register: it bypasses the amplitude control,
+which stops at AT's target, so a class-C tail code above the one that reaches the
+target at AT_MAX can drive the tank past its stress limit. TAIL_MAX is 63, no clamp,
+until the stress run gives the highest safe code.
+
 ### Sequence
 
 The sequencer's state reads in STATUS[3:0]. Times are counts of REF cycles.
@@ -136,10 +154,10 @@ The sequencer's state reads in STATUS[3:0]. Times are counts of REF cycles.
 | state | code | what it does | time |
 |---|---|---|---|
 | RESET | 0 | EN = 0, class-B, tail code 32, CC 32 | 1 |
-| BIAS | 1 | EN = 1, divider held | 100 |
-| CLASSB | 2 | class-B start at tail code 32 | 200 |
+| BIAS | 1 | EN = 1, divider held | T_BIAS (100) |
+| CLASSB | 2 | class-B start at tail code 32 | T_CLASSB (200) |
 | BAND | 3 | 6 binary decisions on CC at 32 fine units, a seventh at 48 | 7 x 135 |
-| CLASSC | 4 | CLASSB = 0, AT = 0, then the majority of 8 AHI samples | 208 |
+| CLASSC | 4 | CLASSB = 0, AT = 0, then the majority of 8 AHI samples | T_CLASSC + 8 (208) |
 | AMP | 5 | tail steps on the majority of 8 AHI samples | at most 32 x 15 |
 | BANDCHK | 6 | 3 binary decisions over the band less 3 to the band plus 4, all at 48 fine units | 3 x 135 |
 | ACQUIRE | 7 | divider restarted, integrator at 32.0, high gear | to lock |
@@ -149,11 +167,20 @@ A band decision holds the divider for 3 cycles with the new codes, releases it, 
 counts the FB edges between the falling edges of REF half a cycle and M + 0.5 cycles
 after the release, M = 128. The first FB rise comes about one REF period after the
 release, so a DCO on target makes M edges. More than M means FB is fast and the band
-goes up, and a tie goes up when PD was 1 at the M-th edge. Class-C that does not start, or whose amplitude control
-ends at tail code 63 still below target, sets FALLBACK and returns to class-B at tail
-code 32 for 200 cycles. MODE force class-C never falls back, and force class-B skips
-class-C. ACQUIRE is entered only from BANDCHK, and the check's base is the class-B band,
-the present band after a loss of lock, or one band toward the rail when RELOCK_EN is
+goes up, and a tie goes up when PD was 1 at the M-th edge. Class-C that does not
+start, or whose amplitude control ends at tail code 63 still below target, sets
+FALLBACK and returns to class-B at tail code 32 for T_CLASSB cycles. MODE force class-C
+never falls back, and force class-B skips class-C.
+
+A tank that has stopped gives FB no edges. A band decision that counts fewer than
+M / 2 edges, or fewer than 64 edges over 128 cycles while the loop runs in ACQUIRE or
+LOCKED (counted whatever LOLMASK and RELOCK_EN say), sets FALLBACK and restarts the
+tank in class-B at tail code 32: T_CLASSB cycles of class-B start, then the band check
+around the class-B band, or a new search when none was found yet. MODE force class-C
+restarts the whole sequence from RESET instead, without FALLBACK.
+
+ACQUIRE is entered only from BANDCHK, and the check's base is the class-B band, the
+present band after a loss of lock, or one band toward the rail when RELOCK_EN is
 set and the integrator's integer part sits at 0 or 63. In LOCKED that step comes at
 once. In ACQUIRE it comes after 256 cycles at the rail once FB has slipped a cycle
 toward it, or after 512 cycles there without a slip.
