@@ -26,6 +26,15 @@ xref REFS REF VDDR 0 bench_ref_driver
 * logic inputs
 CPD PD 0 2f
 CAHI AHI 0 2f
+* FB's load in the logic, an estimate until the flow gives it: the FB counter's
+* 10 flip-flops clock on FB, one of them the kit's cell here and the other nine
+* as their CLK pins' 1.79 fF each (sky130_fd_sc_hd__dfrtp_1, tt Liberty), with
+* about 100 um of met1 at 0.172 fF/um (the flow's sky130hd wire RC): 16.1 + 17.2 fF.
+* the cell has its own supply, since the logic's power is budgeted apart
+.include @STDCELLS@
+VDDL VDDL 0 {vdd}
+xfbload FB 0 VDDL 0 0 VDDL VDDL fbload_q sky130_fd_sc_hd__dfrtp_1
+CFBLOAD FB 0 33f
 
 * master latch decided at the start
 * the simulator keeps the divider's balanced operating point, and each run of the

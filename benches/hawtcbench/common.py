@@ -10,6 +10,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+STDCELLS = COMBINED.parents[1] / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 # leaf blocks
 CELLS = ["hawtc_coil", "hawtc_tankreg", "hawtc_dco_core", "hawtc_dco_coarse",
@@ -116,6 +117,8 @@ def render(template, out, **subs):
     if "@CELLS@" in text and "CELLS" not in subs:
         subs["CELLS"] = str(cells_path())
     subs.setdefault("ROOT", str(ROOT))
+    if "@STDCELLS@" in text:
+        subs.setdefault("STDCELLS", str(STDCELLS))
     for k, v in subs.items():
         text = text.replace(f"@{k}@", str(v))
     left = re.findall(r"@[A-Z_0-9]+@", text)
