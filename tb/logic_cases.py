@@ -13,7 +13,7 @@ from plants import band_slack_hz, band_step_hz, model_fit, nearest_band, variant
 from model.fit import CENTRE_CF, F0
 from model.loop import Plant
 
-TRIP_S = -2.83e-12          # the detector's trip at tt, loop bench
+TRIP_S = -7.45e-12          # the detector's trip at tt with FB's load (trip deck, 711e074)
 COLD_LIMIT = 4000           # 40 us, the specification's cold-start lock
 FALLBACK_LIMIT = 8000       # class-B lock time is reported, not bound
 ACQUIRE_LIMIT = 1000        # 10 us, acquisition and lock in the budget

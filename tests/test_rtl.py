@@ -32,6 +32,17 @@ def test_synth():
     assert re.search(r"\$_DFF", out), "no flip-flops in the netlist"
 
 
+def test_fb_clocks_one_counter(tmp_path):
+    """FB clocks the 10 flip-flops of one Gray counter, the load the decks give it."""
+    listing = tmp_path / "fb.txt"
+    script = (f"read_slang {' '.join(RTL)}; synth -top hawtc_ctrl -flatten; "
+              f"tee -o {listing} select -list w:FB %co1:+[C] c:* %i")
+    rc, out = sh(["yosys", "-q", "-p", script])
+    assert rc == 0, out[-3000:]
+    cells = [x for x in listing.read_text().splitlines() if x.strip()]
+    assert len(cells) == 10, cells
+
+
 LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 
 
