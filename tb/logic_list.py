@@ -28,7 +28,7 @@ CASES = [
 # as misses, and count as failures again once they are taken off this list
 MISSES = {
     "start_9mhz": "on the tt run's plant the case's tank sits 9.5 MHz fast at CF 32 "
-                  "once class-C's amplitude offset is counted, so the pull-in reaches "
-                  "the integrator's top rail, steps a band and locks after 1282 cycles "
+                  "once class-C's amplitude offset is counted, so the pull-in runs into "
+                  "the integrator's top rail and locks after more than 1000 cycles "
                   "(note on the 9 MHz start)",
 }

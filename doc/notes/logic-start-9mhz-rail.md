@@ -4,8 +4,9 @@
 2026-12-23) instead of the hand-made case, case start_9mhz failed at +9 MHz: ACQUIRE,
 started at CF 32 with the tank 9 MHz fast there, reached the integrator's top rail
 after 613 cycles, stepped one band and locked after 1282 cycles, over the case's 1000.
-The -9 MHz start locked in 770 cycles, and both signs locked in 770 cycles on the
-hand-made case with the same RTL.
+With the plant's trip moved from -2.83 to -7.45 ps (FB's load) it locked on the same
+band after 1026 cycles. The -9 MHz start locked in 770 cycles, and both signs locked
+in 770 cycles on the hand-made case with the same RTL.
 
 **Cause.** The case offsets the tank from the band table's frequency at CF 32, taken at
 the amplitude of the table's tail code (29, 0.63 V from the run's sweep), while the
