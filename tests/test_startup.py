@@ -251,7 +251,7 @@ def test_the_plant_takes_the_fitted_time_constants():
     import json
     from model.fit import CornerFit
     from model.loop import Plant
-    case = ROOT / "tests" / "cases" / "model_tt"
+    case = ROOT / "tests" / "cases" / "model_known"
     figs = json.loads((case / "figs.json").read_text())
     figs.update(times(dac=1.0, window=0.1, classc=0.3))
     fit = CornerFit.from_run(case, figs, corner="tt")
