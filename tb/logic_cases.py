@@ -700,21 +700,28 @@ async def register_fields(dut, c):
     if not await locked_low_gear(b, c, fit):
         return
 
-    # read back every writable register, AT and TAIL held at their limits
+    # read back every writable register, AT and TAIL held at their limits; the loop's
+    # gains go back at once, since a low-gear integral step of 0x123 detunes the tank
+    # by about 1 MHz within the read-back
     at_max, tail_max = param("AT_MAX"), param("TAIL_MAX")
-    for addr, data, want in ((REG_KI_HI, 0xABC, 0xABC), (REG_KI_LO, 0x123, 0x123),
-                             (REG_LOCKWIN, 0xBEEF, 0xBEEF), (REG_AT, 7, min(7, at_max)),
-                             (REG_AT, at_max + 1, at_max), (REG_AT, 15, at_max),
-                             (REG_KP, 3, 3), (REG_CC, 45, 45), (REG_CF, 100, 64),
-                             (REG_CP, 33, 32), (REG_TAIL, 0x12A, 0x100 | min(0x2A, tail_max)),
-                             (REG_TAIL, 0x13F, 0x100 | tail_max),
-                             (REG_LOLMASK, 1, 1), (REG_LOLMASK, 0, 0)):
+    for addr, data, want, back in ((REG_KI_HI, 0xABC, 0xABC, 1280),
+                                   (REG_KI_LO, 0x123, 0x123, 5),
+                                   (REG_KP, 3, 3, 1),
+                                   (REG_LOCKWIN, 0xBEEF, 0xBEEF, None),
+                                   (REG_AT, 7, min(7, at_max), None),
+                                   (REG_AT, at_max + 1, at_max, None),
+                                   (REG_AT, 15, at_max, None),
+                                   (REG_CC, 45, 45, None), (REG_CF, 100, 64, None),
+                                   (REG_CP, 33, 32, None),
+                                   (REG_TAIL, 0x12A, 0x100 | min(0x2A, tail_max), None),
+                                   (REG_TAIL, 0x13F, 0x100 | tail_max, None),
+                                   (REG_LOLMASK, 1, 1, None), (REG_LOLMASK, 0, 0, None)):
         await b.write(addr, data)
         got = await b.read(addr)
+        if back is not None:
+            await b.write(addr, back)
         c.check(got == want, f"register {addr}: wrote {data:#x}, read {got:#x}, "
                              f"{want:#x} expected")
-    await b.write(REG_KI_HI, 1280)
-    await b.write(REG_KI_LO, 5)
     await b.write(REG_LOCKWIN, 256)
     c.check(await b.read(CTRL) == ctrl_word(), "control word after reset")
 
