@@ -14,4 +14,5 @@ the PD pattern during the read-back, so it passed or failed with the plant.
 
 **Fix.** The case writes KI_HI, KI_LO and Kp back right after reading each, so the
 loop runs with its test gains for 4 cycles each; every check is unchanged. It passes
-on both plants.
+on the plant from e0b259d; the earlier plant lacks the start-up run's figures that the
+fit now needs, so it was not run again.
