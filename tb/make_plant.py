@@ -35,7 +35,10 @@ def _commit():
 
 
 def _fit(folder):
-    figs = json.loads((Path(folder) / "figs.json").read_text())
+    try:
+        figs = json.loads((Path(folder) / "figs.json").read_text())
+    except json.JSONDecodeError as e:
+        raise ModelError(f"{folder}/figs.json: {e}") from None
     return CornerFit.from_run(folder, figs, corner="tt")
 
 
@@ -45,10 +48,15 @@ def write(run, out=PLANT, commit=None):
     missing = [f for f in FILES if not (run / f).is_file()]
     if missing:
         raise ModelError(f"{run}: no {', '.join(missing)}")
+    # a run of its own writes its header beside it; under signoff the header lies
+    # elsewhere and the corner names the run's folder
     header = run / "header.spice"
-    corner = header.read_text().splitlines()[0] if header.is_file() else ""
-    if corner.strip() != "* tt":
-        raise ModelError(f"{run}: not a tt run (header.spice starts {corner!r})")
+    if header.is_file():
+        corner = header.read_text().splitlines()[0].strip()
+        if corner != "* tt":
+            raise ModelError(f"{run}: not a tt run (header.spice starts {corner!r})")
+    elif "tt" not in run.resolve().parts:
+        raise ModelError(f"{run}: no header.spice and no folder named tt")
     _fit(run)
     when = datetime.datetime.fromtimestamp((run / "figs.json").stat().st_mtime,
                                            datetime.timezone.utc)

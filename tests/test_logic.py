@@ -160,6 +160,16 @@ def test_a_spoilt_run_makes_no_plant(tmp_path, spoil):
     assert not out.exists()
 
 
+def test_a_run_without_its_header_is_known_by_its_folder(tmp_path):
+    run = fake_run(tmp_path)
+    (run / "header.spice").unlink()
+    with pytest.raises(ModelError):
+        make_plant.write(run, tmp_path / "plant", commit="abc1234")
+    tt = tmp_path / "tt" / "blocks"
+    shutil.move(run, tt)
+    assert "abc1234" in make_plant.write(tt, tmp_path / "plant", commit="abc1234")
+
+
 @pytest.mark.parametrize("spoil", ["no_header", "short", "unknown_section", "bad_value"])
 def test_a_spoilt_plant_fails(tmp_path, spoil):
     lines = PLANT.read_text().splitlines()
