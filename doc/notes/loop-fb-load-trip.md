@@ -11,6 +11,9 @@ equal inverters (1 um and 2 um) that each carried 5 fF of wire. The load slows F
 edge alone, so FB - FBB crosses later and the loop holds FB earlier against REF.
 
 **Holds now.** The decks carry the load, so the loop bench measures its trip and
-judges its lock with it; the trip is a reported figure and no row limits it. An equal
+judges its lock with it; the trip is a reported figure and no row limits it. The loop
+bench at tt on 7f3b15d (the core with its precharge, merged) measured the trip at
+-7.45 ps and locked: longest PD run 3, PD sum 0, mean of FB - REF - trip +0.14 ps,
+peak 2.39 ps of its 3.96 ps band, 16.10 mW. An equal
 load on FBB or a separate buffer for the logic's FB in hawtc_div16 would bring the
 trip back; neither is in the design.
