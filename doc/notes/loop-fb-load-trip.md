@@ -12,7 +12,7 @@ edge alone, so FB - FBB crosses later and the loop holds FB earlier against REF.
 
 **Holds now.** The decks carry the load, so the loop bench measures its trip and
 judges its lock with it; the trip is a reported figure and no row limits it. The loop
-bench at tt on 7f3b15d (the core with its precharge, merged) measured the trip at
+bench at tt on ab7bac9 (with the core's precharge, merged) measured the trip at
 -7.45 ps and locked: longest PD run 3, PD sum 0, mean of FB - REF - trip +0.14 ps,
 peak 2.39 ps of its 3.96 ps band, 16.10 mW. An equal
 load on FBB or a separate buffer for the logic's FB in hawtc_div16 would bring the
