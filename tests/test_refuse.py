@@ -18,7 +18,7 @@ from model import ModelError, linear  # noqa: E402
 from model.fit import F0, CornerFit, NoiseFit, read_sweep  # noqa: E402
 from model.loop import lock_band_ps, step_measures, step_response  # noqa: E402
 
-CASE = ROOT / "tests" / "cases" / "model_tt"
+CASE = ROOT / "tests" / "cases" / "model_known"
 PS = 1e-12
 NAN, INF = float("nan"), float("inf")
 
