@@ -108,7 +108,7 @@ def rows_c(amps, stresses, tails=(32, 40, 56)):
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_lowest_code_for_at10_in_either_order(order):
+def test_lowest_code_for_a_level_in_either_order(order):
     rows = rows_c([0.72, 0.90, 1.26], [1.70, 1.78, 1.94])[::order]
     code, stress = dco._lowest_code(rows, 1.0)
     # 0.90 V at 40, 1.26 V at 56: 1.0 V at 44.4, rounded up to 45
@@ -129,7 +129,8 @@ def sweep_rows():
             ("C", 56, 1.26, 5.40, 0.380, 160.0), ("B", 24, 0.54, 2.45, 0.560, 175.0),
             ("B", 32, 0.73, 3.29, 0.555, 174.0), ("B", 40, 0.92, 4.08, 0.580, 172.0)):
         out.append(dict(cls=cls, tail=k, amp=amp, freq=3.197e9, itail=ima * 1e-3,
-                        vtail=vt, cond=cond, stress=1.6 + 0.2 * amp))
+                        vtail=vt, cond=cond, stress=1.6 + 0.2 * amp,
+                        crest=0.3 - 0.4 * amp))
     return out
 
 
@@ -137,14 +138,74 @@ def test_figures_at_the_default_code():
     figs = dco.sweep_figures(sweep_rows())
     assert abs(figs["amp_per_ma_classc_v"] - 0.90 / 3.90) < 1e-12
     assert abs(figs["amp_per_ma_ratio"] - (0.90 / 3.90) / (0.92 / 4.08)) < 1e-12
-    assert figs["tail_at10_classc"] == 45 and figs["at10_reached_classc"] == 1
+    # top amplitude 1.10 x 0.90 V: 0.99 V at code 44, a quarter of the way from 40
+    # to 56
+    assert abs(figs["amp_top_v"] - 0.99) < 1e-12
+    assert figs["tail_top_classc"] == 44
+    assert abs(figs["stress_top_classc_v"] - (1.6 + 0.2 * (0.90 + 0.25 * 0.36))) < 1e-9
+    assert abs(figs["classc_crest_margin_v"] - (0.3 - 0.4 * (0.90 + 0.25 * 0.36))) < 1e-9
+    assert abs(figs["stress_classb_v"] - (1.6 + 0.2 * 0.73)) < 1e-12
     assert figs["vtail_classb_v"] == 0.580 and figs["conduction_classc_deg"] == 165.0
+
+
+def test_top_amplitude_beyond_the_sweep_fails():
+    with pytest.raises(common.BenchError):
+        dco.sweep_figures(sweep_rows(), level=1.5)
 
 
 def test_figures_without_class_b_at_the_default_code_fail():
     rows = [r for r in sweep_rows() if not (r["cls"] == "B" and r["tail"] == 40)]
     with pytest.raises(common.BenchError):
         dco.sweep_figures(rows)
+
+
+# crest margin
+
+def pair_waves(vbg=0.9, vct=1.3, gate_pk=0.36, drain_pk=0.5, vth=0.6, steps=200):
+    t = np.arange(0, 4 * steps + 1) / (steps * F)
+    c = np.cos(W * t)
+    gates = [vbg + gate_pk * c, vbg - gate_pk * c]
+    drains = [vct - drain_pk * c, vct + drain_pk * c]
+    return t, gates, drains, [np.full_like(t, vth), np.full_like(t, vth)]
+
+
+def test_crest_margin_of_known_waves():
+    t, g, d, v = pair_waves()
+    # 0.6 - ((0.9 + 0.36) - (1.3 - 0.5)) = 0.14
+    assert abs(dco.crest_margin(t, g, d, v) - 0.14) < 1e-6
+    # the gate against its own device's drain, not the other's
+    assert abs(dco.crest_margin(t, g, d[::-1], v) - 0.14) > 0.5
+
+
+def test_crest_margin_threshold_read_at_the_crest():
+    t, g, d, _ = pair_waves()
+    vth = [0.6 + 0.05 * np.cos(W * t), 0.6 - 0.05 * np.cos(W * t)]
+    assert abs(dco.crest_margin(t, g, d, vth) - 0.19) < 1e-6
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_crest_margin_picks_the_worse_device_in_either_order(order):
+    t, g, d, v = pair_waves()
+    v = [np.full_like(t, 0.6), np.full_like(t, 0.5)][::order]
+    assert abs(dco.crest_margin(t, g, d, v) - 0.04) < 1e-6
+
+
+def test_crest_margin_of_garbled_or_short_input_fails():
+    t, g, d, v = pair_waves()
+    g[0] = g[0].copy()
+    g[0][10] = np.nan
+    with pytest.raises(common.BenchError):
+        dco.crest_margin(t, g, d, v)
+    t, g, d, v = pair_waves()
+    with pytest.raises(common.BenchError):
+        dco.crest_margin(t, [x[:-5] for x in g], d, v)
+    with pytest.raises(common.BenchError):
+        dco.crest_margin(t, [], [], [])
+
+
+def test_top_amplitude_follows_the_target():
+    assert abs(dco.amp_top(8) - 0.99) < 1e-12
+    assert abs(dco.amp_top(10) - 1.10) < 1e-12
 
 
 # the table the model reads

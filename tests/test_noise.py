@@ -232,3 +232,18 @@ X9 A A A A sky130_fd_pr__nfet_01v8 w=1 l=1
     devs = noise.subckt_devices(text, "top")
     assert devs == [("X1", ["a", "g", "t", "vss"], "sky130_fd_pr__nfet_01v8",
                      "w=6 l=0.15 m=16")]
+
+
+def test_class_difference_at_one_amplitude():
+    # class-C 2 dB worse at 0.9 V than class-B at 0.8 V: 20 log(0.9 / 0.8) more at 0.8 V
+    got = noise.class_difference_db(-110.0, 0.9, -112.0, 0.8)
+    assert abs(got - (2.0 + 20 * math.log10(0.9 / 0.8))) < 1e-9
+    assert abs(noise.class_difference_db(-110.0, 0.8, -112.0, 0.9) -
+               (2.0 - 20 * math.log10(0.9 / 0.8))) < 1e-9
+
+
+def test_class_difference_of_bad_input_fails():
+    with pytest.raises(common.BenchError):
+        noise.class_difference_db(float("nan"), 0.9, -112.0, 0.8)
+    with pytest.raises(common.BenchError):
+        noise.class_difference_db(-110.0, 0.0, -112.0, 0.8)

@@ -21,7 +21,7 @@ PARTS = {
            "df_rp_ohm", "df_geff0_ms"],
     "noise": ["dco_l1mhz_dbc", "fom_dbc", "dco_white_c", "dco_flicker_c",
               "dco_white_c_classb", "dco_flicker_c_classb", "div_jitter_fs",
-              "bbpd_noise_fs"],
+              "bbpd_noise_fs", "classc_minus_classb_l1mhz_db"],
 }
 MODEL_FIGS = ["bw_low_mhz", "jitter_ps", "jitter_classb_ps", "ref_spur_dbc"]
 AT = 8                  # amplitude target at reset, 0.90 V
@@ -115,6 +115,11 @@ def measure_parts():
     figs = dict(got["dco"])
     # keep the tuning run's centre amplitude over the sweep's repeat of it
     figs.update({k: v for k, v in got["sweep"].items() if k not in figs})
+    # device stress: the worst of the tuning run, class-C at the top amplitude and
+    # class-B at its own code
+    figs["stress_tuning_v"] = figs["stress_v"]
+    figs["stress_v"] = max(figs["stress_tuning_v"], figs["stress_top_classc_v"],
+                           figs["stress_classb_v"])
     for name in ("clkbias", "divider", "detectors", "df"):
         figs.update(got[name])
     (res_dco, t_dco), (res_paths, t_paths) = got["noise_dco"], got["noise_paths"]

@@ -316,10 +316,26 @@ SWEEP = (("C", 40, 16e-9, 3e-9),       # class, tail code, settle, measure
          ("B", 32, 14e-9, 3e-9),
          ("B", 40, 14e-9, 3e-9))
 SWEEP_TMAX = 6.25e-12  # 50 steps a cycle at 3.2 GHz
-AMP_AT10 = 1.00        # differential peak at AT = 10
+# top amplitude that the registers allow, with the amplitude row's whole window above
+# its target (the loop stops up to a step past it, and the detector adds its offset)
+AT_MAX = 8
+AMP_WINDOW = 1.10
 CONDUCTING = 0.05      # a device conducts above 5 % of its peak drain current
 PAIR = ["@m.xdco.xcore.xm1.msky130_fd_pr__nfet_01v8[id]",
         "@m.xdco.xcore.xm2.msky130_fd_pr__nfet_01v8[id]"]
+PAIR_VTH = ["@m.xdco.xcore.xm1.msky130_fd_pr__nfet_01v8[vth]",
+            "@m.xdco.xcore.xm2.msky130_fd_pr__nfet_01v8[vth]"]
+# gate and drain of each pair device
+PAIR_NODES = [("xdco.xcore.gp", "tp"), ("xdco.xcore.gn", "tn")]
+
+
+def amp_target(at):
+    """differential peak target of AT code at"""
+    return 0.50 + 0.05 * at
+
+
+def amp_top(at_max=AT_MAX):
+    return AMP_WINDOW * amp_target(at_max)
 
 
 def _cycles(t, vd, t0, t1):
@@ -366,9 +382,29 @@ def _sweep_row(t, vd, vtail, pair, cls, tail, t0, t1):
                 cond=0.5 * (_conduction_deg(tw, i1) + _conduction_deg(tw, i2)))
 
 
-def _lowest_code(rows, level):
+def crest_margin(t, gate, drain, vth):
+    """pair threshold minus (gate - drain) at the worst sample, which is the gate
+    crest against the drain trough, the worse of the devices. gate, drain and vth
+    hold one column a device. a negative margin puts the device in triode at the
+    crest"""
+    worst = None
+    for g, d, v in zip(gate, drain, vth):
+        g, d, v = (np.asarray(x, float) for x in (g, d, v))
+        if len(g) < 3 or not (len(g) == len(d) == len(v) == len(t)):
+            raise common.BenchError("crest margin: columns of unequal or short length")
+        if not (np.all(np.isfinite(g)) and np.all(np.isfinite(d))
+                and np.all(np.isfinite(v))):
+            raise common.BenchError("crest margin: values that are not finite")
+        m = float(np.min(v - (g - d)))
+        worst = m if worst is None else min(worst, m)
+    if worst is None:
+        raise common.BenchError("crest margin: no device")
+    return worst
+
+
+def _lowest_code(rows, level, keys=("stress",)):
     """lowest tail code (interpolated, rounded up) at which the amplitude reaches
-    level, and the stress there; None when no swept code reaches it"""
+    level, and each of keys interpolated there; None when no swept code reaches it"""
     rows = sorted(rows, key=lambda r: r["tail"])
     if rows[0]["amp"] >= level:
         raise common.BenchError(f"amplitude {rows[0]['amp']:.3f} V at tail code "
@@ -380,7 +416,7 @@ def _lowest_code(rows, level):
                 (hi["amp"] - lo["amp"])
             code = int(np.ceil(x - 1e-9))
             w = (code - lo["tail"]) / (hi["tail"] - lo["tail"])
-            return code, lo["stress"] + w * (hi["stress"] - lo["stress"])
+            return (code, *[lo[k] + w * (hi[k] - lo[k]) for k in keys])
     return None
 
 
@@ -394,16 +430,18 @@ def write_sweep(path, rows):
                      f"{r['stress']:.4f}\n")
 
 
-def sweep_figures(rows, tail=TAIL_DEFAULT):
-    """class figures at one tail code, and class-C's lowest code for AT = 10"""
-    def at(cls):
-        r = [x for x in rows if x["cls"] == cls and x["tail"] == tail]
+def sweep_figures(rows, tail=TAIL_DEFAULT, level=None):
+    """class figures at one tail code; class-C's lowest code for the top amplitude
+    `level` (amp_top() unless given) with its stress and crest margin there, and
+    class-B's stress at its own code"""
+    def at_code(cls, code):
+        r = [x for x in rows if x["cls"] == cls and x["tail"] == code]
         if len(r) != 1:
             raise common.BenchError(f"sweep has {len(r)} class-{cls} points at "
-                                    f"tail code {tail}")
+                                    f"tail code {code}")
         return r[0]
 
-    c, b = at("C"), at("B")
+    c, b = at_code("C", tail), at_code("B", tail)
     per_c = c["amp"] / (1e3 * c["itail"])
     per_b = b["amp"] / (1e3 * b["itail"])
     figs = dict(sweep_amp_classc_v=c["amp"], sweep_amp_classb_v=b["amp"],
@@ -412,10 +450,16 @@ def sweep_figures(rows, tail=TAIL_DEFAULT):
                 amp_per_ma_ratio=per_c / per_b,
                 vtail_classc_v=c["vtail"], vtail_classb_v=b["vtail"],
                 conduction_classc_deg=c["cond"], conduction_classb_deg=b["cond"])
-    found = _lowest_code([x for x in rows if x["cls"] == "C"], AMP_AT10)
-    figs["at10_reached_classc"] = int(found is not None)
-    if found:
-        figs["tail_at10_classc"], figs["stress_at10_classc_v"] = found
+    level = amp_top() if level is None else level
+    found = _lowest_code([x for x in rows if x["cls"] == "C"], level,
+                         keys=("stress", "crest"))
+    if found is None:
+        raise common.BenchError(f"no swept class-C tail code reaches the top "
+                                f"amplitude {level:.3f} V")
+    figs["amp_top_v"] = level
+    (figs["tail_top_classc"], figs["stress_top_classc_v"],
+     figs["classc_crest_margin_v"]) = found
+    figs["stress_classb_v"] = at_code("B", TAIL_CLASSB)["stress"]
     return figs
 
 
@@ -445,9 +489,13 @@ def amp_sweep(schedule=SWEEP, codes=None):
            for cls, k, ts, tm in schedule]
     probes = STRESS_NODES + _bank_probes()
     names = [f"v({p})" for p in probes]
-    t, vd, cols, segs, pts = _run(pts, "dco_amp_sweep", probes=names + PAIR,
+    t, vd, cols, segs, pts = _run(pts, "dco_amp_sweep", probes=names + PAIR + PAIR_VTH,
                                   tmax=SWEEP_TMAX)
-    volts, pair = cols[:len(probes)], cols[len(probes):]
+    volts = cols[:len(probes)]
+    pair = cols[len(probes):len(probes) + 2]
+    vth = cols[len(probes) + 2:]
+    gates = [volts[probes.index(g)] for g, _ in PAIR_NODES]
+    drains = [volts[probes.index(d)] for _, d in PAIR_NODES]
     vtail = volts[probes.index("xdco.xcore.tail")]
     gate = 0.5 * (volts[probes.index("xdco.xcore.gp")] +
                   volts[probes.index("xdco.xcore.gn")]) - volts[probes.index("xdco.vct")]
@@ -455,6 +503,9 @@ def amp_sweep(schedule=SWEEP, codes=None):
     for (cls, k, _, _), (_, tm, te) in zip(schedule, segs):
         r = _sweep_row(t, vd, vtail, pair, cls, k, tm, te)
         r["stress"], _ = _stress(t, volts, probes, tm, te)
+        m = _cycles(t, vd, tm, te)
+        r["crest"] = crest_margin(t[m], [g[m] for g in gates], [d[m] for d in drains],
+                                  [v[m] for v in vth])
         m = (t >= tm) & (t <= te)
         r["gate"] = _mean(t[m], gate[m])
         rows.append(r)
@@ -503,4 +554,5 @@ def band_estimate(f_target=3.2e9, tail=TAIL_DEFAULT, tmax=TMAX):
 # DCO state for .ic, named for a top level with hawtc_dco as xdco
 IC_NODES = ["tp", "tn", "xdco.vct", "xdco.xcore.tail", "xdco.xcore.gp",
             "xdco.xcore.gn", "xdco.xcore.vbg", "xdco.xcore.vbc", "xdco.xcore.vgt",
+            "xdco.xcore.vgf", "xdco.xcore.vgd", "xdco.xcore.vcas",
             "xdco.xreg.ng", "xdco.xreg.vref", "xdco.xreg.am", "xdco.xreg.tl"]

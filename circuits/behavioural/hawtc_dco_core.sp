@@ -29,4 +29,7 @@ BGP gp VSS V = v(vbg,VSS) + v(TN,VCT)
 BGN gn VSS V = v(vbg,VSS) + v(TP,VCT)
 BTAIL tail VSS V = 0
 BVGT vgt VSS V = 0.69
+BVGF vgf VSS V = 1.35
+BVGD vgd VSS V = 0.69
+BVCAS vcas VSS V = 0.81
 .ends hawtc_dco_core
