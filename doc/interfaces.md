@@ -50,6 +50,11 @@ works from 10 to 20 uA.
 | IREF_DCO | in | reference current of the tail DAC, into a diode in the core |
 | IREF_BP | in | reference current of the class-C gate bias replica |
 
+After EN rises the core precharges the tail DAC's gate filter. The DAC carries no
+current for the first 0.5 to 1.0 us, and the filter is released within 0.5 mV of
+its final value 0.9 to 1.8 us after EN (ff_cold to ss_hot). The class-C bias filter
+is bypassed until the same release and for about 0.6 us after each CLASSB edge.
+
 ## Wire loads (until a block is drawn)
 
 Each leaf block carries 5 fF to VSS on each of its output ports that leave the

@@ -13,3 +13,8 @@ the loads' input capacitance add about 98 fF differential at the centre.
 **Fix.** 2 x 15.2 x 15.2 um gave 3.2066 GHz at tt; 15.25 um takes off the last
 6.6 MHz. The padding is re-sized the same way whenever a bank or a tank load
 changes: every 1 fF differential moves the centre by about 1 MHz.
+
+**Junctions.** With ad, as, pd and ps on every transistor of the core, the pair's
+drain junctions put the centre at 3.1844 GHz, 15.6 MHz low (dco.measure, tt). The
+padding went from 15.35 to 15.22 um square, which gave 3.2004 GHz at tt with the
+cascoded tail. The design holds 15.22 um.

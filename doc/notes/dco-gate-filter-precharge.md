@@ -27,15 +27,16 @@ ended. A 2 um bypass then left vgf 1.85 mV high at the release at ff_cold,
 because the bypass's resistance slowed the pull back. The design holds the 3 um
 boost and the 8 um bypass.
 
-The start-up deck from EN (tail code 32, class-B, as the sequencer sets it in
-BIAS) gave these times and errors. The error is vgf at the release against
+A start-up deck from EN (bias block, tank regulator, coil, banks and core, tail
+code 32 and class-B as the sequencer sets them in BIAS, the tank held still by a
+2 ns step) gave these times and errors on the core with the 32-finger pair. The error is vgf at the release against
 IREF_DCO at the end of the 2.6 us run.
 
 | corner | boost end | copy start | hold end | vgf error at release | after the release |
 |---|---|---|---|---|---|
-| tt | 0.34 us | 0.68 us | 1.24 us | 0.16 mV | 0.16 mV |
-| ss_hot | 0.49 us | 0.96 us | 1.77 us | 0.14 mV | 0.11 mV |
-| ff_cold | 0.24 us | 0.48 us | 0.88 us | 0.28 mV | 0.27 mV |
+| tt | 0.34 us | 0.68 us | 1.24 us | 0.16 mV | 0.17 mV |
+| ss_hot | 0.49 us | 0.96 us | 1.77 us | 0.16 mV | 0.11 mV |
+| ff_cold | 0.24 us | 0.48 us | 0.88 us | 0.28 mV | 0.28 mV |
 
 The DAC carries no current until the copy starts. At tt its gate line is within
 about 1 mV of its final value 0.3 us later.
