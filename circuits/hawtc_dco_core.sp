@@ -2,20 +2,19 @@
 .subckt hawtc_dco_core TP TN VCT VDD VSS TAIL[5] TAIL[4] TAIL[3] TAIL[2] TAIL[1]
 + TAIL[0] CLASSB EN IREF_DCO IREF_BP
 * cross-coupled pair
-* wide, so its current pulses need little overdrive: at the top amplitude the drain
-* trough must stay above the tail by the crest's overdrive (ss_hot)
+* wide, so it carries the class-C current pulses at a low gate-source voltage
 * junctions of each finger from its width, with the kit's 0.29 um of diffusion
 * beside the gate
-XM1 TP gp tail VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=32
-XM2 TN gn tail VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=32
+XM1 TP gp tail VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=16
+XM2 TN gn tail VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=16
 * gate coupling, ten times the pair's gate capacitance
-XCC1 gp TN sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-XCC2 gn TP sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XCC1 gp TN sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCC2 gn TP sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * gate bias resistors
 * the rc is long against a cycle and short against the class switch, and their
-* loss seen from the tank is near 2 %
-XRG1 vbg gp VSS sky130_fd_pr__res_high_po w=0.35 l=5.5
-XRG2 vbg gn VSS sky130_fd_pr__res_high_po w=0.35 l=5.5
+* loss seen from the tank stays near 1 %
+XRG1 vbg gp VSS sky130_fd_pr__res_high_po w=0.35 l=11
+XRG2 vbg gn VSS sky130_fd_pr__res_high_po w=0.35 l=11
 * gate bias decoupling at 2 f0
 XCBG vbg VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * class select
@@ -26,10 +25,11 @@ XSWC vbc clbb vbg VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 XSWB vbg clbb VCT VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * class-C bias replica
 * a device of the pair's length over a resistor, at the pair's mean current density
-* in class-C (3.8 mA over 384 um at tail code 40, tt, against 15 uA over 1.5 um).
-* the resistor sets the tail's headroom
-XRP IREF_BP IREF_BP vrs VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XRR vrs VSS VSS sky130_fd_pr__res_high_po w=0.35 l=6
+* in class-C (3.8 mA over 192 um at tail code 40, tt, against 15 uA over 0.75 um).
+* the resistor is short, so the tail sits low enough that the pair stays in
+* saturation at the crest of the top amplitude (ss_hot)
+XRP IREF_BP IREF_BP vrs VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XRR vrs VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1
 XCBC IREF_BP VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 * class-C bias filter
 * 330 k against 5 pF, a corner near 100 khz, bypassed while the start-up holds and for
@@ -120,7 +120,7 @@ XD5H vcas TAIL[5] sg5 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 XD5L sg5 tb5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * tail capacitor, low impedance at 2 f0
 * the pfet gate capacitor has its well at VDD, which keeps its oxide within 1.95 V
-XCT1 tail VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
+XCT1 tail VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=2
 XCT2 VDD tail VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=100
 * start-up timing from EN
 * rc delays into inverters: the boost ends near 0.34 us, the copy starts near 0.68 us
@@ -128,7 +128,7 @@ XCT2 VDD tail VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps
 XRD1 EN d1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=68
 XCD1 d1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XRD3 EN d3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=68
-XCD3 d3 VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XCD3 d3 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XRD2 EN d2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=68
 XCD2 d2 VSS sky130_fd_pr__cap_mim_m3_1 w=48 l=48
 * inverters on the slow nodes at L = 0.5, which limits their current through the
@@ -159,6 +159,6 @@ XI6P clda cldb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 * tank padding capacitor
 * two antiparallel mims keep the plates symmetric. their size puts the range's
 * centre on 3.2 GHz at mid codes, tt
-XCP1 TP TN sky130_fd_pr__cap_mim_m3_1 w=14.37 l=14.37
-XCP2 TN TP sky130_fd_pr__cap_mim_m3_1 w=14.37 l=14.37
+XCP1 TP TN sky130_fd_pr__cap_mim_m3_1 w=15.22 l=15.22
+XCP2 TN TP sky130_fd_pr__cap_mim_m3_1 w=15.22 l=15.22
 .ends hawtc_dco_core

@@ -17,4 +17,5 @@ changes: every 1 fF differential moves the centre by about 1 MHz.
 **Junctions.** With ad, as, pd and ps on every transistor of the core, the pair's
 drain junctions put the centre at 3.1844 GHz, 15.6 MHz low (dco.measure, tt). The
 padding went from 15.35 to 15.22 um square, which gave 3.2004 GHz at tt with the
-cascoded tail. The design holds 15.22 um.
+cascoded tail. A doubled pair, since reverted, needed 14.39 um for 3.1988 GHz. The
+design holds 15.22 um.

@@ -18,9 +18,10 @@ constant, the padding capacitor cut from 15.35 to 13.27 um square to hold the
 centre, and the replica's resistor cut from 20 to 11 um so that the class-C gate
 bias sits near 0.88 V and the tail near 0.35 V at tail code 40.
 
-**Now.** The wider pair of the fix was tried and reverted (note on the wide pair).
-The design holds the 16 x 6 / 0.15 um pair a side, the 25 um coupling capacitors
-and a padding capacitor of 15.22 um square. The class-C gate bias comes from a
-replica at the pair's current density (note on the class-C bias filter), which
-puts it near 1.01 V at tt, and class-C is judged by the pair's saturation at the
-gate crest and by its phase noise against class-B's, not by its amplitude per mA.
+**Now.** The wider pair of the fix was tried and reverted (note on the wide pair),
+and so were 24 and 32 fingers a side (note on the crest margin). The design holds
+the 16 x 6 / 0.15 um pair a side, the 25 um coupling capacitors and a padding
+capacitor of 15.22 um square. The class-C gate bias comes from a replica at the
+pair's current density (note on the class-C bias filter). Class-C is judged by the
+pair's saturation at the gate crest and by its phase noise against class-B's, not
+by its amplitude per mA.

@@ -20,8 +20,9 @@ both classes' pulses together and costs padding and gate resistor loss. The
 design keeps four times the pair, and class-C's real margin is its headroom up
 to the voltage limit.
 
-**Now.** The 64 x 6 um pair was reverted: the design holds 16 x 6 / 0.15 um a side,
-with the coupling capacitors and the padding of the narrow pair. The reason given
-above holds for any width, so the criterion for class-C changed instead: its pair
+**Now.** The 64 x 6 um pair was reverted to 16 x 6 um, since the reason given
+above holds for any width. The criterion for class-C changed instead: its pair
 stays in saturation at the gate crest at the top allowed amplitude, and its phase
 noise at 1 MHz is no worse than class-B's at the same amplitude.
+Pairs of 24 and 32 fingers a side were tried for that saturation at ss_hot and
+reverted for their phase noise (note on the crest margin).
