@@ -120,7 +120,7 @@ XD5H vcas TAIL[5] sg5 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 XD5L sg5 tb5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * tail capacitor, low impedance at 2 f0
 * the pfet gate capacitor has its well at VDD, which keeps its oxide within 1.95 V
-XCT1 tail VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=2
+XCT1 tail VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
 XCT2 VDD tail VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=100
 * start-up timing from EN
 * rc delays into inverters: the boost ends near 0.34 us, the copy starts near 0.68 us
@@ -128,7 +128,7 @@ XCT2 VDD tail VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps
 XRD1 EN d1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=68
 XCD1 d1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XRD3 EN d3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=68
-XCD3 d3 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCD3 d3 VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 XRD2 EN d2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=68
 XCD2 d2 VSS sky130_fd_pr__cap_mim_m3_1 w=48 l=48
 * inverters on the slow nodes at L = 0.5, which limits their current through the
