@@ -106,3 +106,20 @@ and rang for about 35 ns. The sweep's tail currents moved by up to 11 % against 
 rows above, with the amplitude per mA within 0.6 %, and the lowest class-C code for
 1.0 V came to 44 at tt and 43 at ff_cold (DCO deck runs of 2026-12-22). The settling
 table above holds for the old line only.
+
+## Top amplitude
+
+The sweep also saves the pair's threshold (`vth` of each device) and reads the
+class-C crest margin of each row: the threshold minus the gate-drain voltage of each
+pair device at its worst sample of the measuring window, which falls at the gate
+crest, the worse of the two devices. The crest margin and the stress are
+interpolated at the lowest class-C tail code that reaches 1.10 x target(AT_MAX),
+the same point for both (note on the stress at the top amplitude). Sweeps at the
+centre code set on the final core (16-finger pair, replica resistor 1 um, cascoded
+tail) gave:
+
+| corner | tail code at 0.99 V | crest margin | class-C amplitude at code 40 | class-C tail at code 40 | ratio of the classes per mA |
+|---|---|---|---|---|---|
+| tt | 45 | +0.219 V | 0.863 V | 0.247 V | 1.010 |
+| ss_hot | 51 | +0.063 V | 0.777 V | 0.211 V | 1.017 |
+| ff_cold | 40 | +0.340 V | 1.006 V | 0.304 V | 1.027 |

@@ -21,7 +21,8 @@ CLASSB = 0 and the copy is 1.
 
 The replica was one finger of the pair (6 um) at IREF_BP's 15 uA, 2.5 uA/um,
 where the pair runs at 20 uA/um of mean current in class-C at tail code 40 (3.8 mA
-over 2 x 96 um, tt). The replica is now 0.75 um wide, at the pair's density, over
-a resistor cut from 20 to 8.5 um. In a DC check at 15 uA the new replica gave vbc at
-1.012, 1.050 and 0.965 V at tt, ss_hot and ff_cold, against 1.021, 1.072 and
-0.961 V for the old one, so the class-C operating point hardly moved.
+over 2 x 96 um, tt). The replica is now 0.75 um wide, at the pair's density. Over
+a resistor cut from 20 to 8.5 um, a DC check at 15 uA gave vbc at 1.012, 1.050 and
+0.965 V at tt, ss_hot and ff_cold, against 1.021, 1.072 and 0.961 V for the old
+one. The resistor was then cut to 1 um for the crest margin at ss_hot (note on the
+crest margin).

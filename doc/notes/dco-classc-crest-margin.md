@@ -23,7 +23,9 @@ pair's flicker and the tail's conversion to phase grow with its width.
 
 **Fix.** The 16-finger pair stays, and the replica's resistor went from 8.5 to
 1 um. The class-C gate bias drops by about 0.1 V and the tail with it, to 0.21 V at
-tail code 40 at ss_hot, which gave a margin of +0.064 V at ss_hot and class-C's phase
-noise at 1 MHz at -111.4 dBc/Hz at tt. At ss_hot the tail is then below the
-cascoded DAC's knee (about 0.25 V there), so the DAC's switches leave saturation and
-its current follows the tail again in class-C.
+tail code 40 at ss_hot, which gave a margin of +0.063 V at ss_hot (dco.amp_sweep,
+centre code set). Class-C's phase noise at 1 MHz came to -112.3 dBc/Hz at tt
+against class-B's -107.5, 2.7 dB better at one amplitude (noise.measure_dco at
+CC 31, CF 27, tt). At ss_hot the tail is then below the cascoded DAC's knee (about
+0.25 V there), so the DAC's switches leave saturation and its current follows the
+tail again in class-C.

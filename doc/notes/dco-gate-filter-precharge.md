@@ -29,13 +29,13 @@ boost and the 8 um bypass.
 
 A start-up deck from EN (bias block, tank regulator, coil, banks and core, tail
 code 32 and class-B as the sequencer sets them in BIAS, the tank held still by a
-2 ns step) gave these times and errors on the core with the 32-finger pair. The error is vgf at the release against
+2 ns step) gave these times and errors on the final core. The error is vgf at the release against
 IREF_DCO at the end of the 2.6 us run.
 
 | corner | boost end | copy start | hold end | vgf error at release | after the release |
 |---|---|---|---|---|---|
 | tt | 0.34 us | 0.68 us | 1.24 us | 0.16 mV | 0.17 mV |
-| ss_hot | 0.49 us | 0.96 us | 1.77 us | 0.16 mV | 0.11 mV |
+| ss_hot | 0.49 us | 0.96 us | 1.77 us | 0.17 mV | 0.11 mV |
 | ff_cold | 0.24 us | 0.48 us | 0.88 us | 0.28 mV | 0.28 mV |
 
 The DAC carries no current until the copy starts. At tt its gate line is within

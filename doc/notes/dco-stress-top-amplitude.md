@@ -16,15 +16,16 @@ and reads class-B's stress at its code 32. The blocks bench prints `stress_v` as
 largest of the tuning run's stress (`stress_tuning_v`), `stress_top_classc_v` and
 `stress_classb_v`.
 
-Sweeps at the centre code set on the core with the 32-finger pair gave:
+Sweeps at the centre code set on the final core gave, beside the tuning run's
+stress (dco.measure):
 
 | corner | tail code at 0.99 V | stress, class-C at 0.99 V | stress, class-B at 32 | tuning run |
 |---|---|---|---|---|
-| tt | 44 | 1.856 V | 1.822 V | 1.829 V |
-| ss_hot | 49 | 1.767 V | 1.731 V | 1.740 V |
-| ff_cold | 40 | 1.920 V | 1.912 V | 1.921 V |
+| tt | 45 | 1.856 V | 1.820 V | 1.824 V |
+| ss_hot | 51 | 1.755 V | 1.730 V | 1.736 V |
+| ff_cold | 40 | 1.915 V | 1.910 V | 1.915 V |
 
-The tt row is from a blocks run at the band that locks. At ff_cold the tank node
+At ff_cold the tank node
 rises about 0.5 V per volt of amplitude, so AT_MAX = 9 (1.155 V at the window's
 top) would put the class-C stress near 2.0 V. AT_MAX = 8 is the highest code that
 keeps it within 1.95 V.
