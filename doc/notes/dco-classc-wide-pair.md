@@ -19,3 +19,10 @@ gave 1.41 V on 6.47 mA and class-C 1.43 V on 5.92 mA at tt.
 both classes' pulses together and costs padding and gate resistor loss. The
 design keeps four times the pair, and class-C's real margin is its headroom up
 to the voltage limit.
+
+**Now.** The 64 x 6 um pair was reverted to 16 x 6 um, since the reason given
+above holds for any width. The criterion for class-C changed instead: its pair
+stays in saturation at the gate crest at the top allowed amplitude, and its phase
+noise at 1 MHz is no worse than class-B's at the same amplitude.
+Pairs of 24 and 32 fingers a side were tried for that saturation at ss_hot and
+reverted for their phase noise (note on the crest margin).
