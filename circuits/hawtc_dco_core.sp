@@ -18,10 +18,12 @@ XRG2 vbg gn VSS sky130_fd_pr__res_high_po w=0.35 l=11
 * gate bias decoupling at 2 f0
 XCBG vbg VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * class select
-* CLASSB = 0 passes the replica's vbc, CLASSB = 1 passes VCT through an lvt pmos
+* CLASSB = 0 passes the replica's vbc, CLASSB = 1 passes VCT through an lvt pmos.
+* the vbc switch is lvt and wide: vbg carries the gates' coupling capacitors, and
+* it follows vbc near 0.9 V within 0.4 us of the class switch (ss_hot)
 XIBP clbb CLASSB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIBN clbb CLASSB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSWC vbc clbb vbg VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSWC vbc clbb vbg VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XSWB vbg clbb VCT VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * class-C bias replica
 * a device of the pair's length over a resistor, at the pair's mean current density
