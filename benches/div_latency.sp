@@ -16,7 +16,9 @@ IREF VDD2 IREF 15u
 VRST RSTN 0 pwl(@RSTN_PWL@)
 
 XD2 TP TN VDD2 0 IREF D2 D2B hawtc_div2_cml
-XD16 D2 D2B VDD16 0 RSTN FB FBB hawtc_div16
+XD16 D2 D2B VDD16 0 RSTN FB FBB FBL hawtc_div16
+* the logic's load on FBL
+CFBL FBL 0 35f
 
 * master latch decided at the start
 * the simulator keeps the divider's balanced operating point, which mismatch and

@@ -10,7 +10,9 @@ VTN tn 0 sin(1.3 {-amp/2} {fin} 0 0 0)
 IREF vdd2 iref 15u
 VRST rstn 0 pwl(0 0 0.975n 0 1.025n {vdd})
 xd2 tp tn vdd2 0 iref d2 d2b hawtc_div2_cml
-xd16 d2 d2b vdd16 0 rstn fb fbb hawtc_div16
+xd16 d2 d2b vdd16 0 rstn fb fbb fbl hawtc_div16
+* the logic's load on fbl
+cfbl fbl 0 35f
 .options method=trap
 .tran 2.5p @TSTOP@ 0 2.5p
 .control

@@ -18,16 +18,16 @@ CCK CK 0 100f
 CCKB CKB 0 100f
 
 * --- logic: inputs through adc_bridge at mid supply, presets as constant levels
-* FB's load in the logic, an estimate until the flow gives it: the FB counter's
-* 10 flip-flops clock on FB, one of them the kit's cell here and the other nine
+* the logic's load on FBL, an estimate until the flow gives it: the FB counter's
+* 10 flip-flops clock on it, one of them the kit's cell here and the other nine
 * as their CLK pins' 1.79 fF each (sky130_fd_sc_hd__dfrtp_1, tt Liberty), with
 * about 100 um of met1 at 0.172 fF/um (the flow's sky130hd wire RC): 16.1 + 17.2 fF.
 * the cell has its own supply, since the logic's power is budgeted apart
 .include @STDCELLS@
 VDDL VDDL 0 {vdd}
-xfbload FB 0 VDDL 0 0 VDDL VDDL fbload_q sky130_fd_sc_hd__dfrtp_1
-CFBLOAD FB 0 33f
-Aadc [REF ARSTN PD AHI FB] [dref darstn dpd dahi dfb] adc_mid
+xfbload FBL 0 VDDL 0 0 VDDL VDDL fbload_q sky130_fd_sc_hd__dfrtp_1
+CFBLOAD FBL 0 33f
+Aadc [REF ARSTN PD AHI FBL] [dref darstn dpd dahi dfb] adc_mid
 .model adc_mid adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p)
 Ahi dhi logic_hi
 .model logic_hi d_pullup

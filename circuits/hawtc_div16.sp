@@ -125,7 +125,7 @@ XN5 N4 Y VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2
 * divider
 * the release is taken by equal flops on D2 and D2B. F picks the path whose edge
 * lands FB's first rise on the next REF edge, for every dco phase against REF
-.subckt hawtc_div16 D2 D2B VDD VSS RSTN FB FBB
+.subckt hawtc_div16 D2 D2B VDD VSS RSTN FB FBB FBL
 * release flops
 * two small inverters of their own centre the release window on the REF edge
 XID1 RSTN RD1 VDD VSS hawtc_div16_inv
@@ -169,6 +169,10 @@ XMB1 O2 MB F FN VDD VSS hawtc_div16_tg
 XMB2 OB MB FN F VDD VSS hawtc_div16_tg
 XOA MA FB VDD VSS hawtc_div16_invx
 XOB MB FBB VDD VSS hawtc_div16_invx
+* the logic's FB, an inverter of its own, so the logic's load stays off the
+* detector's pair. its twin on MB keeps MA and MB equally loaded
+XOL MA FBL VDD VSS hawtc_div16_invx
+XOLD MB FBLD VDD VSS hawtc_div16_invx
 * weak pair pulls the two edges together
 XKA FB FBB VDD VSS hawtc_div16_inv
 XKB FBB FB VDD VSS hawtc_div16_inv

@@ -189,7 +189,7 @@ def _bus(name, w):
 def pll_instance():
     ports = ["VDD", "0", "REF"] + _bus("cc", 6) + _bus("cf", 64) + _bus("cp", 32) + \
         _bus("tail", 6) + ["CLASSB"] + _bus("at", 4) + \
-        ["RSTN", "EN", "PD", "AHI", "FB", "FBB", "CK", "CKB", "hawtc_pll"]
+        ["RSTN", "EN", "PD", "AHI", "FB", "FBB", "FBL", "CK", "CKB", "hawtc_pll"]
     return _wrap(ports, "xpll")
 
 

@@ -9,7 +9,7 @@ EDGE = 50e-12
 T_RSTN = 3e-9
 T_FIRST = 5e-9
 TMAX = 5e-12
-COARSE = [4e-12 * k for k in range(-3, 4)]
+COARSE = [4e-12 * k for k in range(-5, 6)]
 N_FINE = 11
 DISORDER_PS = 0.5
 

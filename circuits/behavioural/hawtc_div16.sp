@@ -2,7 +2,7 @@
 * each output is an algebraic function of its clock, so FB's edge follows D2's
 * whatever the time steps. reset holds the count at 8 so the first FB rise after a
 * release lands on the next REF edge
-.subckt hawtc_div16 D2 D2B VDD VSS RSTN FB FBB
+.subckt hawtc_div16 D2 D2B VDD VSS RSTN FB FBB FBL
 .param G=3.3e-4
 * reset weight
 BRS rs VSS V = 0.5 * (1 - tanh((v(RSTN,VSS) - 0.5 * v(VDD,VSS)) / 0.09))
@@ -55,6 +55,7 @@ BO1 o1 VSS V = v(VDD,VSS) * v(q4) + v(VSS)
 BO2 o2 VSS V = v(VDD,VSS) * (1 - v(q4)) + v(VSS)
 RO1 o1 FB 2k
 RO2 o2 FBB 2k
+RO3 o1 FBL 2k
 * supply current
 IQ VDD VSS 0.55m
 * input capacitance

@@ -20,7 +20,8 @@ are sized against.
 | RSTN | 0: divide-by-16 held in reset; released on a REF rising edge | |
 | PD | CMOS, retimed on REF's falling edge, valid for the next rising edge | 1: FB early (DCO fast) |
 | AHI | CMOS, retimed on REF's falling edge | 1: tank amplitude above the AT target |
-| FB, FBB | CMOS 100 MHz from the divide-by-16 | |
+| FB, FBB | CMOS 100 MHz from the divide-by-16, into the BBPD only | |
+| FBL | CMOS 100 MHz from the divide-by-16, in phase with FB, into the logic (its FB counter's clock pins and wire, about 35 fF) | |
 | D2, D2B | CMOS 1.6 GHz from the CML divide-by-2 | |
 | CK, CKB | CMOS 3.2 GHz into 100 fF each (the serializer's clock input and wire, in every deck) | |
 | TP, TN | tank nodes, common mode VCT = 1.3 V, class-C amplitude 0.90 V differential peak at AT = 8 | |

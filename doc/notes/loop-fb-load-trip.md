@@ -10,10 +10,13 @@ the same with the load; brackets 0.48 and 0.43 ps).
 equal inverters (1 um and 2 um) that each carried 5 fF of wire. The load slows FB's
 edge alone, so FB - FBB crosses later and the loop holds FB earlier against REF.
 
-**Holds now.** The decks carry the load, so the loop bench measures its trip and
-judges its lock with it; the trip is a reported figure and no row limits it. The loop
-bench at tt on ab7bac9 (with the core's precharge, merged) measured the trip at
--7.45 ps and locked: longest PD run 3, PD sum 0, mean of FB - REF - trip +0.14 ps,
-peak 2.39 ps of its 3.96 ps band, 16.10 mW. An equal
-load on FBB or a separate buffer for the logic's FB in hawtc_div16 would bring the
-trip back; neither is in the design.
+**Then.** The loop bench at tt on de52f53 (the junction areas merged) stopped: the
+trip's coarse sweep of +-12 ps showed one decision only, and a wider sweep put the
+trip between -10 and -15 ps.
+
+**Fix.** hawtc_div16 has a third output, FBL, in phase with FB, from an inverter of
+its own on the path-select node MA, with a twin on MB so both nodes carry the same
+load. The logic takes FBL, which carries the logic's load in the loop and trip decks;
+FB and FBB reach the detector alone, equally loaded. trip.measure at tt (amplitude
+0.861 V, VCT 1.292 V) gives -4.19 ps (bracket 0.25 ps) with the load on FBL. The
+coarse sweep now spans +-20 ps. The design holds FBL now.
