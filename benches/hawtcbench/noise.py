@@ -707,7 +707,7 @@ def bbpd_noise():
     """input-referred rms noise (s) of the BBPD with FB on REF, and its parts
 
     the parts are the StrongARM pair's white noise over its integration time and the
-    two input inverters' edges, over the slope of fbd - fbbd at REF's crossing
+    two input inverters' edges, over the slope of fbd - fbbd at its zero crossing
     """
     text = (common.ROOT / "circuits/hawtc_bbpd.sp").read_text()
     devs = flatten(text, "xbbpd ref fb fbb vdd 0 pd hawtc_bbpd")
@@ -725,11 +725,20 @@ def bbpd_noise():
     if not len(k):
         raise common.BenchError("bbpd_noise: the latch never left its precharge")
     t_int = t[k[0]] - tr
+    # the slope at fbd - fbbd's own zero crossing: with FB at the trip the pair
+    # decides there, and a shift of FB moves the difference rigidly in time
     diff = wave["xbbpd.fbd"] - wave["xbbpd.fbbd"]
-    slope = abs(float(np.interp(tr + 1e-12, t, diff) -
-                      np.interp(tr - 1e-12, t, diff)) / 2e-12)
+    z = np.concatenate([common.crossings(t, diff, 0.0, True),
+                        common.crossings(t, diff, 0.0, False)])
+    z = z[np.abs(z - tr) < 0.3e-9]
+    if len(z) != 1:
+        raise common.BenchError(f"bbpd_noise: fbd - fbbd crosses zero {len(z)} times "
+                                "near REF's edge")
+    tz = float(z[0])
+    slope = abs(float(np.interp(tz + 1e-12, t, diff) -
+                      np.interp(tz - 1e-12, t, diff)) / 2e-12)
     if not slope > 0:
-        raise common.BenchError("bbpd_noise: fbd - fbbd is flat at REF's edge")
+        raise common.BenchError("bbpd_noise: fbd - fbbd is flat at its crossing")
     tm = tr + 0.5 * t_int
     copies = []
     for j, (path, nodes_, model, params) in enumerate(pair):
@@ -743,7 +752,7 @@ def bbpd_noise():
                                 "at mid-integration")
     sig_v = math.sqrt(s / (2 * t_int)) / gm
     parts = [dict(node="pair", sigma_s=sig_v / slope, t_int_s=t_int, gm_s=gm,
-                  slope_v_per_s=slope)]
+                  slope_v_per_s=slope, crossing_after_ref_s=tz - tr)]
     for n in ("xbbpd.fbd", "xbbpd.fbbd"):
         c = np.concatenate([common.crossings(t, wave[n], v / 2, True),
                             common.crossings(t, wave[n], v / 2, False)])

@@ -75,7 +75,7 @@ divider's own F flag. The stages add in power, and `div_jitter_s` is the total.
 StrongARM pair is held at its mid-integration voltages, and its input noise is
 sqrt(S / (2 t_int)) / gm. Here t_int runs from REF's crossing until a latch
 output leaves its precharge. This noise is turned into time at the slope of
-fbd - fbbd at REF's edge. The two input inverters' edge noise adds at half
+fbd - fbbd at its own zero crossing, where the pair decides with FB at the trip. The two input inverters' edge noise adds at half
 weight each, since the inputs cross at the mean of their two edges.
 
 ## Reference spur
