@@ -253,10 +253,11 @@ X9 A A A A sky130_fd_pr__nfet_01v8 w=1 l=1
 
 
 def test_class_difference_at_one_amplitude():
-    # class-C 2 dB worse at 0.9 V than class-B at 0.8 V: 20 log(0.9 / 0.8) more at 0.8 V
+    # class-C 2 dB worse at 0.9 V than class-B at 0.8 V: 20 log(0.9 / 0.8) more at 0.8 V,
+    # and the figure is class-B's less class-C's
     got = noise.class_difference_db(-110.0, 0.9, -112.0, 0.8)
-    assert abs(got - (2.0 + 20 * math.log10(0.9 / 0.8))) < 1e-9
-    assert abs(noise.class_difference_db(-110.0, 0.8, -112.0, 0.9) -
+    assert abs(got + (2.0 + 20 * math.log10(0.9 / 0.8))) < 1e-9
+    assert abs(noise.class_difference_db(-110.0, 0.8, -112.0, 0.9) +
                (2.0 - 20 * math.log10(0.9 / 0.8))) < 1e-9
 
 

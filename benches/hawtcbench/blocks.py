@@ -21,7 +21,7 @@ PARTS = {
            "df_rp_ohm", "df_geff0_ms"],
     "noise": ["dco_l1mhz_dbc", "fom_dbc", "dco_white_c", "dco_flicker_c",
               "dco_white_c_classb", "dco_flicker_c_classb", "div_jitter_fs",
-              "bbpd_noise_fs", "classc_minus_classb_l1mhz_db"],
+              "bbpd_noise_fs", "classb_minus_classc_l1mhz_db"],
     "startup": ["startup_dac_us", "startup_vgf_err_mv", "startup_classb_us",
                 "startup_classb_window_us", "startup_classc_us",
                 "startup_classc_bias_us", "startup_classc_window_us",

@@ -891,23 +891,24 @@ def measure_paths():
 
 
 def class_difference_db(l_c, amp_c, l_b, amp_b):
-    """class-C's phase noise minus class-B's (dB) at class-B's amplitude. the classes
-    run at their own tail codes, so class-C's figure is moved to class-B's amplitude
-    by the 20 log(A) law of a tank's thermal phase noise"""
+    """class-B's phase noise minus class-C's (dB) at class-B's amplitude, positive
+    where class-C is the quieter. the classes run at their own tail codes, so
+    class-C's figure is moved to class-B's amplitude by the 20 log(A) law of a tank's
+    thermal phase noise"""
     vals = np.array([l_c, amp_c, l_b, amp_b], float)
     if not np.all(np.isfinite(vals)):
         raise common.BenchError(f"class difference from values that are not finite: "
                                 f"{vals}")
     if amp_c <= 0 or amp_b <= 0:
         raise common.BenchError(f"class difference at amplitudes {amp_c}, {amp_b}")
-    return float(l_c + 20.0 * np.log10(amp_c / amp_b) - l_b)
+    return float(l_b - (l_c + 20.0 * np.log10(amp_c / amp_b)))
 
 
 def figures(res):
     """printed figures of measure_dco and measure_paths. writes noise/noise.json for
     the model"""
     res = dict(res)
-    res["classc_minus_classb_l1mhz_db"] = class_difference_db(
+    res["classb_minus_classc_l1mhz_db"] = class_difference_db(
         res["dco_l1mhz_dbc"], res["v_amp"], res["dco_l1mhz_dbc_classb"],
         res["v_amp_classb"])
     res["div_jitter_fs"] = res["div_jitter_s"] * 1e15
