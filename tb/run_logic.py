@@ -2,6 +2,7 @@
 import argparse
 import json
 import os
+import resource
 import sys
 import time
 from pathlib import Path
@@ -120,6 +121,10 @@ def main():
     print(f"failures = {failures}")
     print(f"listed_misses = {misses}")
     print(f"time_logic_s = {elapsed:.1f}")
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    sims = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = own.ru_utime + own.ru_stime + sims.ru_utime + sims.ru_stime
+    print(f"cpu_total_min = {cpu / 60:.3g}")
     if missing:
         sys.exit(f"{missing} cases gave no result: the simulation did not finish")
 

@@ -234,3 +234,4 @@ def main():
             raise common.BenchError(f"figure {k} is {v}")
         common.say(k, v)
     common.say("time_total_s", time.monotonic() - t_start)
+    common.say("cpu_total_min", common.cpu_s() / 60)

@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import subprocess
 import sys
 import threading
@@ -213,6 +214,13 @@ def freq(t, v, t0, t1, level=0.0):
     if len(c) < 3:
         raise BenchError(f"fewer than 3 edges between {t0:.3g} and {t1:.3g} s")
     return (len(c) - 1) / (c[-1] - c[0])
+
+
+def cpu_s():
+    """CPU seconds of this process and of its finished children, the simulators"""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    sims = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + sims.ru_utime + sims.ru_stime
 
 
 def say(name, value):

@@ -777,6 +777,7 @@ def main(behav_arg="none", full=False, skew=0.0, ref_offset_d=0.0):
                  total=time.monotonic() - t_start)
     for k, v in times.items():
         common.say(f"time_{k}_s", v)
+    common.say("cpu_total_min", common.cpu_s() / 60)
     say(f"record {wd / 'loop_record.csv'}")
     missing = []
     if full and slew is None:
