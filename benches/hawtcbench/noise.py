@@ -640,7 +640,7 @@ def div_jitter():
     on the path from the tank"""
     text = common.cells_path().read_text()
     d2 = flatten(text, "xd2 tp tn vdd2 0 iref d2 d2b hawtc_div2_cml")
-    d16 = flatten(text, "xd16 d2 d2b vdd16 0 rstn fb fbb hawtc_div16")
+    d16 = flatten(text, "xd16 d2 d2b vdd16 0 rstn fb fbb fbl hawtc_div16")
     devs = d2 + d16
     nodes = sorted({n for d in devs for n in d[1]} - {"0"})
     wd = _wd()
