@@ -3,7 +3,7 @@ module hawtc_ctrl #(
     parameter logic [3:0] AT_MAX   = 4'd8,
     parameter logic [5:0] TAIL_MAX = 6'd63,
     // sequencer times in REF cycles, the same as hawtc_seq's own
-    parameter int         T_BIAS   = 100,
+    parameter int         T_BIAS   = 200,
     parameter int         T_CLASSB = 200,
     parameter int         T_CLASSC = 200
 ) (

@@ -1,6 +1,6 @@
 `timescale 1ns / 1ps
 module hawtc_seq #(
-    parameter int         T_BIAS   = 100,     // 1 us
+    parameter int         T_BIAS   = 200,     // 2 us
     parameter int         T_CLASSB = 200,     // 2 us
     parameter int         T_CLASSC = 200,     // 2 us of gate bias settling
     parameter int         SAMPLES  = 8,

@@ -13,7 +13,7 @@ RTL = ["hawtc_fbcnt.sv", "hawtc_bandcnt.sv", "hawtc_aac.sv", "hawtc_lock.sv",
        "hawtc_seq.sv", "hawtc_lf.sv", "hawtc_regs.sv", "hawtc_ctrl.sv"]
 TOP = "hawtc_ctrl_bench"
 # parameters the bench's build may set, with the design's own values
-PARAMS = dict(AT_MAX=8, TAIL_MAX=63, T_BIAS=100, T_CLASSB=200, T_CLASSC=200)
+PARAMS = dict(AT_MAX=8, TAIL_MAX=63, T_BIAS=200, T_CLASSB=200, T_CLASSC=200)
 
 
 def build(work, sim, params=None):

@@ -95,7 +95,7 @@ each (the cell's tt Liberty) and about 100 um of met1 wire at 0.172 fF/um.
 |---|---|---|
 | AT_MAX | 8 | highest AT the registers and the preset allow, set from the stress run |
 | TAIL_MAX | 63 | highest tail code of the TAIL override and the P_TAIL preset |
-| T_BIAS, T_CLASSB, T_CLASSC | 100, 200, 200 | BIAS, class-B start and class-C gate-bias times in REF cycles, set from the measured start-up at every corner |
+| T_BIAS, T_CLASSB, T_CLASSC | 200, 200, 200 | BIAS, class-B start and class-C gate-bias times in REF cycles, set from the measured start-up at every corner |
 
 | port | direction | width | meaning |
 |---|---|---|---|
@@ -176,7 +176,7 @@ The sequencer's state reads in STATUS[3:0]. Times are counts of REF cycles.
 | state | code | what it does | time |
 |---|---|---|---|
 | RESET | 0 | EN = 0, class-B, tail code 32, CC 32 | 1 |
-| BIAS | 1 | EN = 1, divider held | T_BIAS (100) |
+| BIAS | 1 | EN = 1, divider held | T_BIAS (200) |
 | CLASSB | 2 | class-B start at tail code 32 | T_CLASSB (200) |
 | BAND | 3 | 6 binary decisions on CC at 32 fine units, a seventh at 48 | 7 x 135 |
 | CLASSC | 4 | CLASSB = 0, AT = 0, then the majority of 8 AHI samples | T_CLASSC + 8 (208) |
