@@ -6,14 +6,14 @@ class ModelError(RuntimeError):
     """An input of the model is missing, garbled or out of range."""
 
 
-def finite(where, *values, n=1):
-    """Raises ModelError unless each of values holds at least n numbers, all finite."""
+def finite(where, *values, n=1, error=ModelError):
+    """Raises error unless each of values holds at least n numbers, all finite."""
     for v in values:
         try:
             a = np.asarray(v, dtype=float)
         except (TypeError, ValueError):
-            raise ModelError(f"{where}: values that are not numbers") from None
+            raise error(f"{where}: values that are not numbers") from None
         if a.size < n:
-            raise ModelError(f"{where}: {a.size} values, at least {n} needed")
+            raise error(f"{where}: {a.size} values, at least {n} needed")
         if not np.all(np.isfinite(a)):
-            raise ModelError(f"{where}: values that are not finite")
+            raise error(f"{where}: values that are not finite")

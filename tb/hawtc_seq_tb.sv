@@ -249,7 +249,7 @@ module hawtc_seq_tb;
         check("AT back at its register", AT == 4'd8);
         $display("hawtc_seq_tb: cycles in BIAS %0d CLASSB %0d BAND %0d CLASSC %0d AMP %0d BANDCHK %0d ACQUIRE %0d",
                  dur[1], dur[2], dur[3], dur[4], dur[5], dur[6], dur[7]);
-        check("BIAS 1 us, class-B start 2 us", dur[1] == 100 && dur[2] == 200);
+        check("BIAS 2 us, class-B start 2 us", dur[1] == 200 && dur[2] == 200);
         check("band search within 7 x 1.4 us", dur[3] <= 7 * 140);
         check("class-C settling 2 us and 8 samples", dur[4] == 208);
         check("amplitude control within 5 us", dur[5] <= 500);

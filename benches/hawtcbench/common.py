@@ -10,6 +10,10 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+import model  # noqa: E402
+
 COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
 STDCELLS = COMBINED.parents[1] / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -32,15 +36,7 @@ class BenchError(RuntimeError):
 
 def finite(where, *arrays, n=1):
     """raises BenchError unless each of arrays holds at least n numbers, all finite"""
-    for a in arrays:
-        try:
-            a = np.asarray(a, dtype=float)
-        except (TypeError, ValueError):
-            raise BenchError(f"{where}: values that are not numbers") from None
-        if a.size < n:
-            raise BenchError(f"{where}: {a.size} values, at least {n} needed")
-        if not np.all(np.isfinite(a)):
-            raise BenchError(f"{where}: values that are not finite")
+    model.finite(where, *arrays, n=n, error=BenchError)
 
 
 def corners():
