@@ -2,7 +2,8 @@ HAWTC design review
 ===================
 
 The findings of the design reviews of the plan (R1 to R12), of a second reading of
-the plan (S1 to S5) and of the first transistor loop (R13 to R19). Each row gives the
+the plan (S1 to S5), of the first transistor loop (R13 to R19) and of the logic, the
+model and the corners (R20 to R29). Each row gives the
 failing case, its severity, the fix or the reason for none, the test or run that
 covers it and its state. States: **answered** (the test or run exists, ran, and shows
 the fix working), **open** (it exists and does not pass yet, listed in
@@ -244,3 +245,108 @@ the fix working), **open** (it exists and does not pass yet, listed in
        ladder's bias tap, so the resistor's corner drift cancels the supply's); the
        detector's 3-sigma offset is within 10 % at every corner, and the goal
        amplitude plus offset comes to 8.95 % against 10 (clean-clone CI run of 2026-12-23 on e9e7654); answered
+   * - R20
+     - A cold start cannot work on transistors: the tail DAC's gate filter starts from
+       0 V and its current reaches 1 % of its end about 32 us after EN, through the
+       band search; the model's bias time was a constant.
+     - high
+     - vgf precharged from EN by a boost from VDD through a bypass, released by kit RC
+       delays inside the core; a two-part start-up run in ``blocks``; the model's
+       bias, gate-bias and amplitude times fitted from it; BIAS lengthened to 2 us.
+     - ``blocks`` start-up run at every corner (``startup_dac_us``,
+       ``startup_vgf_err_mv``, ``startup_classb_us``, ``startup_classc_us``, their CPU
+       times); row lock_time from the fitted model; the logic bench's plant from the
+       tt run
+     - answered: the DAC current within 1 % 1.05 / 1.36 / 0.81 us after EN at tt /
+       ss_hot / ff_cold, the precharge released 1.24 / 1.77 / 0.88 us after EN with vgf
+       within 0.18 / 0.05 / 0.30 mV of its end, the class-B amplitude at 90 % 7 / 10 / 4
+       ns after BIAS ends, the class-C gate bias within 5 % 0.21 / 0.39 / 0.13 us after
+       the class switch; lock_time 26.5 / 26.2 / 23.6 us against 40 (signoff sim runs of blocks and loop at each corner, 2026-12-23, on f0d8d00)
+       (notes on the gate filter's precharge, the class-C gate switch and the BIAS time)
+   * - R21
+     - The class-C bias held an ideal element and passed the bias block's noise; the
+       replica ran in weak inversion; R16's criterion cannot hold in this topology.
+     - high
+     - RBC gone; vbc through 330 k and 5 pF, bypassed at start-up and for about 0.6 us
+       after each class change; the replica at the pair's density; cascoded lvt DAC
+       switches; R16's criterion replaced by two rows of the project's own.
+     - rows classc_crest_margin and classc_noise in ``blocks`` at every corner, beside
+       ``conduction_classc_deg``, ``conduction_classb_deg`` and ``amp_per_ma_ratio``
+     - open: the crest margin is +0.219 / +0.063 / +0.340 V at tt / ss_hot / ff_cold
+       (met); class-B's phase noise at 1 MHz less class-C's at class-B's amplitude is
+       -2.29 / +1.57 / -2.27 dB, so class-C is the noisier at tt and ff_cold (signoff sim runs of blocks and loop at each corner, 2026-12-23, on f0d8d00); on
+       ``signoff/pending``
+   * - R22
+     - The top allowed amplitude overstressed the DCO at ff_cold (1.933 V at AT = 10).
+     - high
+     - Stress at 1.10 x the target of AT_MAX in class-C and at the class-B code; AT_MAX
+       = 8 clamps the register; the TAIL override is a test register with its hazard in
+       the register table (TAIL_MAX stays 63).
+     - row device_stress at every corner
+     - answered: 1.857 / 1.766 / 1.932 V against 1.95 V at tt / ss_hot / ff_cold, the
+       class-C run at the top amplitude setting it at every corner (signoff sim runs of blocks and loop at each corner, 2026-12-23, on f0d8d00)
+   * - R23
+     - Most transistors carried no junction capacitance.
+     - medium
+     - ad, as, pd and ps on every transistor of every schematic and bench, from the
+       kit's 0.29 um of diffusion beside the gate.
+     - reading the netlists; every row rerun at every corner
+     - answered: every row of ``blocks`` and ``loop`` was rerun at the three corners on
+       the netlists with junctions (signoff sim runs of blocks and loop at each corner, 2026-12-23, on f0d8d00); the detector's input inverters were
+       lengthened and the proportional unit redrawn for them (notes on the detector's
+       trip and the proportional unit's spread)
+   * - R24
+     - A class-C tank that stops after lock was never restarted.
+     - high
+     - A band decision with fewer than 64 FB edges of 128 sets the fallback bit and
+       restarts in class-B at the class-B tail code, from any state.
+     - logic case ``stopped_tank``
+     - answered: the case passes on the plant of the tt run (``tb/run_logic.py`` on
+       this commit's plant: 23 cases, 0 failures, one listed miss, start_9mhz)
+   * - R25
+     - The logic bench ran on a hand-made plant.
+     - medium
+     - ``tb/make_plant.py`` writes ``tests/cases/model_tt`` from a tt ``blocks`` run,
+       naming the run and commit in its first line; the hand-made plant stays as
+       ``tests/cases/model_known`` for the tests of the model and the logic's tests
+       with a known answer.
+     - reading the plant against the tt ``blocks`` run
+     - answered: the plant comes from the tt blocks run on f0d8d00; case start_9mhz
+       is a listed miss on it (note on the 9 MHz start)
+   * - R26
+     - sigma_t left out the DCO's tracking error, and FB carried an unmodelled load.
+     - medium
+     - sigma_t and H iterated to a fixed point; one Gray FB counter; the logic clocked
+       by FBL, an output of its own in the divide-by-16, loaded in the loop and trip
+       decks by a kit flip-flop's clock pin and 33 fF, so FB and FBB reach the detector
+       equally loaded.
+     - the model's tests; ``loop`` trip with the load
+     - answered: the low-gear bandwidth is 2.06 / 1.64 / 1.92 MHz at tt / ss_hot /
+       ff_cold (signoff sim runs of blocks and loop at each corner, 2026-12-23, on f0d8d00); the trip with the logic's load on FBL is -3.99 ps at tt (loop
+       run above), where the load on FB had moved it past -10 ps (note on FB's load)
+   * - R27
+     - Measurement functions accepted short or non-finite input.
+     - medium
+     - Every measurement raises on a short record or a non-finite value; geff_gnr on
+       4096 angles.
+     - ``tests/test_refuse.py`` and the model's and benches' tests
+     - answered: a truncated lock record and a NaN spectrum fail; the Gnr form is
+       within 1 % of I1/A at 1.5 V (pytest on this commit)
+   * - R28
+     - The CI lock run is neither of the specification's forms, and the step rows stand
+       at tt only.
+     - high
+     - The specification's two runs at every corner: a settling run on behavioural
+       oscillator and dividers fitted at the corner, with the 20 ps step; the
+       transistor run started in lock.
+     - ``loop`` at every corner: rows lock, step_slew, step_settle
+     - not built: the settling run is not built; step_slew and step_settle have no
+       value in CI (``signoff/pending``)
+   * - R29
+     - CI would not fit a 2-core machine.
+     - high
+     - The whole run within 200 CPU minutes and 50 minutes on 8 cores (blocks 20 a
+       corner, loop 45, the rest 15), each bench printing its CPU time.
+     - the CI run's CPU minutes, printed at its end; ``cpu_total_min`` of each bench
+     - open: ``blocks`` took 26.7 / 25.0 / 29.2 CPU minutes at tt / ss_hot / ff_cold
+       (signoff sim runs of blocks and loop at each corner, 2026-12-23, on f0d8d00), over its 20; each bench now prints ``cpu_total_min``

@@ -319,9 +319,12 @@ def measure(with_pair=False):
 # run class-C first, since back from class-B its gate bias recovers through the
 # replica's 20 k in hundreds of ns. class-B's gates reach VCT in about 22 ns (tt), and
 # after a tail step the amplitude per mA needs about 15 ns to hold.
-SWEEP = (("C", 40, 16e-9, 3e-9),       # class, tail code, settle, measure
+# at ss_hot the class-C start from the kick overshoots for about 30 ns, and the step
+# down from 56 to 32 undershoots: 16 and 14 ns read 0.939 and 0.571 V there against
+# 0.851 and 0.648 V settled
+SWEEP = (("C", 40, 36e-9, 3e-9),       # class, tail code, settle, measure
          ("C", 56, 12e-9, 3e-9),
-         ("C", 32, 14e-9, 3e-9),
+         ("C", 32, 32e-9, 3e-9),
          ("B", 24, 34e-9, 3e-9),
          ("B", 32, 14e-9, 3e-9),
          ("B", 40, 14e-9, 3e-9))
