@@ -2,6 +2,7 @@
 import argparse
 import json
 import os
+import resource
 import sys
 import time
 from pathlib import Path
@@ -12,7 +13,7 @@ RTL = ["hawtc_fbcnt.sv", "hawtc_bandcnt.sv", "hawtc_aac.sv", "hawtc_lock.sv",
        "hawtc_seq.sv", "hawtc_lf.sv", "hawtc_regs.sv", "hawtc_ctrl.sv"]
 TOP = "hawtc_ctrl_bench"
 # parameters the bench's build may set, with the design's own values
-PARAMS = dict(AT_MAX=8, TAIL_MAX=63, T_BIAS=100, T_CLASSB=200, T_CLASSC=200)
+PARAMS = dict(AT_MAX=8, TAIL_MAX=63, T_BIAS=200, T_CLASSB=200, T_CLASSC=200)
 
 
 def build(work, sim, params=None):
@@ -120,6 +121,10 @@ def main():
     print(f"failures = {failures}")
     print(f"listed_misses = {misses}")
     print(f"time_logic_s = {elapsed:.1f}")
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    sims = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = own.ru_utime + own.ru_stime + sims.ru_utime + sims.ru_stime
+    print(f"cpu_total_min = {cpu / 60:.3g}")
     if missing:
         sys.exit(f"{missing} cases gave no result: the simulation did not finish")
 

@@ -189,7 +189,7 @@ def _bus(name, w):
 def pll_instance():
     ports = ["VDD", "0", "REF"] + _bus("cc", 6) + _bus("cf", 64) + _bus("cp", 32) + \
         _bus("tail", 6) + ["CLASSB"] + _bus("at", 4) + \
-        ["RSTN", "EN", "PD", "AHI", "FB", "FBB", "CK", "CKB", "hawtc_pll"]
+        ["RSTN", "EN", "PD", "AHI", "FB", "FBB", "FBL", "CK", "CKB", "hawtc_pll"]
     return _wrap(ports, "xpll")
 
 
@@ -777,6 +777,7 @@ def main(behav_arg="none", full=False, skew=0.0, ref_offset_d=0.0):
                  total=time.monotonic() - t_start)
     for k, v in times.items():
         common.say(f"time_{k}_s", v)
+    common.say("cpu_total_min", common.cpu_s() / 60)
     say(f"record {wd / 'loop_record.csv'}")
     missing = []
     if full and slew is None:

@@ -640,7 +640,7 @@ def div_jitter():
     on the path from the tank"""
     text = common.cells_path().read_text()
     d2 = flatten(text, "xd2 tp tn vdd2 0 iref d2 d2b hawtc_div2_cml")
-    d16 = flatten(text, "xd16 d2 d2b vdd16 0 rstn fb fbb hawtc_div16")
+    d16 = flatten(text, "xd16 d2 d2b vdd16 0 rstn fb fbb fbl hawtc_div16")
     devs = d2 + d16
     nodes = sorted({n for d in devs for n in d[1]} - {"0"})
     wd = _wd()
@@ -707,7 +707,7 @@ def bbpd_noise():
     """input-referred rms noise (s) of the BBPD with FB on REF, and its parts
 
     the parts are the StrongARM pair's white noise over its integration time and the
-    two input inverters' edges, over the slope of fbd - fbbd at REF's crossing
+    two input inverters' edges, over the slope of fbd - fbbd at its zero crossing
     """
     text = (common.ROOT / "circuits/hawtc_bbpd.sp").read_text()
     devs = flatten(text, "xbbpd ref fb fbb vdd 0 pd hawtc_bbpd")
@@ -725,11 +725,20 @@ def bbpd_noise():
     if not len(k):
         raise common.BenchError("bbpd_noise: the latch never left its precharge")
     t_int = t[k[0]] - tr
+    # the slope at fbd - fbbd's own zero crossing: with FB at the trip the pair
+    # decides there, and a shift of FB moves the difference rigidly in time
     diff = wave["xbbpd.fbd"] - wave["xbbpd.fbbd"]
-    slope = abs(float(np.interp(tr + 1e-12, t, diff) -
-                      np.interp(tr - 1e-12, t, diff)) / 2e-12)
+    z = np.concatenate([common.crossings(t, diff, 0.0, True),
+                        common.crossings(t, diff, 0.0, False)])
+    z = z[np.abs(z - tr) < 0.3e-9]
+    if len(z) != 1:
+        raise common.BenchError(f"bbpd_noise: fbd - fbbd crosses zero {len(z)} times "
+                                "near REF's edge")
+    tz = float(z[0])
+    slope = abs(float(np.interp(tz + 1e-12, t, diff) -
+                      np.interp(tz - 1e-12, t, diff)) / 2e-12)
     if not slope > 0:
-        raise common.BenchError("bbpd_noise: fbd - fbbd is flat at REF's edge")
+        raise common.BenchError("bbpd_noise: fbd - fbbd is flat at its crossing")
     tm = tr + 0.5 * t_int
     copies = []
     for j, (path, nodes_, model, params) in enumerate(pair):
@@ -743,7 +752,7 @@ def bbpd_noise():
                                 "at mid-integration")
     sig_v = math.sqrt(s / (2 * t_int)) / gm
     parts = [dict(node="pair", sigma_s=sig_v / slope, t_int_s=t_int, gm_s=gm,
-                  slope_v_per_s=slope)]
+                  slope_v_per_s=slope, crossing_after_ref_s=tz - tr)]
     for n in ("xbbpd.fbd", "xbbpd.fbbd"):
         c = np.concatenate([common.crossings(t, wave[n], v / 2, True),
                             common.crossings(t, wave[n], v / 2, False)])
@@ -882,23 +891,24 @@ def measure_paths():
 
 
 def class_difference_db(l_c, amp_c, l_b, amp_b):
-    """class-C's phase noise minus class-B's (dB) at class-B's amplitude. the classes
-    run at their own tail codes, so class-C's figure is moved to class-B's amplitude
-    by the 20 log(A) law of a tank's thermal phase noise"""
+    """class-B's phase noise minus class-C's (dB) at class-B's amplitude, positive
+    where class-C is the quieter. the classes run at their own tail codes, so
+    class-C's figure is moved to class-B's amplitude by the 20 log(A) law of a tank's
+    thermal phase noise"""
     vals = np.array([l_c, amp_c, l_b, amp_b], float)
     if not np.all(np.isfinite(vals)):
         raise common.BenchError(f"class difference from values that are not finite: "
                                 f"{vals}")
     if amp_c <= 0 or amp_b <= 0:
         raise common.BenchError(f"class difference at amplitudes {amp_c}, {amp_b}")
-    return float(l_c + 20.0 * np.log10(amp_c / amp_b) - l_b)
+    return float(l_b - (l_c + 20.0 * np.log10(amp_c / amp_b)))
 
 
 def figures(res):
     """printed figures of measure_dco and measure_paths. writes noise/noise.json for
     the model"""
     res = dict(res)
-    res["classc_minus_classb_l1mhz_db"] = class_difference_db(
+    res["classb_minus_classc_l1mhz_db"] = class_difference_db(
         res["dco_l1mhz_dbc"], res["v_amp"], res["dco_l1mhz_dbc_classb"],
         res["v_amp_classb"])
     res["div_jitter_fs"] = res["div_jitter_s"] * 1e15
