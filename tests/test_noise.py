@@ -253,12 +253,13 @@ X9 A A A A sky130_fd_pr__nfet_01v8 w=1 l=1
 
 
 def test_class_difference_at_one_amplitude():
-    # class-C 2 dB worse at 0.9 V than class-B at 0.8 V: 20 log(0.9 / 0.8) more at 0.8 V,
-    # and the figure is class-B's less class-C's
-    got = noise.class_difference_db(-110.0, 0.9, -112.0, 0.8)
-    assert abs(got + (2.0 + 20 * math.log10(0.9 / 0.8))) < 1e-9
-    assert abs(noise.class_difference_db(-110.0, 0.8, -112.0, 0.9) +
-               (2.0 - 20 * math.log10(0.9 / 0.8))) < 1e-9
+    # class-C 2 dB worse at 0.9 V than class-B at 0.85 V: 20 log(0.9 / 0.85) more at
+    # 0.85 V, and the figure is class-B's less class-C's
+    got = noise.class_difference_db(-110.0, 0.9, -112.0, 0.85)
+    assert abs(got + (2.0 + 20 * math.log10(0.9 / 0.85))) < 1e-9
+    assert abs(noise.class_difference_db(-110.0, 0.85, -112.0, 0.9) +
+               (2.0 - 20 * math.log10(0.9 / 0.85))) < 1e-9
+    assert abs(noise.class_difference_db(-113.0, 0.72, -111.0, 0.72) - 2.0) < 1e-9
 
 
 def test_class_difference_of_bad_input_fails():
@@ -266,3 +267,23 @@ def test_class_difference_of_bad_input_fails():
         noise.class_difference_db(float("nan"), 0.9, -112.0, 0.8)
     with pytest.raises(common.BenchError):
         noise.class_difference_db(-110.0, 0.0, -112.0, 0.8)
+
+
+def test_class_difference_needs_one_amplitude():
+    # class-C at its own code, 0.91 V against class-B's 0.72 V, is not a comparison
+    with pytest.raises(common.BenchError):
+        noise.class_difference_db(-107.0, 0.91, -107.3, 0.72)
+    with pytest.raises(common.BenchError):
+        noise.class_difference_db(-107.0, 0.72, -107.3, 0.91)
+
+
+def test_matched_code():
+    # 0.91 V at code 40 and class-B at 0.717 V: 40 x 0.717 / 0.91 = 31.5
+    assert noise.matched_code(40, 0.91, 0.717) == 32
+    assert noise.matched_code(40, 0.91, 0.70) == 31
+    assert noise.matched_code(40, 0.70, 0.91) == 52
+    assert noise.matched_code(40, 0.30, 0.91) == 63
+    with pytest.raises(common.BenchError):
+        noise.matched_code(40, float("nan"), 0.7)
+    with pytest.raises(common.BenchError):
+        noise.matched_code(40, 0.0, 0.7)

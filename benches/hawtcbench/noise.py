@@ -28,7 +28,7 @@ KICK_GAP = 3               # cycles between kicks
 T_FIRST = 5e-9
 T_QUIET = 2.5e-9           # after the last kick, for its tail and the bias points
 START_I = 12e-3            # 1.2 pC in 100 ps, near the tank's charge at 0.9 V
-N_KICKS = {"classc": 24, "classb": 20}
+N_KICKS = {"classc": 24, "classb": 20, "classc_matched": 20}
 N_PHASES = 32
 N_HARM = 5
 DEG_DRIFT = 5
@@ -493,10 +493,10 @@ def pair_noise(points):
     {cls: {side: (s_white[k], s_flicker[k], gm[k])}} with a side's fingers summed"""
     pair = pair_devices()
     copies, where = [], []
-    for cls, pt in points.items():
+    for j, (cls, pt) in enumerate(points.items()):
         for k in range(len(pt["tp"])):
             for i, (inst, nodes, model, params) in enumerate(pair):
-                tag = f"{cls[-1]}{k}_{i}"
+                tag = f"{j}_{k}_{i}"
                 volts = [pt[nodes[0]][k], pt[nodes[1]][k], pt["tail"][k], 0.0]
                 copies.append((tag, model, params, volts, 0))
                 where.append((cls, nodes[0], k, tag))
@@ -857,17 +857,40 @@ def dco_figures(cls, w, kt, c_tank, groups, pair, tail_psd):
                 contributions=contrib), fit, rise, fall
 
 
+def matched_code(tail_c, amp_c, amp_b):
+    """class-C tail code that gives class-B's amplitude, taking class-C's amplitude as
+    proportional to its tail current, as the amplitude loop would set it"""
+    common.finite("matched code", tail_c, amp_c, amp_b)
+    if not (amp_c > 0 and amp_b > 0 and tail_c > 0):
+        raise common.BenchError(f"matched code from tail {tail_c}, amplitudes {amp_c}, "
+                                f"{amp_b}")
+    return int(min(max(round(tail_c * amp_b / amp_c), 1), 63))
+
+
 def measure_dco(codes):
-    """DCO noise figures at the band and fine code ({cc, cf}) where the loop locks"""
+    """DCO noise figures at the band and fine code ({cc, cf}) where the loop locks.
+    class-C runs at its default tail code and again at the code that matches class-B's
+    amplitude, for the comparison of the classes"""
     cls_codes = classes(codes)
     c_tank, groups, _ = tank(cls_codes["classc"])
     runs = {cls: isf_run(cls, p) for cls, p in cls_codes.items()}
+    amp = {cls: bias_points(w, kt)[3] for cls, (kt, w) in runs.items()}
+    cm = dict(cls_codes["classc"], tail=matched_code(cls_codes["classc"]["tail"],
+                                                     amp["classc"], amp["classb"]))
+    cls_codes["classc_matched"] = cm
+    runs["classc_matched"] = isf_run("classc_matched", cm)
     pts = {cls: bias_points(w, kt)[0] for cls, (kt, w) in runs.items()}
     pair = pair_noise(pts)
     out, spur = {}, None
     for cls, (kt, w) in runs.items():
         figs, fit, rise, fall = dco_figures(cls, w, kt, c_tank, groups, pair[cls],
                                             tail_noise(cls_codes[cls]))
+        if cls == "classc_matched":
+            out.update(dco_l1mhz_dbc_classc_matched=figs["dco_l1mhz_dbc"],
+                       v_amp_classc_matched=figs["v_amp"],
+                       contributions_classc_matched=figs["contributions"],
+                       tail_code_classc_matched=cm["tail"])
+            continue
         sfx = "" if cls == "classc" else "_classb"
         out.update({k + sfx: v for k, v in figs.items()})
         if cls == "classc":
@@ -890,17 +913,23 @@ def measure_paths():
     return res
 
 
-def class_difference_db(l_c, amp_c, l_b, amp_b):
+MATCH_TOLERANCE = 0.1       # amplitudes of the compared runs, relative
+
+
+def class_difference_db(l_c, amp_c, l_b, amp_b, tolerance=MATCH_TOLERANCE):
     """class-B's phase noise minus class-C's (dB) at class-B's amplitude, positive
-    where class-C is the quieter. the classes run at their own tail codes, so
-    class-C's figure is moved to class-B's amplitude by the 20 log(A) law of a tank's
-    thermal phase noise"""
+    where class-C is the quieter. class-C runs at the tail code that matches class-B's
+    amplitude, and the rest of the difference, within tolerance, is moved by the
+    20 log(A) law of a tank's thermal phase noise"""
     vals = np.array([l_c, amp_c, l_b, amp_b], float)
     if not np.all(np.isfinite(vals)):
         raise common.BenchError(f"class difference from values that are not finite: "
                                 f"{vals}")
     if amp_c <= 0 or amp_b <= 0:
         raise common.BenchError(f"class difference at amplitudes {amp_c}, {amp_b}")
+    if abs(amp_c / amp_b - 1) > tolerance:
+        raise common.BenchError(f"class difference: class-C at {amp_c:.4g} V and "
+                                f"class-B at {amp_b:.4g} V are not one amplitude")
     return float(l_b - (l_c + 20.0 * np.log10(amp_c / amp_b)))
 
 
@@ -909,14 +938,14 @@ def figures(res):
     the model"""
     res = dict(res)
     res["classb_minus_classc_l1mhz_db"] = class_difference_db(
-        res["dco_l1mhz_dbc"], res["v_amp"], res["dco_l1mhz_dbc_classb"],
-        res["v_amp_classb"])
+        res["dco_l1mhz_dbc_classc_matched"], res["v_amp_classc_matched"],
+        res["dco_l1mhz_dbc_classb"], res["v_amp_classb"])
     res["div_jitter_fs"] = res["div_jitter_s"] * 1e15
     res["bbpd_noise_fs"] = res["bbpd_noise_s"] * 1e15
     res["ref_spur_phase_fs"] = res["ref_spur_phase_s"] * 1e15
     (_wd() / "noise.json").write_text(json.dumps(res, indent=1))
     figs = {k: v for k, v in res.items() if isinstance(v, (int, float))}
-    for sfx in ("", "_classb"):
+    for sfx in ("", "_classb", "_classc_matched"):
         for c in res["contributions" + sfx]:
             figs[f"l1mhz_{c['source']}{sfx}_dbc"] = c["l1mhz_dbc"]
     for part in ("div_jitter", "bbpd_noise"):
