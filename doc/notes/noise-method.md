@@ -12,10 +12,12 @@ simulation of the running circuit.
 `dco_isf.sp` is the DCO deck with the real divide-by-2, clock buffer and peak
 detector on the tank and REF from its driver. The codes sit at the centre (CC 31,
 CF 32, CP 16) with tail code 40 in class-C, or 32 in class-B, in a transient of
-its own. A start-up kick near the final amplitude replaces the slow start from
-noise. From 5 ns on, a bench current source puts 24 charge kicks of 60 fC (20 in
-class-B) into TP and out of TN, three cycles apart, each at its own phase of the
-cycle. That is about 4 % of q_max. The kicks alternate in sign, so that their
+its own. Class-C runs a third time at the tail code that gives class-B's
+amplitude, for the comparison of the classes (note on the class comparison). A
+start-up kick near the final amplitude replaces the slow start from noise. From 5
+ns on, a bench current source puts 24 charge kicks of 60 fC (20 in class-B and in
+the third run) into TP and out of TN, three cycles apart, each at its own phase of
+the cycle. That is about 4 % of q_max. The kicks alternate in sign, so that their
 train does not step the phase like a frequency offset.
 
 The rising zero crossings of TP - TN are fitted as a whole. The fit has a slow
