@@ -37,6 +37,15 @@ noise.measure_dco at CC 31, CF 27 (tt) and CC 52, CF 32 (ff_cold) on d94ae19.
 
 **Now.** The figure still fails at both corners, by the pair: at one amplitude
 class-C's pair flicker reaches the phase at 2.1 (tt) and 2.5 (ff_cold) times
-class-B's power, while the tail DAC's share is within 0.6 dB of class-B's. The
-third run costs 70 s of CPU at ff_cold (176 to 246 s for the DCO noise) and 75 s at
-tt.
+class-B's power, while the tail DAC's share is within 0.6 dB of class-B's. A pair
+device conducts over about 150 degrees in either class at ff_cold, with a flat
+flicker density, so its flicker reaches the phase through the mean of the ISF over
+that window. The ISF crosses zero about 24 degrees past the window's middle in
+class-C at code 40 and 15 degrees in class-B, a shift that the amplitude's
+conversion to phase sets. Class-C's flicker current there is 1.31 times class-B's at
+1.27 times the amplitude, so per volt the shift makes the difference. At class-C's
+amplitude instead, scratch runs of class-B at tail code 40 (tt, 0.877 V, -114.09
+dBc/Hz) and 41 (ff_cold, 0.932 V, -115.19 dBc/Hz) put class-C 0.2 dB ahead at tt and
+7.9 dB behind at ff_cold, so the comparison fails at ff_cold at either amplitude.
+The third run costs 70 s of CPU at ff_cold (176 to 246 s for the DCO noise) and 75 s
+at tt.
