@@ -13,8 +13,8 @@ kept, and its gate network scaled with its gate capacitance:
 | L = 0.3, gate rc kept | 32 x 6 / 0.3 | 50 um | 2.75 um | 1.5 / 0.3 | 13.72 um |
 
 The coupling capacitors stay ten times the gate capacitance, the replica stays at
-the pair's current density, and the padding brings the centre codes back within 0.4
-% of their frequency (3.19 GHz at tt).
+the pair's current density, and the padding brings the measured codes back within
+0.5 % of their frequency.
 
 **Result.** The pair's own flicker fell as its gate area grew: its drain flicker
 density at 1 MHz, averaged over the cycle, fell by 1.9 (tt) and 3.6 dB (ff_cold) at
