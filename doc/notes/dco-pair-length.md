@@ -46,5 +46,10 @@ amplitude's own conversion rather than the gate bias's settling. The crest margi
 the range at the band ends and the start-up were not checked, since no variant helps
 the FoM.
 
+These figures carry the error of the estimate's baseband terms (note on the baseband
+terms). From the white terms alone, class-C's FoM came to 178.5 and 177.4 dBc/Hz at
+tt (L = 0.2, L = 0.3) against 184.1, and 179.3 and 174.0 at ff_cold against 183.2:
+the pair's white noise and the ISF's rms grew with it.
+
 **Now.** Reverted: every longer pair lost 1.8 to 10.4 dB of FoM. The design holds
 the 16 x 6 / 0.15 um pair a side with its 25 um coupling capacitors.

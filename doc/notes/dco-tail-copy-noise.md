@@ -9,9 +9,9 @@ vgd stays at vgt) and the filter capacitor XCF doubled (two 100 um squares, a co
 near 20 kHz). This adds about 0.2 mW.
 
 **Result.** The tail noise fell as intended, and class-B gained most from it.
-Class-C's noise at 1 MHz also holds the replica's and the pair's flicker through
-the DAC's output conductance, since its tail sits near 0.1 V at the operating point
-with the tank held, and these the change does not touch.
+Class-C's noise at 1 MHz also holds the replica's and the pair's flicker through the
+DAC's output conductance, since its tail sits near 0.1 V at the operating point with
+the tank held, and these the change does not touch.
 
 | corner | run | tail noise, nA per root hertz | L(1 MHz), dBc/Hz | pair | tail DAC | amplitude, V | FoM, dBc/Hz |
 |---|---|---|---|---|---|---|---|
@@ -28,11 +28,17 @@ The class comparison (class-B less class-C at class-B's amplitude) went from -0.
 to -2.49 dB at tt and from -1.49 to -3.02 dB at ff_cold. The amplitude at each code
 fell by about 4 % (tt) and 7 % (ff_cold). Part of it is the copy's four times larger
 current, which drops 44 mV more across XPG: vgd sat 3.5 mV below vgt against 1.0 mV
-before (operating point with the tank held, tt), about 2.5 % of the DAC's current. At
-ff_cold the lower amplitude alone took class-C's pair flicker term from 8.7e6 to
-1.9e7, as it does at lower tail codes. noise.measure_dco at CC 31, CF 27 (tt) and
-CC 52, CF 32 (ff_cold), with the changed core given as the netlist, on d94ae19.
+before (operating point with the tank held, tt), about 2.5 % of the DAC's current.
+At ff_cold the lower amplitude alone took class-C's pair flicker term from 8.7e6 to
+1.9e7, as it does at lower tail codes. noise.measure_dco at CC 31, CF 27 (tt) and CC
+52, CF 32 (ff_cold), with the changed core given as the netlist, on d94ae19.
+
+These differences are within the error of the estimate's baseband terms (note on the
+baseband terms), which puts the tail DAC's term near -140 dBc/Hz at 1 MHz by a
+quasi-static check, where a quieter gate line buys nothing. From the white terms
+alone, class-C's FoM came to 183.4 against 184.1 dBc/Hz at tt and 181.1 against
+183.2 at ff_cold, by the lower amplitude.
 
 **Now.** Reverted: it helps the FoM at tt only and takes the class comparison
-further below 0 at both corners. The design holds the single copy (XTG, XTL) and
-the 20 pF filter capacitor.
+further below 0 at both corners. The design holds the single copy (XTG, XTL) and the
+20 pF filter capacitor.

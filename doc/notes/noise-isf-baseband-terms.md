@@ -1,8 +1,8 @@
 # Noise: the tail DAC's and the pair's flicker terms rest on the fit's error
 
 **Failure.** The DCO noise estimate moved by several dB when its kicks moved by a
-nanosecond, on one design at one code set. With the kicks from 6 or 7 ns in place
-of 5 ns (everything else the same):
+nanosecond, on one design at one code set. With the kicks from 6 or 7 ns in place of
+5 ns (everything else the same):
 
 | corner | first kick, ns | class-C L(1 MHz), dBc/Hz | class-B L(1 MHz) | class comparison, dB | class-C FoM, dBc/Hz | class-C ISF mean |
 |---|---|---|---|---|---|---|
@@ -21,7 +21,8 @@ which set L at 1 MHz, moved by up to 8 dB.
 steering of the pair, (gm1 - gm2) / (gm1 + gm2), and a pair device's flicker through
 the mean of the ISF over its conduction. Both follow the sign of the waveform, so
 they take the part of the ISF in phase with the waveform, which a symmetric tank
-keeps near zero. The kick fit gives that part only to its own error, a few hundredths.
+keeps near zero. The kick fit gives that part only to its own error, a few
+hundredths.
 
 A quasi-static check, the frequency's change with the tail current and with a gate
 offset in DCO transients without kicks, gives far less:
@@ -34,21 +35,23 @@ offset in DCO transients without kicks, gives far less:
 | ff_cold | B, 32 | 650 | -109.5 | -138.9 | 6570 | -111.9 | -144.5 |
 
 Terms in dBc/Hz at 1 MHz. The tail pushing is the slope of frequency against tail
-current over codes 36 to 44 (class-C) and 28 to 36 (class-B) in dco.amp_sweep at
-the noise part's codes, with the tail's noise current from its own deck
-(0.197, 0.229, 0.245 and 0.247 nA per root hertz). The gate pushing is the
-frequency's change over 20 mV in series with XM1's gate, and each side's flicker is
-taken as a gate voltage of its drain flicker over gm squared where it conducts
-(about 1e-16 V^2/Hz at 1 MHz for a side of 16 fingers). L = (K i)^2 / (2 df^2) for
-each source, and the ISF's pair term here is its flicker part alone. The gate
-offset is a PWL source in a scratch copy of the core, run by dco._run at the same
-codes. The class-B gate pushing follows a class switch 35 ns before and may hold
-some of its settling.
+current over codes 36 to 44 (class-C) and 28 to 36 (class-B) in dco.amp_sweep at the
+noise part's codes, with the tail's noise current from its own deck (0.197, 0.229,
+0.245 and 0.247 nA per root hertz). The gate pushing is the frequency's change over
+20 mV in series with XM1's gate, and each side's flicker is taken as a gate voltage
+of its drain flicker over gm squared where it conducts (about 1e-16 V^2/Hz at 1 MHz
+for a side of 16 fingers). L = (K i)^2 / (2 df^2) for each source, and the ISF's
+pair term here is its flicker part alone. The gate offset is a PWL source in a
+scratch copy of the core, run by dco._run at the same codes. The class-B gate
+pushing follows a class switch 35 ns before and may hold some of its settling.
 
-With the baseband terms this small, the white terms through the ISF's rms set L at
-1 MHz: class-C at code 40 gives -122.6 dBc/Hz at tt and -122.05 at ff_cold, a FoM
-of 184.1 and 183.2 dBc/Hz, and the class comparison at one amplitude comes to +0.06
-and -0.08 dB (the same runs, the tail DAC's term and the pair's flicker left out).
+With the baseband terms this small, the white terms through the ISF's rms set L at 1
+MHz: class-C at code 40 gives -122.6 dBc/Hz at tt and -122.05 at ff_cold, a FoM of
+184.1 and 183.2 dBc/Hz, and the class comparison at one amplitude comes to +0.06 and
+-0.08 dB (the same runs, the tail DAC's term and the pair's flicker left out). With
+the kicks moved as above, these white-only figures still spread: a FoM of 181.7 to
+184.1 dBc/Hz at tt and 182.1 to 183.2 at ff_cold, and a class comparison of -0.43 to
++0.06 dB at tt and -2.19 to -0.08 dB at ff_cold.
 
 **Fix.** Not made here. The baseband terms could come from these pushing figures,
 measured in short quiet runs a class (a tail step and a gate offset step), with the
