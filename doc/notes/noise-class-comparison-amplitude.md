@@ -2,15 +2,15 @@
 
 **Failure.** The figure classb_minus_classc_l1mhz_db compared class-C at tail code
 40 with class-B at its code 32 and moved class-C's phase noise at 1 MHz to class-B's
-amplitude by 20 log A. At ff_cold that was 0.910 V against 0.717 V, a move of
-2.07 dB, and the figure came to -2.27 dB. At tt it came to -0.14 dB.
+amplitude by 20 log A. At ff_cold that was 0.910 V against 0.717 V, a move of 2.07
+dB, and the figure came to -2.27 dB. At tt it came to -0.14 dB.
 
 **Cause.** The 20 log A law holds for a noise current that does not change with the
 amplitude, such as the coil's. At 1 MHz the tail DAC and the pair's flicker set the
 phase noise in both classes. The DAC's noise grows with its code, and the pair's
-flicker reaches the phase through the amplitude's conversion to phase, which
-changes with the tail current. Class-C's pair flicker term was 8.7e6 at code 40 and
-1.6e7 at code 31 at ff_cold, where the law assumes it falls with the amplitude.
+flicker reaches the phase through the amplitude's conversion to phase, which changes
+with the tail current. Class-C's pair flicker term was 8.7e6 at code 40 and 1.6e7 at
+code 31 at ff_cold, where the law assumes it falls with the amplitude.
 
 **Fix.** The noise part runs class-C a third time, at the tail code that the
 amplitude loop would take for class-B's amplitude, 40 x A_B / A_C rounded, with 20
@@ -48,4 +48,7 @@ amplitude instead, scratch runs of class-B at tail code 40 (tt, 0.877 V, -114.09
 dBc/Hz) and 41 (ff_cold, 0.932 V, -115.19 dBc/Hz) put class-C 0.2 dB ahead at tt and
 7.9 dB behind at ff_cold, so the comparison fails at ff_cold at either amplitude.
 The third run costs 70 s of CPU at ff_cold (176 to 246 s for the DCO noise) and 75 s
-at tt.
+at tt. The pair's flicker term itself rests on the part of the ISF that the kick fit
+resolves worst (note on the baseband terms). From the white terms alone the
+comparison comes to +0.06 dB at tt and -0.08 dB at ff_cold, and it spreads from
+-2.19 to +0.06 dB as the kicks move by 1 or 2 ns.
