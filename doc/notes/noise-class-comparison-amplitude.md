@@ -21,6 +21,7 @@ the figure. The class-C figures at code 40 (L, FoM, spur) are unchanged.
 |---|---|---|---|---|---|---|---|
 | tt | 32 | 0.667 | 0.687 | -111.36 | -112.34 | -0.14 | -0.73 |
 | ff_cold | 31 | 0.683 | 0.717 | -105.37 | -107.28 | -2.27 | -1.49 |
+| ss_hot | 33 | 0.687 | 0.690 | -117.64 | -115.33 | +0.95 | +2.35 |
 
 By source at 1 MHz, in dBc/Hz:
 
@@ -33,7 +34,8 @@ By source at 1 MHz, in dBc/Hz:
 | ff_cold, class-C at 31 | -107.7 | -109.3 | -123.2 | 1.61e7 |
 | ff_cold, class-B at 32 | -111.5 | -109.5 | -124.0 | 6.48e6 |
 
-noise.measure_dco at CC 31, CF 27 (tt) and CC 52, CF 32 (ff_cold) on d94ae19.
+noise.measure_dco at CC 31, CF 27 (tt), CC 52, CF 32 (ff_cold) and CC 15, CF 28
+(ss_hot) on d94ae19.
 
 **Now.** The figure still fails at both corners, by the pair: at one amplitude
 class-C's pair flicker reaches the phase at 2.1 (tt) and 2.5 (ff_cold) times
