@@ -287,3 +287,107 @@ def test_matched_code():
         noise.matched_code(40, float("nan"), 0.7)
     with pytest.raises(common.BenchError):
         noise.matched_code(40, 0.0, 0.7)
+
+
+def test_baseband_terms_of_a_known_pushing():
+    # 1 MHz/mA on 1e-20 A^2/Hz: L(1 MHz) = 1e18 1e-20 / 2e12 = 5e-15
+    t = noise.baseband_terms(1e9, 1e-20, 0.0)
+    assert noise.l_dbc(t["white_c"], t["flicker_c"], 1e6) == pytest.approx(-143.01, abs=0.01)
+    t = noise.baseband_terms(-1e9, 0.0, 4e-20)
+    assert t["flicker_c"] == pytest.approx(0.5 * 1e18 * 4e-20 * noise.F_FLICKER)
+    assert t["white_c"] == 0.0
+    for bad in ((math.nan, 1e-20, 0.0), (1e9, -1e-20, 0.0), (1e9, 0.0, -1.0)):
+        with pytest.raises(common.BenchError):
+            noise.baseband_terms(*bad)
+
+
+def test_step_change_takes_out_a_linear_drift():
+    # drift of 3 a window, a step of -5 in window 1 and +2 in window 2
+    assert noise.step_change(10.0, 19.0, 8.0, 1) == pytest.approx(-5.0)
+    assert noise.step_change(10.0, 19.0, 18.0, 2) == pytest.approx(2.0)
+    assert noise.step_change(19.0, 10.0, 11.0, 1) == pytest.approx(-5.0)
+    for bad in ((1.0, math.nan, 1.0, 1), (1.0, 1.0, 1.0, 0), (1.0, 1.0, 1.0, 3)):
+        with pytest.raises(common.BenchError):
+            noise.step_change(*bad)
+
+
+def quiet_record(k_tail, k_gate, di=400e-6, drift=2e3):
+    """crossings and pair current of four quiet windows of noise.quiet_windows"""
+    _, wins = noise.quiet_windows([0.0])
+    f0, i0 = 3.2e9, 3.8e-3
+    cross, ts, cur = [], [], []
+    t = 0.0
+    for k, (a, b) in enumerate(wins):
+        f = f0 + drift * k + (k_tail * di if k == 1 else 0) + \
+            (k_gate * noise.GATE_OFFSET if k == 2 else 0)
+        i = i0 + 1e-6 * k + (di if k == 1 else 0)
+        t = a
+        while t <= b:
+            cross.append(t)
+            t += 1 / f
+        tk = np.linspace(a, b, 200)
+        ts.append(tk)
+        cur.append(np.full_like(tk, i))
+    return np.array(cross), np.concatenate(ts), np.concatenate(cur), wins
+
+
+def test_pushing_recovers_both_slopes():
+    c, t, i, wins = quiet_record(7.8e8, -3.07e6)
+    p = noise.pushing(c, t, i, wins)
+    assert p["k_tail"] == pytest.approx(7.8e8, rel=0.02)
+    assert p["k_gate"] == pytest.approx(-3.07e6, rel=0.02)
+    assert p["d_tail_a"] == pytest.approx(400e-6, rel=1e-3)
+    c, t, i, wins = quiet_record(-7.8e8, 3.07e6)
+    p = noise.pushing(c, t, i, wins)
+    assert p["k_tail"] == pytest.approx(-7.8e8, rel=0.02)
+    assert p["k_gate"] == pytest.approx(3.07e6, rel=0.02)
+
+
+def test_pushing_of_bad_records_fails():
+    c, t, i, wins = quiet_record(7.8e8, 3e6)
+    with pytest.raises(common.BenchError):
+        noise.pushing(c, t, i, wins[:3])
+    with pytest.raises(common.BenchError):
+        noise.pushing(c[c < wins[1][0]], t, i, wins)
+    bad = i.copy()
+    bad[5] = math.nan
+    with pytest.raises(common.BenchError):
+        noise.pushing(c, t, bad, wins)
+    c, t, i, wins = quiet_record(7.8e8, 3e6, di=0.0)
+    with pytest.raises(common.BenchError):
+        noise.pushing(c, t, i, wins)
+
+
+def test_gate_density_weights_conduction():
+    gm = np.array([0.0, 0.1, 0.2, 0.0])
+    s = 1e-16 * gm ** 2
+    assert noise.gate_density(s, gm) == pytest.approx(1e-16)
+    assert noise.gate_density(np.array([0, 4e-18, 0, 0]), np.array([0, 0.1, 0.2, 0])) \
+        == pytest.approx(4e-18 / 0.05)
+    for s_, g_ in ((s, np.zeros(4)), (-s, gm), (s[:3], gm), (s * math.nan, gm)):
+        with pytest.raises(common.BenchError):
+            noise.gate_density(s_, g_)
+
+
+def test_offset_core_moves_one_gate_and_senses_the_pair():
+    core = (".subckt hawtc_dco_core TP TN VCT VDD VSS TAIL\n"
+            "XM1 TP gp tail VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15\n"
+            "+ ad=1.74 as=1.74 pd=12.58 ps=12.58 m=16\n"
+            "XM2 TN gn tail VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=16\n"
+            "XCT tail VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30\n"
+            ".ends hawtc_dco_core\n"
+            ".subckt other TP gp tail VSS\n"
+            "XM1 TP gp tail VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+            ".ends other\n")
+    out = noise.offset_core(core, "0 0 1n 0.04").splitlines()
+    assert "XM1 TP gp_offset tail_pair VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 " \
+        "as=1.74 pd=12.58 ps=12.58 m=16" in out
+    assert any(x.startswith("XM2 TN gn tail_pair VSS") for x in out)
+    assert "XCT tail VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30" in out
+    assert "VOFFSET gp_offset gp pwl(0 0 1n 0.04)" in out
+    assert out.index("VPAIR tail_pair tail 0") < out.index(".ends hawtc_dco_core")
+    assert "XM1 TP gp tail VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15" in out
+    with pytest.raises(common.BenchError):
+        noise.offset_core(core.replace("XM2 TN gn tail", "XM2 TN gn VSS"), "0 0")
+    with pytest.raises(common.BenchError):
+        noise.offset_core(core.replace("hawtc_dco_core", "nokit_core"), "0 0")

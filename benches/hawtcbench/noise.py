@@ -37,6 +37,13 @@ DEG_DRIFT = 5
 MASK_KICK = 8e-12
 MASK_REF = (-20e-12, 150e-12)
 
+# quiet windows after the kicks: base, tail step, gate offset, base again. each starts
+# a REF period after the one before, so the REF pattern adds one mean to all four
+T_STEP = 10e-9
+T_SETTLE = 4e-9
+TAIL_STEP = 4              # codes
+GATE_OFFSET = 0.04         # V in series with one pair side's gate
+
 
 def classes(codes):
     """both classes at the coarse band and fine code of `codes` ({cc, cf})"""
@@ -284,6 +291,78 @@ def source_terms(q_max, g, s_white, s_flicker, baseband=False):
     return dict(white_c=white, flicker_c=flicker, gamma_eff_rms=geff)
 
 
+def step_change(first, last, stepped, k, n=3):
+    """change of a quantity in window k of n + 1 equally spaced windows, from the line
+    through the unstepped first and last windows, which takes out a linear drift"""
+    common.finite("step change", first, last, stepped)
+    if not 0 < k < n:
+        raise common.BenchError(f"step change: window {k} not between 0 and {n}")
+    return float(stepped - (first + (last - first) * k / n))
+
+
+def window_frequency(cross, t0, t1):
+    """mean frequency (Hz) over the whole cycles of rising crossings in [t0, t1]"""
+    c = np.asarray(cross, float)
+    common.finite("window frequency", t0, t1)
+    c = c[np.isfinite(c) & (c >= t0) & (c <= t1)]
+    if len(c) < 8:
+        raise common.BenchError(f"window frequency: {len(c)} crossings between "
+                                f"{t0:.4g} and {t1:.4g} s")
+    return (len(c) - 1) / (c[-1] - c[0]), c[0], c[-1]
+
+
+def pushing(cross, t, i_pair, windows, d_gate=GATE_OFFSET):
+    """tail pushing (Hz/A) and gate pushing (Hz/V) from four quiet windows: base, tail
+    step, gate offset, base. the tail current is the pair's mean current over each
+    window's whole cycles"""
+    t, i_pair = np.asarray(t, float), np.asarray(i_pair, float)
+    common.finite("pushing: pair current", t, i_pair, n=2)
+    common.finite("pushing: gate offset", d_gate)
+    if len(windows) != 4 or d_gate == 0:
+        raise common.BenchError(f"pushing: {len(windows)} windows, offset {d_gate} V")
+    f, i = [], []
+    for t0, t1 in windows:
+        fk, c0, c1 = window_frequency(cross, t0, t1)
+        m = (t >= c0) & (t <= c1)
+        if m.sum() < 2:
+            raise common.BenchError(f"pushing: no current samples in {c0:.4g} to "
+                                    f"{c1:.4g} s")
+        f.append(fk)
+        i.append(np.trapezoid(i_pair[m], t[m]) / (t[m][-1] - t[m][0]))
+    di = step_change(i[0], i[3], i[1], 1)
+    if not abs(di) > 1e-6:
+        raise common.BenchError(f"pushing: the tail step moved the pair's current by "
+                                f"{di:.3g} A")
+    return dict(k_tail=step_change(f[0], f[3], f[1], 1) / di,
+                k_gate=step_change(f[0], f[3], f[2], 2) / d_gate,
+                d_tail_a=di, f_windows=f, i_windows=i)
+
+
+def baseband_terms(k, s_white, s_flicker):
+    """white_c and flicker_c of a baseband source of PSD s_white + s_flicker F_FLICKER / f
+    that moves the frequency by k per unit, L(df) = k^2 S(df) / (2 df^2)"""
+    common.finite("baseband source", k, s_white, s_flicker)
+    if s_white < 0 or s_flicker < 0:
+        raise common.BenchError("baseband source: negative PSD")
+    return dict(white_c=0.5 * k ** 2 * s_white,
+                flicker_c=0.5 * k ** 2 * s_flicker * F_FLICKER)
+
+
+def gate_density(s_drain, gm):
+    """a side's drain noise referred to its gate (V^2/Hz), sum S over sum gm^2 across
+    the cycle's phases, which weights the phases where the side conducts"""
+    s, g = np.asarray(s_drain, float), np.asarray(gm, float)
+    if s.shape != g.shape or s.size == 0:
+        raise common.BenchError(f"gate density: {s.shape} PSDs against {g.shape} gm")
+    common.finite("gate density", s, g, n=0)
+    if np.any(s < 0):
+        raise common.BenchError("gate density: negative PSD")
+    g2 = float(np.sum(g ** 2))
+    if not g2 > 0:
+        raise common.BenchError("gate density: the side never conducts")
+    return float(np.sum(s)) / g2
+
+
 def l_dbc(white_c, flicker_c, df):
     common.finite("phase noise", white_c, flicker_c, df)
     if not df > 0:
@@ -446,6 +525,58 @@ def pair_devices():
         if d[1][3] != "vss":
             raise common.BenchError(f"pair device {d[0]}: body on {d[1][3]}, not VSS")
     return pair
+
+
+def offset_core(text, offset_pwl):
+    """text with hawtc_dco_core's TP side gate behind a PWL source (V, gate above gp)
+    and the pair's sources on tail through a zero-volt sense, VPAIR"""
+    groups = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and groups:
+            groups[-1].append(raw)
+        else:
+            groups.append([raw])
+    out, inside, found = [], False, set()
+    for g in groups:
+        w = " ".join([g[0].split("$")[0]] + [r[1:].split("$")[0] for r in g[1:]]).split()
+        low = [t.lower() for t in w]
+        if low and low[0] == ".subckt":
+            inside = len(low) > 1 and low[1] == "hawtc_dco_core"
+        elif low and low[0] == ".ends" and inside:
+            out += [f"VOFFSET gp_offset gp pwl({offset_pwl})", "VPAIR tail_pair tail 0"]
+            inside = False
+        elif inside and low and low[0].startswith("x"):
+            k = next((i for i, t in enumerate(low) if t.startswith("sky130_fd_pr__")),
+                     None)
+            if (k is not None and k >= 5 and "nfet" in low[k] and
+                    low[1] in ("tp", "tn") and low[2] in ("gp", "gn") and
+                    low[3] == "tail"):
+                w[3] = "tail_pair"
+                if low[1] == "tp":
+                    w[2] = "gp_offset"
+                found.add(low[1])
+                out.append(" ".join(w))
+                continue
+        out += g
+    if found != {"tp", "tn"}:
+        raise common.BenchError("hawtc_dco_core: the pair was not found for the gate "
+                                "offset")
+    return "\n".join(out) + "\n"
+
+
+def _offset_includes(offset_pwl, name):
+    """include lines with the core's copy of offset_core in place of the core"""
+    inc, has_bias = dco._includes()
+    if "SIGNOFF_NETLIST" in os.environ:
+        src = Path(os.environ["SIGNOFF_NETLIST"])
+    else:
+        src = common.ROOT / "circuits/hawtc_dco_core.sp"
+    copy = _wd() / f"{name}_core.sp"
+    copy.write_text(offset_core(src.read_text(), offset_pwl))
+    line = f".include {src}"
+    if line not in inc.splitlines():
+        raise common.BenchError(f"DCO deck: no include of {src}")
+    return inc.replace(line, f".include {copy}"), has_bias
 
 
 def forced_noise(copies, name):
@@ -765,29 +896,49 @@ def bbpd_noise():
     return math.sqrt(sum(p["sigma_s"] ** 2 for p in parts)), parts
 
 
-def isf_run(cls, codes):
-    """kick times and waveforms of one kicked transient"""
-    inc, has_bias = dco._includes()
+def quiet_windows(kt):
+    """step times and the four quiet windows after the kicks"""
+    t_q = kt[-1] + T_QUIET
+    steps = [t_q + (k + 1) * T_STEP - T_SETTLE for k in range(3)]
+    wins = [(t_q, steps[0])] + [(s + T_SETTLE, s + T_STEP) for s in steps]
+    return steps, wins
+
+
+def isf_run(cls, codes, t_first=T_FIRST):
+    """kick times, quiet windows and waveforms of one kicked transient, followed by a
+    tail step and a gate offset step"""
     p = dco._norm(codes)
-    kt = kick_times(N_KICKS[cls])
-    tstop = kt[-1] + T_QUIET
+    kt = kick_times(N_KICKS[cls], t_first)
+    steps, wins = quiet_windows(kt)
+    tstop = wins[-1][1]
+    # the offset's edge as the code's, 50 ps
+    v = GATE_OFFSET
+    pwl = " ".join(f"{a:.6g} {b:.4g}" for a, b in
+                   [(0, 0), (steps[1], 0), (steps[1] + dco.EDGE, v), (steps[2], v),
+                    (steps[2] + dco.EDGE, 0)])
+    inc, has_bias = _offset_includes(pwl, f"dco_isf_{cls}")
+    up = dict(p, tail=p["tail"] + TAIL_STEP)
+    src = dco._sources([p, up, p], [(0, 0, 0), (steps[0], 0, 0), (steps[1], 0, 0)],
+                       common.vdd())
     out = _wd() / f"dco_isf_{cls}.dat"
     if out.exists():
         out.unlink()
     probes = ["v(tp)", "v(tn)", "v(xdco.xcore.gp)", "v(xdco.xcore.gn)",
-              "v(xdco.xcore.tail)", "i(vddd)"]
+              "v(xdco.xcore.tail)", "i(vddd)", "i(v.xdco.xcore.vpair)"]
     _run_deck("dco_isf.sp", f"dco_isf_{cls}", expect=["isf_tstop"],
               INCLUDES=inc, BIAS=dco._bias(has_bias), DCOPORTS=dco._ports(),
-              SOURCES=dco._sources([p], [(0, 0, tstop)], common.vdd()),
-              START=f"{START_I:.4g}", KICKS=kick_pwl(kt, kick_charges(len(kt))),
+              SOURCES=src, START=f"{START_I:.4g}",
+              KICKS=kick_pwl(kt, kick_charges(len(kt))),
               TSTEP=f"{TSTEP:.4g}", TMAX=f"{TSTEP:.4g}", TSTOP=f"{tstop:.6g}",
               OUT=out.name, PROBES=" ".join(probes))
     t, cols = common.read_wrdata(out)
     out.unlink()
     if t[-1] < 0.999 * tstop:
         raise common.BenchError(f"dco_isf_{cls}: transient stopped at {t[-1]:.4g} s")
-    names = ["vd", "ref", "tp", "tn", "gp", "gn", "tail", "idd"]
-    return kt, dict(zip(["t"] + names, [t] + list(cols)))
+    names = ["vd", "ref", "tp", "tn", "gp", "gn", "tail", "idd", "ipair"]
+    w = dict(zip(["t"] + names, [t] + list(cols)))
+    w["windows"] = wins
+    return kt, w
 
 
 def bias_points(w, kt, n=N_PHASES):
@@ -797,7 +948,9 @@ def bias_points(w, kt, n=N_PHASES):
     common.finite("bias points", *(w[k] for k in ("t", "vd", "tp", "tn", "gp", "gn",
                                                  "tail", "idd")), n=2)
     c = common.crossings(t, w["vd"])
-    c = c[c > kt[-1] + 1.5e-9]
+    # the first quiet window, before the steps
+    t_end = w["windows"][0][1] if "windows" in w else np.inf
+    c = c[(c > kt[-1] + 1.5e-9) & (c <= t_end)]
     if len(c) < 3:
         raise common.BenchError("bias points: fewer than 3 crossings after the kicks")
     t0, t1 = c[-2], c[-1]
@@ -816,9 +969,11 @@ def dco_figures(cls, w, kt, c_tank, groups, pair, tail_psd):
     q_max = c_tank * amp
     v = common.vdd()
     c = common.crossings(w["t"], w["vd"])
+    push = pushing(c, w["t"], w["ipair"], w["windows"])
     rise = common.crossings(w["t"], w["ref"], v / 2, rising=True)
     fall = common.crossings(w["t"], w["ref"], v / 2, rising=False)
-    fit = isf_fit(c, kt, kick_charges(len(kt)), rise, fall, f0, q_max)
+    fit = isf_fit(c[c <= kt[-1] + T_QUIET], kt, kick_charges(len(kt)), rise, fall, f0,
+                  q_max)
     coef = fourier_fit(fit["x"], fit["gamma"])
     g_rms, g_dc = gamma_stats(coef)
     gd = fourier_eval(coef, xk)
@@ -827,16 +982,22 @@ def dco_figures(cls, w, kt, c_tank, groups, pair, tail_psd):
     gsum = float(np.mean(gm1 + gm2))
     if not gsum > 0:
         raise common.BenchError(f"{cls}: the pair's gm is zero over the cycle")
+    # white terms through the ISF: the pair's white noise, the coil, the tank's loads
+    # and the bias resistors. baseband terms from pushing: the tail DAC's noise and
+    # the pair's flicker, since they reach the tank through the ISF's mean, which the
+    # kick fit resolves only to its own error
     terms = {}
-    p1 = source_terms(q_max, -0.5 * gd, sw1, sf1)
-    p2 = source_terms(q_max, 0.5 * gd, sw2, sf2)
+    p1 = source_terms(q_max, -0.5 * gd, sw1, 0.0)
+    p2 = source_terms(q_max, 0.5 * gd, sw2, 0.0)
+    s_gate = gate_density(sf1, gm1) + gate_density(sf2, gm2)
     terms["pair"] = dict(white_c=p1["white_c"] + p2["white_c"],
-                         flicker_c=p1["flicker_c"] + p2["flicker_c"],
+                         flicker_c=baseband_terms(push["k_gate"], 0.0, s_gate)["flicker_c"],
                          gamma_eff_rms=math.sqrt(0.5 * (p1["gamma_eff_rms"] ** 2 +
                                                         p2["gamma_eff_rms"] ** 2)))
     g_tail = -0.5 * gd * (gm1 - gm2) / gsum
-    terms["tail_dac"] = source_terms(q_max, g_tail, tail_psd[0], tail_psd[1],
-                                     baseband=True)
+    terms["tail_dac"] = dict(source_terms(q_max, g_tail, tail_psd[0], tail_psd[1],
+                                          baseband=True),
+                             **baseband_terms(push["k_tail"], *tail_psd))
     for name, s in groups.items():
         terms[name] = source_terms(q_max, gd, s, 0.0)
     white = sum(t["white_c"] for t in terms.values())
@@ -851,6 +1012,9 @@ def dco_figures(cls, w, kt, c_tank, groups, pair, tail_psd):
                 p_dco_mw=p_w * 1e3, fom_dbc=fom(l1m, f0, p_w), gamma_rms=g_rms,
                 gamma_dc=g_dc, q_max=q_max, c_tank=c_tank, v_amp=amp, f0_hz=f0,
                 isf_tau_s=fit["tau_s"], isf_resid_s=fit["resid_s"],
+                k_tail_khz_per_ma=push["k_tail"] * 1e-6,
+                k_gate_khz_per_v=push["k_gate"] * 1e-3,
+                gate_flicker_v2_per_hz=s_gate,
                 isf_coef=[float(a) for a in coef],
                 isf_kicks=[dict(x=float(a), gamma=float(b)) for a, b in
                            zip(fit["x"], fit["gamma"])],
@@ -867,18 +1031,19 @@ def matched_code(tail_c, amp_c, amp_b):
     return int(min(max(round(tail_c * amp_b / amp_c), 1), 63))
 
 
-def measure_dco(codes):
+def measure_dco(codes, t_first=T_FIRST):
     """DCO noise figures at the band and fine code ({cc, cf}) where the loop locks.
     class-C runs at its default tail code and again at the code that matches class-B's
     amplitude, for the comparison of the classes"""
+    t0 = _cpu_seconds()
     cls_codes = classes(codes)
     c_tank, groups, _ = tank(cls_codes["classc"])
-    runs = {cls: isf_run(cls, p) for cls, p in cls_codes.items()}
+    runs = {cls: isf_run(cls, p, t_first) for cls, p in cls_codes.items()}
     amp = {cls: bias_points(w, kt)[3] for cls, (kt, w) in runs.items()}
     cm = dict(cls_codes["classc"], tail=matched_code(cls_codes["classc"]["tail"],
                                                      amp["classc"], amp["classb"]))
     cls_codes["classc_matched"] = cm
-    runs["classc_matched"] = isf_run("classc_matched", cm)
+    runs["classc_matched"] = isf_run("classc_matched", cm, t_first)
     pts = {cls: bias_points(w, kt)[0] for cls, (kt, w) in runs.items()}
     pair = pair_noise(pts)
     out, spur = {}, None
@@ -889,7 +1054,9 @@ def measure_dco(codes):
             out.update(dco_l1mhz_dbc_classc_matched=figs["dco_l1mhz_dbc"],
                        v_amp_classc_matched=figs["v_amp"],
                        contributions_classc_matched=figs["contributions"],
-                       tail_code_classc_matched=cm["tail"])
+                       tail_code_classc_matched=cm["tail"],
+                       k_tail_khz_per_ma_classc_matched=figs["k_tail_khz_per_ma"],
+                       k_gate_khz_per_v_classc_matched=figs["k_gate_khz_per_v"])
             continue
         sfx = "" if cls == "classc" else "_classb"
         out.update({k + sfx: v for k, v in figs.items()})
@@ -902,7 +1069,15 @@ def measure_dco(codes):
     out.update(ref_spur_phase_s=spur["fund_s"], ref_pattern_pp_fs=spur["pp_s"] * 1e15,
                ref_spur_dev_hz=spur["dev_hz"], ref_pattern_spur_dbc=spur["spur_dbc"])
     out["noise_cc"], out["noise_cf"] = int(codes["cc"]), int(codes["cf"])
+    out["time_dco_cpu_s"] = _cpu_seconds() - t0
     return out
+
+
+def _cpu_seconds():
+    """CPU time (s) of this process and its finished ngspice runs. where parts run side
+    by side, as in the blocks bench, it counts theirs too"""
+    u = os.times()
+    return u.user + u.system + u.children_user + u.children_system
 
 
 def measure_paths():
