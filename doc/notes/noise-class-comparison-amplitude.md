@@ -54,3 +54,8 @@ at tt. The pair's flicker term itself rests on the part of the ISF that the kick
 resolves worst (note on the baseband terms). From the white terms alone the
 comparison comes to +0.06 dB at tt and -0.08 dB at ff_cold, and it spreads from
 -2.19 to +0.06 dB as the kicks move by 1 or 2 ns.
+
+With the tail's and the pair's flicker terms from pushing (note on the baseband terms
+from pushing, ca5db81), the pair's white noise and the coil set L at 1 MHz in both
+classes, and the figure comes to +0.05 dB at tt, -0.15 dB at ff_cold and +0.84 dB at
+ss_hot. It moved to -0.22 dB at tt with the kicks 1 ns later.

@@ -53,10 +53,11 @@ the kicks moved as above, these white-only figures still spread: a FoM of 181.7 
 184.1 dBc/Hz at tt and 182.1 to 183.2 at ff_cold, and a class comparison of -0.43 to
 +0.06 dB at tt and -2.19 to -0.08 dB at ff_cold.
 
-**Fix.** Not made here. The baseband terms could come from these pushing figures,
-measured in short quiet runs a class (a tail step and a gate offset step), with the
-ISF kept for the white terms, where its rms is sure within about 2 dB.
+**Fix.** The baseband terms come from pushing figures, measured in quiet windows
+after each class run's kicks (a tail step and a gate offset step), with the ISF kept
+for the white terms (note on the baseband terms from pushing).
 
-**Now.** The noise part is unchanged. Its L(1 MHz), FoM and class comparison carry
-this error, which is larger than any difference between the classes or between the
-attempts of the notes on the pair's length and on the tail gate line.
+**Now.** The tail DAC's and the pair's flicker terms no longer follow the kicks: with
+the kicks moved by 1 ns at tt they move by at most 0.6 dB, 17 dB or more under L(1
+MHz). L(1 MHz), the FoM and the class comparison still spread by about 2.3 dB through
+the ISF's rms (ca5db81).

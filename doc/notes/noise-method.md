@@ -33,6 +33,15 @@ q_max is the tank's differential capacitance times the differential peak
 amplitude. The capacitance comes from the small-signal admittance of the whole
 tank with the tail off (`dco_tank_noise.sp`), at 3.2 GHz.
 
+After the kicks, the run goes on with four quiet windows a REF period apart: the
+run's codes, the tail code 4 up, the tail code back with 40 mV in series with the TP
+side's gate, and the run's codes again, each measured over 6 ns after 4 ns. The
+offset is a PWL source in the bench's own copy of the core, which also senses the
+pair's current at the tail. The frequency's change against the line through the
+first and last windows gives the tail pushing K_tail (per ampere of the pair's
+current) and the gate pushing K_gate (per volt). The ISF fit and the bias points use
+the cycles before the first step.
+
 The kicks are differential. A source between one tank node and an AC ground
 (the pair's drain noise, with the tail held by its capacitor) puts half its
 current into the differential mode, so its effective ISF is half of Gamma.
@@ -41,26 +50,30 @@ current into the differential mode, so its effective ISF is half of Gamma.
 
 - Pair. Each pair device is copied at 32 points of the last whole cycle, its
   terminals held at the transient's voltages (`device_noise.sp`). Its white and
-  flicker drain noise at 1 MHz and its gm come from `.noise` and `.op` there.
-  Gamma_eff is Gamma/2 times the noise modulation over the cycle.
+  flicker drain noise at 1 MHz and its gm come from `.noise` and `.op` there. The
+  white noise goes through the ISF, with Gamma_eff being Gamma/2 times the noise
+  modulation over the cycle. The flicker is referred to each side's gate, sum S over
+  sum gm^2 over the cycle, and goes through the gate pushing.
 - Tail. `dco_tail_noise.sp` takes the sum of the pair's currents with the tank
   nodes held at 1.3 V, the tail DAC, its mirror and the bias block at their
-  operating point. The tail's noise reaches the tank through the pair in
-  proportion to each device's gm over the cycle, and only through the mean of
-  that ISF, since the tail capacitor shunts it near the harmonics. Its white
-  part is read at 1 MHz. It falls above about 10 MHz, so L is pessimistic there.
+  operating point. Its white and flicker noise go through the tail pushing. Its
+  white part is read at 1 MHz. It falls above about 10 MHz, so L is pessimistic
+  there.
 - Coil, gate bias resistors and the other tank loads (banks, divider, buffer,
   peak detector, regulator) come from `dco_tank_noise.sp` with the tail off. Each
   is the device's Norton noise current across TP - TN at 3.2 GHz, taken as white
   and stationary. The gate bias resistors are counted through their coupling
   capacitors only, not through the pair's transconductance.
 
-Each source gives `white_c` = mean(Gamma_eff^2 S_white) / (8 pi^2 q_max^2) and
-`flicker_c` = mean(Gamma_eff sqrt(S_flicker(1 MHz) x 1 MHz))^2 / (8 pi^2 q_max^2).
-Then L(df) = 10 log10(white_c / df^2 + flicker_c / df^3). This is Hajimiri and
-Lee's L = Gamma_rms^2 i_n^2 / (2 q_max^2 dw^2) for one-sided PSDs, with flicker
-through the mean of Gamma. The FoM uses L(1 MHz) and the DCO supply's power (core
-and tank regulator), measured over the cycles after the kicks.
+The white terms (the pair's white noise, the coil, the tank's loads and the bias
+resistors) give `white_c` = mean(Gamma_eff^2 S_white) / (8 pi^2 q_max^2), Hajimiri
+and Lee's L = Gamma_rms^2 i_n^2 / (2 q_max^2 dw^2) for one-sided PSDs. The baseband
+terms (the tail's noise and the pair's flicker) give L = K^2 S(df) / (2 df^2), so
+`white_c` = K^2 S_white / 2 and `flicker_c` = K^2 S_flicker(1 MHz) x 1 MHz / 2. They
+reach the tank through the ISF's mean, which the kick fit resolves only to its own
+error, so the bench does not take them through the ISF. Then L(df) = 10
+log10(white_c / df^2 + flicker_c / df^3). The FoM uses L(1 MHz) and the DCO supply's
+power (core and tank regulator), measured over the cycles after the kicks.
 
 ## Dividers and detector
 
