@@ -48,9 +48,8 @@ The ISF fit and the bias points use the cycles before the first step, as before.
 noise.measure_dco at CC 31, CF 27 (tt), CC 52, CF 32 (ff_cold) and CC 15, CF 28
 (ss_hot) on ca5db81. The gate-referred flicker of both sides together is 1.7e-16
 (tt) and 2.0e-16 V^2/Hz (ff_cold) at 1 MHz in class-C. The CPU time is the process's
-and its ngspice runs', each part run alone; it was 246 s at ff_cold before (note on
-the class comparison) and 161 s at tt on b8e08bd (wall time of
-the same call, one ngspice at a time).
+and its ngspice runs', each part run alone. The same call on b8e08bd took 161 s at tt
+and 163 s at ff_cold (wall time, one ngspice at a time).
 
 With the kicks from 6 ns (tt, same commit), K_tail and K_gate move by at most 7 %,
 and the baseband terms by at most 0.6 dB. L(1 MHz) moves from -122.53 to -120.19
