@@ -261,7 +261,7 @@ the fix working), **open** (it exists and does not pass yet, listed in
        ss_hot / ff_cold, the precharge released 1.24 / 1.77 / 0.88 us after EN with vgf
        within 0.18 / 0.05 / 0.30 mV of its end, the class-B amplitude at 90 % 7 / 10 / 4
        ns after BIAS ends, the class-C gate bias within 5 % 0.21 / 0.39 / 0.13 us after
-       the class switch; lock_time 26.5 / 26.2 / 23.6 us against 40 (signoff sim runs of blocks and loop at each corner, 2026-12-23, on f0d8d00)
+       the class switch; lock_time 26.5 / 26.5 / 23.6 us against 40 (blocks runs of 2026-12-23 on a637404)
        (notes on the gate filter's precharge, the class-C gate switch and the BIAS time)
    * - R21
      - The class-C bias held an ideal element and passed the bias block's noise; the
@@ -272,9 +272,12 @@ the fix working), **open** (it exists and does not pass yet, listed in
        switches; R16's criterion replaced by two rows of the project's own.
      - rows classc_crest_margin and classc_noise in ``blocks`` at every corner, beside
        ``conduction_classc_deg``, ``conduction_classb_deg`` and ``amp_per_ma_ratio``
-     - open: the crest margin is +0.219 / +0.063 / +0.340 V at tt / ss_hot / ff_cold
-       (met); class-B's phase noise at 1 MHz less class-C's at class-B's amplitude is
-       -2.29 / +1.57 / -2.27 dB, so class-C is the noisier at tt and ff_cold (signoff sim runs of blocks and loop at each corner, 2026-12-23, on f0d8d00); on
+     - open: the crest margin is +0.219 / +0.060 / +0.340 V at tt / ss_hot / ff_cold
+       (met); class-B's phase noise at 1 MHz less class-C's, class-C run again at the
+       tail code that gives class-B's amplitude, is +0.36 / +0.01 / -0.15 dB, missed at
+       ff_cold within the estimate's own spread (blocks runs of 2026-12-23 on a637404);
+       the tail DAC's noise and the pair's flicker are now taken by pushing, since the
+       kick fit could not resolve them (notes on the baseband terms); on
        ``signoff/pending``
    * - R22
      - The top allowed amplitude overstressed the DCO at ff_cold (1.933 V at AT = 10).
@@ -283,8 +286,9 @@ the fix working), **open** (it exists and does not pass yet, listed in
        = 8 clamps the register; the TAIL override is a test register with its hazard in
        the register table (TAIL_MAX stays 63).
      - row device_stress at every corner
-     - answered: 1.857 / 1.766 / 1.932 V against 1.95 V at tt / ss_hot / ff_cold, the
-       class-C run at the top amplitude setting it at every corner (signoff sim runs of blocks and loop at each corner, 2026-12-23, on f0d8d00)
+     - answered: 1.856 / 1.785 / 1.932 V against 1.95 V at tt / ss_hot / ff_cold, the
+       class-C run at the top amplitude setting it at every corner (blocks runs of
+       2026-12-23 on a637404)
    * - R23
      - Most transistors carried no junction capacitance.
      - medium
@@ -292,7 +296,8 @@ the fix working), **open** (it exists and does not pass yet, listed in
        kit's 0.29 um of diffusion beside the gate.
      - reading the netlists; every row rerun at every corner
      - answered: every row of ``blocks`` and ``loop`` was rerun at the three corners on
-       the netlists with junctions (signoff sim runs of blocks and loop at each corner, 2026-12-23, on f0d8d00); the detector's input inverters were
+       the netlists with junctions (blocks runs of 2026-12-23 on a637404, loop runs
+       on f0d8d00 and 14cbdb8 with the same circuits); the detector's input inverters were
        lengthened and the proportional unit redrawn for them (notes on the detector's
        trip and the proportional unit's spread)
    * - R24
@@ -311,7 +316,7 @@ the fix working), **open** (it exists and does not pass yet, listed in
        ``tests/cases/model_known`` for the tests of the model and the logic's tests
        with a known answer.
      - reading the plant against the tt ``blocks`` run
-     - answered: the plant comes from the tt blocks run on f0d8d00; case start_9mhz
+     - answered: the plant comes from the tt blocks run on a637404; case start_9mhz
        is a listed miss on it (note on the 9 MHz start)
    * - R26
      - sigma_t left out the DCO's tracking error, and FB carried an unmodelled load.
@@ -321,9 +326,9 @@ the fix working), **open** (it exists and does not pass yet, listed in
        decks by a kit flip-flop's clock pin and 33 fF, so FB and FBB reach the detector
        equally loaded.
      - the model's tests; ``loop`` trip with the load
-     - answered: the low-gear bandwidth is 2.06 / 1.64 / 1.92 MHz at tt / ss_hot /
-       ff_cold (signoff sim runs of blocks and loop at each corner, 2026-12-23, on f0d8d00); the trip with the logic's load on FBL is -3.99 ps at tt (loop
-       run above), where the load on FB had moved it past -10 ps (note on FB's load)
+     - answered: the low-gear bandwidth is 2.12 / 1.65 / 2.18 MHz at tt / ss_hot /
+       ff_cold (blocks runs of 2026-12-23 on a637404); the trip with the
+       logic's load on FBL is -3.99 ps at tt (loop run of 2026-12-23 on 14cbdb8), where the load on FB had moved it past -10 ps (note on FB's load)
    * - R27
      - Measurement functions accepted short or non-finite input.
      - medium
@@ -348,5 +353,6 @@ the fix working), **open** (it exists and does not pass yet, listed in
      - The whole run within 200 CPU minutes and 50 minutes on 8 cores (blocks 20 a
        corner, loop 45, the rest 15), each bench printing its CPU time.
      - the CI run's CPU minutes, printed at its end; ``cpu_total_min`` of each bench
-     - open: ``blocks`` took 26.7 / 25.0 / 29.2 CPU minutes at tt / ss_hot / ff_cold
-       (signoff sim runs of blocks and loop at each corner, 2026-12-23, on f0d8d00), over its 20; each bench now prints ``cpu_total_min``
+     - open: ``blocks`` took 26.3 / 25.3 / 29.3 CPU minutes at tt / ss_hot / ff_cold
+       (blocks runs of 2026-12-23 on a637404), over its 20; each bench prints
+       ``cpu_total_min``, and ``make test`` prints the CPU time of the whole run

@@ -30,40 +30,40 @@ FB◄┤ div16  │◄───┤ div2 │   │CC CF CP TAIL     │ EN RSTN
 
 First-cut transistors, on schematics (the banks are not drawn yet). The datasheet
 (`doc/datasheet.md`) tables every row at every corner with its run; the figures here
-come from the same clean-clone CI run of 2026-12-23 on commit e9e7654. Rows marked
-(model) come from the model fitted to the block simulations of that run at that
-corner, and its noise figures are estimates from device noise. What is not met or not yet measured is on
-`signoff/pending`.
+come from the same runs of 2026-12-23 (`signoff sim` of each bench at each corner:
+`blocks` on commit a637404, `loop` on f0d8d00 and 14cbdb8 with the same circuits). Rows marked (model) come from the model fitted to the block
+simulations of that run at that corner, and its noise figures are estimates from
+device noise. What is not met or not yet measured is on `signoff/pending`.
 
-| row (limit) | tt | ss_hot | ff_cold |
+| figure (row, limit) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| lowest and highest frequency (at most 3.12, at least 3.28 GHz) | 2.901, 3.596 | 2.724, 3.416 | 3.099, 3.795 |
-| least band overlap (at least 30 %) | 49.2 | 39.0 | 57.3 |
-| fine step over the bands serving 3.12 to 3.28 GHz (200 to 400 kHz) | 300.1 to 351.0 | 296.2 to 348.8 | 301.6 to 355.0 |
-| device stress (at most 1.95 V) | 1.826 | 1.739 | 1.916 |
-| serializer clock duty error (at most 5 %) | 0.79 | 0.74 | 1.07 |
-| amplitude at the logic's final tail code (within 10 %) | +0.66 | -0.21 | +1.15 |
-| detector offset, 30 mismatch samples at tt (mean and 3 sigma within 10 %) | -1.02, 3 sigma -7.80 to +5.76 | | |
-| amplitude plus the detector's 3-sigma offset (goal, at most 10 %) | 8.95 | | |
-| cold-start lock, model (at most 40 us) | 25.18 | 25.03 | 22.47 |
-| low-gear bandwidth, model (1 to 3 MHz) | 1.70 | 1.15 | 2.33 |
-| jitter, model from device noise (at most 2.5 ps) | 0.41 | 0.34 | 0.43 |
-| reference or limit-cycle spur, model (at most -45 dBc, stretch) | -49.5 | -49.5 | -48.1 |
-| oscillator FoM (at least 185 dBc/Hz, stretch) | 169.6, not met | 176.6, not met | 167.4, not met |
-| start-up margin, describing function, class-C (reported) | 2.47 | 2.28 | 3.24 |
-| class-B voltage-limited amplitude, describing function (reported) | 1.35 V | 1.33 V | 1.32 V |
+| lowest and highest frequency (range_low, range_high: at most 3.12, at least 3.28 GHz) | 2.900, 3.594 | 2.723, 3.414 | 3.099, 3.795 |
+| least band overlap (band_overlap: at least 30 %) | 49.2 | 38.8 | 58.6 |
+| fine step over the bands serving 3.12 to 3.28 GHz (fine_step_low, fine_step_high: 200 to 400 kHz) | 299.9 to 350.8 | 294.9 to 347.2 | 305.8 to 359.9 |
+| device stress at the top amplitude (device_stress: at most 1.95 V) | 1.856 | 1.785 | 1.932 |
+| class-C crest margin (classc_crest_margin: at least 0 V) | +0.219 | +0.060 | +0.341 |
+| class-B's phase noise less class-C's (classc_noise: at least 0 dB) | +0.36 | +0.01 | -0.15 |
+| serializer clock duty error (clock_duty: at most 5 %) | 0.79 | 0.73 | 1.08 |
+| amplitude at the logic's final tail code (amplitude: within 10 %) | +1.11 | +0.17 | +0.44 |
+| detector offset, 30 mismatch samples at tt (detector_offset: 3 sigma within 10 %) | mean -1.08 %, 3 sigma -7.70 to +5.54 % | | |
+| EN to the class-B amplitude at 90 %, on transistors (reported) | 2.01 us | 2.01 | 2.00 |
+| cold-start lock, model (lock_time: at most 40 us) | 26.48 | 26.48 | 23.62 |
+| low-gear bandwidth, model (bandwidth: 1 to 3 MHz) | 2.12 | 1.65 | 2.18 |
+| jitter, model from device noise (jitter: at most 2.5 ps) | 0.31 | 0.32 | 0.31 |
+| reference or limit-cycle spur, model (ref_spur: at most -45 dBc, stretch) | -46.7 | -51.1 | -51.0 |
+| oscillator FoM (fom: at least 185 dBc/Hz, stretch) | 183.7, not met | 183.4, not met | 183.2, not met |
 | transistor loop locked (lock_typical, lock) | yes | yes | yes |
-| detector trip, the static phase offset | -2.68 ps | -0.83 ps | -4.92 ps |
-| loop power with the logic's 2.0 mW (at most 26 mW, tt) | 16.33 | 15.51 | 17.53 |
-| model against transistors on the 20 ps step, slew and settling (within 20 %), `make loop` outside CI | 2.8 %, 7.1 % | not run | not run |
-| logic bench, failing cases (none) | 0 | | |
+| detector trip, the static phase offset (reported) | -3.99 ps | -4.93 ps | -6.61 ps |
+| loop power with the logic's 2.0 mW (power: at most 26 mW, tt) | 16.53 | 15.45 | 17.81 |
+| model against transistors on the 20 ps step (step_slew, step_settle: within 20 %), `make loop` outside CI | 2.8 %, 7.1 % | not run | not run |
+| logic bench, failing cases (logic: none) | 0 | | |
 
 Plots (`make plots`): `doc/plots/lock_transient_tt.png` (the 40-cycle transistor loop
 at tt, `make loop`, run of 2026-12-22 on the commit before the presets at the loop's
-own step), `doc/plots/tuning_tt.png` (every coarse band with its fine
-range at tt, a blocks run of 2026-12-22 before the same changes) and
-`doc/plots/phase_noise_ff_cold.png` (phase noise by source at ff_cold, from the blocks
-bench of the CI run named above).
+own step), `doc/plots/tuning_tt.png` (every coarse band with its fine range at tt) and
+`doc/plots/phase_noise_ff_cold.png` (phase noise by source at ff_cold), the last two
+drawn by the functions of `doc/plots/make_plots.py` from the folders of the tt and
+ff_cold `blocks` runs named above.
 
 ## Commands
 
