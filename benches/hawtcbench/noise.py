@@ -963,9 +963,9 @@ def bias_points(w, kt, n=N_PHASES):
     return pts, 2 * np.pi * np.arange(n) / n, idd, amp, f0
 
 
-def dco_figures(cls, w, kt, c_tank, groups, pair, tail_psd):
-    """figures, ISF fit and REF edges of one class"""
-    pts, xk, idd, amp, f0 = bias_points(w, kt)
+def dco_figures(cls, w, kt, bias, c_tank, groups, pair, tail_psd):
+    """figures, ISF fit and REF edges of one class, bias as bias_points gave it"""
+    pts, xk, idd, amp, f0 = bias
     q_max = c_tank * amp
     v = common.vdd()
     c = common.crossings(w["t"], w["vd"])
@@ -1035,21 +1035,25 @@ def measure_dco(codes, t_first=T_FIRST):
     """DCO noise figures at the band and fine code ({cc, cf}) where the loop locks.
     class-C runs at its default tail code and again at the code that matches class-B's
     amplitude, for the comparison of the classes"""
-    t0 = _cpu_seconds()
+    # with parts side by side, as in the blocks bench, this counts their runs too
+    t0 = common.cpu_s()
     cls_codes = classes(codes)
     c_tank, groups, _ = tank(cls_codes["classc"])
     runs = {cls: isf_run(cls, p, t_first) for cls, p in cls_codes.items()}
-    amp = {cls: bias_points(w, kt)[3] for cls, (kt, w) in runs.items()}
+    bias = {cls: bias_points(w, kt) for cls, (kt, w) in runs.items()}
     cm = dict(cls_codes["classc"], tail=matched_code(cls_codes["classc"]["tail"],
-                                                     amp["classc"], amp["classb"]))
+                                                     bias["classc"][3],
+                                                     bias["classb"][3]))
     cls_codes["classc_matched"] = cm
     runs["classc_matched"] = isf_run("classc_matched", cm, t_first)
-    pts = {cls: bias_points(w, kt)[0] for cls, (kt, w) in runs.items()}
+    kt_m, w_m = runs["classc_matched"]
+    bias["classc_matched"] = bias_points(w_m, kt_m)
+    pts = {cls: b[0] for cls, b in bias.items()}
     pair = pair_noise(pts)
     out, spur = {}, None
     for cls, (kt, w) in runs.items():
-        figs, fit, rise, fall = dco_figures(cls, w, kt, c_tank, groups, pair[cls],
-                                            tail_noise(cls_codes[cls]))
+        figs, fit, rise, fall = dco_figures(cls, w, kt, bias[cls], c_tank, groups,
+                                            pair[cls], tail_noise(cls_codes[cls]))
         if cls == "classc_matched":
             out.update(dco_l1mhz_dbc_classc_matched=figs["dco_l1mhz_dbc"],
                        v_amp_classc_matched=figs["v_amp"],
@@ -1069,15 +1073,8 @@ def measure_dco(codes, t_first=T_FIRST):
     out.update(ref_spur_phase_s=spur["fund_s"], ref_pattern_pp_fs=spur["pp_s"] * 1e15,
                ref_spur_dev_hz=spur["dev_hz"], ref_pattern_spur_dbc=spur["spur_dbc"])
     out["noise_cc"], out["noise_cf"] = int(codes["cc"]), int(codes["cf"])
-    out["time_dco_cpu_s"] = _cpu_seconds() - t0
+    out["time_dco_cpu_s"] = common.cpu_s() - t0
     return out
-
-
-def _cpu_seconds():
-    """CPU time (s) of this process and its finished ngspice runs. where parts run side
-    by side, as in the blocks bench, it counts theirs too"""
-    u = os.times()
-    return u.user + u.system + u.children_user + u.children_system
 
 
 def measure_paths():
