@@ -4,7 +4,7 @@ CORNER  ?= tt
 BUILD   := build
 STAMP   := $(BUILD)/.setup
 
-.PHONY: setup loop loop-behav loop-trip-cases blocks test plots clean
+.PHONY: setup layout loop loop-behav loop-trip-cases blocks crossings test plots clean
 
 # pip packages a fresh machine may lack, the eda tools come with the image
 $(STAMP): requirements.txt
@@ -18,7 +18,7 @@ setup: $(STAMP)
 
 include rtl/cosim.mk
 
-loop: $(STAMP) cosim
+loop: $(STAMP) cosim $(LAYOUT)
 	$(PYTHON) benches/hawtc_bench.py loop --full --corner $(CORNER)
 
 loop-behav: $(STAMP) cosim
@@ -27,15 +27,34 @@ loop-behav: $(STAMP) cosim
 loop-trip-cases: $(STAMP) cosim
 	cd benches && SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m hawtcbench.trip_cases
 
-blocks: $(STAMP)
+# the drawn banks, for every deck that holds them
+BANKS   := hawtc_dco_coarse hawtc_dco_fine
+LAYOUT  := $(BANKS:%=$(BUILD)/layout/%.gds)
+
+$(BUILD)/layout/%.gds: layout/%.py $(STAMP)
+	@mkdir -p $(@D)
+	$(PYTHON) $<
+
+layout: $(LAYOUT)
+
+blocks: $(STAMP) $(LAYOUT)
 	$(PYTHON) benches/hawtc_bench.py blocks --corner $(CORNER)
 
-test: $(STAMP) cosim
+test: $(STAMP) cosim $(LAYOUT)
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/hawtc.toml; rc=$$?; \
+	rc=0; for c in signoff/*.toml; do \
+	  case $$c in *.limits.toml) continue;; esac; \
+	  signoff run $$c || rc=1; done; \
 	  echo "== CPU time of this shell and its children (user, system) =="; times; \
 	  echo "== signoff/pending (what is not met or not built yet) =="; \
 	  cat signoff/pending; exit $$rc
+
+# the blocks' bench at the specification's crossings, once, outside CI
+CROSSINGS := ss_cold ff_hot_lv ff_rc_high ss_rc_low
+
+crossings: $(STAMP) $(LAYOUT)
+	for c in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml blocks pdmm --corner $$c --out $(BUILD)/signoff/cross_$$c; done
 
 plots: $(STAMP)
 	$(PYTHON) doc/plots/make_plots.py
