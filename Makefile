@@ -18,13 +18,13 @@ setup: $(STAMP)
 
 include rtl/cosim.mk
 
-loop: $(STAMP) cosim $(LAYOUT)
+loop: $(STAMP) cosim $(EXTRACTED)
 	$(PYTHON) benches/hawtc_bench.py loop --full --corner $(CORNER)
 
-loop-behav: $(STAMP) cosim
+loop-behav: $(STAMP) cosim $(EXTRACTED)
 	$(PYTHON) benches/hawtc_bench.py loop --full --corner $(CORNER) --behav all
 
-loop-trip-cases: $(STAMP) cosim
+loop-trip-cases: $(STAMP) cosim $(EXTRACTED)
 	cd benches && SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m hawtcbench.trip_cases
 
 # the drawn banks, for every deck that holds them
@@ -35,9 +35,15 @@ $(BUILD)/layout/%.gds: layout/%.py $(STAMP)
 	@mkdir -p $(@D)
 	$(PYTHON) $<
 
-layout: $(LAYOUT)
+# the netlists that `make blocks` and `make loop` simulate in place of the schematics
+EXTRACTED := $(BANKS:%=$(BUILD)/extracted/%.spice)
 
-blocks: $(STAMP) $(LAYOUT)
+$(BUILD)/extracted/%.spice: $(BUILD)/layout/%.gds circuits/%.sp signoff/%.toml
+	signoff extract signoff/$*.toml
+
+layout: $(LAYOUT) $(EXTRACTED)
+
+blocks: $(STAMP) $(EXTRACTED)
 	$(PYTHON) benches/hawtc_bench.py blocks --corner $(CORNER)
 
 test: $(STAMP) cosim $(LAYOUT)

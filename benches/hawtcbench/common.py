@@ -22,6 +22,10 @@ CELLS = ["hawtc_coil", "hawtc_tankreg", "hawtc_dco_core", "hawtc_dco_coarse",
          "hawtc_dco_fine", "hawtc_dco_prop", "hawtc_peakdet", "hawtc_div2_cml",
          "hawtc_div16", "hawtc_bbpd", "hawtc_clkbuf", "hawtc_bias"]
 
+# drawn blocks: outside signoff their netlists from `make layout` stand in for the
+# schematics once built
+DRAWN = ["hawtc_dco_coarse", "hawtc_dco_fine"]
+
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -99,6 +103,15 @@ def header_path():
     return _write(workdir() / "header.spice", header_text(corner_name()))
 
 
+def cell_file(c):
+    """the netlist of leaf block c outside signoff: the extracted one of a drawn
+    block where `make layout` has built it, else the schematic"""
+    x = ROOT / "build/extracted" / f"{c}.spice"
+    if c in DRAWN and x.exists():
+        return x
+    return ROOT / "circuits" / f"{c}.sp"
+
+
 def cells_path():
     """signoff's leaf netlist, or the circuits concatenated"""
     if "SIGNOFF_NETLIST" in os.environ:
@@ -106,7 +119,7 @@ def cells_path():
     p = workdir() / "cells.spice"
     parts = []
     for c in CELLS:
-        f = ROOT / "circuits" / f"{c}.sp"
+        f = cell_file(c)
         if not f.exists():
             raise BenchError(f"cell {c} has no schematic {f}")
         parts.append(f.read_text())

@@ -37,7 +37,7 @@ def _includes():
         return f".include {os.environ['SIGNOFF_NETLIST']}", True
     lines, missing = [], []
     for c in DECK_CELLS:
-        f = common.ROOT / "circuits" / f"{c}.sp"
+        f = common.cell_file(c)
         if f.exists():
             lines.append(f".include {f}")
         else:

@@ -103,7 +103,7 @@ def cells(behav):
     else:
         parts = []
         for c in common.CELLS:
-            f = common.ROOT / "circuits" / f"{c}.sp"
+            f = common.cell_file(c)
             if c in beh:
                 continue
             if f.exists():
