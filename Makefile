@@ -35,18 +35,21 @@ $(BUILD)/layout/%.gds: layout/%.py $(STAMP)
 	@mkdir -p $(@D)
 	$(PYTHON) $<
 
-# the netlists that `make blocks` and `make loop` simulate in place of the schematics
-EXTRACTED := $(BANKS:%=$(BUILD)/extracted/%.spice)
+# the extracted netlists with parallel devices merged, which the loop's decks simulate
+EXTRACTED := $(BANKS:%=$(BUILD)/extracted/%.merged.spice)
 
 $(BUILD)/extracted/%.spice: $(BUILD)/layout/%.gds circuits/%.sp signoff/%.toml
 	signoff extract signoff/$*.toml
+
+$(BUILD)/extracted/%.merged.spice: $(BUILD)/extracted/%.spice layout/merge_parallel.py
+	$(PYTHON) layout/merge_parallel.py $< $@
 
 layout: $(LAYOUT) $(EXTRACTED)
 
 blocks: $(STAMP) $(EXTRACTED)
 	$(PYTHON) benches/hawtc_bench.py blocks --corner $(CORNER)
 
-test: $(STAMP) cosim $(LAYOUT)
+test: $(STAMP) cosim $(EXTRACTED)
 	$(PYTHON) -m pytest -q tests
 	rc=0; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
@@ -58,7 +61,7 @@ test: $(STAMP) cosim $(LAYOUT)
 # the blocks' bench at the specification's crossings, once, outside CI
 CROSSINGS := ss_cold ff_hot_lv ff_rc_high ss_rc_low
 
-crossings: $(STAMP) $(LAYOUT)
+crossings: $(STAMP) $(EXTRACTED)
 	for c in $(CROSSINGS); do \
 	  signoff sim benches/crossings.toml blocks pdmm --corner $$c --out $(BUILD)/signoff/cross_$$c; done
 

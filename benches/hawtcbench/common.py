@@ -105,8 +105,9 @@ def header_path():
 
 def cell_file(c):
     """the netlist of leaf block c outside signoff: the extracted one of a drawn
-    block where `make layout` has built it, else the schematic"""
-    x = ROOT / "build/extracted" / f"{c}.spice"
+    block, its parallel devices merged, where `make layout` has built it, else the
+    schematic"""
+    x = ROOT / "build/extracted" / f"{c}.merged.spice"
     if c in DRAWN and x.exists():
         return x
     return ROOT / "circuits" / f"{c}.sp"

@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 
 import numpy as np
@@ -194,14 +195,23 @@ CORE_PAIRS = [("tp", "xdco.xcore.gp"), ("tn", "xdco.xcore.gn"),
 
 
 def _bank_probes():
-    """plate and gate nodes of the coarse bank's switches (first unit of each bit),
-    where the bank's netlist names them so"""
-    out = []
-    f = common.ROOT / "circuits/hawtc_dco_coarse.sp"
-    if f.exists() and "hawtc_dco_coarse_unit" in f.read_text():
+    """plate and gate nodes of the coarse bank's switches (each bit's plates), as the
+    simulated netlist names them: xu5.a in the schematic, xu5_a once extracted"""
+    text = common.cells_path().read_text()
+    if re.search(r"^\s*\.subckt\s+hawtc_dco_coarse_unit\s", text, re.I | re.M):
+        sep = "."
+    elif re.search(r"^\s*\.subckt\s+hawtc_dco_coarse\s", text, re.I | re.M):
+        sep = "_"
         for i in range(6):
-            out += [f"xdco.xcoarse.xu{i}.a", f"xdco.xcoarse.xu{i}.b",
-                    f"xdco.xcoarse.g{i}"]
+            for n in (f"xu{i}_a", f"xu{i}_b", f"g{i}"):
+                if not re.search(rf"\s{n}\s", text):
+                    raise common.BenchError(f"coarse bank netlist has no net {n}")
+    else:
+        return []
+    out = []
+    for i in range(6):
+        out += [f"xdco.xcoarse.xu{i}{sep}a", f"xdco.xcoarse.xu{i}{sep}b",
+                f"xdco.xcoarse.g{i}"]
     return out
 
 
@@ -210,9 +220,10 @@ def _pairs(names):
     their tank node, the gate g, VSS and VDD)"""
     pairs = list(CORE_PAIRS)
     for n in names:
-        if n.startswith("xdco.xcoarse.xu") and n[-2:] in (".a", ".b"):
-            i = n.split(".")[2][2:]
-            tank = "tp" if n.endswith(".a") else "tn"
+        m = re.fullmatch(r"xdco\.xcoarse\.xu(\d)[._]([ab])", n)
+        if m:
+            i, side = m.groups()
+            tank = "tp" if side == "a" else "tn"
             g = f"xdco.xcoarse.g{i}"
             pairs += [(n, tank), (n, g), (n, "0"), (n, "vddd"), (tank, g)]
     return pairs
