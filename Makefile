@@ -41,6 +41,8 @@ EXTRACTED := $(BANKS:%=$(BUILD)/extracted/%.merged.spice)
 $(BUILD)/extracted/%.spice: $(BUILD)/layout/%.gds circuits/%.sp signoff/%.toml
 	signoff extract signoff/$*.toml
 
+.SECONDARY: $(BANKS:%=$(BUILD)/extracted/%.spice)
+
 $(BUILD)/extracted/%.merged.spice: $(BUILD)/extracted/%.spice layout/merge_parallel.py
 	$(PYTHON) layout/merge_parallel.py $< $@
 
