@@ -224,6 +224,11 @@ def say(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
+def note(msg):
+    """a finding that a figure carries, printed beside the figures"""
+    print(f"hawtc_bench: {msg}", file=sys.stderr, flush=True)
+
+
 def fail(msg):
     print(f"hawtc_bench: {msg}", file=sys.stderr, flush=True)
     sys.exit(1)
