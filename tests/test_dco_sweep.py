@@ -122,6 +122,31 @@ def test_lowest_code_below_the_sweep_fails_and_above_is_none():
     assert dco._lowest_code(rows_c([0.5, 0.6, 0.8], [1.6, 1.7, 1.8]), 1.0) is None
 
 
+def test_extension_below_the_schedule_when_its_lowest_code_reaches_the_level():
+    # 1.086 V at code 32 against 0.99 V: one more class-C run 8 codes lower
+    rows = rows_c([1.086, 1.354, 1.706], [1.78, 1.92, 2.11]) + \
+        [dict(cls="B", tail=24, amp=0.81, stress=1.73)]
+    assert dco.extension_code(rows, 0.99) == 24
+    rows += rows_c([0.82], [1.70], tails=(24,))
+    assert dco.extension_code(rows, 0.99) is None
+    code, _ = dco._lowest_code([r for r in rows if r["cls"] == "C"], 0.99)
+    assert code == 30
+    # the schedule's own range at a sign-off corner runs nothing more
+    assert dco.extension_code(rows_c([0.72, 0.90, 1.26], [1.7, 1.8, 1.9]), 0.99) is None
+    # no code left below 0: nothing more to run, and the lowest code still fails
+    low = rows_c([1.02, 1.2], [1.8, 1.9], tails=(0, 8))
+    assert dco.extension_code(low, 0.99) is None
+    with pytest.raises(common.BenchError):
+        dco._lowest_code(low, 0.99)
+
+
+@pytest.mark.parametrize("rows", [rows_c([float("nan"), 1.2, 1.5], [1.8, 1.9, 2.0]),
+                                  [dict(cls="B", tail=32, amp=1.0, stress=1.8)]])
+def test_extension_of_a_garbled_sweep_fails(rows):
+    with pytest.raises(common.BenchError):
+        dco.extension_code(rows, 0.99)
+
+
 def sweep_rows():
     out = []
     for cls, k, amp, ima, vt, cond in (

@@ -500,15 +500,13 @@ def lock_band_codes(f_target=3.2e9):
     return dict(cc=cc, cf=int(round(x[cc])))
 
 
-def amp_sweep(schedule=SWEEP, codes=None):
-    """amplitude against tail code in both classes at the centre or at `codes`
-    ({cc, cf}); writes dco/amp_sweep.csv and returns the figures at TAIL_DEFAULT"""
-    base = dict(CENTRE, **(codes or {}))
+def _sweep_rows(schedule, base, name="dco_amp_sweep"):
+    """rows of one sweep transient at the code set base"""
     pts = [dict(base, tail=k, classb=int(cls == "B"), settle=ts, meas=tm)
            for cls, k, ts, tm in schedule]
     probes = STRESS_NODES + _bank_probes()
     names = [f"v({p})" for p in probes]
-    t, vd, cols, segs, pts = _run(pts, "dco_amp_sweep", probes=names + PAIR + PAIR_VTH,
+    t, vd, cols, segs, pts = _run(pts, name, probes=names + PAIR + PAIR_VTH,
                                   tmax=SWEEP_TMAX)
     volts = cols[:len(probes)]
     pair = cols[len(probes):len(probes) + 2]
@@ -528,6 +526,38 @@ def amp_sweep(schedule=SWEEP, codes=None):
         m = (t >= tm) & (t <= te)
         r["gate"] = _mean(t[m], gate[m])
         rows.append(r)
+    return rows
+
+
+# where the schedule's lowest class-C code already reaches the top amplitude (fast
+# and hot, low resistors), class-C runs again from the start, a step of codes lower
+# each time, with the schedule's first settling
+EXTEND_STEP = 8
+
+
+def extension_code(rows, level):
+    """the next lower class-C code to run, or None when the lowest class-C row is
+    below level or no lower code is left"""
+    c = [r for r in rows if r["cls"] == "C"]
+    if not c:
+        raise common.BenchError("sweep has no class-C row")
+    common.finite("sweep extension", [r["amp"] for r in c], [r["tail"] for r in c],
+                  level)
+    low = min(c, key=lambda r: r["tail"])
+    if low["amp"] < level or low["tail"] - EXTEND_STEP < 0:
+        return None
+    return int(low["tail"]) - EXTEND_STEP
+
+
+def amp_sweep(schedule=SWEEP, codes=None):
+    """amplitude against tail code in both classes at the centre or at `codes`
+    ({cc, cf}); writes dco/amp_sweep.csv and returns the figures at TAIL_DEFAULT"""
+    base = dict(CENTRE, **(codes or {}))
+    rows = _sweep_rows(schedule, base)
+    first = next(x for x in schedule if x[0] == "C")
+    while (code := extension_code(rows, amp_top())) is not None:
+        rows += _sweep_rows((("C", code, first[2], first[3]),), base,
+                            f"dco_amp_sweep_c{code}")
     write_sweep(common.workdir("dco") / "amp_sweep.csv", rows)
     figs = sweep_figures(rows)
     # class-B's gates sit below VCT at the default code, and its amplitude per mA
