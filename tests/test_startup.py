@@ -99,6 +99,30 @@ def test_the_class_c_settling_either_way(a0, a1):
     assert t5 == pytest.approx(tau * math.log(0.2 / (0.05 * a1)), abs=0.5 / F)
 
 
+@pytest.mark.parametrize("tau, window", [(4e-9, startup.CLASSC_WINDOW),
+                                         (15e-9, startup.CLASSC_LONG *
+                                          startup.CLASSC_WINDOW)])
+def test_the_class_c_window_grows_while_the_amplitude_drifts(tau, window):
+    # a step from 0.30 to 0.40 V at 26 ns: at tau = 15 ns the last two spans before
+    # 46 ns differ by 1.8 %, at 4 ns by 0.3 %
+    tb, tc = startup.CLASSB_WINDOW, startup.CLASSC_WINDOW
+    t, vd = tank(lambda t: np.where(t < tb, 0.30, 0.40 - 0.10 *
+                                    np.exp(-(t - tb) / tau)), t1=tb + tc + 1e-11)
+    assert startup.osc_window(t, vd) == window
+
+
+@pytest.mark.parametrize("spoil", ["short", "nan"])
+def test_the_class_c_window_of_a_spoilt_record_fails(spoil):
+    tb, tc = startup.CLASSB_WINDOW, startup.CLASSC_WINDOW
+    t, vd = tank(lambda t: 0.4 + 0 * t, t1=tb + tc + 1e-11)
+    if spoil == "short":
+        t, vd = t[t < tb + tc - 1e-9], vd[t < tb + tc - 1e-9]
+    else:
+        vd[len(vd) // 2] = np.nan
+    with pytest.raises(BenchError):
+        startup.osc_window(t, vd)
+
+
 def test_a_tank_that_still_moves_fails():
     t, vd = tank(lambda t: 0.2 + 0.8 * t / 60e-9)
     te, ae = startup.envelope(t, vd)

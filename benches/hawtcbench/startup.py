@@ -59,6 +59,11 @@ CLASSB_WINDOW = 26e-9
 CLASSC_WINDOW = 20e-9
 CLASSB_LEVEL = 0.90
 CLASSC_TOL = 0.05
+# at ff, -40 C with high resistors the class-C amplitude still drifts 1.4 % a span
+# at 20 ns, while the tail node follows the class change for tens of ns. part 2 then
+# runs again with a window this many times longer: 40 ns read the settling 16 %
+# short of an 80 ns record, 60 ns 3 %
+CLASSC_LONG = 3
 
 TAIL_B = 32            # the sequencer's class-B and class-C codes
 TAIL_C = 32
@@ -265,14 +270,27 @@ FINAL_SPAN = 3e-9      # the envelope's final value, about ten cycles
 STEADY = 0.01          # and its drift from the span before
 
 
-def envelope_final(te, ae, t1, what):
-    """mean of the envelope over the FINAL_SPAN before t1, and a check that the span
-    before it agrees within STEADY"""
+def _spans(te, ae, t1, what):
+    """means of the envelope over the FINAL_SPAN before t1 and the span before it"""
     last = (te > t1 - FINAL_SPAN) & (te <= t1)
     before = (te > t1 - 2 * FINAL_SPAN) & (te <= t1 - FINAL_SPAN)
     if last.sum() < 8 or before.sum() < 8:
         raise common.BenchError(f"{what}: too few peaks before {t1:.4g} s")
-    final, prev = float(ae[last].mean()), float(ae[before].mean())
+    return float(ae[last].mean()), float(ae[before].mean())
+
+
+def steady(te, ae, t1, what="amplitude"):
+    """whether the envelope's last FINAL_SPAN before t1 agrees with the span before
+    it within STEADY"""
+    te, ae = _record(te, ae, 16, what)
+    final, prev = _spans(te, ae, t1, what)
+    return final > 0 and abs(final - prev) <= STEADY * final
+
+
+def envelope_final(te, ae, t1, what):
+    """mean of the envelope over the FINAL_SPAN before t1, and a check that the span
+    before it agrees within STEADY"""
+    final, prev = _spans(te, ae, t1, what)
     if not final > 0 or abs(final - prev) > STEADY * final:
         raise common.BenchError(f"{what}: amplitude {prev:.4g} then {final:.4g} V "
                                 f"before {t1:.4g} s, not settled")
@@ -401,6 +419,16 @@ def osc_figures(t, vd, tb=CLASSB_WINDOW, tc=CLASSC_WINDOW):
                 startup_classc_window_us=t_c * 1e6, startup_amp_classc_v=a_c)
 
 
+def osc_window(t, vd, tb=CLASSB_WINDOW, tc=CLASSC_WINDOW):
+    """the class-C window that part 2 needs: tc where the envelope is steady at its
+    end, else CLASSC_LONG times tc"""
+    t = np.asarray(t, float)
+    if not len(t) or t[-1] < tb + tc - 1e-12:
+        raise common.BenchError(f"part 2 ends before {tb + tc:.4g} s")
+    te, ae = envelope(t, vd)
+    return tc if steady(te, ae, tb + tc, "class-C amplitude") else CLASSC_LONG * tc
+
+
 def measure():
     """the start-up run: part 1 from EN with the tank still, part 2 oscillating from
     part 1's state at its class switch"""
@@ -413,7 +441,12 @@ def measure():
     del tab
     w0 = time.monotonic()
     t, vd, cpu = run_osc(ic)
-    figs.update(osc_figures(t, vd))
+    tc = osc_window(t, vd)
+    if tc != CLASSC_WINDOW:
+        del t, vd
+        t, vd, cpu2 = run_osc(ic, tc=tc)
+        cpu += cpu2
+    figs.update(osc_figures(t, vd, tc=tc))
     figs["time_startup_osc_s"] = cpu
     figs["wall_startup_osc_s"] = time.monotonic() - w0
     figs["startup_classc_us"] = classc_time(figs["startup_classc_window_us"],
