@@ -140,6 +140,28 @@ def test_extension_below_the_schedule_when_its_lowest_code_reaches_the_level():
         dco._lowest_code(low, 0.99)
 
 
+def test_extension_to_the_top_code_when_the_highest_falls_short():
+    # 0.83 V at code 56 against 0.99 V: class-C once more at 63, then nothing more
+    rows = rows_c([0.43, 0.55, 0.83], [1.900, 1.904, 1.913])
+    assert dco.extension_code(rows, 0.99) == dco.TAIL_TOP
+    rows += rows_c([0.95], [1.915], tails=(dco.TAIL_TOP,))
+    assert dco.extension_code(rows, 0.99) is None
+
+
+def test_figures_at_the_top_code_where_the_loop_rails():
+    rows = [dict(r, amp=0.6 * r["amp"]) for r in sweep_rows()]
+    rows.append(dict(rows[2], tail=dco.TAIL_TOP, amp=0.86, stress=1.93, crest=0.12))
+    figs = dco.sweep_figures(rows)
+    assert figs["tail_top_classc"] == dco.TAIL_TOP
+    assert figs["stress_top_classc_v"] == 1.93 and figs["classc_crest_margin_v"] == 0.12
+    assert figs["amp_top_rail_v"] == 0.86 and abs(figs["amp_top_v"] - 0.99) < 1e-12
+    # reaching the level at the top code interpolates as before, with no rail figure:
+    # 0.756 V at 56, 1.10 V at 63, 0.99 V at 60.8
+    rows[-1] = dict(rows[-1], amp=1.10)
+    figs = dco.sweep_figures(rows)
+    assert figs["tail_top_classc"] == 61 and "amp_top_rail_v" not in figs
+
+
 @pytest.mark.parametrize("rows", [rows_c([float("nan"), 1.2, 1.5], [1.8, 1.9, 2.0]),
                                   [dict(cls="B", tail=32, amp=1.0, stress=1.8)]])
 def test_extension_of_a_garbled_sweep_fails(rows):

@@ -451,8 +451,8 @@ def write_sweep(path, rows):
 
 def sweep_figures(rows, tail=TAIL_DEFAULT, level=None):
     """class figures at one tail code; class-C's lowest code for the top amplitude
-    `level` (amp_top() unless given) with its stress and crest margin there, and
-    class-B's stress at its own code"""
+    `level` (amp_top() unless given), or the DAC's top code where no code reaches it,
+    with its stress and crest margin there, and class-B's stress at its own code"""
     def at_code(cls, code):
         r = [x for x in rows if x["cls"] == cls and x["tail"] == code]
         if len(r) != 1:
@@ -473,8 +473,14 @@ def sweep_figures(rows, tail=TAIL_DEFAULT, level=None):
     found = _lowest_code([x for x in rows if x["cls"] == "C"], level,
                          keys=("stress", "crest"))
     if found is None:
-        raise common.BenchError(f"no swept class-C tail code reaches the top "
-                                f"amplitude {level:.3f} V")
+        # short of the top amplitude at the DAC's top code the loop rails there, and
+        # that is the largest class-C amplitude it can hold
+        top = [x for x in rows if x["cls"] == "C" and x["tail"] == TAIL_TOP]
+        if len(top) != 1:
+            raise common.BenchError(f"no swept class-C tail code reaches the top "
+                                    f"amplitude {level:.3f} V")
+        found = (TAIL_TOP, top[0]["stress"], top[0]["crest"])
+        figs["amp_top_rail_v"] = top[0]["amp"]
     figs["amp_top_v"] = level
     (figs["tail_top_classc"], figs["stress_top_classc_v"],
      figs["classc_crest_margin_v"]) = found
@@ -531,22 +537,28 @@ def _sweep_rows(schedule, base, name="dco_amp_sweep"):
 
 # where the schedule's lowest class-C code already reaches the top amplitude (fast
 # and hot, low resistors), class-C runs again from the start, a step of codes lower
-# each time, with the schedule's first settling
+# each time, with the schedule's first settling. where its highest code falls short
+# of it (fast and cold, high resistors), class-C runs once more at the DAC's top code,
+# where the amplitude loop rails
 EXTEND_STEP = 8
+TAIL_TOP = 63
 
 
 def extension_code(rows, level):
-    """the next lower class-C code to run, or None when the lowest class-C row is
-    below level or no lower code is left"""
+    """the next class-C code to run, or None when the class-C rows bracket level or
+    no code is left beyond them"""
     c = [r for r in rows if r["cls"] == "C"]
     if not c:
         raise common.BenchError("sweep has no class-C row")
     common.finite("sweep extension", [r["amp"] for r in c], [r["tail"] for r in c],
                   level)
     low = min(c, key=lambda r: r["tail"])
-    if low["amp"] < level or low["tail"] - EXTEND_STEP < 0:
-        return None
-    return int(low["tail"]) - EXTEND_STEP
+    high = max(c, key=lambda r: r["tail"])
+    if low["amp"] >= level:
+        return int(low["tail"]) - EXTEND_STEP if low["tail"] >= EXTEND_STEP else None
+    if high["amp"] < level and high["tail"] < TAIL_TOP:
+        return TAIL_TOP
+    return None
 
 
 def amp_sweep(schedule=SWEEP, codes=None):
