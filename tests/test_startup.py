@@ -100,7 +100,7 @@ def test_the_class_c_settling_either_way(a0, a1):
 
 
 @pytest.mark.parametrize("tau, window", [(4e-9, startup.CLASSC_WINDOW),
-                                         (15e-9, startup.CLASSC_LONG *
+                                         (15e-9, startup.OSC_LONG *
                                           startup.CLASSC_WINDOW)])
 def test_the_class_c_window_grows_while_the_amplitude_drifts(tau, window):
     # a step from 0.30 to 0.40 V at 26 ns: at tau = 15 ns the last two spans before
@@ -108,7 +108,16 @@ def test_the_class_c_window_grows_while_the_amplitude_drifts(tau, window):
     tb, tc = startup.CLASSB_WINDOW, startup.CLASSC_WINDOW
     t, vd = tank(lambda t: np.where(t < tb, 0.30, 0.40 - 0.10 *
                                     np.exp(-(t - tb) / tau)), t1=tb + tc + 1e-11)
-    assert startup.osc_window(t, vd) == window
+    assert startup.osc_window(t, vd) == (tb, window)
+
+
+def test_the_class_b_window_grows_while_its_amplitude_drifts():
+    # class-B falling 1.5 % a span into 26 ns (tau 60 ns from 0.45 V to 0.30 V),
+    # then a steady class-C: class-B's window grows, class-C's is left
+    tb, tc = startup.CLASSB_WINDOW, startup.CLASSC_WINDOW
+    t, vd = tank(lambda t: np.where(t < tb, 0.30 + 0.15 * np.exp(-t / 60e-9), 0.40),
+                 t1=tb + tc + 1e-11)
+    assert startup.osc_window(t, vd) == (startup.OSC_LONG * tb, tc)
 
 
 @pytest.mark.parametrize("spoil", ["short", "nan"])

@@ -60,10 +60,11 @@ CLASSC_WINDOW = 20e-9
 CLASSB_LEVEL = 0.90
 CLASSC_TOL = 0.05
 # at ff, -40 C with high resistors the class-C amplitude still drifts 1.4 % a span
-# at 20 ns, while the tail node follows the class change for tens of ns. part 2 then
-# runs again with a window this many times longer: 40 ns read the settling 16 %
-# short of an 80 ns record, 60 ns 3 %
-CLASSC_LONG = 3
+# at 20 ns, while the tail node follows the class change for tens of ns, and at ss,
+# -40 C with high resistors class-B drifts 1.1 % a span at 26 ns. part 2 then runs
+# again with the window that drifts this many times longer: 40 ns of class-C read
+# its settling 16 % short of an 80 ns record, 60 ns 3 %
+OSC_LONG = 3
 
 TAIL_B = 32            # the sequencer's class-B and class-C codes
 TAIL_C = 32
@@ -420,13 +421,17 @@ def osc_figures(t, vd, tb=CLASSB_WINDOW, tc=CLASSC_WINDOW):
 
 
 def osc_window(t, vd, tb=CLASSB_WINDOW, tc=CLASSC_WINDOW):
-    """the class-C window that part 2 needs: tc where the envelope is steady at its
-    end, else CLASSC_LONG times tc"""
+    """the class-B and class-C windows that part 2 needs: each as given where the
+    envelope is steady at its end, else OSC_LONG times it"""
     t = np.asarray(t, float)
     if not len(t) or t[-1] < tb + tc - 1e-12:
         raise common.BenchError(f"part 2 ends before {tb + tc:.4g} s")
     te, ae = envelope(t, vd)
-    return tc if steady(te, ae, tb + tc, "class-C amplitude") else CLASSC_LONG * tc
+    if not steady(te, ae, tb, "class-B amplitude"):
+        tb = OSC_LONG * tb
+    elif not steady(te, ae, tb + tc, "class-C amplitude"):
+        tc = OSC_LONG * tc
+    return tb, tc
 
 
 def measure():
@@ -440,13 +445,16 @@ def measure():
     ic = state(tab, at=int(np.nonzero(tab["time"] <= BIAS_SWITCH)[0][-1]))
     del tab
     w0 = time.monotonic()
+    tb, tc = CLASSB_WINDOW, CLASSC_WINDOW
     t, vd, cpu = run_osc(ic)
-    tc = osc_window(t, vd)
-    if tc != CLASSC_WINDOW:
+    # each window grows once at most; a window still drifting then fails below
+    while (w := osc_window(t, vd, tb, tc)) != (tb, tc) and \
+            w[0] <= OSC_LONG * CLASSB_WINDOW and w[1] <= OSC_LONG * CLASSC_WINDOW:
+        tb, tc = w
         del t, vd
-        t, vd, cpu2 = run_osc(ic, tc=tc)
+        t, vd, cpu2 = run_osc(ic, tb=tb, tc=tc)
         cpu += cpu2
-    figs.update(osc_figures(t, vd, tc=tc))
+    figs.update(osc_figures(t, vd, tb=tb, tc=tc))
     figs["time_startup_osc_s"] = cpu
     figs["wall_startup_osc_s"] = time.monotonic() - w0
     figs["startup_classc_us"] = classc_time(figs["startup_classc_window_us"],
