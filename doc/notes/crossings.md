@@ -18,9 +18,9 @@ All on 2026-12-23, one crossing a run, at most two at once, `nice -n 5`:
     signoff sim benches/crossings.toml pdmm --corner CROSSING --out build/signoff/cross_CROSSING_pdmm
 
 - ss_rc_low: blocks on d87463c (e7534ed with the peak detector's decision count),
-  18:27 to 18:54 UTC, ran through; pdmm on 77945d0.
+  18:27 to 18:54 UTC, ran through; pdmm on d67bd72.
 - ff_hot_lv: blocks on a1181c6 (its start-up part loaded bf33d2b's, which takes
-  the same path here), 18:41 to 19:10, ran through; pdmm on 77945d0.
+  the same path here), 18:41 to 19:10, ran through; pdmm on d67bd72.
 - ff_rc_high: blocks on bf33d2b (stopped in the sweep), then on 77945d0 (its
   start-up part loaded at 19:37, the same path here as d67bd72), 19:28 to 20:12,
   stopped in the describing-function part; pdmm on d67bd72, 20:25.
