@@ -60,7 +60,7 @@ test: $(STAMP) cosim $(EXTRACTED)
 	  echo "== signoff/pending (what is not met or not built yet) =="; \
 	  cat signoff/pending; exit $$rc
 
-# the blocks' bench at the specification's crossings, once, outside CI
+# the blocks bench and pdmm at the crossings of the corners, once, outside CI
 CROSSINGS := ss_cold ff_hot_lv ff_rc_high ss_rc_low
 
 crossings: $(STAMP) $(EXTRACTED)
