@@ -71,7 +71,7 @@ Two commands do all set-up on a fresh machine (they install the Python packages 
 `requirements.txt` by name; the EDA tools come with the machine):
 
     make loop     # the transistor loop at tt for 40 cycles, with the 20 ps step
-    make test     # pytest, then `signoff run signoff/hawtc.toml`, then prints signoff/pending
+    make test     # pytest, then `signoff run` on each configuration in signoff/, then prints signoff/pending
 
 Also: `make loop-behav` (the same loop on the behavioural views, about 10 minutes),
 `make loop-trip-cases` (behavioural lock runs at tt with the detector's trip forced
@@ -87,7 +87,14 @@ includes the specification's locked table (`signoff/hawtc.limits.toml`, an uncha
 copy) and names the leaf blocks and the benches: `blocks` and `loop` (commands of
 `benches/hawtc_bench.py`), `pdmm` (the peak detector's trip over 30 mismatch samples)
 and `logic` (the cocotb bench of the RTL against the model, `tb/run_logic.py`), and the
-logic's planted fault (`tests/faults/`).
+logic's planted fault (`tests/faults/`). The coarse and fine banks are drawn by
+`layout/hawtc_dco_coarse.py` and `layout/hawtc_dco_fine.py` (`make layout`, which
+also extracts them with `signoff extract` and merges their parallel devices for
+simulation); every deck of `signoff/hawtc.toml` that holds them simulates those
+extracted netlists. `signoff/hawtc_dco_coarse.toml` and `signoff/hawtc_dco_fine.toml`
+judge each drawn bank alone: DRC in the kit's KLayout deck and Magic's full rules,
+LVS with netgen, and its capacitance step on a test tank (`benches/coarse_step.sp`,
+`benches/fine_step.sp`), with the coarse bank's planted layout fault.
 Only a run whose last line is SIGNOFF PASS is signed off. Until then `signoff run`
 ends SIGNOFF OPEN at best, and `signoff/pending` lists, a row each with its reason,
 every row not yet met or measured and every part of the specification not built yet.
@@ -97,6 +104,7 @@ every row not yet met or measured and every part of the specification not built 
 | folder | what |
 |---|---|
 | `circuits/` | the twelve leaf blocks, one `.subckt` a file, and the levels above (`hawtc_dco.sp`, `hawtc_pll.sp`), which decks include and which are not cells; `circuits/behavioural/` the behavioural view of each leaf |
+| `layout/` | the banks' klayout.db scripts, the netlist merge and the PNG renderer |
 | `benches/` | deck templates and `hawtc_bench.py`, the one script behind the `blocks` and `loop` benches (its code in `benches/hawtcbench/`) |
 | `rtl/` | the logic: loop filter, registers, control top, cosimulation wrapper, and the d_cosim build (`rtl/cosim.mk`) |
 | `tb/` | the logic's benches: SystemVerilog benches of single blocks, and the cocotb bench of `hawtc_ctrl` against the model (`run_logic.py`, its cases in `logic_cases.py`, the cold start the `blocks` bench uses in `cold_start.py`) |
