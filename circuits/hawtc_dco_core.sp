@@ -159,8 +159,8 @@ XI5P cldb d4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd
 XI6N clda cldb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XI6P clda cldb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * tank padding capacitor
-* two antiparallel mims keep the plates symmetric. with the banks extracted their
-* size splits the margins of the range's ends, fmax at ss_hot and fmin at ff_cold
-XCP1 TP TN sky130_fd_pr__cap_mim_m3_1 w=14.03 l=14.03
-XCP2 TN TP sky130_fd_pr__cap_mim_m3_1 w=14.03 l=14.03
+* two antiparallel mims keep the plates symmetric. their size puts the range's
+* centre on 3.2 GHz at mid codes, tt
+XCP1 TP TN sky130_fd_pr__cap_mim_m3_1 w=15.22 l=15.22
+XCP2 TN TP sky130_fd_pr__cap_mim_m3_1 w=15.22 l=15.22
 .ends hawtc_dco_core

@@ -2,8 +2,9 @@ HAWTC design review
 ===================
 
 The findings of the design reviews of the plan (R1 to R12), of a second reading of
-the plan (S1 to S5), of the first transistor loop (R13 to R19) and of the logic, the
-model and the corners (R20 to R29). Each row gives the
+the plan (S1 to S5), of the first transistor loop (R13 to R19), of the logic, the
+model and the corners (R20 to R29) and of the drawn banks and the crossings (L1 to
+L4). Each row gives the
 failing case, its severity, the fix or the reason for none, the test or run that
 covers it and its state. States: **answered** (the test or run exists, ran, and shows
 the fix working), **open** (it exists and does not pass yet, listed in
@@ -356,3 +357,47 @@ the fix working), **open** (it exists and does not pass yet, listed in
      - open: ``blocks`` took 26.3 / 25.3 / 29.3 CPU minutes at tt / ss_hot / ff_cold
        (blocks runs of 2026-12-23 on a637404), over its 20; each bench prints
        ``cpu_total_min``, and ``make test`` prints the CPU time of the whole run
+   * - L1
+     - The drawn coarse bank's wiring lowers the tank: about 0.2 pF differential at
+       code 0, fmax at tt 3.319 GHz with the old padding, near 3.15 GHz at ss_hot by
+       the schematic corners' ratios (blocks at tt, 2026-12-23).
+     - high
+     - The tank padding cut from 15.22 to 14.03 um square, splitting the margins of
+       fmax at ss_hot and fmin at ff_cold; a redraw with less tie wiring is not yet
+       in the product.
+     - rows range_low, range_high, band_overlap, fine_step_low, fine_step_high after
+       extraction at every corner
+     - open: with both banks extracted and the padding cut the blocks bench ran at
+       every corner (CI run on 0f04c0c), but the loop bench did not finish, so the
+       rows are still judged on schematics with the old padding (``signoff/pending``)
+   * - L2
+     - Magic's flat coarse netlist (768 devices against 30) nearly doubled the DCO
+       deck's time (880 against 468 CPU seconds, tt).
+     - high
+     - Parallel devices of one size merged into one with m, every wiring capacitor
+       kept; signoff simulates that netlist as each bank's extracted one.
+     - ``tests/test_merge_parallel.py``; the CI run's bench CPU minutes
+     - open: the merge test passes; the loop's latency run with the merged netlists
+       did not finish in time at tt and ff_cold (CI run on 0f04c0c)
+   * - L3
+     - A drawn bank could be wired wrong and still simulate: the rows judge the
+       whole DCO.
+     - medium
+     - A configuration for each drawn bank: DRC in both decks, LVS, and its step on a
+       test tank (coarse_lsb, fine_unit); a planted layout fault (a unit's gate on
+       the wrong track).
+     - ``signoff/hawtc_dco_coarse.toml``, ``signoff/hawtc_dco_fine.toml``, fault
+       coarse_gate_track
+     - open: DRC, LVS and the fault caught at both banks; fine_unit met at every
+       corner, coarse_lsb missed at ff_cold (7.73 fF against 8.47, ``signoff/pending``)
+   * - L4
+     - The sign-off corners pair heat with slow devices and high passives, so the
+       other pairings were never run.
+     - medium
+     - The blocks bench and pdmm at four crossings (``benches/crossings.toml``); the
+       bench's windows and sweeps mended where they, not the circuit, stopped it;
+       every circuit finding listed.
+     - note on the crossings; rows ``crossings_*`` in ``signoff/pending``
+     - open: the peak detector's target and top code, the detector noise measure at
+       ss_cold, the clock buffer and divider at ss_cold and the stress at ff_hot_lv
+       (``signoff/pending``); the crossings ran on the schematic banks

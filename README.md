@@ -90,8 +90,8 @@ and `logic` (the cocotb bench of the RTL against the model, `tb/run_logic.py`), 
 logic's planted fault (`tests/faults/`). The coarse and fine banks are drawn by
 `layout/hawtc_dco_coarse.py` and `layout/hawtc_dco_fine.py` (`make layout`, which
 also extracts them with `signoff extract` and merges their parallel devices for
-simulation); every deck of `signoff/hawtc.toml` that holds them simulates those
-extracted netlists. `signoff/hawtc_dco_coarse.toml` and `signoff/hawtc_dco_fine.toml`
+simulation), which `make blocks` and `make loop` simulate; `signoff/hawtc.toml`
+still simulates the schematic banks (see `signoff/pending`). `signoff/hawtc_dco_coarse.toml` and `signoff/hawtc_dco_fine.toml`
 judge each drawn bank alone: DRC in the kit's KLayout deck and Magic's full rules,
 LVS with netgen, and its capacitance step on a test tank (`benches/coarse_step.sp`,
 `benches/fine_step.sp`), with the coarse bank's planted layout fault.

@@ -7,8 +7,9 @@ oscillator through coarse, fine and proportional capacitor banks. The oscillator
 starts in class-B, its amplitude is held by a peak detector and a tail-current DAC,
 and it falls back to class-B when class-C can't reach the amplitude target.
 
-Every figure below names the run that made it. Circuit figures come from the
-schematics (the banks are not drawn yet), with junction areas and estimated wire
+Every figure below names the run that made it. The coarse and fine banks are drawn
+and checked on their own; the circuit figures of the tables still come from
+schematic runs, as each table's run says, with junction areas and estimated wire
 loads. Bandwidth, lock time, jitter and spur come from the model fitted to the
 block simulations of the same run at the same corner. Jitter, phase noise and FoM
 are estimates from simulated sensitivities and device noise, since ngspice has no
@@ -53,7 +54,17 @@ in the block interfaces document.
 
 ## Results
 
-All figures below come from runs of 2026-12-23 on schematics, `signoff sim
+The coarse and fine banks are drawn (`layout/`, plots `layout_hawtc_dco_coarse.png`
+and `layout_hawtc_dco_fine.png`), DRC-clean in both decks and LVS-matched
+(`signoff run signoff/hawtc_dco_coarse.toml` and `hawtc_dco_fine.toml`, 2026-12-23).
+On a 1.5 nH test tank the coarse LSB is 9.42, 11.33 and 7.73 fF and the fine unit
+0.328, 0.322 and 0.332 fF at tt, ss_hot and ff_cold. The tables below are still on
+schematic banks: the extracted banks are not yet in the loop's decks (see
+`signoff/pending`).
+
+### Before the banks were drawn
+
+The tables below come from runs of 2026-12-23 on schematics, `signoff sim
 signoff/hawtc.toml BENCH --corner C`: `blocks` at each corner on commit a637404,
 `loop` at tt on 14cbdb8 and at ss_hot and ff_cold on f0d8d00 (the circuits and the loop bench as on a637404; only the sequencer's BIAS time changed after f0d8d00), `pdmm` at tt on f0d8d00, and `tb/run_logic.py` on a637404. The sign-off
 row that judges each figure is named in the second column; "reported" marks a
@@ -231,5 +242,5 @@ The figures that miss their limit, and the parts of the specification not built 
 are listed with their reasons in `signoff/pending`. In short: the FoM at every corner
 (a stretch row, 183.2 to 183.7 against 185), class-C's phase noise against class-B's
 at ff_cold (-0.15 dB, within the noise estimate's spread of about 2 dB), the
-model-against-transistor step in the loop bench, the logic's flow, the drawn banks,
-the circuit faults and the crossings, and the blocks bench's CPU time.
+model-against-transistor step in the loop bench, the logic's flow, the circuit
+faults, the crossings' findings, and the benches' CPU time.

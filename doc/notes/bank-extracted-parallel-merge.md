@@ -18,5 +18,7 @@ requires to match the schematic and to hold at least half of Magic's capacitance
 with the all-schematic deck, took 631 s against 590 s (2026-12-23). The
 configurations of the two banks themselves simulate Magic's own netlist.
 
-**Holds now.** Every deck of `signoff/hawtc.toml` that holds a bank simulates the
-merged extracted netlist.
+**Holds now.** `make layout` builds the merged netlists and `make blocks` and
+`make loop` simulate them. `signoff/hawtc.toml` does not name them at present: in
+the clean-clone CI run on 0f04c0c the loop bench's latency run with them did not
+finish in time at tt and ff_cold (listed in `signoff/pending`).
