@@ -1,4 +1,5 @@
 import os
+import sys
 import klayout.db as db
 
 L = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -67,7 +68,7 @@ def row90(c, lay, x1, y1, x2, y2, size, pitch):
         box(c, lay, x1, y + i * pitch, x2, y + i * pitch + size)
 
 
-# ---- lsb unit: tp side at x = 0, tn side at x = W, switch in the middle
+# lsb unit: tp side at x = 0, tn side at x = W, switch in the middle
 unit = ly.create_cell("hawtc_dco_coarse_unit")
 
 
@@ -78,7 +79,7 @@ def half(c, f, spine):
 
     b("m3", 1.45, 0.625, 5.175, 4.35)
     b("capm", 1.59, 0.765, 5.035, 4.21)
-    b("m4", 1.45, 0.625, 5.175, 4.35)
+    b("m4", 1.745, 0.92, 4.875, 4.05)
     x1, x2 = sorted((f(1.79), f(4.835)))
     grid(c, "via3", x1, 0.965, x2, 4.01, 0.2, 0.4)
     # bottom plate tab, stack down to the plate bar
@@ -146,7 +147,7 @@ for i in range(5):
         box(unit, "m1", 4.575, y + 0.03, 7.98, y + 0.26)
 box(unit, "m1", 0.725, 3.85, W - 0.725, 4.15)
 
-# ---- gate driver: two inverters, the second of u fingers
+# gate driver: two inverters, the second of u fingers
 DRV_H = 4.1
 
 
@@ -207,10 +208,10 @@ def place(c, x, y, mirror=False):
     top.insert(db.DCellInstArray(c.cell_index(), t))
 
 
-# bits in column runs, the large ones point-symmetric about the centre unit
+# bits in column runs, mirrored about the centre column
 COLS = {0: [5] * 7, 1: [5] * 7, 2: [4] * 7, 3: [3, 3, 3, 3, 4, 5, 5], 4: [2, 2, 2, 2, 0, 1, 1]}
 for j in range(5, NC):
-    COLS[j] = COLS[NC - 1 - j][::-1]
+    COLS[j] = COLS[NC - 1 - j]
 bit = {(r, j): COLS[j][r] for r in range(NR) for j in range(NC)}
 assert all(sum(v == k for v in bit.values()) == 1 << k for k in range(6))
 # gate tracks in the gap between each column's plates, one per bit present
@@ -219,7 +220,6 @@ for j in range(NC):
     ks = sorted(set(COLS[j]))
     for i, k in enumerate(ks):
         TRK[j, k] = j * W + CX + 0.46 * (i - (len(ks) - 1) / 2)
-YT = [-3.3 - 0.5 * k for k in range(6)]
 X0, X1 = -2.6, NC * W + 2.6
 PB, PT = 0.625, (NR - 1) * H + 4.35
 for r in range(NR):
@@ -254,8 +254,10 @@ def jog(r, j, side, yl):
 
 
 def line(yl, ends, ext=0.0):
+    # ext > 0 lengthens the line to the right, < 0 to the left
     xs = sorted(ends)
-    box(top, "m1", xs[0] - 0.16, yl - 0.13, max(xs[-1] + 0.16 + ext, xs[0] + 0.3), yl + 0.13)
+    x1, x2 = xs[0] - 0.16 + min(ext, 0), max(xs[-1] + 0.16 + max(ext, 0), xs[0] + 0.3)
+    box(top, "m1", x1, yl - 0.13, x2, yl + 0.13)
 
 
 for r in range(NR - 1):
@@ -264,38 +266,61 @@ for r in range(NR - 1):
             for side in "ab":
                 x, y = tab(r, j, side)
                 box(top, "m2", x - 0.1, y + 0.9, x + 0.1, y + H + 0.5)
-# links: (lines y, [(row, col), ...]) for a and b; lines below a row sit in the gap under it
+# a and b lines of a bit kept apart: (bit, side, line y, units joined, extra length);
+# the extra lengths even out the wiring a unit's plates carry across the bits
 YB = lambda i: -0.55 - 0.4 * i
 YTOP = lambda i: PT + 1.0 + 0.4 * i
 YG = lambda r, i: r * H - 0.7 + 0.4 * i
-EXT = {}
-LINKS = [(5, YTOP(0), YTOP(1), [(6, 0), (6, 1), (6, 3), (6, 7), (6, 8)]),
-         (1, YTOP(2), YTOP(3), [(6, 4)]),
-         (5, YB(0), YB(1), [(0, 5), (0, 7)]),
-         (4, YB(2), YB(3), [(0, 2), (0, 6)]),
-         (2, YB(4), YB(5), [(0, 4)]),
-         (4, YG(4, 0), YG(4, 1), [(4, 2), (4, 3)]),
-         (0, YG(4, 0), YG(4, 1), [(4, 4)]),
-         (3, YG(3, 0), YG(3, 1), [(3, 3), (3, 5)]),
-         (4, YG(2, 0), YG(2, 1), [(2, 5), (2, 6)])]
-for k, ya, yb, units in LINKS:
-    for side, yl in (("a", ya), ("b", yb)):
-        line(yl, [jog(r, j, side, yl) for r, j in units], EXT.get((k, side), 0.0))
+# extra lengths (um): bits 1, 2, 3, 4, 5, 0, and the stubs beside bits 4 and 5
+X = [6, 14, 2.5, 12.5, 20, 5, 2.8]
+LINKS = [(5, "a", YTOP(0), [(6, 0), (6, 1), (6, 3), (6, 5), (6, 7), (6, 8)], 0),
+         (1, "a", YTOP(3), [(6, 4)], -X[0]),
+         (1, "b", YTOP(6), [(6, 4)], X[0]),
+         (5, "b", YTOP(9), [(6, 1), (6, 3)], 0),
+         (5, "b", YTOP(9), [(6, 5), (6, 7)], X[4]),
+         (4, "b", YTOP(12), [(6, 2), (6, 6)], -X[3]),
+         (3, "a", YB(0), [(0, 3), (0, 5)], 0),
+         (5, "a", YB(0), [(0, 0)], X[4]),
+         (4, "a", YB(3), [(0, 2), (0, 6)], X[3]),
+         (2, "a", YB(6), [(0, 4)], -X[1]),
+         (2, "b", YB(9), [(0, 4)], X[1]),
+         (3, "b", YB(12), [(0, 3), (0, 5)], 0),
+         (5, "b", YB(15), [(0, 0), (0, 1), (0, 7), (0, 8)], 0),
+         (4, "a", YG(4, 0), [(4, 2), (4, 3)], 0),
+         (4, "a", YG(4, 0), [(4, 5), (4, 6)], 0),
+         (4, "b", YG(5, 1), [(5, 2), (4, 3)], 0),
+         (4, "b", YG(5, 1), [(4, 5), (5, 6)], 0),
+         (0, "a", YG(4, 0), [(4, 4)], -X[5]),
+         (0, "b", YG(4, 1), [(4, 4)], X[5]),
+         (3, "a", YG(3, 0), [(3, 3)], X[2]),
+         (3, "a", YG(3, 0), [(3, 5)], X[2]),
+         (3, "b", YG(2, 1), [(2, 3)], -X[2]),
+         (3, "b", YG(2, 1), [(2, 5)], -X[2])]
+# short stubs toward the column gaps, beside the bit's own plates
+for j, d in ((0, -1), (1, 1), (7, 1), (8, -1)):
+    LINKS += [(5, "a", YG(3, 0), [(3, j)], d * X[6]), (5, "b", YG(4, 1), [(4, j)], -d * X[6])]
+for j in (2, 6):
+    LINKS += [(4, "a", YG(2, 0), [(2, j)], -X[6]), (4, "b", YG(2, 1), [(2, j)], X[6])]
+for k, side, yl, units, ext in LINKS:
+    assert all(bit[u] == k for u in units)
+    line(yl, [jog(r, j, side, yl) for r, j in units], ext)
+YT = [YB(16) - 0.5 - 0.5 * k for k in range(6)]
 
 # tank-node met3 between the columns, met4 strips over the plates, met5 bars across
 for m in range(NC + 1):
     xb = m * W
-    box(top, "m3", xb - 0.2, 0.9, xb + 0.2, PT - 1.0)
-    row90(top, "via3", xb - 0.1, 1.0, xb + 0.1, PT - 1.1, 0.2, 0.8)
-    x1, x2 = max(xb - 5.175, -0.3), min(xb + 5.175, NC * W + 0.3)
+    for r in range(NR):
+        box(top, "m3", xb - 0.2, r * H + 1.45, xb + 0.2, r * H + 2.27)
+        box(top, "via3", xb - 0.1, r * H + 1.98, xb + 0.1, r * H + 2.18)
+    x1, x2 = max(xb - 4.875, -0.3), min(xb + 4.875, NC * W + 0.3)
     box(top, "m4", x1, PB, x2, PT)
     # via4 beside the tank-node met3, clear of the plates' contacts
-    yv = PT - 2.5 if m % 2 == 0 else PB + 1.5
+    yv = PT - 2.4 if m % 2 == 0 else PB + 1.4
     for xv in (xb - 1.2, xb + 0.4):
         if x1 + 0.2 < xv and xv + 1.0 < x2:
             box(top, "via4", xv, yv + 0.1, xv + 0.8, yv + 0.9)
-box(top, "m5", -0.3, PT - 2.9, (NC - 1) * W + 5.175, PT - 0.9)
-box(top, "m5", W - 5.175, PB + 1.1, NC * W + 0.3, PB + 3.1)
+box(top, "m5", -0.3, PT - 2.7, (NC - 1) * W + 4.875, PT - 1.1)
+box(top, "m5", W - 4.875, PB + 1.1, NC * W + 0.3, PB + 2.7)
 text(top, "m5", "TP", NC * W / 2, PT - 1.9)
 text(top, "m5", "TN", NC * W / 2, PB + 2.1)
 
@@ -346,3 +371,11 @@ for xv in (X0 + 0.3, X1 - 0.3):
 
 os.makedirs("build/layout", exist_ok=True)
 ly.write("build/layout/hawtc_dco_coarse.gds")
+if "png" in sys.argv:
+    import klayout.lay as lay
+    v = lay.LayoutView()
+    v.load_layout("build/layout/hawtc_dco_coarse.gds", True)
+    v.load_layer_props(os.environ["PDK_ROOT"] + "/sky130A/libs.tech/klayout/tech/sky130A.lyp")
+    v.max_hier()
+    v.zoom_fit()
+    v.save_image("doc/plots/coarse_bank_layout.png", 1200, 760)
