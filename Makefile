@@ -51,14 +51,20 @@ layout: $(LAYOUT) $(EXTRACTED)
 blocks: $(STAMP) $(EXTRACTED)
 	$(PYTHON) benches/hawtc_bench.py blocks --corner $(CORNER)
 
+# the drawn banks' configurations run beside the whole design's, each into its own
+# log, printed after it
 test: $(STAMP) cosim $(EXTRACTED)
 	$(PYTHON) -m pytest -q tests
-	rc=0; for c in signoff/*.toml; do \
-	  case $$c in *.limits.toml) continue;; esac; \
-	  signoff run $$c || rc=1; done; \
-	  echo "== CPU time of this shell and its children (user, system) =="; times; \
-	  echo "== signoff/pending (what is not met or not built yet) =="; \
-	  cat signoff/pending; exit $$rc
+	rc=0; pids=; rm -rf $(BUILD)/runs; mkdir -p $(BUILD)/runs; \
+	for c in signoff/*.toml; do \
+	  case $$c in *.limits.toml|signoff/hawtc.toml) continue;; esac; \
+	  signoff run $$c > $(BUILD)/runs/$$(basename $$c .toml).log 2>&1 & pids="$$pids $$!"; done; \
+	signoff run signoff/hawtc.toml || rc=1; \
+	for p in $$pids; do wait $$p || rc=1; done; \
+	for f in $(BUILD)/runs/*.log; do echo "== $$f"; cat $$f; done; \
+	echo "== CPU time of this shell and its children (user, system) =="; times; \
+	echo "== signoff/pending (what is not met or not built yet) =="; \
+	cat signoff/pending; exit $$rc
 
 # the blocks bench and pdmm at the crossings of the corners, once, outside CI
 CROSSINGS := ss_cold ff_hot_lv ff_rc_high ss_rc_low

@@ -50,7 +50,9 @@ VINIT vinit 0 PWL(0 {vdd} 100p {vdd} 110p 0)
 .ic @IC@
 
 @SAVE@
-.options method=trap @SOLVER@
+* the default solver: with the drawn coarse bank klu took 32 newton iterations a
+* time point, sparse 3.4
+.options method=trap
 .tran @TSTEP@ @TSTOP@ 0 @TMAX@ uic
 .control
 @ALTER@

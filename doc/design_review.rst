@@ -113,8 +113,8 @@ the fix working), **open** (it exists and does not pass yet, listed in
      - A 320 kHz fine step; every DCO deck hangs the real divider, buffer and peak
        detector on the tank.
      - rows band_overlap, fine_step_low, fine_step_high at every corner
-     - answered on schematics: overlap 39.0 % or more, fine step 295.9 to 354.4 kHz
-       (``blocks`` runs of 2026-12-21); after extraction not built
+     - answered after extraction of both banks: overlap 45.5 % or more, fine step
+       299.2 to 359.3 kHz (``blocks`` runs of 2026-12-24, ``signoff sim``)
    * - R12
      - The bias block's EN and the relock enable had no driver.
      - medium
@@ -362,23 +362,27 @@ the fix working), **open** (it exists and does not pass yet, listed in
        code 0, fmax at tt 3.319 GHz with the old padding, near 3.15 GHz at ss_hot by
        the schematic corners' ratios (blocks at tt, 2026-12-23).
      - high
-     - The tank padding cut from 15.22 to 14.03 um square, splitting the margins of
-       fmax at ss_hot and fmin at ff_cold; a redraw with less tie wiring is not yet
-       in the product.
+     - The coarse bank redrawn with its plate ties apart, and the tank padding cut
+       from 15.22 to 14.19 um square, splitting the margins of fmax at ss_hot and
+       fmin at ff_cold.
      - rows range_low, range_high, band_overlap, fine_step_low, fine_step_high after
        extraction at every corner
-     - open: with both banks extracted and the padding cut the blocks bench ran at
-       every corner (CI run on 0f04c0c), but the loop bench did not finish, so the
-       rows are still judged on schematics with the old padding (``signoff/pending``)
+     - answered: with both banks extracted, range_low 2.893 / 2.726 / 3.077 GHz and
+       range_high 3.483 / 3.329 / 3.650 GHz at tt / ss_hot / ff_cold, least overlap
+       54.8 / 45.5 / 63.4 % (blocks runs of 2026-12-24, ``signoff sim``)
    * - L2
      - Magic's flat coarse netlist (768 devices against 30) nearly doubled the DCO
        deck's time (880 against 468 CPU seconds, tt).
      - high
      - Parallel devices of one size merged into one with m, every wiring capacitor
-       kept; signoff simulates that netlist as each bank's extracted one.
-     - ``tests/test_merge_parallel.py``; the CI run's bench CPU minutes
-     - open: the merge test passes; the loop's latency run with the merged netlists
-       did not finish in time at tt and ff_cold (CI run on 0f04c0c)
+       kept; signoff simulates that netlist as each bank's extracted one. The loop
+       deck runs on ngspice's default solver, since KLU took 32 Newton iterations a
+       time point with the coarse bank's wiring.
+     - ``tests/test_merge_parallel.py``; the loop bench's latency run and CPU minutes
+     - answered: the merge test passes; the loop bench with both banks extracted
+       locked at tt in 51.4 CPU minutes, its latency run in 216 s (loop run of
+       2026-12-24, ``signoff sim``, beside three blocks runs); the whole run's CPU
+       time stays open under R29
    * - L3
      - A drawn bank could be wired wrong and still simulate: the rows judge the
        whole DCO.
@@ -389,7 +393,8 @@ the fix working), **open** (it exists and does not pass yet, listed in
      - ``signoff/hawtc_dco_coarse.toml``, ``signoff/hawtc_dco_fine.toml``, fault
        coarse_gate_track
      - open: DRC, LVS and the fault caught at both banks; fine_unit met at every
-       corner, coarse_lsb missed at ff_cold (7.73 fF against 8.47, ``signoff/pending``)
+       corner, coarse_lsb missed at ff_cold on the redrawn bank (7.74 fF against
+       8.47, ``signoff run`` of 2026-12-24, ``signoff/pending``)
    * - L4
      - The sign-off corners pair heat with slow devices and high passives, so the
        other pairings were never run.
@@ -400,4 +405,5 @@ the fix working), **open** (it exists and does not pass yet, listed in
      - note on the crossings; rows ``crossings_*`` in ``signoff/pending``
      - open: the peak detector's target and top code, the detector noise measure at
        ss_cold, the clock buffer and divider at ss_cold and the stress at ff_hot_lv
-       (``signoff/pending``); the crossings ran on the schematic banks
+       (``signoff/pending``); with the banks extracted, ff_hot_lv and ss_rc_low
+       rerun (2026-12-24): the range holds, amplitude missed at ss_rc_low (10.8 %)

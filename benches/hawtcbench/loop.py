@@ -119,9 +119,6 @@ def cells(behav):
             parts.append(f.read_text())
     p = wd / "cells.spice"
     p.write_text("\n".join(parts))
-    # use the default solver with behavioural views, since KLU has no entry for the
-    # .ic of a node that only a behavioural source drives
-    SOLVER[p] = "" if beh else "klu"
     return p, beh
 
 
@@ -242,9 +239,7 @@ def edges(n, delay=0.0, step=True):
     return e
 
 
-SOLVER = {}
-
-# nets that only a source drives: KLU has no diagonal entry for their .ic
+# nets that only a source drives: their sources set them
 NO_IC = {"arstn", "vinit", "cfu", "cpu", "tlu", "lock", "fallback"}
 
 
@@ -321,7 +316,7 @@ def render(name, pre, so, cells_path, closed, ref_edges, tstop, ic, waves="",
         ALTER="\n".join(f"alter @{n}[ic] = {v:.6g}" for n, v in sorted((il or {}).items())),
         PLL=pll_instance(), LOGIC=logic, COSIM=str(so), DAC=dac, PROBES=probes(),
         IC=ic_line(ic), TSTEP=f"{TSTEP:.4g}", TSTOP=f"{tstop:.9g}",
-        TMAX=f"{TMAX:.4g}", OUT=out.name, WAVES=waves, SOLVER=SOLVER.get(cells_path, "klu"),
+        TMAX=f"{TMAX:.4g}", OUT=out.name, WAVES=waves,
         SAVE=_save(waves) if save else "")
     return deck, out
 

@@ -28,35 +28,39 @@ FB◄┤ div16  │◄───┤ div2 │   │CC CF CP TAIL     │ EN RSTN
 
 ## Results
 
-First-cut transistors, on schematics (the banks are not drawn yet). The datasheet
-(`doc/datasheet.md`) tables every row at every corner with its run; the figures here
-come from the same runs of 2026-12-23 (`signoff sim` of each bench at each corner:
-`blocks` on commit a637404, `loop` on f0d8d00 and 14cbdb8 with the same circuits). Rows marked (model) come from the model fitted to the block
-simulations of that run at that corner, and its noise figures are estimates from
-device noise. What is not met or not yet measured is on `signoff/pending`.
+First-cut transistors: the coarse and fine banks are drawn and every deck that holds
+them simulates their extracted netlists; the other blocks are schematics with
+junction areas and estimated wire loads. The datasheet (`doc/datasheet.md`) tables
+every row at every corner with its run. The `blocks` and `loop` rows here come from
+runs of 2026-12-24 with the banks extracted (`signoff sim` of each bench at each
+corner, on the commit that brought the extracted banks into the decks); the
+detector offset, the 20 ps step and the logic bench come from the earlier schematic
+runs that their rows name. Rows marked (model) come from the model fitted to the
+block simulations of that run at that corner, and its noise figures are estimates
+from device noise. What is not met or not yet measured is on `signoff/pending`.
 
 | figure (row, limit) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| lowest and highest frequency (range_low, range_high: at most 3.12, at least 3.28 GHz) | 2.900, 3.594 | 2.723, 3.414 | 3.099, 3.795 |
-| least band overlap (band_overlap: at least 30 %) | 49.2 | 38.8 | 58.6 |
-| fine step over the bands serving 3.12 to 3.28 GHz (fine_step_low, fine_step_high: 200 to 400 kHz) | 299.9 to 350.8 | 294.9 to 347.2 | 305.8 to 359.9 |
-| device stress at the top amplitude (device_stress: at most 1.95 V) | 1.856 | 1.785 | 1.932 |
-| class-C crest margin (classc_crest_margin: at least 0 V) | +0.219 | +0.060 | +0.341 |
-| class-B's phase noise less class-C's (classc_noise: at least 0 dB) | +0.36 | +0.01 | -0.15 |
+| lowest and highest frequency (range_low, range_high: at most 3.12, at least 3.28 GHz) | 2.893, 3.483 | 2.726, 3.329 | 3.077, 3.650 |
+| least band overlap (band_overlap: at least 30 %) | 54.8 | 45.5 | 63.4 |
+| fine step over the bands serving 3.12 to 3.28 GHz (fine_step_low, fine_step_high: 200 to 400 kHz) | 301.5 to 352.7 | 299.2 to 350.3 | 304.8 to 359.3 |
+| device stress at the top amplitude (device_stress: at most 1.95 V) | 1.862 | 1.785 | 1.931 |
+| class-C crest margin (classc_crest_margin: at least 0 V) | +0.206 | +0.065 | +0.349 |
+| class-B's phase noise less class-C's (classc_noise: at least 0 dB) | +0.24 | +0.48 | -1.80, not met |
 | serializer clock duty error (clock_duty: at most 5 %) | 0.79 | 0.73 | 1.08 |
-| amplitude at the logic's final tail code (amplitude: within 10 %) | +1.11 | +0.17 | +0.44 |
-| detector offset, 30 mismatch samples at tt (detector_offset: 3 sigma within 10 %) | mean -1.08 %, 3 sigma -7.70 to +5.54 % | | |
+| amplitude at the logic's final tail code (amplitude: within 10 %) | -0.42 | +2.21 | +2.13 |
+| detector offset, 30 mismatch samples at tt, `pdmm` of 2026-12-23 on f0d8d00 (detector_offset: 3 sigma within 10 %) | mean -1.08 %, 3 sigma -7.70 to +5.54 % | | |
 | EN to the class-B amplitude at 90 %, on transistors (reported) | 2.01 us | 2.01 | 2.00 |
-| cold-start lock, model (lock_time: at most 40 us) | 26.48 | 26.48 | 23.62 |
-| low-gear bandwidth, model (bandwidth: 1 to 3 MHz) | 2.12 | 1.65 | 2.18 |
-| jitter, model from device noise (jitter: at most 2.5 ps) | 0.31 | 0.32 | 0.31 |
-| reference or limit-cycle spur, model (ref_spur: at most -45 dBc, stretch) | -46.7 | -51.1 | -51.0 |
-| oscillator FoM (fom: at least 185 dBc/Hz, stretch) | 183.7, not met | 183.4, not met | 183.2, not met |
+| cold-start lock, model (lock_time: at most 40 us) | 26.48 | 26.63 | 23.77 |
+| low-gear bandwidth, model (bandwidth: 1 to 3 MHz) | 2.12 | 1.67 | 2.19 |
+| jitter, model from device noise (jitter: at most 2.5 ps) | 0.31 | 0.32 | 0.32 |
+| reference or limit-cycle spur, model (ref_spur: at most -45 dBc, stretch) | -47.3 | -51.8 | -48.7 |
+| oscillator FoM (fom: at least 185 dBc/Hz, stretch) | 183.4, not met | 183.2, not met | 181.8, not met |
 | transistor loop locked (lock_typical, lock) | yes | yes | yes |
-| detector trip, the static phase offset (reported) | -3.99 ps | -4.93 ps | -6.61 ps |
-| loop power with the logic's 2.0 mW (power: at most 26 mW, tt) | 16.53 | 15.45 | 17.81 |
-| model against transistors on the 20 ps step (step_slew, step_settle: within 20 %), `make loop` outside CI | 2.8 %, 7.1 % | not run | not run |
-| logic bench, failing cases (logic: none) | 0 | | |
+| detector trip, the static phase offset (reported) | -3.99 ps | -4.92 ps | -6.60 ps |
+| loop power with the logic's 2.0 mW (power: at most 26 mW, tt) | 16.52 | 15.44 | 17.81 |
+| model against transistors on the 20 ps step (step_slew, step_settle: within 20 %), `make loop` of 2026-12-22 on schematics, outside CI | 2.8 %, 7.1 % | not run | not run |
+| logic bench, failing cases, `tb/run_logic.py` on a637404 (logic: none) | 0 | | |
 
 Plots (`make plots`): `doc/plots/lock_transient_tt.png` (the 40-cycle transistor loop
 at tt, `make loop`, run of 2026-12-22 on the commit before the presets at the loop's
@@ -90,8 +94,8 @@ and `logic` (the cocotb bench of the RTL against the model, `tb/run_logic.py`), 
 logic's planted fault (`tests/faults/`). The coarse and fine banks are drawn by
 `layout/hawtc_dco_coarse.py` and `layout/hawtc_dco_fine.py` (`make layout`, which
 also extracts them with `signoff extract` and merges their parallel devices for
-simulation), which `make blocks` and `make loop` simulate; `signoff/hawtc.toml`
-still simulates the schematic banks (see `signoff/pending`). `signoff/hawtc_dco_coarse.toml` and `signoff/hawtc_dco_fine.toml`
+simulation), which `make blocks`, `make loop` and every deck of `signoff/hawtc.toml`
+simulate. `signoff/hawtc_dco_coarse.toml` and `signoff/hawtc_dco_fine.toml`
 judge each drawn bank alone: DRC in the kit's KLayout deck and Magic's full rules,
 LVS with netgen, and its capacitance step on a test tank (`benches/coarse_step.sp`,
 `benches/fine_step.sp`), with the coarse bank's planted layout fault.

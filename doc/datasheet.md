@@ -8,11 +8,13 @@ starts in class-B, its amplitude is held by a peak detector and a tail-current D
 and it falls back to class-B when class-C can't reach the amplitude target.
 
 Every figure below names the run that made it. The coarse and fine banks are drawn
-and checked on their own; the circuit figures of the tables still come from
-schematic runs, as each table's run says, with junction areas and estimated wire
-loads. Bandwidth, lock time, jitter and spur come from the model fitted to the
-block simulations of the same run at the same corner. Jitter, phase noise and FoM
-are estimates from simulated sensitivities and device noise, since ngspice has no
+and extracted, and every deck that holds them simulates their extracted netlists;
+the other blocks are schematics with junction areas and estimated wire loads. The
+first tables of the results come from runs with the banks extracted; the sections
+after them from the schematic runs before the banks were drawn, as each says.
+Bandwidth, lock time, jitter and spur come from the model fitted to the block
+simulations of the same run at the same corner. Jitter, phase noise and FoM are
+estimates from simulated sensitivities and device noise, since ngspice has no
 periodic noise analysis and its devices are silent in a transient.
 
 ## Operating conditions
@@ -56,11 +58,59 @@ in the block interfaces document.
 
 The coarse and fine banks are drawn (`layout/`, plots `layout_hawtc_dco_coarse.png`
 and `layout_hawtc_dco_fine.png`), DRC-clean in both decks and LVS-matched
-(`signoff run signoff/hawtc_dco_coarse.toml` and `hawtc_dco_fine.toml`, 2026-12-23).
-On a 1.5 nH test tank the coarse LSB is 9.42, 11.33 and 7.73 fF and the fine unit
-0.328, 0.322 and 0.332 fF at tt, ss_hot and ff_cold. The tables below are still on
-schematic banks: the extracted banks are not yet in the loop's decks (see
+(`signoff run signoff/hawtc_dco_coarse.toml` and `hawtc_dco_fine.toml`: the fine
+bank on 2026-12-23, the redrawn coarse bank on 2026-12-24). On a 1.5 nH test tank
+the coarse LSB is 9.44, 11.36 and 7.74 fF and the fine unit 0.328, 0.322 and
+0.332 fF at tt, ss_hot and ff_cold; coarse_lsb is missed at ff_cold (listed in
 `signoff/pending`).
+
+### With the banks extracted
+
+Runs of 2026-12-24, `signoff sim signoff/hawtc.toml BENCH --corner C` on the commit
+that brought the extracted banks into the decks, with the tank padding at 14.19 um
+square: `blocks` at each corner and `loop` at each corner.
+
+| figure | row | limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| lowest frequency, all units on | range_low | at most 3.12 GHz | 2.893 | 2.726 | 3.077 |
+| highest frequency, all units off | range_high | at least 3.28 GHz | 3.483 | 3.329 | 3.650 |
+| least overlap of adjacent bands | band_overlap | at least 30 % | 54.8 | 45.5 | 63.4 |
+| smallest fine step over the bands serving 3.12 to 3.28 GHz | fine_step_low | at least 200 kHz | 301.5 | 299.2 | 304.8 |
+| largest fine step over the same bands | fine_step_high | at most 400 kHz | 352.7 | 350.3 | 359.3 |
+| proportional unit at 3.2 GHz | reported | | 28.9 kHz | 27.6 | 28.9 |
+| class-B minus class-C frequency | reported | | -0.27 MHz | +0.06 | -0.98 |
+| device stress | device_stress | at most 1.95 V | 1.862 | 1.785 | 1.931 |
+| class-C crest margin at the top amplitude | classc_crest_margin | at least 0 V | +0.206 | +0.065 | +0.349 |
+| serializer clock duty error | clock_duty | at most 5 % | 0.79 | 0.73 | 1.08 |
+| start-up margin, class-C at tail code 40 | startup_margin | reported | 2.22 | 1.91 | 3.10 |
+| class-B voltage-limited amplitude | classb_vlimit | reported | 1.29 V | 1.28 V | 1.31 V |
+| EN to 90 % of the class-B amplitude, on transistors | reported | within BIAS and CLASSB (4 us) | 2.01 us | 2.01 | 2.00 |
+| amplitude against 0.90 V at the logic's final tail code | amplitude | within 10 % | -0.42 % (0.896 V, code 42) | +2.21 % (0.920 V, code 43) | +2.13 % (0.919 V, code 41) |
+| DCO phase noise at 1 MHz, band that locks, class-C and class-B | reported | | -121.9 and -118.5 dBc/Hz | -121.4 and -118.4 | -120.6 and -120.9 |
+| class-B's phase noise less class-C's at class-B's amplitude | classc_noise | at least 0 dB | +0.24 | +0.48 | -1.80, not met |
+| oscillator FoM at 1 MHz, class-C | fom | at least 185 dBc/Hz (stretch) | 183.4 | 183.2 | 181.8 |
+| divider jitter, detector noise | reported | | 331 fs, 106 fs | 488, 143 | 307, 78 |
+| cold-start lock, class-C (model) | lock_time | at most 40 us | 26.48 us | 26.63 | 23.77 |
+| low-gear bandwidth (model) | bandwidth | 1 to 3 MHz | 2.12 | 1.67 | 2.19 |
+| jitter, 10 kHz to 50 MHz (model) | jitter, jitter_stretch | at most 2.5 ps (2.0 stretch) | 0.31 | 0.32 | 0.32 |
+| largest reference or limit-cycle spur (model) | ref_spur | at most -45 dBc (stretch) | -47.3 | -51.8 | -48.7 |
+| transistor loop locked | lock_typical (tt), lock | locked | yes | yes | yes |
+| longest PD run, PD sum over the last 12 cycles | lock | at most 4, within 4 | 3, +0 | 4, +0 | 3, +0 |
+| detector trip, the static phase offset (FB - REF) | reported | | -3.99 ps | -4.92 ps | -6.60 ps |
+| mean of FB - REF - trip | lock | within 1 ps | -0.18 ps | +0.22 ps | +0.15 ps |
+| peak of FB - REF - trip, against the lock band | lock | within the band | 2.85 of 4.45 ps | 2.97 of 4.37 ps | 3.23 of 4.48 ps |
+| supply power at lock with the logic's 2.0 mW | power | at most 26 mW at tt | 16.52 mW | 15.44 mW | 17.81 mW |
+| `blocks` CPU time and wall time | reported | | 42.0 CPU min, 24.2 min | 41.5, 23.4 | 47.9, 27.5 |
+| `loop` CPU time and wall time | reported | | 51.4 CPU min, 42.3 min | 56.9, 44.7 | 73.4, 61.2 |
+| `loop`: band estimate, stepped run, latency run, lock run | reported | | 306, 679, 216, 1335 s | 370, 688, 439, 1177 s | 431, 1184, 445, 1604 s |
+
+The runs shared the 8 cores: three `blocks` runs beside the `loop` run at tt, then the `loop` runs at ss_hot and ff_cold beside two `blocks` runs at the crossings (note on the crossings), so their times are longer than alone.
+With the extraction, class-C's phase noise at 1 MHz at ff_cold rose from -122.0 to
+-120.6 dBc/Hz and class-B's fell from -119.5 to -120.9, which is not diagnosed
+(listed in `signoff/pending`); the figures at tt and ss_hot moved by 0.5 dB or less.
+The loop deck runs on ngspice's default solver: KLU needed about 32 Newton
+iterations a time point in its latency run with the coarse bank's wiring (note on KLU
+and the drawn coarse bank).
 
 ### Before the banks were drawn
 
@@ -240,7 +290,8 @@ CPU minutes of each bench, the simulators included, as the bench prints them
 
 The figures that miss their limit, and the parts of the specification not built yet,
 are listed with their reasons in `signoff/pending`. In short: the FoM at every corner
-(a stretch row, 183.2 to 183.7 against 185), class-C's phase noise against class-B's
-at ff_cold (-0.15 dB, within the noise estimate's spread of about 2 dB), the
-model-against-transistor step in the loop bench, the logic's flow, the circuit
-faults, the crossings' findings, and the benches' CPU time.
+(a stretch row, 181.8 to 183.4 against 185 with the banks extracted), class-C's
+phase noise against class-B's at ff_cold (-1.80 dB with the banks extracted, -0.15
+on schematics; the noise estimate spreads by about 2 dB), the coarse bank's LSB at
+ff_cold, the model-against-transistor step in the loop bench, the logic's flow, the
+circuit faults, the crossings' findings, and the benches' CPU time.

@@ -29,9 +29,22 @@ netlist of each corner, 2026-12-23 on 31b1717) then gave:
 | ss_hot | 2.729 | 3.333 | 2.991 | 44.3 % | 300.5 to 351.4 |
 | ff_cold | 3.078 | 3.650 | 3.332 | 62.5 % | 305.5 to 359.7 |
 
-**Holds now.** Reverted: in the clean-clone CI run on 0f04c0c (14.03 um padding,
-both banks extracted) the loop bench's latency run did not finish in time at tt and
-ff_cold, so `signoff/hawtc.toml` simulates the schematic banks again and the padding
-is back at 15.22 um. The 14.03 um figures above are for the day the extracted banks
-return. The coarse bank's wiring is the first place to win range back (a shorter
-plate tie, a top plate inside the bottom plate).
+**Holds now.** That first padding was reverted on f51d21a, since the loop bench's
+latency run with the extracted banks did not finish in CI (note on KLU and the
+drawn coarse bank). The coarse bank was then redrawn with its plate ties apart
+(note on the plate ties' coupling), which took about 17 MHz of wiring off code 0 on
+the test tank (`coarse_step` at tt: 3.352 GHz against 3.335). The same tuning run
+(dco.measure alone, outside signoff, with the benches' own corner header and the
+merged extracted netlists of both banks, 2026-12-24):
+
+| padding | corner | fmin, GHz | fmax, GHz | centre codes, GHz | least overlap | fine step, kHz |
+|---|---|---|---|---|---|---|
+| 14.03 um | tt | 2.906 | 3.506 | 3.169 | 54.8 % | 301.2 to 352.4 |
+| 14.03 um | ss_hot | 2.739 | 3.352 | 3.004 | 45.5 % | 301.8 to 353.6 |
+| 14.03 um | ff_cold | 3.092 | 3.674 | 3.349 | 63.4 % | 304.8 to 359.3 |
+| 14.19 um | ss_hot | 2.726 | 3.329 | 2.987 | 45.5 % | 299.2 to 350.3 |
+| 14.19 um | ff_cold | 3.077 | 3.650 | 3.331 | 63.4 % | 304.8 to 359.3 |
+
+The padding is now 14.19 um square, which leaves 49 MHz on range_high at ss_hot and
+43 MHz on range_low at ff_cold, and `signoff/hawtc.toml` simulates both banks
+extracted.

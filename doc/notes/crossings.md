@@ -348,9 +348,38 @@ and in class-B -1.87 MHz/mA; at ss_rc_low the matched run read +0.08 MHz/mA.
 the estimate's spread (note on the baseband terms from pushing) needs a run of the
 matched point with other kick times.
 
+## With the banks extracted
+
+The blocks bench again at ff_hot_lv and ss_rc_low on 2026-12-24, with both banks
+extracted and the padding at 14.19 um (`signoff sim benches/crossings.toml blocks
+--corner CROSSING --out build/signoff/xcross_CROSSING`, on the commit that brought
+the extracted banks into the decks, beside the loop bench's runs at ss_hot and
+ff_cold). Both ran through.
+
+| figure | ff_hot_lv | ss_rc_low |
+|---|---|---|
+| range fmin, fmax (GHz) | 3.0780, 3.6449 | 3.0745, 3.6280 |
+| band overlap min (%) | 62.0 | 61.8 |
+| fine step min, max (kHz) | 290.8, 342.3 | 288.2, 338.5 |
+| device stress (V) | 1.957 | 1.897 |
+| class-C crest margin (V) | 0.0997 | 0.0085 |
+| amplitude error (%), final tail code | 2.80, 28 | 10.81, 33 |
+| class-B less class-C at 1 MHz (dB) | -3.86 | +0.43 |
+| FoM (dBc/Hz) | 184.0 | 184.1 |
+| bandwidth (MHz), jitter (ps) | 1.741, 0.317 | 1.540, 0.323 |
+| CPU minutes | 54.0 | 49.9 |
+
+The range rows hold at both, with fmin 42 and 45 MHz under 3.12 GHz. The stress at
+ff_hot_lv is still over 1.95 V from the tuning run's fixed tail codes (2.000 V on
+the schematic banks). At ss_rc_low the amplitude row is missed: the logic's cold
+start ended at tail code 33, where the transistors give 0.997 V, on a detector whose
+trip reads +9.2 % there (the detector's target above); on the schematic banks it
+ended at 4.31 %.
+
 ## Not run
 
-The loop bench, the logic and the flow at the crossings; the blocks bench at
+The loop bench, the logic and the flow at the crossings; ss_cold and ff_rc_high with
+the banks extracted; the blocks bench at
 ss_cold through signoff past its noise part, and the sweep at ss_cold with the top
 code; ff_rc_high past its describing-function part; a tt check of the blocks bench,
 since no circuit changed and the bench's mends take the old path at tt, ss_hot and

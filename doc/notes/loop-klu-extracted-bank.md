@@ -1,0 +1,32 @@
+# The loop deck's latency run stalled under KLU with the drawn coarse bank
+
+**Failure.** In the clean-clone CI run on 0f04c0c, with both banks extracted, the
+loop bench's latency run (31 ns) was still going after 37 CPU minutes at tt and 41
+at ff_cold, against 101 and 161 s on the schematic banks.
+
+**Cause.** That run's deck (build/signoff/hawtc/spec/loop/tt/loop/loop_latency.sp
+of the CI clone), cut to 2 ns and run alone with `rusage all`:
+
+| deck, 2 ns | solver | Newton iterations | time points | analysis, s |
+|---|---|---|---|---|
+| both banks extracted | KLU | 27119 | 853 | 108.4 |
+| both banks extracted | Sparse (the default) | 1522 | 450 | 7.3 |
+| schematic banks | KLU | 1536 | 453 | 8.4 |
+| schematic banks | Sparse | 1536 | 453 | 8.9 |
+| fine extracted, coarse schematic | KLU | 1541 | 452 | 7.1 |
+| coarse extracted without its wiring capacitors | KLU | 1591 | 461 | 5.9 |
+| coarse: only the capacitors from TP or TN to its gates | KLU | 40110 | 1161 | 148.9 |
+| coarse: only those from TP or TN to its plates | KLU | 38499 | 1152 | 152.3 |
+| coarse: only TP-TN, TP and TN to the rails, or the rest | KLU | 1553 to 1574 | 452 to 460 | 5.5 to 6.8 |
+| coarse: one of those capacitors alone (TN-g5 or TP-xu5_a) | KLU | 1566, 1571 | 457, 459 | 6.7, 6.4 |
+
+KLU, which ngspice refactors on the first pivot order, needed about 32 Newton
+iterations a time point once the coarse bank's wiring coupled the tank nodes to its
+gate or plate nodes; Sparse needed 3.4, as both did on the schematic banks. The DCO
+tuning deck of the blocks bench (dco_measure, tt, 40 ns, same extracted banks)
+took 26196 iterations under KLU and 26018 under Sparse: only the loop deck, with
+its `.ic` state under `uic` and the cosimulated logic, meets it. Why KLU does so
+was not found.
+
+**Fix.** The loop deck runs with ngspice's default solver. The whole 31 ns latency
+deck under Sparse: 22673 iterations, 6627 time points, 142 s of analysis.
