@@ -354,8 +354,9 @@ the fix working), **open** (it exists and does not pass yet, listed in
      - The whole run within 200 CPU minutes and 50 minutes on 8 cores (blocks 20 a
        corner, loop 45, the rest 15), each bench printing its CPU time.
      - the CI run's CPU minutes, printed at its end; ``cpu_total_min`` of each bench
-     - open: ``blocks`` took 26.3 / 25.3 / 29.3 CPU minutes at tt / ss_hot / ff_cold
-       (blocks runs of 2026-12-23 on a637404), over its 20; each bench prints
+     - open: with the banks extracted the clean-clone CI run on d474346 took 74.6
+       minutes and 366.6 CPU minutes, ``blocks`` 50.0 / 47.6 / 55.1 and ``loop`` 58.9 /
+       54.4 / 73.2 CPU minutes at tt / ss_hot / ff_cold; each bench prints
        ``cpu_total_min``, and ``make test`` prints the CPU time of the whole run
    * - L1
      - The drawn coarse bank's wiring lowers the tank: about 0.2 pF differential at

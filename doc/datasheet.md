@@ -104,7 +104,10 @@ square: `blocks` at each corner and `loop` at each corner.
 | `loop` CPU time and wall time | reported | | 51.4 CPU min, 42.3 min | 56.9, 44.7 | 73.4, 61.2 |
 | `loop`: band estimate, stepped run, latency run, lock run | reported | | 306, 679, 216, 1335 s | 370, 688, 439, 1177 s | 431, 1184, 445, 1604 s |
 
-The runs shared the 8 cores: three `blocks` runs beside the `loop` run at tt, then the `loop` runs at ss_hot and ff_cold beside two `blocks` runs at the crossings (note on the crossings), so their times are longer than alone.
+In the clean-clone CI run of 2026-12-24 on d474346 (`.ci/run`, 74.6 minutes and 366.6
+CPU minutes in all) the same benches took 50.0, 47.6 and 55.1 CPU minutes (`blocks`)
+and 58.9, 54.4 and 73.2 (`loop`) at tt, ss_hot and ff_cold, and gave the same rows.
+The runs of the table shared the 8 cores: three `blocks` runs beside the `loop` run at tt, then the `loop` runs at ss_hot and ff_cold beside two `blocks` runs at the crossings (note on the crossings), so their times are longer than alone.
 With the extraction, class-C's phase noise at 1 MHz at ff_cold rose from -122.0 to
 -120.6 dBc/Hz and class-B's fell from -119.5 to -120.9, which is not diagnosed
 (listed in `signoff/pending`); the figures at tt and ss_hot moved by 0.5 dB or less.
