@@ -51,7 +51,7 @@ VINIT vinit 0 PWL(0 {vdd} 100p {vdd} 110p 0)
 
 @SAVE@
 * the default solver: with the drawn coarse bank klu took 32 newton iterations a
-* time point, sparse 3.4
+* time point in the latency run, sparse 3.4
 .options method=trap
 .tran @TSTEP@ @TSTOP@ 0 @TMAX@ uic
 .control

@@ -24,9 +24,9 @@ KLU, which ngspice refactors on the first pivot order, needed about 32 Newton
 iterations a time point once the coarse bank's wiring coupled the tank nodes to its
 gate or plate nodes; Sparse needed 3.4, as both did on the schematic banks. The DCO
 tuning deck of the blocks bench (dco_measure, tt, 40 ns, same extracted banks)
-took 26196 iterations under KLU and 26018 under Sparse: only the loop deck, with
-its `.ic` state under `uic` and the cosimulated logic, meets it. Why KLU does so
-was not found.
+took 26196 iterations under KLU and 26018 under Sparse, and the loop bench's lock
+deck at tt (the same banks, cut to 4 ns) 2996 under KLU and 2997 under Sparse: of
+the decks tried, only the latency run meets it. Why KLU does so was not found.
 
 **Fix.** The loop deck runs with ngspice's default solver. The whole 31 ns latency
 deck under Sparse: 22673 iterations, 6627 time points, 142 s of analysis.
