@@ -18,16 +18,8 @@ setup: $(STAMP)
 
 include rtl/cosim.mk
 
-loop: $(STAMP) cosim $(EXTRACTED)
-	$(PYTHON) benches/hawtc_bench.py loop --full --corner $(CORNER)
-
-loop-behav: $(STAMP) cosim $(EXTRACTED)
-	$(PYTHON) benches/hawtc_bench.py loop --full --corner $(CORNER) --behav all
-
-loop-trip-cases: $(STAMP) cosim $(EXTRACTED)
-	cd benches && SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m hawtcbench.trip_cases
-
-# the drawn banks, for every deck that holds them
+# the drawn banks, for every deck that holds them. defined above the rules that name
+# them, since make expands a rule's prerequisites where it reads the rule
 BANKS   := hawtc_dco_coarse hawtc_dco_fine
 LAYOUT  := $(BANKS:%=$(BUILD)/layout/%.gds)
 
@@ -45,6 +37,15 @@ $(BUILD)/extracted/%.spice: $(BUILD)/layout/%.gds circuits/%.sp signoff/%.toml
 
 $(BUILD)/extracted/%.merged.spice: $(BUILD)/extracted/%.spice layout/merge_parallel.py
 	$(PYTHON) layout/merge_parallel.py $< $@
+
+loop: $(STAMP) cosim $(EXTRACTED)
+	$(PYTHON) benches/hawtc_bench.py loop --full --corner $(CORNER)
+
+loop-behav: $(STAMP) cosim $(EXTRACTED)
+	$(PYTHON) benches/hawtc_bench.py loop --full --corner $(CORNER) --behav all
+
+loop-trip-cases: $(STAMP) cosim $(EXTRACTED)
+	cd benches && SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m hawtcbench.trip_cases
 
 layout: $(LAYOUT) $(EXTRACTED)
 

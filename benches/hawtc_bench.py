@@ -15,12 +15,19 @@ def main():
     ap.add_argument("--corner", default=None)
     ap.add_argument("--behav", default="none")
     ap.add_argument("--full", action="store_true")
+    ap.add_argument("--schematic-banks", action="store_true",
+                    help="simulate the drawn banks' schematics outside signoff")
     a = ap.parse_args()
+    if a.schematic_banks:
+        if "SIGNOFF_NETLIST" in os.environ:
+            common.fail("--schematic-banks: signoff gives the netlists")
+        os.environ["HAWTC_SCHEMATIC_BANKS"] = "1"
     if a.corner:
         if "SIGNOFF_CORNER" in os.environ and os.environ["SIGNOFF_CORNER"] != a.corner:
             common.fail("--corner differs from $SIGNOFF_CORNER")
         os.environ["SIGNOFF_CORNER"] = a.corner
     try:
+        common.say_netlists(a.what)
         if a.what == "deck":
             if not a.file:
                 common.fail("deck needs a template file")

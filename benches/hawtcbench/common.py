@@ -23,7 +23,7 @@ CELLS = ["hawtc_coil", "hawtc_tankreg", "hawtc_dco_core", "hawtc_dco_coarse",
          "hawtc_div16", "hawtc_bbpd", "hawtc_clkbuf", "hawtc_bias"]
 
 # drawn blocks: outside signoff their netlists from `make layout` stand in for the
-# schematics once built
+# schematics, which only HAWTC_SCHEMATIC_BANKS=1 (--schematic-banks) brings back
 DRAWN = ["hawtc_dco_coarse", "hawtc_dco_fine"]
 
 SPICEINIT = """set num_threads=1
@@ -103,14 +103,49 @@ def header_path():
     return _write(workdir() / "header.spice", header_text(corner_name()))
 
 
+def schematic_banks():
+    return os.environ.get("HAWTC_SCHEMATIC_BANKS", "") == "1"
+
+
 def cell_file(c):
     """the netlist of leaf block c outside signoff: the extracted one of a drawn
-    block, its parallel devices merged, where `make layout` has built it, else the
-    schematic"""
+    block, its parallel devices merged, else the schematic. a drawn block without
+    its extracted netlist stops the bench unless the schematic is asked for"""
+    sch = ROOT / "circuits" / f"{c}.sp"
+    if c not in DRAWN or schematic_banks():
+        return sch
     x = ROOT / "build/extracted" / f"{c}.merged.spice"
-    if c in DRAWN and x.exists():
-        return x
-    return ROOT / "circuits" / f"{c}.sp"
+    if not x.exists():
+        raise BenchError(f"{c}: no extracted netlist {x}; run make layout, or pass "
+                         f"--schematic-banks to simulate the schematic")
+    return x
+
+
+def drawn_netlists():
+    """drawn block -> the netlist its decks simulate, in words"""
+    out = {}
+    if "SIGNOFF_NETLIST" in os.environ:
+        src = Path(os.environ["SIGNOFF_NETLIST"])
+        if not src.exists():
+            raise BenchError(f"cells netlist {src} missing")
+        text = src.read_text()
+        for c in DRAWN:
+            if not re.search(rf"^\.subckt\s+{c}\s", text, re.IGNORECASE | re.MULTILINE):
+                raise BenchError(f"cell {c} not in {src}")
+            m = re.search(rf"^\*\s*{c},\s*(extracted[^\n]*)\n(?:\*[^\n]*\n)*"
+                          rf"\.subckt\s+{c}\s", text, re.IGNORECASE | re.MULTILINE)
+            out[c] = f"{m.group(1) if m else 'schematic'}, in signoff's {src}"
+        return out
+    for c in DRAWN:
+        f = cell_file(c)
+        kind = "schematic" if f.parent.name == "circuits" else "extracted, merged"
+        out[c] = f"{kind}, {f}"
+    return out
+
+
+def say_netlists(bench):
+    for c, what in drawn_netlists().items():
+        print(f"{bench}: {c} netlist: {what}", file=sys.stderr, flush=True)
 
 
 def cells_path():

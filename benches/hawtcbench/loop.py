@@ -1,4 +1,5 @@
 import csv
+import math
 import os
 import re
 import subprocess
@@ -16,8 +17,10 @@ EDGE = 50e-12            # REF edges (HAWTC block interfaces, Levels and polarit
 T_ARSTN = 3e-9           # ARSTN rises before REF's first edge
 T_REL = 5e-9             # release, REF's first rising edge (mid-crossing)
 N_LAST = 40              # last cycle of the step run
-N_LOCK_RUN = 17          # release, 4 cycles to settle, 12 judged
-K_STEP = 12              # 20 ps step (REF later) from this edge on
+K_STEP = 12              # 20 ps step (REF later) from this edge on, 40-cycle run
+K_STEP_RUN = 18          # the same in the transistor run, after the release, 4 cycles
+N_HOLD = 6               # to settle and 12 judged; then held N_HOLD cycles in the band
+N_LOCK_BEHAV = 17        # behavioural lock runs: release, 4 cycles to settle, 12 judged
 STEP = 20e-12
 N_LOCK = 12              # lock judged over the last 12 cycles
 LOCK_MEAN_PS = 1.0
@@ -85,7 +88,7 @@ def _drop_subckts(text, blocks):
     return "\n".join(out) + "\n"
 
 
-def cells(behav):
+def cells(behav, name="cells.spice"):
     """writes the loop's cells netlist; returns (path, blocks taken behavioural)"""
     wd = common.workdir("loop")
     beh = set(behav)
@@ -106,18 +109,16 @@ def cells(behav):
             f = common.cell_file(c)
             if c in beh:
                 continue
-            if f.exists():
-                parts.append(f.read_text())
-            else:
-                say(f"{c}: no transistor view in circuits/, its behavioural view stands in")
-                beh.add(c)
+            if not f.exists():
+                raise common.BenchError(f"{c}: no netlist {f}")
+            parts.append(f.read_text())
     for c in common.CELLS:
         if c in beh:
             f = common.ROOT / "circuits" / "behavioural" / f"{c}.sp"
             if not f.exists():
                 raise common.BenchError(f"no behavioural view {f}")
             parts.append(f.read_text())
-    p = wd / "cells.spice"
+    p = wd / name
     p.write_text("\n".join(parts))
     return p, beh
 
@@ -225,15 +226,15 @@ def ref_pwl(edges, vdd):
     return _wrap([f"{t:.9g} {v:.4g}" for t, v in pts], "").lstrip("\n ")
 
 
-def edges(n, delay=0.0, step=True):
+def edges(n, delay=0.0, step=True, k_step=K_STEP):
     """rising-edge times for k = 1..n, those after the release shifted by delay and
-    those from K_STEP on by the step"""
+    those from k_step on by the step"""
     e = []
     for k in range(1, n + 1):
         t = T_REL + (k - 1) * T_REF
         if k >= 2:
             t += delay
-        if step and k >= K_STEP:
+        if step and k >= k_step:
             t += STEP
         e.append(t)
     return e
@@ -321,24 +322,24 @@ def render(name, pre, so, cells_path, closed, ref_edges, tstop, ic, waves="",
     return deck, out
 
 
-def op_state(pre, so, cells_path):
+def op_state(pre, so, cells_path, tag="loop"):
     """node voltages at the loop deck's operating point (logic in reset, codes at the
     presets, tank at rest). they start every node the DCO's .ic does not name, since
     transistor blocks would otherwise start from 0 V under uic."""
-    deck, _ = render("loop_op", pre, so, cells_path, False, edges(2, 0.0, False),
+    deck, _ = render(f"{tag}_op", pre, so, cells_path, False, edges(2, 0.0, False),
                      2 * T_REF, {}, op=True, save=False)
     text = deck.read_text()
     a = text.index("\n.ic ")
     b = text.index("\n.options method=trap")
     text = text[:a] + text[b:text.index("\n.tran ")] + "\n" + \
-        ".control\nop\nprint all\necho \"loop_op_done = 1\"\n.endc\n.end\n"
+        f".control\nop\nprint all\necho \"{tag}_op_done = 1\"\n.endc\n.end\n"
     deck.write_text(text)
-    common.run(deck, expect=["loop_op_done"])
+    common.run(deck, expect=[f"{tag}_op_done"])
     state = {}
     pat = re.compile(r"^\s*(?:v\()?([A-Za-z0-9_.\[\]]+)\)?\s*=\s*([-+0-9.eE]+)\s*$")
     for line in deck.with_suffix(".log").read_text().splitlines():
         m = pat.match(line)
-        if m and "#" not in m.group(1) and m.group(1) != "loop_op_done":
+        if m and "#" not in m.group(1) and m.group(1) != f"{tag}_op_done":
             state[m.group(1).lower()] = float(m.group(2))
     if not state:
         raise common.BenchError(f"{deck.name}: no node voltages printed")
@@ -362,9 +363,9 @@ def read_raw(path):
     return names, arr.reshape(npts, nv)
 
 
-def stepped_run(pre, so, cells_path, ic):
+def stepped_run(pre, so, cells_path, ic, tag="loop", t_s0=T_S0):
     """the presets in the loop deck at its own step, in reset with REF running, from
-    `ic`. T_S0 at the estimate, then one REF period each at SPAN fine units fewer, the
+    `ic`. t_s0 at the estimate, then one REF period each at SPAN fine units fewer, the
     estimate, CP = 0, CP = 32 and the estimate again. each code set is measured over
     its REF high phase, so the REF pattern drops out of the differences, and against
     the estimate's frequency interpolated over its three periods, so the drift does
@@ -373,29 +374,30 @@ def stepped_run(pre, so, cells_path, ic):
     n0 = pre["cfi"]
     if not SPAN <= n0 <= 63:
         raise common.BenchError(f"stepped run: CF {n0} leaves no room for the step")
-    t1 = [T_S0 + k * T_SEG + 0.5e-9 for k in range(5)]
+    t_stepped = t_s0 + T_STEPPED - T_S0
+    t1 = [t_s0 + k * T_SEG + 0.5e-9 for k in range(5)]
     steps = [(0.0, pre, 16), (t1[0], dict(pre, cfi=n0 - SPAN), 16), (t1[1], pre, 16),
              (t1[2], pre, 0), (t1[3], pre, 32), (t1[4], pre, 16)]
     # measuring windows in the REF high phases
-    high = [T_S0 - T_REF / 2] + [T_S0 + k * T_SEG + T_REF / 2 for k in range(4)] + \
-        [T_STEPPED - 3e-9 - T_REF / 2]
-    tstop = T_STEPPED
-    tstart = T_S0 - T_REF - 0.4e-9
+    high = [t_s0 - T_REF / 2] + [t_s0 + k * T_SEG + T_REF / 2 for k in range(4)] + \
+        [t_stepped - 3e-9 - T_REF / 2]
+    tstop = t_stepped
+    tstart = t_s0 - T_REF - 0.4e-9
     n = int(tstop / T_REF) + 1
     vdd = common.vdd()
-    deck, _ = render("loop_stepped", pre, so, cells_path, False, edges(n, 0.0, step=False),
+    deck, _ = render(f"{tag}_stepped", pre, so, cells_path, False, edges(n, 0.0, step=False),
                      tstop, ic, t_arstn=tstop + T_REF, save=False,
                      sources=stepped_sources(steps, vdd))
     text = deck.read_text()
     a = text.index("\n.tran ")
     text = text[:a] + f"\n.tran {TSTEP:.4g} {tstop:.9g} {tstart:.9g} {TMAX:.4g} uic\n" \
-        ".control\nrun\nwrite loop_stepped.raw\necho \"loop_stepped_done = 1\"\n.endc\n" \
+        f".control\nrun\nwrite {tag}_stepped.raw\necho \"{tag}_stepped_done = 1\"\n.endc\n" \
         ".end\n"
     deck.write_text(text)
-    raw = deck.parent / "loop_stepped.raw"
+    raw = deck.parent / f"{tag}_stepped.raw"
     if raw.exists():
         raw.unlink()
-    common.run(deck, expect=["loop_stepped_done"])
+    common.run(deck, expect=[f"{tag}_stepped_done"])
     names, d = read_raw(raw)
     raw.unlink()
     low = [nm.lower() for nm in names]
@@ -417,6 +419,8 @@ def stepped_run(pre, so, cells_path, ic):
     # estimate over the last REF period
     w_end = tstop - 3e-9 - T_REF
     f_end = common.freq(t, vd, w_end, w_end + T_REF)
+    m_end = (t >= w_end) & (t <= w_end + T_REF)
+    amp = 0.5 * (vd[m_end].max() - vd[m_end].min())
     x = n0 + (f_end - F_TARGET) / step
 
     # state in the last 0.4 ns, while REF is low
@@ -436,10 +440,12 @@ def stepped_run(pre, so, cells_path, ic):
         node = nm[2:-1] if nm.startswith("v(") and nm.endswith(")") else nm
         state[node] = float(col)
     found = dict(step_hz=float(step), prop16_hz=float(prop16), x=float(x),
+                 f_end_hz=float(f_end), amp_v=float(amp),
                  drift_khz_per_ns=float((f[5] - f[0]) / (tmid[5] - tmid[0]) * 1e-12))
     say(f"stepped run {tstop * 1e9:.0f} ns in reset: fine step {step / 1e3:.1f} kHz, "
-        f"CP span {prop16 / 1e3:.1f} kHz a side, DCO {f_end / 1e9:.6f} GHz at CF {n0}; "
-        f"{len(state)} nodes, {len(il)} inductors, state at {t[j] * 1e9:.4f} ns")
+        f"CP span {prop16 / 1e3:.1f} kHz a side, DCO {f_end / 1e9:.6f} GHz and "
+        f"{amp:.3f} V at CF {n0}; {len(state)} nodes, {len(il)} inductors, state at "
+        f"{t[j] * 1e9:.4f} ns")
     return found, state, il
 
 
@@ -474,12 +480,12 @@ def estimate(cells_path):
     return pre, ic, float(e["cf"])
 
 
-def latency_run(pre, so, cells_path, ic, il, vdd):
+def latency_run(pre, so, cells_path, ic, il, vdd, tag="loop"):
     """open-loop run giving FB's first rise after the release, the REF delay that
     meets it and the DCO's mean frequency at the preset codes"""
     e_lat = edges(int(LAT_CYCLES) + 2, 0.0, step=False)
     tstop = T_REL + LAT_CYCLES * T_REF
-    deck, out = render("loop_latency", pre, so, cells_path, False, e_lat, tstop, ic,
+    deck, out = render(f"{tag}_latency", pre, so, cells_path, False, e_lat, tstop, ic,
                        waves="v(xpll.TP,xpll.TN)", il=il)
     t, cols = run(deck, out, tstop)
     rc = common.crossings(t, cols[0], vdd / 2)
@@ -558,16 +564,16 @@ def judge_lock(rows, trip, band, last=None, window=N_LOCK):
     return ok, run_max, s, mean, peak
 
 
-def step_figures(rows, trip, band):
+def step_figures(rows, trip, band, k_step=K_STEP, step_ps=STEP * 1e12):
     """slew (ps a cycle, fit from 80 % to 20 % of the step) and settling (cycles
     until FB - REF - trip stays within the lock band), as the model measures its own"""
     common.finite("step: phase errors", [r["err_ps"] for r in rows], n=2)
     common.finite("step: trip and band", trip, band)
-    if sum(r["cycle"] >= K_STEP for r in rows) < 2:
-        raise common.BenchError(f"step: the record ends before cycle {K_STEP + 1}")
+    if sum(r["cycle"] >= k_step for r in rows) < 2:
+        raise common.BenchError(f"step: the record ends before cycle {k_step + 1}")
     sys.path.insert(0, str(common.ROOT))
     from model.loop import step_measures
-    return step_measures(rows, trip, band, k_step=K_STEP, step_ps=STEP * 1e12)
+    return step_measures(rows, trip, band, k_step=k_step, step_ps=step_ps)
 
 
 class DeckFit:
@@ -586,14 +592,23 @@ class DeckFit:
         return F_TARGET - self.pre["step_hz"] * (cf - x) - self.prop_unit_hz * (cp - 16)
 
 
-def model_step(pre, trip_s, band):
+def model_step(pre, trip_s, band, cycles=N_LAST, k_step=K_STEP):
     """the model's noiseless 20 ps step in the step gear from the same presets, with
     the fine and proportional steps and the trip that this bench measured"""
     sys.path.insert(0, str(common.ROOT))
     from model.loop import GEAR_STEP as MODEL_GEAR_STEP, simulate
-    rows = simulate(DeckFit(pre), N_LAST, gear=MODEL_GEAR_STEP, trip_s=trip_s,
-                    k_step=K_STEP, step_s=STEP)
-    return step_figures(rows, trip_s * 1e12, band)
+    rows = simulate(DeckFit(pre), cycles, gear=MODEL_GEAR_STEP, trip_s=trip_s,
+                    k_step=k_step, step_s=STEP)
+    return step_figures(rows, trip_s * 1e12, band, k_step=k_step)
+
+
+def step_cycles(band_ps, d_ps):
+    """the transistor run's length: the judged window before the step, the step's
+    slew into the band and the latency, then N_HOLD cycles held in the band"""
+    common.finite("step run: band and D", band_ps, d_ps)
+    if not d_ps > 0 or not band_ps > 0:
+        raise common.BenchError("step run: D or the band not positive")
+    return K_STEP_RUN + math.ceil(max(STEP * 1e12 - band_ps, 0) / d_ps) + 2 + N_HOLD
 
 
 def count_slips(t, ref, fb, t0, t1, vdd):
@@ -642,9 +657,17 @@ def main(behav_arg="none", full=False, skew=0.0, ref_offset_d=0.0):
     say(f"band estimate cc {pre['cc']} cf {cf_est:.2f} tail {pre['tail']} "
         f"({t_pre - t_start:.0f} s)")
 
-    # detector trip beside the stepped and latency runs
+    # detector trips in one thread beside the transistor runs, the settling run's
+    # after the transistor run's, then the settling run itself
+    settle_cells = None
+    if not full and not beh:
+        from . import settling
+        settle_cells = settling.cells()
     with ThreadPoolExecutor(max_workers=1) as pool:
         trip_job = pool.submit(trip.measure, cells_path, pre["amp_v"], pre["vct"])
+        if settle_cells:
+            settle_trip_job = pool.submit(trip.measure, settle_cells, pre["amp_v"],
+                                          pre["vct"])
         ic0 = op_state(pre, so, cells_path)
         ic0.update(ic_dco)
         # divider's master latch decided, as in its own bench
@@ -656,51 +679,35 @@ def main(behav_arg="none", full=False, skew=0.0, ref_offset_d=0.0):
         say(f"presets cc {pre['cc']} cf {found['x']:.3f} tail {pre['tail']}: CF {cfi} "
             f"taken for the latency run ({t_settle - t_pre:.0f} s)")
         pre["cfi"] = cfi
-
-        # trim the fine code to the frequency in this deck, since the trapezoidal
-        # rule's frequency error follows the deck's steps. when the integer part moves
-        # the run is repeated, as the first FB rise moves with the frequency.
-        for it in range(2):
-            lat, delay, j, f_pre, f_late = latency_run(pre, so, cells_path, ic, il, vdd)
-            x = pre["cfi"] + (f_pre - F_TARGET) / pre["step_hz"]
-            cfi = int(np.clip(np.floor(x), 0, 63)) if it == 0 else pre["cfi"]
-            cff = int(np.clip(round((x - cfi) * 4096), 0, 4095))
-            say(f"run {it + 1}: restart latency {lat * 1e9:.4f} ns, REF edge {j + 1} meets "
-                f"FB's first rise with REF delayed {delay * 1e12:.2f} ps; DCO "
-                f"{f_pre / 1e9:.6f} GHz at CF {pre['cfi']}: trimmed to CF {cfi} + "
-                f"{cff}/4096")
-            if abs(x - cfi - cff / 4096) > 0.25:
-                raise common.BenchError(f"fine code trim: {x:.3f} units out of reach of "
-                                        f"CF {cfi}")
-            moved = cfi != pre["cfi"]
-            pre["cfi"], pre["cff"] = cfi, cff
-            if not moved:
-                break
-        f_free_err = f_late - cff / 4096 * pre["step_hz"] - F_TARGET
-        say(f"free-running error over the last 20 ns before the loop closes: "
-            f"{f_free_err / 1e3:.2f} kHz")
-        if abs(f_free_err) > FREE_KHZ * 1e3:
-            raise common.BenchError(f"free-running error {f_free_err / 1e3:.1f} kHz before "
-                                    f"the loop closes (limit 30 kHz)")
+        lat, delay, j, f_pre, f_free_err = trim(pre, so, cells_path, ic, il, vdd)
         t_lat = time.monotonic()
+        if settle_cells:
+            settle_job = pool.submit(
+                lambda: settling.run(settle_cells, dict(pre), found, so, vdd, ic,
+                                     settle_trip_job.result()[0]))
         trip_s, trip_w = trip_job.result()
-    t_trip = time.monotonic()
-    trip_ps = trip_s * 1e12
-    d_ps = T_REF * pre["prop16_hz"] / F_TARGET * 1e12
-    u_ps = T_REF * pre["step_hz"] / F_TARGET * 1e12
-    band = 2 * d_ps + u_ps + 0.5
-    say(f"trip {trip_ps:.3f} ps (bracket {trip_w * 1e12:.3f} ps), D {d_ps:.3f} ps, "
-        f"u {u_ps:.3f} ps, lock band {band:.3f} ps")
+        t_trip = time.monotonic()
+        trip_ps = trip_s * 1e12
+        d_ps = T_REF * pre["prop16_hz"] / F_TARGET * 1e12
+        u_ps = T_REF * pre["step_hz"] / F_TARGET * 1e12
+        band = 2 * d_ps + u_ps + 0.5
+        say(f"trip {trip_ps:.3f} ps (bracket {trip_w * 1e12:.3f} ps), D {d_ps:.3f} ps, "
+            f"u {u_ps:.3f} ps, lock band {band:.3f} ps")
 
-    # closed loop, REF meeting FB at the trip
-    off_ps = ref_offset_d * d_ps
-    e_run = edges(N_LAST if full else N_LOCK_RUN, delay - trip_s + off_ps * 1e-12,
-                  step=full)
-    tstop = e_run[-1] + 0.8 * T_REF
-    deck, out = render("loop", pre, so, cells_path, True, e_run, tstop, ic,
-                       waves="v(tlu)", il=il)
-    t, cols = run(deck, out, tstop)
-    t_run = time.monotonic()
+        # REF meeting FB at the trip. the transistor run judges lock before its step;
+        # the 40-cycle run after it; a behavioural lock run (no step) over its last 12
+        stepped = full or not beh
+        k_step = K_STEP if full else K_STEP_RUN
+        n_run = N_LAST if full else step_cycles(band, d_ps) if stepped else N_LOCK_BEHAV
+        off_ps = ref_offset_d * d_ps
+        e_run = edges(n_run, delay - trip_s + off_ps * 1e-12, step=stepped, k_step=k_step)
+        tstop = e_run[-1] + 0.8 * T_REF
+        deck, out = render("loop", pre, so, cells_path, True, e_run, tstop, ic,
+                           waves="v(tlu)", il=il)
+        t, cols = run(deck, out, tstop)
+        t_run = time.monotonic()
+        settle_figs = settle_job.result()[0] if settle_cells else {}
+    t_settling = time.monotonic()
     rows = record(t, cols, e_run, vdd)
     with open(wd / "loop_record.csv", "w", newline="") as fh:
         w = csv.writer(fh)
@@ -713,19 +720,25 @@ def main(behav_arg="none", full=False, skew=0.0, ref_offset_d=0.0):
         say(f"cycle {r['cycle']:2d}  err {r['err_ps']:8.2f} ps  PD {r['pd']}  "
             f"CF {r['cf']:2d}  CP {r['cp']:2d}  TAIL {r['tail']:2d}")
 
-    ok, run_max, s, mean, peak = judge_lock(rows, trip_ps, band)
+    judged = rows[-N_LOCK:] if full or not stepped else \
+        [r for r in rows if k_step - N_LOCK <= r["cycle"] < k_step]
+    ok, run_max, s, mean, peak = judge_lock(rows, trip_ps, band, judged)
     slips = count_slips(t, cols[0], cols[1], e_run[j], e_run[-1], vdd)
-    last = rows[-N_LOCK:]
-    emax = max(abs(r["err_ps"]) for r in last)
-    p_an = power(t, cols[5], last[0]["t_ref"], last[-1]["t_ref"], vdd)
+    emax = max(abs(r["err_ps"]) for r in judged)
+    p_an = power(t, cols[5], judged[0]["t_ref"], judged[-1]["t_ref"], vdd)
+    slew = settle = m_slew = m_settle = None
+    if stepped:
+        slew, settle, npts = step_figures(rows, trip_ps, band, k_step=k_step)
+        m_slew, m_settle, _ = model_step(pre, trip_s, band, n_run, k_step)
     if full:
         ok_pre = judge_lock(rows, trip_ps, band,
                             [r for r in rows if r["cycle"] < K_STEP], K_STEP - 2)[0]
-        slew, settle, npts = step_figures(rows, trip_ps, band)
-        m_slew, m_settle, _ = model_step(pre, trip_s, band)
     align = next(r["err_ps"] for r in rows if r["cycle"] == j + 1)
+    ok_run = ok and slips == 0
+    ok_settle = settle_figs.get("settling_locked", 1) == 1
 
-    common.say("locked", 1 if ok and slips == 0 else 0)
+    common.say("locked", 1 if ok_run and ok_settle else 0)
+    common.say("transistor_locked", 1 if ok_run else 0)
     common.say("lock_pd_run_max", run_max)
     common.say("lock_pd_sum", s)
     common.say("lock_mean_ps", mean)
@@ -753,8 +766,12 @@ def main(behav_arg="none", full=False, skew=0.0, ref_offset_d=0.0):
     common.say("preset_fine_step_khz", pre["step_hz"] / 1e3)
     common.say("preset_prop16_khz", pre["prop16_hz"] / 1e3)
     common.say("stepped_drift_khz_per_ns", found["drift_khz_per_ns"])
+    for k, v in settle_figs.items():
+        common.say(k, v)
     if full:
         common.say("locked_before_step", 1 if ok_pre else 0)
+    if stepped:
+        common.say("step_run_k_step", k_step)
         if slew is not None:
             common.say("step_slew_ps", abs(slew))
         if settle is not None:
@@ -769,15 +786,15 @@ def main(behav_arg="none", full=False, skew=0.0, ref_offset_d=0.0):
             common.say("step_settle_err_pct", abs(m_settle / settle - 1) * 100)
     times = dict(estimate=t_pre - t_start, stepped=t_settle - t_pre,
                  latency=t_lat - t_settle, trip_wait=t_trip - t_lat, loop=t_run - t_trip,
-                 total=time.monotonic() - t_start)
+                 settling_wait=t_settling - t_run, total=time.monotonic() - t_start)
     for k, v in times.items():
         common.say(f"time_{k}_s", v)
     common.say("cpu_total_min", common.cpu_s() / 60)
     say(f"record {wd / 'loop_record.csv'}")
     missing = []
-    if full and slew is None:
+    if stepped and slew is None:
         missing.append(f"step_slew_ps ({npts} cycles between 80 and 20 % of the step)")
-    if full and settle is None:
+    if stepped and settle is None:
         missing.append("step_settle_cycles (FB - REF - trip never stayed in the lock band)")
     if abs(align - trip_ps + off_ps) > ALIGN_PS:
         missing.append(
@@ -785,3 +802,34 @@ def main(behav_arg="none", full=False, skew=0.0, ref_offset_d=0.0):
             f"at the aligned edge (limit 2 ps)")
     if missing:
         raise common.BenchError("; ".join(missing))
+
+
+def trim(pre, so, cells_path, ic, il, vdd, tag="loop"):
+    """the fine code trimmed to the frequency in this deck, since the trapezoidal
+    rule's frequency error follows the deck's steps. when the integer part moves the
+    latency run is repeated, as the first FB rise moves with the frequency. returns
+    the restart latency, REF's delay and edge that meet FB's first rise, the DCO's
+    frequency at the presets and its free-running error before the loop closes"""
+    for it in range(2):
+        lat, delay, j, f_pre, f_late = latency_run(pre, so, cells_path, ic, il, vdd, tag)
+        x = pre["cfi"] + (f_pre - F_TARGET) / pre["step_hz"]
+        cfi = int(np.clip(np.floor(x), 0, 63)) if it == 0 else pre["cfi"]
+        cff = int(np.clip(round((x - cfi) * 4096), 0, 4095))
+        say(f"{tag} run {it + 1}: restart latency {lat * 1e9:.4f} ns, REF edge {j + 1} "
+            f"meets FB's first rise with REF delayed {delay * 1e12:.2f} ps; DCO "
+            f"{f_pre / 1e9:.6f} GHz at CF {pre['cfi']}: trimmed to CF {cfi} + "
+            f"{cff}/4096")
+        if abs(x - cfi - cff / 4096) > 0.25:
+            raise common.BenchError(f"{tag}: fine code trim: {x:.3f} units out of reach "
+                                    f"of CF {cfi}")
+        moved = cfi != pre["cfi"]
+        pre["cfi"], pre["cff"] = cfi, cff
+        if not moved:
+            break
+    f_free_err = f_late - cff / 4096 * pre["step_hz"] - F_TARGET
+    say(f"{tag}: free-running error over the last 20 ns before the loop closes: "
+        f"{f_free_err / 1e3:.2f} kHz")
+    if abs(f_free_err) > FREE_KHZ * 1e3:
+        raise common.BenchError(f"{tag}: free-running error {f_free_err / 1e3:.1f} kHz "
+                                f"before the loop closes (limit 30 kHz)")
+    return lat, delay, j, f_pre, f_free_err

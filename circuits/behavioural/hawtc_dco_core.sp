@@ -1,9 +1,9 @@
 * hawtc_dco_core behavioural view, limiting transconductor
 .subckt hawtc_dco_core TP TN VCT VDD VSS TAIL[5] TAIL[4] TAIL[3] TAIL[2] TAIL[1] TAIL[0]
 + CLASSB EN IREF_DCO IREF_BP
-.param VK=0.15
+.param VK=0.15 ILSB=100u CFIX=1.2608p
 * tail code, off while EN = 0
-BIT ITAIL VSS V = 100u * (0.5 + 0.5 * tanh((v(EN,VSS) - 0.5 * v(VDD,VSS)) / 0.09)) * (
+BIT ITAIL VSS V = {ILSB} * (0.5 + 0.5 * tanh((v(EN,VSS) - 0.5 * v(VDD,VSS)) / 0.09)) * (
 +  32 * (0.5 + 0.5 * tanh((v(TAIL[5],VSS) - 0.5 * v(VDD,VSS)) / 0.09))
 + +16 * (0.5 + 0.5 * tanh((v(TAIL[4],VSS) - 0.5 * v(VDD,VSS)) / 0.09))
 + + 8 * (0.5 + 0.5 * tanh((v(TAIL[3],VSS) - 0.5 * v(VDD,VSS)) / 0.09))
@@ -16,7 +16,7 @@ BK KC VSS V = 1.17 - 0.17 * (0.5 + 0.5 * tanh((v(CLASSB,VSS) - 0.5 * v(VDD,VSS))
 BP TP VSS I = v(KC) * v(ITAIL) / 2 * (1 - tanh(v(TP,TN) / VK)) * 0.5 * (1 + tanh(v(TP,VSS) / 0.1))
 BN TN VSS I = v(KC) * v(ITAIL) / 2 * (1 + tanh(v(TP,TN) / VK)) * 0.5 * (1 + tanh(v(TN,VSS) / 0.1))
 * fixed capacitance, trimmed in the dco tuning deck for 3.2 GHz at mid codes
-CFIX TP TN 1.2608p
+CFIX TP TN {CFIX}
 * bias mirror loads
 RDCO IREF_DCO VSS 40k
 RBP IREF_BP VSS 40k

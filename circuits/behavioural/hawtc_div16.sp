@@ -50,9 +50,20 @@ BM4 VSS m4 I = G * ((1 - v(rs)) * v(wm4) * (0.5 + 0.5 * tanh((0.5 - v(s4,VSS)) /
 BS4 VSS s4 I = G * ((1 - v(rs)) * v(ws4) * (v(m4,VSS) - v(s4,VSS))
 + + 10 * v(rs) * (1 - v(s4,VSS)))
 BQ4 q4 VSS V = (1 - v(w4)) * v(s4,VSS) + v(w4) * v(m4,VSS)
+* output retimed on D2, reset to 1. the ripple sharpens each edge about sevenfold,
+* so stage 4's edge is far narrower than a time step and its time followed the
+* step grid by up to 3 ps; the retimed edge is as wide as D2's and the steps place it
+BW5 w5 VSS V = 0.5 + 0.5 * tanh((v(D2,VSS) - 0.5 * v(VDD,VSS)) / (0.35 * v(VDD,VSS)))
+CM5 m5 VSS 1f
+CS5 s5 VSS 1f
+BM5 VSS m5 I = G * ((1 - v(rs)) * v(wm1) * (v(q4) - v(m5,VSS))
++ + 10 * v(rs) * (1 - v(m5,VSS)))
+BS5 VSS s5 I = G * ((1 - v(rs)) * v(ws1) * (v(m5,VSS) - v(s5,VSS))
++ + 10 * v(rs) * (1 - v(s5,VSS)))
+BQ5 q5 VSS V = (1 - v(w5)) * v(s5,VSS) + v(w5) * v(m5,VSS)
 * outputs, 2 kohm edges the time steps resolve
-BO1 o1 VSS V = v(VDD,VSS) * v(q4) + v(VSS)
-BO2 o2 VSS V = v(VDD,VSS) * (1 - v(q4)) + v(VSS)
+BO1 o1 VSS V = v(VDD,VSS) * v(q5) + v(VSS)
+BO2 o2 VSS V = v(VDD,VSS) * (1 - v(q5)) + v(VSS)
 RO1 o1 FB 2k
 RO2 o2 FBB 2k
 RO3 o1 FBL 2k
