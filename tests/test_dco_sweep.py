@@ -296,3 +296,31 @@ def test_unit_follows_f_cubed():
 def test_unit_of_a_garbled_share_fails(a, f):
     with pytest.raises(common.BenchError):
         dco.unit_hz(a, f)
+
+
+# tuning run schedule
+
+def test_schedule_keeps_each_points_own_settling_and_window():
+    pts = [dco._norm(p) for p in (dict(), dict(cc=1, settle=dco.T_STEP, meas=dco.T_STEP_MEAS),
+                                  dict(cc=2), dict(cc=2, tail=29))]
+    segs, tstop = dco._schedule(pts)
+    t = dco.T_START + dco.T_MEAS
+    assert segs[1] == pytest.approx((t, t + dco.T_STEP, t + dco.T_STEP + dco.T_STEP_MEAS))
+    t = segs[1][2]
+    assert segs[2] == pytest.approx((t, t + dco.T_CODE, t + dco.T_CODE + dco.T_MEAS))
+    assert segs[3][1] - segs[3][0] == pytest.approx(dco.T_BIAS)
+    assert tstop == pytest.approx(segs[3][2])
+
+
+@pytest.mark.parametrize("f, ok", [(2.72e9, True), (2.3e9, False)])
+def test_short_window_reads_the_bottom_of_the_range(f, ok):
+    # 3 ns holds 8 rising crossings down to 2.67 GHz, and at most 7 at 2.3 GHz
+    t = np.arange(0, 20e-9, 5e-12)
+    vd = 0.6 * np.sin(2 * math.pi * f * t + 0.3)
+    t0 = 6e-9
+    if ok:
+        got, amp = dco._segment(t, vd, t0, t0 + dco.T_STEP_MEAS)
+        assert abs(got / f - 1) < 1e-4 and abs(amp - 0.6) < 2e-3
+    else:
+        with pytest.raises(common.BenchError):
+            dco._segment(t, vd, t0, t0 + dco.T_STEP_MEAS)

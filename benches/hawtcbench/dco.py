@@ -15,6 +15,11 @@ T_START = 25e-9        # start-up from the kick, gate bias and tail
 T_CODE = 4e-9
 T_BIAS = 20e-9         # after a tail code or class change (gate RC 16 ns)
 T_MEAS = 5e-9          # about 16 cycles
+# the band estimate's code points read 3 ns (8 cycles down to 2.67 GHz) after 4.5 ns.
+# their steps of 12 MHz and more keep REF's pattern (about 75 kHz between its two
+# phases) under 1 kHz of fine step
+T_STEP = 4.5e-9
+T_STEP_MEAS = 3e-9
 
 TAIL_DEFAULT = 40      # class-C, 0.908 V at the centre (tt)
 # run the top of the range at a lower tail code, standing in for the amplitude loop,
@@ -597,8 +602,9 @@ def band_estimate(f_target=3.2e9, tail=TAIL_DEFAULT, tmax=TMAX):
     time step, since the trapezoidal rule's frequency error follows it."""
     # coarse bits toggled from CC = 31, and the fine span
     c0 = dict(cc=31, cf=32, cp=16, tail=tail, classb=0)
-    pts = [dict(c0)] + [dict(c0, cc=31 ^ (1 << i)) for i in range(6)] + \
-        [dict(c0, cf=0), dict(c0, cf=64)]
+    step = dict(settle=T_STEP, meas=T_STEP_MEAS)
+    pts = [dict(c0)] + [dict(c0, cc=31 ^ (1 << i), **step) for i in range(6)] + \
+        [dict(c0, cf=0, **step), dict(c0, cf=64, **step)]
     t, vd, cols, segs, _ = _run(pts, "dco_presets_bits", tmax=tmax,
                                 probes=[f"v({p})" for p in IC_NODES])
     fs = [_segment(t, vd, tm, te) for (_, tm, te) in segs]
