@@ -20,7 +20,8 @@ xbbpd REF FB FBB VDD 0 PD hawtc_bbpd
 xpd TP TN VDD 0 REF VDD 0 0 0 IREF_PD AHI hawtc_peakdet
 VRSTN RSTN 0 PWL(0 0 @T_RSTN@ 0 @T_RSTN1@ {vdd})
 
-VREFS REFS 0 PWL(@REF_PWL@)
+* the search moves REF by its delay while the run is paused in REF's low phase
+VREFS REFS 0 PWL(@REF_PWL@) td=0
 xref REFS REF VDDR 0 bench_ref_driver
 
 * logic inputs
@@ -44,7 +45,7 @@ CFBLOAD FBL 0 33f
 .options method=trap
 .tran @TMAX@ @TSTOP@ 0 @TMAX@
 .control
-run
+@SEARCH@
 wrdata @OUT@ v(REF) v(FB) v(PD)
 echo "trip_tstop = @TSTOP@"
 .endc

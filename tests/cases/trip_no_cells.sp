@@ -1,0 +1,1 @@
+* the stand-ins hold the one standard cell the trip deck uses
