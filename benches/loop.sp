@@ -50,9 +50,9 @@ VINIT vinit 0 PWL(0 {vdd} 100p {vdd} 110p 0)
 .ic @IC@
 
 @SAVE@
-* the default solver: with the drawn coarse bank klu took 32 newton iterations a
-* time point in the latency run, sparse 3.4
-.options method=trap
+* klu with full partial pivoting: at its default pivot tolerance klu took 32 newton
+* iterations a time point in the latency run with the drawn coarse bank
+.options method=trap klu pivrel=1
 .tran @TSTEP@ @TSTOP@ 0 @TMAX@ uic
 .control
 @ALTER@
