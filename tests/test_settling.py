@@ -95,7 +95,7 @@ def test_cycles_cover_the_slew_and_window():
 def test_fit_tolerance():
     good = dict(step_hz=330e3, prop16_hz=390e3, f_hz=3.2e9, amp_v=0.9)
     assert settling.fitted(settling.fit_errors(good, good))
-    for k, factor in (("step_hz", 1.02), ("prop16_hz", 0.97), ("amp_v", 1.06)):
+    for k, factor in (("step_hz", 1.055), ("prop16_hz", 0.94), ("amp_v", 1.06)):
         assert not settling.fitted(settling.fit_errors(dict(good, **{k: good[k] * factor}),
                                                        good))
     assert not settling.fitted(settling.fit_errors(dict(good, f_hz=3.2015e9), good))

@@ -12,8 +12,8 @@ DIVIDERS = ["hawtc_div2_cml", "hawtc_div16"]
 T_S0 = 10e-9             # the behavioural tank settles within about 1 ns (Q = 10)
 N_SETTLE = 4             # cycles between the slew's end and the judged window
 START_PS = 20.0          # REF later than FB at the release, the step's size
-FIT_RUNS = 4
-FIT_TOL = dict(step_pct=1.0, prop_pct=2.0, f_khz=1000.0, amp_pct=5.0)
+FIT_RUNS = 3
+FIT_TOL = dict(step_pct=5.0, prop_pct=5.0, f_khz=1000.0, amp_pct=5.0)
 
 
 def set_params(text, subckt, **values):

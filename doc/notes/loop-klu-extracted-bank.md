@@ -30,3 +30,14 @@ the decks tried, only the latency run meets it. Why KLU does so was not found.
 
 **Fix.** The loop deck runs with ngspice's default solver. The whole 31 ns latency
 deck under Sparse: 22673 iterations, 6627 time points, 142 s of analysis.
+
+**Now.** KLU with full partial pivoting (`pivrel=1`) takes the latency deck at
+Sparse's iteration count, so the loop deck runs on it. Pairs run side by side on
+2026-12-24 under a load of about 20: the tt lock deck over 52 ns took 38153
+iterations under both and 294.6 against 384.1 CPU seconds, with FB - REF at each
+REF edge and the tank's frequency identical to the printed digits; the ss_hot
+latency deck 17697 iterations under both, 118.9 against 179.5 s; the ff_cold latency
+deck 30997 against 30924 iterations, 249.4 against 339.7 s, FB - REF 0.6 fs apart and
+the frequency that the fine trim reads 1.3 kHz apart (0.004 of a fine unit). At its
+default pivot tolerance KLU still stops the ff_cold latency deck with "timestep too
+small" within 2 ns.
