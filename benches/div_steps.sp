@@ -28,8 +28,8 @@ CFBL FBL 0 35f
 .ic v(PH)=0 v(XD2.Q1)={vdd} v(XD2.Q1B)={vdd-0.4}
 
 .options method=trap
-* 48 steps a cycle at 8.4 GHz, 138 at 2.9 GHz
-.tran 2.5p @TSTOP@ 0 2.5p
+* at least 50 steps a cycle at the run's highest frequency
+.tran @TSTEP@ @TSTOP@ 0 @TSTEP@
 .control
 save v(PH) v(D2) v(XD16.C0) v(XD16.Q1) v(FB)
 run

@@ -64,3 +64,29 @@ def test_simulator_error_fails(tmp_path):
 def test_unreplaced_token_fails(tmp_path):
     with pytest.raises(common.BenchError):
         common.render("* @NOPE@\n.end\n", tmp_path / "x.sp")
+
+
+def test_the_divider_step_holds_50_steps_a_cycle():
+    from hawtcbench import divider
+    assert divider.time_step([(7.6, 0.9, 15e-6)]) == pytest.approx(2.5e-12)
+    assert divider.time_step([(2.9, 0.5, 10e-6), (3.6, 1.25, 20e-6)]) == \
+        pytest.approx(5.5e-12)
+    for f in (2.9, 3.6, 5.2, 7.6):
+        assert 1 / (f * 1e9 * divider.time_step([(f, 0.9, 15e-6)])) >= 50
+    with pytest.raises(common.BenchError):
+        divider.time_step([(0.0, 0.9, 15e-6)])
+
+
+def test_the_divider_releases_keep_their_phases_and_order():
+    from hawtcbench import divider
+    rel, again, tstop = divider.releases()
+    starts = [t + d for t, d in rel]
+    assert [d for _, d in rel] == pytest.approx([0, divider.T_D2 / 4, divider.T_D2 / 2,
+                                                 3 * divider.T_D2 / 4])
+    # each REF edge on a whole tank cycle, so the offset alone sets the phase
+    for t, _ in rel:
+        assert t * divider.FIN == pytest.approx(round(t * divider.FIN), abs=1e-6)
+    # RSTN falls again between one release and the next, after the first FB rise
+    for k, a in enumerate(again):
+        assert starts[k] + 10.5e-9 < a < starts[k + 1] - 2e-9
+    assert tstop > starts[-1] + 10.5e-9

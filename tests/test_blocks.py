@@ -56,3 +56,68 @@ def test_an_equal_file_is_not_rewritten(tmp_path):
     common._write(p, "* ss\n")
     assert p.read_text() == "* ss\n"
     assert [f.name for f in tmp_path.iterdir()] == ["header.spice"]
+
+
+def cold_result(locked=True, lock_us=26.5, classc=1):
+    return dict(lock_time_us=lock_us if locked else None, locked=locked,
+                classc_final=classc, fallback=1 - classc, final_tail=42, final_cc=25,
+                final_cf=46)
+
+
+@pytest.fixture
+def cold_bench(monkeypatch, tmp_path):
+    from tb import cold_start as cold
+    from hawtcbench import dco
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    runs, points = [], []
+
+    def fake_run(fit, classb=False, work=None, **kw):
+        runs.append(classb)
+        return bench.results[classb]
+
+    def fake_tune(pts, name):
+        points.extend(pts)
+        return [dict(p, amp_v=0.95, freq_hz=3.2e9) for p in pts]
+
+    class Bench:
+        results = {False: cold_result(), True: cold_result(lock_us=22.7, classc=0)}
+
+    bench = Bench()
+    monkeypatch.setattr(cold, "run", fake_run)
+    monkeypatch.setattr(dco, "tune", fake_tune)
+    bench.runs, bench.points = runs, points
+    return bench
+
+
+def test_the_cold_start_gives_both_locks_and_the_final_amplitude(cold_bench):
+    out = blocks.cold_start(object())
+    assert sorted(cold_bench.runs) == [False, True]
+    assert out["lock_time_us"] == 26.5 and out["lock_time_classb_us"] == 22.7
+    # the amplitude runs at the class-C start's final codes, in class-C
+    for p in cold_bench.points:
+        assert (p["cc"], p["cf"], p["tail"], p["classb"]) == (25, 46, 42, 0)
+    assert [p["settle"] for p in cold_bench.points] == [blocks.T_AMP, 0.0]
+    assert out["amp_err_pct"] == pytest.approx((0.95 / 0.90 - 1) * 100)
+    assert out["amp_err_abs_pct"] == pytest.approx(out["amp_err_pct"])
+
+
+def test_a_cold_start_without_lock_fails(cold_bench):
+    cold_bench.results[False] = cold_result(locked=False)
+    with pytest.raises(common.BenchError):
+        blocks.cold_start(object())
+    assert cold_bench.points == []
+
+
+def test_the_final_amplitude_is_the_later_span_once_settled():
+    spans = [dict(amp_v=0.9005), dict(amp_v=0.9000)]
+    assert blocks.steady_amp(spans)["amp_v"] == 0.9000
+
+
+@pytest.mark.parametrize("spans", [[dict(amp_v=0.91), dict(amp_v=0.90)],
+                                   [dict(amp_v=0.89), dict(amp_v=0.90)],
+                                   [dict(amp_v=0.90)],
+                                   [dict(amp_v=0.90), dict(amp_v=float("nan"))],
+                                   [dict(amp_v=0.0), dict(amp_v=0.0)]])
+def test_a_final_amplitude_still_moving_or_garbled_fails(spans):
+    with pytest.raises(common.BenchError):
+        blocks.steady_amp(spans)

@@ -94,3 +94,38 @@ def test_voltage_limit():
     code, amp = df.voltage_limit(codes, amps)
     assert (1 - df.LIMIT_DROP) * 0.02 * code > amp
     assert (1 - df.LIMIT_DROP) * 0.02 * (code - 1) <= amps[code - 2]
+
+
+def drains(v):
+    """a pair whose M1 conducts as its drain rises: M2 carries the mirror image"""
+    return 1e-3 * (1 + np.tanh(v / 0.3)), 1e-3 * (1 + np.tanh(-v / 0.3))
+
+
+def test_the_half_sweep_mirrors_into_the_whole_grid():
+    lo, hi, step = df.V_SPAN
+    full = np.linspace(lo, hi, int(round((hi - lo) / step)) + 1)
+    half = full[full >= -1e-12]
+    half[0] = 0.0
+    rows = np.array([1.0, 2.0])[:, None]
+    h1, h2 = drains(half)
+    v, i1, i2 = df.mirror(half, rows * h1, rows * h2)
+    w1, w2 = drains(full)
+    assert np.allclose(v, full, atol=1e-12)
+    assert np.allclose(i1, rows * w1, rtol=1e-12) and np.allclose(i2, rows * w2, rtol=1e-12)
+    # M1 carries more than M2 where its drain is above TN, not the other way round
+    assert i1[0, -1] > 1.9e-3 and i1[0, 0] < 0.1e-3
+
+
+def test_a_pair_that_is_not_symmetric_fails():
+    v = np.linspace(0, 1.8, 91)
+    i1, i2 = drains(v)
+    with pytest.raises(common.BenchError):
+        df.mirror(v, i1 * 1.01, i2)
+
+
+@pytest.mark.parametrize("v", [np.linspace(0.02, 1.8, 90), np.linspace(-1.8, 1.8, 181),
+                               np.linspace(1.8, 0, 91)])
+def test_a_sweep_not_from_0_up_fails(v):
+    i1, i2 = drains(v)
+    with pytest.raises(common.BenchError):
+        df.mirror(v, i1, i2)

@@ -29,7 +29,12 @@ PARTS = {
 }
 MODEL_FIGS = ["bw_low_mhz", "jitter_ps", "jitter_classb_ps", "ref_spur_dbc"]
 AT = 8                  # amplitude target at reset, 0.90 V
-T_AMP = 60e-9           # settling after the start-up kick
+# settling after the start-up kick, then a second span read right after the first.
+# at tail code 42 the class-C amplitude dips after the kick and comes back within
+# 0.02 % of its 60 to 70 ns value by 55 ns at ss_hot, 40 ns at tt and 25 ns at
+# ff_cold; the two spans must agree within AMP_STEADY
+T_AMP = 50e-9
+AMP_STEADY = 1e-3
 FIT_FIGS = ["prop_unit_khz", "fine_step_min_khz", "classb_shift_mhz", "amp_classc_v",
             "restart_latency_ns", "startup_dac_us", "startup_vgf_err_mv",
             "startup_classb_us", "startup_classb_window_us", "startup_classc_us",
@@ -179,31 +184,55 @@ def model_figures(figs):
     return out, fit
 
 
+def steady_amp(spans):
+    """the later of two spans at one code set, once both agree in amplitude within
+    AMP_STEADY"""
+    if len(spans) != 2:
+        raise common.BenchError(f"final amplitude: {len(spans)} spans, 2 expected")
+    first, last = spans
+    common.finite("final amplitude", first["amp_v"], last["amp_v"])
+    if not last["amp_v"] > 0 or abs(first["amp_v"] / last["amp_v"] - 1) > AMP_STEADY:
+        raise common.BenchError(f"final amplitude {first['amp_v']:.5g} then "
+                                f"{last['amp_v']:.5g} V: not settled")
+    return last
+
+
 def cold_start(fit):
     """cold start against the fit in class-C and forced class-B, then the amplitude
-    on transistors at the codes where the class-C start ended"""
+    on transistors at the codes where the class-C start ended. the forced class-B
+    start runs on the second thread beside the other two"""
     from tb import cold_start as cold
     from model import ModelError
 
     from . import dco
 
     wd = common.workdir()
-    try:
-        c = cold.run(fit, work=wd / "cold_start")
-        b = cold.run(fit, classb=True, work=wd / "cold_start_classb")
-    except (ModelError, RuntimeError) as e:
-        raise common.BenchError(f"cold start: {e}") from None
-    if not c["locked"] or c["lock_time_us"] is None:
-        raise common.BenchError("the logic's cold start against the model did not lock")
+
+    def start(classb):
+        try:
+            return cold.run(fit, classb=classb,
+                            work=wd / ("cold_start_classb" if classb else "cold_start"))
+        except (ModelError, RuntimeError) as e:
+            raise common.BenchError(f"cold start: {e}") from None
+
+    def final_amp(c):
+        if not c["locked"] or c["lock_time_us"] is None:
+            raise common.BenchError("the logic's cold start against the model did "
+                                    "not lock")
+        point = dict(cc=c["final_cc"], cf=c["final_cf"], cp=16, tail=c["final_tail"],
+                     classb=0 if c["classc_final"] else 1)
+        return steady_amp(dco.tune([dict(point, settle=T_AMP), dict(point, settle=0.0)],
+                                   "dco_final_amp"))
+
+    got = _parallel([("classc", lambda: start(False), []),
+                     ("classb", lambda: start(True), []),
+                     ("amp", final_amp, ["classc"])])
+    c, b, r = got["classc"], got["classb"], got["amp"]
     out = dict(lock_time_us=c["lock_time_us"], classc_final=c["classc_final"],
                final_fallback=c["fallback"], final_tail=c["final_tail"],
                final_cc=c["final_cc"], final_cf=c["final_cf"])
     if b["locked"] and b["lock_time_us"] is not None:
         out["lock_time_classb_us"] = b["lock_time_us"]
-
-    point = dict(cc=c["final_cc"], cf=c["final_cf"], cp=16, tail=c["final_tail"],
-                 classb=0 if c["classc_final"] else 1, settle=T_AMP)
-    r = dco.tune([point], "dco_final_amp")[0]
     out["amp_final_v"] = r["amp_v"]
     out["amp_final_freq_ghz"] = r["freq_hz"] / 1e9
     out["amp_err_pct"] = (r["amp_v"] / target(AT) - 1) * 100

@@ -11,6 +11,10 @@ N_THETA = 512              # samples a cycle, midpoint rule
 # the Gnr form of a pair switching within 10 mV missed I1 / A by up to 3.7 %
 N_THETA_GNR = 4096
 V_SPAN = (-1.8, 1.8, 0.02)     # differential drain voltage sweep
+# the pair is symmetric, so the deck sweeps v from 0 up and the other half is M1's
+# and M2's currents swapped
+V_HALF = (0.0, V_SPAN[1], V_SPAN[2])
+SYMMETRY_TOL = 1e-3
 VT_SPAN = (0.05, 0.9, 0.025)   # tail voltage sweep
 A_SMALL = 0.02             # small-signal amplitude, one step of the sweep
 A_STEP = 0.005
@@ -110,6 +114,28 @@ def steady_amplitude(amps, g, rp):
     return float(amps[k - 1] - s[k - 1] * (amps[k] - amps[k - 1]) / (s[k] - s[k - 1]))
 
 
+def mirror(v, i1, i2):
+    """v from -v[-1] to v[-1], and each drain's current there, from a sweep of v from 0
+    up: at -v the pair's devices trade places. raises unless v starts at 0 and the
+    two drains carry one current there"""
+    v, i1, i2 = np.asarray(v, float), np.asarray(i1, float), np.asarray(i2, float)
+    if v.ndim != 1 or len(v) < 2 or i1.shape != i2.shape or i1.shape[-1:] != v.shape:
+        raise common.BenchError(f"mirror: v {v.shape} against currents {i1.shape} "
+                                f"and {i2.shape}")
+    common.finite("mirror", v, i1, i2, n=2)
+    if v[0] != 0 or not np.all(np.diff(v) > 0):
+        raise common.BenchError(f"mirror: v runs {v[0]:.4g} to {v[-1]:.4g} V, not up "
+                                f"from 0")
+    d = np.abs(i1[..., 0] - i2[..., 0])
+    if np.any(d > SYMMETRY_TOL * np.maximum(np.abs(i1[..., 0]), np.abs(i2[..., 0]))
+              + 1e-9):
+        raise common.BenchError(f"mirror: the pair's drains differ by up to "
+                                f"{1e6 * d.max():.4g} uA at v = 0: not symmetric")
+    full = np.concatenate([-v[:0:-1], v])
+    return (full, np.concatenate([i2[..., :0:-1], i1], axis=-1),
+            np.concatenate([i1[..., :0:-1], i2], axis=-1))
+
+
 # operating point over the cycle
 class Sweep:
     """pair currents on the grid of v (columns) and tail voltage vt (rows), and the
@@ -181,7 +207,7 @@ def run_sweep(tail, classb):
     out = _wd() / f"{name}.dat"
     if out.exists():
         out.unlink()
-    sv, st = _span(*V_SPAN), _span(*VT_SPAN)
+    sv, st = _span(*V_HALF), _span(*VT_SPAN)
     hold, holdset = _holds(has_bias)
     deck = common.render(common.ROOT / "benches/dco_df.sp", _wd() / f"{name}.sp",
                          INCLUDES=inc, BIAS=dco._bias(has_bias),
@@ -192,7 +218,7 @@ def run_sweep(tail, classb):
                          VLO=sv["lo"], VHI=sv["hi"], VSTEP=sv["step"],
                          TLO=st["lo"], THI=st["hi"], TSTEP=st["step"], OUT=out.name)
     figs = common.run(deck, expect=["df_k", "df_vct", "df_points", "df_idac_op"])
-    nv = int(round((V_SPAN[1] - V_SPAN[0]) / V_SPAN[2])) + 1
+    nv = int(round((V_HALF[1] - V_HALF[0]) / V_HALF[2])) + 1
     nt = int(round((VT_SPAN[1] - VT_SPAN[0]) / VT_SPAN[2])) + 1
     if int(figs["df_points"]) != nv * nt:
         raise common.BenchError(f"{name}: {int(figs['df_points'])} points, "
@@ -218,7 +244,8 @@ def run_sweep(tail, classb):
     idac = np.median(dac, axis=1)
     if np.any(np.abs(dac - idac[:, None]) > 0.02 * np.abs(idac[:, None]) + 1e-6):
         raise common.BenchError(f"{name}: the dac's current moves with v")
-    return Sweep(v[0], vtail[:, 0], i1, i2, idac), figs
+    v, i1, i2 = mirror(v[0], i1, i2)
+    return Sweep(v, vtail[:, 0], i1, i2, idac), figs
 
 
 def tank_rp(codes):

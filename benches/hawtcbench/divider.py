@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 from pathlib import Path
@@ -16,15 +17,19 @@ T_REF = 10e-9
 T_D2 = 2 / FIN
 AMP = 0.9                      # differential peak, the class-C amplitude at AT = 8
 # release k comes k/n of a D2 period after its REF edge, since the dco phase at a
-# release is arbitrary against REF. the first slot runs on for one FB period
+# release is arbitrary against REF. the first slot runs on for one FB period. the
+# others end 11.5 ns after their release, over 1 ns after the latest first FB rise,
+# and hold RSTN low for 3.5 ns before the next. slots of whole REF half periods keep
+# each REF edge on a tank zero crossing and a D2 edge
 N_PHASES = 4
+SLOT = 15e-9
 
 
 def releases(n=N_PHASES):
     """REF edge and offset of each release, when RSTN falls again after it, and the
     stop time"""
-    rel = [(10e-9, 0.0)] + [(20e-9 + 20e-9 * k, T_D2 * k / n) for k in range(1, n)]
-    again = [32e-9] + [t + d + 13e-9 for t, d in rel[1:-1]]
+    rel = [(10e-9, 0.0)] + [(20e-9 + SLOT * k, T_D2 * k / n) for k in range(1, n)]
+    again = [32e-9] + [t + d + 11.5e-9 for t, d in rel[1:-1]]
     return rel, again, rel[-1][0] + rel[-1][1] + 14e-9
 
 
@@ -33,6 +38,7 @@ LEVELS_GHZ = [3.6, 4.4, 5.2, 6.0, 6.8, 7.6]   # SPAN covers below 3.6 GHz
 # corners of the block's range in frequency, amplitude and IREF
 SPAN = [(f, a, i) for i in (10e-6, 20e-6) for a in (0.5, 1.25) for f in (2.9, 3.6)]
 T_FIRST, T_STEP, T_RAMP, T_SETTLE = 5e-9, 3e-9, 0.1e-9, 1e-9
+STEPS_A_CYCLE = 50
 
 
 def divcells():
@@ -140,12 +146,23 @@ def _steps_ok(t, ph, v, level, ratio, tol, t0, a, t1):
     return bool(np.all(np.abs(dph - ratio) <= tol))
 
 
+def time_step(steps):
+    """the transient's step, STEPS_A_CYCLE a cycle at the highest frequency of steps,
+    rounded down to 0.5 ps"""
+    f = max(s[0] for s in steps) * 1e9
+    common.finite("divider steps", f)
+    if not f > 0:
+        raise common.BenchError(f"divider steps up to {f:.4g} Hz")
+    return math.floor(2e12 / (STEPS_A_CYCLE * f)) / 2e12
+
+
 def stepped(steps, name):
     """per step, true when every stage divides"""
     wd = common.workdir("divider")
     out = wd / f"{name}.txt"
     fp, ap, ip, bounds = step_pwls(steps)
     deck = common.render(BENCHES / "div_steps.sp", wd / f"{name}.sp",
+                         TSTEP=f"{time_step(steps) * 1e12:g}p",
                          DIVCELLS=divcells(), FREQ_PWL=fp, AMP_PWL=ap, IREF_PWL=ip,
                          STEPS="; ".join(f"{f:g} GHz {a:g} V {i * 1e6:g} uA"
                                          for f, a, i in steps),

@@ -9,9 +9,12 @@ from . import common, dco
 
 # part 1, from EN with the tank held still
 EDGE = dco.EDGE
-# class-B from EN, then class-C at the same code, for the gate bias's settling
+# class-B from EN, then class-C at the same code, for the gate bias's settling.
+# the gate bias settles within 0.4 us of the switch at every sign-off corner, so the
+# record runs on for twice the sequencer's 2 us of CLASSC: a slower one still reads
+# past that limit, and one slower than the record fails
 BIAS_SWITCH = 8e-6
-BIAS_TSTOP = 32e-6
+BIAS_TSTOP = 12e-6
 BIAS_TMAX = 5e-9
 BIAS_TSTEP = 20e-9     # the interpolated record's grid
 # a bench resistor across the tank, far below the core's negative resistance, holds
@@ -81,8 +84,9 @@ CPU = re.compile(r"^\s*Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)",
 
 
 def _run(deck):
-    """run a deck and return its analysis's CPU seconds from ngspice's own count,
-    since the bench's other thread runs ngspice beside it"""
+    """run a deck and return its analysis's seconds from ngspice's own count, since
+    the bench's other thread runs ngspice beside it. ngspice counts elapsed time, so
+    the figure grows with the machine's load"""
     common.run(deck, expect=["startup_tstop"])
     m = CPU.search(deck.with_suffix(".log").read_text())
     if not m:
