@@ -58,6 +58,11 @@ def test_an_equal_file_is_not_rewritten(tmp_path):
     assert [f.name for f in tmp_path.iterdir()] == ["header.spice"]
 
 
+def cold_start(fit):
+    return blocks.cold_figures(blocks._parallel([("fit", lambda: fit, [])] +
+                                                blocks.cold_tasks("fit")))
+
+
 def cold_result(locked=True, lock_us=26.5, classc=1):
     return dict(lock_time_us=lock_us if locked else None, locked=locked,
                 classc_final=classc, fallback=1 - classc, final_tail=42, final_cc=25,
@@ -90,7 +95,7 @@ def cold_bench(monkeypatch, tmp_path):
 
 
 def test_the_cold_start_gives_both_locks_and_the_final_amplitude(cold_bench):
-    out = blocks.cold_start(object())
+    out = cold_start(object())
     assert sorted(cold_bench.runs) == [False, True]
     assert out["lock_time_us"] == 26.5 and out["lock_time_classb_us"] == 22.7
     # the amplitude runs at the class-C start's final codes, in class-C
@@ -104,7 +109,7 @@ def test_the_cold_start_gives_both_locks_and_the_final_amplitude(cold_bench):
 def test_a_cold_start_without_lock_fails(cold_bench):
     cold_bench.results[False] = cold_result(locked=False)
     with pytest.raises(common.BenchError):
-        blocks.cold_start(object())
+        cold_start(object())
     assert cold_bench.points == []
 
 
@@ -121,3 +126,12 @@ def test_the_final_amplitude_is_the_later_span_once_settled():
 def test_a_final_amplitude_still_moving_or_garbled_fails(spans):
     with pytest.raises(common.BenchError):
         blocks.steady_amp(spans)
+
+
+def test_the_fit_waits_for_every_part_but_the_late_ones():
+    names = [name for name, _, _ in blocks.part_tasks()]
+    assert set(blocks.LATE) < set(names)
+    assert set(blocks.MODEL_NEEDS) == set(names) - set(blocks.LATE)
+    # the late parts feed no other task
+    for _, _, needs in blocks.part_tasks():
+        assert not set(needs) & set(blocks.LATE)

@@ -106,23 +106,35 @@ def _parallel(tasks, threads=2):
     return done
 
 
-def measure_parts():
-    """every part's figures. the describing function, the amplitude sweep and the DCO
-    noise wait for the dco part, since they run at the codes nearest 3.2 GHz in its
-    band table. the start-up run stands alone"""
+# the model takes neither, so they run beside the fit and the cold start, where a
+# thread would otherwise wait
+LATE = ("df", "clkbias")
+
+
+def part_tasks():
+    """every part as a task of _parallel. the describing function, the amplitude
+    sweep and the DCO noise wait for the dco part, since they run at the codes nearest
+    3.2 GHz in its band table. the start-up run stands alone"""
     from . import dco, noise
 
-    tasks = [("dco", lambda: _part("dco"), []),
-             ("codes", lambda _: dco.lock_band_codes(), ["dco"]),
-             ("sweep", _sweep, ["codes"]),
-             ("noise_dco", lambda c: _timed(noise.measure_dco, c), ["codes"]),
-             ("df", lambda c: _part("df", c), ["codes"]),
-             ("divider", lambda: _part("divider"), []),
-             ("detectors", lambda: _part("detectors"), []),
-             ("noise_paths", lambda: _timed(noise.measure_paths), []),
-             ("clkbias", lambda: _part("clkbias"), []),
-             ("startup", lambda: _part("startup"), [])]
-    got = _parallel(tasks)
+    return [("dco", lambda: _part("dco"), []),
+            ("codes", lambda _: dco.lock_band_codes(), ["dco"]),
+            ("sweep", _sweep, ["codes"]),
+            ("noise_dco", lambda c: _timed(noise.measure_dco, c), ["codes"]),
+            ("divider", lambda: _part("divider"), []),
+            ("detectors", lambda: _part("detectors"), []),
+            ("noise_paths", lambda: _timed(noise.measure_paths), []),
+            ("startup", lambda: _part("startup"), []),
+            ("df", lambda c: _part("df", c), ["codes"]),
+            ("clkbias", lambda: _part("clkbias"), [])]
+
+
+MODEL_NEEDS = [name for name, _, _ in part_tasks() if name not in LATE]
+
+
+def merge_parts(got):
+    """the figures of the parts in got, by task name, less the LATE ones"""
+    from . import noise
 
     figs = dict(got["dco"])
     # keep the tuning run's centre amplitude over the sweep's repeat of it
@@ -132,7 +144,7 @@ def measure_parts():
     figs["stress_tuning_v"] = figs["stress_v"]
     figs["stress_v"] = max(figs["stress_tuning_v"], figs["stress_top_classc_v"],
                            figs["stress_classb_v"])
-    for name in ("clkbias", "divider", "detectors", "df", "startup"):
+    for name in ("divider", "detectors", "startup"):
         figs.update(got[name])
     (res_dco, t_dco), (res_paths, t_paths) = got["noise_dco"], got["noise_paths"]
     nfigs = noise.figures({**res_dco, **res_paths})
@@ -197,10 +209,10 @@ def steady_amp(spans):
     return last
 
 
-def cold_start(fit):
-    """cold start against the fit in class-C and forced class-B, then the amplitude
-    on transistors at the codes where the class-C start ended. the forced class-B
-    start runs on the second thread beside the other two"""
+def cold_tasks(fit_task, fit_of=lambda x: x):
+    """the cold start as tasks of _parallel after the task fit_task, whose result
+    gives the fit through fit_of: class-C and forced class-B against the fit, then
+    the amplitude on transistors at the codes where the class-C start ended"""
     from tb import cold_start as cold
     from model import ModelError
 
@@ -208,7 +220,7 @@ def cold_start(fit):
 
     wd = common.workdir()
 
-    def start(classb):
+    def start(fit, classb):
         try:
             return cold.run(fit, classb=classb,
                             work=wd / ("cold_start_classb" if classb else "cold_start"))
@@ -224,10 +236,14 @@ def cold_start(fit):
         return steady_amp(dco.tune([dict(point, settle=T_AMP), dict(point, settle=0.0)],
                                    "dco_final_amp"))
 
-    got = _parallel([("classc", lambda: start(False), []),
-                     ("classb", lambda: start(True), []),
-                     ("amp", final_amp, ["classc"])])
-    c, b, r = got["classc"], got["classb"], got["amp"]
+    return [("classc", lambda f: _timed(start, fit_of(f), False), [fit_task]),
+            ("classb", lambda f: _timed(start, fit_of(f), True), [fit_task]),
+            ("amp", lambda c: _timed(final_amp, c[0]), ["classc"])]
+
+
+def cold_figures(got):
+    """figures of the cold start's tasks in got"""
+    (c, t_c), (b, t_b), (r, t_r) = got["classc"], got["classb"], got["amp"]
     out = dict(lock_time_us=c["lock_time_us"], classc_final=c["classc_final"],
                final_fallback=c["fallback"], final_tail=c["final_tail"],
                final_cc=c["final_cc"], final_cf=c["final_cf"])
@@ -237,24 +253,34 @@ def cold_start(fit):
     out["amp_final_freq_ghz"] = r["freq_hz"] / 1e9
     out["amp_err_pct"] = (r["amp_v"] / target(AT) - 1) * 100
     out["amp_err_abs_pct"] = abs(out["amp_err_pct"])
+    out["time_cold_start_s"] = max(t_c + t_r, t_b)
     return out
 
 
 def main():
     t_start = time.monotonic()
-    figs = measure_parts()
 
-    print("blocks: phase noise, jitter, FoM and spur figures are estimates from "
-          "simulated sensitivities and device noise; no transient carries device "
-          "noise", file=sys.stderr, flush=True)
-    t0 = time.monotonic()
-    model, fit = model_figures(figs)
-    figs.update(model)
-    figs["time_model_s"] = time.monotonic() - t0
+    def fit(*parts):
+        figs = merge_parts(dict(zip(MODEL_NEEDS, parts)))
+        print("blocks: phase noise, jitter, FoM and spur figures are estimates from "
+              "simulated sensitivities and device noise; no transient carries device "
+              "noise", file=sys.stderr, flush=True)
+        t0 = time.monotonic()
+        model, fitted = model_figures(figs)
+        figs.update(model)
+        figs["time_model_s"] = time.monotonic() - t0
+        return figs, fitted
 
-    t0 = time.monotonic()
-    figs.update(cold_start(fit))
-    figs["time_cold_start_s"] = time.monotonic() - t0
+    tasks = part_tasks()
+    late = [t for t in tasks if t[0] in LATE]
+    tasks = [t for t in tasks if t[0] not in LATE]
+    got = _parallel(tasks + [("fit", fit, MODEL_NEEDS)] +
+                    cold_tasks("fit", fit_of=lambda f: f[1]) + late)
+
+    figs = got["fit"][0]
+    for name in LATE:
+        figs.update(got[name])
+    figs.update(cold_figures(got))
 
     for k, v in figs.items():
         if isinstance(v, bool) or not isinstance(v, (int, float)):
