@@ -4,7 +4,7 @@ HAWTC design review
 The findings of the design reviews of the plan (R1 to R12), of a second reading of
 the plan (S1 to S5), of the first transistor loop (R13 to R19), of the logic, the
 model and the corners (R20 to R29) and of the drawn banks and the crossings (L1 to
-L4). Each row gives the
+L4, then R30 to R35). Each row gives the
 failing case, its severity, the fix or the reason for none, the test or run that
 covers it and its state. States: **answered** (the test or run exists, ran, and shows
 the fix working), **open** (it exists and does not pass yet, listed in
@@ -388,13 +388,13 @@ the fix working), **open** (it exists and does not pass yet, listed in
      - A drawn bank could be wired wrong and still simulate: the rows judge the
        whole DCO.
      - medium
-     - A configuration for each drawn bank: DRC in both decks, LVS, and its step on a
-       test tank (coarse_lsb, fine_unit); a planted layout fault (a unit's gate on
-       the wrong track).
+     - A configuration for each drawn bank: DRC in both decks, LVS, and its step
+       (coarse_lsb small signal at 3.2 GHz, fine_unit on a test tank); a planted
+       layout fault (a unit's gate on the wrong track).
      - ``signoff/hawtc_dco_coarse.toml``, ``signoff/hawtc_dco_fine.toml``, fault
        coarse_gate_track
      - open: DRC, LVS and the fault caught at both banks; fine_unit met at every
-       corner, coarse_lsb missed at ff_cold on the redrawn bank (7.74 fF against
+       corner, coarse_lsb missed at ff_cold on the redrawn bank (7.72 fF against
        8.47, ``signoff run`` of 2026-12-24, ``signoff/pending``)
    * - L4
      - The sign-off corners pair heat with slow devices and high passives, so the
@@ -408,3 +408,62 @@ the fix working), **open** (it exists and does not pass yet, listed in
        ss_cold, the clock buffer and divider at ss_cold and the stress at ff_hot_lv
        (``signoff/pending``); with the banks extracted, ff_hot_lv and ss_rc_low
        rerun (2026-12-24): the range holds, amplitude missed at ss_rc_low (10.8 %)
+   * - R30
+     - At slow and cold the PLL ends with no serializer clock: the tail DAC's LSB
+       follows the bias current, which spreads about 3:1 over the crossings, class-B
+       falls back at a fixed code that holds 0.34 V at ss_cold and the clock buffer
+       latches; the detector's trip does not hold over the crossings.
+     - high
+     - IREF_DCO held over temperature, the DAC sized for the remaining spread,
+       class-B under the amplitude loop, the clock buffer switching at the lowest
+       amplitude the loop can end at, the trip held over the crossings.
+     - ``make crossings``; rows of the ``blocks`` bench for the clock at the lowest
+       amplitude and for the class-B amplitude
+     - not built (``signoff/pending``, rows ``crossings_*``)
+   * - R31
+     - A re-enable while the start-up one-shots are part-charged leaves the tail DAC
+       at up to seven times its current for microseconds, also after one REF cycle
+       of EN low.
+     - high
+     - The one-shots discharged within 10 ns at every corner, or RESET holding EN
+       low past their slowest discharge; the boost blocked while the bypass is open.
+     - a start-up case in ``blocks`` with EN low for 10 ns, 20 ns and 2 us
+     - not built
+   * - R32
+     - The tail override reaches codes that overstress the tank.
+     - medium
+     - TAIL_MAX from the stress run clamps the OVR_TAIL write only.
+     - ``blocks`` prints the highest tail code within 1.95 V; a logic case
+     - not built
+   * - R33
+     - The coarse bank's own row had no value in CI: its tank deck did not finish
+       within 5 minutes under CI's load.
+     - medium
+     - ``coarse_step`` measures the bank's differential capacitance small signal at
+       3.2 GHz with each code at its operating bias, within 0.08 to 0.22 % of the
+       tank's step at every corner, in about 9 CPU seconds at tt against 129 (note on
+       the coarse step bench's time).
+     - the analog configuration's CI run gives coarse_lsb at every corner
+     - CI_R33
+   * - R34
+     - The sign-off run is still over its CPU budget, and its CPU figures move with
+       the machine's load.
+     - high
+     - 200 CPU minutes as read in the CI run itself, blocks 20 and loop 40 a corner,
+       the rest 20; each bench prints its CPU minutes; cuts found by profiling, each
+       shown by a run before and after at tt.
+     - the CI run's printed CPU minutes
+     - CI_R34
+   * - R35
+     - ``make loop`` on a fresh clone simulated the schematic banks, silently.
+     - high
+     - The Makefile defines the drawn banks' targets above the rules that name them;
+       outside signoff a bench without a drawn bank's extracted netlist stops and
+       names ``make layout``, the schematic only with ``--schematic-banks``; every
+       bench prints the netlist each drawn bank used.
+     - ``make loop`` on a clean clone; ``tests/test_netlists.py``
+     - answered: ``make loop`` on a clean clone of d7294fd with an empty HOME built the
+       cosimulation, drew and extracted both banks, merged their netlists and printed
+       ``loop: hawtc_dco_coarse netlist: extracted, merged, ...`` and the same for the
+       fine bank (2026-12-24; stopped in its band estimate, so its 40-cycle run has no
+       figures); the test passes

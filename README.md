@@ -97,8 +97,12 @@ also extracts them with `signoff extract` and merges their parallel devices for
 simulation), which `make blocks`, `make loop` and every deck of `signoff/hawtc.toml`
 simulate. `signoff/hawtc_dco_coarse.toml` and `signoff/hawtc_dco_fine.toml`
 judge each drawn bank alone: DRC in the kit's KLayout deck and Magic's full rules,
-LVS with netgen, and its capacitance step on a test tank (`benches/coarse_step.sp`,
-`benches/fine_step.sp`), with the coarse bank's planted layout fault.
+LVS with netgen, and its capacitance step (`benches/coarse_step.sp`, small signal at
+3.2 GHz; `benches/fine_step.sp`, on a test tank), with the coarse bank's planted layout
+fault. Every make target that simulates builds the layout and extraction first, and
+outside signoff a bench that lacks a drawn bank's extracted netlist stops with a
+message naming `make layout` (`--schematic-banks` simulates the schematics instead);
+each bench prints the netlist that each drawn bank used.
 Only a run whose last line is SIGNOFF PASS is signed off. Until then `signoff run`
 ends SIGNOFF OPEN at best, and `signoff/pending` lists, a row each with its reason,
 every row not yet met or measured and every part of the specification not built yet.

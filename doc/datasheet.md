@@ -34,15 +34,24 @@ proportional path of one CP unit (about 28 kHz) and an integral path through a
 first-order sigma-delta on the fine bank. A step gear (16 CP units) is used by the
 transistor loop bench to show lock and the 20 ps step within a short run.
 
-The transistor loop bench (`loop`) runs every block on transistors with the logic
-cosimulated. It takes the coarse band from a band model in the DCO deck, then the
-fine step, the step gear's span and the fine code from one code-stepped transient in
-its own deck after 30 ns of settling, and trims the fine code's fraction in an
-open-loop run. It places REF at the detector's trip and judges the last 12 of 17 REF
-cycles: no PD run over 4, the PD sum
-within 4, the mean of FB - REF - trip within 1 ps and its peak within the lock band
-2D + u + 0.5 ps, where D is the step gear's phase move a cycle and u the fine unit's.
-The trip is the loop's static phase offset.
+The loop bench (`loop`) makes the specification's two runs at its corner. It takes
+the coarse band from a band model in the DCO deck, then the fine step, the step
+gear's span and the fine code from one code-stepped transient in its own deck after
+30 ns of settling, and trims the fine code's fraction in an open-loop run. The
+transistor run then runs every block on transistors with the logic cosimulated: REF
+is placed at the detector's trip, the loop settles 4 cycles and is judged over the
+next 12, REF steps 20 ps later at cycle 18, and the run goes on until the step has
+settled into the lock band and held it 4 cycles. Lock is judged by no PD run over 4,
+the PD sum within 4, the mean of FB - REF - trip within 1 ps and its peak within the
+lock band 2D + u + 0.5 ps, where D is the step gear's phase move a cycle and u the
+fine unit's. The settling run closes the same loop with the oscillator's blocks and
+both dividers behavioural, fitted in the same bench to the transistor stepped run's
+fine step, span, frequency and amplitude, and the detector, peak detector, clock
+buffer and bias on transistors; it starts from the presets with REF 20 ps late and
+is judged over its last 12 cycles against its own trip. `locked` needs both runs.
+The model runs the transistor run's step from the same presets, steps and trip,
+noiseless, for rows step_slew and step_settle. The trip is the loop's static phase
+offset.
 
 ## Start-up
 
@@ -59,10 +68,11 @@ in the block interfaces document.
 The coarse and fine banks are drawn (`layout/`, plots `layout_hawtc_dco_coarse.png`
 and `layout_hawtc_dco_fine.png`), DRC-clean in both decks and LVS-matched
 (`signoff run signoff/hawtc_dco_coarse.toml` and `hawtc_dco_fine.toml`: the fine
-bank on 2026-12-23, the redrawn coarse bank on 2026-12-24). On a 1.5 nH test tank
-the coarse LSB is 9.44, 11.36 and 7.74 fF and the fine unit 0.328, 0.322 and
-0.332 fF at tt, ss_hot and ff_cold; coarse_lsb is missed at ff_cold (listed in
-`signoff/pending`).
+bank on 2026-12-23, the redrawn coarse bank on 2026-12-24). The coarse LSB, the
+bank's differential capacitance step small signal at 3.2 GHz, is 9.43, 11.35 and
+7.72 fF at tt, ss_hot and ff_cold, within 0.08 to 0.22 % of the step on a 1.5 nH
+test tank (9.44, 11.36 and 7.74 fF); the fine unit on that tank is 0.328, 0.322 and
+0.332 fF. coarse_lsb is missed at ff_cold (listed in `signoff/pending`).
 
 ### With the banks extracted
 
@@ -168,7 +178,7 @@ from part 1's node voltages for the class-B start and the class switch.
 | EN to the release of vgf's precharge, vgf's error there | reported | within 0.5 mV | 1.24 us, 0.18 mV | 1.77, 0.05 | 0.88, 0.30 |
 | EN to 90 % of the class-B amplitude | reported | within BIAS and CLASSB (4 us) | 2.01 us | 2.01 | 2.00 |
 | class switch to the class-C gate bias and amplitude within 5 % | reported | within CLASSC (2 us) | 0.21 us | 0.39 | 0.13 |
-| CPU time of part 1 and part 2 | reported | | 31 and 69 s | 29 and 87 | 30 and 98 |
+| analysis time of part 1 and part 2, elapsed (ngspice's total analysis time, not CPU) | reported | | 31 and 69 s | 29 and 87 | 30 and 98 |
 
 The model's bias, gate-bias and amplitude time constants are fitted from these
 figures at each corner, and the cold starts below run with them.

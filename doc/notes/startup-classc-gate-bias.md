@@ -17,3 +17,7 @@ charge of vbg's capacitors leaves through the filter's 330 k.
 **Status.** Not fixed here; the core holds the filter and switch as described.
 The model's class time constant is fitted from these times, so the fitted
 plant carries the slow class change into the cold start.
+
+**Now.** Fixed later by the class switch's lvt device (note on the class-C gate
+switch): the gate bias settles 0.21, 0.39 and 0.13 us after the switch at tt,
+ss_hot and ff_cold (start-up part of the `blocks` bench, runs of 2026-12-24).
