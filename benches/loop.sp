@@ -50,9 +50,11 @@ VINIT vinit 0 PWL(0 {vdd} 100p {vdd} 110p 0)
 .ic @IC@
 
 @SAVE@
-* klu with full partial pivoting: at its default pivot tolerance klu took 32 newton
-* iterations a time point in the latency run with the drawn coarse bank
-.options method=trap klu pivrel=1
+* klu with full partial pivoting on transistor decks: at its default pivot tolerance
+* klu took 32 newton iterations a time point in the latency run with the drawn coarse
+* bank. decks with behavioural views run on the default solver, since klu stops them
+* with "out of memory" on an .ic at a node that only a behavioural source drives
+.options method=trap @SOLVER@
 .tran @TSTEP@ @TSTOP@ 0 @TMAX@ uic
 .control
 @ALTER@

@@ -102,3 +102,14 @@ def test_fit_tolerance():
     assert settling.fitted(settling.fit_errors(dict(good, f_hz=3.2005e9), good))
     with pytest.raises(common.BenchError):
         settling.fitted(settling.fit_errors(dict(good, step_hz=float("nan")), good))
+
+
+def test_solver_follows_the_views(tmp_path):
+    beh = tmp_path / "beh.spice"
+    beh.write_text("* hawtc_div16 behavioural view, ripple\n.subckt hawtc_div16 A\n.ends\n")
+    tr = tmp_path / "tr.spice"
+    tr.write_text("* hawtc_div16\n.subckt hawtc_div16 A\n.ends\n")
+    assert loop.solver(beh) == ""
+    assert "klu" in loop.solver(tr)
+    with pytest.raises(FileNotFoundError):
+        loop.solver(tmp_path / "none.spice")

@@ -298,6 +298,13 @@ def _save(waves):
     return ".save " + " ".join(vecs)
 
 
+def solver(cells_path):
+    """klu for a deck of transistor blocks, the default solver where a behavioural
+    view stands in"""
+    text = Path(cells_path).read_text()
+    return "" if re.search(r"^\*.*behavioural view", text, re.MULTILINE) else "klu pivrel=1"
+
+
 def render(name, pre, so, cells_path, closed, ref_edges, tstop, ic, waves="",
            op=False, il=None, t_arstn=T_ARSTN, save=True, sources=None):
     wd = common.workdir("loop")
@@ -311,7 +318,7 @@ def render(name, pre, so, cells_path, closed, ref_edges, tstop, ic, waves="",
     elif sources:
         logic, dac = "* (no logic: codes stepped in reset)", sources
     deck = common.render(
-        common.ROOT / "benches" / "loop.sp", wd / f"{name}.sp",
+        common.ROOT / "benches" / "loop.sp", wd / f"{name}.sp", SOLVER=solver(cells_path),
         CELLS=str(cells_path), REF_PWL=ref_pwl(ref_edges, vdd),
         T_ARSTN=f"{t_arstn:.6g}", T_ARSTN1=f"{t_arstn + EDGE:.6g}",
         ALTER="\n".join(f"alter @{n}[ic] = {v:.6g}" for n, v in sorted((il or {}).items())),
