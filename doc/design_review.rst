@@ -346,8 +346,10 @@ the fix working), **open** (it exists and does not pass yet, listed in
        oscillator and dividers fitted at the corner, with the 20 ps step; the
        transistor run started in lock.
      - ``loop`` at every corner: rows lock, step_slew, step_settle
-     - not built: the settling run is not built; step_slew and step_settle have no
-       value in CI (``signoff/pending``)
+     - open: both runs are built in ``loop``; at ss_hot (``signoff sim`` on 012278a,
+       2026-12-24) the settling run and the transistor run locked and the model was
+       within 2.4 % (slew) and 0 % (settling) of the transistor run's step; the runs
+       at tt and ff_cold and a whole CI run on this form have not ended
    * - R29
      - CI would not fit a 2-core machine.
      - high
@@ -444,7 +446,8 @@ the fix working), **open** (it exists and does not pass yet, listed in
        tank's step at every corner, in about 9 CPU seconds at tt against 129 (note on
        the coarse step bench's time).
      - the analog configuration's CI run gives coarse_lsb at every corner
-     - CI_R33
+     - answered: coarse_lsb 9.43, 11.35 and 7.72 fF at tt, ss_hot and ff_cold in the
+       clean-clone CI run of d7294fd (2026-12-24), missed at ff_cold and listed
    * - R34
      - The sign-off run is still over its CPU budget, and its CPU figures move with
        the machine's load.
@@ -453,7 +456,9 @@ the fix working), **open** (it exists and does not pass yet, listed in
        the rest 20; each bench prints its CPU minutes; cuts found by profiling, each
        shown by a run before and after at tt.
      - the CI run's printed CPU minutes
-     - CI_R34
+     - open: the clean-clone CI run of d7294fd read ``blocks`` at 31.5, 30.1 and 34.0
+       CPU minutes; its loop benches were stopped, and the loop bench at ss_hot on
+       012278a took 50.6 CPU minutes (``signoff/pending``)
    * - R35
      - ``make loop`` on a fresh clone simulated the schematic banks, silently.
      - high

@@ -251,11 +251,16 @@ clock pin and 33 fF); FB and FBB reach the detector alone.
 | supply power at lock with the logic's 2.0 mW | power | at most 26 mW at tt | 16.53 mW | 15.45 mW | 17.81 mW |
 | model against transistors on the 20 ps step, slew and settling | step_slew, step_settle | within 20 % | not run in the bench | not run | not run |
 
-The 20 ps step runs in the 40-cycle loop of `make loop` at tt, outside CI. A run of
-2026-12-22 on commit ec039d3 (before the presets at the loop's own step and the tail
-DAC's filter) slewed 1.204 ps a cycle after the step against the model's 1.237 and
-settled in 14 cycles against the model's 13, locked before the step and after it.
-The bench took 77 minutes, so it is not run at ss_hot and ff_cold.
+The loop bench with the two runs ran at ss_hot on 012278a (`signoff sim`,
+2026-12-24, beside the same bench at tt and ff_cold): the settling run locked (mean
++0.36 ps, peak 2.67 ps, settled 13 cycles after its start); the transistor run locked
+before its step over cycles 6 to 17 (PD run 4, sum 0, mean +0.20 ps, peak 2.94 of
+4.37 ps) and after the 20 ps step slewed 1.511 ps a cycle against the model's 1.475
+(2.4 %) and settled in 11 cycles against the model's 11 (0 %), 35 cycles in all;
+15.44 mW; 50.6 CPU minutes and 40.8 minutes. The runs at tt and ff_cold had not
+ended when this page was written; the clean-clone CI run of d7294fd stopped its loop
+benches, whose settling decks failed under KLU (mended in 012278a), so the table
+above still gives the 17-cycle lock runs of d474346.
 
 ### Logic (`logic`)
 
