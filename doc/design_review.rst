@@ -346,11 +346,11 @@ the fix working), **open** (it exists and does not pass yet, listed in
        oscillator and dividers fitted at the corner, with the 20 ps step; the
        transistor run started in lock.
      - ``loop`` at every corner: rows lock, step_slew, step_settle
-     - open: both runs are built in ``loop``; at tt and ss_hot (``signoff sim`` on
-       012278a, 2026-12-24) the settling run and the transistor run locked and the
-       model was within 1.0 and 2.4 % (slew) and 15.4 and 0 % (settling) of the
-       transistor run's step; the run at ff_cold and a whole CI run on this form have
-       not ended
+     - open: both runs are built in ``loop``; at tt, ss_hot and ff_cold (``signoff
+       sim`` on 012278a, 2026-12-24) the settling run and the transistor run locked
+       and the model was within 1.0, 2.4 and 0.26 % (slew) and 15.4, 0 and 0 %
+       (settling) of the transistor run's step; no whole CI run on this form has
+       ended
    * - R29
      - CI would not fit a 2-core machine.
      - high

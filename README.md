@@ -59,7 +59,7 @@ from device noise. What is not met or not yet measured is on `signoff/pending`.
 | transistor loop locked (lock_typical, lock) | yes | yes | yes |
 | detector trip, the static phase offset (reported) | -3.99 ps | -4.92 ps | -6.60 ps |
 | loop power with the logic's 2.0 mW (power: at most 26 mW, tt) | 16.52 | 15.44 | 17.81 |
-| model against transistors on the 20 ps step (step_slew, step_settle: within 20 %), the loop bench's transistor run, `signoff sim` on 012278a | 1.0 %, 15.4 % | 2.4 %, 0 % | not measured |
+| model against transistors on the 20 ps step (step_slew, step_settle: within 20 %), the loop bench's transistor run, `signoff sim` on 012278a | 1.0 %, 15.4 % | 2.4 %, 0 % | 0.26 %, 0 % |
 | logic bench, failing cases, `tb/run_logic.py` on a637404 (logic: none) | 0 | | |
 
 Plots (`make plots`): `doc/plots/lock_transient_tt.png` (the 40-cycle transistor loop

@@ -261,8 +261,9 @@ before its step over cycles 6 to 17 (PD run 4, sum 0, mean +0.20 ps, peak 2.94 o
 runs locked (transistor run: PD run 3, sum 0, mean -0.20 ps, peak 2.88 of 4.45 ps;
 settling run: mean -0.24 ps, peak 2.59 ps, settled in 12 cycles), the step slewed
 1.483 ps a cycle against the model's 1.498 (1.0 %) and settled in 13 cycles against
-the model's 11 (15.4 %), 16.52 mW, 59.0 CPU minutes and 48.3 minutes. The run at
-ff_cold had not ended when this page was written; the clean-clone CI run of d7294fd stopped its loop
+the model's 11 (15.4 %), 16.52 mW, 59.0 CPU minutes and 48.3 minutes. At ff_cold both
+runs locked, the model was within 0.26 % (slew) and 0 % (settling) of the step, in
+80.5 CPU minutes and 66.5 minutes; the clean-clone CI run of d7294fd stopped its loop
 benches, whose settling decks failed under KLU (mended in 012278a), so the table
 above still gives the 17-cycle lock runs of d474346.
 
