@@ -113,3 +113,10 @@ def test_solver_follows_the_views(tmp_path):
     assert "klu" in loop.solver(tr)
     with pytest.raises(FileNotFoundError):
         loop.solver(tmp_path / "none.spice")
+
+
+def test_lock_band_from_the_steps():
+    # 16 units of 30 kHz and a 320 kHz fine unit at 3.2 GHz, one 10 ns cycle
+    d, u, band = loop.lock_band(480e3, 320e3)
+    assert d == pytest.approx(1.5) and u == pytest.approx(1.0)
+    assert band == pytest.approx(4.5)

@@ -609,6 +609,14 @@ def model_step(pre, trip_s, band, cycles=N_LAST, k_step=K_STEP):
     return step_figures(rows, trip_s * 1e12, band, k_step=k_step)
 
 
+def lock_band(prop16_hz, step_hz):
+    """the step gear's and the fine unit's phase moves a cycle, D and u, and the lock
+    band 2D + u + 0.5 ps"""
+    d_ps = T_REF * prop16_hz / F_TARGET * 1e12
+    u_ps = T_REF * step_hz / F_TARGET * 1e12
+    return d_ps, u_ps, 2 * d_ps + u_ps + 0.5
+
+
 def step_cycles(band_ps, d_ps):
     """the transistor run's length: the judged window before the step, the step's
     slew into the band and the latency, then N_HOLD cycles held in the band"""
@@ -695,9 +703,7 @@ def main(behav_arg="none", full=False, skew=0.0, ref_offset_d=0.0):
         trip_s, trip_w = trip_job.result()
         t_trip = time.monotonic()
         trip_ps = trip_s * 1e12
-        d_ps = T_REF * pre["prop16_hz"] / F_TARGET * 1e12
-        u_ps = T_REF * pre["step_hz"] / F_TARGET * 1e12
-        band = 2 * d_ps + u_ps + 0.5
+        d_ps, u_ps, band = lock_band(pre["prop16_hz"], pre["step_hz"])
         say(f"trip {trip_ps:.3f} ps (bracket {trip_w * 1e12:.3f} ps), D {d_ps:.3f} ps, "
             f"u {u_ps:.3f} ps, lock band {band:.3f} ps")
 

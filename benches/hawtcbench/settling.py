@@ -16,14 +16,18 @@ FIT_RUNS = 3
 FIT_TOL = dict(step_pct=5.0, prop_pct=5.0, f_khz=1000.0, amp_pct=5.0)
 
 
+def _subckt(text, subckt):
+    m = re.search(rf"^\.subckt\s+{subckt}\s.*?^\.ends", text,
+                  re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not m:
+        raise common.BenchError(f"settling: no subcircuit {subckt}")
+    return m
+
+
 def set_params(text, subckt, **values):
     """netlist text with the .param values of `subckt` replaced; a name the
     subcircuit does not define raises"""
-    pat = re.compile(rf"^\.subckt\s+{subckt}\s.*?^\.ends", re.IGNORECASE | re.MULTILINE |
-                     re.DOTALL)
-    m = pat.search(text)
-    if not m:
-        raise common.BenchError(f"settling: no subcircuit {subckt}")
+    m = _subckt(text, subckt)
     body = m.group(0)
     for name, value in values.items():
         common.finite(f"settling: {subckt} {name}", value)
@@ -35,11 +39,8 @@ def set_params(text, subckt, **values):
 
 
 def get_param(text, subckt, name):
-    m = re.search(rf"^\.subckt\s+{subckt}\s.*?^\.ends", text,
-                  re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if not m:
-        raise common.BenchError(f"settling: no subcircuit {subckt}")
-    p = re.search(rf"^\.param\b.*?\s{name}=(\S+)", m.group(0), re.IGNORECASE | re.MULTILINE)
+    p = re.search(rf"^\.param\b.*?\s{name}=(\S+)", _subckt(text, subckt).group(0),
+                  re.IGNORECASE | re.MULTILINE)
     if not p:
         raise common.BenchError(f"settling: {subckt} has no .param {name}")
     return spice_number(p.group(1))
@@ -167,9 +168,7 @@ def run(cells_path, pre_t, found_t, so, vdd, ic_t, trip_s):
     lat, delay, j, f_pre, f_free_err = loop.trim(pre, so, cells_path, ic, il, vdd,
                                                  tag="settling")
 
-    d_ps = loop.T_REF * found2["prop16_hz"] / loop.F_TARGET * 1e12
-    u_ps = loop.T_REF * found2["step_hz"] / loop.F_TARGET * 1e12
-    band = 2 * d_ps + u_ps + 0.5
+    d_ps, u_ps, band = loop.lock_band(found2["prop16_hz"], found2["step_hz"])
     n = cycles(band, d_ps)
     trip_ps = trip_s * 1e12
     e_run = loop.edges(n, delay - trip_s + START_PS * 1e-12, step=False)
