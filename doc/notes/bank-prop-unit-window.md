@@ -20,12 +20,12 @@ model's bandwidth reaches 1 and 3 MHz at these fractions of each corner's unit:
 | ff_cold | 28.93 | 2.192 | 0.460 | 1.367 | 28.436 | 13.07 to 38.87 |
 
 A unit that scales by a factor scales the bench's figure by the same factor, so the
-window on the bench's figure is the part common to the three corners, 17.23 to
-38.87 kHz, set by ss_hot's lowest bandwidth and ff_cold's highest. The row takes
-17.3 to 38.8 kHz. The design sits at 28.4 to 28.7 kHz, near the window's geometric
-centre of 25.9 kHz. The window holds while the other terms of sigma_t stay as fitted
-in those runs. It moves with them, so a change of the divider's jitter or the
-detector's noise calls for the window to be derived again.
+window on the bench's figure is the part common to the three corners, 17.23 to 38.87
+kHz, set by ss_hot's lowest bandwidth and ff_cold's highest. The row takes 17.3 to
+38.8 kHz. The design sits at 28.4 to 28.7 kHz, so its unit may grow 1.35 times or
+shrink 1.64 times before the row misses. The window holds while the other terms of
+sigma_t stay as fitted in those runs. It moves with them, so a change of the
+divider's jitter or the detector's noise calls for the window to be derived again.
 
 **Bench.** `prop_step` takes the bank's differential admittance at 3.2 GHz with
 every CP bit at 0 and then at VDD, both tank nodes at the centre tap's 1.3 V, and
@@ -56,7 +56,19 @@ reads 57.094, 57.421 and 56.703 kHz at tt, ss_hot and ff_cold, 1.995, 1.999 and
 | ff_cold | 2.192 | 4.382 | 0.316 | 0.381 |
 
 The fault takes row bandwidth out of 1 to 3 MHz at every corner, and row
-`prop_unit` misses by 18 kHz or more. No `blocks` run was made with the fault.
+`prop_unit` misses by 18 kHz or more. One `blocks` run at tt with the patch applied
+to a copy of bfba4ef (`signoff sim` of 2026-12-24, 30.3 CPU minutes at a load of 15
+to 20 on 8 cores) confirms it on transistors:
+
+| figure | design, `blocks` at tt | fault, `blocks` at tt |
+|---|---|---|
+| prop_unit_khz | 28.90 | 57.95 |
+| bw_low_mhz (row bandwidth) | 2.122, met | 4.263, missed |
+| jitter_ps | 0.314 | 0.382 |
+| sigma_t_ps | 0.5405 | 0.5394 |
+
+Every other row of that run held as in the design's run, fom staying unmet as there.
+
 Doubling the width of both pairs (1.16 um) in place of the length gave only
 1.75 times the unit at tt (0.051569 fF small signal), since 1.16 um lies in another
 model bin.
