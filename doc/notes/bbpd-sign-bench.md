@@ -30,7 +30,16 @@ on 8 cores):
 | ss_hot | -31.8, +29.1, -16.8, +13.8 | 13.8 | 0 | 6.6 s |
 | ff_cold | -28.0, +32.1, -12.9, +17.6 | 12.9 | 0 | 7.1 s |
 
+The deck's own trip, from one run a corner with FB stepped by 3 ps a cycle (a
+scratch copy of the deck, same day), lies between +0.5 and +3.6 ps at tt, +1.3 and
++4.3 ps at ss_hot and -0.9 and +2.4 ps at ff_cold. The judged offsets stand at least
+9.5 ps clear of it, and offsets of 3 ps would sit on it.
+
 **The planted fault.** `bbpd_inputs_swapped` writes the detector's ports as REF FBB
 FB, so every instance brings FB to the FBB input. All four decisions come out wrong
 at every corner. Exchanging REF and FB would clock the comparator from FB, which is
 another fault than a wrong sign, so the planted slip is in FB and FBB.
+
+signoff's faults check, run with `--only faults` on a scratch configuration that
+held only the two benches of the circuit faults, their rows and both faults
+(2026-12-24), caught both at every corner in 18 s.
