@@ -57,8 +57,8 @@ reads 57.094, 57.421 and 56.703 kHz at tt, ss_hot and ff_cold, 1.995, 1.999 and
 
 In the model the fault takes row bandwidth out of 1 to 3 MHz at every corner. Row
 `prop_unit` misses by 18 kHz or more at every corner (`signoff sim` of the patched
-copy), and signoff's faults check, run with `--only faults` on a scratch
-configuration of the two circuit faults (2026-12-24), caught it. One `blocks` run at tt
+copy), and signoff's faults check, run with `--only spec,faults` on a scratch
+configuration of kind models with the two circuit faults (2026-12-24), caught it. One `blocks` run at tt
 with the patch applied to a copy of bfba4ef (`signoff sim` of 2026-12-24, 30.3 CPU
 minutes at a load of 15 to 20 on 8 cores) confirms it on transistors:
 

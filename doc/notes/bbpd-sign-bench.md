@@ -40,6 +40,7 @@ FB, so every instance brings FB to the FBB input. All four decisions come out wr
 at every corner. Exchanging REF and FB would clock the comparator from FB, which is
 another fault than a wrong sign, so the planted slip is in FB and FBB.
 
-signoff's faults check, run with `--only faults` on a scratch configuration that
-held only the two benches of the circuit faults, their rows and both faults
-(2026-12-24), caught both at every corner in 18 s.
+signoff's spec and faults checks, run with `--only spec,faults` on a scratch
+configuration of kind models that held only the two benches of the circuit faults,
+their rows and both faults (2026-12-24), passed both rows and caught both faults at
+every corner, in 58 CPU seconds in all.
