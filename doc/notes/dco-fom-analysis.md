@@ -129,8 +129,11 @@ to about five cycles, where a kick's step and its slow part are hard to tell apa
 with kicks three cycles apart. With the kicks 20 cycles apart the gain is gone, and
 the larger capacitor reads 0.18 dB below the design. In the matched class-C run at
 tail code 31 the quiet windows read a tail pushing of -26.6 MHz/mA against 0.67 for
-the design, which took the class comparison to -8.14 dB, onto the wrong side of a met
-row. That reading was not diagnosed. At tail code 40 scratch runs with negligible
+the design at code 32, which took the class comparison to -8.14 dB, onto the wrong
+side of a met row. The cause is the code and not the capacitor. The windows' step
+from 31 to 35 crosses the tail DAC's major carry, which collapsed the amplitude from
+0.63 to about 0.15 V for a few nanoseconds with either capacitor (note on the tail
+DAC's major carry). At tail code 40 scratch runs with negligible
 kicks showed the amplitude following the bench's 4-code tail step and its return
 alike with either capacitor, within 0.022 V cycle by cycle (half the peak-to-peak of
 TP - TN over one cycle). With either one it peaked near 0.97 V 3 ns after the step
