@@ -9,9 +9,9 @@ bounds what the core can reach, and records a third attempt.
 ## Terms at tt
 
 The DCO noise part (noise.measure_dco at the band that locks, CC 25 and CF 46, tail
-code 40) was rerun at tt on ffdc89e on 2026-12-24 and gave the figures of the tt blocks
-run of 2026-12-24 (signoff sim) to the last digit. Its CPU time was 509 s with about 15 runnable processes on the
-8 cores.
+code 40) was rerun at tt on ffdc89e on 2026-12-24 and gave the figures of the tt
+blocks run of 2026-12-24 (signoff sim) to the last digit. Its CPU time was 509 s
+with about 15 runnable processes on the 8 cores.
 
 | term | figure at tt |
 |---|---|
@@ -36,8 +36,8 @@ held at 1.3 V, and of the regulator into a 325 ohm load (scratch decks, tt).
 
 The row needs 1.63 dB. At the same power that is L(1 MHz) at -123.54 dBc/Hz, and at
 the same noise it is 5.03 mW, 31 % less power. With the other terms held, the pair's
-white term alone would have to fall from -123.99 to -127.05 dBc/Hz, which is half its
-noise. The coil's term would have to fall to -139.75 dBc/Hz, which a Q = 10 coil
+white term alone would have to fall from -123.99 to -127.05 dBc/Hz, which is half
+its noise. The coil's term would have to fall to -139.75 dBc/Hz, which a Q = 10 coil
 cannot give, and no other term is large enough to matter.
 
 ## Bounds
@@ -69,8 +69,9 @@ floor of a cross-coupled pair is F = 1 + gamma. The whole figure is F = 3.28
 ## Reach on paper
 
 With the power efficiency eta = Ps / P = a1 A ovh / (2 VDD), where ovh is the pair's
-share of the supply current, Leeson gives FoM = 10 log10(2 Q^2 eta 1 mW / (F kT)). At tt the design's figures reproduce 183.37.
-Each row below removes one more loss, keeping the pair's noise as the kit gives it.
+share of the supply current, Leeson gives FoM = 10 log10(2 Q^2 eta 1 mW / (F kT)).
+At tt the design's figures reproduce 183.37. Each row below removes one more loss,
+keeping the pair's noise as the kit gives it.
 
 | case | FoM, dBc/Hz |
 |---|---|
@@ -94,17 +95,18 @@ Moving the kicks by 1 ns moves the design's FoM from 183.37 to 181.47 dBc/Hz, wi
 the ISF's rms going from 0.767 to 0.945 and the fit's time constant to its 5 ns
 bound. Kicks 20 cycles apart in place of 3, so that each kick's slow part settles
 before the next, give 183.77 with an rms of 0.740 and a time constant of 1.33 ns.
-That run is a scratch call of the same functions with the kick gap changed, 150 ns of
-kicks, and its fit residual is 36 fs against 8 fs, from the longer record's drift. The estimate's white terms hold to about 2 dB, which is more than the
-1.6 dB the row needs.
+That run is a scratch call of the same functions with the kick gap changed, 150 ns
+of kicks, and its fit residual is 36 fs against 8 fs, likely from the longer
+record's drift. The estimate's white terms hold to about 2 dB, which is more than the 1.6 dB
+the row needs.
 
 ## Third attempt: twice the tail capacitor
 
 **Attempt.** The tail's MOS capacitor XCT2 went from 100 to 200 devices, twice its
-capacitance beside the two MIMs, which lowers the tail's impedance at 2 f0. The intent was
-less ripple at 2 f0 on the pair's sources, sharper pulses and less conversion of
-amplitude to phase, the largest losses that the core itself sets after the pair's
-gamma.
+capacitance beside the two MIMs, which lowers the tail's impedance at 2 f0. The
+intent was less ripple at 2 f0 on the pair's sources, sharper pulses and less
+conversion of amplitude to phase, the largest losses that the core itself sets after
+the pair's gamma.
 
 **Result.** The noise part at tt gave a class-C FoM of 185.24 dBc/Hz, which would
 meet the row. It does not hold:
