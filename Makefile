@@ -4,7 +4,7 @@ CORNER  ?= tt
 BUILD   := build
 STAMP   := $(BUILD)/.setup
 
-.PHONY: setup layout loop loop-behav loop-trip-cases blocks crossings test plots clean
+.PHONY: setup layout loop loop-behav loop-trip-cases blocks flow crossings test plots clean
 
 # pip packages a fresh machine may lack, the eda tools come with the image
 $(STAMP): requirements.txt
@@ -51,6 +51,10 @@ layout: $(LAYOUT) $(EXTRACTED)
 
 blocks: $(STAMP) $(EXTRACTED)
 	$(PYTHON) benches/hawtc_bench.py blocks --corner $(CORNER)
+
+# the logic through the stock OpenROAD flow, into build/flow
+flow: $(STAMP)
+	$(PYTHON) flow/run.py
 
 # the drawn banks' configurations run beside the whole design's, each into its own
 # log, printed after it

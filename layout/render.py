@@ -3,7 +3,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 gds, png = sys.argv[1], sys.argv[2]
-WIDTH = 800
+WIDTH = int(sys.argv[3]) if len(sys.argv) > 3 else 800
 
 # drawn layers, bottom up: name, gds layer, datatype, colour, klayout stipple
 LAYERS = [
