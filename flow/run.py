@@ -84,7 +84,7 @@ def power_mw(text):
     """Total power of report_power's json, in mW."""
     try:
         data = json.loads(text)
-        total = float(data["Total"]["total_power"])
+        total = float(data["Total"]["total"])
     except (ValueError, KeyError, TypeError) as e:
         raise FlowError(f"report_power's json cannot be read: {e}") from None
     if not math.isfinite(total) or total <= 0:
@@ -170,6 +170,8 @@ def cores():
 
 def main():
     ap = argparse.ArgumentParser(description="the logic through the stock OpenROAD flow")
+    ap.add_argument("--report-only", action="store_true",
+                    help="read the last flow run in build/flow again, without make")
     ap.add_argument("--write-power", action="store_true",
                     help=f"write {POWER_FILE.relative_to(ROOT)} and "
                          f"{PLOT.relative_to(ROOT)} from this run")
@@ -184,19 +186,21 @@ def main():
         if not (libs / lib).exists():
             raise FlowError(f"no liberty file {libs / lib}")
 
-    # fresh folders, so that no stage is taken from an earlier run
-    for sub in ("logs", "objects", "reports", "results"):
-        shutil.rmtree(WORK / sub, ignore_errors=True)
-    WORK.mkdir(parents=True, exist_ok=True)
     env = dict(os.environ, TMPDIR="/tmp", NUM_CORES=str(cores()))
     results, reports = WORK / "results" / STAGES, WORK / "reports" / STAGES
-
     t0 = time.monotonic()
-    say(f"make on {cores()} cores into {WORK.relative_to(ROOT)}")
-    run_logged(["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={FLOW / 'config.mk'}",
-                f"WORK_HOME={WORK}", "FLOW_VARIANT=base"], WORK / "flow.log", WORK, env)
-    wall_flow = time.monotonic() - t0
-    say(f"flow done in {wall_flow / 60:.1f} min")
+    if args.report_only:
+        say("no make: figures of the last flow run, cpu_total_min without the flow's")
+    else:
+        # fresh folders, so that no stage is taken from an earlier run
+        for sub in ("logs", "objects", "reports", "results"):
+            shutil.rmtree(WORK / sub, ignore_errors=True)
+        WORK.mkdir(parents=True, exist_ok=True)
+        say(f"make on {cores()} cores into {WORK.relative_to(ROOT)}")
+        run_logged(["make", "-f", f"{flow_home}/Makefile",
+                    f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={WORK}",
+                    "FLOW_VARIANT=base"], WORK / "flow.log", WORK, env)
+        say(f"flow done in {(time.monotonic() - t0) / 60:.1f} min")
 
     for name in ("6_final.odb", "6_final.spef", "6_final.gds"):
         if not (results / name).exists():

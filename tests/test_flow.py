@@ -97,10 +97,10 @@ def test_garbled_figure_fails():
 
 
 def power_json(total_w):
-    return json.dumps({"Sequential": {"internal_power": 1e-4, "switching_power": 1e-5,
-                                      "leakage_power": 1e-9, "total_power": 1.1e-4},
-                       "Total": {"internal_power": 3e-4, "switching_power": 2e-4,
-                                 "leakage_power": 2e-9, "total_power": total_w}})
+    return json.dumps({"Sequential": {"internal": 1e-4, "switching": 1e-5,
+                                      "leakage": 1e-9, "total": 1.1e-4},
+                       "Total": {"internal": 3e-4, "switching": 2e-4,
+                                 "leakage": 2e-9, "total": total_w}})
 
 
 def test_power_json():
@@ -109,6 +109,8 @@ def test_power_json():
         flow.power_mw(power_json(0.0))
     with pytest.raises(flow.FlowError):
         flow.power_mw('{"Sequential": {}}')
+    with pytest.raises(flow.FlowError):
+        flow.power_mw('{"Total": {"total_power": 1e-3}}')
     with pytest.raises(flow.FlowError):
         flow.power_mw("Total 1.2e-3")
 
