@@ -132,3 +132,9 @@ def test_stale_power():
     assert flow.check_power(0.95, 1.0) is None
     assert "differs" in flow.check_power(1.2, 1.0)
     assert "differs" in flow.check_power(0.5, 1.0)
+
+
+def test_committed_power_file():
+    text = flow.POWER_FILE.read_text()
+    assert text.startswith(flow.POWER_HEADER + "\n")
+    assert flow.read_power_file(flow.POWER_FILE) > 0

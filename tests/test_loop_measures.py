@@ -141,3 +141,18 @@ def test_stepped_sources_follow_the_steps():
           for t in (45e-9, 55e-9, 65e-9)]
     assert cp == pytest.approx([16, 0, 32])
     assert level_at(src, "RSTN", 55e-9) == 0.0 and level_at(src, "EN", 55e-9) == 1.8
+
+
+def test_logic_power_from_the_flow(tmp_path):
+    path = tmp_path / "logic_power.toml"
+    path.write_text("# written by a test\nlogic_power_mw = 1.75\nactivity = 0.1\n")
+    assert loop.logic_power_mw(path) == pytest.approx(1.75)
+    with pytest.raises(common.BenchError, match="cannot be read"):
+        loop.logic_power_mw(tmp_path / "none.toml")
+    path.write_text("logic_power = 1.75\n")
+    with pytest.raises(common.BenchError, match="cannot be read"):
+        loop.logic_power_mw(path)
+    path.write_text("logic_power_mw = -1.75\n")
+    with pytest.raises(common.BenchError):
+        loop.logic_power_mw(path)
+    assert loop.logic_power_mw() > 0

@@ -5,6 +5,7 @@ import re
 import subprocess
 import sys
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -34,7 +35,7 @@ T_S0 = 30e-9             # stepped run, settling at the estimate
 T_SEG = 10e-9            # then one REF period a code set
 T_STEPPED = 93e-9        # ends 3 ns into a REF low phase
 LAT_CYCLES = 2.6         # release plus 2.6 REF periods
-LOGIC_MW = 2.0           # logic budget until the flow is run
+LOGIC_POWER = common.ROOT / "flow" / "logic_power.toml"
 F_TARGET = 3.2e9
 GEAR_STEP = 2            # P_GEAR 0 high, 1 low, 2 step gear
 KP = 1
@@ -640,6 +641,18 @@ def count_slips(t, ref, fb, t0, t1, vdd):
     return int(((fc > lo) & (fc < hi)).sum()) - int(((rc > lo) & (rc < hi)).sum())
 
 
+def logic_power_mw(path=LOGIC_POWER):
+    """The routed logic's power from the flow's committed estimate."""
+    try:
+        mw = float(tomllib.loads(Path(path).read_text())["logic_power_mw"])
+    except (OSError, ValueError, KeyError, TypeError) as e:
+        raise common.BenchError(f"logic power: {path} cannot be read ({e}); "
+                                "python3 flow/run.py --write-power writes it") from None
+    if not math.isfinite(mw) or mw <= 0:
+        raise common.BenchError(f"logic power: {path} gives {mw} mW")
+    return mw
+
+
 def power(t, ivdd, t0, t1, vdd):
     common.finite("power", t, ivdd, n=10)
     common.finite("power: window and supply", t0, t1, vdd)
@@ -654,6 +667,7 @@ def power(t, ivdd, t0, t1, vdd):
 
 def main(behav_arg="none", full=False, skew=0.0, ref_offset_d=0.0):
     t_start = time.monotonic()
+    logic_mw = logic_power_mw()
     vdd = common.vdd()
     corner = common.corner_name()
     wd = common.workdir("loop")
@@ -764,9 +778,9 @@ def main(behav_arg="none", full=False, skew=0.0, ref_offset_d=0.0):
     common.say("trip_bracket_ps", trip_w * 1e12)
     common.say("step_gear_d_ps", d_ps)
     common.say("fine_unit_u_ps", u_ps)
-    common.say("power_mw", p_an + LOGIC_MW)
+    common.say("power_mw", p_an + logic_mw)
     common.say("analog_power_mw", p_an)
-    common.say("logic_power_mw", LOGIC_MW)
+    common.say("logic_power_mw", logic_mw)
     common.say("restart_latency_ns", lat * 1e9)
     common.say("ref_delay_ps", (delay - trip_s) * 1e12)
     common.say("ref_align_err_ps", align - trip_ps)
