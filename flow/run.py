@@ -80,6 +80,14 @@ def drc_count(text):
     return count
 
 
+def router_count(text):
+    """The detailed router's count after its last iteration, from its log."""
+    counts = re.findall(r"Number of violations = (\d+)\.", text)
+    if not counts:
+        raise FlowError("the detailed router's log gives no count of violations")
+    return int(counts[-1])
+
+
 def power_mw(text):
     """Total power of report_power's json, in mW."""
     try:
@@ -206,8 +214,14 @@ def main():
         if not (results / name).exists():
             raise FlowError(f"the flow left no {results / name}")
     drc_rpt = reports / "5_route_drc.rpt"
-    if not drc_rpt.exists():
-        raise FlowError(f"the flow left no {drc_rpt}")
+    route_log = WORK / "logs" / STAGES / "5_2_route.log"
+    for path in (drc_rpt, route_log):
+        if not path.exists():
+            raise FlowError(f"the flow left no {path}")
+    drc = drc_count(drc_rpt.read_text())
+    if drc != router_count(route_log.read_text()):
+        raise FlowError(f"{drc_rpt.name} holds {drc} violations, the router's log "
+                        f"{router_count(route_log.read_text())}")
 
     env.update(FLOW_RESULTS=str(results), FLOW_REPORTS=str(reports),
                FLOW_SDC=str(FLOW / "hawtc_ctrl.sdc"), FLOW_SLOW_LIB=str(libs / SLOW_LIB),
@@ -218,7 +232,7 @@ def main():
     timing = read_figures(text, TIMING)
     run_logged(openroad + [str(FLOW / "power.tcl")], WORK / "power.log", WORK, env)
     logic_mw = power_mw((reports / "flow_power.json").read_text())
-    figures = combine(timing, drc_count(drc_rpt.read_text()))
+    figures = combine(timing, drc)
     figures["logic_power_mw"] = logic_mw
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -75,6 +75,17 @@ def test_drc_report():
         flow.drc_count("[ERROR DRT-0100] the router stopped\n")
 
 
+def test_router_log_count():
+    log = ("[INFO DRT-0195] Start 0th optimization iteration.\n"
+           "[INFO DRT-0199]   Number of violations = 3046.\n"
+           "[INFO DRT-0199]   Number of violations = 3.\n"
+           "[INFO DRT-0199]   Number of violations = 0.\n")
+    assert flow.router_count(log) == 0
+    assert flow.router_count(log.replace("= 0.", "= 2.")) == 2
+    with pytest.raises(flow.FlowError):
+        flow.router_count("[ERROR DRT-0305] detailed routing stopped\n")
+
+
 def test_missing_figure_fails():
     text = TIMING.replace("figure cap_violations = 1\n", "")
     with pytest.raises(flow.FlowError, match="cap_violations"):
