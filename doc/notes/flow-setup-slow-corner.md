@@ -6,8 +6,8 @@ at REF's 100 MHz with the 5 % derate: -12.25 ns at the slow corner
 fast corner), DRC, antennas, slew, capacitance and fanout are met. Figures from
 `python3 flow/run.py --write-power` of 2026-12-24 on 68c72fa.
 
-**Cause.** The logic itself, in two groups of paths (flow_setup_slow.rpt beside the
-flow's reports):
+**Cause.** The logic itself, in the paths of the table (flow_setup_slow.rpt beside
+the flow's reports):
 
 | worst slack (ns) | slow | fast | typical Liberty |
 |---|---|---|---|
@@ -36,8 +36,8 @@ is 1.6 to 1.9 ns.
 1. The committed flow: setup repair on the worst 5 % of endpoints without last gasp
    after the floorplan, the tree and global routing. Figures above (the first routed
    run, with the tree's default clusters, read -12.18 and -1.91 ns).
-2. Full repair effort (TNS_END_PERCENT = 100 with last gasp). The floorplan's repair
-   moved the worst slack from -17.72 to -14.28 ns within its first 100 iterations
+2. The flow's default repair effort (all violating endpoints, TNS_END_PERCENT = 100,
+   and last gasp after the tree). The floorplan's repair moved the worst slack from -17.72 to -14.28 ns within its first 100 iterations
    and held it there up to iteration 1150, about three minutes later, when the run
    was stopped. The committed settings reach -14.29 ns at that stage in 17 s.
 3. Faster adders from the flow itself (SWAP_ARITH_OPERATORS = 1 with
