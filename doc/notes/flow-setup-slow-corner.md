@@ -37,9 +37,10 @@ is 1.6 to 1.9 ns.
    after the floorplan, the tree and global routing. Figures above (the first routed
    run, with the tree's default clusters, read -12.18 and -1.91 ns).
 2. The flow's default repair effort (all violating endpoints, TNS_END_PERCENT = 100,
-   and last gasp after the tree). The floorplan's repair moved the worst slack from -17.72 to -14.28 ns within its first 100 iterations
-   and held it there up to iteration 1150, about three minutes later, when the run
-   was stopped. The committed settings reach -14.29 ns at that stage in 17 s.
+   and last gasp after the tree). The floorplan's repair moved the worst slack from
+   -17.72 to -14.28 ns within its first 100 iterations and held it there up to
+   iteration 1150, about three minutes later, when the run was stopped. The
+   committed settings reach -14.29 ns at that stage in 17 s.
 3. Faster adders from the flow itself (SWAP_ARITH_OPERATORS = 1 with
    OPENROAD_HIERARCHICAL = 1 and no half and full adder map, the settings of the
    flow's own gcd): the floorplan's worst slack read -18.54 ns against -14.29 with
