@@ -160,7 +160,9 @@ the fix working), **open** (it exists and does not pass yet, listed in
      - medium
      - The ``loop`` bench adds the logic's power before the row judges it.
      - ``loop`` prints ``power_mw``, ``analog_power_mw`` and ``logic_power_mw``
-     - answered with the budget's 2.0 mW; the flow's estimate not built
+     - answered: the loop bench reads the flow's estimate of the routed logic, 11.30
+       mW at the typical Liberty (``flow/logic_power.toml``, ``flow/run.py`` of
+       2026-12-24 on 68c72fa), so row power at tt is 14.52 + 11.30 = 25.82 mW
    * - R13
      - The 3 ps lock test rejects a correct loop (the step gear's orbit with a carry
        reaches 3.1 ps at tt), and the detector's trip moves with the edges that reach
@@ -349,18 +351,22 @@ the fix working), **open** (it exists and does not pass yet, listed in
      - open: both runs are built in ``loop``; at tt, ss_hot and ff_cold (``signoff
        sim`` on 012278a, 2026-12-24) the settling run and the transistor run locked
        and the model was within 1.0, 2.4 and 0.26 % (slew) and 15.4, 0 and 0 %
-       (settling) of the transistor run's step; no whole CI run on this form has
-       ended
+       (settling) of the transistor run's step; the clean-clone CI run of ffdc89e
+       gave the same figures at tt and ss_hot and timed out at ff_cold under a load
+       of 15 to 21 (``signoff/pending``, ci_time); ``make loop`` at tt on a clean
+       clone locked over 40 cycles, the model within 6.5 % (slew) and 15.4 %
+       (settling) of its step
    * - R29
      - CI would not fit a 2-core machine.
      - high
      - The whole run within 200 CPU minutes and 50 minutes on 8 cores (blocks 20 a
        corner, loop 45, the rest 15), each bench printing its CPU time.
      - the CI run's CPU minutes, printed at its end; ``cpu_total_min`` of each bench
-     - open: with the banks extracted the clean-clone CI run on d474346 took 74.6
-       minutes and 366.6 CPU minutes, ``blocks`` 50.0 / 47.6 / 55.1 and ``loop`` 58.9 /
-       54.4 / 73.2 CPU minutes at tt / ss_hot / ff_cold; each bench prints
-       ``cpu_total_min``, and ``make test`` prints the CPU time of the whole run
+     - open: the clean-clone CI run of ffdc89e took 117.1 minutes and 314.6 CPU
+       minutes beside other benches at a load of 15 to 21, its blocks benches past
+       their 60 minutes; the run of d7294fd, its loop benches stopped, took 214.2;
+       each bench prints ``cpu_total_min``, and ``make test`` prints the CPU time of
+       the whole run (``signoff/pending``, ci_time)
    * - L1
      - The drawn coarse bank's wiring lowers the tank: about 0.2 pF differential at
        code 0, fmax at tt 3.319 GHz with the old padding, near 3.15 GHz at ss_hot by
@@ -458,8 +464,9 @@ the fix working), **open** (it exists and does not pass yet, listed in
        shown by a run before and after at tt.
      - the CI run's printed CPU minutes
      - open: the clean-clone CI run of d7294fd read ``blocks`` at 31.5, 30.1 and 34.0
-       CPU minutes; its loop benches were stopped, and the loop bench at ss_hot on
-       012278a took 50.6 CPU minutes (``signoff/pending``)
+       CPU minutes; the loop bench took 59.0, 50.6 and 80.5 at tt, ss_hot and ff_cold
+       on 012278a and 73.9 and 62.7 at tt and ss_hot in the loaded CI run of ffdc89e;
+       the flow bench takes about 26 (``signoff/pending``)
    * - R35
      - ``make loop`` on a fresh clone simulated the schematic banks, silently.
      - high
@@ -471,5 +478,6 @@ the fix working), **open** (it exists and does not pass yet, listed in
      - answered: ``make loop`` on a clean clone of d7294fd with an empty HOME built the
        cosimulation, drew and extracted both banks, merged their netlists and printed
        ``loop: hawtc_dco_coarse netlist: extracted, merged, ...`` and the same for the
-       fine bank (2026-12-24; stopped in its band estimate, so its 40-cycle run has no
-       figures); the test passes
+       fine bank (2026-12-24); the same on a clean clone of ffdc89e ran the 40-cycle
+       loop through, locked, in 50.9 CPU minutes (datasheet, section Transistor
+       loop); the test passes

@@ -34,8 +34,7 @@ junction areas and estimated wire loads. The datasheet (`doc/datasheet.md`) tabl
 every row at every corner with its run. The `blocks` and `loop` rows here come from
 runs of 2026-12-24 with the banks extracted (`signoff sim` of each bench at each
 corner, on the commit that brought the extracted banks into the decks); the
-detector offset, the 20 ps step and the logic bench come from the earlier schematic
-runs that their rows name. Rows marked (model) come from the model fitted to the
+other rows name their runs. Rows marked (model) come from the model fitted to the
 block simulations of that run at that corner, and its noise figures are estimates
 from device noise. What is not met or not yet measured is on `signoff/pending`.
 
@@ -58,13 +57,17 @@ from device noise. What is not met or not yet measured is on `signoff/pending`.
 | oscillator FoM (fom: at least 185 dBc/Hz, stretch) | 183.4, not met | 183.2, not met | 181.8, not met |
 | transistor loop locked (lock_typical, lock) | yes | yes | yes |
 | detector trip, the static phase offset (reported) | -3.99 ps | -4.92 ps | -6.60 ps |
-| loop power with the logic's 2.0 mW (power: at most 26 mW, tt) | 16.52 | 15.44 | 17.81 |
+| loop power, analog on transistors in the CI run of ffdc89e and the flow's 11.30 mW for the logic (power: at most 26 mW, tt) | 25.82 | | |
 | model against transistors on the 20 ps step (step_slew, step_settle: within 20 %), the loop bench's transistor run, `signoff sim` on 012278a | 1.0 %, 15.4 % | 2.4 %, 0 % | 0.26 %, 0 % |
-| logic bench, failing cases, `tb/run_logic.py` on a637404 (logic: none) | 0 | | |
+| logic bench, failing cases of 23, CI run of ffdc89e (logic: none) | 0 | | |
+| routed logic, worst setup and hold slack at the slow and fast Liberty, `flow/run.py` on 68c72fa (flow_setup, flow_hold: at least 0) | setup -12.25 and -1.91 ns, not met; hold +0.47 and +0.10 ns | | |
+| routed logic's DRC, antenna, slew, capacitance and fanout violations (flow_violations: none) | 0 | | |
+| proportional unit at 3.2 GHz, `prop_step` (prop_unit, the project's: 17.3 to 38.8 kHz) | 28.61 | 28.72 | 28.44 |
+| wrong detector decisions at 15 and 30 ps, `bbpd_sign` (bbpd_decisions, the project's: none) | 0 | 0 | 0 |
 
 Plots (`make plots`): `doc/plots/lock_transient_tt.png` (the 40-cycle transistor loop
-at tt, `make loop`, run of 2026-12-22 on the commit before the presets at the loop's
-own step), `doc/plots/tuning_tt.png` (every coarse band with its fine range at tt) and
+at tt, `make loop` on a clean clone of ffdc89e, 2026-12-24), `doc/plots/logic_layout.png`
+(the routed logic, drawn by `flow/run.py --write-power`), `doc/plots/tuning_tt.png` (every coarse band with its fine range at tt) and
 `doc/plots/phase_noise_ff_cold.png` (phase noise by source at ff_cold), the last two
 drawn by the functions of `doc/plots/make_plots.py` from the folders of the tt and
 ff_cold `blocks` runs named above.
@@ -81,7 +84,8 @@ Also: `make loop-behav` (the same loop on the behavioural views, about 10 minute
 `make loop-trip-cases` (behavioural lock runs at tt with the detector's trip forced
 to 0 and +-0.5 ps and REF moved over one step-gear move, about 35 minutes),
 `make blocks`
-(the blocks bench at tt), `make plots` (the PNGs in `doc/plots/` from the last
+(the blocks bench at tt), `make flow` (the logic through the OpenROAD flow, about 12
+minutes on 4 cores), `make plots` (the PNGs in `doc/plots/` from the last
 `make loop` and `make blocks`), `CORNER=ss_hot make loop` for another corner.
 
 ## Sign-off
@@ -90,8 +94,12 @@ The project needs `signoff`, the machine's sign-off command: `signoff/hawtc.toml
 includes the specification's locked table (`signoff/hawtc.limits.toml`, an unchanged
 copy) and names the leaf blocks and the benches: `blocks` and `loop` (commands of
 `benches/hawtc_bench.py`), `pdmm` (the peak detector's trip over 30 mismatch samples)
-and `logic` (the cocotb bench of the RTL against the model, `tb/run_logic.py`), and the
-logic's planted fault (`tests/faults/`). The coarse and fine banks are drawn by
+`logic` (the cocotb bench of the RTL against the model, `tb/run_logic.py`), `flow`
+(the logic through the kit's stock OpenROAD flow, `flow/run.py`), `prop_step` (the
+proportional bank's unit, small signal) and `bbpd_sign` (the detector's decisions on
+real edges), and three planted faults (`tests/faults/`): an off-by-one in the logic's
+cycle-slip count, the proportional unit sized twice and the detector's FB inputs
+swapped. The coarse and fine banks are drawn by
 `layout/hawtc_dco_coarse.py` and `layout/hawtc_dco_fine.py` (`make layout`, which
 also extracts them with `signoff extract` and merges their parallel devices for
 simulation), which `make blocks`, `make loop` and every deck of `signoff/hawtc.toml`
@@ -118,5 +126,6 @@ every row not yet met or measured and every part of the specification not built 
 | `tb/` | the logic's benches: SystemVerilog benches of single blocks, and the cocotb bench of `hawtc_ctrl` against the model (`run_logic.py`, its cases in `logic_cases.py`, the cold start the `blocks` bench uses in `cold_start.py`) |
 | `model/` | the model: the band table and fits read from a `blocks` run (`fit.py`), the loop at the reference rate (`loop.py`), its linearised form, phase noise and jitter (`linear.py`, `figures.py`) |
 | `tests/` | pytest: bench plumbing, the loop bench's measurements, the model, the noise and amplitude-sweep measurements, the describing function, the pdmm deck, the logic bench, lint and synthesis; `tests/cases/` holds the inputs the project writes, `tests/faults/` the planted bugs |
+| `flow/` | the logic's OpenROAD flow: its settings, constraints, script and the power estimate it writes |
 | `signoff/` | sign-off configuration, the locked table's copy, the pending list |
 | `doc/` | `datasheet.md` (every row at every corner with its run), `interfaces.md` (levels, polarities, tank budget, registers), `design_review.rst` (the review table), `notes/` (each design failure with its cause and fix), `plots/` (PNGs and their generator) |

@@ -25,6 +25,58 @@ periodic noise analysis and its devices are silent in a transient.
 | ss_hot | slow | 1.71 V | 125 C | high |
 | ff_cold | fast | 1.89 V | -40 C | low |
 
+## Ports
+
+The PLL is the analog top `hawtc_pll` (`circuits/hawtc_pll.sp`) beside the logic
+`hawtc_ctrl` (`rtl/`). The codes between them (CC, CF, CP, TAIL, CLASSB, AT, EN, RSTN,
+PD, AHI, FB) stay inside; the block interfaces document gives their levels.
+
+| port | direction | width | meaning |
+|---|---|---|---|
+| VDD, VSS | supply | | 1.8 V +-5 % and ground |
+| REF | in | 1 | 100 MHz reference, CMOS; the logic's clock and the detector's reference |
+| ARSTN | in | 1 | asynchronous reset, active low; the presets load while it is low |
+| ADDR, WDATA, WE | in | 4, 16, 1 | register write on REF's rising edge |
+| RDATA | out | 16 | register read of ADDR |
+| P_EN, P_MODE, P_LOOP | in | 1, 2, 1 | reset values of EN and MODE; 1 starts in the closed loop from the presets |
+| P_CC, P_CFI, P_CFF, P_TAIL, P_CLASSB, P_AT | in | 6, 6, 12, 6, 1, 4 | codes in reset; integrator P_CFI + P_CFF / 4096 |
+| P_OVR_GEAR, P_GEAR, P_KP | in | 1, 2, 5 | gear override, gear, low-gear proportional units |
+| CK, CKB | out | 1 each | 3.2 GHz clock pair, CMOS, into the serializer's 100 fF each |
+| LOCK | out | 1 | lock declared |
+| FALLBACK | out | 1 | class-C given up for class-B |
+
+A cold start ties P_LOOP = 0, P_MODE = 0, P_EN = 1, P_CFI = 32, P_CFF = 0,
+P_OVR_GEAR = 0 and P_AT to the target.
+
+## Registers
+
+Bits not listed read 0 and ignore writes. Reset values are loaded while ARSTN is low.
+
+| address | name | bits | reset | meaning |
+|---|---|---|---|---|
+| 0 | CTRL | [0] EN, [2:1] MODE, [3] RELOCK_EN, [4] OVR_CC, [5] OVR_CF, [6] OVR_CP, [7] OVR_TAIL, [8] OVR_GEAR, [10:9] GEAR | P_EN, P_MODE, 1, 0, 0, 0, 0, P_OVR_GEAR, P_GEAR | MODE 0 auto, 1 force class-B, 2 force class-C, 3 open loop; GEAR 0 high, 1 low, 2 step |
+| 1 | CC | [5:0] | P_CC | coarse band with OVR_CC |
+| 2 | CF | [6:0] | 32 | fine units on with OVR_CF, held at 64 |
+| 3 | CP | [5:0] | 16 | proportional units on with OVR_CP, held at 32 |
+| 4 | TAIL | [5:0] TAIL, [8] CLASSB | P_TAIL, P_CLASSB | test register: tail code and class with OVR_TAIL, held at TAIL_MAX |
+| 5 | AT | [3:0] | P_AT | amplitude target 0.50 + 0.05 AT V, held at AT_MAX |
+| 6 | KP | [4:0] | P_KP | low-gear proportional units |
+| 7 | KI_HI | [11:0] | 1280 | high-gear integral step in 1/4096 fine unit |
+| 8 | KI_LO | [11:0] | 5 | low- and step-gear integral step |
+| 9 | LOCKWIN | [15:0] | 256 | lock window in REF cycles; 0 never declares lock |
+| 10 | LOLMASK | [0] | 0 | holds off loss of lock |
+| 11 | STATUS | [3:0] state, [4] lock, [5] sticky loss of lock, [6] fallback, [8:7] gear in effect, [9] sticky gear shift, [10] shift waiting, [11] loss of lock masked | | writing 1 to bit 5 or 9 clears it |
+| 12 | CODES0 | [5:0] CC, [12:6] fine units on | | read only |
+| 13 | CODES1 | [5:0] proportional units on, [11:6] TAIL, [12] CLASSB | | read only |
+| 14 | INTEG | [15:10] integer part, [9:0] fraction | | read only |
+| 15 | BAND | [5:0] class-B band from the search | | read only |
+
+AT and P_AT above AT_MAX read and act as AT_MAX, and TAIL and P_TAIL above TAIL_MAX as
+TAIL_MAX. The TAIL override is a test register: it bypasses the amplitude control,
+which stops at AT's target, so a class-C tail code above the one that reaches the
+target at AT_MAX can drive the tank past its stress limit. TAIL_MAX is 63, no clamp,
+until the stress run gives the highest safe code.
+
 ## Loop
 
 The logic runs on REF. The detector's sign reaches the filter one REF cycle after
@@ -60,8 +112,8 @@ searches the coarse band by counting FB against REF (seven decisions, the last a
 half a band, pick the nearest band), switches to class-C, runs the amplitude control until the peak
 detector's AHI settles and acquires in the high gear. A band check follows every entry
 into ACQUIRE. When class-C can't reach the amplitude target, the sequencer falls back to
-class-B, sets the fallback bit and locks there. The register map and the sequence are
-in the block interfaces document.
+class-B, sets the fallback bit and locks there. The sequence is in the
+block interfaces document, section Sequence.
 
 ## Results
 
@@ -73,6 +125,66 @@ bank's differential capacitance step small signal at 3.2 GHz, is 9.43, 11.35 and
 7.72 fF at tt, ss_hot and ff_cold, within 0.08 to 0.22 % of the step on a 1.5 nH
 test tank (9.44, 11.36 and 7.74 fF); the fine unit on that tank is 0.328, 0.322 and
 0.332 fF. coarse_lsb is missed at ff_cold (listed in `signoff/pending`).
+
+### Every row of the specification
+
+Each row at each corner with its limit, its worst margin and its source. "Extracted"
+means a transistor run with the coarse and fine banks extracted and every other block
+a schematic; "model" means the model fitted to the `blocks` run of the same corner.
+The runs: `blocks` (B), `signoff sim` at each corner on 2026-12-24 on the commits
+that brought the extracted banks into the decks, and again at each corner on d7294fd
+with every figure equal; `loop` (L), `signoff sim` at each corner on 012278a, with the
+same figures at tt and ss_hot in the clean-clone CI run of ffdc89e (L2); `pdmm`, `logic`
+and `flow` as named; `prop_step` and `bbpd_sign` (P), `signoff sim` at each corner on
+bfba4ef.
+
+| row | limit | tt | ss_hot | ff_cold | worst margin | source |
+|---|---|---|---|---|---|---|
+| range_low | at most 3.12 GHz | 2.893 | 2.726 | 3.077 | 43 MHz | extracted, B |
+| range_high | at least 3.28 GHz | 3.483 | 3.329 | 3.650 | 49 MHz | extracted, B |
+| band_overlap | at least 30 % | 54.8 | 45.5 | 63.4 | 15.5 points | extracted, B |
+| fine_step_low | at least 200 kHz | 301.5 | 299.2 | 304.8 | 99.2 kHz | extracted, B |
+| fine_step_high | at most 400 kHz | 352.7 | 350.3 | 359.3 | 40.7 kHz | extracted, B |
+| amplitude | within 10 % | -0.42 | +2.21 | +2.13 | 7.79 points | extracted, B |
+| amplitude_class | class-C | class-C | class-C | class-C | | extracted and model, B |
+| detector_offset | 3 sigma within 10 % | -7.70 to +5.54 % | | | 2.30 points | schematic, `pdmm` at tt, 30 samples, CI run of ffdc89e |
+| clock_duty | at most 5 % | 0.79 | 0.73 | 1.08 | 3.92 points | extracted, B |
+| bandwidth | 1 to 3 MHz | 2.12 | 1.67 | 2.19 | 0.67 MHz | model, B |
+| lock_time | at most 40 us | 26.48 | 26.63 | 23.77 | 13.4 us | model, B |
+| jitter | at most 2.5 ps | 0.31 | 0.32 | 0.32 | 2.18 ps | model from device noise, B |
+| jitter_stretch | at most 2.0 ps (stretch) | 0.31 | 0.32 | 0.32 | 1.68 ps | model from device noise, B |
+| ref_spur | at most -45 dBc (stretch) | -47.3 | -51.8 | -48.7 | 2.3 dB | model, B |
+| jitter_classb | reported | 0.32 ps | 0.33 | 0.32 | | model from device noise, B |
+| lock_time_classb | reported | 22.73 us | 22.73 | 20.17 | | model, B |
+| startup_margin | reported | 2.22 | 1.91 | 3.10 | | extracted, describing function, B |
+| classb_vlimit | reported | 1.29 V | 1.28 | 1.31 | | extracted, describing function, B |
+| fom | at least 185 dBc/Hz (stretch) | 183.4 | 183.2 | 181.8 | -3.2 dB, not met | extracted, estimate from device noise, B |
+| device_stress | at most 1.95 V | 1.862 | 1.785 | 1.931 | 19 mV | extracted, B |
+| lock_typical | locked at tt | yes | | | | extracted, transistor and settling runs, L and L2 |
+| lock | locked | yes | yes | yes | | extracted, transistor and settling runs, L (L2 at tt and ss_hot) |
+| power | at most 26 mW at tt | 25.82 | | | 0.18 mW | extracted analog 14.52 mW (L2) and the flow's 11.30 mW |
+| step_slew | within 20 % | 1.04 | 2.40 | 0.26 | 17.6 points | model against the extracted transistor run, L and L2 |
+| step_settle | within 20 % | 15.4 | 0 | 0 | 4.6 points | model against the extracted transistor run, L and L2 |
+| logic | no failure | 0 of 23 | | | | RTL against the model fitted at tt, CI run of ffdc89e |
+| flow_setup | at least 0 | -12.25 ns slow, -1.91 fast | | | -12.25 ns, not met | routed, `flow/run.py` on 68c72fa |
+| flow_hold | at least 0 | +0.47 ns slow, +0.10 fast | | | 0.10 ns | routed, `flow/run.py` on 68c72fa |
+| flow_violations | none | 0 | | | | routed, `flow/run.py` on 68c72fa |
+
+The project's own rows:
+
+| row | limit | tt | ss_hot | ff_cold | worst margin | source |
+|---|---|---|---|---|---|---|
+| classc_crest_margin | at least 0 V | +0.206 | +0.065 | +0.349 | 65 mV | extracted, B |
+| classc_noise | at least 0 dB | +0.24 | +0.48 | -1.80 | -1.80 dB, not met | extracted, estimate from device noise, B |
+| detector_decisions | none wrong | 0 | 0 | 0 | | schematic, B |
+| prop_unit | 17.3 to 38.8 kHz | 28.61 | 28.72 | 28.44 | 10.1 kHz | schematic, small signal, P |
+| bbpd_decisions | none wrong | 0 | 0 | 0 | | schematic, P |
+| coarse_lsb | 8.47 to 12.7 fF | 9.43 | 11.35 | 7.72 | -0.75 fF, not met | extracted, `signoff run signoff/hawtc_dco_coarse.toml`, CI run of ffdc89e |
+| fine_unit | 0.206 to 0.412 fF | 0.328 | 0.322 | 0.332 | 0.080 fF | extracted, `signoff run signoff/hawtc_dco_fine.toml`, CI run of ffdc89e |
+
+Row power at tt adds the flow's estimate of the logic, 11.30 mW, to the analog
+power of the transistor loop, 14.52 mW in the CI run of ffdc89e; that run still
+added the earlier 2.0 mW budget and read 16.52 mW.
 
 ### With the banks extracted
 
@@ -267,6 +379,18 @@ runs locked, the model was within 0.26 % (slew) and 0 % (settling) of the step, 
 benches, whose settling decks failed under KLU (mended in 012278a), so the table
 above still gives the 17-cycle lock runs of d474346.
 
+`make loop` at tt, the 40-cycle transistor run with the 20 ps step at cycle 12, ran on
+a clean clone of ffdc89e with an empty HOME on 2026-12-24: it built the cosimulation,
+drew and extracted both banks and loaded their extracted netlists, took the presets
+CC 25, CF 47 + 1050/4096 and tail code 40 (free-running error -5.94 kHz) and the trip
+-4.23 ps, and locked over its last 12 cycles (PD run 4, sum 0, mean of FB - REF - trip
+-0.03 ps, peak 3.30 of 4.45 ps, the FB count right). After the step it slewed 1.498
+ps a cycle against the model's 1.401 (6.5 %) and settled in 13 cycles against the
+model's 11 (15.4 %). The analog power was 14.53 mW. It took 50.9 CPU minutes and 118
+minutes, beside the clean-clone CI run and three other benches at a load of 10 to 21
+on 8 cores, and stopped for 20 minutes of that while the CI run's loop benches ran.
+`doc/plots/lock_transient_tt.png` draws it.
+
 ### Logic (`logic`)
 
 The cocotb bench runs 23 cases of `hawtc_ctrl` against the plant generated from the
@@ -283,6 +407,57 @@ with the fallback bit, every mode and override, the register fields and reset in
 lock. The planted off-by-one in the cycle-slip count is a patch that the sign-off's
 fault check applies to a copy.
 
+### Logic flow (`flow`)
+
+The logic (`rtl/`, top `hawtc_ctrl` with its default parameters) goes through
+OpenROAD-flow-scripts as installed, on platform sky130hd with the cells
+sky130_fd_sc_hd, by `python3 flow/run.py` (`make flow`). Synthesis reads the
+SystemVerilog through slang. The core sits at 40 % utilisation with a 3 um margin,
+and repair and timing use the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty
+with a 0.05 ns hold margin. REF and FB are 10 ns clocks, asynchronous but for the FB
+count's Gray crossing, which is bounded to one FB period. Timing carries a 5 % derate
+early and late and 2 ns input and output delays, with PD and AHI timed from REF's
+falling edge, where the detectors retime them. Each output carries 30 fF.
+
+| figure | row | limit | value |
+|---|---|---|---|
+| worst setup slack, slow and fast corner | flow_setup | at least 0 | -12.25 ns and -1.91 ns, not met |
+| worst hold slack, slow and fast corner | flow_hold | at least 0 | +0.47 ns and +0.10 ns |
+| DRC, antenna, slew, capacitance and fanout violations | flow_violations | none | 0 |
+| cells less fill and taps, cell area, die | reported | | 6,571, 61,235 um2, 360 x 360 um |
+| logic power at the typical Liberty, inputs toggling in 10 % of REF cycles | reported (in row power) | | 11.30 mW (7.91 with no data activity) |
+| CPU time and wall time on 4 cores | reported | | 25.8 CPU min, 11.5 min |
+
+Run of `python3 flow/run.py --write-power` of 2026-12-24 on 68c72fa (the same figures
+in `signoff sim signoff/hawtc.toml flow` on 86f3115). The routed layout is
+`doc/plots/logic_layout.png`. The logic does not run at 100 MHz: PD, retimed on REF's
+falling edge, has half a period into 16.5 ns of filter logic at the slow corner, and
+the register paths into the band count read -9.34 ns at the slow corner and -2.24 ns
+at the typical Liberty (note on the slow corner). The mend is a change of the logic's
+pipeline, which moves the loop's latency and is not made. The clock tree and the
+950 flip-flops draw most of the logic's power, which the loop bench now reads from
+`flow/logic_power.toml` in place of the earlier 2.0 mW budget.
+
+### Planted faults
+
+Each fault is a patch that `signoff run`'s fault check applies to a copy of the
+project; its first lines say that it is a deliberate test bug.
+
+| fault | slip | caught by | run |
+|---|---|---|---|
+| `lol_slip_count` | an off-by-one in the logic's cycle-slip count | row logic | `signoff run` in CI |
+| `coarse_gate_track` | a coarse unit's switch gate drawn on the wrong track | LVS of `signoff/hawtc_dco_coarse.toml` | `signoff run` in CI |
+| `prop_unit_doubled` | the proportional unit's pair A drawn 0.18 um long, 30 nm over pair B in place of 15 nm | row prop_unit at every corner (57.09, 57.42 and 56.70 kHz against at most 38.8) | `signoff sim` of `prop_step` on a patched copy, 2026-12-24 |
+| `bbpd_inputs_swapped` | FB and FBB in the wrong order on the detector's ports | row bbpd_decisions at every corner (4 wrong of 4) | `signoff sim` of `bbpd_sign` on a patched copy, 2026-12-24 |
+
+The proportional unit sets the loop's proportional gain, so `prop_unit_doubled` also
+moves the model's rows: a `blocks` run at tt on a patched copy (2026-12-24) read the
+unit at 57.95 kHz, the low-gear bandwidth at 4.263 MHz against at most 3 (row
+bandwidth missed) and the jitter at 0.382 ps against 0.314. The window of row
+prop_unit, 17.3 to 38.8 kHz, is the unit that keeps the model's low-gear bandwidth
+within 1 to 3 MHz at every corner with KP = 1, from the fits of the `blocks` runs with
+the banks extracted (note on the proportional unit's window).
+
 ### Power at tt (`blocks`, `loop`)
 
 | block | power |
@@ -292,7 +467,7 @@ fault check applies to a copy.
 | dividers (divide-by-2 1.23 mW, divide-by-16 0.53 mW) | 1.76 mW |
 | peak detector | 0.06 mW |
 | bang-bang detector | 0.02 mW |
-| logic (budget until the flow is run) | 2.0 mW |
+| logic, the flow's estimate | 11.30 mW |
 | whole loop at lock, analog on transistors | 14.53 mW |
 
 ### Bench times
@@ -311,10 +486,12 @@ CPU minutes of each bench, the simulators included, as the bench prints them
 
 ## Not met
 
-The figures that miss their limit, and the parts of the specification not built yet,
-are listed with their reasons in `signoff/pending`. In short: the FoM at every corner
-(a stretch row, 181.8 to 183.4 against 185 with the banks extracted), class-C's
-phase noise against class-B's at ff_cold (-1.80 dB with the banks extracted, -0.15
-on schematics; the noise estimate spreads by about 2 dB), the coarse bank's LSB at
-ff_cold, the model-against-transistor step in the loop bench, the logic's flow, the
-circuit faults, the crossings' findings, and the benches' CPU time.
+The figures that miss their limit, and the parts not yet built, are listed with their
+reasons in `signoff/pending`. In short: the routed logic's setup slack at both flow
+corners (-12.25 and -1.91 ns, a change of the logic's pipeline not made), the FoM at
+every corner (a stretch row, 181.8 to 183.4 against 185 dBc/Hz, missed after three
+recorded attempts), class-C's phase noise against class-B's at ff_cold (-1.80 dB; the
+noise estimate spreads by about 2 dB with the kicks' timing), the coarse bank's LSB
+at ff_cold, the logic case start_9mhz, the tail DAC's major carry, the crossings'
+findings, and the CPU time of the benches and of the whole run. Row power at tt is
+met by 0.18 mW once the flow's estimate of the logic is added.

@@ -142,32 +142,7 @@ open loop when 0. The d_cosim instance lists each vector from its highest bit do
 
 ### Registers
 
-Bits not listed read 0 and ignore writes. Reset values are loaded while ARSTN is low.
-
-| address | name | bits | reset | meaning |
-|---|---|---|---|---|
-| 0 | CTRL | [0] EN, [2:1] MODE, [3] RELOCK_EN, [4] OVR_CC, [5] OVR_CF, [6] OVR_CP, [7] OVR_TAIL, [8] OVR_GEAR, [10:9] GEAR | P_EN, P_MODE, 1, 0, 0, 0, 0, P_OVR_GEAR, P_GEAR | MODE 0 auto, 1 force class-B, 2 force class-C, 3 open loop; GEAR 0 high, 1 low, 2 step |
-| 1 | CC | [5:0] | P_CC | coarse band with OVR_CC |
-| 2 | CF | [6:0] | 32 | fine units on with OVR_CF, held at 64 |
-| 3 | CP | [5:0] | 16 | proportional units on with OVR_CP, held at 32 |
-| 4 | TAIL | [5:0] TAIL, [8] CLASSB | P_TAIL, P_CLASSB | test register: tail code and class with OVR_TAIL, held at TAIL_MAX |
-| 5 | AT | [3:0] | P_AT | amplitude target 0.50 + 0.05 AT V, held at AT_MAX |
-| 6 | KP | [4:0] | P_KP | low-gear proportional units |
-| 7 | KI_HI | [11:0] | 1280 | high-gear integral step in 1/4096 fine unit |
-| 8 | KI_LO | [11:0] | 5 | low- and step-gear integral step |
-| 9 | LOCKWIN | [15:0] | 256 | lock window in REF cycles; 0 never declares lock |
-| 10 | LOLMASK | [0] | 0 | holds off loss of lock |
-| 11 | STATUS | [3:0] state, [4] lock, [5] sticky loss of lock, [6] fallback, [8:7] gear in effect, [9] sticky gear shift, [10] shift waiting, [11] loss of lock masked | | writing 1 to bit 5 or 9 clears it |
-| 12 | CODES0 | [5:0] CC, [12:6] fine units on | | read only |
-| 13 | CODES1 | [5:0] proportional units on, [11:6] TAIL, [12] CLASSB | | read only |
-| 14 | INTEG | [15:10] integer part, [9:0] fraction | | read only |
-| 15 | BAND | [5:0] class-B band from the search | | read only |
-
-AT and P_AT above AT_MAX read and act as AT_MAX, and TAIL and P_TAIL above TAIL_MAX as
-TAIL_MAX. The TAIL override is a test register: it bypasses the amplitude control,
-which stops at AT's target, so a class-C tail code above the one that reaches the
-target at AT_MAX can drive the tank past its stress limit. TAIL_MAX is 63, no clamp,
-until the stress run gives the highest safe code.
+The register map is in the datasheet, section Registers.
 
 ### Sequence
 
