@@ -4,8 +4,8 @@
 .subckt hawtc_dco_coarse_unit TP TN G VDD VSS U=1
 * mim pair
 * U unit cells in parallel, given to every device as m for matching
-XCP TP A sky130_fd_pr__cap_mim_m3_1 w=3.595 l=3.595 m={U}
-XCN TN B sky130_fd_pr__cap_mim_m3_1 w=3.595 l=3.595 m={U}
+XCP TP A sky130_fd_pr__cap_mim_m3_1 w=3.445 l=3.445 m={U}
+XCN TN B sky130_fd_pr__cap_mim_m3_1 w=3.445 l=3.445 m={U}
 * switch
 * 10 um in 4 fingers keeps the tank Q with every unit on. its overlap and junctions
 * set most of the off-state remainder

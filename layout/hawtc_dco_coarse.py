@@ -11,12 +11,8 @@ ly = db.Layout()
 ly.dbu = 0.001
 idx = {k: ly.layer(*v) for k, v in L.items()}
 
-# mim side, the schematic's w and l
-# the unit pitch follows the side: 1.25 um between the two plates' met3 and 1.21 um
-# from a plate's met3 to the next row's tab, so each top plate keeps at least
-# 1.35 um to unrelated met3, where capm.11 asks 1.34
-S = 3.595
-W, H = round(4.71 + 2 * S, 3), round(1.755 + S, 3)
+# unit pitch: 1.2 um between bottom plates and to the tank-node met3 between columns
+W, H = 11.6, 5.2
 CX = W / 2
 NC, NR = 9, 7
 BITS = [32, 16, 8, 4, 2, 1]
@@ -80,11 +76,11 @@ def half(c, f, spine):
     def b(lay, x1, y1, x2, y2):
         box(c, lay, f(x1), y1, f(x2), y2)
 
-    b("m3", 1.45, 0.625, 1.73 + S, 0.905 + S)
-    b("capm", 1.59, 0.765, 1.59 + S, 0.765 + S)
-    b("m4", 1.745, 0.92, 1.43 + S, 0.605 + S)
-    x1, x2 = sorted((f(1.79), f(1.39 + S)))
-    grid(c, "via3", x1, 0.965, x2, 0.565 + S, 0.2, 0.4)
+    b("m3", 1.45, 0.625, 5.175, 4.35)
+    b("capm", 1.59, 0.765, 5.035, 4.21)
+    b("m4", 1.745, 0.92, 4.875, 4.05)
+    x1, x2 = sorted((f(1.79), f(4.835)))
+    grid(c, "via3", x1, 0.965, x2, 4.01, 0.2, 0.4)
     # bottom plate tab, stack down to the plate bar
     b("m3", 3.085, 0.36, 3.415, 0.625)
     b("via2", 3.15, 0.425, 3.35, 0.625)
@@ -132,22 +128,22 @@ half(unit, lambda x: W - x, 3.47)
 # switch, w = 10 in four 2.5 um fingers, stripes b a b a b from the bottom
 box(unit, "diff", CX - 1.25, 1.45, CX + 1.25, 3.5)
 box(unit, "nsdm", CX - 1.375, 1.325, CX + 1.375, 3.625)
-box(unit, "poly", CX - 1.66, 1.65, CX - 1.39, 3.30)
-box(unit, "npc", CX - 1.71, 1.63, CX - 1.34, 3.32)
-box(unit, "li", CX - 1.61, 1.65, CX - 1.44, 4.165)
-box(unit, "mcon", CX - 1.61, 3.915, CX - 1.44, 4.085)
+box(unit, "poly", 4.14, 1.65, 4.41, 3.30)
+box(unit, "npc", 4.09, 1.63, 4.46, 3.32)
+box(unit, "li", 4.19, 1.65, 4.36, 4.165)
+box(unit, "mcon", 4.19, 3.915, 4.36, 4.085)
 for i in range(5):
     y = 1.45 + 0.44 * i
     if i < 4:
-        box(unit, "poly", CX - 1.39, y + 0.29, CX + 1.38, y + 0.44)
-        box(unit, "licon", CX - 1.61, y + 0.28, CX - 1.44, y + 0.45)
-    box(unit, "li", CX - 1.185, y + 0.06, CX + 1.185, y + 0.23)
-    row(unit, "licon", CX - 1.185, y + 0.06, CX + 1.185, y + 0.23, 0.17, 0.34)
-    row(unit, "mcon", CX - 1.185, y + 0.06, CX + 1.185, y + 0.23, 0.17, 0.36)
+        box(unit, "poly", 4.41, y + 0.29, CX + 1.38, y + 0.44)
+        box(unit, "licon", 4.19, y + 0.28, 4.36, y + 0.45)
+    box(unit, "li", 4.615, y + 0.06, 6.985, y + 0.23)
+    row(unit, "licon", 4.615, y + 0.06, 6.985, y + 0.23, 0.17, 0.34)
+    row(unit, "mcon", 4.615, y + 0.06, 6.985, y + 0.23, 0.17, 0.36)
     if i % 2:
-        box(unit, "m1", 3.62, y + 0.03, CX + 1.225, y + 0.26)
+        box(unit, "m1", 3.62, y + 0.03, 7.025, y + 0.26)
     else:
-        box(unit, "m1", CX - 1.225, y + 0.03, W - 3.62, y + 0.26)
+        box(unit, "m1", 4.575, y + 0.03, 7.98, y + 0.26)
 box(unit, "m1", 0.725, 3.85, W - 0.725, 4.15)
 
 # gate driver: two inverters, the second of u fingers
@@ -224,7 +220,7 @@ for j in range(NC):
     for i, k in enumerate(ks):
         TRK[j, k] = j * W + CX + 0.46 * (i - (len(ks) - 1) / 2)
 X0, X1 = -2.6, NC * W + 2.6
-PB, PT = 0.625, (NR - 1) * H + 0.905 + S
+PB, PT = 0.625, (NR - 1) * H + 4.35
 for r in range(NR):
     y = r * H
     for j in range(NC):
@@ -245,7 +241,7 @@ for r in range(NR):
 # bottom plates of a bit tied: met2 between the plate tabs of a column run,
 # met1 lines between runs in the row gaps and above and below the array
 def tab(r, j, side):
-    d = 3.25 if side == "a" else W - 3.25
+    d = 3.25 if side == "a" else 8.35
     return (j * W + d if j % 2 == 0 else (j + 1) * W - d), r * H
 
 
@@ -315,15 +311,15 @@ for m in range(NC + 1):
     for r in range(NR):
         box(top, "m3", xb - 0.2, r * H + 1.45, xb + 0.2, r * H + 2.27)
         box(top, "via3", xb - 0.1, r * H + 1.98, xb + 0.1, r * H + 2.18)
-    x1, x2 = max(xb - 1.43 - S, -0.3), min(xb + 1.43 + S, NC * W + 0.3)
+    x1, x2 = max(xb - 4.875, -0.3), min(xb + 4.875, NC * W + 0.3)
     box(top, "m4", x1, PB, x2, PT)
     # via4 beside the tank-node met3, clear of the plates' contacts
     yv = PT - 2.4 if m % 2 == 0 else PB + 1.4
     for xv in (xb - 1.2, xb + 0.4):
         if x1 + 0.2 < xv and xv + 1.0 < x2:
             box(top, "via4", xv, yv + 0.1, xv + 0.8, yv + 0.9)
-box(top, "m5", -0.3, PT - 2.7, (NC - 1) * W + 1.43 + S, PT - 1.1)
-box(top, "m5", W - 1.43 - S, PB + 1.1, NC * W + 0.3, PB + 2.7)
+box(top, "m5", -0.3, PT - 2.7, (NC - 1) * W + 4.875, PT - 1.1)
+box(top, "m5", W - 4.875, PB + 1.1, NC * W + 0.3, PB + 2.7)
 text(top, "m5", "TP", NC * W / 2, PT - 1.9)
 text(top, "m5", "TN", NC * W / 2, PB + 2.1)
 
