@@ -41,3 +41,12 @@ deck 30997 against 30924 iterations, 249.4 against 339.7 s, FB - REF 0.6 fs apar
 the frequency that the fine trim reads 1.3 kHz apart (0.004 of a fine unit). At its
 default pivot tolerance KLU still stops the ff_cold latency deck with "timestep too
 small" within 2 ns.
+
+**Not in effect.** The bench never picks KLU: `solver()` in the loop bench looks for
+a comment line naming a behavioural view in the cells file, and the header that the
+bench writes into every cells file ("behavioural views of none") matches it. Since
+012278a, which brought in this selection, the loop decks have run on the default
+solver: the lock run's deck in the clean-clone CI run of e4bee99 at tt has
+`.options method=trap` alone and its log reads "Using SPARSE 1.3". The pairs above
+were run outside the bench. The selection is not mended yet, so the cut of a
+quarter a deck is not in the loop bench's figures.
