@@ -46,7 +46,7 @@ small" within 2 ns.
 a comment line naming a behavioural view in the cells file, and the header that the
 bench writes into every cells file ("behavioural views of none") matches it. Since
 012278a, which brought in this selection, the loop decks have run on the default
-solver: the lock run's deck in the clean-clone CI run of e4bee99 at tt has
+solver: the operating-point deck of the loop bench in the clean-clone CI run of e4bee99 at tt has
 `.options method=trap` alone and its log reads "Using SPARSE 1.3". The pairs above
 were run outside the bench. The selection is not mended yet, so the cut of a
 quarter a deck is not in the loop bench's figures.
