@@ -404,7 +404,8 @@ the fix working), **open** (it exists and does not pass yet, listed in
        coarse_gate_track
      - open: DRC, LVS and the fault caught at both banks; fine_unit met at every
        corner, coarse_lsb missed at ff_cold on the redrawn bank (7.72 fF against
-       8.47, ``signoff run`` of 2026-12-24, ``signoff/pending``)
+       8.47, ``signoff run`` of 2026-12-24, ``signoff/pending``); a 3.595 um unit
+       came inside at every corner and was reverted for classc_noise at tt
    * - L4
      - The sign-off corners pair heat with slow devices and high passives, so the
        other pairings were never run.

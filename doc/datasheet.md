@@ -492,6 +492,8 @@ corners (-12.25 and -1.91 ns, a change of the logic's pipeline not made), the Fo
 every corner (a stretch row, 181.8 to 183.4 against 185 dBc/Hz, missed after three
 recorded attempts), class-C's phase noise against class-B's at ff_cold (-1.80 dB; the
 noise estimate spreads by about 2 dB with the kicks' timing), the coarse bank's LSB
-at ff_cold, the logic case start_9mhz, the tail DAC's major carry, the crossings'
+at ff_cold (a 3.595 um MIM unit brought it inside at every corner but moved
+classc_noise at tt from +0.24 to -0.91 dB, and was reverted; note on the MIM unit for
+the LSB window), the logic case start_9mhz, the tail DAC's major carry, the crossings'
 findings, and the CPU time of the benches and of the whole run. Row power at tt is
 met by 0.18 mW once the flow's estimate of the logic is added.
