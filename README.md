@@ -57,7 +57,7 @@ from device noise. What is not met or not yet measured is on `signoff/pending`.
 | oscillator FoM (fom: at least 185 dBc/Hz, stretch) | 183.4, not met | 183.2, not met | 181.8, not met |
 | transistor loop locked (lock_typical, lock) | yes | yes | yes |
 | detector trip, the static phase offset (reported) | -3.99 ps | -4.92 ps | -6.60 ps |
-| loop power, analog on transistors in the CI run of ffdc89e and the flow's 11.30 mW for the logic (power: at most 26 mW, tt) | 25.82 | | |
+| loop power, analog on transistors and the flow's 11.30 mW for the logic, clean-clone CI run of e4bee99 (power: at most 26 mW, tt) | 25.82 | | |
 | model against transistors on the 20 ps step (step_slew, step_settle: within 20 %), the loop bench's transistor run, `signoff sim` on 012278a | 1.0 %, 15.4 % | 2.4 %, 0 % | 0.26 %, 0 % |
 | logic bench, failing cases of 23, CI run of ffdc89e (logic: none) | 0 | | |
 | routed logic, worst setup and hold slack at the slow and fast Liberty, `flow/run.py` on 68c72fa (flow_setup, flow_hold: at least 0) | setup -12.25 and -1.91 ns, not met; hold +0.47 and +0.10 ns | | |

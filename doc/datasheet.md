@@ -183,8 +183,12 @@ The project's own rows:
 | fine_unit | 0.206 to 0.412 fF | 0.328 | 0.322 | 0.332 | 0.080 fF | extracted, `signoff run signoff/hawtc_dco_fine.toml`, CI run of ffdc89e |
 
 Row power at tt adds the flow's estimate of the logic, 11.30 mW, to the analog
-power of the transistor loop, 14.52 mW in the CI run of ffdc89e; that run still
-added the earlier 2.0 mW budget and read 16.52 mW.
+power of the transistor loop, 14.52 mW: 25.82 mW in the clean-clone CI run of
+e4bee99 (2026-12-24). That run was green, ended SIGNOFF OPEN (flow_setup,
+classc_noise at ff_cold and coarse_lsb at ff_cold, all on `signoff/pending`), gave
+the loop's rows at every corner as in the table (locked, step_slew 1.04, 2.40 and
+0.26 %, step_settle 15.4, 0 and 0 %), caught the three faults of the design and the
+coarse bank's layout fault, and took 80.8 minutes and 352.1 CPU minutes on 8 cores.
 
 ### With the banks extracted
 
