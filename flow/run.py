@@ -219,9 +219,9 @@ def main():
         if not path.exists():
             raise FlowError(f"the flow left no {path}")
     drc = drc_count(drc_rpt.read_text())
-    if drc != router_count(route_log.read_text()):
-        raise FlowError(f"{drc_rpt.name} holds {drc} violations, the router's log "
-                        f"{router_count(route_log.read_text())}")
+    logged = router_count(route_log.read_text())
+    if drc != logged:
+        raise FlowError(f"{drc_rpt.name} holds {drc} violations, the router's log {logged}")
 
     env.update(FLOW_RESULTS=str(results), FLOW_REPORTS=str(reports),
                FLOW_SDC=str(FLOW / "hawtc_ctrl.sdc"), FLOW_SLOW_LIB=str(libs / SLOW_LIB),
