@@ -129,3 +129,32 @@ def test_a_sweep_not_from_0_up_fails(v):
     i1, i2 = drains(v)
     with pytest.raises(common.BenchError):
         df.mirror(v, i1, i2)
+
+
+def test_an_operating_point_past_the_sweep_names_the_tail():
+    v = np.linspace(-0.5, 0.5, 101)
+    vt = np.array([0.1, 0.2, 0.3])
+    # a pair that carries 3 mA at every tail, over the dac's 2 mA
+    i1 = np.full((3, 101), 1.5e-3)
+    sw = df.Sweep(v, vt, i1, i1.copy(), np.full(3, 2e-3))
+    with pytest.raises(df.TailPastSweep, match="past 0.3 V"):
+        sw.operating(0.2)
+
+
+def test_the_sweeps_run_again_up_to_the_wide_top_only_when_needed(monkeypatch):
+    spans = []
+
+    def figures(rp, f_peak, vt_span):
+        spans.append(vt_span)
+        if vt_span[1] < df.VT_TOP_WIDE:
+            raise df.TailPastSweep("at 0.7 V the tail rises past 0.9 V")
+        return {"df_rp_ohm": rp}
+
+    monkeypatch.setattr(df, "tank_rp", lambda codes: (300.0, 3.2e9))
+    monkeypatch.setattr(df, "_figures", figures)
+    assert df.measure(dict(cc=25, cf=32)) == {"df_rp_ohm": 300.0}
+    assert spans == [df.VT_SPAN, (df.VT_SPAN[0], df.VT_TOP_WIDE, df.VT_SPAN[2])]
+    spans.clear()
+    monkeypatch.setattr(df, "_figures", lambda rp, f, s: spans.append(s) or {"x": 1})
+    df.measure(dict(cc=25, cf=32))
+    assert spans == [df.VT_SPAN]

@@ -16,6 +16,9 @@ V_SPAN = (-1.8, 1.8, 0.02)     # differential drain voltage sweep
 V_HALF = (0.0, V_SPAN[1], V_SPAN[2])
 SYMMETRY_TOL = 1e-3
 VT_SPAN = (0.05, 0.9, 0.025)   # tail voltage sweep
+# hot at high supply the centre tap sits near 1.37 V and class-C's tail passes 0.9 V,
+# so there the sweeps run again up to this tail voltage. elsewhere they end at 0.9 V
+VT_TOP_WIDE = 1.3
 A_SMALL = 0.02             # small-signal amplitude, one step of the sweep
 A_STEP = 0.005
 TAIL_CLASSC = dco.TAIL_DEFAULT
@@ -136,6 +139,10 @@ def mirror(v, i1, i2):
             np.concatenate([i1[..., :0:-1], i2], axis=-1))
 
 
+class TailPastSweep(common.BenchError):
+    """the tail's operating point lies above the sweep's last tail voltage"""
+
+
 # operating point over the cycle
 class Sweep:
     """pair currents on the grid of v (columns) and tail voltage vt (rows), and the
@@ -165,8 +172,8 @@ class Sweep:
                                     f"current even at a tail of {self.vt[0]:.3g} V")
         k = np.nonzero(s < 0)[0]
         if len(k) == 0:
-            raise common.BenchError(f"at {amp:.3g} V the tail rises past "
-                                    f"{self.vt[-1]:.3g} V, the end of the sweep")
+            raise TailPastSweep(f"at {amp:.3g} V the tail rises past "
+                                f"{self.vt[-1]:.3g} V, the end of the sweep")
         k = k[0]
         w = s[k - 1] / (s[k - 1] - s[k])
         return (float(self.vt[k - 1] + w * (self.vt[k] - self.vt[k - 1])),
@@ -196,7 +203,7 @@ def _span(lo, hi, step):
     return dict(zip(("lo", "hi", "step"), (f"{lo:.6g}", f"{hi:.6g}", f"{step:.6g}")))
 
 
-def run_sweep(tail, classb):
+def run_sweep(tail, classb, vt_span=VT_SPAN):
     """pair currents of the core against v and vt at a tail code and class, and the
     coupling ratio and centre tap the deck measured"""
     inc, has_bias = dco._includes()
@@ -207,7 +214,7 @@ def run_sweep(tail, classb):
     out = _wd() / f"{name}.dat"
     if out.exists():
         out.unlink()
-    sv, st = _span(*V_HALF), _span(*VT_SPAN)
+    sv, st = _span(*V_HALF), _span(*vt_span)
     hold, holdset = _holds(has_bias)
     deck = common.render(common.ROOT / "benches/dco_df.sp", _wd() / f"{name}.sp",
                          INCLUDES=inc, BIAS=dco._bias(has_bias),
@@ -219,7 +226,7 @@ def run_sweep(tail, classb):
                          TLO=st["lo"], THI=st["hi"], TSTEP=st["step"], OUT=out.name)
     figs = common.run(deck, expect=["df_k", "df_vct", "df_points", "df_idac_op"])
     nv = int(round((V_HALF[1] - V_HALF[0]) / V_HALF[2])) + 1
-    nt = int(round((VT_SPAN[1] - VT_SPAN[0]) / VT_SPAN[2])) + 1
+    nt = int(round((vt_span[1] - vt_span[0]) / vt_span[2])) + 1
     if int(figs["df_points"]) != nv * nt:
         raise common.BenchError(f"{name}: {int(figs['df_points'])} points, "
                                 f"{nv * nt} expected")
@@ -294,11 +301,21 @@ def voltage_limit(codes, amps):
 
 
 def measure(codes):
-    """describing-function figures of the core at the lock band's codes ({cc, cf})"""
+    """describing-function figures of the core at the lock band's codes ({cc, cf}),
+    on the tail sweep up to VT_TOP_WIDE where an operating point lies above 0.9 V"""
     rp, f_peak = tank_rp(codes)
+    try:
+        return _figures(rp, f_peak, VT_SPAN)
+    except TailPastSweep as e:
+        print(f"df: {e}; both sweeps again up to {VT_TOP_WIDE} V", file=sys.stderr,
+              flush=True)
+        return _figures(rp, f_peak, (VT_SPAN[0], VT_TOP_WIDE, VT_SPAN[2]))
+
+
+def _figures(rp, f_peak, vt_span):
     amps = amplitudes()
 
-    swc, fc = run_sweep(TAIL_CLASSC, classb=False)
+    swc, fc = run_sweep(TAIL_CLASSC, classb=False, vt_span=vt_span)
     g_c = swc.geff_curve(amps)
     amp_c = steady_amplitude(amps, g_c, rp)
     vt_c, _ = swc.operating(amp_c)
@@ -311,7 +328,7 @@ def measure(codes):
         raise common.BenchError(f"Geff {1e3 * g1:.4g} mS from I1 / A against "
                                 f"{1e3 * g2:.4g} mS from Gnr")
 
-    swb, fb = run_sweep(TAIL_FULL, classb=True)
+    swb, fb = run_sweep(TAIL_FULL, classb=True, vt_span=vt_span)
     if not (np.array_equal(swb.v, swc.v) and np.array_equal(swb.vt, swc.vt)):
         raise common.BenchError("class sweeps on different grids")
     # the dac scales with its code. class-C's sweep at TAIL_CLASSC checks it
