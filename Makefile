@@ -72,7 +72,7 @@ test: $(STAMP) cosim $(EXTRACTED)
 	cat signoff/pending; exit $$rc
 
 # the blocks bench and pdmm at the crossings of the corners, once, outside CI
-CROSSINGS := ss_cold ff_hot_lv ff_hot_hv ff_rc_high ss_rc_low
+CROSSINGS := ss_cold ss_cold_hv ss_hot_hv ff_cold_lv ff_hot_lv ff_hot_hv tt_cold_lv tt_cold_hv tt_hot_lv tt_hot_hv ff_rc_high ss_rc_low
 
 crossings: $(STAMP) $(EXTRACTED)
 	for c in $(CROSSINGS); do \

@@ -69,30 +69,62 @@ XM4 VDD VSS R VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8
 * equal on S and R and large enough to take the comparator's kickback
 XCS S VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XCR R VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* target reference
+* a bandgap-type current, so the taps are a ratio of like resistors times a
+* voltage that holds over the supply. its slope with temperature is set a little
+* negative, since the followers need less offset hot
+XMTO XT IREF_PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ota, EB on the diode side. lvt pair in weak inversion, so EA at 0.5 V hot still
+* leaves the tail its headroom, and large for a small offset against R1's 80 mV
+XMI1 DL EB XT VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMI2 PG EA XT VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* narrow loads, so a balanced ota already drives the sources near their current
+XML1 DL DL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML2 PG DL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* sources straight onto the emitters, since nmos followers between them had no
+* headroom at ss, 1.71 V and -40 C. long for matching
+XMPA EA PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMPB EB PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMPO LD PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* pnp 1 and 24, large units for Vbe matching
+XQA VSS VSS EA sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQB VSS VSS EQ sky130_fd_pr__pnp_05v5_W3p40L3p40 m=24 mult=24
+* R1 the ptat part, R2 the ctat part. 0.7 um wide like the ladder, since a
+* narrower R2 moved the ratio with the resistor corner
+XR1 EB EQ VSS sky130_fd_pr__res_high_po w=0.7 l=87.3
+* R2A 5 % longer, so with both pnp off EA sits above EB and the ota raises the
+* current past its own offset. equal ones let a mismatch sample settle with the
+* pnp off
+XR2A EA VSS VSS sky130_fd_pr__res_high_po w=0.7 l=472.5
+XR2B EB VSS VSS sky130_fd_pr__res_high_po w=0.7 l=450
+* start-up, PG pulled down weakly while EA is low
+XMSP SD VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN SD EA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSK PG SD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ladder current, mirrored at a large overdrive for matching
+XMLD LD LD VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMLS VB LD VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * reference ladder
 * taps set so S = R at a differential peak of 0.50 + 0.05 AT volts. 0.7 um wide,
-* since at 0.35 um the heads' mismatch set the taps' spread. the ladder's own
-* current and the share XMV pulls through XLB move opposite ways over the corners
-* and cancel
-XMV VB IREF_PD VSS VSS sky130_fd_pr__nfet_01v8 w=3.08 l=4 ad=0.8932 as=0.8932 pd=6.74 ps=6.74
-XLB VB VSS VSS sky130_fd_pr__res_high_po w=0.7 l=433.2
-XL0 T0 VB VSS sky130_fd_pr__res_high_po w=0.7 l=51.80
-XL1 T1 T0 VSS sky130_fd_pr__res_high_po w=0.7 l=5.243
-XL2 T2 T1 VSS sky130_fd_pr__res_high_po w=0.7 l=5.243
-XL3 T3 T2 VSS sky130_fd_pr__res_high_po w=0.7 l=5.243
-XL4 T4 T3 VSS sky130_fd_pr__res_high_po w=0.7 l=5.243
-XL5 T5 T4 VSS sky130_fd_pr__res_high_po w=0.7 l=5.243
-XL6 T6 T5 VSS sky130_fd_pr__res_high_po w=0.7 l=5.243
-XL7 T7 T6 VSS sky130_fd_pr__res_high_po w=0.7 l=5.243
-XL8 T8 T7 VSS sky130_fd_pr__res_high_po w=0.7 l=5.243
-XL9 T9 T8 VSS sky130_fd_pr__res_high_po w=0.7 l=5.243
-XL10 T10 T9 VSS sky130_fd_pr__res_high_po w=0.7 l=5.243
-XL11 T11 T10 VSS sky130_fd_pr__res_high_po w=0.7 l=5.243
-XL12 T12 T11 VSS sky130_fd_pr__res_high_po w=0.7 l=5.243
-XL13 T13 T12 VSS sky130_fd_pr__res_high_po w=0.7 l=5.243
-XL14 T14 T13 VSS sky130_fd_pr__res_high_po w=0.7 l=5.243
-XL15 T15 T14 VSS sky130_fd_pr__res_high_po w=0.7 l=5.243
-XLT VDD T15 VSS sky130_fd_pr__res_high_po w=0.7 l=79.45
+* since at 0.35 um the heads' mismatch set the taps' spread. hung from VDD, so VB
+* and the comparator's inputs keep their place under the supply
+XL0 T0 VB VSS sky130_fd_pr__res_high_po w=0.7 l=67.96
+XL1 T1 T0 VSS sky130_fd_pr__res_high_po w=0.7 l=6.879
+XL2 T2 T1 VSS sky130_fd_pr__res_high_po w=0.7 l=6.879
+XL3 T3 T2 VSS sky130_fd_pr__res_high_po w=0.7 l=6.879
+XL4 T4 T3 VSS sky130_fd_pr__res_high_po w=0.7 l=6.879
+XL5 T5 T4 VSS sky130_fd_pr__res_high_po w=0.7 l=6.879
+XL6 T6 T5 VSS sky130_fd_pr__res_high_po w=0.7 l=6.879
+XL7 T7 T6 VSS sky130_fd_pr__res_high_po w=0.7 l=6.879
+XL8 T8 T7 VSS sky130_fd_pr__res_high_po w=0.7 l=6.879
+XL9 T9 T8 VSS sky130_fd_pr__res_high_po w=0.7 l=6.879
+XL10 T10 T9 VSS sky130_fd_pr__res_high_po w=0.7 l=6.879
+XL11 T11 T10 VSS sky130_fd_pr__res_high_po w=0.7 l=6.879
+XL12 T12 T11 VSS sky130_fd_pr__res_high_po w=0.7 l=6.879
+XL13 T13 T12 VSS sky130_fd_pr__res_high_po w=0.7 l=6.879
+XL14 T14 T13 VSS sky130_fd_pr__res_high_po w=0.7 l=6.879
+XL15 T15 T14 VSS sky130_fd_pr__res_high_po w=0.7 l=6.879
+XLT VDD T15 VSS sky130_fd_pr__res_high_po w=0.7 l=104.4
 * VB decoupling
 XCVB VB VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * AT multiplexer, bit 0 first
