@@ -80,9 +80,11 @@ def cold_bench(monkeypatch, tmp_path):
         runs.append(classb)
         return bench.results[classb]
 
-    def fake_tune(pts, name):
+    def fake_tune(pts, name, power=False):
         points.extend(pts)
-        return [dict(p, amp_v=0.95, freq_hz=3.2e9) for p in pts]
+        # the supply power grows 0.16 mW a tail code, as the deck's would
+        return [dict(p, amp_v=0.95, freq_hz=3.2e9, power_mw=10.0 + 0.16 * p["tail"])
+                for p in pts]
 
     class Bench:
         results = {False: cold_result(), True: cold_result(lock_us=22.7, classc=0)}
@@ -98,12 +100,34 @@ def test_the_cold_start_gives_both_locks_and_the_final_amplitude(cold_bench):
     out = cold_start(object())
     assert sorted(cold_bench.runs) == [False, True]
     assert out["lock_time_us"] == 26.5 and out["lock_time_classb_us"] == 22.7
-    # the amplitude runs at the class-C start's final codes, in class-C
+    # the amplitude runs at the class-C start's final codes, in class-C, then the
+    # loop's preset tail code at the same codes gives the power step
     for p in cold_bench.points:
-        assert (p["cc"], p["cf"], p["tail"], p["classb"]) == (25, 46, 42, 0)
-    assert [p["settle"] for p in cold_bench.points] == [blocks.T_AMP, 0.0]
+        assert (p["cc"], p["cf"], p["classb"]) == (25, 46, 0)
+    assert [p["tail"] for p in cold_bench.points] == [42, 42, 40, 40]
+    assert [p["settle"] for p in cold_bench.points] == [blocks.T_AMP, 0.0] * 2
+    assert out["power_tail_step_mw"] == pytest.approx(0.32)
     assert out["amp_err_pct"] == pytest.approx((0.95 / 0.90 - 1) * 100)
     assert out["amp_err_abs_pct"] == pytest.approx(out["amp_err_pct"])
+
+
+def test_a_final_code_under_the_preset_gives_a_negative_power_step(cold_bench):
+    cold_bench.results[False] = dict(cold_result(), final_tail=37)
+    out = cold_start(object())
+    assert out["power_tail_step_mw"] == pytest.approx(-0.48)
+
+
+def test_an_unsteady_preset_span_fails(cold_bench, monkeypatch):
+    from hawtcbench import dco
+
+    def drifting(pts, name, power=False):
+        cold_bench.points.extend(pts)
+        amps = [0.95, 0.95, 0.90, 0.93]
+        return [dict(p, amp_v=a, freq_hz=3.2e9, power_mw=10.0) for p, a in zip(pts, amps)]
+
+    monkeypatch.setattr(dco, "tune", drifting)
+    with pytest.raises(common.BenchError, match="not settled"):
+        cold_start(object())
 
 
 def test_a_cold_start_without_lock_fails(cold_bench):

@@ -324,3 +324,24 @@ def test_short_window_reads_the_bottom_of_the_range(f, ok):
     else:
         with pytest.raises(common.BenchError):
             dco._segment(t, vd, t0, t0 + dco.T_STEP_MEAS)
+
+
+def test_tune_gives_the_supply_power_of_each_window(monkeypatch):
+    import numpy as np
+    t = np.linspace(0.0, 20e-9, 20001)
+    vd = 0.9 * np.sin(2 * np.pi * 3.2e9 * t)
+    # the DCO's supply draws 4 mA in the first window and 5 mA in the second, the
+    # loads 1 mA throughout; a source's current is negative into the circuit
+    idd = np.where(t < 10e-9, -4e-3, -5e-3)
+    iload = np.full_like(t, -1e-3)
+    segs = [(0.0, 2e-9, 9e-9), (10e-9, 12e-9, 19e-9)]
+
+    def fake_run(points, name, probes=(), **kw):
+        assert list(probes) == ["i(vddd)", "i(vdd)"]
+        return t, vd, [idd, iload], segs, [dco._norm(p) for p in points]
+
+    monkeypatch.setattr(dco, "_run", fake_run)
+    monkeypatch.setattr(dco.common, "vdd", lambda: 1.8)
+    got = dco.tune([dict(tail=40), dict(tail=42)], "power_test", power=True)
+    assert [round(g["power_mw"], 6) for g in got] == [9.0, 10.8]
+    assert got[0]["amp_v"] == pytest.approx(0.9, rel=1e-3)

@@ -233,8 +233,16 @@ def cold_tasks(fit_task, fit_of=lambda x: x):
                                     "not lock")
         point = dict(cc=c["final_cc"], cf=c["final_cf"], cp=16, tail=c["final_tail"],
                      classb=0 if c["classc_final"] else 1)
-        return steady_amp(dco.tune([dict(point, settle=T_AMP), dict(point, settle=0.0)],
-                                   "dco_final_amp"))
+        # then the loop bench's preset tail code at the same codes, for the supply
+        # power that the final code adds to the loop's
+        preset = dict(point, tail=dco.TAIL_DEFAULT)
+        spans = dco.tune([dict(point, settle=T_AMP), dict(point, settle=0.0),
+                          dict(preset, settle=T_AMP), dict(preset, settle=0.0)],
+                         "dco_final_amp", power=True)
+        out = dict(steady_amp(spans[:2]))
+        steady_amp(spans[2:])
+        out["power_tail_step_mw"] = spans[1]["power_mw"] - spans[3]["power_mw"]
+        return out
 
     return [("classc", lambda f: _timed(start, fit_of(f), False), [fit_task]),
             ("classb", lambda f: _timed(start, fit_of(f), True), [fit_task]),
@@ -250,6 +258,7 @@ def cold_figures(got):
     if b["locked"] and b["lock_time_us"] is not None:
         out["lock_time_classb_us"] = b["lock_time_us"]
     out["amp_final_v"] = r["amp_v"]
+    out["power_tail_step_mw"] = r["power_tail_step_mw"]
     out["amp_final_freq_ghz"] = r["freq_hz"] / 1e9
     out["amp_err_pct"] = (r["amp_v"] / target(AT) - 1) * 100
     out["amp_err_abs_pct"] = abs(out["amp_err_pct"])

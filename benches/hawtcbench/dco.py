@@ -177,14 +177,21 @@ def _segment(t, vd, t0, t1):
     return f, amp
 
 
-def tune(points, name="dco_tune"):
+def tune(points, name="dco_tune", power=False):
     """points as dicts {cc, cf, cp, tail, classb}, returned with freq_hz and amp_v
-    (differential peak) added"""
-    t, vd, _, segs, pts = _run(points, name)
+    (differential peak) added, and with power the deck's supply power over each
+    measuring window (power_mw: the DCO's own supply and the loads' with the bias
+    block, REF's driver left out)"""
+    probes = ["i(vddd)", "i(vdd)"] if power else []
+    t, vd, cols, segs, pts = _run(points, name, probes=probes)
     res = []
     for p, (_, tm, te) in zip(pts, segs):
         f, a = _segment(t, vd, tm, te)
-        res.append(dict(p, freq_hz=f, amp_v=a))
+        r = dict(p, freq_hz=f, amp_v=a)
+        if power:
+            m = (t >= tm) & (t <= te)
+            r["power_mw"] = -1e3 * common.vdd() * sum(_mean(t[m], c[m]) for c in cols)
+        res.append(r)
     return res
 
 
