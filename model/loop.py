@@ -1,6 +1,5 @@
 """The loop in the time domain at the reference rate."""
 import math
-from collections import deque
 
 import numpy as np
 
@@ -23,7 +22,8 @@ STEP_CYCLES = 40
 
 class LoopFilter:
     """hawtc_lf, bit for bit: 6.12 integrator, first-order sigma-delta with LSB
-    dither from the 16-bit LFSR, the three gears and the glitch-free shift."""
+    dither from the 16-bit LFSR, the three gears, the 32-cycle block mean and the
+    glitch-free shift."""
 
     def __init__(self, kp=KP, ki_hi=KI_HI, ki_lo=KI_LO):
         self.kp, self.ki_hi, self.ki_lo = kp, ki_hi, ki_lo
@@ -39,8 +39,8 @@ class LoopFilter:
         self.gear_req = self.gear
         self.pd_last, self.pd_seen = 0, False
         entry = (cf_int << 6) | (cf_frac >> 6)
-        self.hist = deque([entry] * 32, maxlen=32)
-        self.msum = entry << 5
+        self.bsum, self.bcnt = 0, 0
+        self.bmean = entry << 5
         self.cf, self.cp = cf_int, CP_MID
         self.mask_lol = False
 
@@ -66,7 +66,7 @@ class LoopFilter:
         acc = self.acc + ki if pd else self.acc - ki
         acc = min(max(acc, 0), ACC_MAX)
         if shift_now:
-            acc = self.msum << 1
+            acc = self.bmean << 1
 
         # sigma-delta with dither
         sd_sum = self.sd + (acc & 0xFFF) + (self.lfsr & 1)
@@ -87,8 +87,10 @@ class LoopFilter:
         self.cp = min(max(cp + CP_MID, 0), 32)
 
         # registers
-        self.msum = (self.msum + (acc >> 6) - self.hist[-1]) & 0x1FFFF
-        self.hist.appendleft(acc >> 6)
+        bsum = self.bsum + (acc >> 6)
+        if self.bcnt == 31:
+            self.bmean, bsum = bsum, 0
+        self.bsum, self.bcnt = bsum, (self.bcnt + 1) & 31
         self.acc, self.sd, self.lfsr, self.gear = acc, sd_sum & 0xFFF, lfsr, gear
         self.pd_last, self.pd_seen = pd, True
         self.mask_lol = shift_now

@@ -31,8 +31,9 @@ module hawtc_lf (
     logic [15:0] lfsr_q, lfsr_n;
     logic [1:0]  gear_n;
     logic        pd_last_q, pd_seen_q;   // last PD acted on, and whether there is one
-    logic [11:0] hist_q [32];            // integrator at 6.6 over the last 32 acting cycles
-    logic [16:0] msum_q, msum_n;         // sum of hist_q
+    logic [16:0] bsum_q, bsum_n;         // integrator at 6.6 summed over the present block
+    logic [4:0]  bcnt_q;                 // acting cycles in the present block
+    logic [16:0] bmean_q;                // sum over the last whole block of 32
     logic        shift_now;
 
     // gear: high to low waits for a pd sign change
@@ -63,13 +64,15 @@ module hawtc_lf (
         else
             acc_n = acc_s[17:0];
         if (shift_now)
-            acc_n = {msum_q, 1'b0};       // the mean of the last 32 cycles, 6.11 -> 6.12
+            acc_n = {bmean_q, 1'b0};      // the mean of the last block, 6.11 -> 6.12
     end
 
-    // 32-cycle mean: delay line and running sum
-    // the line holds the integrator at 6.6, a 1/64 fine unit being a quarter of the
-    // low gear's proportional unit, and the sum divided by 32 is 6.11
-    assign msum_n = msum_q + {5'd0, acc_n[17:6]} - {5'd0, hist_q[31]};
+    // 32-cycle block mean
+    // the blocks sum the integrator at 6.6, a 1/64 fine unit being a quarter of the
+    // low gear's proportional unit, and a block's sum divided by 32 is 6.11. a block
+    // and not a sliding mean, since a 384-bit delay line clocked on every acting
+    // cycle took a third of the logic's flip-flops
+    assign bsum_n = bsum_q + {5'd0, acc_n[17:6]};
 
     // first-order sigma-delta with LSB dither
     logic [12:0] sd_sum;
@@ -113,8 +116,9 @@ module hawtc_lf (
             gear_q    <= (p_gear == 2'd3) ? GEAR_HIGH : p_gear;
             pd_last_q <= 1'b0;
             pd_seen_q <= 1'b0;
-            msum_q    <= {p_int, p_frac[11:6], 5'd0};
-            for (int i = 0; i < 32; i++) hist_q[i] <= {p_int, p_frac[11:6]};
+            bsum_q    <= '0;
+            bcnt_q    <= '0;
+            bmean_q   <= {p_int, p_frac[11:6], 5'd0};
         end else if (act) begin
             acc_q     <= acc_n;
             sd_q      <= sd_n;
@@ -122,9 +126,9 @@ module hawtc_lf (
             gear_q    <= gear_n;
             pd_last_q <= pd;
             pd_seen_q <= 1'b1;
-            msum_q    <= msum_n;
-            hist_q[0] <= acc_n[17:6];
-            for (int i = 1; i < 32; i++) hist_q[i] <= hist_q[i-1];
+            bsum_q    <= (bcnt_q == 5'd31) ? '0 : bsum_n;
+            bcnt_q    <= bcnt_q + 1'b1;
+            if (bcnt_q == 5'd31) bmean_q <= bsum_n;
         end
     end
 endmodule

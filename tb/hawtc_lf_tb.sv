@@ -37,7 +37,7 @@ module hawtc_lf_tb;
 
     // reference model
     int m_run, m_pdok, m_acc, m_sd, m_lfsr, m_gear, m_pdlast, m_pdseen, m_cf, m_cp;
-    int m_hist[$];
+    int m_bsum, m_bcnt, m_bmean;
     int m_ki_hi = 1280, m_ki_lo = 5, m_kp = 1, m_gear_reg = 0, m_open = 0;
     int m_ovr_cf = 0, m_ovr_cp = 0, m_cf_reg = 32, m_cp_reg = 16;
     int m_shifts = 0;
@@ -57,8 +57,7 @@ module hawtc_lf_tb;
     task automatic model_load();
         m_acc = int'(P_CFI) * 4096 + int'(P_CFF);
         m_sd = 0;  m_lfsr = 'hACE1;  m_gear = int'(P_GEAR);  m_pdlast = 0;  m_pdseen = 0;
-        m_hist.delete();
-        for (int i = 0; i < 32; i++) m_hist.push_back(m_acc / 64);
+        m_bsum = 0;  m_bcnt = 0;  m_bmean = (m_acc / 64) * 32;
         m_cf = int'(P_CFI);  m_cp = 16;
         m_ki_hi = 1280;  m_ki_lo = 5;  m_kp = int'(P_KP);  m_gear_reg = int'(P_GEAR);
         m_open = P_CLOSED ? 0 : 1;  m_ovr_cf = 0;  m_ovr_cp = 0;  m_cf_reg = 32;  m_cp_reg = 16;
@@ -66,7 +65,7 @@ module hawtc_lf_tb;
 
     // one REF edge of the filter, pd as sampled there
     task automatic model_edge(int pd);
-        int carry, s, sum, newgear, shift, prop_cf, prop_cp, fb;
+        int carry, s, newgear, shift, prop_cf, prop_cp, fb;
         v_ovr_cf = m_ovr_cf;  v_ovr_cp = m_ovr_cp;  v_cf_reg = m_cf_reg;  v_cp_reg = m_cp_reg;
         if (!m_run) begin
             model_load();
@@ -88,16 +87,15 @@ module hawtc_lf_tb;
         m_gear = newgear;
         // integral path
         if (shift) begin
-            sum = 0;
-            foreach (m_hist[i]) sum += m_hist[i];
-            m_acc = sum * 2;                 // mean of 32 entries at 6.6, as 6.12
+            m_acc = m_bmean * 2;             // mean of the last block at 6.6, as 6.12
             m_shifts++;
         end else begin
             m_acc = clampi(m_acc + (pd ? 1 : -1) * (m_gear == 0 ? m_ki_hi : m_ki_lo),
                            0, 64 * 4096 - 1);
         end
-        void'(m_hist.pop_back());
-        m_hist.push_front(m_acc / 64);
+        m_bsum += m_acc / 64;
+        if (m_bcnt == 31) begin m_bmean = m_bsum;  m_bsum = 0; end
+        m_bcnt = (m_bcnt + 1) % 32;
         // sigma-delta with LFSR dither (x^16 + x^14 + x^13 + x^11 + 1)
         s = m_sd + (m_acc % 4096) + (m_lfsr & 1);
         carry = s / 4096;

@@ -230,7 +230,7 @@ def test_hold_and_glitch_free_shift():
     lf.gear_req = GEAR_LOW
     lf.step(1)
     assert lf.gear == GEAR_HIGH            # waits for a sign change
-    mean = lf.msum << 1
+    mean = lf.bmean << 1
     lf.step(0)
     assert lf.gear == GEAR_LOW and lf.mask_lol and lf.acc == mean
     assert lf.cp == 14
