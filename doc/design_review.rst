@@ -4,7 +4,7 @@ HAWTC design review
 The findings of the design reviews of the plan (R1 to R12), of a second reading of
 the plan (S1 to S5), of the first transistor loop (R13 to R19), of the logic, the
 model and the corners (R20 to R29) and of the drawn banks and the crossings (L1 to
-L4, then R30 to R35). Each row gives the
+L4, then R30 to R36). Each row gives the
 failing case, its severity, the fix or the reason for none, the test or run that
 covers it and its state. States: **answered** (the test or run exists, ran, and shows
 the fix working), **open** (it exists and does not pass yet, listed in
@@ -244,10 +244,9 @@ the fix working), **open** (it exists and does not pass yet, listed in
      - A target referred to the bias block, or a budget per corner.
      - ``blocks`` prints ``pd_target_err_pct``, ``pd_supply_term_pct`` and
        ``dac_half_step_pct``; the ``pdmm`` bench (30 samples)
-     - open: the target is budgeted per corner (a mirror of IREF_PD draws from the
-       ladder's bias tap, so the resistor's corner drift cancels the supply's); the
-       detector's 3-sigma offset is within 10 % at every corner, and the goal
-       amplitude plus offset comes to 8.95 % against 10 (clean-clone CI run of 2026-12-23 on e9e7654); answered
+     - answered: the taps take a bandgap-type current inside the detector (R36);
+       the tap offset moves at most 0.26 % over the supply, and the goal amplitude
+       plus offset comes to 7.41 % against 10 (``blocks`` and ``pdmm`` of 2026-12-25)
    * - R20
      - A cold start cannot work on transistors: the tail DAC's gate filter starts from
        0 V and its current reaches 1 % of its end about 32 us after EN, through the
@@ -429,7 +428,8 @@ the fix working), **open** (it exists and does not pass yet, listed in
        amplitude the loop can end at, the trip held over the crossings.
      - ``make crossings``; rows of the ``blocks`` bench for the clock at the lowest
        amplitude and for the class-B amplitude
-     - not built (``signoff/pending``, rows ``crossings_*``)
+     - not built (``signoff/pending``, rows ``crossings_*``); the detector's trip
+       holds within -2.1 to +1.8 % at every crossing (R36)
    * - R31
      - A re-enable while the start-up one-shots are part-charged leaves the tail DAC
        at up to seven times its current for microseconds, also after one REF cycle
@@ -482,3 +482,9 @@ the fix working), **open** (it exists and does not pass yet, listed in
        fine bank (2026-12-24); the same on a clean clone of ffdc89e ran the 40-cycle
        loop through, locked, in 50.9 CPU minutes (datasheet, section Transistor
        loop); the test passes
+   * - R36
+     - The target followed the supply: +16.3 % at ff, 1.89 V, 125 C.
+     - high
+     - Bandgap-type tap current in the detector.
+     - rows ``detector_target``, ``detector_supply``; ``make crossings``
+     - answered: -2.3 to +1.8 % over corners and crossings

@@ -31,10 +31,11 @@ FB◄┤ div16  │◄───┤ div2 │   │CC CF CP TAIL     │ EN RSTN
 First-cut transistors: the coarse and fine banks are drawn and every deck that holds
 them simulates their extracted netlists; the other blocks are schematics with
 junction areas and estimated wire loads. The datasheet (`doc/datasheet.md`) tables
-every row at every corner with its run. The `blocks` and `loop` rows here come from
-runs of 2026-12-24 with the banks extracted (`signoff sim` of each bench at each
-corner, on the commit that brought the extracted banks into the decks); the
-other rows name their runs. Rows marked (model) come from the model fitted to the
+every row at every corner with its run. The `blocks` rows here come from runs of
+2026-12-25 (`signoff sim` at each corner, with the peak detector's bandgap-type
+target), the `loop` rows from runs of 2026-12-24 (`signoff sim` at each corner, on
+the commit that brought the extracted banks into the decks); the other rows name
+their runs. Rows marked (model) come from the model fitted to the
 block simulations of that run at that corner, and its noise figures are estimates
 from device noise. What is not met or not yet measured is on `signoff/pending`.
 
@@ -45,15 +46,16 @@ from device noise. What is not met or not yet measured is on `signoff/pending`.
 | fine step over the bands serving 3.12 to 3.28 GHz (fine_step_low, fine_step_high: 200 to 400 kHz) | 301.5 to 352.7 | 299.2 to 350.3 | 304.8 to 359.3 |
 | device stress at the top amplitude (device_stress: at most 1.95 V) | 1.862 | 1.785 | 1.931 |
 | class-C crest margin (classc_crest_margin: at least 0 V) | +0.206 | +0.065 | +0.349 |
-| class-B's phase noise less class-C's (classc_noise: at least 0 dB) | +0.24 | +0.48 | -1.80, not met |
+| class-B's phase noise less class-C's (classc_noise: at least 0 dB) | +0.23 | +0.29 | -1.80, not met |
 | serializer clock duty error (clock_duty: at most 5 %) | 0.79 | 0.73 | 1.08 |
-| amplitude at the logic's final tail code (amplitude: within 10 %) | -0.42 | +2.21 | +2.13 |
-| detector offset, 30 mismatch samples at tt, `pdmm` of 2026-12-23 on f0d8d00 (detector_offset: 3 sigma within 10 %) | mean -1.08 %, 3 sigma -7.70 to +5.54 % | | |
+| amplitude at the logic's final tail code (amplitude: within 10 %) | -0.42 | -0.51 | +2.13 |
+| detector trip at AT = 8, nominal devices (detector_target, the project's: within 3 %) | -0.24 | -2.33 | +0.85 |
+| detector offset, 30 mismatch samples at tt, `pdmm` of 2026-12-25 on 689dcf6 (detector_offset: 3 sigma within 10 %) | mean -1.01 %, 3 sigma -5.28 to +3.26 % | | |
 | EN to the class-B amplitude at 90 %, on transistors (reported) | 2.01 us | 2.01 | 2.00 |
-| cold-start lock, model (lock_time: at most 40 us) | 26.48 | 26.63 | 23.77 |
+| cold-start lock, model (lock_time: at most 40 us) | 26.48 | 26.48 | 23.77 |
 | low-gear bandwidth, model (bandwidth: 1 to 3 MHz) | 2.12 | 1.67 | 2.19 |
 | jitter, model from device noise (jitter: at most 2.5 ps) | 0.31 | 0.32 | 0.32 |
-| reference or limit-cycle spur, model (ref_spur: at most -45 dBc, stretch) | -47.3 | -51.8 | -48.7 |
+| reference or limit-cycle spur, model (ref_spur: at most -45 dBc, stretch) | -47.2 | -48.4 | -48.8 |
 | oscillator FoM (fom: at least 185 dBc/Hz, stretch) | 183.4, not met | 183.2, not met | 181.8, not met |
 | transistor loop locked (lock_typical, lock) | yes | yes | yes |
 | detector trip, the static phase offset (reported) | -3.99 ps | -4.92 ps | -6.60 ps |

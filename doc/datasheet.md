@@ -131,9 +131,9 @@ test tank (9.44, 11.36 and 7.74 fF); the fine unit on that tank is 0.328, 0.322 
 Each row at each corner with its limit, its worst margin and its source. "Extracted"
 means a transistor run with the coarse and fine banks extracted and every other block
 a schematic; "model" means the model fitted to the `blocks` run of the same corner.
-The runs: `blocks` (B), `signoff sim` at each corner on 2026-12-24 on the commits
-that brought the extracted banks into the decks, and again at each corner on d7294fd
-with every figure equal; `loop` (L), `signoff sim` at each corner on 012278a, with the
+The runs: `blocks` (B), `signoff sim` at each corner on 2026-12-25 with the peak
+detector's bandgap-type target (the circuits and benches of 689dcf6 less its wider
+describing-function sweep, which does not run at these corners); `loop` (L), `signoff sim` at each corner on 012278a, with the
 same figures at tt and ss_hot in the clean-clone CI run of ffdc89e (L2); `pdmm`, `logic`
 and `flow` as named; `prop_step` and `bbpd_sign` (P), `signoff sim` at each corner on
 bfba4ef.
@@ -145,15 +145,15 @@ bfba4ef.
 | band_overlap | at least 30 % | 54.8 | 45.5 | 63.4 | 15.5 points | extracted, B |
 | fine_step_low | at least 200 kHz | 301.5 | 299.2 | 304.8 | 99.2 kHz | extracted, B |
 | fine_step_high | at most 400 kHz | 352.7 | 350.3 | 359.3 | 40.7 kHz | extracted, B |
-| amplitude | within 10 % | -0.42 | +2.21 | +2.13 | 7.79 points | extracted, B |
+| amplitude | within 10 % | -0.42 | -0.51 | +2.13 | 7.87 points | extracted, B |
 | amplitude_class | class-C | class-C | class-C | class-C | | extracted and model, B |
-| detector_offset | 3 sigma within 10 % | -7.70 to +5.54 % | | | 2.30 points | schematic, `pdmm` at tt, 30 samples, CI run of ffdc89e |
+| detector_offset | 3 sigma within 10 % | -5.28 to +3.26 % | | | 4.72 points | schematic, `pdmm` at tt, 30 samples, `signoff sim` on 689dcf6 |
 | clock_duty | at most 5 % | 0.79 | 0.73 | 1.08 | 3.92 points | extracted, B |
 | bandwidth | 1 to 3 MHz | 2.12 | 1.67 | 2.19 | 0.67 MHz | model, B |
-| lock_time | at most 40 us | 26.48 | 26.63 | 23.77 | 13.4 us | model, B |
+| lock_time | at most 40 us | 26.48 | 26.48 | 23.77 | 13.5 us | model, B |
 | jitter | at most 2.5 ps | 0.31 | 0.32 | 0.32 | 2.18 ps | model from device noise, B |
 | jitter_stretch | at most 2.0 ps (stretch) | 0.31 | 0.32 | 0.32 | 1.68 ps | model from device noise, B |
-| ref_spur | at most -45 dBc (stretch) | -47.3 | -51.8 | -48.7 | 2.3 dB | model, B |
+| ref_spur | at most -45 dBc (stretch) | -47.2 | -48.4 | -48.8 | 2.2 dB | model, B |
 | jitter_classb | reported | 0.32 ps | 0.33 | 0.32 | | model from device noise, B |
 | lock_time_classb | reported | 22.73 us | 22.73 | 20.17 | | model, B |
 | startup_margin | reported | 2.22 | 1.91 | 3.10 | | extracted, describing function, B |
@@ -175,8 +175,10 @@ The project's own rows:
 | row | limit | tt | ss_hot | ff_cold | worst margin | source |
 |---|---|---|---|---|---|---|
 | classc_crest_margin | at least 0 V | +0.206 | +0.065 | +0.349 | 65 mV | extracted, B |
-| classc_noise | at least 0 dB | +0.24 | +0.48 | -1.80 | -1.80 dB, not met | extracted, estimate from device noise, B |
+| classc_noise | at least 0 dB | +0.23 | +0.29 | -1.80 | -1.80 dB, not met | extracted, estimate from device noise, B |
 | detector_decisions | none wrong | 0 | 0 | 0 | | schematic, B |
+| detector_target | within 3 % | -0.24 | -2.33 | +0.85 | 0.67 points | schematic, B |
+| detector_supply | within 1 % | 0.00 | -0.16 | +0.16 | 0.84 points | schematic, B |
 | prop_unit | 17.3 to 38.8 kHz | 28.61 | 28.72 | 28.44 | 10.1 kHz | schematic, small signal, P |
 | bbpd_decisions | none wrong | 0 | 0 | 0 | | schematic, P |
 | coarse_lsb | 8.47 to 12.7 fF | 9.43 | 11.35 | 7.72 | -0.75 fF, not met | extracted, `signoff run signoff/hawtc_dco_coarse.toml`, CI run of ffdc89e |
@@ -190,7 +192,17 @@ the loop's rows at every corner as in the table (locked, step_slew 1.04, 2.40 an
 0.26 %, step_settle 15.4, 0 and 0 %), caught the three faults of the design and the
 coarse bank's layout fault, and took 80.8 minutes and 352.1 CPU minutes on 8 cores.
 
+The goal amplitude_with_offset_pct, the worst amplitude plus the detector's 3 sigma
+offset, comes to 2.13 + 5.28 = 7.41 % against 10. At the crossings of supply and
+temperature (note on the crossings) the detector's trip at AT = 8 holds within -2.1
+to +1.8 % and the amplitude, where class-C reaches the target, within -2.0 to +1.9
+%.
+
 ### With the banks extracted
+
+The peak detector changed after these runs (bandgap-type target), and the figures
+that moved with it are in the table above: the amplitude, the detector's rows, the
+spur, classc_noise and the lock time at ss_hot.
 
 Runs of 2026-12-24, `signoff sim signoff/hawtc.toml BENCH --corner C` on the commit
 that brought the extracted banks into the decks, with the tank padding at 14.19 um

@@ -1,16 +1,91 @@
 # The specification's crossings
 
-The blocks bench and the peak detector's mismatch bench, run once outside CI at the
-four crossings of the specification's ranges (corners in `benches/crossings.toml`):
+The blocks bench and the peak detector's mismatch bench, run outside CI at the
+crossings of the specification's ranges (corners in `benches/crossings.toml`): each
+end of supply and temperature at each process with that process's passives, and
+passives against transistors.
 
 | crossing | process | VDD | temperature | resistors and capacitors |
 |---|---|---|---|---|
 | ss_cold | ss | 1.71 V | -40 C | high |
+| ss_cold_hv | ss | 1.89 V | -40 C | high |
+| ss_hot_hv | ss | 1.89 V | 125 C | high |
+| ff_cold_lv | ff | 1.71 V | -40 C | low |
 | ff_hot_lv | ff | 1.71 V | 125 C | low |
+| ff_hot_hv | ff | 1.89 V | 125 C | low |
+| tt_cold_lv | tt | 1.71 V | -40 C | typical |
+| tt_cold_hv | tt | 1.89 V | -40 C | typical |
+| tt_hot_lv | tt | 1.71 V | 125 C | typical |
+| tt_hot_hv | tt | 1.89 V | 125 C | typical |
 | ff_rc_high | ff | 1.89 V | -40 C | high |
 | ss_rc_low | ss | 1.71 V | 125 C | low |
 
-## Runs
+The other two ends, ss at 1.71 V and 125 C and ff at 1.89 V and -40 C, are the
+sign-off corners ss_hot and ff_cold.
+
+## Runs of 2026-12-25, with the peak detector's bandgap-type target
+
+    signoff sim benches/crossings.toml blocks --corner CROSSING --out DIR
+    signoff sim benches/crossings.toml pdmm --corner CROSSING --out DIR
+
+`blocks` on 689dcf6 at ff_hot_hv, ss_hot_hv, ff_cold_lv, tt_cold_lv, tt_cold_hv,
+tt_hot_lv, tt_hot_hv, ff_rc_high, ss_cold and ss_cold_hv, and at ff_hot_lv and
+ss_rc_low on the same circuits and bench before the describing function's wider
+sweep (which does not run there); four to six at once beside other runs, so the CPU
+minutes read high. `pdmm`, 30 samples, on 689dcf6 at each crossing, one at a time.
+Before the repair, `blocks` at ff_hot_hv on 143e098 (the crossing and row
+detector_target, the old ladder) read the detector's trip at +16.29 %, row
+detector_target and the amplitude row missed (+11.32 % at tail code 28), and pdmm
+there gave no trip in 16 of 30 samples, the search ending 16 % above the target.
+
+| figure | ff_hot_hv | ff_hot_lv | ff_cold_lv | ss_hot_hv | ss_rc_low | ff_rc_high | tt_hot_hv | tt_hot_lv | tt_cold_hv | ss_cold_hv |
+|---|---|---|---|---|---|---|---|---|---|---|
+| range fmin, fmax (GHz) | 3.078, 3.647 | 3.078, 3.645 | 3.077, 3.648 | 2.726, 3.332 | 3.075, 3.628 | 2.728, 3.349 | 2.894, 3.483 | 2.894, 3.481 | 2.892, 3.484 | 2.723, 3.332 |
+| band overlap min (%) | 62.9 | 62.0 | 62.9 | 45.5 | 61.8 | 45.3 | 54.5 | 53.6 | 55.7 | 49.0 |
+| fine step min, max (kHz) | 298.1, 351.1 | 290.7, 342.3 | 300.1, 353.7 | 300.4, 351.8 | 288.2, 338.5 | 306.1, 359.6 | 299.3, 350.1 | 292.3, 341.8 | 308.0, 360.5 | 323.4, 379.1 |
+| device stress (V) | 2.147 | 1.957 | 1.768 | 1.949 | 1.897 | 1.916 | 1.926 | 1.751 | 1.918 | 1.918 |
+| detector trip at AT 0, 8, 15 (%) | +2.33, +1.71, -0.60 | +1.73, +1.22, -1.04 | +1.67, +0.56, -1.18 | -1.78, -2.08, -3.89 | +2.03, +1.77, -0.49 | -1.57, -2.10, -3.42 | -0.24, -0.67, -2.70 | -0.62, -0.99, -2.99 | +0.02, -0.81, -2.34 | -1.20, -1.75, -3.07 |
+| wrong detector decisions | 0 | 0 | 5 | 0 | 0 | 0 | 0 | 0 | 0 | 5 |
+| tap offset against 1.80 V (%) | +0.16 | -0.23 | -0.18 | +0.14 | -0.26 | +0.18 | +0.15 | -0.18 | +0.17 | +0.17 |
+| final tail code, class | 25, C | 27, C | 43, C | 40, C | 30, C | 32, B | 33, C | 35, C | 51, C | 32, B |
+| amplitude error (%) | -1.97 | -1.31 | +1.93 | -0.24 | -0.29 | -53.40 | -0.63 | +0.21 | -1.90 | -51.19 |
+| pdmm 3 sigma (%) | -4.00 to +6.17 | -4.25 to +5.52 | -4.15 to +4.35 | -7.71 to +1.22 | -3.30 to +5.90 | -7.54 to +0.87 | -6.10 to +3.11 | -6.39 to +2.80 | -5.67 to +2.55 | -6.86 to +1.16 (28 of 30) |
+| amplitude and pdmm's 3 sigma (%) | 8.14 | 6.83 | 6.28 | 7.95 | 6.19 | | 6.73 | 6.60 | 7.57 | |
+| duty error (%) | 0.31 | 0.44 | 0.99 | 0.78 | 0.93 | 1.07 | 0.71 | 0.77 | 0.94 | 0.72 |
+| class-B less class-C at 1 MHz (dB) | +0.36 | -3.84 | -1.67 | +0.96 | +0.44 | +0.14 | -1.07 | +0.51 | +0.79 | +1.12 |
+| FoM (dBc/Hz) | 184.3 | 184.0 | 184.6 | 182.8 | 184.1 | 179.9 | 183.5 | 183.7 | 180.5 | 182.3 |
+| bandwidth (MHz), jitter (ps) | 1.93, 0.31 | 1.74, 0.32 | 1.41, 0.34 | 1.99, 0.31 | 1.54, 0.32 | 2.16, 0.32 | 2.08, 0.31 | 1.84, 0.31 | 2.31, 0.32 | 2.14, 0.33 |
+| lock time (us) | 26.03 | 25.73 | 24.07 | 26.18 | 25.28 | 26.81 | 25.13 | 25.43 | 27.83 | 24.25 |
+| bench CPU (min) | 49.8 | 46.9 | 35.3 | 40.4 | 43.8 | 50.1 | 41.9 | 40.3 | 34.4 | 32.6 |
+
+The detector's trip holds within 2.1 % of its target at AT = 8 at every crossing
+and within 4 % at AT = 0 and 15, and its tap offset within 0.26 % of the one at
+1.80 V. Where class-C reaches the target the amplitude ends within 2 % of it, and
+with the 3 sigma of pdmm at the same crossing within 8.2 %. At the two crossings
+where `blocks` stops before its figures, the bench's detectors part was run alone
+(a scratch script that calls it with the corner's models):
+
+| crossing | trip at AT 0, 8, 15 (%) | wrong decisions | tap offset against 1.80 V (%) | pdmm | what stops `blocks` |
+|---|---|---|---|---|---|
+| ss_cold | -1.46, -2.01, -3.28 | 5 | -0.18 | no sample gave a value | the BBPD noise measure: "the pair's gm is 1.31e-12 S at mid-integration" |
+| tt_cold_lv | -0.29, -1.07, -2.55 | 5 | -0.18 | 8 of 30: mean -2.21 %, sigma 1.06 % | the clock buffer's duty loop at 0.5 V: "duty loop not settled at 0.5 V (VB moves 15.5 mV in the window)" |
+
+Rows missed at these runs:
+
+- Every crossing: fom, as at the sign-off corners (`dco_phase_noise`).
+- ff_hot_hv: device_stress (2.147 V) from the tuning run's fixed tail codes, as at
+  ff_hot_lv (1.957 V).
+- ff_hot_lv, ff_cold_lv and tt_hot_hv: classc_noise (-3.84, -1.67 and -1.07 dB).
+- ff_cold_lv and ss_cold_hv: detector_decisions (5 wrong, all at AT = 15, a code the
+  registers never set); the same at ss_cold and tt_cold_lv in the detectors part
+  alone.
+- ff_rc_high and ss_cold_hv: amplitude and amplitude_class. The cold start ends in
+  class-B at its fixed code 32, 0.419 and 0.439 V: at ff_rc_high class-C does not
+  reach the target even at tail code 63, and at ss_cold_hv it reaches 0.911 V only
+  at 63 (design review R30). The detector's trip reads -2.10 and -1.75 % there.
+- ss_cold and tt_cold_lv: not judged, since `blocks` stops (table above).
+
+## Runs of 2026-12-23, before the banks were drawn and the target repaired
 
 All on 2026-12-23, one crossing a run, at most two at once, `nice -n 5`:
 
@@ -36,7 +111,7 @@ All on 2026-12-23, one crossing a run, at most two at once, `nice -n 5`:
   BBPD noise measure at tt and ss_hot, the tuning deck's code sets at ff_hot_lv at
   lower tail codes, one pdmm sample at ss_cold with its decisions printed.
 
-## Figures
+### Figures of 2026-12-23
 
 | figure | ss_cold | ff_hot_lv | ff_rc_high | ss_rc_low |
 |---|---|---|---|---|
@@ -53,10 +128,6 @@ All on 2026-12-23, one crossing a run, at most two at once, `nice -n 5`:
 | amplitude error (%) |  | 4.27 |  | 4.31 |
 | class-C at the end of the cold start |  | 1 |  | 1 |
 | duty error (%) |  | 0.44 |  | 0.93 |
-| detector trip error, AT 8 (%) | -11.18 | 7.58 | -4.4 | 9.16 |
-| detector trip error, AT 0 (%) | -11.91 | 6.89 |  | 8.24 |
-| detector trip error, AT 15 (%) | -11.97 | 5.66 |  | 7.23 |
-| pd_trip_wrong | 2 | 0 | 5 | 0 |
 | AHI setup (ns) | 4.61 | 4.76 |  | 4.64 |
 | divider fmax (GHz) | under 3.6 | 6.80 |  | 5.20 |
 | divider restart latency (ns) | 0.25 | -0.03 |  | 0.15 |
@@ -87,28 +158,9 @@ a1181c6, the start-up part again on d67bd72; its sweep stopped on the missing to
 code (before 77945d0) and its clock buffer run stopped (below), so it has no model,
 cold start or noise figures. ff_rc_high's bench stopped in its describing-function
 part (below) and printed no figures: its column holds what its decks and the first
-run's records give. Peak detector offset (pdmm, mean and 3 sigma of 30 samples):
-
-| crossing | pd_offset_pct over the samples | 3 sigma figure | row detector_offset |
-|---|---|---|---|
-| ss_cold | no sample gave a value | | not measured |
-| ff_hot_lv | 2.72 to 11.84 %, sigma 2.48 | 14.78 % | missed |
-| ff_rc_high | -9.28 to -1.66 %, sigma 2.13 | -12.10 % | missed |
-| ss_rc_low | 4.78 to 13.22 %, sigma 2.25 | 15.63 % | missed |
-
-## Rows missed
-
-- ss_rc_low: fom (184.1 dBc/Hz against 185), as at the sign-off corners
-  (pending dco_phase_noise); detector_offset in pdmm (15.6 %).
-- ff_hot_lv: fom (183.8); device_stress (2.00 V); classc_noise (-3.47 dB);
-  detector_offset in pdmm (14.8 %).
-- ff_rc_high: not judged (the bench stopped); from its decks detector_decisions
-  would be missed (5 wrong decisions at AT = 15); detector_offset in pdmm
-  (-12.1 %).
-- ss_cold: not judged through signoff; from the scratch parts fine_step_high would be
-  missed (410.6 kHz against 400), detector_decisions (2), and clock_duty cannot be
-  read; the detector's trip reads 11.2 % low at AT = 8, so the amplitude row is at
-  risk; detector_offset gave no value.
+run's records give. The detector's figures of these runs, taken with the old
+ladder, are replaced by the runs of 2026-12-25 above; the other blocks are the same
+circuits, and at ff_hot_lv and ss_rc_low every figure is replaced.
 
 ## Failures
 
@@ -192,11 +244,13 @@ of the sweep" (run on 77945d0), from the describing-function part's operating po
 **Cause.** The bench's range, by the message: the part's grid of tail voltages
 ends at 0.9 V, and at 0.815 V the pair's mean current meets the DAC's only above it.
 At ff_rc_high VDD is 1.89 V and VCT with it, and the sweep's class-B tail already
-sits at 0.60 to 0.64 V. Not looked into further for lack of time: whether the grid
-can be extended without changing it at the sign-off corners, and which class the
-failing point is in.
+sits at 0.60 to 0.64 V. The same stopped ff_hot_hv ("at 0.705 V the tail rises past 0.9
+V"), where the centre tap sits near 1.37 V.
 
-**Status.** Open; ff_rc_high has no judged rows.
+**Fix.** Where an operating point lies above the sweep's last tail voltage, the part
+runs both class sweeps again up to 1.3 V on the same grid (`df.VT_TOP_WIDE`). At tt,
+ss_hot and ff_cold every point lies under 0.9 V and the part takes the old path.
+ff_rc_high and ff_hot_hv now run through.
 
 ### ss_cold: the BBPD noise measure finds the pair off at mid-integration
 
@@ -272,19 +326,20 @@ size (scratch trip decks on the same tree):
 
 It is not committed: its mismatch offset (pdmm), the AHI setup time and the tank
 load were not run, and the whole blocks bench and pdmm would have to run again at
-tt, ss_hot and ff_cold.
+tt, ss_hot and ff_cold. With the bandgap-type target the AT = 15 decisions are still
+wrong at the cold crossings at low supply or slow transistors: 5 at ss_cold,
+ss_cold_hv, ff_cold_lv and tt_cold_lv, none at ff_rc_high (runs of 2026-12-25).
 
-### ss_cold and the low-resistor crossings: the detector's target moves with the corner
+### The detector's target moved with the corner
 
-**Seen.** The trip at AT = 8 reads -11.2 % at ss_cold, -4.4 % at ff_rc_high, +7.6 %
-at ff_hot_lv and +9.2 % at ss_rc_low, against -0.4, +0.4 and +0.5 % at tt, ss_hot and
-ff_cold; the same shift holds at AT = 0 and 15. The sign-off corners pair heat with
-high resistors and cold with low ones; the crossings pair them the other way, and
-the shifts of the two do not cancel there. pdmm's offset row is missed at ff_hot_lv
-and ss_rc_low (means of about 7 and 9 %) and at ff_rc_high (about -6 %).
+**Seen.** The trip at AT = 8 read -11.2 % at ss_cold, -4.4 % at ff_rc_high, +7.6 %
+at ff_hot_lv, +9.2 % at ss_rc_low and +16.3 % at ff_hot_hv, against -0.4, +0.4 and
++0.5 % at tt, ss_hot and ff_cold: the ladder across VDD and its share of IREF_PD
+cancelled only for the sign-off corners' pairing of supply, temperature and
+resistors.
 
-**Status.** Open, a circuit matter: the ladder's current and the share that XMV
-pulls through XLB are set so that they cancel over the sign-off corners only.
+**Fix.** A bandgap-type tap current inside the detector (note on the target and the
+supply). The trip now reads -2.1 to +1.8 % at AT = 8 over every crossing.
 
 ### ss_cold: pdmm finds no trip
 
@@ -298,7 +353,10 @@ decided 2 ns after REF's rise, and decided after the amplitude had moved. The lo
 reads AHI at REF's fall, 5 ns after the rise.
 
 **Status.** Open. A later read leaves S less time to settle before the next
-decision and changes the deck at the sign-off corners; not done.
+decision and changes the deck at the sign-off corners; not done. With the
+bandgap-type target (runs of 2026-12-25) no sample gives a value at ss_cold, 2 of
+30 give none at ss_cold_hv and 22 of 30 at tt_cold_lv, each with AHI against the
+latch.
 
 ### ss_cold: the divider stalls at 15 uA
 
@@ -348,39 +406,8 @@ and in class-B -1.87 MHz/mA; at ss_rc_low the matched run read +0.08 MHz/mA.
 the estimate's spread (note on the baseband terms from pushing) needs a run of the
 matched point with other kick times.
 
-## With the banks extracted
-
-The blocks bench again at ff_hot_lv and ss_rc_low on 2026-12-24, with both banks
-extracted and the padding at 14.19 um (`signoff sim benches/crossings.toml blocks
---corner CROSSING --out build/signoff/xcross_CROSSING`, on the commit that brought
-the extracted banks into the decks, beside the loop bench's runs at ss_hot and
-ff_cold). Both ran through.
-
-| figure | ff_hot_lv | ss_rc_low |
-|---|---|---|
-| range fmin, fmax (GHz) | 3.0780, 3.6449 | 3.0745, 3.6280 |
-| band overlap min (%) | 62.0 | 61.8 |
-| fine step min, max (kHz) | 290.8, 342.3 | 288.2, 338.5 |
-| device stress (V) | 1.957 | 1.897 |
-| class-C crest margin (V) | 0.0997 | 0.0085 |
-| amplitude error (%), final tail code | 2.80, 28 | 10.81, 33 |
-| class-B less class-C at 1 MHz (dB) | -3.86 | +0.43 |
-| FoM (dBc/Hz) | 184.0 | 184.1 |
-| bandwidth (MHz), jitter (ps) | 1.741, 0.317 | 1.540, 0.323 |
-| CPU minutes | 54.0 | 49.9 |
-
-The range rows hold at both, with fmin 42 and 45 MHz under 3.12 GHz. The stress at
-ff_hot_lv is still over 1.95 V from the tuning run's fixed tail codes (2.000 V on
-the schematic banks). At ss_rc_low the amplitude row is missed: the logic's cold
-start ended at tail code 33, where the transistors give 0.997 V, on a detector whose
-trip reads +9.2 % there (the detector's target above); on the schematic banks it
-ended at 4.31 %.
-
 ## Not run
 
-The loop bench, the logic and the flow at the crossings; ss_cold and ff_rc_high with
-the banks extracted; the blocks bench at
-ss_cold through signoff past its noise part, and the sweep at ss_cold with the top
-code; ff_rc_high past its describing-function part; a tt check of the blocks bench,
-since no circuit changed and the bench's mends take the old path at tt, ss_hot and
-ff_cold (the only change there is a steadiness test on part 2's record, no run).
+The loop bench, the logic and the flow at the crossings; the blocks bench past its
+noise part at ss_cold and past its clock buffer part at tt_cold_lv, so the amplitude
+row is not judged there; the sweep at ss_cold with the top code.

@@ -14,3 +14,7 @@ these corners).
 **Fix.** The product is used only as a share of the tap current, against the
 ladder's own current from VDD, which moves the other way over the corners (see the
 note on the target and the supply).
+
+**Now.** The ladder takes no current from IREF_PD. Its current is a copy of a
+bandgap-type current inside the block, a ratio of like resistors times a voltage
+that holds over the supply (note on the target and the supply).

@@ -17,3 +17,8 @@ instead of 0.47.
 the bottom, the step (20.6 mV at 1.8 V in the block now) and the top of the
 ladder, by two passes of the trip run after each change of the followers or the
 replica. Result at tt (detectors bench): -0.4 %, +0.2 %, -1.2 % at AT = 0, 8, 15.
+
+**Now.** The ladder takes a bandgap-type current (note on the target and the
+supply), and every tap segment was lengthened by the same factor, so the bottom and
+the step keep their ratio: trip at AT = 0, 8 and 15 +0.65, -0.24 and -2.04 % at tt
+(`blocks` of 2026-12-25).

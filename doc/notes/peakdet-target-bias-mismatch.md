@@ -16,3 +16,7 @@ corner terms still cancel. A better-matched mirror in the bias block (larger
 M3, M4 and outputs) would shrink this term but slows the block's start-up, so it
 is left to the bias block's owner. The ladder went to 0.7 um width to take back
 part of the spread: sigma 2.2 to 2.3 % at the three corners, 30 samples each.
+
+**Now.** The tap current no longer takes a share of IREF_PD (note on the target and
+the supply), so the bias block's spread reaches the target only through the
+followers' sinks: pdmm at tt gives sigma 1.42 %.
