@@ -4,7 +4,7 @@ HAWTC design review
 The findings of the design reviews of the plan (R1 to R12), of a second reading of
 the plan (S1 to S5), of the first transistor loop (R13 to R19), of the logic, the
 model and the corners (R20 to R29) and of the drawn banks and the crossings (L1 to
-L4, then R30 to R36). Each row gives the
+L4, then R30 to R36), and of the power at the final tail code (R37). Each row gives the
 failing case, its severity, the fix or the reason for none, the test or run that
 covers it and its state. States: **answered** (the test or run exists, ran, and shows
 the fix working), **open** (it exists and does not pass yet, listed in
@@ -160,9 +160,9 @@ the fix working), **open** (it exists and does not pass yet, listed in
      - medium
      - The ``loop`` bench adds the logic's power before the row judges it.
      - ``loop`` prints ``power_mw``, ``analog_power_mw`` and ``logic_power_mw``
-     - answered: the loop bench reads the flow's estimate of the routed logic, 11.30
+     - answered: the loop bench reads the flow's estimate of the routed logic, 7.65
        mW at the typical Liberty (``flow/logic_power.toml``, ``flow/run.py`` of
-       2026-12-24 on 68c72fa), so row power at tt is 14.52 + 11.30 = 25.82 mW
+       2026-12-25 on 3ed0703), so row power at tt is 14.55 + 7.65 = 22.20 mW (R37)
    * - R13
      - The 3 ps lock test rejects a correct loop (the step gear's orbit with a carry
        reaches 3.1 ps at tt), and the detector's trip moves with the edges that reach
@@ -488,3 +488,9 @@ the fix working), **open** (it exists and does not pass yet, listed in
      - Bandgap-type tap current in the detector.
      - rows ``detector_target``, ``detector_supply``; ``make crossings``
      - answered: -2.3 to +1.8 % over corners and crossings
+   * - R37
+     - Row power read tail code 40; the cold start ends at 42, about 26.1 mW.
+     - medium
+     - Power step to the final code; the filter's block mean cuts the logic.
+     - goal ``power_at_final_tail_mw``; row ``power_tail_step``
+     - answered: 22.56 mW at tt (2026-12-25)

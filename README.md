@@ -34,8 +34,8 @@ junction areas and estimated wire loads. The datasheet (`doc/datasheet.md`) tabl
 every row at every corner with its run. The `blocks` rows here come from runs of
 2026-12-25 (`signoff sim` at each corner, with the peak detector's bandgap-type
 target), the `loop` rows from runs of 2026-12-24 (`signoff sim` at each corner, on
-the commit that brought the extracted banks into the decks); the other rows name
-their runs. Rows marked (model) come from the model fitted to the
+the commit that brought the extracted banks into the decks) but where a row names
+its run; the other rows name their runs. Rows marked (model) come from the model fitted to the
 block simulations of that run at that corner, and its noise figures are estimates
 from device noise. What is not met or not yet measured is on `signoff/pending`.
 
@@ -59,10 +59,11 @@ from device noise. What is not met or not yet measured is on `signoff/pending`.
 | oscillator FoM (fom: at least 185 dBc/Hz, stretch) | 183.4, not met | 183.2, not met | 181.8, not met |
 | transistor loop locked (lock_typical, lock) | yes | yes | yes |
 | detector trip, the static phase offset (reported) | -3.99 ps | -4.92 ps | -6.60 ps |
-| loop power, analog on transistors and the flow's 11.30 mW for the logic, clean-clone CI run of e4bee99 (power: at most 26 mW, tt) | 25.82 | | |
-| model against transistors on the 20 ps step (step_slew, step_settle: within 20 %), the loop bench's transistor run, `signoff sim` on 012278a | 1.0 %, 15.4 % | 2.4 %, 0 % | 0.26 %, 0 % |
+| loop power, analog on transistors at the preset tail code 40 and the flow's 7.65 mW for the logic, `loop` at tt on b9872d6 (power: at most 26 mW, tt) | 22.20 | | |
+| the same at the cold start's final tail code 42, the step from `blocks` at tt on 3ed0703 (goal power_at_final_tail_mw: at most 26 mW) | 22.56 | | |
+| model against transistors on the 20 ps step (step_slew, step_settle: within 20 %), the loop bench's transistor run, `signoff sim` on b9872d6 at tt and on 012278a at ss_hot and ff_cold | 6.2 %, 15.4 % | 2.4 %, 0 % | 0.26 %, 0 % |
 | logic bench, failing cases of 23, CI run of ffdc89e (logic: none) | 0 | | |
-| routed logic, worst setup and hold slack at the slow and fast Liberty, `flow/run.py` on 68c72fa (flow_setup, flow_hold: at least 0) | setup -12.25 and -1.91 ns, not met; hold +0.47 and +0.10 ns | | |
+| routed logic, worst setup and hold slack at the slow and fast Liberty, `flow/run.py` on 3ed0703 (flow_setup, flow_hold: at least 0) | setup -11.78 and -1.73 ns, not met; hold +0.38 and +0.11 ns | | |
 | routed logic's DRC, antenna, slew, capacitance and fanout violations (flow_violations: none) | 0 | | |
 | proportional unit at 3.2 GHz, `prop_step` (prop_unit, the project's: 17.3 to 38.8 kHz) | 28.61 | 28.72 | 28.44 |
 | wrong detector decisions at 15 and 30 ps, `bbpd_sign` (bbpd_decisions, the project's: none) | 0 | 0 | 0 |

@@ -134,7 +134,8 @@ a schematic; "model" means the model fitted to the `blocks` run of the same corn
 The runs: `blocks` (B), `signoff sim` at each corner on 2026-12-25 with the peak
 detector's bandgap-type target (the circuits and benches of 689dcf6 less its wider
 describing-function sweep, which does not run at these corners); `loop` (L), `signoff sim` at each corner on 012278a, with the
-same figures at tt and ss_hot in the clean-clone CI run of ffdc89e (L2); `pdmm`, `logic`
+same figures at tt and ss_hot in the clean-clone CI run of ffdc89e (L2), and at tt
+on b9872d6 with the bandgap-type target and the logic's block mean (L3, 2026-12-25); `pdmm`, `logic`
 and `flow` as named; `prop_step` and `bbpd_sign` (P), `signoff sim` at each corner on
 bfba4ef.
 
@@ -160,15 +161,15 @@ bfba4ef.
 | classb_vlimit | reported | 1.29 V | 1.28 | 1.31 | | extracted, describing function, B |
 | fom | at least 185 dBc/Hz (stretch) | 183.4 | 183.2 | 181.8 | -3.2 dB, not met | extracted, estimate from device noise, B |
 | device_stress | at most 1.95 V | 1.862 | 1.785 | 1.931 | 19 mV | extracted, B |
-| lock_typical | locked at tt | yes | | | | extracted, transistor and settling runs, L and L2 |
+| lock_typical | locked at tt | yes | | | | extracted, transistor and settling runs, L, L2 and L3 |
 | lock | locked | yes | yes | yes | | extracted, transistor and settling runs, L (L2 at tt and ss_hot) |
-| power | at most 26 mW at tt | 25.82 | | | 0.18 mW | extracted analog 14.52 mW (L2) and the flow's 11.30 mW |
-| step_slew | within 20 % | 1.04 | 2.40 | 0.26 | 17.6 points | model against the extracted transistor run, L and L2 |
-| step_settle | within 20 % | 15.4 | 0 | 0 | 4.6 points | model against the extracted transistor run, L and L2 |
+| power | at most 26 mW at tt | 22.20 | | | 3.80 mW | extracted analog 14.55 mW at tail code 40 (L3) and the flow's 7.65 mW |
+| step_slew | within 20 % | 6.24 | 2.40 | 0.26 | 13.8 points | model against the extracted transistor run, L3 at tt, L at ss_hot and ff_cold |
+| step_settle | within 20 % | 15.4 | 0 | 0 | 4.6 points | model against the extracted transistor run, L3 at tt, L at ss_hot and ff_cold |
 | logic | no failure | 0 of 23 | | | | RTL against the model fitted at tt, CI run of ffdc89e |
-| flow_setup | at least 0 | -12.25 ns slow, -1.91 fast | | | -12.25 ns, not met | routed, `flow/run.py` on 68c72fa |
-| flow_hold | at least 0 | +0.47 ns slow, +0.10 fast | | | 0.10 ns | routed, `flow/run.py` on 68c72fa |
-| flow_violations | none | 0 | | | | routed, `flow/run.py` on 68c72fa |
+| flow_setup | at least 0 | -11.78 ns slow, -1.73 fast | | | -11.78 ns, not met | routed, `flow/run.py` on 3ed0703 |
+| flow_hold | at least 0 | +0.38 ns slow, +0.11 fast | | | 0.11 ns | routed, `flow/run.py` on 3ed0703 |
+| flow_violations | none | 0 | | | | routed, `flow/run.py` on 3ed0703 |
 
 The project's own rows:
 
@@ -179,14 +180,18 @@ The project's own rows:
 | detector_decisions | none wrong | 0 | 0 | 0 | | schematic, B |
 | detector_target | within 3 % | -0.24 | -2.33 | +0.85 | 0.67 points | schematic, B |
 | detector_supply | within 1 % | 0.00 | -0.16 | +0.16 | 0.84 points | schematic, B |
+| power_tail_step | reported, in the goal below | +0.36 mW (code 42 against 40) | | | | extracted, `blocks` at tt on 3ed0703 |
 | prop_unit | 17.3 to 38.8 kHz | 28.61 | 28.72 | 28.44 | 10.1 kHz | schematic, small signal, P |
 | bbpd_decisions | none wrong | 0 | 0 | 0 | | schematic, P |
 | coarse_lsb | 8.47 to 12.7 fF | 9.43 | 11.35 | 7.72 | -0.75 fF, not met | extracted, `signoff run signoff/hawtc_dco_coarse.toml`, CI run of ffdc89e |
 | fine_unit | 0.206 to 0.412 fF | 0.328 | 0.322 | 0.332 | 0.080 fF | extracted, `signoff run signoff/hawtc_dco_fine.toml`, CI run of ffdc89e |
 
-Row power at tt adds the flow's estimate of the logic, 11.30 mW, to the analog
-power of the transistor loop, 14.52 mW: 25.82 mW in the clean-clone CI run of
-e4bee99 (2026-12-24). That run was green, ended SIGNOFF OPEN (flow_setup,
+Row power at tt adds the flow's estimate of the logic, 7.65 mW, to the analog
+power of the transistor loop at its preset tail code 40, 14.55 mW: 22.20 mW (L3).
+The logic's cold start ends at code 42 at tt, which adds 0.36 mW (row
+power_tail_step), so the goal power_at_final_tail_mw reads 22.56 mW against 26.
+The clean-clone CI run of e4bee99 (2026-12-24), before the detector's target and the
+logic's block mean, was green, ended SIGNOFF OPEN (flow_setup,
 classc_noise at ff_cold and coarse_lsb at ff_cold, all on `signoff/pending`), gave
 the loop's rows at every corner as in the table (locked, step_slew 1.04, 2.40 and
 0.26 %, step_settle 15.4, 0 and 0 %), caught the three faults of the design and the
@@ -440,19 +445,19 @@ falling edge, where the detectors retime them. Each output carries 30 fF.
 | worst setup slack, slow and fast corner | flow_setup | at least 0 | -12.25 ns and -1.91 ns, not met |
 | worst hold slack, slow and fast corner | flow_hold | at least 0 | +0.47 ns and +0.10 ns |
 | DRC, antenna, slew, capacitance and fanout violations | flow_violations | none | 0 |
-| cells less fill and taps, cell area, die | reported | | 6,571, 61,235 um2, 360 x 360 um |
-| logic power at the typical Liberty, inputs toggling in 10 % of REF cycles | reported (in row power) | | 11.30 mW (7.91 with no data activity) |
-| CPU time and wall time on 4 cores | reported | | 25.8 CPU min, 11.5 min |
+| cells less fill and taps, cell area, die | reported | | 5,289, 45,873 um2, 305 x 305 um |
+| logic power at the typical Liberty, inputs toggling in 10 % of REF cycles | reported (in row power) | | 7.65 mW |
+| CPU time and wall time on 2 cores, beside other runs | reported | | 37.1 CPU min, 22.2 min |
 
-Run of `python3 flow/run.py --write-power` of 2026-12-24 on 68c72fa (the same figures
-in `signoff sim signoff/hawtc.toml flow` on 86f3115). The routed layout is
+Run of `python3 flow/run.py --write-power` of 2026-12-25 on 3ed0703. The routed layout is
 `doc/plots/logic_layout.png`. The logic does not run at 100 MHz: PD, retimed on REF's
 falling edge, has half a period into 16.5 ns of filter logic at the slow corner, and
 the register paths into the band count read -9.34 ns at the slow corner and -2.24 ns
 at the typical Liberty (note on the slow corner). The mend is a change of the logic's
 pipeline, which moves the loop's latency and is not made. The clock tree and the
-950 flip-flops draw most of the logic's power, which the loop bench now reads from
-`flow/logic_power.toml` in place of the earlier 2.0 mW budget.
+flip-flops draw most of the logic's power, which the loop bench reads from
+`flow/logic_power.toml`. The filter keeps a 32-cycle block mean for the gear shift,
+not a 384-bit delay line (note on the power at the final tail code).
 
 ### Planted faults
 
@@ -476,15 +481,20 @@ the banks extracted (note on the proportional unit's window).
 
 ### Power at tt (`blocks`, `loop`)
 
+Blocks from `blocks` at tt on 3ed0703, the whole loop from L3, both of 2026-12-25.
+
 | block | power |
 |---|---|
-| DCO core, tank regulator and bias terminations | 7.31 mW |
+| DCO core and tank regulator, tail code 40 | 7.24 mW |
+| the same, added at the cold start's final tail code 42 | 0.36 mW |
 | serializer buffer into 2 x 100 fF | 5.23 mW |
 | dividers (divide-by-2 1.23 mW, divide-by-16 0.53 mW) | 1.76 mW |
-| peak detector | 0.06 mW |
+| bias | 0.19 mW |
+| peak detector | 0.09 mW |
 | bang-bang detector | 0.02 mW |
-| logic, the flow's estimate | 11.30 mW |
-| whole loop at lock, analog on transistors | 14.53 mW |
+| logic, the flow's estimate | 7.65 mW |
+| whole loop at lock, analog on transistors, tail code 40 | 14.55 mW |
+| row power, and at the final tail code 42 | 22.20 mW, 22.56 mW |
 
 ### Bench times
 
@@ -504,12 +514,13 @@ CPU minutes of each bench, the simulators included, as the bench prints them
 
 The figures that miss their limit, and the parts not yet built, are listed with their
 reasons in `signoff/pending`. In short: the routed logic's setup slack at both flow
-corners (-12.25 and -1.91 ns, a change of the logic's pipeline not made), the FoM at
+corners (-11.78 and -1.73 ns, a change of the logic's pipeline not made), the FoM at
 every corner (a stretch row, 181.8 to 183.4 against 185 dBc/Hz, missed after three
 recorded attempts), class-C's phase noise against class-B's at ff_cold (-1.80 dB; the
 noise estimate spreads by about 2 dB with the kicks' timing), the coarse bank's LSB
 at ff_cold (a 3.595 um MIM unit brought it inside at every corner but moved
 classc_noise at tt from +0.24 to -0.91 dB, and was reverted; note on the MIM unit for
 the LSB window), the logic case start_9mhz, the tail DAC's major carry, the crossings'
-findings, and the CPU time of the benches and of the whole run. Row power at tt is
-met by 0.18 mW once the flow's estimate of the logic is added.
+findings, and the CPU time of the benches and of the whole run. Power at tt at the
+cold start's final tail code is met by 3.44 mW with the flow's estimate of the
+logic.

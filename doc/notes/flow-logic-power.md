@@ -17,8 +17,8 @@ holds 384 and shifts on every acting cycle in lock; a flip-flop with an enable
 
 **What the design holds now.** The loop bench reads the flow's estimate from
 `flow/logic_power.toml` in place of the 2.0 mW budget, and the flow bench fails when
-its own estimate moves more than 10 % from that file. The loop bench has not been
-rerun with it. Fewer flip-flops (a block mean
-in place of the sliding one) or clock gating of the blocks idle in lock (the register
-file, the band count, the amplitude control) would cut the clock's share; both are
-RTL changes that are not made here.
+its own estimate moves more than 10 % from that file. The filter's delay line gave
+way to a 32-cycle block mean (note on the power at the final tail code): 7.65 mW
+and 5289 cells at the typical Liberty (`python3 flow/run.py --write-power` of
+2026-12-25). Clock gating of the blocks idle in lock (the register file, the band
+count, the amplitude control) would cut the clock's share further; it is not made.

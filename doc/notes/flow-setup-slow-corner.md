@@ -46,8 +46,10 @@ is 1.6 to 1.9 ns.
    flow's own gcd): the floorplan's worst slack read -18.54 ns against -14.29 with
    the committed settings. Stopped at the floorplan and not taken.
 
-**What the design holds now.** The RTL is unchanged and row flow_setup stays on the
-pending list with its figure. A fix belongs in the RTL: PD and AHI registered on
+**What the design holds now.** The pipeline is unchanged and row flow_setup stays on
+the pending list with its figure: -11.78 ns at the slow corner and -1.73 ns at the
+fast one since the filter's block mean (`python3 flow/run.py --write-power` of
+2026-12-25 on 3ed0703). A fix belongs in the RTL: PD and AHI registered on
 REF's rising edge before the filter, the filter's update split over two cycles, and
 the band count compared from a registered binary count. Each of these moves the
 loop's latency by a REF cycle, so the logic bench, the model and the loop bench
