@@ -4,7 +4,7 @@ HAWTC design review
 The findings of the design reviews of the plan (R1 to R12), of a second reading of
 the plan (S1 to S5), of the first transistor loop (R13 to R19), of the logic, the
 model and the corners (R20 to R29) and of the drawn banks and the crossings (L1 to
-L4, then R30 to R36), and of the power at the final tail code (R37). Each row gives the
+L4, then R30 to R36), of the power at the final tail code (R37) and of the documents at ss_cold (R38). Each row gives the
 failing case, its severity, the fix or the reason for none, the test or run that
 covers it and its state. States: **answered** (the test or run exists, ran, and shows
 the fix working), **open** (it exists and does not pass yet, listed in
@@ -494,3 +494,10 @@ the fix working), **open** (it exists and does not pass yet, listed in
      - Power step to the final code; the filter's block mean cuts the logic.
      - goal ``power_at_final_tail_mw``; row ``power_tail_step``
      - answered: 22.56 mW at tt (2026-12-25)
+   * - R38
+     - The documents claimed the whole range; at ss, 1.71 V, -40 C the bias current
+       stops the divide-by-2 and the loop does not lock.
+     - high
+     - Written as failing.
+     - README, ``signoff/pending``, note on the crossings
+     - open: ``crossings_ss_cold_divider``

@@ -4,7 +4,8 @@ HAWTC is the transmit clock of the 6.4 Gb/s half-rate serializer of a SKY130 lin
 chip: a bang-bang digital PLL around an NMOS class-C LC DCO with digital amplitude
 control, a class-B start and a class-B fallback. It multiplies a 100 MHz reference
 by N = 32 to 3.2 GHz and drives the serializer's clock pair, from 1.8 V +-5 %, over
--40 to 125 C. The analog blocks are hand-written SPICE subcircuits on the SKY130 kit
+-40 to 125 C; at slow transistors, 1.71 V and -40 C it does not lock (listed in
+`signoff/pending`). The analog blocks are hand-written SPICE subcircuits on the SKY130 kit
 (`circuits/`), the logic is synthesisable SystemVerilog (`rtl/`) cosimulated in
 ngspice through d_cosim and Verilator, and the benches are plain ngspice decks driven
 by one Python script (`benches/hawtc_bench.py`).

@@ -30,7 +30,7 @@ Bus ports are written bit by bit, most significant first: `CC[5] CC[4] ... CC[0]
 
 ## Bias
 
-`hawtc_bias` sources each IREF_* (15 uA nominal, 10 to 20 uA over corners) from a
+`hawtc_bias` sources each IREF_* (15 uA nominal, 10 to 20 uA at the sign-off corners) from a
 PMOS mirror into a diode-connected NMOS that sits in the receiving block. A block's
 own bench feeds its IREF port from an ideal 15 uA source from VDD, and the block
 works from 10 to 20 uA.

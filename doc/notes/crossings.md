@@ -366,7 +366,8 @@ divide-by-2 ran at 20 uA and stopped at 10 uA (5 of 8 cases failed). The latency
 run at 3.2 GHz and 15 uA divided. ss_cold's DCO reaches 3.41 GHz.
 
 **Status.** Open, a circuit matter (the CML divider's current and headroom at ss and
--40 C); no row judges it.
+-40 C); with the bias block's own current it gives no output at 3.2 GHz, so the
+loop fails to lock at ss_cold.
 
 ### ss_cold: the fine step over 400 kHz
 
