@@ -246,7 +246,7 @@ the fix working), **open** (it exists and does not pass yet, listed in
        ``dac_half_step_pct``; the ``pdmm`` bench (30 samples)
      - answered: the taps take a bandgap-type current inside the detector (R36);
        the tap offset moves at most 0.26 % over the supply, and the goal amplitude
-       plus offset comes to 7.41 % against 10 (``blocks`` and ``pdmm`` of 2026-12-25)
+       plus offset comes to 7.39 % against 10 (clean-clone CI run of a5496e6)
    * - R20
      - A cold start cannot work on transistors: the tail DAC's gate filter starts from
        0 V and its current reaches 1 % of its end about 32 us after EN, through the

@@ -32,11 +32,9 @@ FB◄┤ div16  │◄───┤ div2 │   │CC CF CP TAIL     │ EN RSTN
 First-cut transistors: the coarse and fine banks are drawn and every deck that holds
 them simulates their extracted netlists; the other blocks are schematics with
 junction areas and estimated wire loads. The datasheet (`doc/datasheet.md`) tables
-every row at every corner with its run. The `blocks` rows here come from runs of
-2026-12-25 (`signoff sim` at each corner, with the peak detector's bandgap-type
-target), the `loop` rows from runs of 2026-12-24 (`signoff sim` at each corner, on
-the commit that brought the extracted banks into the decks) but where a row names
-its run; the other rows name their runs. Rows marked (model) come from the model fitted to the
+every row at every corner with its run. The `blocks` and `loop` rows here come from
+the clean-clone CI run of a5496e6 (2026-12-25, `.ci/run`); the other rows name their
+runs. Rows marked (model) come from the model fitted to the
 block simulations of that run at that corner, and its noise figures are estimates
 from device noise. What is not met or not yet measured is on `signoff/pending`.
 
@@ -49,7 +47,7 @@ from device noise. What is not met or not yet measured is on `signoff/pending`.
 | class-C crest margin (classc_crest_margin: at least 0 V) | +0.206 | +0.065 | +0.349 |
 | class-B's phase noise less class-C's (classc_noise: at least 0 dB) | +0.23 | +0.29 | -1.80, not met |
 | serializer clock duty error (clock_duty: at most 5 %) | 0.79 | 0.73 | 1.08 |
-| amplitude at the logic's final tail code (amplitude: within 10 %) | -0.42 | -0.51 | +2.13 |
+| amplitude at the logic's final tail code (amplitude: within 10 %) | -0.42 | -0.54 | +2.11 |
 | detector trip at AT = 8, nominal devices (detector_target, the project's: within 3 %) | -0.24 | -2.33 | +0.85 |
 | detector offset, 30 mismatch samples at tt, `pdmm` of 2026-12-25 on 689dcf6 (detector_offset: 3 sigma within 10 %) | mean -1.01 %, 3 sigma -5.28 to +3.26 % | | |
 | EN to the class-B amplitude at 90 %, on transistors (reported) | 2.01 us | 2.01 | 2.00 |
@@ -60,9 +58,9 @@ from device noise. What is not met or not yet measured is on `signoff/pending`.
 | oscillator FoM (fom: at least 185 dBc/Hz, stretch) | 183.4, not met | 183.2, not met | 181.8, not met |
 | transistor loop locked (lock_typical, lock) | yes | yes | yes |
 | detector trip, the static phase offset (reported) | -3.99 ps | -4.92 ps | -6.60 ps |
-| loop power, analog on transistors at the preset tail code 40 and the flow's 7.65 mW for the logic, `loop` at tt on b9872d6 (power: at most 26 mW, tt) | 22.20 | | |
-| the same at the cold start's final tail code 42, the step from `blocks` at tt on 3ed0703 (goal power_at_final_tail_mw: at most 26 mW) | 22.56 | | |
-| model against transistors on the 20 ps step (step_slew, step_settle: within 20 %), the loop bench's transistor run, `signoff sim` on b9872d6 at tt and on 012278a at ss_hot and ff_cold | 6.2 %, 15.4 % | 2.4 %, 0 % | 0.26 %, 0 % |
+| loop power, analog on transistors at the preset tail code 40 and the flow's 7.65 mW for the logic (power: at most 26 mW, tt) | 22.20 | | |
+| the same at the cold start's final tail code 42, the step from `blocks` (goal power_at_final_tail_mw: at most 26 mW) | 22.56 | | |
+| model against transistors on the 20 ps step (step_slew, step_settle: within 20 %), the loop bench's transistor run | 6.2 %, 15.4 % | 2.5 %, 8.3 % | 0.34 %, 0 % |
 | logic bench, failing cases of 23, CI run of ffdc89e (logic: none) | 0 | | |
 | routed logic, worst setup and hold slack at the slow and fast Liberty, `flow/run.py` on 3ed0703 (flow_setup, flow_hold: at least 0) | setup -11.78 and -1.73 ns, not met; hold +0.38 and +0.11 ns | | |
 | routed logic's DRC, antenna, slew, capacitance and fanout violations (flow_violations: none) | 0 | | |

@@ -131,11 +131,11 @@ test tank (9.44, 11.36 and 7.74 fF); the fine unit on that tank is 0.328, 0.322 
 Each row at each corner with its limit, its worst margin and its source. "Extracted"
 means a transistor run with the coarse and fine banks extracted and every other block
 a schematic; "model" means the model fitted to the `blocks` run of the same corner.
-The runs: `blocks` (B), `signoff sim` at each corner on 2026-12-25 with the peak
-detector's bandgap-type target (the circuits and benches of 689dcf6 less its wider
-describing-function sweep, which does not run at these corners); `loop` (L), `signoff sim` at each corner on 012278a, with the
-same figures at tt and ss_hot in the clean-clone CI run of ffdc89e (L2), and at tt
-on b9872d6 with the bandgap-type target and the logic's block mean (L3, 2026-12-25); `pdmm`, `logic`
+The runs: `blocks` (B) and `loop` (L), the clean-clone CI run of a5496e6 (2026-12-25,
+`.ci/run`), the same figures as `signoff sim` of `blocks` at each corner with the
+bandgap-type target and of `loop` at tt on b9872d6 but for the amplitude at ss_hot
+and ff_cold (-0.51 and +2.13 % with the final-amplitude run before the power step
+was added to it); `pdmm`, `logic`
 and `flow` as named; `prop_step` and `bbpd_sign` (P), `signoff sim` at each corner on
 bfba4ef.
 
@@ -146,7 +146,7 @@ bfba4ef.
 | band_overlap | at least 30 % | 54.8 | 45.5 | 63.4 | 15.5 points | extracted, B |
 | fine_step_low | at least 200 kHz | 301.5 | 299.2 | 304.8 | 99.2 kHz | extracted, B |
 | fine_step_high | at most 400 kHz | 352.7 | 350.3 | 359.3 | 40.7 kHz | extracted, B |
-| amplitude | within 10 % | -0.42 | -0.51 | +2.13 | 7.87 points | extracted, B |
+| amplitude | within 10 % | -0.42 | -0.54 | +2.11 | 7.89 points | extracted, B |
 | amplitude_class | class-C | class-C | class-C | class-C | | extracted and model, B |
 | detector_offset | 3 sigma within 10 % | -5.28 to +3.26 % | | | 4.72 points | schematic, `pdmm` at tt, 30 samples, `signoff sim` on 689dcf6 |
 | clock_duty | at most 5 % | 0.79 | 0.73 | 1.08 | 3.92 points | extracted, B |
@@ -161,11 +161,11 @@ bfba4ef.
 | classb_vlimit | reported | 1.29 V | 1.28 | 1.31 | | extracted, describing function, B |
 | fom | at least 185 dBc/Hz (stretch) | 183.4 | 183.2 | 181.8 | -3.2 dB, not met | extracted, estimate from device noise, B |
 | device_stress | at most 1.95 V | 1.862 | 1.785 | 1.931 | 19 mV | extracted, B |
-| lock_typical | locked at tt | yes | | | | extracted, transistor and settling runs, L, L2 and L3 |
-| lock | locked | yes | yes | yes | | extracted, transistor and settling runs, L (L2 at tt and ss_hot) |
-| power | at most 26 mW at tt | 22.20 | | | 3.80 mW | extracted analog 14.55 mW at tail code 40 (L3) and the flow's 7.65 mW |
-| step_slew | within 20 % | 6.24 | 2.40 | 0.26 | 13.8 points | model against the extracted transistor run, L3 at tt, L at ss_hot and ff_cold |
-| step_settle | within 20 % | 15.4 | 0 | 0 | 4.6 points | model against the extracted transistor run, L3 at tt, L at ss_hot and ff_cold |
+| lock_typical | locked at tt | yes | | | | extracted, transistor and settling runs, L |
+| lock | locked | yes | yes | yes | | extracted, transistor and settling runs, L |
+| power | at most 26 mW at tt | 22.20 | | | 3.80 mW | extracted analog 14.55 mW at tail code 40 (L) and the flow's 7.65 mW |
+| step_slew | within 20 % | 6.24 | 2.49 | 0.34 | 13.8 points | model against the extracted transistor run, L |
+| step_settle | within 20 % | 15.4 | 8.3 | 0 | 4.6 points | model against the extracted transistor run, L |
 | logic | no failure | 0 of 23 | | | | RTL against the model fitted at tt, CI run of ffdc89e |
 | flow_setup | at least 0 | -11.78 ns slow, -1.73 fast | | | -11.78 ns, not met | routed, `flow/run.py` on 3ed0703 |
 | flow_hold | at least 0 | +0.38 ns slow, +0.11 fast | | | 0.11 ns | routed, `flow/run.py` on 3ed0703 |
@@ -180,25 +180,25 @@ The project's own rows:
 | detector_decisions | none wrong | 0 | 0 | 0 | | schematic, B |
 | detector_target | within 3 % | -0.24 | -2.33 | +0.85 | 0.67 points | schematic, B |
 | detector_supply | within 1 % | 0.00 | -0.16 | +0.16 | 0.84 points | schematic, B |
-| power_tail_step | reported, in the goal below | +0.36 mW (code 42 against 40) | | | | extracted, `blocks` at tt on 3ed0703 |
+| power_tail_step | reported, in the goal below | +0.36 mW (code 42 against 40) | | | | extracted, B |
 | prop_unit | 17.3 to 38.8 kHz | 28.61 | 28.72 | 28.44 | 10.1 kHz | schematic, small signal, P |
 | bbpd_decisions | none wrong | 0 | 0 | 0 | | schematic, P |
 | coarse_lsb | 8.47 to 12.7 fF | 9.43 | 11.35 | 7.72 | -0.75 fF, not met | extracted, `signoff run signoff/hawtc_dco_coarse.toml`, CI run of ffdc89e |
 | fine_unit | 0.206 to 0.412 fF | 0.328 | 0.322 | 0.332 | 0.080 fF | extracted, `signoff run signoff/hawtc_dco_fine.toml`, CI run of ffdc89e |
 
 Row power at tt adds the flow's estimate of the logic, 7.65 mW, to the analog
-power of the transistor loop at its preset tail code 40, 14.55 mW: 22.20 mW (L3).
+power of the transistor loop at its preset tail code 40, 14.55 mW: 22.20 mW (L).
 The logic's cold start ends at code 42 at tt, which adds 0.36 mW (row
 power_tail_step), so the goal power_at_final_tail_mw reads 22.56 mW against 26.
-The clean-clone CI run of e4bee99 (2026-12-24), before the detector's target and the
-logic's block mean, was green, ended SIGNOFF OPEN (flow_setup,
-classc_noise at ff_cold and coarse_lsb at ff_cold, all on `signoff/pending`), gave
-the loop's rows at every corner as in the table (locked, step_slew 1.04, 2.40 and
-0.26 %, step_settle 15.4, 0 and 0 %), caught the three faults of the design and the
-coarse bank's layout fault, and took 80.8 minutes and 352.1 CPU minutes on 8 cores.
+The clean-clone CI run of a5496e6 (2026-12-25) was green, ended SIGNOFF OPEN
+(flow_setup, classc_noise at ff_cold and coarse_lsb at ff_cold, all on
+`signoff/pending`), met both goals, caught the three faults of the design and the
+coarse bank's layout fault, and took 78.2 minutes and 357.9 CPU minutes on 8 cores
+alone on the machine (`blocks` 36.5, 35.3 and 39.6 and `loop` 64.2, 56.1 and 82.0
+CPU minutes at tt, ss_hot and ff_cold, `flow` 29.0).
 
 The goal amplitude_with_offset_pct, the worst amplitude plus the detector's 3 sigma
-offset, comes to 2.13 + 5.28 = 7.41 % against 10. At the crossings of supply and
+offset, comes to 2.11 + 5.28 = 7.39 % against 10. At the crossings of supply and
 temperature (note on the crossings) the detector's trip at AT = 8 holds within -2.1
 to +1.8 % and the amplitude, where class-C reaches the target, within -2.0 to +1.9
 %.
@@ -481,7 +481,7 @@ the banks extracted (note on the proportional unit's window).
 
 ### Power at tt (`blocks`, `loop`)
 
-Blocks from `blocks` at tt on 3ed0703, the whole loop from L3, both of 2026-12-25.
+Blocks from `blocks` at tt on 3ed0703, the whole loop from L (the same figures in both runs).
 
 | block | power |
 |---|---|
